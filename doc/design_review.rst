@@ -1,0 +1,123 @@
+Design review
+=============
+
+This table holds every finding against the plan, the change made to the plan for it and the test or run that covers it, with the state of that test today. A test that is not built yet is named by its row in signoff/pending.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - mux4_sleep_x2 asleep with M low. Header and footer leakage leave X at 0.68 V (typ) to 0.78 V (slow), and an awake inv_x1 behind it then draws about 15 uA at typ, 10\ :sup:`3` to 10\ :sup:`5` times the cell's own leakage.
+     - high
+     - The static power of the loads while the cell sleeps is a figure of its own (load_sleep_nw) and is added to the switch's standby leakage. The study states that the sleep topology leaves the gates behind it unprotected. sleep_ratio stays the cell's own figure, so the load cannot dilute it.
+     - The study bench for mux4_sleep_x2, which prints load_sleep_nw, and one hand check of the load current at the measured mid-rail level.
+     - Not built yet (``todo:study:bench:mux4_sleep_x2``).
+   * - 2
+     - On a 2-core machine the first budget (53 min on 8 cores) grows to 160 to 210 min. A CI job killed at 60 min is a failure and never becomes a pending row.
+     - high
+     - The budget is counted in core-minutes for 2 cores, 100 in all. CI prints each step's core-minutes. A step that runs over shrinks its own work before any check is dropped.
+     - The CI log of every run, and one run held to two cores with ``taskset -c 0,1``.
+     - The CI script prints each step's core-minutes. The two-core run is not done yet (``todo:budget:two_core_run``).
+   * - 3
+     - A 0.42 um NMOS split into two 0.21 um halves. Each half must hold a 0.16 um contact with 0.07 um enclosure on both sides, which takes 0.30 um.
+     - high
+     - Those NMOS are widened to 0.60 um. The rules module refuses any split half narrower than Cnt.a + 2 Cnt.c.
+     - A rules test with a half one grid step under 0.30 um (refused) and one at 0.30 um (accepted), and DRC on every split cell.
+     - The cargo test refuses 0.295 um and accepts 0.30 um. DRC on split cells comes with the mux cells, which are not built yet.
+   * - 4
+     - mux4_zigzag_x2 tested for retention only at its own sleep vector. With every input low, stage 7's pull-down holds X low directly, so a retention test bound by ``legal`` prints kept = 1.
+     - high
+     - Eight retention cases, every select value with data 0 and with data 1, each input held through sleep whatever ``legal`` allows.
+     - The study bench for mux4_zigzag_x2 printing kept = 0, with the failing cases listed in the study report.
+     - Not built yet (``todo:study:retention``).
+   * - 5
+     - A one-site fill that carries only the rails leaves 0.48 um without NWell between the cells on either side of a filled gap, less than NW.b (0.62 um). Abutment pairs never show this, only the routed tile does.
+     - high
+     - Every cell carries the template's NWell and pSD band, fill and tie included.
+     - Sign-off of the routed tile, whose filler cells are our own.
+     - Not built yet (``todo:cell:fill``, ``todo:tile:central``).
+   * - 6
+     - A retention hold of 1 us at a 10 ps step is 100,000 points, about 240 s per case and corner for the sleepy-stack mux.
+     - medium
+     - The hold is 300 ns with a largest step of 1 ns. A 10 nA current moves a floating 10 fF node by 10 % of the supply in 120 ns, so the shorter hold still exposes a floating output.
+     - The bench run counts in the CI log, and a hand calculation of the drift compared with the simulated floating output.
+     - Not built yet (``todo:study:retention``).
+   * - 7
+     - The arcs check of ``signoff`` compares each table with the slowest side state at a random grid point. A characteriser that takes a single side state fails it, and one that tries every state at every point costs 13,000 core-seconds.
+     - medium
+     - The slowest side state is found at the table centre and two far corners and then swept alone. Delay tables are 5 x 5 and constraint tables 3 x 3. The run count is printed and held by a test.
+     - Check arcs of ``signoff run``, and the characteriser's run-count test.
+     - Not built yet (``todo:characteriser``).
+   * - 8
+     - Specify delays written into the hand-written model are never seen by the rebuilt check. Datasheets made from report.json have nothing to start from on a clean clone.
+     - medium
+     - The characteriser writes verilog/CELL.v from cells/CELL/CELL.v. Datasheets are made before sign-off from the Liberty, area and function. Both are [[rebuilt]] rows.
+     - Check rebuilt of ``signoff run``.
+     - The Verilog views and datasheets it compares are not built yet (``todo:characteriser``, ``todo:datasheets``).
+   * - 9
+     - Static power taken from the supply alone misses the gate current through the SLEEP_B driver of an awake sleepy-stack mux (about 140 pA at 25 C) and through every input.
+     - medium
+     - Static power counts every source, the inputs and sleep drivers included.
+     - One hand check at a single vector in the study bench's test.
+     - Not built yet (``todo:study:ranking``).
+   * - 10
+     - The kit switch (sg13g2_mux4_1 and two sg13g2_dlhq_1) has no latch figure, so its standby leakage cannot be formed.
+     - medium
+     - A study bench for sg13g2_dlhq_1 is placed beside the one for sg13g2_mux4_1.
+     - Stretch rows for sg13g2_dlhq_1 in signoff/usher.limits.toml.
+     - The stretch rows are in the limits file. The bench that fills them is not built yet (``todo:study:bench:sg13g2_dlhq_1``).
+
+Finding not confirmed
+---------------------
+
+One reported finding held that the kit's DRC never checks LU.a. This is true of the main deck only. The extra deck (sg13g2_maximal.drc), which ``signoff`` runs for IHP, contains LU.a and flagged a tap without an NWell tie in a trial. The latch-up argument of the plan (section Template) therefore stands.
+
+Checked and found sound
+-----------------------
+
+The following points were checked and need no change:
+
+- Swapping SLEEP and SLEEP_B moves the sleepy-stack sleep ratio from about 0.46 to about 2.2 at both corners, far beyond the 0.7 limit.
+- The select-swap and deleted-device faults fail only the checks they name.
+- The Metal1 and Metal2 tracks and the pSD gap across the shared rail are legal.
+- The tap distance formula gives 18.72 um (39 sites), and the worst point lies within LU.a and LU.b. The rules module now computes this distance, and a cargo test holds it against a hand calculation.
+
+Cases from a second reading of the plan and the specification
+-------------------------------------------------------------
+
+Four more cases came from a second reading. None of them was simulated, because none of the parts they concern exists yet. Each row gives the rule the part will follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 34 22
+
+   * - No.
+     - Failing case
+     - Rule
+     - Status
+   * - 1
+     - The latch retention bench cannot see a storage node that floats in sleep (the plan, section Study, retention cases, row cfglat_sleepystack_kept). The 10 nA current pulls only Q, which the output stage holds easily, while a floating storage node keeps its charge through the 300 ns hold. Q reads 1 after waking and kept is 1, yet in a standby of milliseconds or longer the node drifts and the configuration is lost. D is not changed after the write either, so a latch that leaks or follows D in sleep also passes.
+     - In every latch case D is set to the opposite value after EN falls, and the disturbing current is applied to the storage node as well as to Q. Both nodes must stay within 10 % of their rails.
+     - Not built yet (``todo:study:latch_retention_storage_node``).
+   * - 2
+     - Latch static power is averaged over input vectors that leave the stored bit open (the plan, sections Study and Budgets). With EN low, each D allows a stored 0 or a stored 1, and the two leak differently. A DC operating point of the closed loop can land on either state or on the metastable balance, where the loop conducts microamps. If one awake vector lands on the balance and the sleep vectors do not, static_active_nw reaches microwatts and sleep_ratio falls near 0, so the 0.7 limit of cfglat_sleepystack_sleep_ratio passes whatever the latch leaks asleep. The same wrong figure enters the switch ranking, for cfglat_base and sg13g2_dlhq_1 as well.
+     - Static power is averaged over D, EN and, with EN low, both stored values. Each state is written by a transient before its settled current is measured, and the bench fails if Q or the storage node is off its expected rail.
+     - Not built yet (``todo:study:latch_static_states``).
+   * - 3
+     - The ranking charges load leakage only to multiplexers that sleep (the plan, section Study). load_sleep_nw exists only while the cell sleeps, and the limits rows carry it for the sleep, zigzag and sleepy-stack muxes alone. The base, stack and kit muxes get no load figure, although their three inv_x1 loads leak too. For example, take a stack mux and a sleeping sleepy-stack mux that each leak 3 units, equal latches, and loads driven to a rail that leak 1 unit. The study gives 3 for the stack and 4 for the sleepy stack, so with the stack switch as reference the sleepy stack is rejected although the two are equal.
+     - The benches of the base, stack and kit muxes measure and print the standby static power of the same three loads, and the ranking adds the load figure to every switch.
+     - Not built yet (``todo:study:load_leakage_all_muxes``).
+   * - 4
+     - The zigzag model shows a working output in sleep states where the real output floats (the plan, section Views). The all-inputs-low condition is only in ``legal`` of the sign-off configuration, which a user's simulation never reads. With S1 = S0 = 0 and A0 = 1, raising SLEEP leaves X floating (the last stage's header and pull-down are both off), yet the Verilog model still gives X = 1.
+     - The Verilog model of mux4_zigzag_x2 makes X unknown while SLEEP is high and any data or select input is not low. The Liberty and the datasheet state the all-low condition.
+     - Not built yet (``todo:views:zigzag_sleep_unknown``).

@@ -1,0 +1,134 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use usher::cells;
+use usher::rules::Rules;
+use usher::write;
+
+const USAGE: &str = "usage: usher COMMAND [--rules FILE] [--out DIR] [ARGS]
+  rules [--get NAME]     check the template against the kit and print every derived value
+  cells                  list the library's cells
+  gds [CELL ...]         write build/gds/CELL.gds
+  lef [CELL ...]         write build/lef/CELL.lef and the site's LEF
+  area CELL              print the cell's boundary in database units: x0 y0 x1 y1";
+
+struct Args {
+    command: String,
+    rules: PathBuf,
+    out: Option<PathBuf>,
+    get: Option<String>,
+    rest: Vec<String>,
+}
+
+fn parse(mut argv: impl Iterator<Item = String>) -> Result<Args, String> {
+    let command = argv.next().ok_or_else(|| USAGE.to_string())?;
+    let mut args = Args {
+        command,
+        rules: PathBuf::from("tech/rules.toml"),
+        out: None,
+        get: None,
+        rest: Vec::new(),
+    };
+    while let Some(a) = argv.next() {
+        match a.as_str() {
+            "--rules" => args.rules = PathBuf::from(argv.next().ok_or("--rules needs a file")?),
+            "--out" => args.out = Some(PathBuf::from(argv.next().ok_or("--out needs a folder")?)),
+            "--get" => args.get = Some(argv.next().ok_or("--get needs a name")?),
+            s if s.starts_with("--") => return Err(format!("unknown option {s}\n{USAGE}")),
+            _ => args.rest.push(a),
+        }
+    }
+    Ok(args)
+}
+
+fn selected(rest: &[String]) -> Result<Vec<String>, String> {
+    if rest.is_empty() {
+        return Ok(cells::names().iter().map(|s| s.to_string()).collect());
+    }
+    for name in rest {
+        if cells::ports(name).is_none() {
+            return Err(format!("no cell named {name}; the library has {}", cells::names().join(", ")));
+        }
+    }
+    Ok(rest.to_vec())
+}
+
+fn run(args: Args) -> Result<(), String> {
+    let load = |file: &Path| Rules::load_checked(file).map_err(|e| e.to_string());
+    match args.command.as_str() {
+        "rules" => {
+            let rules = load(&args.rules)?;
+            let derived = rules.derived();
+            if let Some(name) = args.get {
+                let (_, value) = derived
+                    .iter()
+                    .find(|(k, _)| *k == name)
+                    .ok_or_else(|| format!("no derived value named {name}"))?;
+                println!("{value}");
+                return Ok(());
+            }
+            println!("rules {} with {}", rules.file.display(), rules.kit_json.display());
+            for check in rules.checks() {
+                println!("ok {check}");
+            }
+            for (key, value) in derived {
+                println!("{key} = {value}");
+            }
+            Ok(())
+        }
+        "cells" => {
+            for name in cells::names() {
+                println!("{name}");
+            }
+            Ok(())
+        }
+        "gds" => {
+            let rules = load(&args.rules)?;
+            let out = args.out.unwrap_or_else(|| PathBuf::from("build/gds"));
+            for name in selected(&args.rest)? {
+                let cell = cells::build(&rules, &name)?;
+                let path = out.join(format!("{name}.gds"));
+                write::write_gds(&rules, &cell, &path)?;
+                println!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        "lef" => {
+            let rules = load(&args.rules)?;
+            let out = args.out.unwrap_or_else(|| PathBuf::from("build/lef"));
+            for name in selected(&args.rest)? {
+                let cell = cells::build(&rules, &name)?;
+                let ports = cells::ports(&name).unwrap_or(&[]);
+                let text = write::lef_cell_text(&rules, &cell, ports)?;
+                let path = out.join(format!("{name}.lef"));
+                write::write_atomic(&path, text.as_bytes())?;
+                println!("wrote {}", path.display());
+            }
+            let site = out.join(format!("{}.lef", rules.template.site_name));
+            write::write_atomic(&site, write::lef_site_text(&rules)?.as_bytes())?;
+            println!("wrote {}", site.display());
+            Ok(())
+        }
+        "area" => {
+            let rules = load(&args.rules)?;
+            let [name] = args.rest.as_slice() else {
+                return Err(format!("area takes one cell\n{USAGE}"));
+            };
+            let cell = cells::build(&rules, name)?;
+            let b = cell.boundary();
+            println!("{} {} {} {}", b.x0, b.y0, b.x1, b.y1);
+            Ok(())
+        }
+        other => Err(format!("unknown command {other}\n{USAGE}")),
+    }
+}
+
+fn main() -> ExitCode {
+    match parse(std::env::args().skip(1)).and_then(run) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("usher: {}", message.trim_end());
+            ExitCode::FAILURE
+        }
+    }
+}

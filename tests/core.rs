@@ -1,0 +1,183 @@
+mod common;
+
+use common::*;
+use usher::cells;
+use usher::geom::{Cell, CellClass, Layer, Mos, MosKind, Rect};
+use usher::rules::Rules;
+use usher::write;
+
+fn rules() -> Rules {
+    Rules::load_checked(&rules_file()).unwrap()
+}
+
+fn contacts_per_column(width: i64) -> usize {
+    let rules = rules();
+    let mos = Mos::new(&rules, MosKind::Nmos, 500, 1000, width, 1).unwrap();
+    assert_eq!(mos.diffusions[0].len(), mos.diffusions[1].len());
+    mos.diffusions[0].len()
+}
+
+#[test]
+fn contact_count_steps_where_one_more_contact_fits() {
+    // n contacts of 0.16 at 0.18 with 0.07 enclosure need 0.34 n - 0.04 um
+    assert_eq!(contacts_per_column(635), 1);
+    assert_eq!(contacts_per_column(640), 2);
+    assert_eq!(contacts_per_column(975), 2);
+    assert_eq!(contacts_per_column(980), 3);
+}
+
+#[test]
+fn a_device_under_one_contact_is_refused() {
+    let rules = rules();
+    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 300, 1).is_ok());
+    let message = Mos::new(&rules, MosKind::Pmos, 500, 3000, 295, 1).unwrap_err();
+    assert!(message.contains("0.295"), "{message}");
+    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 302, 1).is_err(), "off the grid");
+    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 600, 0).is_err(), "no finger");
+}
+
+#[test]
+fn a_device_keeps_every_contact_inside_its_active_by_cnt_c() {
+    let rules = rules();
+    let enclosure = rules.rule("activ_enclosure_of_cont");
+    for fingers in [1, 2, 3] {
+        let mos = Mos::new(&rules, MosKind::Nmos, 465, 1260, 740, fingers).unwrap();
+        assert_eq!(mos.gates.len(), fingers);
+        assert_eq!(mos.diffusions.len(), fingers + 1);
+        for cut in mos.diffusions.iter().flatten() {
+            assert!(mos.activ.grow(-enclosure, -enclosure).contains(cut), "{cut:?} in {:?}", mos.activ);
+        }
+        for gate in &mos.gates {
+            assert_eq!(gate.width(), rules.template.gate_length);
+            assert_eq!(gate.y1 - mos.activ.y1, rules.rule("poly_endcap"));
+        }
+    }
+}
+
+#[test]
+fn gates_keep_cnt_f_from_diffusion_contacts() {
+    let rules = rules();
+    let mos = Mos::new(&rules, MosKind::Pmos, 465, 2620, 1120, 2).unwrap();
+    for gate in &mos.gates {
+        for cut in mos.diffusions.iter().flatten() {
+            let gap = (gate.x0 - cut.x1).max(cut.x0 - gate.x1);
+            assert!(gap >= rules.rule("activ_cont_space_to_poly"), "{gap}");
+        }
+    }
+}
+
+#[test]
+fn every_cell_is_on_the_grid_and_within_its_boundary() {
+    let rules = rules();
+    for name in cells::names() {
+        let cell = cells::build(&rules, name).unwrap();
+        cell.check_grid(rules.grid()).unwrap();
+        assert_eq!(cell.height, rules.row_height());
+        assert_eq!(cell.width % rules.template.site_width, 0);
+        for (layer, r) in &cell.shapes {
+            let reaches_out = r.x0 < 0 || r.x1 > cell.width || r.y0 < 0 || r.y1 > cell.height;
+            if reaches_out {
+                assert!(
+                    matches!(layer, Layer::Metal1 | Layer::NWell),
+                    "{name}: only the rails and NWell cross the edge, not {layer:?} {r:?}"
+                );
+            }
+        }
+    }
+}
+
+#[test]
+fn an_off_grid_shape_is_refused() {
+    let mut cell = Cell::new("probe", 480, 5040, CellClass::Core);
+    cell.add(Layer::Metal1, Rect::new(0, 0, 162, 300));
+    assert!(cell.check_grid(5).is_err());
+}
+
+#[test]
+fn inverter_devices_fit_their_regions() {
+    let rules = rules();
+    let cell = cells::build(&rules, "inv_x1").unwrap();
+    let activ = cell.shapes_on(Layer::Activ);
+    assert_eq!(activ.len(), 2);
+    let nmos = activ.iter().find(|r| r.y1 <= rules.nmos_top()).unwrap();
+    let pmos = activ.iter().find(|r| r.y0 >= rules.pmos_bottom()).unwrap();
+    assert_eq!(nmos.height(), 740);
+    assert_eq!(pmos.height(), 1120);
+    assert_eq!(cell.width, 3 * rules.template.site_width);
+}
+
+#[test]
+fn lef_reads_back_with_the_same_pins_and_size() {
+    let rules = rules();
+    let dir = scratch("lef");
+    let parse = |name: &str, text: &str| {
+        let path = dir.join(format!("{name}.lef"));
+        std::fs::write(&path, text).unwrap();
+        lef21::LefLibrary::open(&path).unwrap_or_else(|e| panic!("{name}: {e:?}\n{text}"))
+    };
+    for name in cells::names() {
+        let cell = cells::build(&rules, name).unwrap();
+        let ports = cells::ports(name).unwrap();
+        let text = write::lef_cell_text(&rules, &cell, ports).unwrap();
+        let lib = parse(name, &text);
+        let mac = &lib.macros[0];
+        assert_eq!(mac.name, name);
+        assert_eq!(mac.size, Some((write::dec(cell.width), write::dec(cell.height))));
+        let pins: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(pins, ports.to_vec());
+        for pin in &mac.pins {
+            let drawn = cell.pin(&pin.name).unwrap();
+            let count: usize = pin.ports.iter().flat_map(|p| &p.layers).map(|l| l.geometries.len()).sum();
+            assert_eq!(count, drawn.shapes.len(), "{name}/{}", pin.name);
+        }
+        assert_eq!(mac.site.as_deref(), Some("usher_site"));
+    }
+    let site = parse("site", &write::lef_site_text(&rules).unwrap());
+    assert_eq!(site.sites[0].size, (write::dec(480), write::dec(5040)));
+}
+
+#[test]
+fn lef_mending_drops_only_lef21s_stray_semicolons() {
+    let text = "VERSION 5.8 ; \nSITE s ; \n    CLASS CORE;\nEND s ; \nMACRO m ; \n    SITE s ;\nEND m \n";
+    let mended = write::mend_lef21(text);
+    assert_eq!(mended, "VERSION 5.8 ;\nSITE s\n    CLASS CORE ;\nEND s\nMACRO m\n    SITE s ;\nEND m\n");
+}
+
+#[test]
+fn a_port_without_a_pin_is_refused() {
+    let rules = rules();
+    let cell = cells::build(&rules, "inv_x1").unwrap();
+    assert!(write::lef_cell_text(&rules, &cell, &["A", "Z", "VDD", "VSS"]).is_err());
+    assert!(write::lef_cell_text(&rules, &cell, &["A", "Y", "VDD"]).is_err());
+}
+
+#[test]
+fn gds_reads_back_with_every_shape_and_label() {
+    let rules = rules();
+    let dir = scratch("gds");
+    for name in cells::names() {
+        let cell = cells::build(&rules, name).unwrap();
+        let path = dir.join(format!("{name}.gds"));
+        write::write_gds(&rules, &cell, &path).unwrap();
+        let lib = gds21::GdsLibrary::load(&path).unwrap();
+        assert_eq!(lib.structs.len(), 1);
+        assert_eq!(lib.structs[0].name, name);
+        let boundaries = lib.structs[0]
+            .elems
+            .iter()
+            .filter(|e| matches!(e, gds21::GdsElement::GdsBoundary(_)))
+            .count();
+        let pin_shapes: usize = cell.pins.iter().map(|p| p.shapes.len()).sum();
+        assert_eq!(boundaries, cell.shapes.len() + pin_shapes);
+        let texts = lib.structs[0]
+            .elems
+            .iter()
+            .filter(|e| matches!(e, gds21::GdsElement::GdsTextElem(_)))
+            .count();
+        assert_eq!(texts, cell.labels.len());
+        // the same cell twice gives the same bytes
+        let again = dir.join(format!("{name}-again.gds"));
+        write::write_gds(&rules, &cell, &again).unwrap();
+        assert_eq!(std::fs::read(&path).unwrap(), std::fs::read(&again).unwrap());
+    }
+}
