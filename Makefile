@@ -1,8 +1,5 @@
 USHER := target/release/usher
-SOURCES := Cargo.toml Cargo.lock tech/rules.toml $(shell find src -name '*.rs')
-CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/usher.toml | tr -d '",')
-GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
-LEF := $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/usher_site.lef
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 CARGO ?= cargo
 PYTHON_EXE ?= python3
 export PYTHON_EXE
@@ -16,10 +13,10 @@ $(USHER): $(SOURCES)
 	touch $@
 
 gds: $(USHER)
-	$(USHER) gds $(CELLS)
+	$(USHER) gds
 
 lef: $(USHER)
-	$(USHER) lef $(CELLS)
+	$(USHER) lef
 
 test: $(USHER)
 	$(CARGO) test --release --locked

@@ -281,14 +281,59 @@ pub fn activ_enclosure_of_cont(rules: &Rules) -> Nm {
     rules.rule("activ_enclosure_of_cont")
 }
 
+/// Rules of one cut layer: cut size and space, and the enclosure the cuts keep from the
+/// region's edges across (x) and along (y).
+#[derive(Clone, Copy, Debug)]
+pub struct CutRules {
+    pub size: Nm,
+    pub space: Nm,
+    pub enclosure_x: Nm,
+    pub enclosure_y: Nm,
+}
+
+/// The largest array of cuts that fits in `region`, centred in it, on the grid.
+pub fn cut_array(region: &Rect, cut: &CutRules, grid: Nm) -> Vec<Rect> {
+    let columns = cut_count(region.width(), cut.size, cut.space, cut.enclosure_x);
+    let rows = cut_count(region.height(), cut.size, cut.space, cut.enclosure_y);
+    let xs = cut_centres(region.centre_x(), columns, cut.size, cut.space, grid);
+    let ys = cut_centres(region.centre_y(), rows, cut.size, cut.space, grid);
+    let mut cuts = Vec::new();
+    for y in &ys {
+        for x in &xs {
+            cuts.push(Rect::centred(*x, *y, cut.size, cut.size));
+        }
+    }
+    cuts
+}
+
+/// Contacts in active, kept Cnt.c from every edge.
+pub fn activ_cuts(rules: &Rules) -> CutRules {
+    let c = ContactRules::from(rules);
+    CutRules {
+        size: c.size,
+        space: c.space,
+        enclosure_x: c.activ_enclosure,
+        enclosure_y: c.activ_enclosure,
+    }
+}
+
+/// Via1 cuts where Metal1 and Metal2 overlap, with the Metal1 endcap along y.
+pub fn via1_cuts(rules: &Rules) -> CutRules {
+    let side = rules.rule("metal1_enclosure_of_via1").max(rules.rule("metal2_enclosure_of_via1"));
+    let end = rules.rule("metal1_endcap_of_via1").max(rules.rule("metal2_endcap_of_via1"));
+    CutRules {
+        size: rules.rule("via1_size"),
+        space: rules.rule("via1_space"),
+        enclosure_x: side,
+        enclosure_y: end,
+    }
+}
+
 /// Contacts on active in a column at `x`, spread over the active's span from `y0` to `y1`.
 pub fn activ_contacts(rules: &Rules, x: Nm, y0: Nm, y1: Nm) -> Vec<Rect> {
     let c = ContactRules::from(rules);
-    let n = cut_count(y1 - y0, c.size, c.space, c.activ_enclosure);
-    cut_centres((y0 + y1) / 2, n, c.size, c.space, rules.grid())
-        .into_iter()
-        .map(|cy| Rect::centred(x, cy, c.size, c.size))
-        .collect()
+    let column = Rect::new(x - c.size / 2 - c.activ_enclosure, y0, x + c.size / 2 + c.activ_enclosure, y1);
+    cut_array(&column, &activ_cuts(rules), rules.grid())
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -302,6 +347,7 @@ pub enum MosKind {
 pub struct Mos {
     pub kind: MosKind,
     pub width: Nm,
+    pub length: Nm,
     pub fingers: usize,
     pub activ: Rect,
     pub gates: Vec<Rect>,
@@ -310,21 +356,24 @@ pub struct Mos {
 }
 
 impl Mos {
-    /// Distance from a diffusion contact's centre to the next gate's centre.
-    pub fn contact_to_gate(rules: &Rules) -> Nm {
-        rules.rule("cont_size") / 2
-            + rules.rule("activ_cont_space_to_poly")
-            + rules.template.gate_length / 2
+    /// Pitch of the contact columns on either side of a gate, so also of gates that share a
+    /// contacted diffusion between them.
+    pub fn gate_pitch(rules: &Rules, length: Nm) -> Nm {
+        rules.rule("cont_size") + 2 * rules.rule("activ_cont_space_to_poly") + length
     }
 
-    /// Pitch of gates that share a contacted diffusion between them.
-    pub fn gate_pitch(rules: &Rules) -> Nm {
-        2 * Mos::contact_to_gate(rules)
-    }
-
-    /// Draws a device whose first diffusion contact column is centred at `x` and whose active
-    /// spans `y0` to `y0 + width`. Refuses a width under one contact with its enclosures.
-    pub fn new(rules: &Rules, kind: MosKind, x: Nm, y0: Nm, width: Nm, fingers: usize) -> Result<Mos, String> {
+    /// Draws a device of `fingers` gates, each `width` wide and `length` long, whose first
+    /// diffusion contact column is centred at `x` and whose active spans `y0` to `y0 + width`.
+    /// Refuses a width under one contact with its enclosures and a length under Gat.a.
+    pub fn new(
+        rules: &Rules,
+        kind: MosKind,
+        x: Nm,
+        y0: Nm,
+        width: Nm,
+        length: Nm,
+        fingers: usize,
+    ) -> Result<Mos, String> {
         let c = ContactRules::from(rules);
         if width < c.activ_for(1) {
             return Err(format!(
@@ -337,11 +386,18 @@ impl Mos {
         if fingers == 0 {
             return Err("a device needs at least one finger".into());
         }
-        if width % rules.grid() != 0 || x % rules.grid() != 0 || y0 % rules.grid() != 0 {
+        if length < rules.rule("poly_width") {
+            return Err(format!(
+                "a gate length of {} um is under {} ({} um)",
+                um(length),
+                rules.kit_rule("poly_width"),
+                um(rules.rule("poly_width"))
+            ));
+        }
+        if [width, length, x, y0].iter().any(|v| v % rules.grid() != 0) {
             return Err(format!("a {:?} at {} um is off the grid", kind, um(x)));
         }
-        let pitch = Mos::gate_pitch(rules);
-        let half_gate = rules.template.gate_length / 2;
+        let pitch = Mos::gate_pitch(rules, length);
         let y1 = y0 + width;
         let endcap = rules.rule("poly_endcap");
         let mut gates = Vec::new();
@@ -350,8 +406,8 @@ impl Mos {
             let cx = x + pitch * i as Nm;
             diffusions.push(activ_contacts(rules, cx, y0, y1));
             if i < fingers {
-                let gx = cx + Mos::contact_to_gate(rules);
-                gates.push(Rect::new(gx - half_gate, y0 - endcap, gx - half_gate + rules.template.gate_length, y1 + endcap));
+                let left = cx + c.size / 2 + rules.rule("activ_cont_space_to_poly");
+                gates.push(Rect::new(left, y0 - endcap, left + length, y1 + endcap));
             }
         }
         let last = x + pitch * fingers as Nm;
@@ -364,6 +420,7 @@ impl Mos {
         Ok(Mos {
             kind,
             width,
+            length,
             fingers,
             activ,
             gates,
@@ -394,20 +451,6 @@ pub fn poly_contact(rules: &Rules, x: Nm, y: Nm) -> (Rect, Rect) {
     let c = ContactRules::from(rules);
     let cut = Rect::centred(x, y, c.size, c.size);
     (cut, cut.grow(c.poly_enclosure, c.poly_enclosure))
-}
-
-/// A Via1 cut with its Metal1 and Metal2 pads, the endcaps along `horizontal`.
-pub fn via1(rules: &Rules, x: Nm, y: Nm, horizontal: bool) -> (Rect, Rect, Rect) {
-    let size = rules.rule("via1_size");
-    let cut = Rect::centred(x, y, size, size);
-    let (m1_side, m1_end) = (rules.rule("metal1_enclosure_of_via1"), rules.rule("metal1_endcap_of_via1"));
-    let (m2_side, m2_end) = (rules.rule("metal2_enclosure_of_via1"), rules.rule("metal2_endcap_of_via1"));
-    let (m1, m2) = if horizontal {
-        (cut.grow(m1_end, m1_side), cut.grow(m2_end, m2_side))
-    } else {
-        (cut.grow(m1_side, m1_end), cut.grow(m2_side, m2_end))
-    };
-    (cut, m1, m2)
 }
 
 /// The template's rails, NWell, pSD band and boundary, which every cell carries.

@@ -18,19 +18,27 @@ fn bbox_area(gds: &Path) -> Output {
         .expect("the KLayout script runs")
 }
 
+fn usher(args: &[&str]) -> String {
+    let output = Command::new(env!("CARGO_BIN_EXE_usher"))
+        .args(args)
+        .current_dir(project())
+        .output()
+        .expect("usher runs");
+    assert!(output.status.success(), "usher {args:?}: {}", String::from_utf8_lossy(&output.stderr));
+    String::from_utf8_lossy(&output.stdout).trim().to_string()
+}
+
 #[test]
 fn klayout_and_the_geometry_core_agree_on_every_cell() {
-    let rules = Rules::load_checked(&rules_file()).unwrap();
     let dir = scratch("area");
+    usher(&["gds", "--out", dir.to_str().unwrap()]);
     for name in cells::names() {
-        let cell = cells::build(&rules, name).unwrap();
-        let path = dir.join(format!("{name}.gds"));
-        write::write_gds(&rules, &cell, &path).unwrap();
-        let output = bbox_area(&path);
+        let output = bbox_area(&dir.join(format!("{name}.gds")));
         assert!(output.status.success(), "{name}: {}", String::from_utf8_lossy(&output.stderr));
-        let b = cell.boundary();
-        let expected = format!("{} {} {} {}", b.x0, b.y0, b.x1, b.y1);
-        assert_eq!(String::from_utf8_lossy(&output.stdout).trim(), expected, "{name}");
+        let ours = usher(&["area", name]);
+        assert_eq!(String::from_utf8_lossy(&output.stdout).trim(), ours, "{name}");
+        let numbers: Vec<i64> = ours.split(' ').map(|v| v.parse().unwrap()).collect();
+        assert!(numbers[2] > numbers[0] && numbers[3] > numbers[1], "{name}: {ours}");
     }
 }
 

@@ -2,7 +2,7 @@ mod common;
 
 use common::*;
 use usher::cells;
-use usher::geom::{Cell, CellClass, Layer, Mos, MosKind, Rect};
+use usher::geom::{Cell, CellClass, Layer, Mos, MosKind, Rect, cut_array, via1_cuts};
 use usher::rules::Rules;
 use usher::write;
 
@@ -12,7 +12,7 @@ fn rules() -> Rules {
 
 fn contacts_per_column(width: i64) -> usize {
     let rules = rules();
-    let mos = Mos::new(&rules, MosKind::Nmos, 500, 1000, width, 1).unwrap();
+    let mos = Mos::new(&rules, MosKind::Nmos, 500, 1000, width, 130, 1).unwrap();
     assert_eq!(mos.diffusions[0].len(), mos.diffusions[1].len());
     mos.diffusions[0].len()
 }
@@ -29,11 +29,37 @@ fn contact_count_steps_where_one_more_contact_fits() {
 #[test]
 fn a_device_under_one_contact_is_refused() {
     let rules = rules();
-    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 300, 1).is_ok());
-    let message = Mos::new(&rules, MosKind::Pmos, 500, 3000, 295, 1).unwrap_err();
+    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 300, 130, 1).is_ok());
+    let message = Mos::new(&rules, MosKind::Pmos, 500, 3000, 295, 130, 1).unwrap_err();
     assert!(message.contains("0.295"), "{message}");
-    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 302, 1).is_err(), "off the grid");
-    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 600, 0).is_err(), "no finger");
+    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 302, 130, 1).is_err(), "off the grid");
+    assert!(Mos::new(&rules, MosKind::Pmos, 500, 3000, 600, 130, 0).is_err(), "no finger");
+}
+
+#[test]
+fn a_gate_length_under_gat_a_is_refused() {
+    let rules = rules();
+    assert!(Mos::new(&rules, MosKind::Nmos, 500, 1000, 600, 130, 1).is_ok());
+    let message = Mos::new(&rules, MosKind::Nmos, 500, 1000, 600, 125, 1).unwrap_err();
+    assert!(message.contains("Gat_a"), "{message}");
+}
+
+#[test]
+fn a_longer_gate_keeps_every_shape_on_the_grid_and_cnt_f_clear() {
+    let rules = rules();
+    for length in [130, 135, 200] {
+        let mos = Mos::new(&rules, MosKind::Nmos, 500, 1000, 600, length, 3).unwrap();
+        let mut cell = Cell::new("probe", 4800, 5040, CellClass::Core);
+        mos.draw(&mut cell);
+        cell.check_grid(rules.grid()).unwrap();
+        for gate in &mos.gates {
+            assert_eq!(gate.width(), length);
+            for cut in mos.diffusions.iter().flatten() {
+                let gap = (gate.x0 - cut.x1).max(cut.x0 - gate.x1);
+                assert!(gap >= rules.rule("activ_cont_space_to_poly"), "{length}: {gap}");
+            }
+        }
+    }
 }
 
 #[test]
@@ -41,14 +67,14 @@ fn a_device_keeps_every_contact_inside_its_active_by_cnt_c() {
     let rules = rules();
     let enclosure = rules.rule("activ_enclosure_of_cont");
     for fingers in [1, 2, 3] {
-        let mos = Mos::new(&rules, MosKind::Nmos, 465, 1260, 740, fingers).unwrap();
+        let mos = Mos::new(&rules, MosKind::Nmos, 465, 1260, 740, 130, fingers).unwrap();
         assert_eq!(mos.gates.len(), fingers);
         assert_eq!(mos.diffusions.len(), fingers + 1);
         for cut in mos.diffusions.iter().flatten() {
             assert!(mos.activ.grow(-enclosure, -enclosure).contains(cut), "{cut:?} in {:?}", mos.activ);
         }
         for gate in &mos.gates {
-            assert_eq!(gate.width(), rules.template.gate_length);
+            assert_eq!(gate.width(), 130);
             assert_eq!(gate.y1 - mos.activ.y1, rules.rule("poly_endcap"));
         }
     }
@@ -57,7 +83,7 @@ fn a_device_keeps_every_contact_inside_its_active_by_cnt_c() {
 #[test]
 fn gates_keep_cnt_f_from_diffusion_contacts() {
     let rules = rules();
-    let mos = Mos::new(&rules, MosKind::Pmos, 465, 2620, 1120, 2).unwrap();
+    let mos = Mos::new(&rules, MosKind::Pmos, 465, 2620, 1120, 130, 2).unwrap();
     for gate in &mos.gates {
         for cut in mos.diffusions.iter().flatten() {
             let gap = (gate.x0 - cut.x1).max(cut.x0 - gate.x1);
@@ -83,6 +109,25 @@ fn every_cell_is_on_the_grid_and_within_its_boundary() {
                 );
             }
         }
+    }
+}
+
+#[test]
+fn via1_arrays_grow_by_one_cut_where_one_more_fits() {
+    // 0.19 cuts at 0.22 with 0.01 across and 0.05 along: 1 across needs 0.21, 2 need 0.62
+    let rules = rules();
+    let cuts = via1_cuts(&rules);
+    let count = |w: i64, h: i64| cut_array(&Rect::new(0, 0, w, h), &cuts, rules.grid()).len();
+    assert_eq!(count(205, 290), 0);
+    assert_eq!(count(210, 285), 0);
+    assert_eq!(count(210, 290), 1);
+    assert_eq!(count(615, 290), 1);
+    assert_eq!(count(620, 290), 2);
+    assert_eq!(count(620, 695), 2);
+    assert_eq!(count(620, 700), 4);
+    for cut in cut_array(&Rect::new(0, 0, 620, 700), &cuts, rules.grid()) {
+        assert_eq!(cut.width(), 190);
+        assert!(Rect::new(10, 50, 610, 650).contains(&cut), "{cut:?}");
     }
 }
 

@@ -7,10 +7,11 @@ pub fn inverter(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, Strin
     let grid = rules.grid();
     let site = rules.template.site_width;
     let height = rules.row_height();
-    let to_gate = Mos::contact_to_gate(rules);
+    let length = rules.template.gate_length;
+    let pitch = Mos::gate_pitch(rules, length);
 
     // SITES
-    let activ_width = 2 * to_gate + c.size + 2 * c.activ_enclosure;
+    let activ_width = pitch + c.size + 2 * c.activ_enclosure;
     let side = rules
         .rule("psd_enclosure_of_pactiv_in_nwell")
         .max(rules.half_space("activ_space"));
@@ -36,8 +37,8 @@ pub fn inverter(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, Strin
             um(rules.pmos_top() - rules.pmos_bottom())
         ));
     }
-    let nmos = Mos::new(rules, MosKind::Nmos, source_x, nmos_y0, wn, 1)?;
-    let pmos = Mos::new(rules, MosKind::Pmos, source_x, rules.pmos_bottom(), wp, 1)?;
+    let nmos = Mos::new(rules, MosKind::Nmos, source_x, nmos_y0, wn, length, 1)?;
+    let pmos = Mos::new(rules, MosKind::Pmos, source_x, rules.pmos_bottom(), wp, length, 1)?;
 
     let mut cell = Cell::new(name, width, height, CellClass::Core);
     geom::template_frame(rules, &mut cell);

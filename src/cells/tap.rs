@@ -1,14 +1,8 @@
-use crate::geom::{self, Cell, CellClass, ContactRules, Layer, Rect, cut_centres, cut_count};
+use crate::geom::{self, Cell, CellClass, ContactRules, Layer, Rect, activ_cuts, cut_array};
 use crate::rules::{Nm, Rules};
 
-/// A row of contacts along x, centred in `activ`.
 fn tie_contacts(rules: &Rules, activ: &Rect) -> Vec<Rect> {
-    let c = ContactRules::from(rules);
-    let n = cut_count(activ.width(), c.size, c.space, c.activ_enclosure);
-    cut_centres(activ.centre_x(), n, c.size, c.space, rules.grid())
-        .into_iter()
-        .map(|x| Rect::centred(x, activ.centre_y(), c.size, c.size))
-        .collect()
+    cut_array(activ, &activ_cuts(rules), rules.grid())
 }
 
 fn covering_metal(rules: &Rules, cuts: &[Rect]) -> Rect {
