@@ -14,7 +14,6 @@ pub enum Layer {
 }
 
 impl Layer {
-    /// The layer's key in the rules file's [layers] table.
     pub fn key(self) -> &'static str {
         match self {
             Layer::Activ => "Activ",
@@ -29,7 +28,6 @@ impl Layer {
         }
     }
 
-    /// The routing layer's name in the kit's technology LEF.
     pub fn lef_name(self) -> Option<&'static str> {
         match self {
             Layer::Metal1 => Some("Metal1"),
@@ -52,7 +50,6 @@ pub struct Rect {
 }
 
 impl Rect {
-    /// A rectangle from any two corners.
     pub fn new(xa: Nm, ya: Nm, xb: Nm, yb: Nm) -> Rect {
         Rect {
             x0: xa.min(xb),
@@ -141,7 +138,6 @@ pub enum CellClass {
     Spacer,
 }
 
-/// One drawn cell: shapes on kit layers, pins, labels and its boundary.
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
@@ -238,7 +234,6 @@ pub fn cut_count(length: Nm, size: Nm, space: Nm, enclosure: Nm) -> usize {
     (1 + (room - size) / (size + space)) as usize
 }
 
-/// Centres of `count` cuts, centred on `centre`, on the grid.
 pub fn cut_centres(centre: Nm, count: usize, size: Nm, space: Nm, grid: Nm) -> Vec<Nm> {
     if count == 0 {
         return Vec::new();
@@ -249,7 +244,6 @@ pub fn cut_centres(centre: Nm, count: usize, size: Nm, space: Nm, grid: Nm) -> V
     (0..count).map(|i| first + pitch * i as Nm).collect()
 }
 
-/// Contact rules used by every drawing function.
 pub struct ContactRules {
     pub size: Nm,
     pub space: Nm,
@@ -269,7 +263,6 @@ impl ContactRules {
         }
     }
 
-    /// The narrowest active that holds `count` contacts across it.
     pub fn activ_for(&self, count: usize) -> Nm {
         let n = count as Nm;
         n * self.size + (n - 1) * self.space + 2 * self.activ_enclosure
@@ -291,7 +284,6 @@ pub struct CutRules {
     pub enclosure_y: Nm,
 }
 
-/// The largest array of cuts that fits in `region`, centred in it, on the grid.
 pub fn cut_array(region: &Rect, cut: &CutRules, grid: Nm) -> Vec<Rect> {
     let columns = cut_count(region.width(), cut.size, cut.space, cut.enclosure_x);
     let rows = cut_count(region.height(), cut.size, cut.space, cut.enclosure_y);
@@ -306,7 +298,6 @@ pub fn cut_array(region: &Rect, cut: &CutRules, grid: Nm) -> Vec<Rect> {
     cuts
 }
 
-/// Contacts in active, kept Cnt.c from every edge.
 pub fn activ_cuts(rules: &Rules) -> CutRules {
     let c = ContactRules::from(rules);
     CutRules {
@@ -329,7 +320,6 @@ pub fn via1_cuts(rules: &Rules) -> CutRules {
     }
 }
 
-/// Contacts on active in a column at `x`, spread over the active's span from `y0` to `y1`.
 pub fn activ_contacts(rules: &Rules, x: Nm, y0: Nm, y1: Nm) -> Vec<Rect> {
     let c = ContactRules::from(rules);
     let column = Rect::new(x - c.size / 2 - c.activ_enclosure, y0, x + c.size / 2 + c.activ_enclosure, y1);
@@ -342,7 +332,6 @@ pub enum MosKind {
     Pmos,
 }
 
-/// One transistor row: `fingers` gates sharing diffusion, each `width` wide.
 #[derive(Clone, Debug)]
 pub struct Mos {
     pub kind: MosKind,
@@ -351,7 +340,6 @@ pub struct Mos {
     pub fingers: usize,
     pub activ: Rect,
     pub gates: Vec<Rect>,
-    /// Contact columns on diffusion, left to right, one more than the fingers.
     pub diffusions: Vec<Vec<Rect>>,
 }
 
@@ -362,9 +350,7 @@ impl Mos {
         rules.rule("cont_size") + 2 * rules.rule("activ_cont_space_to_poly") + length
     }
 
-    /// Draws a device of `fingers` gates, each `width` wide and `length` long, whose first
-    /// diffusion contact column is centred at `x` and whose active spans `y0` to `y0 + width`.
-    /// Refuses a width under one contact with its enclosures and a length under Gat.a.
+    /// The first diffusion contact column is centred at `x`, and the active spans `y0` to `y0 + width`.
     pub fn new(
         rules: &Rules,
         kind: MosKind,
@@ -436,7 +422,6 @@ impl Mos {
         }
     }
 
-    /// Metal1 over one diffusion column, with the endcap enclosure above and below its contacts.
     pub fn column_metal(&self, rules: &Rules, index: usize) -> Rect {
         let column = &self.diffusions[index];
         let endcap = rules.rule("metal1_endcap_of_cont");
@@ -446,7 +431,6 @@ impl Mos {
     }
 }
 
-/// A contact on poly with its poly pad, centred at (x, y).
 pub fn poly_contact(rules: &Rules, x: Nm, y: Nm) -> (Rect, Rect) {
     let c = ContactRules::from(rules);
     let cut = Rect::centred(x, y, c.size, c.size);
@@ -471,7 +455,6 @@ pub fn psd_band(rules: &Rules, cell: &mut Cell, top: Nm) {
     cell.add(Layer::PSd, Rect::new(0, rules.template.psd_bottom, w, top));
 }
 
-/// The VDD and VSS rails as pins, with any extra Metal1 of each net given.
 pub fn rails(rules: &Rules, cell: &mut Cell, vdd_extra: &[Rect], vss_extra: &[Rect]) {
     let half = rules.template.rail_width / 2;
     let w = cell.width;

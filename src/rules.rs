@@ -164,7 +164,6 @@ struct TemplateSection {
     dbu_per_um: u32,
 }
 
-/// The template in nanometres.
 #[derive(Clone, Debug)]
 pub struct Template {
     pub track_pitch: Nm,
@@ -186,7 +185,6 @@ pub struct Template {
     pub dbu_per_um: u32,
 }
 
-/// One comparison of a template value against kit rules.
 #[derive(Clone, Debug)]
 pub struct Check {
     pub key: &'static str,
@@ -253,7 +251,6 @@ fn ceil_grid(value: Nm, grid: Nm) -> Nm {
 }
 
 impl Rules {
-    /// Reads the rules file and the kit's rule values under $PDK_ROOT.
     pub fn load(file: &Path) -> Result<Rules, RulesError> {
         let root = std::env::var_os("PDK_ROOT")
             .filter(|v| !v.is_empty())
@@ -420,7 +417,6 @@ impl Rules {
         })
     }
 
-    /// The value of a rule by the core's name for it, in nanometres.
     pub fn rule(&self, key: &str) -> Nm {
         match self.values.get(key) {
             Some(v) => *v,
@@ -428,7 +424,6 @@ impl Rules {
         }
     }
 
-    /// The kit's name for a rule of the core.
     pub fn kit_rule(&self, key: &str) -> &str {
         &self.names[key]
     }
@@ -495,7 +490,6 @@ impl Rules {
         (sites * site) as Nm
     }
 
-    /// Highest top edge of NMOS active, kept from the NWell and from the pSD band.
     pub fn nmos_top(&self) -> Nm {
         let t = &self.template;
         (t.nwell_bottom - self.rule("nwell_space_to_nactiv"))
@@ -508,7 +502,6 @@ impl Rules {
         self.half_space("activ_space")
     }
 
-    /// Lowest bottom edge of PMOS active inside the NWell and pSD band.
     pub fn pmos_bottom(&self) -> Nm {
         let t = &self.template;
         (t.nwell_bottom + self.rule("nwell_enclosure_of_pactiv"))
@@ -516,7 +509,6 @@ impl Rules {
             .max(t.psd_bottom + self.rule("psd_enclosure_of_pactiv_in_nwell"))
     }
 
-    /// Highest top edge of PMOS active under the pSD band's top.
     pub fn pmos_top(&self) -> Nm {
         self.psd_top() - self.rule("psd_enclosure_of_pgate").max(self.rule("psd_enclosure_of_pactiv_in_nwell"))
     }
@@ -529,7 +521,6 @@ impl Rules {
         self.row_height() + self.template.nwell_over_top
     }
 
-    /// Every comparison of the template against the kit.
     pub fn checks(&self) -> Vec<Check> {
         let t = &self.template;
         let row = self.row_height();
@@ -706,7 +697,6 @@ impl Rules {
         }
     }
 
-    /// Every derived value, in the order `usher rules` prints them.
     pub fn derived(&self) -> Vec<(&'static str, String)> {
         let t = &self.template;
         let free: Vec<String> = (t.first_free_track..=t.last_free_track)

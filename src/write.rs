@@ -118,7 +118,6 @@ fn lef_rect(r: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
 }
 
-/// Groups shapes by routing layer, in the order the layers first appear.
 fn layer_geometries(shapes: &[(Layer, Rect)]) -> Vec<LefLayerGeometries> {
     let mut out: Vec<LefLayerGeometries> = Vec::new();
     for (layer, rect) in shapes {

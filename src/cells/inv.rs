@@ -1,7 +1,6 @@
 use crate::geom::{self, Cell, CellClass, ContactRules, Direction, Layer, Mos, MosKind, PinUse, Rect};
 use crate::rules::{Nm, Rules, um};
 
-/// An inverter with one NMOS of `wn` and one PMOS of `wp`, gates on one poly line.
 pub fn inverter(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, String> {
     let c = ContactRules::from(rules);
     let grid = rules.grid();

@@ -11,7 +11,6 @@ fn covering_metal(rules: &Rules, cuts: &[Rect]) -> Rect {
     all.grow(endcap, endcap)
 }
 
-/// The well tap: a substrate tie to VSS and an NWell tie to VDD, two sites wide.
 pub fn tap(rules: &Rules) -> Result<Cell, String> {
     let c = ContactRules::from(rules);
     let width = rules.tap_width();
