@@ -63,7 +63,7 @@ Findings
      - medium
      - The characteriser writes verilog/CELL.v from cells/CELL/CELL.v. Datasheets are made before sign-off from the Liberty, area and function. Both are [[rebuilt]] rows.
      - Check rebuilt of ``signoff run``.
-     - The Verilog views and datasheets it compares are not built yet (``todo:characteriser``, ``todo:views:datasheets``).
+     - The Verilog views and datasheets it compares are not built yet (``todo:views:verilog``, ``todo:views:datasheets``).
    * - 9
      - Static power taken from the supply alone misses the gate current through the SLEEP_B driver of an awake sleepy-stack mux (about 140 pA at 25 C) and through every input.
      - medium

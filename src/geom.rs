@@ -249,7 +249,6 @@ pub struct ContactRules {
     pub space: Nm,
     pub activ_enclosure: Nm,
     pub poly_enclosure: Nm,
-    pub metal_endcap: Nm,
 }
 
 impl ContactRules {
@@ -259,7 +258,6 @@ impl ContactRules {
             space: rules.rule("cont_space"),
             activ_enclosure: activ_enclosure_of_cont(rules),
             poly_enclosure: rules.rule("poly_enclosure_of_cont"),
-            metal_endcap: rules.rule("metal1_endcap_of_cont"),
         }
     }
 
@@ -437,7 +435,7 @@ pub fn poly_contact(rules: &Rules, x: Nm, y: Nm) -> (Rect, Rect) {
     (cut, cut.grow(c.poly_enclosure, c.poly_enclosure))
 }
 
-/// The template's rails, NWell, pSD band and boundary, which every cell carries.
+/// The template's NWell and the cell boundary; the pSD band and rails are drawn by their own calls.
 pub fn template_frame(rules: &Rules, cell: &mut Cell) {
     let t = &rules.template;
     let w = cell.width;

@@ -234,3 +234,10 @@ fn a_kit_value_that_is_no_number_is_refused() {
     let message = Rules::load_with_root(&path, &pdk_root()).unwrap_err().to_string();
     assert!(message.contains("LBE_h") && message.contains("not a number"), "{message}");
 }
+
+#[test]
+fn rail_space_takes_the_wide_metal_rule_only_past_its_width() {
+    // M1.e applies to lines wider than 0.30 um: 0.30 keeps M1.b (0.18), 0.31 takes M1.e (0.22)
+    assert_eq!(template_with("rail_width", "0.3").rail_space(), 180);
+    assert_eq!(template_with("rail_width", "0.31").rail_space(), 220);
+}
