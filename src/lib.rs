@@ -1,4 +1,6 @@
 pub mod cells;
+pub mod circuit;
+pub mod compile;
 pub mod geom;
 pub mod rules;
 pub mod write;

@@ -1,13 +1,19 @@
+use crate::circuit::Topology;
+use crate::compile;
 use crate::geom::Cell;
 use crate::rules::Rules;
 
+pub mod cfglat;
 pub mod inv;
+pub mod mux4;
 pub mod tap;
 
 /// Every cell of the library with its ports in the schematic's .subckt order.
 pub const CELLS: &[(&str, &[&str])] = &[
     ("inv_x1", &["A", "Y", "VDD", "VSS"]),
     ("tap", &["VDD", "VSS"]),
+    ("mux4_base_x2", &["A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"]),
+    ("cfglat_base", &["D", "EN", "Q", "VDD", "VSS"]),
 ];
 
 pub fn ports(name: &str) -> Option<&'static [&'static str]> {
@@ -22,6 +28,8 @@ pub fn build(rules: &Rules, name: &str) -> Result<Cell, String> {
     let cell = match name {
         "inv_x1" => inv::inverter(rules, "inv_x1", 740, 1120)?,
         "tap" => tap::tap(rules)?,
+        "mux4_base_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Base))?,
+        "cfglat_base" => compile::compile(rules, &cfglat::circuit(name, Topology::Base))?,
         _ => return Err(format!("no cell named {name}; the library has {}", names().join(", "))),
     };
     cell.check_grid(rules.grid())?;

@@ -1,0 +1,596 @@
+use std::collections::BTreeMap;
+
+use crate::circuit::{self, Circuit, Kind};
+use crate::geom::{self, Cell, CellClass, ContactRules, Direction, Layer, PinUse, Rect};
+use crate::rules::{Nm, Rules, um};
+
+pub mod channel;
+pub mod rows;
+
+use channel::{Link, Net, Pin, PinKind};
+use rows::{GateSlot, Row, Rows};
+
+/// The numbers of a compiled row cell, all derived from the rules.
+#[derive(Clone, Debug)]
+pub struct Frame {
+    pub half: Nm,
+    pub first: Nm,
+    pub length: Nm,
+    pub n_bottom: Nm,
+    pub p_top: Nm,
+    pub n_room: Nm,
+    pub p_room: Nm,
+    pub strap_floor: Nm,
+    pub strap_ceiling: Nm,
+    pub trunk_width: Nm,
+    pub track_pitch: Nm,
+    pub trunk_end: Nm,
+    pub via: Nm,
+    pub via_pad_long: Nm,
+    pub via_pad_short: Nm,
+    pub metal2_half: Nm,
+    pub metal2_end: Nm,
+    pub metal2_least: Nm,
+    pub strap_least: Nm,
+    pub trunk_least: Nm,
+    pub poly_pad: Nm,
+    pub poly_clear: Nm,
+    pub endcap: Nm,
+}
+
+fn least_length(rules: &Rules, area_key: &str, width: Nm) -> Nm {
+    // Area rules are read as um2 times 1000, so times 1000 again gives nm2.
+    let area = rules.rule(area_key) * 1000;
+    rules.ceil((area + width - 1) / width)
+}
+
+impl Frame {
+    pub fn new(rules: &Rules) -> Result<Frame, String> {
+        let c = ContactRules::from(rules);
+        let length = rules.template.gate_length;
+        let half = c.size / 2 + rules.rule("activ_cont_space_to_poly") + length / 2;
+        let end_reach = c.size / 2 + c.activ_enclosure;
+        let rail_half = rules.template.rail_width / 2;
+        let height = rules.row_height();
+        let metal1_space = rules.rule("metal1_space");
+        let endcap_m1 = rules.rule("metal1_endcap_of_cont");
+        let strap_floor = rail_half + rules.rail_space();
+        let strap_ceiling = height - rail_half - rules.rail_space();
+        let n_bottom = rules.ceil(strap_floor + endcap_m1 - c.activ_enclosure).max(rules.nmos_bottom());
+        let p_top = (strap_ceiling - endcap_m1 + c.activ_enclosure).min(rules.pmos_top());
+        let p_top = p_top - p_top.rem_euclid(rules.grid());
+        let via = rules.rule("via1_size");
+        let trunk_width = via + 2 * rules.rule("metal1_enclosure_of_via1");
+        let via_pad_long = via / 2 + rules.rule("metal1_endcap_of_via1");
+        let metal2_width = rules.rule("metal2_width").max(via + 2 * rules.rule("metal2_enclosure_of_via1"));
+        let poly_pad = c.size + 2 * c.poly_enclosure;
+        let frame = Frame {
+            half,
+            first: rules.half_space("activ_space") + end_reach,
+            length,
+            n_bottom,
+            p_top,
+            n_room: rules.nmos_top() - n_bottom,
+            p_room: p_top - rules.pmos_bottom(),
+            strap_floor,
+            strap_ceiling,
+            trunk_width,
+            track_pitch: trunk_width + metal1_space,
+            trunk_end: via_pad_long.max(c.size / 2 + endcap_m1),
+            via,
+            via_pad_long,
+            via_pad_short: trunk_width / 2,
+            metal2_half: metal2_width / 2,
+            metal2_end: via / 2 + rules.rule("metal2_endcap_of_via1"),
+            metal2_least: least_length(rules, "metal2_area", metal2_width),
+            strap_least: least_length(rules, "metal1_area", c.size),
+            trunk_least: least_length(rules, "metal1_area", trunk_width),
+            poly_pad,
+            poly_clear: (rules.rule("poly_cont_space_to_activ") + c.size / 2)
+                .max(rules.rule("poly_space_to_activ") + poly_pad / 2),
+            endcap: rules.rule("poly_endcap"),
+        };
+        frame.check(rules)?;
+        Ok(frame)
+    }
+
+    /// The slot pitch must keep the rules that hold between neighbouring slots.
+    fn check(&self, rules: &Rules) -> Result<(), String> {
+        let c = ContactRules::from(rules);
+        let pitch = 2 * self.half;
+        let checks = [
+            (pitch - 2 * (c.size / 2 + c.activ_enclosure), "activ_space", "actives either side of a break"),
+            (pitch - self.poly_pad, "poly_space", "poly pads of neighbouring columns"),
+            (pitch - self.length / 2 - self.poly_pad / 2, "poly_space", "a poly pad and the next column's gate"),
+            (pitch - 2 * self.metal2_half, "metal2_space", "Metal2 of neighbouring slots"),
+            (pitch - 2 * self.trunk_end, "metal1_space", "trunks that end and start one slot apart"),
+            (self.track_pitch - self.trunk_width, "metal1_space", "trunks on neighbouring tracks"),
+        ];
+        for (value, key, what) in checks {
+            if value < rules.rule(key) {
+                return Err(format!(
+                    "the slot pitch of {} um leaves {} um between {what}, under {} ({} um)",
+                    um(pitch),
+                    um(value),
+                    rules.kit_rule(key),
+                    um(rules.rule(key))
+                ));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn x(&self, h: usize) -> Nm {
+        self.first + self.half * h as Nm
+    }
+}
+
+/// Whether a node needs a contact: every supply, port and gate input, and any node whose
+/// diffusion lies in more than one piece.
+fn contacted(circuit: &Circuit, rows: &Rows, node: &str) -> bool {
+    Circuit::is_supply(node) || circuit.is_port(node) || circuit.drives_a_gate(node) || pieces(rows, node) > 1
+}
+
+fn pieces(rows: &Rows, node: &str) -> usize {
+    let mut count = 0;
+    for row in [&rows.n, &rows.p] {
+        for k in 0..row.nodes.len() {
+            let starts = k == 0 || row.gates[k - 1] != GateSlot::Stretch;
+            if starts && row.nodes[k].as_deref() == Some(node) {
+                count += 1;
+            }
+        }
+    }
+    count
+}
+
+/// The width of the active at each diffusion slot: the widest gate beside its stretch of diffusion.
+fn slot_heights(row: &Row, cell: &str) -> Result<Vec<Nm>, String> {
+    let slots = row.nodes.len();
+    let mut heights = vec![0; slots];
+    let mut k = 0;
+    while k < slots {
+        if row.nodes[k].is_none() {
+            k += 1;
+            continue;
+        }
+        let mut end = k;
+        while end + 1 < slots && row.gates[end] == GateSlot::Stretch {
+            end += 1;
+        }
+        let mut widest = 0;
+        for s in k..=end {
+            for g in [s.checked_sub(1), Some(s)].into_iter().flatten() {
+                if g < row.gates.len() {
+                    widest = widest.max(row.gate_width(g).unwrap_or(0));
+                }
+            }
+        }
+        if widest == 0 {
+            return Err(format!("{cell}: node {} at slot {k} touches no gate", row.nodes[k].as_deref().unwrap_or("")));
+        }
+        for h in heights.iter_mut().take(end + 1).skip(k) {
+            *h = widest;
+        }
+        k = end + 1;
+    }
+    Ok(heights)
+}
+
+/// One diffusion slot's contacts, strap and the via place nearest the channel.
+#[derive(Clone, Debug)]
+struct Strap {
+    node: String,
+    cuts: Vec<Rect>,
+    metal: Rect,
+    via_y: Nm,
+}
+
+struct Side {
+    kind: Kind,
+    heights: Vec<Nm>,
+    actives: Vec<Rect>,
+    straps: BTreeMap<usize, Strap>,
+}
+
+fn side(rules: &Rules, f: &Frame, circuit: &Circuit, rows: &Rows, kind: Kind) -> Result<Side, String> {
+    let row = rows.row(kind);
+    let heights = slot_heights(row, &circuit.name)?;
+    let c = ContactRules::from(rules);
+    let end_reach = c.size / 2 + c.activ_enclosure;
+    let span = |w: Nm| match kind {
+        Kind::Nmos => (f.n_bottom, f.n_bottom + w),
+        Kind::Pmos => (f.p_top - w, f.p_top),
+    };
+    let mut actives = Vec::new();
+    let mut straps = BTreeMap::new();
+    for (k, node) in row.nodes.iter().enumerate() {
+        let Some(node) = node else { continue };
+        let x = f.x(2 * k);
+        let inner = f.half - f.length / 2;
+        let left = if k > 0 && row.joined(k - 1) { inner } else { end_reach };
+        let right = if k < row.gates.len() && row.joined(k) { inner } else { end_reach };
+        // Each half of the slot is as wide as the gate beside it, so that no wider diffusion
+        // runs alongside a narrower gate's poly (Gat.d), and reaches Act.c beyond its own gate.
+        // The contacts keep to the narrower half.
+        let beside = |g: Option<usize>| g.and_then(|g| row.gate_width(g)).unwrap_or(heights[k]);
+        let (left_height, right_height) = (beside(k.checked_sub(1)), beside(Some(k).filter(|k| *k < row.gates.len())));
+        let (ly0, ly1) = span(left_height);
+        let (ry0, ry1) = span(right_height);
+        let past = (rules.rule("activ_extension_past_gate") - inner).max(0);
+        actives.push(Rect::new(x - left, ly0, x + past, ly1));
+        actives.push(Rect::new(x - past, ry0, x + right, ry1));
+        let (y0, y1) = span(left_height.min(right_height));
+        let first_of_piece = k == 0 || row.gates[k - 1] != GateSlot::Stretch;
+        let supply = Circuit::is_supply(node);
+        if !(supply || (first_of_piece && contacted(circuit, rows, node))) {
+            continue;
+        }
+        let cuts = geom::activ_contacts(rules, x, y0, y1);
+        if cuts.is_empty() {
+            return Err(format!("{}: slot {k} of the {kind:?} row holds no contact", circuit.name));
+        }
+        let endcap = rules.rule("metal1_endcap_of_cont");
+        let low = cuts.iter().map(|r| r.y0).min().unwrap_or(y0) - endcap;
+        let high = cuts.iter().map(|r| r.y1).max().unwrap_or(y1) + endcap;
+        let half = c.size / 2;
+        let (metal, via_y) = match (kind, supply) {
+            (Kind::Nmos, true) => (Rect::new(x - half, rules.template.rail_width / 2, x + half, high), 0),
+            (Kind::Pmos, true) => (Rect::new(x - half, low, x + half, rules.row_height() - rules.template.rail_width / 2), 0),
+            (Kind::Nmos, false) => {
+                let via_y = cuts.iter().map(|r| r.centre_y()).max().unwrap_or(0);
+                let bottom = low.min((high - f.strap_least).max(f.strap_floor));
+                let top = high.max(bottom + f.strap_least).max(via_y + f.via_pad_long);
+                (Rect::new(x - half, bottom, x + half, top), via_y)
+            }
+            (Kind::Pmos, false) => {
+                let via_y = cuts.iter().map(|r| r.centre_y()).min().unwrap_or(0);
+                let top = high.max((low + f.strap_least).min(f.strap_ceiling));
+                let bottom = low.min(top - f.strap_least).min(via_y - f.via_pad_long);
+                (Rect::new(x - half, bottom, x + half, top), via_y)
+            }
+        };
+        straps.insert(
+            k,
+            Strap {
+                node: node.clone(),
+                cuts,
+                metal,
+                via_y,
+            },
+        );
+    }
+    Ok(Side {
+        kind,
+        heights,
+        actives,
+        straps,
+    })
+}
+
+/// Per half-slot, the lowest and highest track centre that keeps clear of both rows.
+fn channel_bounds(f: &Frame, rules: &Rules, rows: &Rows, n: &Side, p: &Side) -> (Vec<Nm>, Vec<Nm>) {
+    let positions = 2 * rows.slots() - 1;
+    let mut n_active = vec![Nm::MIN; positions];
+    let mut p_active = vec![Nm::MAX; positions];
+    for k in 0..rows.slots() {
+        if rows.n.nodes[k].is_some() {
+            n_active[2 * k] = f.n_bottom + n.heights[k];
+        }
+        if rows.p.nodes[k].is_some() {
+            p_active[2 * k] = f.p_top - p.heights[k];
+        }
+    }
+    for k in 0..rows.columns() {
+        let inner = |row: &Row, heights: &[Nm]| match &row.gates[k] {
+            GateSlot::Gate { width, .. } => Some(*width),
+            GateSlot::Stretch => Some(heights[k].min(heights[k + 1])),
+            GateSlot::Open => None,
+        };
+        if let Some(w) = inner(&rows.n, &n.heights) {
+            n_active[2 * k + 1] = f.n_bottom + w;
+        }
+        if let Some(w) = inner(&rows.p, &p.heights) {
+            p_active[2 * k + 1] = f.p_top - w;
+        }
+    }
+    let space = rules.rule("metal1_space") + f.trunk_width / 2;
+    let mut floor = vec![Nm::MIN; positions];
+    let mut ceiling = vec![Nm::MAX; positions];
+    for h in 0..positions {
+        let near = h.saturating_sub(1)..=(h + 1).min(positions - 1);
+        for g in near.clone() {
+            if n_active[g] != Nm::MIN {
+                floor[h] = floor[h].max(n_active[g] + f.poly_clear);
+            }
+            if p_active[g] != Nm::MAX {
+                ceiling[h] = ceiling[h].min(p_active[g] - f.poly_clear);
+            }
+            if g % 2 == 0 {
+                if let Some(s) = n.straps.get(&(g / 2)) {
+                    let top = s.metal.y1.max(s.via_y + f.via_pad_long);
+                    floor[h] = floor[h].max(top + space);
+                }
+                if let Some(s) = p.straps.get(&(g / 2)) {
+                    let bottom = if s.via_y == 0 { s.metal.y0 } else { s.metal.y0.min(s.via_y - f.via_pad_long) };
+                    ceiling[h] = ceiling[h].min(bottom - space);
+                }
+            }
+        }
+    }
+    (floor, ceiling)
+}
+
+/// Draws a circuit as one row cell in the template: NMOS along the bottom, PMOS along the top,
+/// and a routing channel between them.
+pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
+    let f = Frame::new(rules)?;
+    for d in circuit.devices() {
+        let finger = d.finger_width();
+        let room = match d.kind {
+            Kind::Nmos => f.n_room,
+            Kind::Pmos => f.p_room,
+        };
+        if finger > room {
+            return Err(format!(
+                "{}: a {:?} finger of {} um does not fit its region ({} um)",
+                circuit.name,
+                d.kind,
+                um(finger),
+                um(room)
+            ));
+        }
+        let least = ContactRules::from(rules).activ_for(1);
+        if finger < least || finger % rules.grid() != 0 || d.width % d.fingers as Nm != 0 {
+            return Err(format!(
+                "{}: a {:?} of {} um in {} fingers is under one contact ({} um) or off the grid",
+                circuit.name,
+                d.kind,
+                um(d.width),
+                d.fingers,
+                um(least)
+            ));
+        }
+        if Circuit::is_supply(&d.gate) {
+            return Err(format!("{}: a gate on {} needs a tie cell", circuit.name, d.gate));
+        }
+    }
+
+    let rows = rows::place(circuit)?;
+    let n = side(rules, &f, circuit, &rows, Kind::Nmos)?;
+    let p = side(rules, &f, circuit, &rows, Kind::Pmos)?;
+    let slots = rows.slots();
+    let site = rules.template.site_width;
+    let span = 2 * f.first + f.half * 2 * (slots as Nm - 1);
+    let width = (span + site - 1) / site * site;
+    let height = rules.row_height();
+
+    // TRACKS
+    let (floor, ceiling) = channel_bounds(&f, rules, &rows, &n, &p);
+    let lowest = rules.ceil(*floor.iter().min().unwrap_or(&0));
+    let highest = *ceiling.iter().max().unwrap_or(&0);
+    let mut track_y = Vec::new();
+    while lowest + f.track_pitch * track_y.len() as Nm <= highest {
+        track_y.push(lowest + f.track_pitch * track_y.len() as Nm);
+    }
+    let positions = 2 * slots - 1;
+    let blocked: Vec<Vec<bool>> = track_y
+        .iter()
+        .map(|y| (0..positions).map(|h| *y < floor[h] || *y > ceiling[h]).collect())
+        .collect();
+    let min_span = (0..positions)
+        .find(|s| f.half * *s as Nm + 2 * f.trunk_end >= f.trunk_least)
+        .unwrap_or(positions);
+
+    // NETS
+    let mut pins: BTreeMap<String, Vec<Pin>> = BTreeMap::new();
+    for side in [&n, &p] {
+        for (k, strap) in &side.straps {
+            if Circuit::is_supply(&strap.node) {
+                continue;
+            }
+            let kind = if side.kind == Kind::Nmos { PinKind::Bottom } else { PinKind::Top };
+            pins.entry(strap.node.clone()).or_default().push(Pin { h: 2 * k, kind });
+        }
+    }
+    for k in 0..rows.columns() {
+        let h = 2 * k + 1;
+        match (rows.n.gate_signal(k), rows.p.gate_signal(k)) {
+            (Some(a), Some(b)) if a == b => pins.entry(a.into()).or_default().push(Pin { h, kind: PinKind::Gate }),
+            (a, b) => {
+                if let Some(a) = a {
+                    pins.entry(a.into()).or_default().push(Pin { h, kind: PinKind::GateN });
+                }
+                if let Some(b) = b {
+                    pins.entry(b.into()).or_default().push(Pin { h, kind: PinKind::GateP });
+                }
+            }
+        }
+    }
+    for (port, _) in &circuit.ports {
+        if !pins.contains_key(port) {
+            return Err(format!("{}: port {port} reaches no device", circuit.name));
+        }
+    }
+    let nets: Vec<Net> = pins
+        .into_iter()
+        .map(|(name, mut pins)| {
+            pins.sort_by_key(|p| p.h);
+            Net {
+                port: circuit.is_port(&name),
+                name,
+                pins,
+            }
+        })
+        .collect();
+    let channel = channel::Channel {
+        positions,
+        blocked,
+        min_span,
+        step_limit: 2_000_000,
+    };
+    let routed = channel::route(&nets, &channel).map_err(|e| format!("{}: {e}", circuit.name))?;
+
+    // DEVICES
+    let mut cell = Cell::new(&circuit.name, width, height, CellClass::Core);
+    geom::template_frame(rules, &mut cell);
+    geom::psd_band(rules, &mut cell, rules.psd_top());
+    for side in [&n, &p] {
+        cell.add_all(Layer::Activ, &side.actives);
+        for strap in side.straps.values() {
+            cell.add_all(Layer::Cont, &strap.cuts);
+        }
+    }
+    for (kind, row, heights) in [(Kind::Nmos, &rows.n, &n.heights), (Kind::Pmos, &rows.p, &p.heights)] {
+        for k in 0..rows.columns() {
+            let x = f.x(2 * k + 1);
+            let w = match &row.gates[k] {
+                GateSlot::Gate { width, .. } => *width,
+                GateSlot::Stretch => heights[k].min(heights[k + 1]),
+                GateSlot::Open => continue,
+            };
+            let (y0, y1) = match kind {
+                Kind::Nmos => (f.n_bottom, f.n_bottom + w),
+                Kind::Pmos => (f.p_top - w, f.p_top),
+            };
+            cell.add(Layer::Activ, Rect::new(x - f.length / 2, y0, x + f.length / 2, y1));
+        }
+    }
+
+    // POLY
+    let track_of = |net: &str| -> Nm {
+        let i = nets.iter().position(|n| n.name == net).unwrap_or(0);
+        routed.trunks[i].as_ref().map(|t| track_y[t.track]).unwrap_or(0)
+    };
+    for k in 0..rows.columns() {
+        let x = f.x(2 * k + 1);
+        let gate = |x0: Nm, y0: Nm, x1: Nm, y1: Nm| Rect::new(x0, y0, x1, y1);
+        let bottom = f.n_bottom - f.endcap;
+        let top = f.p_top + f.endcap;
+        let line = |y0: Nm, y1: Nm| gate(x - f.length / 2, y0, x + f.length / 2, y1);
+        let mut pads = Vec::new();
+        match (rows.n.gate_signal(k), rows.p.gate_signal(k)) {
+            (Some(a), Some(b)) if a == b => {
+                cell.add(Layer::GatPoly, line(bottom, top));
+                pads.push(track_of(a));
+            }
+            (a, b) => {
+                if let Some(a) = a {
+                    let y = track_of(a);
+                    cell.add(Layer::GatPoly, line(bottom, y + f.poly_pad / 2));
+                    pads.push(y);
+                }
+                if let Some(b) = b {
+                    let y = track_of(b);
+                    cell.add(Layer::GatPoly, line(y - f.poly_pad / 2, top));
+                    pads.push(y);
+                }
+            }
+        }
+        for y in pads {
+            let (cut, pad) = geom::poly_contact(rules, x, y);
+            cell.add(Layer::GatPoly, pad);
+            cell.add(Layer::Cont, cut);
+        }
+    }
+
+    // WIRING
+    let via_at = |x: Nm, y: Nm| Rect::centred(x, y, f.via, f.via);
+    let pad_at = |x: Nm, y: Nm| Rect::new(x - f.via_pad_short, y - f.via_pad_long, x + f.via_pad_short, y + f.via_pad_long);
+    let metal2 = |x: Nm, y0: Nm, y1: Nm| Rect::new(x - f.metal2_half, y0, x + f.metal2_half, y1);
+    let mut vss_extra = Vec::new();
+    let mut vdd_extra = Vec::new();
+    for side in [&n, &p] {
+        for strap in side.straps.values() {
+            match strap.node.as_str() {
+                circuit::VSS => vss_extra.push(strap.metal),
+                circuit::VDD => vdd_extra.push(strap.metal),
+                _ => {}
+            }
+        }
+    }
+    for (i, net) in nets.iter().enumerate() {
+        let mut metal1: Vec<Rect> = Vec::new();
+        let mut metal2s: Vec<Rect> = Vec::new();
+        let mut vias: Vec<Rect> = Vec::new();
+        let trunk_y = routed.trunks[i].as_ref().map(|t| track_y[t.track]);
+        if let Some(t) = &routed.trunks[i] {
+            let y = track_y[t.track];
+            metal1.push(Rect::new(
+                f.x(t.lo) - f.trunk_end,
+                y - f.trunk_width / 2,
+                f.x(t.hi) + f.trunk_end,
+                y + f.trunk_width / 2,
+            ));
+        }
+        for (pin, link) in net.pins.iter().zip(&routed.links[i]) {
+            let x = f.x(pin.h);
+            let side = match pin.kind {
+                PinKind::Bottom => &n,
+                PinKind::Top => &p,
+                _ => continue,
+            };
+            let strap = &side.straps[&(pin.h / 2)];
+            metal1.push(strap.metal);
+            let Some(y) = trunk_y else {
+                // the facing strap of a net with no trunk is joined below
+                metal1.push(pad_at(x, strap.via_y));
+                vias.push(via_at(x, strap.via_y));
+                continue;
+            };
+            match (link, pin.kind) {
+                (Link::Metal1, PinKind::Bottom) => {
+                    metal1.push(Rect::new(x - strap.metal.width() / 2, strap.metal.y0, x + strap.metal.width() / 2, y))
+                }
+                (Link::Metal1, _) => {
+                    metal1.push(Rect::new(x - strap.metal.width() / 2, y, x + strap.metal.width() / 2, strap.metal.y1))
+                }
+                (Link::Metal2, kind) => {
+                    metal1.push(pad_at(x, strap.via_y));
+                    vias.push(via_at(x, strap.via_y));
+                    vias.push(via_at(x, y));
+                    let (mut y0, mut y1) = if kind == PinKind::Bottom {
+                        (strap.via_y - f.metal2_end, y + f.metal2_end)
+                    } else {
+                        (y - f.metal2_end, strap.via_y + f.metal2_end)
+                    };
+                    if y1 - y0 < f.metal2_least {
+                        if kind == PinKind::Bottom {
+                            y0 = y1 - f.metal2_least;
+                        } else {
+                            y1 = y0 + f.metal2_least;
+                        }
+                    }
+                    metal2s.push(metal2(x, y0, y1));
+                }
+            }
+        }
+        if trunk_y.is_none() {
+            let h = net.pins[0].h;
+            let x = f.x(h);
+            let low = n.straps[&(h / 2)].via_y - f.metal2_end;
+            let high = p.straps[&(h / 2)].via_y + f.metal2_end;
+            metal2s.push(metal2(x, low, high.max(low + f.metal2_least)));
+        }
+        cell.add_all(Layer::Via1, &vias);
+        let mut shapes: Vec<(Layer, Rect)> = metal1.into_iter().map(|r| (Layer::Metal1, r)).collect();
+        shapes.extend(metal2s.into_iter().map(|r| (Layer::Metal2, r)));
+        match circuit.ports.iter().find(|(p, _)| *p == net.name) {
+            Some((_, dir)) => {
+                let direction = match dir {
+                    circuit::Direction::Input => Direction::Input,
+                    circuit::Direction::Output => Direction::Output,
+                };
+                cell.add_pin(&net.name, direction, PinUse::Signal, &shapes);
+            }
+            None => {
+                for (layer, rect) in shapes {
+                    cell.add(layer, rect);
+                }
+            }
+        }
+    }
+    geom::rails(rules, &mut cell, &vdd_extra, &vss_extra);
+    geom::nwell_label(rules, &mut cell);
+    Ok(cell)
+}

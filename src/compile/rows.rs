@@ -1,0 +1,490 @@
+use std::collections::{BTreeMap, BTreeSet};
+
+use crate::circuit::{Circuit, Kind, Stage};
+use crate::rules::Nm;
+
+/// What lies in one row between two diffusion slots.
+#[derive(Clone, Debug, PartialEq)]
+pub enum GateSlot {
+    Gate { signal: String, width: Nm },
+    /// The same node's diffusion runs on under no poly.
+    Stretch,
+    /// No active crosses: the row breaks here or has not started.
+    Open,
+}
+
+/// One row of a cell: diffusion slot k holds `nodes[k]`, and gate slot k lies between slots k and k + 1.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub nodes: Vec<Option<String>>,
+    pub gates: Vec<GateSlot>,
+}
+
+impl Row {
+    fn empty(columns: usize) -> Row {
+        Row {
+            nodes: vec![None; columns + 1],
+            gates: vec![GateSlot::Open; columns],
+        }
+    }
+
+    pub fn columns(&self) -> usize {
+        self.gates.len()
+    }
+
+    pub fn gate_signal(&self, k: usize) -> Option<&str> {
+        match &self.gates[k] {
+            GateSlot::Gate { signal, .. } => Some(signal),
+            _ => None,
+        }
+    }
+
+    pub fn gate_width(&self, k: usize) -> Option<Nm> {
+        match &self.gates[k] {
+            GateSlot::Gate { width, .. } => Some(*width),
+            _ => None,
+        }
+    }
+
+    /// Whether active joins slot k to slot k + 1.
+    pub fn joined(&self, k: usize) -> bool {
+        !matches!(self.gates[k], GateSlot::Open)
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Rows {
+    pub n: Row,
+    pub p: Row,
+}
+
+impl Rows {
+    pub fn columns(&self) -> usize {
+        self.n.columns()
+    }
+
+    pub fn slots(&self) -> usize {
+        self.n.nodes.len()
+    }
+
+    pub fn row(&self, kind: Kind) -> &Row {
+        match kind {
+            Kind::Nmos => &self.n,
+            Kind::Pmos => &self.p,
+        }
+    }
+}
+
+/// One finger: an edge between two nodes of a network graph.
+#[derive(Clone, Debug)]
+struct Edge {
+    a: String,
+    b: String,
+    gate: String,
+    width: Nm,
+}
+
+/// A walk through a row: nodes[i], items[i], nodes[i + 1], ... where an item is a gate or a break.
+#[derive(Clone, Debug, PartialEq)]
+struct Walk {
+    nodes: Vec<String>,
+    items: Vec<Item>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Item {
+    Gate(String, Nm),
+    Break,
+}
+
+fn edges(devices: &[&crate::circuit::Device]) -> Vec<Edge> {
+    let mut out = Vec::new();
+    for d in devices {
+        for _ in 0..d.fingers {
+            out.push(Edge {
+                a: d.drain.clone(),
+                b: d.source.clone(),
+                gate: d.gate.clone(),
+                width: d.finger_width(),
+            });
+        }
+    }
+    out
+}
+
+/// Every walk that covers each edge once with the fewest breaks, up to `limit` of them.
+fn walks(edges: &[Edge], limit: usize) -> Vec<Walk> {
+    let mut degree: BTreeMap<&str, usize> = BTreeMap::new();
+    for e in edges {
+        *degree.entry(&e.a).or_default() += 1;
+        *degree.entry(&e.b).or_default() += 1;
+    }
+    let nodes: Vec<String> = degree.keys().map(|s| s.to_string()).collect();
+    let mut found = Vec::new();
+    let mut seen = BTreeSet::new();
+    let mut used = vec![false; edges.len()];
+    let mut best = usize::MAX;
+    for start in &nodes {
+        let mut walk = Walk {
+            nodes: vec![start.clone()],
+            items: Vec::new(),
+        };
+        search(edges, &nodes, &mut used, &mut walk, &mut found, &mut seen, &mut best, limit);
+    }
+    let fewest = found.iter().map(breaks).min().unwrap_or(0);
+    found.retain(|w| breaks(w) == fewest);
+    found
+}
+
+fn breaks(w: &Walk) -> usize {
+    w.items.iter().filter(|i| **i == Item::Break).count()
+}
+
+#[allow(clippy::too_many_arguments)]
+fn search(
+    edges: &[Edge],
+    nodes: &[String],
+    used: &mut Vec<bool>,
+    walk: &mut Walk,
+    found: &mut Vec<Walk>,
+    seen: &mut BTreeSet<String>,
+    best: &mut usize,
+    limit: usize,
+) {
+    if found.len() >= limit || breaks(walk) > *best {
+        return;
+    }
+    if used.iter().all(|u| *u) {
+        let key = format!("{:?}", walk);
+        if seen.insert(key) {
+            *best = (*best).min(breaks(walk));
+            found.push(walk.clone());
+        }
+        return;
+    }
+    let here = walk.nodes.last().cloned().unwrap_or_default();
+    let mut moved = false;
+    let mut tried = BTreeSet::new();
+    for (i, e) in edges.iter().enumerate() {
+        if used[i] || (e.a != here && e.b != here) {
+            continue;
+        }
+        let next = if e.a == here { e.b.clone() } else { e.a.clone() };
+        // parallel fingers of one gate lead to the same walks
+        if !tried.insert((next.clone(), e.gate.clone(), e.width)) {
+            continue;
+        }
+        moved = true;
+        used[i] = true;
+        walk.items.push(Item::Gate(e.gate.clone(), e.width));
+        walk.nodes.push(next);
+        search(edges, nodes, used, walk, found, seen, best, limit);
+        walk.nodes.pop();
+        walk.items.pop();
+        used[i] = false;
+    }
+    if !moved {
+        for start in nodes {
+            let open = edges.iter().enumerate().any(|(i, e)| !used[i] && (&e.a == start || &e.b == start));
+            if !open {
+                continue;
+            }
+            walk.items.push(Item::Break);
+            walk.nodes.push(start.clone());
+            search(edges, nodes, used, walk, found, seen, best, limit);
+            walk.nodes.pop();
+            walk.items.pop();
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Step {
+    Both,
+    OnlyN,
+    OnlyP,
+}
+
+/// Aligns the two walks column by column, fewest columns first, then most shared poly columns.
+fn align(n: &Walk, p: &Walk, split_pairs: &[(String, String)]) -> Option<(Rows, usize)> {
+    let (a, b) = (n.items.len(), p.items.len());
+    let pair_cost = |i: usize, j: usize| -> Option<(usize, usize)> {
+        match (&n.items[i], &p.items[j]) {
+            (Item::Gate(x, _), Item::Gate(y, _)) if x == y => Some((1, 0)),
+            (Item::Gate(x, _), Item::Gate(y, _)) => {
+                if split_pairs.iter().any(|(sn, sp)| sn == x && sp == y) {
+                    Some((1, 1))
+                } else {
+                    None
+                }
+            }
+            _ => Some((1, 1)),
+        }
+    };
+    // cost: (columns, unshared columns)
+    let mut cost = vec![vec![(usize::MAX, usize::MAX); b + 1]; a + 1];
+    let mut from = vec![vec![Step::Both; b + 1]; a + 1];
+    cost[0][0] = (0, 0);
+    for i in 0..=a {
+        for j in 0..=b {
+            let here = cost[i][j];
+            if here.0 == usize::MAX {
+                continue;
+            }
+            let mut relax = |ni: usize, nj: usize, add: (usize, usize), step: Step| {
+                let c = (here.0 + add.0, here.1 + add.1);
+                if c < cost[ni][nj] {
+                    cost[ni][nj] = c;
+                    from[ni][nj] = step;
+                }
+            };
+            if i < a && j < b {
+                if let Some(add) = pair_cost(i, j) {
+                    relax(i + 1, j + 1, add, Step::Both);
+                }
+            }
+            if i < a {
+                relax(i + 1, j, (1, 1), Step::OnlyN);
+            }
+            if j < b {
+                relax(i, j + 1, (1, 1), Step::OnlyP);
+            }
+        }
+    }
+    if cost[a][b].0 == usize::MAX {
+        return None;
+    }
+    let mut steps = Vec::new();
+    let (mut i, mut j) = (a, b);
+    while i > 0 || j > 0 {
+        let s = from[i][j];
+        steps.push(s);
+        match s {
+            Step::Both => {
+                i -= 1;
+                j -= 1
+            }
+            Step::OnlyN => i -= 1,
+            Step::OnlyP => j -= 1,
+        }
+    }
+    steps.reverse();
+    let columns = steps.len();
+    let mut rows = Rows {
+        n: Row::empty(columns),
+        p: Row::empty(columns),
+    };
+    lay(&mut rows.n, n, &steps, |s| s != Step::OnlyP);
+    lay(&mut rows.p, p, &steps, |s| s != Step::OnlyN);
+    Some((rows, cost[a][b].1))
+}
+
+fn lay(row: &mut Row, walk: &Walk, steps: &[Step], takes: impl Fn(Step) -> bool) {
+    let mut i = 0;
+    let last = walk.items.len();
+    for (c, s) in steps.iter().enumerate() {
+        if takes(*s) {
+            row.nodes[c] = Some(walk.nodes[i].clone());
+            row.gates[c] = match &walk.items[i] {
+                Item::Gate(signal, width) => GateSlot::Gate {
+                    signal: signal.clone(),
+                    width: *width,
+                },
+                Item::Break => GateSlot::Open,
+            };
+            row.nodes[c + 1] = Some(walk.nodes[i + 1].clone());
+            i += 1;
+        } else if i > 0 && i < last {
+            row.nodes[c] = Some(walk.nodes[i].clone());
+            row.gates[c] = GateSlot::Stretch;
+            row.nodes[c + 1] = Some(walk.nodes[i].clone());
+        }
+    }
+    if last == 0 {
+        if let Some(only) = walk.nodes.first() {
+            row.nodes[0] = Some(only.clone());
+        }
+    }
+}
+
+/// Diffusion slots whose node needs a contact and is no supply: the channel's pins.
+fn signal_contacts(rows: &Rows, needs_contact: &dyn Fn(&str) -> bool) -> usize {
+    [&rows.n, &rows.p]
+        .iter()
+        .map(|row| {
+            row.nodes
+                .iter()
+                .flatten()
+                .filter(|n| !crate::circuit::Circuit::is_supply(n) && needs_contact(n))
+                .count()
+        })
+        .sum()
+}
+
+/// Every narrowest layout of one stage, a few of each pair of end nodes.
+fn stage_layouts(stage: &Stage, split_pairs: &[(String, String)], circuit: &Circuit) -> Result<Vec<(Rows, usize)>, String> {
+    const WALKS: usize = 4000;
+    let n_edges = edges(&stage.of(Kind::Nmos));
+    let p_edges = edges(&stage.of(Kind::Pmos));
+    if n_edges.is_empty() || p_edges.is_empty() {
+        return Err(format!("{}: stage {} needs both a pull-down and a pull-up", circuit.name, stage.name));
+    }
+    let n_walks = walks(&n_edges, WALKS);
+    let p_walks = walks(&p_edges, WALKS);
+    let internal = |node: &str| -> bool {
+        circuit.is_port(node) || circuit.drives_a_gate(node) || stage_groups(stage, node) > 1
+    };
+    let mut all: Vec<(Rows, usize, usize)> = Vec::new();
+    for nw in &n_walks {
+        for pw in &p_walks {
+            if let Some((rows, unshared)) = align(nw, pw, split_pairs) {
+                let pins = signal_contacts(&rows, &|n| internal(n) || count_in_rows(&rows, n) > 1);
+                all.push((rows, unshared, pins));
+            }
+        }
+    }
+    let fewest = all
+        .iter()
+        .map(|(r, u, p)| (r.columns(), *u, *p))
+        .min()
+        .ok_or_else(|| format!("{}: stage {} has no layout whose poly columns line up", circuit.name, stage.name))?;
+    let mut kept: Vec<(Rows, usize)> = Vec::new();
+    let mut ends = BTreeSet::new();
+    for (rows, unshared, pins) in all {
+        if (rows.columns(), unshared, pins) != fewest {
+            continue;
+        }
+        let key = format!(
+            "{:?}{:?}{:?}{:?}",
+            rows.n.nodes.first(),
+            rows.p.nodes.first(),
+            rows.n.nodes.last(),
+            rows.p.nodes.last()
+        );
+        if ends.insert(key) {
+            kept.push((rows, pins));
+        }
+    }
+    Ok(kept)
+}
+
+/// How many separate diffusion pieces a node of this stage could need: its count of devices
+/// touching it is only an upper bound, so any node touched by more than two fingers counts twice.
+fn stage_groups(stage: &Stage, node: &str) -> usize {
+    let touching: usize = stage
+        .devices
+        .iter()
+        .map(|d| d.fingers * ((d.drain == node) as usize + (d.source == node) as usize))
+        .sum();
+    if touching > 2 { 2 } else { 1 }
+}
+
+fn count_in_rows(rows: &Rows, node: &str) -> usize {
+    let mut groups = 0;
+    for row in [&rows.n, &rows.p] {
+        let mut k = 0;
+        while k < row.nodes.len() {
+            if row.nodes[k].as_deref() == Some(node) {
+                groups += 1;
+                while k + 1 < row.nodes.len() && row.gates[k] == GateSlot::Stretch {
+                    k += 1;
+                }
+            }
+            k += 1;
+        }
+    }
+    groups
+}
+
+fn mergeable(a: &Option<String>, b: &Option<String>) -> bool {
+    match (a, b) {
+        (Some(x), Some(y)) => x == y,
+        _ => true,
+    }
+}
+
+fn append(cell: &mut Rows, next: &Rows) {
+    if cell.n.nodes.is_empty() {
+        *cell = next.clone();
+        return;
+    }
+    let (ln, lp) = (cell.n.nodes.last().cloned().flatten(), cell.p.nodes.last().cloned().flatten());
+    let (fn_, fp) = (next.n.nodes[0].clone(), next.p.nodes[0].clone());
+    if mergeable(&ln, &fn_) && mergeable(&lp, &fp) {
+        *cell.n.nodes.last_mut().unwrap() = ln.or(fn_);
+        *cell.p.nodes.last_mut().unwrap() = lp.or(fp);
+    } else {
+        cell.n.gates.push(GateSlot::Open);
+        cell.p.gates.push(GateSlot::Open);
+        cell.n.nodes.push(fn_);
+        cell.p.nodes.push(fp);
+    }
+    cell.n.nodes.extend(next.n.nodes[1..].iter().cloned());
+    cell.p.nodes.extend(next.p.nodes[1..].iter().cloned());
+    cell.n.gates.extend(next.n.gates.iter().cloned());
+    cell.p.gates.extend(next.p.gates.iter().cloned());
+}
+
+fn joins(a: &Rows, b: &Rows) -> bool {
+    let ln = a.n.nodes.last().cloned().flatten();
+    let lp = a.p.nodes.last().cloned().flatten();
+    mergeable(&ln, &b.n.nodes[0]) && mergeable(&lp, &b.p.nodes[0])
+}
+
+/// Places the stages in their given order, each in the layout that keeps the row narrowest:
+/// a stage shares its first diffusion slot with the one before where both rows allow.
+pub fn place(circuit: &Circuit) -> Result<Rows, String> {
+    let mut options = Vec::new();
+    for stage in &circuit.stages {
+        options.push(stage_layouts(stage, &circuit.split_pairs, circuit)?);
+    }
+    // widest-first dynamic programme over the stage sequence: (slots, pins)
+    let mut best: Vec<Vec<((usize, usize), usize)>> = Vec::new();
+    for (s, opts) in options.iter().enumerate() {
+        let mut row = Vec::new();
+        for (rows, pins) in opts {
+            let own = rows.columns();
+            if s == 0 {
+                row.push(((own + 1, *pins), usize::MAX));
+                continue;
+            }
+            let mut pick = ((usize::MAX, usize::MAX), usize::MAX);
+            for (k, (prev_rows, _)) in options[s - 1].iter().enumerate() {
+                let (cost, _) = best[s - 1][k];
+                let extra = if joins(prev_rows, rows) { own } else { own + 1 };
+                let c = (cost.0 + extra, cost.1 + pins);
+                if c < pick.0 {
+                    pick = (c, k);
+                }
+            }
+            row.push(pick);
+        }
+        best.push(row);
+    }
+    let last = best.len() - 1;
+    let (mut k, _) = best[last]
+        .iter()
+        .enumerate()
+        .min_by_key(|(_, (c, _))| *c)
+        .map(|(k, v)| (k, v.0))
+        .ok_or_else(|| format!("{}: no stages", circuit.name))?;
+    let mut picks = vec![0; best.len()];
+    for s in (0..best.len()).rev() {
+        picks[s] = k;
+        k = best[s][k].1;
+    }
+    let mut cell = Rows {
+        n: Row {
+            nodes: Vec::new(),
+            gates: Vec::new(),
+        },
+        p: Row {
+            nodes: Vec::new(),
+            gates: Vec::new(),
+        },
+    };
+    for (s, pick) in picks.iter().enumerate() {
+        append(&mut cell, &options[s][*pick].0);
+    }
+    Ok(cell)
+}
