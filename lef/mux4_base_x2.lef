@@ -13,7 +13,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 1.64 2.695 2.185 2.905 ;
+                RECT 1.895 1.995 2.44 2.205 ;
         END
     END A0
     PIN A1
@@ -21,7 +21,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 2.405 2.695 2.95 2.905 ;
+                RECT 2.405 2.835 2.95 3.045 ;
         END
     END A1
     PIN A2
@@ -29,7 +29,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 4.19 2.695 4.735 2.905 ;
+                RECT 4.445 1.155 4.99 1.365 ;
         END
     END A2
     PIN A3
@@ -37,7 +37,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 4.955 2.695 5.5 2.905 ;
+                RECT 4.955 2.835 5.5 3.045 ;
         END
     END A3
     PIN S0
@@ -45,7 +45,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 0.365 1.915 5.755 2.125 ;
+                RECT 0.365 1.575 5.755 1.785 ;
         END
     END S0
     PIN S1
@@ -53,7 +53,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 6.485 2.695 9.325 2.905 ;
+                RECT 6.485 2.835 9.325 3.045 ;
         END
     END S1
     PIN X
@@ -61,13 +61,13 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 10.82 1.915 11.365 2.125 ;
-                RECT 10.885 0.49 11.045 1.105 ;
-                RECT 10.86 0.815 11.07 1.105 ;
-                RECT 10.885 3.535 11.045 4.49 ;
-                RECT 10.885 2.02 11.045 4.49 ;
+                RECT 10.82 1.575 11.365 1.785 ;
+                RECT 10.885 0.4 11.045 0.965 ;
+                RECT 10.885 0.4 11.045 1.68 ;
+                RECT 10.885 3.785 11.045 4.4 ;
+                RECT 10.86 3.785 11.07 4.075 ;
             LAYER Metal2 ;
-                RECT 10.865 0.815 11.065 2.165 ;
+                RECT 10.865 1.535 11.065 4.075 ;
         END
     END X
     PIN VDD
@@ -78,12 +78,12 @@ MACRO mux4_base_x2
             LAYER Metal1 ;
                 RECT 0 4.82 12 5.26 ;
                 RECT 0.685 3.83 0.845 4.82 ;
-                RECT 1.705 3.61 1.865 4.82 ;
-                RECT 4.255 3.61 4.415 4.82 ;
+                RECT 1.705 3.8 1.865 4.82 ;
+                RECT 4.255 3.8 4.415 4.82 ;
                 RECT 6.805 3.83 6.965 4.82 ;
-                RECT 7.825 3.61 7.985 4.82 ;
+                RECT 7.825 3.8 7.985 4.82 ;
                 RECT 10.375 3.83 10.535 4.82 ;
-                RECT 11.395 3.55 11.555 4.82 ;
+                RECT 11.395 3.8 11.555 4.82 ;
         END
     END VDD
     PIN VSS
@@ -93,81 +93,80 @@ MACRO mux4_base_x2
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.22 12 0.22 ;
-                RECT 0.685 0.22 0.845 0.85 ;
-                RECT 1.195 0.22 1.355 1.04 ;
-                RECT 3.235 0.22 3.395 1.04 ;
-                RECT 3.745 0.22 3.905 1.04 ;
-                RECT 5.785 0.22 5.945 1.04 ;
-                RECT 6.805 0.22 6.965 0.85 ;
-                RECT 7.315 0.22 7.475 1.04 ;
-                RECT 9.355 0.22 9.515 1.04 ;
-                RECT 10.375 0.22 10.535 0.85 ;
-                RECT 11.395 0.22 11.555 1.09 ;
+                RECT 0.685 0.22 0.845 0.81 ;
+                RECT 1.195 0.22 1.355 0.815 ;
+                RECT 3.235 0.22 3.395 0.815 ;
+                RECT 3.745 0.22 3.905 0.815 ;
+                RECT 5.785 0.22 5.945 0.815 ;
+                RECT 6.805 0.22 6.965 0.81 ;
+                RECT 7.315 0.22 7.475 0.815 ;
+                RECT 9.355 0.22 9.515 0.815 ;
+                RECT 10.375 0.22 10.535 0.81 ;
+                RECT 11.395 0.22 11.555 0.815 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 8.27 1.915 10.345 2.125 ;
-            RECT 8.335 0.44 8.495 1.055 ;
-            RECT 8.31 0.765 8.52 1.055 ;
-            RECT 8.845 3.595 9.005 4.55 ;
-            RECT 8.82 3.595 9.03 3.885 ;
-            RECT 7.25 3.085 9.58 3.295 ;
-            RECT 7.315 3.595 7.475 4.55 ;
-            RECT 7.315 3.19 7.475 4.55 ;
-            RECT 8.335 3.595 8.495 4.55 ;
-            RECT 8.335 3.19 8.495 4.55 ;
-            RECT 9.355 3.595 9.515 4.55 ;
-            RECT 9.355 3.19 9.515 4.55 ;
-            RECT 2.15 2.305 8.305 2.515 ;
-            RECT 2.215 0.44 2.375 1.055 ;
-            RECT 2.19 0.765 2.4 1.055 ;
-            RECT 2.725 3.595 2.885 4.55 ;
-            RECT 2.7 3.595 2.91 3.885 ;
-            RECT 1.13 3.085 3.46 3.295 ;
-            RECT 1.195 3.595 1.355 4.55 ;
-            RECT 1.195 3.19 1.355 4.55 ;
-            RECT 2.215 3.595 2.375 4.55 ;
-            RECT 2.215 3.19 2.375 4.55 ;
-            RECT 3.235 3.595 3.395 4.55 ;
-            RECT 3.235 3.19 3.395 4.55 ;
-            RECT 4.7 1.525 8.815 1.735 ;
-            RECT 4.765 0.44 4.925 1.055 ;
-            RECT 4.765 0.44 4.925 1.63 ;
-            RECT 5.275 3.595 5.435 4.55 ;
-            RECT 5.25 3.595 5.46 3.885 ;
-            RECT 3.68 3.085 6.01 3.295 ;
-            RECT 3.745 3.595 3.905 4.55 ;
-            RECT 3.745 3.19 3.905 4.55 ;
-            RECT 4.765 3.595 4.925 4.55 ;
-            RECT 4.765 3.19 4.925 4.55 ;
-            RECT 5.785 3.595 5.945 4.55 ;
-            RECT 5.785 3.19 5.945 4.55 ;
-            RECT 0.11 1.525 4.225 1.735 ;
-            RECT 0.175 0.44 0.335 1.005 ;
-            RECT 0.175 0.44 0.335 1.63 ;
+            RECT 8.27 1.575 10.345 1.785 ;
+            RECT 8.335 0.4 8.495 0.965 ;
+            RECT 8.335 0.4 8.495 1.68 ;
+            RECT 8.845 3.785 9.005 4.4 ;
+            RECT 8.82 3.785 9.03 4.075 ;
+            RECT 7.25 3.255 9.58 3.465 ;
+            RECT 7.315 3.785 7.475 4.4 ;
+            RECT 7.315 3.36 7.475 4.4 ;
+            RECT 8.335 3.785 8.495 4.4 ;
+            RECT 8.335 3.36 8.495 4.4 ;
+            RECT 9.355 3.785 9.515 4.4 ;
+            RECT 9.355 3.36 9.515 4.4 ;
+            RECT 2.15 2.415 8.305 2.625 ;
+            RECT 2.215 0.4 2.375 0.965 ;
+            RECT 2.19 0.54 2.4 0.83 ;
+            RECT 2.725 3.785 2.885 4.4 ;
+            RECT 2.7 3.785 2.91 4.075 ;
+            RECT 1.13 3.255 3.46 3.465 ;
+            RECT 1.195 3.785 1.355 4.4 ;
+            RECT 1.195 3.36 1.355 4.4 ;
+            RECT 2.215 3.785 2.375 4.4 ;
+            RECT 2.215 3.36 2.375 4.4 ;
+            RECT 3.235 3.785 3.395 4.4 ;
+            RECT 3.235 3.36 3.395 4.4 ;
+            RECT 4.7 1.995 8.815 2.205 ;
+            RECT 4.765 0.4 4.925 0.965 ;
+            RECT 4.74 0.54 4.95 0.83 ;
+            RECT 5.275 3.785 5.435 4.4 ;
+            RECT 5.25 3.785 5.46 4.075 ;
+            RECT 3.68 3.255 6.01 3.465 ;
+            RECT 3.745 3.785 3.905 4.4 ;
+            RECT 3.745 3.36 3.905 4.4 ;
+            RECT 4.765 3.785 4.925 4.4 ;
+            RECT 4.765 3.36 4.925 4.4 ;
+            RECT 5.785 3.785 5.945 4.4 ;
+            RECT 5.785 3.36 5.945 4.4 ;
+            RECT 0.11 1.155 4.225 1.365 ;
+            RECT 0.175 0.4 0.335 0.965 ;
+            RECT 0.175 0.4 0.335 1.26 ;
             RECT 0.175 3.815 0.335 4.43 ;
             RECT 0.15 3.815 0.36 4.105 ;
-            RECT 6.23 1.915 7.795 2.125 ;
-            RECT 6.295 0.44 6.455 1.005 ;
-            RECT 6.27 0.575 6.48 0.865 ;
+            RECT 6.23 1.155 7.795 1.365 ;
+            RECT 6.295 0.4 6.455 0.965 ;
+            RECT 6.295 0.4 6.455 1.26 ;
             RECT 6.295 3.815 6.455 4.43 ;
             RECT 6.27 3.815 6.48 4.105 ;
-            RECT 9.8 1.525 11.365 1.735 ;
-            RECT 9.865 0.44 10.025 1.005 ;
-            RECT 9.865 0.44 10.025 1.63 ;
+            RECT 9.8 1.995 11.365 2.205 ;
+            RECT 9.865 0.4 10.025 0.965 ;
+            RECT 9.84 0.535 10.05 0.825 ;
             RECT 9.865 3.815 10.025 4.43 ;
-            RECT 9.84 3.815 10.05 4.105 ;
+            RECT 9.865 2.1 10.025 4.43 ;
         LAYER Metal2 ;
-            RECT 8.315 0.765 8.515 2.165 ;
-            RECT 8.825 1.875 9.025 3.885 ;
-            RECT 2.195 0.765 2.395 2.555 ;
-            RECT 2.705 2.265 2.905 3.885 ;
-            RECT 5.255 1.485 5.455 3.885 ;
-            RECT 0.155 1.485 0.355 4.105 ;
-            RECT 6.275 0.575 6.475 2.165 ;
-            RECT 6.275 1.875 6.475 4.105 ;
-            RECT 9.845 1.485 10.045 4.105 ;
+            RECT 8.825 1.535 9.025 4.075 ;
+            RECT 2.195 0.54 2.395 2.665 ;
+            RECT 2.705 2.375 2.905 4.075 ;
+            RECT 4.745 0.54 4.945 2.245 ;
+            RECT 5.255 1.955 5.455 4.075 ;
+            RECT 0.155 1.115 0.355 4.105 ;
+            RECT 6.275 1.115 6.475 4.105 ;
+            RECT 9.845 0.535 10.045 2.245 ;
     END
 END mux4_base_x2
 END LIBRARY

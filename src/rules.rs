@@ -39,6 +39,7 @@ pub const RULE_KEYS: &[&str] = &[
     "metal1_endcap_of_cont",
     "metal1_wide_space",
     "metal1_wide_width",
+    "metal1_wide_run",
     "metal1_area",
     "via1_size",
     "via1_space",
@@ -460,6 +461,16 @@ impl Rules {
     pub fn rail_space(&self) -> Nm {
         if self.template.rail_width > self.rule("metal1_wide_width") {
             self.rule("metal1_wide_space")
+        } else {
+            self.rule("metal1_space")
+        }
+    }
+
+    /// Spacing from a rail of a wire that faces it along `run`: the wide-metal rule only applies
+    /// past its parallel run.
+    pub fn rail_space_along(&self, run: Nm) -> Nm {
+        if run > self.rule("metal1_wide_run") {
+            self.rail_space()
         } else {
             self.rule("metal1_space")
         }

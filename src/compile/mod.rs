@@ -52,15 +52,16 @@ impl Frame {
         let end_reach = c.size / 2 + c.activ_enclosure;
         let rail_half = rules.template.rail_width / 2;
         let height = rules.row_height();
-        let metal1_space = rules.rule("metal1_space");
         let endcap_m1 = rules.rule("metal1_endcap_of_cont");
-        let strap_floor = rail_half + rules.rail_space();
-        let strap_ceiling = height - rail_half - rules.rail_space();
+        let via = rules.rule("via1_size");
+        let trunk_width = via + 2 * rules.rule("metal1_enclosure_of_via1");
+        // a strap faces the rail only across its own width, the via pad's at most
+        let strap_space = rules.rail_space_along(trunk_width);
+        let strap_floor = rail_half + strap_space;
+        let strap_ceiling = height - rail_half - strap_space;
         let n_bottom = rules.ceil(strap_floor + endcap_m1 - c.activ_enclosure).max(rules.nmos_bottom());
         let p_top = (strap_ceiling - endcap_m1 + c.activ_enclosure).min(rules.pmos_top());
         let p_top = p_top - p_top.rem_euclid(rules.grid());
-        let via = rules.rule("via1_size");
-        let trunk_width = via + 2 * rules.rule("metal1_enclosure_of_via1");
         let via_pad_long = via / 2 + rules.rule("metal1_endcap_of_via1");
         let metal2_width = rules.rule("metal2_width").max(via + 2 * rules.rule("metal2_enclosure_of_via1"));
         let poly_pad = c.size + 2 * c.poly_enclosure;
@@ -75,7 +76,7 @@ impl Frame {
             strap_floor,
             strap_ceiling,
             trunk_width,
-            track_pitch: trunk_width + metal1_space,
+            track_pitch: rules.template.track_pitch,
             trunk_end: via_pad_long.max(c.size / 2 + endcap_m1),
             via,
             via_pad_long,
@@ -104,7 +105,7 @@ impl Frame {
             (pitch - self.length / 2 - self.poly_pad / 2, "poly_space", "a poly pad and the next column's gate"),
             (pitch - 2 * self.metal2_half, "metal2_space", "Metal2 of neighbouring slots"),
             (pitch - 2 * self.trunk_end, "metal1_space", "trunks that end and start one slot apart"),
-            (self.track_pitch - self.trunk_width, "metal1_space", "trunks on neighbouring tracks"),
+            (self.track_pitch - self.trunk_width, "metal1_space", "trunks on neighbouring Metal1 tracks"),
         ];
         for (value, key, what) in checks {
             if value < rules.rule(key) {
@@ -193,7 +194,30 @@ struct Side {
     straps: BTreeMap<usize, Strap>,
 }
 
+/// The lowest and highest template track that the gates' poly clearance leaves to the channel,
+/// and the contact limits that keep every strap clear of them.
+fn contact_limits(rules: &Rules, f: &Frame, circuit: &Circuit) -> (Nm, Nm) {
+    let tracks: Vec<Nm> = (0..=rules.template.tracks).map(|k| rules.track_y(k)).collect();
+    let n_floor = circuit
+        .devices()
+        .filter(|d| d.kind == Kind::Nmos)
+        .map(|d| f.n_bottom + d.finger_width() + f.poly_clear)
+        .min()
+        .unwrap_or(0);
+    let p_ceiling = circuit
+        .devices()
+        .filter(|d| d.kind == Kind::Pmos)
+        .map(|d| f.p_top - d.finger_width() - f.poly_clear)
+        .max()
+        .unwrap_or(rules.row_height());
+    let lowest = tracks.iter().copied().find(|y| *y >= n_floor).unwrap_or(n_floor);
+    let highest = tracks.iter().copied().rev().find(|y| *y <= p_ceiling).unwrap_or(p_ceiling);
+    let clear = f.trunk_width / 2 + rules.rule("metal1_space") + rules.rule("metal1_endcap_of_cont");
+    (lowest - clear, highest + clear)
+}
+
 fn side(rules: &Rules, f: &Frame, circuit: &Circuit, rows: &Rows, kind: Kind) -> Result<Side, String> {
+    let (n_cut_top, p_cut_bottom) = contact_limits(rules, f, circuit);
     let row = rows.row(kind);
     let heights = slot_heights(row, &circuit.name)?;
     let c = ContactRules::from(rules);
@@ -226,7 +250,14 @@ fn side(rules: &Rules, f: &Frame, circuit: &Circuit, rows: &Rows, kind: Kind) ->
         if !(supply || (first_of_piece && contacted(circuit, rows, node))) {
             continue;
         }
-        let cuts = geom::activ_contacts(rules, x, y0, y1);
+        let (c0, c1) = match kind {
+            Kind::Nmos => (y0, y1.min(n_cut_top + c.activ_enclosure)),
+            Kind::Pmos => (y0.max(p_cut_bottom - c.activ_enclosure), y1),
+        };
+        let mut cuts = geom::activ_contacts(rules, x, c0, c1);
+        if cuts.is_empty() {
+            cuts = geom::activ_contacts(rules, x, y0, y1);
+        }
         if cuts.is_empty() {
             return Err(format!("{}: slot {k} of the {kind:?} row holds no contact", circuit.name));
         }
@@ -367,12 +398,13 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
 
     // TRACKS
     let (floor, ceiling) = channel_bounds(&f, rules, &rows, &n, &p);
-    let lowest = rules.ceil(*floor.iter().min().unwrap_or(&0));
+    // The channel's tracks are the template's Metal1 tracks, so every pin lies on the track grid.
+    let lowest = *floor.iter().min().unwrap_or(&0);
     let highest = *ceiling.iter().max().unwrap_or(&0);
-    let mut track_y = Vec::new();
-    while lowest + f.track_pitch * track_y.len() as Nm <= highest {
-        track_y.push(lowest + f.track_pitch * track_y.len() as Nm);
-    }
+    let track_y: Vec<Nm> = (0..=rules.template.tracks)
+        .map(|k| rules.track_y(k))
+        .filter(|y| *y >= lowest && *y <= highest)
+        .collect();
     let positions = 2 * slots - 1;
     let blocked: Vec<Vec<bool>> = track_y
         .iter()
@@ -429,6 +461,15 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
         min_span,
         step_limit: 2_000_000,
     };
+    if std::env::var_os("USHER_DEBUG").is_some() {
+        eprintln!("tracks {:?}\nfloor {:?}\nceiling {:?}", track_y, floor, ceiling);
+        for (t, b) in channel.blocked.iter().enumerate() {
+            eprintln!("{t}: {}", b.iter().map(|x| if *x { '#' } else { '.' }).collect::<String>());
+        }
+        for n in &nets {
+            eprintln!("{} {:?}", n.name, n.pins.iter().map(|p| (p.h, p.kind)).collect::<Vec<_>>());
+        }
+    }
     let routed = channel::route(&nets, &channel).map_err(|e| format!("{}: {e}", circuit.name))?;
 
     // DEVICES
