@@ -13,7 +13,7 @@ MACRO cfglat_base
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 1.385 1.155 1.93 1.365 ;
+                RECT 0.875 1.155 1.675 1.365 ;
         END
     END D
     PIN EN

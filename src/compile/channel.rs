@@ -76,19 +76,23 @@ pub fn trunkless(net: &Net) -> bool {
         && has(net, PinKind::Bottom, first)
 }
 
-/// The spans a net's trunk may take: its pins' span, stretched to the least span either way.
+/// How far a port's trunk may reach past its pins, in half-slots, to find a place for a via.
+const PORT_STRETCH: usize = 8;
+
+/// The spans a net's trunk may take: its pins' span, stretched to the least span either way,
+/// and for a port up to PORT_STRETCH further, shortest first.
 fn spans(net: &Net, channel: &Channel) -> Vec<(usize, usize)> {
     let lo = net.pins.iter().map(|p| p.h).min().unwrap_or(0);
     let hi = net.pins.iter().map(|p| p.h).max().unwrap_or(0);
     let short = channel.min_span.saturating_sub(hi - lo);
-    if short == 0 {
-        return vec![(lo, hi)];
-    }
+    let most = if net.port { short + PORT_STRETCH } else { short };
     let mut out = Vec::new();
-    for left in 0..=short {
-        let right = short - left;
-        if left <= lo && hi + right < channel.positions {
-            out.push((lo - left, hi + right));
+    for total in short..=most {
+        for left in 0..=total {
+            let right = total - left;
+            if left <= lo && hi + right < channel.positions {
+                out.push((lo - left, hi + right));
+            }
         }
     }
     out
@@ -100,9 +104,15 @@ fn free_of_blocks(channel: &Channel, track: usize, lo: usize, hi: usize) -> bool
     (from..=to).all(|h| !channel.blocked[track][h])
 }
 
+/// Judges an assignment, whole or in part (nets not yet placed have no trunk), from the trunks and
+/// how each pin reaches its trunk. Placing more nets may only turn Metal1 links into Metal2, so a
+/// part that is refused stays refused.
+pub type Accept<'a> = &'a dyn Fn(&[Option<Trunk>], &[Vec<Link>]) -> bool;
+
 struct Search<'a> {
     nets: &'a [Net],
     channel: &'a Channel,
+    accept: Accept<'a>,
     order: Vec<usize>,
     options: Vec<Vec<(usize, usize)>>,
     trunks: Vec<Option<Trunk>>,
@@ -172,7 +182,7 @@ impl Search<'_> {
                     continue;
                 }
                 self.trunks[i] = Some(trunk);
-                if self.run(depth + 1)? {
+                if (self.accept)(&self.trunks, &links(self.nets, &self.trunks)) && self.run(depth + 1)? {
                     return Ok(true);
                 }
                 self.trunks[i] = None;
@@ -204,7 +214,30 @@ fn metal1_clear(trunks: &[Option<Trunk>], own: usize, pin: &Pin) -> bool {
 
 /// Gives each net one Metal1 trunk on one track. Diffusion pins reach it in Metal1 where no other
 /// trunk is in the way and in Metal2 otherwise; gate pins reach it by a poly contact on its track.
+fn links(nets: &[Net], trunks: &[Option<Trunk>]) -> Vec<Vec<Link>> {
+    nets.iter()
+        .enumerate()
+        .map(|(i, net)| {
+            net.pins
+                .iter()
+                .map(|p| match p.kind {
+                    PinKind::Top | PinKind::Bottom if !metal1_clear(trunks, i, p) => Link::Metal2,
+                    _ => Link::Metal1,
+                })
+                .collect()
+        })
+        .collect()
+}
+
+/// As `route_accepting`, taking the first assignment that keeps the rules.
 pub fn route(nets: &[Net], channel: &Channel) -> Result<Routed, String> {
+    route_accepting(nets, channel, &|_, _| true)
+}
+
+/// Gives each net one Metal1 trunk on one track. Diffusion pins reach it in Metal1 where no other
+/// trunk is in the way and in Metal2 otherwise; gate pins reach it by a poly contact on its track.
+/// The first assignment that keeps the rules and that `accept` takes is returned.
+pub fn route_accepting(nets: &[Net], channel: &Channel, accept: Accept) -> Result<Routed, String> {
     for net in nets {
         if net.pins.is_empty() {
             return Err(format!("net {} has no pin in the channel", net.name));
@@ -225,6 +258,7 @@ pub fn route(nets: &[Net], channel: &Channel) -> Result<Routed, String> {
     let mut search = Search {
         nets,
         channel,
+        accept,
         order,
         options,
         trunks: vec![None; nets.len()],
@@ -232,26 +266,16 @@ pub fn route(nets: &[Net], channel: &Channel) -> Result<Routed, String> {
     };
     if !search.run(0)? {
         return Err(format!(
-            "the channel's {} tracks cannot carry its {} nets",
+            "the channel's {} tracks cannot carry its {} nets with every port in reach",
             channel.tracks(),
             search.order.len()
         ));
     }
-    let trunks = search.trunks;
-    let links = nets
-        .iter()
-        .enumerate()
-        .map(|(i, net)| {
-            net.pins
-                .iter()
-                .map(|p| match p.kind {
-                    PinKind::Top | PinKind::Bottom if !metal1_clear(&trunks, i, p) => Link::Metal2,
-                    _ => Link::Metal1,
-                })
-                .collect()
-        })
-        .collect();
-    Ok(Routed { trunks, links })
+    let links = links(nets, &search.trunks);
+    Ok(Routed {
+        trunks: search.trunks,
+        links,
+    })
 }
 
 #[cfg(test)]
@@ -290,6 +314,89 @@ mod tests {
         assert_eq!(spans(&net("a", &[(0, PinKind::Gate)]), &c), vec![(0, 1)]);
         assert_eq!(spans(&net("a", &[(9, PinKind::Gate)]), &c), vec![(8, 9)]);
         assert_eq!(spans(&net("a", &[(3, PinKind::Gate), (5, PinKind::Gate)]), &c), vec![(3, 5)]);
+    }
+
+    fn crossing(count: usize) -> Vec<Net> {
+        (0..count).map(|i| net(&format!("n{i}"), &[(1, PinKind::Gate), (9, PinKind::Gate)])).collect()
+    }
+
+    #[test]
+    fn as_many_crossing_nets_as_tracks_and_one_more() {
+        assert!(route(&crossing(4), &channel(4, 12)).is_ok());
+        let message = route(&crossing(5), &channel(4, 12)).unwrap_err();
+        assert!(message.contains("4 tracks"), "{message}");
+    }
+
+    #[test]
+    fn a_blocked_track_counts_one_position_either_side() {
+        let mut c = channel(1, 12);
+        c.blocked[0][10] = true;
+        assert!(route(&[net("a", &[(1, PinKind::Gate), (8, PinKind::Gate)])], &c).is_ok());
+        assert!(route(&[net("a", &[(1, PinKind::Gate), (9, PinKind::Gate)])], &c).is_err());
+        c.blocked[0][10] = false;
+        c.blocked[0][0] = true;
+        assert!(route(&[net("a", &[(2, PinKind::Gate), (8, PinKind::Gate)])], &c).is_ok());
+        assert!(route(&[net("a", &[(1, PinKind::Gate), (8, PinKind::Gate)])], &c).is_err());
+    }
+
+    #[test]
+    fn trunks_on_one_track_keep_a_slot_between_them() {
+        let c = channel(1, 12);
+        let apart = [net("a", &[(1, PinKind::Gate), (3, PinKind::Gate)]), net("b", &[(5, PinKind::Gate), (7, PinKind::Gate)])];
+        assert!(route(&apart, &c).is_ok());
+        let close = [net("a", &[(1, PinKind::Gate), (3, PinKind::Gate)]), net("b", &[(4, PinKind::Top), (7, PinKind::Gate)])];
+        assert!(route(&close, &c).is_err());
+    }
+
+    #[test]
+    fn a_cut_poly_column_keeps_its_pmos_half_two_tracks_up_in_either_order() {
+        for (first, second) in [("n", "p"), ("p", "n")] {
+            let nets: Vec<Net> = [first, second]
+                .iter()
+                .map(|which| {
+                    let kind = if *which == "n" { PinKind::GateN } else { PinKind::GateP };
+                    net(which, &[(5, kind), (9, PinKind::Gate)])
+                })
+                .collect();
+            let r = route(&nets, &channel(3, 12)).unwrap();
+            let track = |name: &str| {
+                let i = nets.iter().position(|n| n.name == name).unwrap();
+                r.trunks[i].as_ref().unwrap().track
+            };
+            assert!(track("p") >= track("n") + 2, "{first} first");
+            assert!(route(&nets, &channel(2, 12)).is_err(), "{first} first");
+        }
+    }
+
+    #[test]
+    fn a_pin_reaches_metal2_only_where_another_trunk_is_in_the_way() {
+        let c = channel(2, 12);
+        let nets = vec![
+            net("low", &[(1, PinKind::Gate), (7, PinKind::Gate)]),
+            net("high", &[(4, PinKind::Bottom), (11, PinKind::Gate)]),
+        ];
+        let r = route(&nets, &c).unwrap();
+        assert_eq!(r.trunks[0].as_ref().unwrap().track, 0);
+        assert_eq!(r.trunks[1].as_ref().unwrap().track, 1);
+        assert_eq!(r.links[1][0], Link::Metal2);
+        let clear = vec![net("high", &[(4, PinKind::Bottom), (11, PinKind::Gate)])];
+        let r = route(&clear, &c).unwrap();
+        assert_eq!(r.links[0][0], Link::Metal1);
+    }
+
+    #[test]
+    fn the_search_stops_at_its_step_limit() {
+        let mut c = channel(4, 12);
+        c.step_limit = 3;
+        let message = route(&crossing(4), &c).unwrap_err();
+        assert!(message.contains("gave up after 3 steps"), "{message}");
+    }
+
+    #[test]
+    fn a_pin_past_the_channel_or_a_net_without_pins_is_refused() {
+        let c = channel(2, 12);
+        assert!(route(&[net("a", &[(12, PinKind::Gate)])], &c).is_err());
+        assert!(route(&[net("a", &[])], &c).is_err());
     }
 
     #[test]

@@ -110,8 +110,7 @@ impl Frame {
         for (value, key, what) in checks {
             if value < rules.rule(key) {
                 return Err(format!(
-                    "the slot pitch of {} um leaves {} um between {what}, under {} ({} um)",
-                    um(pitch),
+                    "the template leaves {} um between {what}, under {} ({} um)",
                     um(value),
                     rules.kit_rule(key),
                     um(rules.rule(key))
@@ -129,20 +128,7 @@ impl Frame {
 /// Whether a node needs a contact: every supply, port and gate input, and any node whose
 /// diffusion lies in more than one piece.
 fn contacted(circuit: &Circuit, rows: &Rows, node: &str) -> bool {
-    Circuit::is_supply(node) || circuit.is_port(node) || circuit.drives_a_gate(node) || pieces(rows, node) > 1
-}
-
-fn pieces(rows: &Rows, node: &str) -> usize {
-    let mut count = 0;
-    for row in [&rows.n, &rows.p] {
-        for k in 0..row.nodes.len() {
-            let starts = k == 0 || row.gates[k - 1] != GateSlot::Stretch;
-            if starts && row.nodes[k].as_deref() == Some(node) {
-                count += 1;
-            }
-        }
-    }
-    count
+    Circuit::is_supply(node) || circuit.is_port(node) || circuit.drives_a_gate(node) || rows::pieces(rows, node) > 1
 }
 
 /// The width of the active at each diffusion slot: the widest gate beside its stretch of diffusion.
@@ -352,6 +338,104 @@ fn channel_bounds(f: &Frame, rules: &Rules, rows: &Rows, n: &Side, p: &Side) -> 
     (floor, ceiling)
 }
 
+/// One net's metal outside the devices: its trunk first, then straps, branches and vias.
+struct Wiring {
+    metal1: Vec<Rect>,
+    metal2: Vec<Rect>,
+    vias: Vec<Rect>,
+}
+
+fn wiring(f: &Frame, n: &Side, p: &Side, net: &Net, trunk: Option<&channel::Trunk>, links: &[Link], track_y: &[Nm]) -> Wiring {
+    let via_at = |x: Nm, y: Nm| Rect::centred(x, y, f.via, f.via);
+    let pad_at = |x: Nm, y: Nm| Rect::new(x - f.via_pad_short, y - f.via_pad_long, x + f.via_pad_short, y + f.via_pad_long);
+    let metal2 = |x: Nm, y0: Nm, y1: Nm| Rect::new(x - f.metal2_half, y0, x + f.metal2_half, y1);
+    let mut w = Wiring {
+        metal1: Vec::new(),
+        metal2: Vec::new(),
+        vias: Vec::new(),
+    };
+    let trunk_y = trunk.map(|t| track_y[t.track]);
+    if let Some(t) = trunk {
+        let y = track_y[t.track];
+        w.metal1.push(Rect::new(
+            f.x(t.lo) - f.trunk_end,
+            y - f.trunk_width / 2,
+            f.x(t.hi) + f.trunk_end,
+            y + f.trunk_width / 2,
+        ));
+    }
+    for (pin, link) in net.pins.iter().zip(links) {
+        let x = f.x(pin.h);
+        let side = match pin.kind {
+            PinKind::Bottom => n,
+            PinKind::Top => p,
+            _ => continue,
+        };
+        let strap = &side.straps[&(pin.h / 2)];
+        w.metal1.push(strap.metal);
+        let Some(y) = trunk_y else {
+            // the facing strap of a net with no trunk is joined below
+            w.metal1.push(pad_at(x, strap.via_y));
+            w.vias.push(via_at(x, strap.via_y));
+            continue;
+        };
+        let half = strap.metal.width() / 2;
+        match (link, pin.kind) {
+            (Link::Metal1, PinKind::Bottom) => w.metal1.push(Rect::new(x - half, strap.metal.y0, x + half, y)),
+            (Link::Metal1, _) => w.metal1.push(Rect::new(x - half, y, x + half, strap.metal.y1)),
+            (Link::Metal2, kind) => {
+                w.metal1.push(pad_at(x, strap.via_y));
+                w.vias.push(via_at(x, strap.via_y));
+                w.vias.push(via_at(x, y));
+                let (mut y0, mut y1) = if kind == PinKind::Bottom {
+                    (strap.via_y - f.metal2_end, y + f.metal2_end)
+                } else {
+                    (y - f.metal2_end, strap.via_y + f.metal2_end)
+                };
+                if y1 - y0 < f.metal2_least {
+                    if kind == PinKind::Bottom {
+                        y0 = y1 - f.metal2_least;
+                    } else {
+                        y1 = y0 + f.metal2_least;
+                    }
+                }
+                w.metal2.push(metal2(x, y0, y1));
+            }
+        }
+    }
+    if trunk_y.is_none() {
+        let h = net.pins[0].h;
+        let low = n.straps[&(h / 2)].via_y - f.metal2_end;
+        let high = p.straps[&(h / 2)].via_y + f.metal2_end;
+        w.metal2.push(metal2(f.x(h), low, high.max(low + f.metal2_least)));
+    }
+    w
+}
+
+/// Whether a router can land a Via1 on a port's trunk where a template Metal2 track crosses it,
+/// with its least Metal2 pad clear of every other net's Metal2. A port with Metal2 of its own
+/// is reached there.
+fn in_reach(rules: &Rules, f: &Frame, own: usize, all: &[Wiring], track_y: Nm, width: Nm) -> bool {
+    let w = &all[own];
+    if !w.metal2.is_empty() {
+        return true;
+    }
+    let Some(trunk) = w.metal1.first() else { return false };
+    let space = rules.rule("metal2_space");
+    let across = 2 * f.metal2_half + space;
+    let along = f.metal2_least / 2 + space;
+    (0..(width / rules.template.site_width) as u32)
+        .map(|k| rules.metal2_x(k))
+        .filter(|x| *x - f.via_pad_long >= trunk.x0 && *x + f.via_pad_long <= trunk.x1)
+        .any(|x| {
+            all.iter().enumerate().filter(|(j, _)| *j != own).all(|(_, other)| {
+                other.metal2.iter().all(|r| {
+                    (r.centre_x() - x).abs() >= across || r.y0 >= track_y + along || r.y1 <= track_y - along
+                })
+            })
+        })
+}
+
 /// Draws a circuit as one row cell in the template: NMOS along the bottom, PMOS along the top,
 /// and a routing channel between them.
 pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
@@ -461,16 +545,27 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
         min_span,
         step_limit: 2_000_000,
     };
-    if std::env::var_os("USHER_DEBUG").is_some() {
-        eprintln!("tracks {:?}\nfloor {:?}\nceiling {:?}", track_y, floor, ceiling);
-        for (t, b) in channel.blocked.iter().enumerate() {
-            eprintln!("{t}: {}", b.iter().map(|x| if *x { '#' } else { '.' }).collect::<String>());
-        }
-        for n in &nets {
-            eprintln!("{} {:?}", n.name, n.pins.iter().map(|p| (p.h, p.kind)).collect::<Vec<_>>());
-        }
-    }
-    let routed = channel::route(&nets, &channel).map_err(|e| format!("{}: {e}", circuit.name))?;
+    let reach = |trunks: &[Option<channel::Trunk>], links: &[Vec<Link>]| {
+        let all: Vec<Wiring> = nets
+            .iter()
+            .enumerate()
+            .map(|(i, net)| {
+                if trunks[i].is_none() && !channel::trunkless(net) {
+                    return Wiring {
+                        metal1: Vec::new(),
+                        metal2: Vec::new(),
+                        vias: Vec::new(),
+                    };
+                }
+                wiring(&f, &n, &p, net, trunks[i].as_ref(), &links[i], &track_y)
+            })
+            .collect();
+        nets.iter().enumerate().filter(|(_, net)| net.port).all(|(i, _)| match &trunks[i] {
+            Some(t) => in_reach(rules, &f, i, &all, track_y[t.track], width),
+            None => true,
+        })
+    };
+    let routed = channel::route_accepting(&nets, &channel, &reach).map_err(|e| format!("{}: {e}", circuit.name))?;
 
     // DEVICES
     let mut cell = Cell::new(&circuit.name, width, height, CellClass::Core);
@@ -536,9 +631,6 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
     }
 
     // WIRING
-    let via_at = |x: Nm, y: Nm| Rect::centred(x, y, f.via, f.via);
-    let pad_at = |x: Nm, y: Nm| Rect::new(x - f.via_pad_short, y - f.via_pad_long, x + f.via_pad_short, y + f.via_pad_long);
-    let metal2 = |x: Nm, y0: Nm, y1: Nm| Rect::new(x - f.metal2_half, y0, x + f.metal2_half, y1);
     let mut vss_extra = Vec::new();
     let mut vdd_extra = Vec::new();
     for side in [&n, &p] {
@@ -551,71 +643,10 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
         }
     }
     for (i, net) in nets.iter().enumerate() {
-        let mut metal1: Vec<Rect> = Vec::new();
-        let mut metal2s: Vec<Rect> = Vec::new();
-        let mut vias: Vec<Rect> = Vec::new();
-        let trunk_y = routed.trunks[i].as_ref().map(|t| track_y[t.track]);
-        if let Some(t) = &routed.trunks[i] {
-            let y = track_y[t.track];
-            metal1.push(Rect::new(
-                f.x(t.lo) - f.trunk_end,
-                y - f.trunk_width / 2,
-                f.x(t.hi) + f.trunk_end,
-                y + f.trunk_width / 2,
-            ));
-        }
-        for (pin, link) in net.pins.iter().zip(&routed.links[i]) {
-            let x = f.x(pin.h);
-            let side = match pin.kind {
-                PinKind::Bottom => &n,
-                PinKind::Top => &p,
-                _ => continue,
-            };
-            let strap = &side.straps[&(pin.h / 2)];
-            metal1.push(strap.metal);
-            let Some(y) = trunk_y else {
-                // the facing strap of a net with no trunk is joined below
-                metal1.push(pad_at(x, strap.via_y));
-                vias.push(via_at(x, strap.via_y));
-                continue;
-            };
-            match (link, pin.kind) {
-                (Link::Metal1, PinKind::Bottom) => {
-                    metal1.push(Rect::new(x - strap.metal.width() / 2, strap.metal.y0, x + strap.metal.width() / 2, y))
-                }
-                (Link::Metal1, _) => {
-                    metal1.push(Rect::new(x - strap.metal.width() / 2, y, x + strap.metal.width() / 2, strap.metal.y1))
-                }
-                (Link::Metal2, kind) => {
-                    metal1.push(pad_at(x, strap.via_y));
-                    vias.push(via_at(x, strap.via_y));
-                    vias.push(via_at(x, y));
-                    let (mut y0, mut y1) = if kind == PinKind::Bottom {
-                        (strap.via_y - f.metal2_end, y + f.metal2_end)
-                    } else {
-                        (y - f.metal2_end, strap.via_y + f.metal2_end)
-                    };
-                    if y1 - y0 < f.metal2_least {
-                        if kind == PinKind::Bottom {
-                            y0 = y1 - f.metal2_least;
-                        } else {
-                            y1 = y0 + f.metal2_least;
-                        }
-                    }
-                    metal2s.push(metal2(x, y0, y1));
-                }
-            }
-        }
-        if trunk_y.is_none() {
-            let h = net.pins[0].h;
-            let x = f.x(h);
-            let low = n.straps[&(h / 2)].via_y - f.metal2_end;
-            let high = p.straps[&(h / 2)].via_y + f.metal2_end;
-            metal2s.push(metal2(x, low, high.max(low + f.metal2_least)));
-        }
-        cell.add_all(Layer::Via1, &vias);
-        let mut shapes: Vec<(Layer, Rect)> = metal1.into_iter().map(|r| (Layer::Metal1, r)).collect();
-        shapes.extend(metal2s.into_iter().map(|r| (Layer::Metal2, r)));
+        let w = wiring(&f, &n, &p, net, routed.trunks[i].as_ref(), &routed.links[i], &track_y);
+        cell.add_all(Layer::Via1, &w.vias);
+        let mut shapes: Vec<(Layer, Rect)> = w.metal1.into_iter().map(|r| (Layer::Metal1, r)).collect();
+        shapes.extend(w.metal2.into_iter().map(|r| (Layer::Metal2, r)));
         match circuit.ports.iter().find(|(p, _)| *p == net.name) {
             Some((_, dir)) => {
                 let direction = match dir {

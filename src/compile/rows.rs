@@ -300,24 +300,15 @@ fn lay(row: &mut Row, walk: &Walk, steps: &[Step], takes: impl Fn(Step) -> bool)
             row.nodes[c + 1] = Some(walk.nodes[i].clone());
         }
     }
-    if last == 0 {
-        if let Some(only) = walk.nodes.first() {
-            row.nodes[0] = Some(only.clone());
-        }
-    }
 }
 
-/// Diffusion slots whose node needs a contact and is no supply: the channel's pins.
+/// Pieces of diffusion whose node needs a contact and is no supply: the channel's pins.
 fn signal_contacts(rows: &Rows, needs_contact: &dyn Fn(&str) -> bool) -> usize {
-    [&rows.n, &rows.p]
-        .iter()
-        .map(|row| {
-            row.nodes
-                .iter()
-                .flatten()
-                .filter(|n| !crate::circuit::Circuit::is_supply(n) && needs_contact(n))
-                .count()
-        })
+    let nodes: BTreeSet<&String> = rows.n.nodes.iter().chain(&rows.p.nodes).flatten().collect();
+    nodes
+        .into_iter()
+        .filter(|n| !Circuit::is_supply(n) && needs_contact(n))
+        .map(|n| pieces(rows, n))
         .sum()
 }
 
@@ -331,14 +322,12 @@ fn stage_layouts(stage: &Stage, split_pairs: &[(String, String)], circuit: &Circ
     }
     let n_walks = walks(&n_edges, WALKS);
     let p_walks = walks(&p_edges, WALKS);
-    let internal = |node: &str| -> bool {
-        circuit.is_port(node) || circuit.drives_a_gate(node) || stage_groups(stage, node) > 1
-    };
+    let wired = |node: &str| circuit.is_port(node) || circuit.drives_a_gate(node);
     let mut all: Vec<(Rows, usize, usize)> = Vec::new();
     for nw in &n_walks {
         for pw in &p_walks {
             if let Some((rows, unshared)) = align(nw, pw, split_pairs) {
-                let pins = signal_contacts(&rows, &|n| internal(n) || count_in_rows(&rows, n) > 1);
+                let pins = signal_contacts(&rows, &|n| wired(n) || pieces(&rows, n) > 1);
                 all.push((rows, unshared, pins));
             }
         }
@@ -368,32 +357,18 @@ fn stage_layouts(stage: &Stage, split_pairs: &[(String, String)], circuit: &Circ
     Ok(kept)
 }
 
-/// How many separate diffusion pieces a node of this stage could need: its count of devices
-/// touching it is only an upper bound, so any node touched by more than two fingers counts twice.
-fn stage_groups(stage: &Stage, node: &str) -> usize {
-    let touching: usize = stage
-        .devices
-        .iter()
-        .map(|d| d.fingers * ((d.drain == node) as usize + (d.source == node) as usize))
-        .sum();
-    if touching > 2 { 2 } else { 1 }
-}
-
-fn count_in_rows(rows: &Rows, node: &str) -> usize {
-    let mut groups = 0;
+/// How many separate pieces of diffusion a node has in both rows.
+pub fn pieces(rows: &Rows, node: &str) -> usize {
+    let mut count = 0;
     for row in [&rows.n, &rows.p] {
-        let mut k = 0;
-        while k < row.nodes.len() {
-            if row.nodes[k].as_deref() == Some(node) {
-                groups += 1;
-                while k + 1 < row.nodes.len() && row.gates[k] == GateSlot::Stretch {
-                    k += 1;
-                }
+        for k in 0..row.nodes.len() {
+            let starts = k == 0 || row.gates[k - 1] != GateSlot::Stretch;
+            if starts && row.nodes[k].as_deref() == Some(node) {
+                count += 1;
             }
-            k += 1;
         }
     }
-    groups
+    count
 }
 
 fn mergeable(a: &Option<String>, b: &Option<String>) -> bool {
@@ -403,21 +378,30 @@ fn mergeable(a: &Option<String>, b: &Option<String>) -> bool {
     }
 }
 
+fn joins(a: &Rows, b: &Rows) -> bool {
+    let ln = a.n.nodes.last().cloned().flatten();
+    let lp = a.p.nodes.last().cloned().flatten();
+    mergeable(&ln, &b.n.nodes[0]) && mergeable(&lp, &b.p.nodes[0])
+}
+
 fn append(cell: &mut Rows, next: &Rows) {
     if cell.n.nodes.is_empty() {
         *cell = next.clone();
         return;
     }
-    let (ln, lp) = (cell.n.nodes.last().cloned().flatten(), cell.p.nodes.last().cloned().flatten());
-    let (fn_, fp) = (next.n.nodes[0].clone(), next.p.nodes[0].clone());
-    if mergeable(&ln, &fn_) && mergeable(&lp, &fp) {
-        *cell.n.nodes.last_mut().unwrap() = ln.or(fn_);
-        *cell.p.nodes.last_mut().unwrap() = lp.or(fp);
+    if joins(cell, next) {
+        for (mine, theirs) in [(&mut cell.n, &next.n), (&mut cell.p, &next.p)] {
+            if let Some(last) = mine.nodes.last_mut() {
+                if last.is_none() {
+                    *last = theirs.nodes[0].clone();
+                }
+            }
+        }
     } else {
         cell.n.gates.push(GateSlot::Open);
         cell.p.gates.push(GateSlot::Open);
-        cell.n.nodes.push(fn_);
-        cell.p.nodes.push(fp);
+        cell.n.nodes.push(next.n.nodes[0].clone());
+        cell.p.nodes.push(next.p.nodes[0].clone());
     }
     cell.n.nodes.extend(next.n.nodes[1..].iter().cloned());
     cell.p.nodes.extend(next.p.nodes[1..].iter().cloned());
@@ -425,20 +409,17 @@ fn append(cell: &mut Rows, next: &Rows) {
     cell.p.gates.extend(next.p.gates.iter().cloned());
 }
 
-fn joins(a: &Rows, b: &Rows) -> bool {
-    let ln = a.n.nodes.last().cloned().flatten();
-    let lp = a.p.nodes.last().cloned().flatten();
-    mergeable(&ln, &b.n.nodes[0]) && mergeable(&lp, &b.p.nodes[0])
-}
-
 /// Places the stages in their given order, each in the layout that keeps the row narrowest:
 /// a stage shares its first diffusion slot with the one before where both rows allow.
 pub fn place(circuit: &Circuit) -> Result<Rows, String> {
+    if circuit.stages.is_empty() {
+        return Err(format!("{}: no stages", circuit.name));
+    }
     let mut options = Vec::new();
     for stage in &circuit.stages {
         options.push(stage_layouts(stage, &circuit.split_pairs, circuit)?);
     }
-    // widest-first dynamic programme over the stage sequence: (slots, pins)
+    // fewest slots, then fewest channel pins, over the whole sequence
     let mut best: Vec<Vec<((usize, usize), usize)>> = Vec::new();
     for (s, opts) in options.iter().enumerate() {
         let mut row = Vec::new();
@@ -462,12 +443,7 @@ pub fn place(circuit: &Circuit) -> Result<Rows, String> {
         best.push(row);
     }
     let last = best.len() - 1;
-    let (mut k, _) = best[last]
-        .iter()
-        .enumerate()
-        .min_by_key(|(_, (c, _))| *c)
-        .map(|(k, v)| (k, v.0))
-        .ok_or_else(|| format!("{}: no stages", circuit.name))?;
+    let mut k = (0..best[last].len()).min_by_key(|k| best[last][*k].0).unwrap_or(0);
     let mut picks = vec![0; best.len()];
     for s in (0..best.len()).rev() {
         picks[s] = k;
@@ -487,4 +463,39 @@ pub fn place(circuit: &Circuit) -> Result<Rows, String> {
         append(&mut cell, &options[s][*pick].0);
     }
     Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::circuit::aoi22_mux;
+
+    #[test]
+    fn an_aoi22_walks_each_network_without_a_break() {
+        let stage = aoi22_mux("N", "A", "SA", "B", "SB", "N", 640, 1000);
+        for kind in [Kind::Nmos, Kind::Pmos] {
+            let found = walks(&edges(&stage.of(kind)), 1000);
+            assert!(!found.is_empty());
+            assert!(found.iter().all(|w| breaks(w) == 0 && w.items.len() == 4), "{kind:?}");
+        }
+    }
+
+    #[test]
+    fn two_separate_devices_need_one_break() {
+        let stage = Stage::new(
+            "two",
+            vec![crate::circuit::nmos("X", "A", "VSS", 600), crate::circuit::nmos("Y", "B", "Z", 600)],
+        );
+        let found = walks(&edges(&stage.of(Kind::Nmos)), 1000);
+        assert!(!found.is_empty());
+        assert!(found.iter().all(|w| breaks(w) == 1));
+    }
+
+    #[test]
+    fn fingers_of_one_device_walk_as_parallel_edges() {
+        let stage = Stage::new("x", vec![crate::circuit::nmos("X", "A", "VSS", 1480).with_fingers(2)]);
+        let found = walks(&edges(&stage.of(Kind::Nmos)), 1000);
+        assert!(found.iter().any(|w| w.nodes == ["VSS", "X", "VSS"]));
+        assert!(found.iter().all(|w| w.items == [Item::Gate("A".into(), 740), Item::Gate("A".into(), 740)]));
+    }
 }

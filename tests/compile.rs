@@ -1,0 +1,219 @@
+mod common;
+
+use common::*;
+use usher::cells;
+use usher::circuit::{Circuit, Device, Direction, Kind, Stage, Topology, inverter, nmos, pmos};
+use usher::compile::{self, Frame, rows};
+use usher::geom::{Cell, Layer};
+use usher::rules::{Nm, Rules};
+
+fn rules() -> Rules {
+    Rules::load_checked(&rules_file()).unwrap()
+}
+
+fn circuit(name: &str, ports: &[(&str, Direction)], stages: Vec<Stage>) -> Circuit {
+    Circuit {
+        name: name.into(),
+        ports: ports.iter().map(|(p, d)| (p.to_string(), *d)).collect(),
+        stages,
+        split_pairs: Vec::new(),
+    }
+}
+
+fn buffer(first: (Nm, Nm), second: (Nm, Nm)) -> Circuit {
+    circuit(
+        "probe",
+        &[("A", Direction::Input), ("Y", Direction::Output)],
+        vec![inverter("B", "A", "B", first.0, first.1), inverter("Y", "B", "Y", second.0, second.1)],
+    )
+}
+
+fn single(n: Device, p: Device) -> Circuit {
+    circuit("probe", &[("A", Direction::Input), ("Y", Direction::Output)], vec![Stage::new("Y", vec![n, p])])
+}
+
+/// The device lines of a CDL file as (kind, gate, {drain, source}, width in nm, fingers).
+fn schematic_devices(name: &str) -> Vec<(Kind, String, [String; 2], Nm, usize)> {
+    let text = std::fs::read_to_string(project().join(format!("cells/{name}/{name}.cdl"))).unwrap();
+    let mut out = Vec::new();
+    for line in text.lines().filter(|l| l.starts_with('M')) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let kind = match words[5] {
+            "sg13_lv_nmos" => Kind::Nmos,
+            "sg13_lv_pmos" => Kind::Pmos,
+            other => panic!("{name}: unknown device {other}"),
+        };
+        let value = |key: &str| -> &str {
+            words.iter().find_map(|w| w.strip_prefix(key)).unwrap_or_else(|| panic!("{name}: no {key} in {line}"))
+        };
+        let width = value("w=").trim_end_matches('u').parse::<f64>().unwrap();
+        let mut ends = [words[1].to_string(), words[3].to_string()];
+        ends.sort();
+        out.push((kind, words[2].to_string(), ends, (width * 1000.0).round() as Nm, value("ng=").parse().unwrap()));
+    }
+    out.sort_by(|a, b| format!("{a:?}").cmp(&format!("{b:?}")));
+    out
+}
+
+fn layout_devices(c: &Circuit) -> Vec<(Kind, String, [String; 2], Nm, usize)> {
+    let mut out: Vec<_> = c
+        .devices()
+        .map(|d| {
+            let mut ends = [d.drain.clone(), d.source.clone()];
+            ends.sort();
+            (d.kind, d.gate.clone(), ends, d.width, d.fingers)
+        })
+        .collect();
+    out.sort_by(|a, b| format!("{a:?}").cmp(&format!("{b:?}")));
+    out
+}
+
+#[test]
+fn layout_sources_hold_the_schematics_devices() {
+    let mux = cells::mux4::circuit("mux4_base_x2", Topology::Base);
+    let latch = cells::cfglat::circuit("cfglat_base", Topology::Base);
+    assert_eq!(mux.device_count(), 32);
+    assert_eq!(latch.device_count(), 14);
+    assert_eq!(layout_devices(&mux), schematic_devices("mux4_base_x2"));
+    assert_eq!(layout_devices(&latch), schematic_devices("cfglat_base"));
+}
+
+#[test]
+fn every_finger_of_the_base_cells_splits_into_two_contacted_halves() {
+    let rules = rules();
+    for c in [
+        cells::mux4::circuit("mux4_base_x2", Topology::Base),
+        cells::cfglat::circuit("cfglat_base", Topology::Base),
+    ] {
+        for d in c.devices() {
+            assert!(rules.check_split_half(d.finger_width() / 2).is_ok(), "{}: {d:?}", c.name);
+        }
+    }
+}
+
+#[test]
+fn widest_device_that_fits_each_region_and_one_step_wider() {
+    let rules = rules();
+    let f = Frame::new(&rules).unwrap();
+    let step = rules.grid();
+    assert!(compile::compile(&rules, &buffer((f.n_room, 900), (600, 900))).is_ok());
+    let message = compile::compile(&rules, &buffer((f.n_room + step, 900), (600, 900))).unwrap_err();
+    assert!(message.contains("does not fit"), "{message}");
+    assert!(compile::compile(&rules, &buffer((600, f.p_room), (600, 900))).is_ok());
+    let message = compile::compile(&rules, &buffer((600, f.p_room + step), (600, 900))).unwrap_err();
+    assert!(message.contains("does not fit"), "{message}");
+}
+
+#[test]
+fn finger_count_just_past_one_contact_a_finger() {
+    let rules = rules();
+    let with = |width: Nm, fingers: usize| single(nmos("Y", "A", "VSS", width).with_fingers(fingers), pmos("Y", "A", "VDD", 900));
+    assert!(compile::compile(&rules, &with(600, 2)).is_ok());
+    assert!(compile::compile(&rules, &with(595, 2)).is_err(), "a finger of 0.2975 um is off the grid");
+    assert!(compile::compile(&rules, &with(590, 2)).is_err(), "a finger of 0.295 um holds no contact");
+    assert!(compile::compile(&rules, &with(900, 3)).is_ok());
+    assert!(compile::compile(&rules, &with(900, 4)).is_err());
+}
+
+/// The active under each gate column, from the bottom of the NMOS row, in column order.
+fn nmos_gate_widths(rules: &Rules, cell: &Cell) -> Vec<Nm> {
+    let f = Frame::new(rules).unwrap();
+    let activ = cell.shapes_on(Layer::Activ);
+    let mut out = Vec::new();
+    for poly in cell.shapes_on(Layer::GatPoly) {
+        if poly.width() != f.length || poly.y0 > f.n_bottom {
+            continue;
+        }
+        let top = activ
+            .iter()
+            .filter(|a| a.x0 <= poly.x0 && a.x1 >= poly.x1 && a.y0 == f.n_bottom)
+            .map(|a| a.y1)
+            .max()
+            .unwrap();
+        out.push((poly.x0, top - f.n_bottom));
+    }
+    out.sort();
+    out.into_iter().map(|(_, w)| w).collect()
+}
+
+#[test]
+fn a_shared_slot_gives_each_gate_its_own_width_in_either_order() {
+    let rules = rules();
+    let narrow_first = compile::compile(&rules, &buffer((600, 900), (740, 1120))).unwrap();
+    let wide_first = compile::compile(&rules, &buffer((740, 1120), (600, 900))).unwrap();
+    let mut a = nmos_gate_widths(&rules, &narrow_first);
+    let mut b = nmos_gate_widths(&rules, &wide_first);
+    assert_eq!(a.len(), 2);
+    assert_eq!(b.len(), 2);
+    a.sort();
+    b.sort();
+    assert_eq!(a, vec![600, 740]);
+    assert_eq!(b, vec![600, 740]);
+}
+
+#[test]
+fn two_inverters_share_their_supply_slot_in_either_order() {
+    for (first, second) in [((600, 900), (740, 1120)), ((740, 1120), (600, 900))] {
+        let rows = rows::place(&buffer(first, second)).unwrap();
+        assert_eq!(rows.slots(), 3, "{rows:?}");
+        assert_eq!(rows.n.nodes[1].as_deref(), Some("VSS"));
+        assert_eq!(rows.p.nodes[1].as_deref(), Some("VDD"));
+    }
+}
+
+#[test]
+fn a_clocked_inverter_shares_its_enable_column_only_in_the_allowed_sense() {
+    let stage = usher::circuit::clocked_inverter("DB", "D", "DB", "EN", "EN_B", 600, 900);
+    let mut c = circuit("probe", &[("D", Direction::Input), ("EN", Direction::Input), ("EN_B", Direction::Input)], vec![stage]);
+    c.split_pairs = vec![("EN".into(), "EN_B".into())];
+    assert_eq!(rows::place(&c).unwrap().columns(), 2);
+    c.split_pairs = vec![("EN_B".into(), "EN".into())];
+    assert_eq!(rows::place(&c).unwrap().columns(), 3);
+    c.split_pairs.clear();
+    assert_eq!(rows::place(&c).unwrap().columns(), 3);
+}
+
+#[test]
+fn every_signal_pin_lies_on_a_metal1_track() {
+    let rules = rules();
+    for name in ["mux4_base_x2", "cfglat_base"] {
+        let cell = cells::build(&rules, name).unwrap();
+        for pin in cell.pins.iter().filter(|p| p.name != "VDD" && p.name != "VSS") {
+            let (layer, trunk) = pin.shapes[0];
+            assert_eq!(layer, Layer::Metal1, "{name}/{}", pin.name);
+            assert!(trunk.width() > trunk.height(), "{name}/{}", pin.name);
+            assert_eq!(trunk.centre_y() % rules.template.track_pitch, 0, "{name}/{}", pin.name);
+            let track = (trunk.centre_y() / rules.template.track_pitch) as u32;
+            assert!(
+                (rules.template.first_free_track..=rules.template.last_free_track).contains(&track),
+                "{name}/{}",
+                pin.name
+            );
+        }
+    }
+}
+
+#[test]
+fn a_port_that_reaches_no_device_is_refused() {
+    let rules = rules();
+    let mut c = buffer((600, 900), (600, 900));
+    c.ports.push(("Z".into(), Direction::Output));
+    let message = compile::compile(&rules, &c).unwrap_err();
+    assert!(message.contains("port Z"), "{message}");
+}
+
+#[test]
+fn a_gate_on_a_supply_is_refused() {
+    let rules = rules();
+    let c = single(nmos("Y", "VDD", "VSS", 600), pmos("Y", "A", "VDD", 900));
+    let message = compile::compile(&rules, &c).unwrap_err();
+    assert!(message.contains("tie cell"), "{message}");
+}
+
+#[test]
+fn a_stage_without_a_pull_up_is_refused() {
+    let rules = rules();
+    let c = circuit("probe", &[("A", Direction::Input), ("Y", Direction::Output)], vec![Stage::new("Y", vec![nmos("Y", "A", "VSS", 600)])]);
+    let message = compile::compile(&rules, &c).unwrap_err();
+    assert!(message.contains("pull-up"), "{message}");
+}
