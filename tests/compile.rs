@@ -217,3 +217,36 @@ fn a_stage_without_a_pull_up_is_refused() {
     let message = compile::compile(&rules, &c).unwrap_err();
     assert!(message.contains("pull-up"), "{message}");
 }
+
+#[test]
+fn every_input_pin_holds_a_via_on_a_metal2_track_clear_of_other_metal2() {
+    let rules = rules();
+    let via = rules.rule("via1_size");
+    let pad = via / 2 + rules.rule("metal1_endcap_of_via1");
+    let metal2 = rules.rule("metal2_width").max(via + 2 * rules.rule("metal2_enclosure_of_via1"));
+    // the router's least Metal2 pad, by the kit's area rule (read as um2 times 1000)
+    let least = (rules.rule("metal2_area") * 1000 + metal2 - 1) / metal2;
+    let space = rules.rule("metal2_space");
+    for name in ["mux4_base_x2", "cfglat_base"] {
+        let cell = cells::build(&rules, name).unwrap();
+        for pin in cell.pins.iter().filter(|p| p.direction == usher::geom::Direction::Input) {
+            let trunk = pin.shapes[0].1;
+            let y = trunk.centre_y();
+            let others: Vec<_> = cell
+                .shapes_on(Layer::Metal2)
+                .into_iter()
+                .filter(|r| !pin.shapes.contains(&(Layer::Metal2, *r)))
+                .collect();
+            let places: Vec<Nm> = (0..cell.width / rules.template.site_width)
+                .map(|k| rules.metal2_x(k as u32))
+                .filter(|x| x - pad >= trunk.x0 && x + pad <= trunk.x1)
+                .filter(|x| {
+                    others.iter().all(|r| {
+                        (r.centre_x() - x).abs() >= metal2 + space || r.y0 >= y + least / 2 + space || r.y1 <= y - least / 2 - space
+                    })
+                })
+                .collect();
+            assert!(!places.is_empty(), "{name}/{}: no via place on {trunk:?}", pin.name);
+        }
+    }
+}

@@ -666,3 +666,72 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
     geom::nwell_label(rules, &mut cell);
     Ok(cell)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn rules() -> Rules {
+        Rules::load_checked(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/rules.toml")).unwrap()
+    }
+
+    fn net(metal1: Vec<Rect>, metal2: Vec<Rect>) -> Wiring {
+        Wiring {
+            metal1,
+            metal2,
+            vias: Vec::new(),
+        }
+    }
+
+    const Y: Nm = 2100;
+
+    /// A port trunk that holds one via place, on the Metal2 track at x = 1.2 um, and another
+    /// net's Metal2 at `x` from `y0` to `y1`.
+    fn reach_with(x: Nm, y0: Nm, y1: Nm) -> bool {
+        let rules = rules();
+        let f = Frame::new(&rules).unwrap();
+        let track = rules.metal2_x(2);
+        let trunk = Rect::new(track - f.via_pad_long, Y - 105, track + f.via_pad_long, Y + 105);
+        let other = Rect::new(x - f.metal2_half, y0, x + f.metal2_half, y1);
+        in_reach(&rules, &f, 0, &[net(vec![trunk], vec![]), net(vec![], vec![other])], Y, 4800)
+    }
+
+    #[test]
+    fn another_nets_metal2_one_step_too_near_either_side_buries_the_port() {
+        let track = rules().metal2_x(2);
+        for side in [-1, 1] {
+            assert!(reach_with(track + side * 410, 0, 5040), "{side}");
+            assert!(!reach_with(track + side * 405, 0, 5040), "{side}");
+        }
+    }
+
+    #[test]
+    fn another_nets_metal2_ending_one_step_too_near_above_or_below_buries_the_port() {
+        let track = rules().metal2_x(2);
+        assert!(reach_with(track, Y + 570, 5040));
+        assert!(!reach_with(track, Y + 565, 5040));
+        assert!(reach_with(track, 0, Y - 570));
+        assert!(!reach_with(track, 0, Y - 565));
+    }
+
+    #[test]
+    fn a_trunk_one_step_short_of_a_via_place_is_out_of_reach() {
+        let rules = rules();
+        let f = Frame::new(&rules).unwrap();
+        let track = rules.metal2_x(2);
+        let fits = Rect::new(track - f.via_pad_long, Y - 105, track + f.via_pad_long, Y + 105);
+        let short = Rect::new(track - f.via_pad_long + rules.grid(), Y - 105, track + f.via_pad_long, Y + 105);
+        assert!(in_reach(&rules, &f, 0, &[net(vec![fits], vec![])], Y, 4800));
+        assert!(!in_reach(&rules, &f, 0, &[net(vec![short], vec![])], Y, 4800));
+    }
+
+    #[test]
+    fn a_port_with_metal2_of_its_own_is_in_reach() {
+        let rules = rules();
+        let f = Frame::new(&rules).unwrap();
+        let own = Rect::new(1000, 1000, 1200, 3000);
+        let blocker = Rect::new(1000, 0, 1200, 5040);
+        assert!(in_reach(&rules, &f, 0, &[net(vec![], vec![own]), net(vec![], vec![blocker])], Y, 4800));
+    }
+}
