@@ -312,9 +312,10 @@ fn signal_contacts(rows: &Rows, needs_contact: &dyn Fn(&str) -> bool) -> usize {
         .sum()
 }
 
-/// Every narrowest layout of one stage, a few of each pair of end nodes.
+/// The narrowest layouts of one stage, one for each pair of end nodes.
 fn stage_layouts(stage: &Stage, split_pairs: &[(String, String)], circuit: &Circuit) -> Result<Vec<(Rows, usize)>, String> {
-    const WALKS: usize = 4000;
+    // Walks of one network, at most; every pair of an NMOS and a PMOS walk is aligned.
+    const WALKS: usize = 300;
     let n_edges = edges(&stage.of(Kind::Nmos));
     let p_edges = edges(&stage.of(Kind::Pmos));
     if n_edges.is_empty() || p_edges.is_empty() {
@@ -323,38 +324,37 @@ fn stage_layouts(stage: &Stage, split_pairs: &[(String, String)], circuit: &Circ
     let n_walks = walks(&n_edges, WALKS);
     let p_walks = walks(&p_edges, WALKS);
     let wired = |node: &str| circuit.is_port(node) || circuit.drives_a_gate(node);
-    let mut all: Vec<(Rows, usize, usize)> = Vec::new();
+    let mut fewest = (usize::MAX, usize::MAX, usize::MAX);
+    let mut kept: BTreeMap<String, (Rows, usize)> = BTreeMap::new();
     for nw in &n_walks {
         for pw in &p_walks {
-            if let Some((rows, unshared)) = align(nw, pw, split_pairs) {
-                let pins = signal_contacts(&rows, &|n| wired(n) || pieces(&rows, n) > 1);
-                all.push((rows, unshared, pins));
+            let Some((rows, unshared)) = align(nw, pw, split_pairs) else { continue };
+            if (rows.columns(), unshared) > (fewest.0, fewest.1) {
+                continue;
             }
+            let pins = signal_contacts(&rows, &|n| wired(n) || pieces(&rows, n) > 1);
+            let cost = (rows.columns(), unshared, pins);
+            if cost > fewest {
+                continue;
+            }
+            if cost < fewest {
+                fewest = cost;
+                kept.clear();
+            }
+            let key = format!(
+                "{:?}{:?}{:?}{:?}",
+                rows.n.nodes.first(),
+                rows.p.nodes.first(),
+                rows.n.nodes.last(),
+                rows.p.nodes.last()
+            );
+            kept.entry(key).or_insert((rows, pins));
         }
     }
-    let fewest = all
-        .iter()
-        .map(|(r, u, p)| (r.columns(), *u, *p))
-        .min()
-        .ok_or_else(|| format!("{}: stage {} has no layout whose poly columns line up", circuit.name, stage.name))?;
-    let mut kept: Vec<(Rows, usize)> = Vec::new();
-    let mut ends = BTreeSet::new();
-    for (rows, unshared, pins) in all {
-        if (rows.columns(), unshared, pins) != fewest {
-            continue;
-        }
-        let key = format!(
-            "{:?}{:?}{:?}{:?}",
-            rows.n.nodes.first(),
-            rows.p.nodes.first(),
-            rows.n.nodes.last(),
-            rows.p.nodes.last()
-        );
-        if ends.insert(key) {
-            kept.push((rows, pins));
-        }
+    if kept.is_empty() {
+        return Err(format!("{}: stage {} has no layout whose poly columns line up", circuit.name, stage.name));
     }
-    Ok(kept)
+    Ok(kept.into_values().collect())
 }
 
 /// How many separate pieces of diffusion a node has in both rows.
