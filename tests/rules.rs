@@ -241,3 +241,13 @@ fn rail_space_takes_the_wide_metal_rule_only_past_its_width() {
     assert_eq!(template_with("rail_width", "0.3").rail_space(), 180);
     assert_eq!(template_with("rail_width", "0.31").rail_space(), 220);
 }
+
+#[test]
+fn a_wire_facing_the_rail_takes_the_wide_metal_rule_only_past_its_run() {
+    // M1.e also needs a parallel run over 1.0 um: 1.0 keeps M1.b (0.18), 1.005 takes M1.e (0.22)
+    let rules = Rules::load_checked(&rules_file()).unwrap();
+    assert_eq!(rules.rail_space_along(1000), 180);
+    assert_eq!(rules.rail_space_along(1005), 220);
+    // under a narrow rail M1.e never applies, however long the run
+    assert_eq!(template_with("rail_width", "0.3").rail_space_along(1005), 180);
+}
