@@ -145,14 +145,6 @@ impl Circuit {
     pub fn drives_a_gate(&self, net: &str) -> bool {
         self.devices().any(|d| d.gate == net)
     }
-
-    /// Port order of the schematic's .subckt line: signals, then VDD and VSS.
-    pub fn port_order(&self) -> Vec<&str> {
-        let mut order: Vec<&str> = self.ports.iter().map(|(p, _)| p.as_str()).collect();
-        order.push(VDD);
-        order.push(VSS);
-        order
-    }
 }
 
 /// The leakage technique a cell family is drawn with; every technique starts from the family's

@@ -212,8 +212,7 @@ fn metal1_clear(trunks: &[Option<Trunk>], own: usize, pin: &Pin) -> bool {
     })
 }
 
-/// Gives each net one Metal1 trunk on one track. Diffusion pins reach it in Metal1 where no other
-/// trunk is in the way and in Metal2 otherwise; gate pins reach it by a poly contact on its track.
+/// How each pin reaches its trunk, given the trunks placed so far.
 fn links(nets: &[Net], trunks: &[Option<Trunk>]) -> Vec<Vec<Link>> {
     nets.iter()
         .enumerate()
@@ -229,15 +228,10 @@ fn links(nets: &[Net], trunks: &[Option<Trunk>]) -> Vec<Vec<Link>> {
         .collect()
 }
 
-/// As `route_accepting`, taking the first assignment that keeps the rules.
-pub fn route(nets: &[Net], channel: &Channel) -> Result<Routed, String> {
-    route_accepting(nets, channel, &|_, _| true)
-}
-
 /// Gives each net one Metal1 trunk on one track. Diffusion pins reach it in Metal1 where no other
 /// trunk is in the way and in Metal2 otherwise; gate pins reach it by a poly contact on its track.
 /// The first assignment that keeps the rules and that `accept` takes is returned.
-pub fn route_accepting(nets: &[Net], channel: &Channel, accept: Accept) -> Result<Routed, String> {
+pub fn route(nets: &[Net], channel: &Channel, accept: Accept) -> Result<Routed, String> {
     for net in nets {
         if net.pins.is_empty() {
             return Err(format!("net {} has no pin in the channel", net.name));
@@ -289,6 +283,10 @@ mod tests {
             min_span: 1,
             step_limit: 100_000,
         }
+    }
+
+    fn route(nets: &[Net], channel: &Channel) -> Result<Routed, String> {
+        super::route(nets, channel, &|_, _| true)
     }
 
     fn net(name: &str, pins: &[(usize, PinKind)]) -> Net {
@@ -382,6 +380,37 @@ mod tests {
         let clear = vec![net("high", &[(4, PinKind::Bottom), (11, PinKind::Gate)])];
         let r = route(&clear, &c).unwrap();
         assert_eq!(r.links[0][0], Link::Metal1);
+    }
+
+    #[test]
+    fn a_port_may_stretch_either_way_shortest_first() {
+        let c = channel(1, 12);
+        let mut p = net("p", &[(5, PinKind::Gate)]);
+        assert_eq!(spans(&p, &c), vec![(5, 6), (4, 5)]);
+        p.port = true;
+        let all = spans(&p, &c);
+        assert_eq!(all.iter().map(|(lo, hi)| hi - lo).max(), Some(1 + PORT_STRETCH));
+        assert!(all.iter().all(|(lo, hi)| *lo <= 5 && *hi >= 5 && *hi < 12));
+        assert_eq!(all[..2], [(5, 6), (4, 5)]);
+        assert!(all.contains(&(5, 11)) && all.contains(&(0, 6)));
+        assert!(all.windows(2).all(|w| w[0].1 - w[0].0 <= w[1].1 - w[1].0));
+        // at the row's end it can only stretch inward
+        let mut end = net("e", &[(11, PinKind::Gate)]);
+        end.port = true;
+        assert!(spans(&end, &c).iter().all(|(_, hi)| *hi == 11));
+    }
+
+    #[test]
+    fn a_refused_part_is_never_completed_and_a_longer_port_is_tried() {
+        let c = channel(1, 12);
+        let mut p = net("p", &[(5, PinKind::Gate)]);
+        p.port = true;
+        let long = |t: &[Option<Trunk>], _: &[Vec<Link>]| t[0].as_ref().is_none_or(|t| t.hi - t.lo >= 4);
+        let r = super::route(std::slice::from_ref(&p), &c, &long).unwrap();
+        let t = r.trunks[0].as_ref().unwrap();
+        assert_eq!(t.hi - t.lo, 4);
+        let message = super::route(&[p], &c, &|_, _| false).unwrap_err();
+        assert!(message.contains("in reach"), "{message}");
     }
 
     #[test]

@@ -316,7 +316,7 @@ fn channel_bounds(f: &Frame, rules: &Rules, rows: &Rows, n: &Side, p: &Side) -> 
     let mut ceiling = vec![Nm::MAX; positions];
     for h in 0..positions {
         let near = h.saturating_sub(1)..=(h + 1).min(positions - 1);
-        for g in near.clone() {
+        for g in near {
             if n_active[g] != Nm::MIN {
                 floor[h] = floor[h].max(n_active[g] + f.poly_clear);
             }
@@ -565,7 +565,7 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             None => true,
         })
     };
-    let routed = channel::route_accepting(&nets, &channel, &reach).map_err(|e| format!("{}: {e}", circuit.name))?;
+    let routed = channel::route(&nets, &channel, &reach).map_err(|e| format!("{}: {e}", circuit.name))?;
 
     // DEVICES
     let mut cell = Cell::new(&circuit.name, width, height, CellClass::Core);
