@@ -17,20 +17,25 @@ fn minutes(stdout: &[u8]) -> f64 {
 
 #[test]
 fn core_minutes_match_gnu_time() {
-    // About two seconds of one core; the tolerance of 35 % is well inside a factor of two.
+    // About two seconds of one core. GNU time watches the same run of timed, so the two figures
+    // differ only by timed's own work (5 % allowed) and by its rounding to two decimals.
     let busy = "i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done";
-    let ours = timed(&["busy", "bash", "-c", busy]);
-    assert!(ours.status.success());
-    let reference = Command::new("/usr/bin/time")
-        .args(["-f", "%U %S", "bash", "-c", busy])
+    let record = scratch("timed").join("gnu-time.txt");
+    let output = Command::new("/usr/bin/time")
+        .arg("-o")
+        .arg(&record)
+        .args(["-f", "%U %S"])
+        .arg(project().join("tools/timed"))
+        .args(["busy", "bash", "-c", busy])
         .output()
         .expect("GNU time runs");
-    let text = String::from_utf8_lossy(&reference.stderr);
+    assert!(output.status.success());
+    let text = std::fs::read_to_string(&record).unwrap();
     let seconds: f64 = text.lines().last().unwrap().split(' ').map(|v| v.parse::<f64>().unwrap()).sum();
     let theirs = seconds / 60.0;
-    let ours = minutes(&ours.stdout);
+    let ours = minutes(&output.stdout);
     assert!(theirs > 0.02, "the busy loop is too short to compare: {theirs}");
-    assert!((ours - theirs).abs() <= 0.35 * theirs, "timed {ours}, GNU time {theirs}");
+    assert!((ours - theirs).abs() <= 0.005 + 0.05 * theirs, "timed {ours}, GNU time {theirs}");
 }
 
 #[test]
