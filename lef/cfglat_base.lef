@@ -21,7 +21,7 @@ MACRO cfglat_base
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 0.365 1.575 4.225 1.785 ;
+                RECT 0.365 1.995 4.225 2.205 ;
         END
     END EN
     PIN Q
@@ -64,7 +64,7 @@ MACRO cfglat_base
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 1.64 1.995 4.735 2.205 ;
+            RECT 1.64 1.575 4.735 1.785 ;
             RECT 1.705 0.4 1.865 0.965 ;
             RECT 1.68 0.535 1.89 0.825 ;
             RECT 1.705 3.815 1.865 4.43 ;
@@ -73,22 +73,22 @@ MACRO cfglat_base
             RECT 3.21 3.815 3.42 4.105 ;
             RECT 3.745 0.4 3.905 0.965 ;
             RECT 3.72 0.535 3.93 0.825 ;
-            RECT 0.11 2.415 3.205 2.625 ;
+            RECT 0.11 2.835 3.205 3.045 ;
             RECT 0.175 0.4 0.335 0.965 ;
             RECT 0.15 0.535 0.36 0.825 ;
             RECT 0.175 3.815 0.335 4.43 ;
-            RECT 0.175 2.52 0.335 4.43 ;
+            RECT 0.175 2.94 0.335 4.43 ;
             RECT 2.15 1.155 3.715 1.365 ;
             RECT 2.215 0.4 2.375 0.965 ;
             RECT 2.215 0.4 2.375 1.26 ;
             RECT 2.215 3.815 2.375 4.43 ;
             RECT 2.19 3.815 2.4 4.105 ;
         LAYER Metal2 ;
-            RECT 1.685 0.535 1.885 2.245 ;
-            RECT 1.685 1.955 1.885 4.105 ;
-            RECT 3.215 1.955 3.415 4.105 ;
-            RECT 3.725 0.535 3.925 2.245 ;
-            RECT 0.155 0.535 0.355 2.665 ;
+            RECT 1.685 0.535 1.885 1.825 ;
+            RECT 1.685 1.535 1.885 4.105 ;
+            RECT 3.215 1.535 3.415 4.105 ;
+            RECT 3.725 0.535 3.925 1.825 ;
+            RECT 0.155 0.535 0.355 3.085 ;
             RECT 2.195 1.115 2.395 4.105 ;
     END
 END cfglat_base

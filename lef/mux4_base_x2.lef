@@ -13,7 +13,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 1.895 2.835 2.44 3.045 ;
+                RECT 1.895 1.995 2.44 2.205 ;
         END
     END A0
     PIN A1
@@ -21,7 +21,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 1.385 2.415 2.695 2.625 ;
+                RECT 1.895 2.835 2.695 3.045 ;
         END
     END A1
     PIN A2
@@ -29,7 +29,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 4.19 2.415 4.735 2.625 ;
+                RECT 4.19 2.835 4.735 3.045 ;
         END
     END A2
     PIN A3
@@ -37,7 +37,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 4.19 2.835 5.245 3.045 ;
+                RECT 4.955 2.835 7.285 3.045 ;
         END
     END A3
     PIN S0
@@ -45,7 +45,7 @@ MACRO mux4_base_x2
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 0.365 1.575 5.755 1.785 ;
+                RECT 0.365 2.415 5.755 2.625 ;
         END
     END S0
     PIN S1
@@ -119,9 +119,9 @@ MACRO mux4_base_x2
             RECT 8.335 3.36 8.495 4.4 ;
             RECT 9.355 3.785 9.515 4.4 ;
             RECT 9.355 3.36 9.515 4.4 ;
-            RECT 2.15 1.995 8.305 2.205 ;
+            RECT 2.15 1.155 8.305 1.365 ;
             RECT 2.215 0.4 2.375 0.965 ;
-            RECT 2.19 0.54 2.4 0.83 ;
+            RECT 2.215 0.4 2.375 1.26 ;
             RECT 2.725 3.785 2.885 4.4 ;
             RECT 2.7 3.785 2.91 4.075 ;
             RECT 1.13 3.255 3.46 3.465 ;
@@ -131,9 +131,9 @@ MACRO mux4_base_x2
             RECT 2.215 3.36 2.375 4.4 ;
             RECT 3.235 3.785 3.395 4.4 ;
             RECT 3.235 3.36 3.395 4.4 ;
-            RECT 4.7 1.155 8.815 1.365 ;
+            RECT 4.7 1.995 8.815 2.205 ;
             RECT 4.765 0.4 4.925 0.965 ;
-            RECT 4.765 0.4 4.925 1.26 ;
+            RECT 4.74 0.54 4.95 0.83 ;
             RECT 5.275 3.785 5.435 4.4 ;
             RECT 5.25 3.785 5.46 4.075 ;
             RECT 3.68 3.255 6.01 3.465 ;
@@ -143,9 +143,9 @@ MACRO mux4_base_x2
             RECT 4.765 3.36 4.925 4.4 ;
             RECT 5.785 3.785 5.945 4.4 ;
             RECT 5.785 3.36 5.945 4.4 ;
-            RECT 0.11 1.155 4.225 1.365 ;
+            RECT 0.11 1.575 4.225 1.785 ;
             RECT 0.175 0.4 0.335 0.965 ;
-            RECT 0.175 0.4 0.335 1.26 ;
+            RECT 0.175 0.4 0.335 1.68 ;
             RECT 0.175 3.815 0.335 4.43 ;
             RECT 0.15 3.815 0.36 4.105 ;
             RECT 6.23 1.575 7.795 1.785 ;
@@ -161,10 +161,10 @@ MACRO mux4_base_x2
         LAYER Metal2 ;
             RECT 8.315 0.54 8.515 1.825 ;
             RECT 8.825 1.535 9.025 4.075 ;
-            RECT 2.195 0.54 2.395 2.245 ;
-            RECT 2.705 1.955 2.905 4.075 ;
-            RECT 5.255 1.115 5.455 4.075 ;
-            RECT 0.155 1.115 0.355 4.105 ;
+            RECT 2.705 1.115 2.905 4.075 ;
+            RECT 4.745 0.54 4.945 2.245 ;
+            RECT 5.255 1.955 5.455 4.075 ;
+            RECT 0.155 1.535 0.355 4.105 ;
             RECT 6.275 0.535 6.475 1.825 ;
             RECT 6.275 1.535 6.475 4.105 ;
             RECT 9.845 0.535 10.045 2.245 ;

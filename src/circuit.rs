@@ -1,3 +1,5 @@
+use std::collections::BTreeMap;
+
 use crate::rules::Nm;
 
 pub const VDD: &str = "VDD";
@@ -121,6 +123,9 @@ pub struct Circuit {
     pub name: String,
     pub ports: Vec<(String, Direction)>,
     pub stages: Vec<Stage>,
+    pub topology: Topology,
+    /// The family's stages before the topology was applied.
+    pub reference: Vec<Stage>,
     /// Gate pairs (NMOS gate, PMOS gate) that may share a poly column cut in two.
     pub split_pairs: Vec<(String, String)>,
 }
@@ -128,6 +133,15 @@ pub struct Circuit {
 impl Circuit {
     pub fn devices(&self) -> impl Iterator<Item = &Device> {
         self.stages.iter().flat_map(|s| s.devices.iter())
+    }
+
+    /// The same cell drawn in the family's reference stages.
+    pub fn reference_circuit(&self) -> Circuit {
+        Circuit {
+            stages: self.reference.clone(),
+            topology: Topology::Base,
+            ..self.clone()
+        }
     }
 
     pub fn device_count(&self) -> usize {
@@ -147,17 +161,158 @@ impl Circuit {
     }
 }
 
+pub const SLEEP: &str = "SLEEP";
+pub const SLEEP_B: &str = "SLEEP_B";
+
 /// The leakage technique a cell family is drawn with; every technique starts from the family's
 /// reference stages.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Topology {
     Base,
+    SleepyStack,
 }
 
 impl Topology {
-    pub fn apply(self, stages: Vec<Stage>) -> Vec<Stage> {
+    pub const ALL: [Topology; 2] = [Topology::Base, Topology::SleepyStack];
+
+    /// Whether the technique splits every device into halves, each of which must hold a contact.
+    pub fn splits(self) -> bool {
+        matches!(self, Topology::SleepyStack)
+    }
+
+    /// Gate pairs (NMOS gate, PMOS gate) of the technique's own that may share a cut poly column.
+    pub fn split_pairs(self) -> Vec<(String, String)> {
         match self {
-            Topology::Base => stages,
+            Topology::Base => Vec::new(),
+            Topology::SleepyStack => vec![(SLEEP_B.into(), SLEEP.into())],
         }
     }
+
+    /// The ports that the technique adds to the family's own.
+    pub fn ports(self) -> Vec<(String, Direction)> {
+        match self {
+            Topology::Base => Vec::new(),
+            Topology::SleepyStack => vec![(SLEEP.into(), Direction::Input), (SLEEP_B.into(), Direction::Input)],
+        }
+    }
+
+    pub fn apply(self, stages: Vec<Stage>) -> Result<Vec<Stage>, String> {
+        match self {
+            Topology::Base => Ok(stages),
+            Topology::SleepyStack => stages.iter().map(sleepy_stack).collect(),
+        }
+    }
+}
+
+/// How many devices a node lies from its network's supply, counting through the stage's own
+/// devices of that kind.
+fn supply_distance(stage: &Stage, kind: Kind) -> BTreeMap<&str, usize> {
+    let supply = match kind {
+        Kind::Nmos => VSS,
+        Kind::Pmos => VDD,
+    };
+    let mut distance = BTreeMap::from([(supply, 0)]);
+    let mut frontier = vec![supply];
+    while !frontier.is_empty() {
+        let mut next = Vec::new();
+        for node in frontier {
+            let here = distance[node];
+            for d in stage.devices.iter().filter(|d| d.kind == kind) {
+                for (a, b) in [(&d.drain, &d.source), (&d.source, &d.drain)] {
+                    if a == node && !distance.contains_key(b.as_str()) {
+                        distance.insert(b.as_str(), here + 1);
+                        next.push(b.as_str());
+                    }
+                }
+            }
+        }
+        frontier = next;
+    }
+    distance
+}
+
+/// Where the halves of a split device meet: `outer` is the device's terminal away from the
+/// network's supply, `inner` the one nearer it, and the sleep device lies across `middle` and `inner`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Split {
+    pub outer: String,
+    pub middle: String,
+    pub inner: String,
+    pub sleep: &'static str,
+}
+
+/// The split of device `k` among the stage's devices of its kind.
+pub fn split(stage: &Stage, kind: Kind, k: usize) -> Result<Split, String> {
+    let distance = supply_distance(stage, kind);
+    let Some(d) = stage.devices.iter().filter(|d| d.kind == kind).nth(k) else {
+        return Err(format!("stage {} has no {kind:?} number {k}", stage.name));
+    };
+    let near = |node: &str| distance.get(node).copied().unwrap_or(usize::MAX);
+    let (outer, inner) = match near(&d.drain).cmp(&near(&d.source)) {
+        std::cmp::Ordering::Greater => (&d.drain, &d.source),
+        std::cmp::Ordering::Less => (&d.source, &d.drain),
+        std::cmp::Ordering::Equal => {
+            return Err(format!(
+                "stage {}: the {kind:?} on {} lies as near its supply from both ends",
+                stage.name, d.gate
+            ));
+        }
+    };
+    let letter = if kind == Kind::Nmos { 'N' } else { 'P' };
+    Ok(Split {
+        outer: outer.clone(),
+        middle: format!("{}_{letter}{k}", stage.name),
+        inner: inner.clone(),
+        sleep: if kind == Kind::Nmos { SLEEP_B } else { SLEEP },
+    })
+}
+
+/// The split of the reference device of `kind` on `gate` between nodes `a` and `b`, wherever it
+/// lies among the stages.
+pub fn find_split(reference: &[Stage], kind: Kind, gate: &str, a: &str, b: &str) -> Result<Split, String> {
+    let mut found = Vec::new();
+    for stage in reference {
+        for (k, d) in stage.devices.iter().filter(|d| d.kind == kind).enumerate() {
+            let ends = (d.drain == a && d.source == b) || (d.drain == b && d.source == a);
+            if d.gate == gate && ends {
+                found.push(split(stage, kind, k)?);
+            }
+        }
+    }
+    match found.len() {
+        1 => Ok(found.remove(0)),
+        0 => Err(format!("no {kind:?} on {gate} joins {a} and {b}")),
+        _ => Err(format!("more than one {kind:?} on {gate} joins {a} and {b}")),
+    }
+}
+
+/// Every device becomes two in series, each half its width, and a sleep device of the same half
+/// width sits across the half nearer the network's supply.
+fn sleepy_stack(stage: &Stage) -> Result<Stage, String> {
+    let mut devices = Vec::new();
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        for (k, d) in stage.devices.iter().filter(|d| d.kind == kind).enumerate() {
+            if d.width % (2 * d.fingers as Nm) != 0 {
+                return Err(format!("stage {}: the {kind:?} on {} cannot be halved finger by finger", stage.name, d.gate));
+            }
+            let Split {
+                outer,
+                middle,
+                inner,
+                sleep,
+            } = split(stage, kind, k)?;
+            let half = |drain: &str, gate: &str, source: &str| Device {
+                kind,
+                drain: drain.into(),
+                gate: gate.into(),
+                source: source.into(),
+                width: d.width / 2,
+                fingers: d.fingers,
+            };
+            devices.push(half(&outer, &d.gate, &middle));
+            devices.push(half(&middle, &d.gate, &inner));
+            devices.push(half(&middle, sleep, &inner));
+        }
+    }
+    Ok(Stage::new(&stage.name, devices))
 }

@@ -15,7 +15,9 @@ fn circuit(name: &str, ports: &[(&str, Direction)], stages: Vec<Stage>) -> Circu
     Circuit {
         name: name.into(),
         ports: ports.iter().map(|(p, d)| (p.to_string(), *d)).collect(),
+        reference: stages.clone(),
         stages,
+        topology: Topology::Base,
         split_pairs: Vec::new(),
     }
 }
@@ -70,8 +72,8 @@ fn layout_devices(c: &Circuit) -> Vec<(Kind, String, [String; 2], Nm, usize)> {
 
 #[test]
 fn layout_sources_hold_the_schematics_devices() {
-    let mux = cells::mux4::circuit("mux4_base_x2", Topology::Base);
-    let latch = cells::cfglat::circuit("cfglat_base", Topology::Base);
+    let mux = cells::mux4::circuit("mux4_base_x2", Topology::Base).unwrap();
+    let latch = cells::cfglat::circuit("cfglat_base", Topology::Base).unwrap();
     assert_eq!(mux.device_count(), 32);
     assert_eq!(latch.device_count(), 14);
     assert_eq!(layout_devices(&mux), schematic_devices("mux4_base_x2"));
@@ -82,8 +84,8 @@ fn layout_sources_hold_the_schematics_devices() {
 fn every_finger_of_the_base_cells_splits_into_two_contacted_halves() {
     let rules = rules();
     for c in [
-        cells::mux4::circuit("mux4_base_x2", Topology::Base),
-        cells::cfglat::circuit("cfglat_base", Topology::Base),
+        cells::mux4::circuit("mux4_base_x2", Topology::Base).unwrap(),
+        cells::cfglat::circuit("cfglat_base", Topology::Base).unwrap(),
     ] {
         for d in c.devices() {
             assert!(rules.check_split_half(d.finger_width() / 2).is_ok(), "{}: {d:?}", c.name);

@@ -12,15 +12,17 @@ fn reference() -> Vec<Stage> {
 }
 
 /// Q follows D while EN is high and holds while EN is low.
-pub fn circuit(name: &str, topology: Topology) -> Circuit {
-    Circuit {
+pub fn circuit(name: &str, topology: Topology) -> Result<Circuit, String> {
+    Ok(Circuit {
         name: name.into(),
         ports: vec![
             ("D".into(), Direction::Input),
             ("EN".into(), Direction::Input),
             ("Q".into(), Direction::Output),
         ],
-        stages: topology.apply(reference()),
-        split_pairs: vec![("EN".into(), "EN_B".into())],
-    }
+        stages: topology.apply(reference()).map_err(|e| format!("{name}: {e}"))?,
+        reference: reference(),
+        topology,
+        split_pairs: [vec![("EN".into(), "EN_B".into())], topology.split_pairs()].concat(),
+    })
 }

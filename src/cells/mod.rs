@@ -14,6 +14,10 @@ pub const CELLS: &[(&str, &[&str])] = &[
     ("tap", &["VDD", "VSS"]),
     ("mux4_base_x2", &["A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"]),
     ("cfglat_base", &["D", "EN", "Q", "VDD", "VSS"]),
+    (
+        "mux4_sleepystack_x2",
+        &["A0", "A1", "A2", "A3", "S0", "S1", "SLEEP", "SLEEP_B", "X", "VDD", "VSS"],
+    ),
 ];
 
 pub fn ports(name: &str) -> Option<&'static [&'static str]> {
@@ -28,8 +32,9 @@ pub fn build(rules: &Rules, name: &str) -> Result<Cell, String> {
     let cell = match name {
         "inv_x1" => inv::inverter(rules, "inv_x1", 740, 1120)?,
         "tap" => tap::tap(rules)?,
-        "mux4_base_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Base))?,
-        "cfglat_base" => compile::compile(rules, &cfglat::circuit(name, Topology::Base))?,
+        "mux4_base_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Base)?)?,
+        "cfglat_base" => compile::compile(rules, &cfglat::circuit(name, Topology::Base)?)?,
+        "mux4_sleepystack_x2" => compile::compile(rules, &mux4::circuit(name, Topology::SleepyStack)?)?,
         _ => return Err(format!("no cell named {name}; the library has {}", names().join(", "))),
     };
     cell.check_grid(rules.grid())?;

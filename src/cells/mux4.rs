@@ -18,14 +18,17 @@ fn reference() -> Vec<Stage> {
 }
 
 /// X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), with an output stage of two fingers.
-pub fn circuit(name: &str, topology: Topology) -> Circuit {
+pub fn circuit(name: &str, topology: Topology) -> Result<Circuit, String> {
     let mut ports: Vec<(String, Direction)> =
         ["A0", "A1", "A2", "A3", "S0", "S1"].iter().map(|p| (p.to_string(), Direction::Input)).collect();
+    ports.extend(topology.ports());
     ports.push(("X".into(), Direction::Output));
-    Circuit {
+    Ok(Circuit {
         name: name.into(),
         ports,
-        stages: topology.apply(reference()),
-        split_pairs: Vec::new(),
-    }
+        stages: topology.apply(reference()).map_err(|e| format!("{name}: {e}"))?,
+        reference: reference(),
+        topology,
+        split_pairs: topology.split_pairs(),
+    })
 }

@@ -1,3 +1,5 @@
+use std::collections::{BTreeMap, BTreeSet};
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum PinKind {
     /// A PMOS diffusion contact, above the channel.
@@ -17,6 +19,8 @@ pub enum PinKind {
 pub struct Pin {
     pub h: usize,
     pub kind: PinKind,
+    /// The pin must reach its trunk in Metal1, because Metal2 of another net passes over it.
+    pub metal1: bool,
 }
 
 #[derive(Clone, Debug)]
@@ -24,6 +28,8 @@ pub struct Net {
     pub name: String,
     pub pins: Vec<Pin>,
     pub port: bool,
+    /// The one track the net's trunk must take, if any.
+    pub track: Option<usize>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -116,17 +122,23 @@ struct Search<'a> {
     order: Vec<usize>,
     options: Vec<Vec<(usize, usize)>>,
     trunks: Vec<Option<Trunk>>,
+    placed: BTreeSet<usize>,
+    depth_of: BTreeMap<usize, usize>,
     steps: usize,
 }
 
 impl Search<'_> {
-    /// Whether net i on this trunk keeps every rule against the nets placed so far.
-    fn fits(&self, i: usize, t: &Trunk) -> bool {
+    /// Whether net i on this trunk keeps every rule against the nets placed so far; if not, the
+    /// first net that it breaks a rule with.
+    fn fits(&self, i: usize, t: &Trunk) -> Result<(), usize> {
         let a = &self.nets[i];
         for (j, other) in self.trunks.iter().enumerate() {
             let Some(o) = other else { continue };
             if o.track == t.track && !(t.hi + 2 <= o.lo || o.hi + 2 <= t.lo) {
-                return false;
+                return Err(j);
+            }
+            if a.pins.iter().any(|p| p.metal1 && in_the_way(t, o, p)) || self.nets[j].pins.iter().any(|q| q.metal1 && in_the_way(o, t, q)) {
+                return Err(j);
             }
             let b = &self.nets[j];
             for p in &a.pins {
@@ -144,26 +156,100 @@ impl Search<'_> {
                         _ => true,
                     };
                     if !ok {
-                        return false;
+                        return Err(j);
                     }
                 }
             }
         }
-        true
+        Ok(())
     }
 
-    fn run(&mut self, depth: usize) -> Result<bool, String> {
-        if depth == self.order.len() {
-            return Ok(true);
+    /// The depths of the placed nets near a span, which are all that `accept` can have refused it
+    /// for: links and vias only reach a few half-slots from a trunk.
+    fn near(&self, lo: usize, hi: usize) -> BTreeSet<usize> {
+        let reach = 4;
+        let mut out = BTreeSet::new();
+        for (&j, &depth) in &self.depth_of {
+            let Some(t) = &self.trunks[j] else { continue };
+            let pins_lo = self.nets[j].pins.iter().map(|p| p.h).min().unwrap_or(t.lo).min(t.lo);
+            let pins_hi = self.nets[j].pins.iter().map(|p| p.h).max().unwrap_or(t.hi).max(t.hi);
+            if pins_lo <= hi + reach && lo <= pins_hi + reach {
+                out.insert(depth);
+            }
         }
-        let i = self.order[depth];
+        out
+    }
+
+    /// The tracks a net tries, nearest its diffusion pins first.
+    fn tracks(&self, i: usize) -> Vec<usize> {
         let net = &self.nets[i];
+        if let Some(t) = net.track {
+            return vec![t];
+        }
         let bottoms = net.pins.iter().filter(|p| p.kind == PinKind::Bottom || p.kind == PinKind::GateN).count();
         let tops = net.pins.iter().filter(|p| p.kind == PinKind::Top || p.kind == PinKind::GateP).count();
         let mut tracks: Vec<usize> = (0..self.channel.tracks()).collect();
         if tops > bottoms {
             tracks.reverse();
         }
+        tracks
+    }
+
+    /// How many places net i still has among its shortest spans, and the nets that took the rest.
+    fn room(&self, i: usize, spans: usize) -> (usize, BTreeSet<usize>) {
+        let mut count = 0;
+        let mut culprits = BTreeSet::new();
+        for &(lo, hi) in self.options[i].iter().take(spans) {
+            for track in self.tracks(i) {
+                if !free_of_blocks(self.channel, track, lo, hi) {
+                    continue;
+                }
+                match self.fits(i, &Trunk { track, lo, hi }) {
+                    Ok(()) => count += 1,
+                    Err(j) => {
+                        culprits.insert(j);
+                    }
+                }
+            }
+        }
+        (count, culprits)
+    }
+
+    /// Places the nets from `depth` on, the net with the fewest places left first. A failure
+    /// carries the depths whose choices caused it, so that the search jumps straight back past
+    /// every net that had no part in it.
+    fn run(&mut self, depth: usize) -> Result<Option<BTreeSet<usize>>, String> {
+        if depth == self.order.len() {
+            return Ok(None);
+        }
+        let mut pick: Option<(usize, usize, usize)> = None;
+        for &i in &self.order {
+            if self.trunks[i].is_some() || self.placed.contains(&i) {
+                continue;
+            }
+            let (count, culprits) = self.room(i, self.options[i].len().min(3));
+            if count == 0 && self.options[i].len() <= 3 {
+                let depths = culprits.iter().map(|j| self.depth_of[j]).collect();
+                return Ok(Some(depths));
+            }
+            let key = (count, self.options[i][0].0, i);
+            if pick.is_none_or(|p| (key.0, key.1) < (p.0, p.1)) {
+                pick = Some(key);
+            }
+        }
+        let Some((_, _, i)) = pick else { return Ok(None) };
+        self.placed.insert(i);
+        self.depth_of.insert(i, depth);
+        let found = self.place(depth, i);
+        self.placed.remove(&i);
+        self.depth_of.remove(&i);
+        found
+    }
+
+    /// Tries every place of net i in turn, each with the rest of the search below it.
+    fn place(&mut self, depth: usize, i: usize) -> Result<Option<BTreeSet<usize>>, String> {
+        let tracks = self.tracks(i);
+        let mut conflict = BTreeSet::new();
         for k in 0..self.options[i].len() {
             let (lo, hi) = self.options[i][k];
             for &track in &tracks {
@@ -178,18 +264,41 @@ impl Search<'_> {
                     continue;
                 }
                 let trunk = Trunk { track, lo, hi };
-                if !self.fits(i, &trunk) {
+                if let Err(j) = self.fits(i, &trunk) {
+                    conflict.insert(self.depth_of[&j]);
                     continue;
                 }
                 self.trunks[i] = Some(trunk);
-                if (self.accept)(&self.trunks, &links(self.nets, &self.trunks)) && self.run(depth + 1)? {
-                    return Ok(true);
+                if !(self.accept)(&self.trunks, &links(self.nets, &self.trunks)) {
+                    self.trunks[i] = None;
+                    conflict.extend(self.near(lo, hi));
+                    continue;
                 }
-                self.trunks[i] = None;
+                match self.run(depth + 1)? {
+                    None => return Ok(None),
+                    Some(mut below) => {
+                        self.trunks[i] = None;
+                        if !below.remove(&depth) {
+                            return Ok(Some(below));
+                        }
+                        conflict.extend(below);
+                    }
+                }
             }
         }
-        Ok(false)
+        conflict.remove(&depth);
+        Ok(Some(conflict))
     }
+}
+
+/// Whether trunk `other` lies between diffusion pin `pin` and the pin's own trunk `own`.
+fn in_the_way(own: &Trunk, other: &Trunk, pin: &Pin) -> bool {
+    let between = match pin.kind {
+        PinKind::Bottom => other.track < own.track,
+        PinKind::Top => other.track > own.track,
+        _ => false,
+    };
+    between && !(pin.h + 1 < other.lo || pin.h > other.hi + 1)
 }
 
 /// Whether a diffusion pin can reach its trunk in Metal1 without passing another net's trunk.
@@ -256,9 +365,11 @@ pub fn route(nets: &[Net], channel: &Channel, accept: Accept) -> Result<Routed, 
         order,
         options,
         trunks: vec![None; nets.len()],
+        placed: BTreeSet::new(),
+        depth_of: BTreeMap::new(),
         steps: 0,
     };
-    if !search.run(0)? {
+    if search.run(0)?.is_some() {
         return Err(format!(
             "the channel's {} tracks cannot carry its {} nets with every port in reach",
             channel.tracks(),
@@ -292,8 +403,9 @@ mod tests {
     fn net(name: &str, pins: &[(usize, PinKind)]) -> Net {
         Net {
             name: name.into(),
-            pins: pins.iter().map(|(h, kind)| Pin { h: *h, kind: *kind }).collect(),
+            pins: pins.iter().map(|(h, kind)| Pin { h: *h, kind: *kind, metal1: false }).collect(),
             port: false,
+            track: None,
         }
     }
 

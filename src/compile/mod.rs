@@ -36,6 +36,10 @@ pub struct Frame {
     pub poly_pad: Nm,
     pub poly_clear: Nm,
     pub endcap: Nm,
+    /// The poly lanes that join the sleep gates of each row, if the cell has them: the NMOS lane's
+    /// bottom and top, mirrored below the top edge for the PMOS lane.
+    pub lane: Option<(Nm, Nm)>,
+    pub bar_half: Nm,
 }
 
 fn least_length(rules: &Rules, area_key: &str, width: Nm) -> Nm {
@@ -45,6 +49,22 @@ fn least_length(rules: &Rules, area_key: &str, width: Nm) -> Nm {
 }
 
 impl Frame {
+    /// A frame with sleep lanes: a poly line under each rail, half Gat.b inside the cell edge so
+    /// that mirrored rows keep Gat.b between their lanes, and every other gate's endcap Gat.b clear
+    /// of it. The rows draw back from the rails to make that room.
+    pub fn with_lanes(rules: &Rules) -> Result<Frame, String> {
+        let mut f = Frame::new(rules)?;
+        let bottom = rules.ceil(rules.rule("poly_space") / 2);
+        let top = bottom + rules.rule("poly_width");
+        let clear = top + rules.rule("poly_space") + f.endcap;
+        f.n_bottom = f.n_bottom.max(clear);
+        f.p_top = f.p_top.min(rules.row_height() - clear);
+        f.n_room = rules.nmos_top() - f.n_bottom;
+        f.p_room = f.p_top - rules.pmos_bottom();
+        f.lane = Some((bottom, top));
+        Ok(f)
+    }
+
     pub fn new(rules: &Rules) -> Result<Frame, String> {
         let c = ContactRules::from(rules);
         let length = rules.template.gate_length;
@@ -65,7 +85,7 @@ impl Frame {
         let via_pad_long = via / 2 + rules.rule("metal1_endcap_of_via1");
         let metal2_width = rules.rule("metal2_width").max(via + 2 * rules.rule("metal2_enclosure_of_via1"));
         let poly_pad = c.size + 2 * c.poly_enclosure;
-        let frame = Frame {
+        let mut frame = Frame {
             half,
             first: rules.half_space("activ_space") + end_reach,
             length,
@@ -90,7 +110,11 @@ impl Frame {
             poly_clear: (rules.rule("poly_cont_space_to_activ") + c.size / 2)
                 .max(rules.rule("poly_space_to_activ") + poly_pad / 2),
             endcap: rules.rule("poly_endcap"),
+            lane: None,
+            bar_half: 0,
         };
+        let site = rules.template.site_width;
+        frame.bar_half = rules.ceil((site / 2 + frame.metal2_end).max(frame.metal2_least / 2));
         frame.check(rules)?;
         Ok(frame)
     }
@@ -339,13 +363,24 @@ fn channel_bounds(f: &Frame, rules: &Rules, rows: &Rows, n: &Side, p: &Side) -> 
 }
 
 /// One net's metal outside the devices: its trunk first, then straps, branches and vias.
+#[derive(Clone, Debug)]
 struct Wiring {
     metal1: Vec<Rect>,
     metal2: Vec<Rect>,
     vias: Vec<Rect>,
 }
 
-fn wiring(f: &Frame, n: &Side, p: &Side, net: &Net, trunk: Option<&channel::Trunk>, links: &[Link], track_y: &[Nm]) -> Wiring {
+#[allow(clippy::too_many_arguments)]
+fn wiring(
+    f: &Frame,
+    n: &Side,
+    p: &Side,
+    net: &Net,
+    trunk: Option<&channel::Trunk>,
+    links: &[Link],
+    track_y: &[Nm],
+    bar: bool,
+) -> Wiring {
     let via_at = |x: Nm, y: Nm| Rect::centred(x, y, f.via, f.via);
     let pad_at = |x: Nm, y: Nm| Rect::new(x - f.via_pad_short, y - f.via_pad_long, x + f.via_pad_short, y + f.via_pad_long);
     let metal2 = |x: Nm, y0: Nm, y1: Nm| Rect::new(x - f.metal2_half, y0, x + f.metal2_half, y1);
@@ -363,6 +398,14 @@ fn wiring(f: &Frame, n: &Side, p: &Side, net: &Net, trunk: Option<&channel::Trun
             f.x(t.hi) + f.trunk_end,
             y + f.trunk_width / 2,
         ));
+        // A sleep pin is a Metal2 bar over its trunk, one site and a via end long, so that it
+        // always spans a Metal2 track; its via sits on the gate contact.
+        if bar {
+            let x = f.x(net.pins[0].h);
+            let reach = f.bar_half;
+            w.vias.push(via_at(x, y));
+            w.metal2.push(Rect::new(x - reach, y - f.metal2_half, x + reach, y + f.metal2_half));
+        }
     }
     for (pin, link) in net.pins.iter().zip(links) {
         let x = f.x(pin.h);
@@ -422,24 +465,98 @@ fn in_reach(rules: &Rules, f: &Frame, own: usize, all: &[Wiring], track_y: Nm, w
     }
     let Some(trunk) = w.metal1.first() else { return false };
     let space = rules.rule("metal2_space");
-    let across = 2 * f.metal2_half + space;
-    let along = f.metal2_least / 2 + space;
     (0..(width / rules.template.site_width) as u32)
         .map(|k| rules.metal2_x(k))
         .filter(|x| *x - f.via_pad_long >= trunk.x0 && *x + f.via_pad_long <= trunk.x1)
         .any(|x| {
+            let pad = Rect::new(x - f.metal2_half, track_y - f.metal2_least / 2, x + f.metal2_half, track_y + f.metal2_least / 2);
             all.iter().enumerate().filter(|(j, _)| *j != own).all(|(_, other)| {
                 other.metal2.iter().all(|r| {
-                    (r.centre_x() - x).abs() >= across || r.y0 >= track_y + along || r.y1 <= track_y - along
+                    let dx = (r.x0 - pad.x1).max(pad.x0 - r.x1);
+                    let dy = (r.y0 - pad.y1).max(pad.y0 - r.y1);
+                    dx >= space || dy >= space
                 })
             })
         })
 }
 
+/// The middle node of every split device.
+fn middle_nodes(circuit: &Circuit) -> std::collections::BTreeSet<String> {
+    let mut out = std::collections::BTreeSet::new();
+    if !circuit.topology.splits() {
+        return out;
+    }
+    for stage in &circuit.reference {
+        for kind in [Kind::Nmos, Kind::Pmos] {
+            for k in 0..stage.of(kind).len() {
+                if let Ok(split) = circuit::split(stage, kind, k) {
+                    out.insert(split.middle);
+                }
+            }
+        }
+    }
+    out
+}
+
+/// A middle node's pieces, all in one row, joined by a Metal2 bar through the vias of their straps.
+fn jumper(f: &Frame, n: &Side, p: &Side, net: &Net) -> Result<Wiring, String> {
+    let side = match net.pins[0].kind {
+        PinKind::Bottom => n,
+        PinKind::Top => p,
+        _ => return Err(format!("node {} has a gate in the channel", net.name)),
+    };
+    let mut w = Wiring {
+        metal1: Vec::new(),
+        metal2: Vec::new(),
+        vias: Vec::new(),
+    };
+    let mut height = None;
+    for pin in &net.pins {
+        if pin.kind != net.pins[0].kind {
+            return Err(format!("node {} has pieces in both rows", net.name));
+        }
+        let strap = &side.straps[&(pin.h / 2)];
+        if *height.get_or_insert(strap.via_y) != strap.via_y {
+            return Err(format!("the pieces of node {} have their vias at different heights", net.name));
+        }
+        let x = f.x(pin.h);
+        w.metal1.push(strap.metal);
+        w.metal1.push(Rect::new(x - f.via_pad_short, strap.via_y - f.via_pad_long, x + f.via_pad_short, strap.via_y + f.via_pad_long));
+        w.vias.push(Rect::centred(x, strap.via_y, f.via, f.via));
+    }
+    if net.pins.len() < 2 {
+        return Err(format!("node {} lies in one piece but has a contact", net.name));
+    }
+    let y = height.unwrap_or(0);
+    let x0 = f.x(net.pins[0].h) - f.metal2_end;
+    let x1 = (f.x(net.pins[net.pins.len() - 1].h) + f.metal2_end).max(x0 + f.metal2_least);
+    w.metal2.push(Rect::new(x0, y - f.metal2_half, x1, y + f.metal2_half));
+    Ok(w)
+}
+
+/// Whether the Metal2 of every two nets keeps Mn.b apart.
+fn metal2_apart(all: &[Wiring], space: Nm) -> bool {
+    for (i, a) in all.iter().enumerate() {
+        for b in &all[i + 1..] {
+            for r in &a.metal2 {
+                for q in &b.metal2 {
+                    let dx = (q.x0 - r.x1).max(r.x0 - q.x1);
+                    let dy = (q.y0 - r.y1).max(r.y0 - q.y1);
+                    if dx < space && dy < space {
+                        return false;
+                    }
+                }
+            }
+        }
+    }
+    true
+}
+
 /// Draws a circuit as one row cell in the template: NMOS along the bottom, PMOS along the top,
 /// and a routing channel between them.
 pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
-    let f = Frame::new(rules)?;
+    let lanes = circuit.devices().any(|d| d.gate == circuit::SLEEP || d.gate == circuit::SLEEP_B);
+    let f = if lanes { Frame::with_lanes(rules)? } else { Frame::new(rules)? };
     for d in circuit.devices() {
         let finger = d.finger_width();
         let room = match d.kind {
@@ -466,6 +583,11 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
                 um(least)
             ));
         }
+        if circuit.topology.splits() {
+            rules
+                .check_split_half(finger)
+                .map_err(|e| format!("{}: the {:?} on {}: {e}", circuit.name, d.kind, d.gate))?;
+        }
         if Circuit::is_supply(&d.gate) {
             return Err(format!("{}: a gate on {} needs a tie cell", circuit.name, d.gate));
         }
@@ -485,7 +607,7 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
     // The channel's tracks are the template's Metal1 tracks, so every pin lies on the track grid.
     let lowest = *floor.iter().min().unwrap_or(&0);
     let highest = *ceiling.iter().max().unwrap_or(&0);
-    let track_y: Vec<Nm> = (0..=rules.template.tracks)
+    let track_y: Vec<Nm> = (rules.template.first_free_track..=rules.template.last_free_track)
         .map(|k| rules.track_y(k))
         .filter(|y| *y >= lowest && *y <= highest)
         .collect();
@@ -506,19 +628,67 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
                 continue;
             }
             let kind = if side.kind == Kind::Nmos { PinKind::Bottom } else { PinKind::Top };
-            pins.entry(strap.node.clone()).or_default().push(Pin { h: 2 * k, kind });
+            pins.entry(strap.node.clone()).or_default().push(Pin { h: 2 * k, kind, metal1: false });
+        }
+    }
+    // Sleep gates join their lane, and only one column of each comes into the channel, to the
+    // sleep pin's own track. The two columns are where the fewest other nets pass.
+    let mut reach: BTreeMap<String, (usize, usize)> = BTreeMap::new();
+    let mut widen = |name: &str, h: usize| {
+        let r = reach.entry(name.to_string()).or_insert((h, h));
+        *r = (r.0.min(h), r.1.max(h));
+    };
+    for (name, list) in &pins {
+        for pin in list {
+            widen(name.as_str(), pin.h);
         }
     }
     for k in 0..rows.columns() {
+        for signal in [rows.n.gate_signal(k), rows.p.gate_signal(k)].into_iter().flatten() {
+            if signal != circuit::SLEEP && signal != circuit::SLEEP_B {
+                widen(signal, 2 * k + 1);
+            }
+        }
+    }
+    let crowd = |h: usize| reach.values().filter(|(lo, hi)| lo < hi && *lo <= h + 2 && h <= hi + 2).count();
+    let quiet = |signal: &str, skip: Option<usize>| -> Option<usize> {
+        (0..rows.columns())
+            .filter(|k| rows.n.gate_signal(*k) == Some(signal) || rows.p.gate_signal(*k) == Some(signal))
+            .filter(|k| Some(*k) != skip)
+            .min_by_key(|k| (crowd(2 * k + 1), *k))
+    };
+    let sleep_column = quiet(circuit::SLEEP, None);
+    let lane_pin = |signal: &str| -> Option<usize> {
+        match signal {
+            circuit::SLEEP => sleep_column,
+            _ => quiet(signal, sleep_column),
+        }
+    };
+    let sleep_pins: BTreeMap<&str, (Option<usize>, u32)> = if lanes {
+        let t = rules.template.sleep_tracks;
+        BTreeMap::from([
+            (circuit::SLEEP, (lane_pin(circuit::SLEEP), t[0])),
+            (circuit::SLEEP_B, (lane_pin(circuit::SLEEP_B), t[1])),
+        ])
+    } else {
+        BTreeMap::new()
+    };
+    let on_lane = |signal: Option<&str>, k: usize| -> bool {
+        signal.is_some_and(|s| sleep_pins.get(s).is_some_and(|(column, _)| *column != Some(k)))
+    };
+    for k in 0..rows.columns() {
         let h = 2 * k + 1;
-        match (rows.n.gate_signal(k), rows.p.gate_signal(k)) {
-            (Some(a), Some(b)) if a == b => pins.entry(a.into()).or_default().push(Pin { h, kind: PinKind::Gate }),
+        let (a, b) = (rows.n.gate_signal(k), rows.p.gate_signal(k));
+        let a = a.filter(|_| !on_lane(a, k));
+        let b = b.filter(|_| !on_lane(b, k));
+        match (a, b) {
+            (Some(a), Some(b)) if a == b => pins.entry(a.into()).or_default().push(Pin { h, kind: PinKind::Gate, metal1: false }),
             (a, b) => {
                 if let Some(a) = a {
-                    pins.entry(a.into()).or_default().push(Pin { h, kind: PinKind::GateN });
+                    pins.entry(a.into()).or_default().push(Pin { h, kind: PinKind::GateN, metal1: false });
                 }
                 if let Some(b) = b {
-                    pins.entry(b.into()).or_default().push(Pin { h, kind: PinKind::GateP });
+                    pins.entry(b.into()).or_default().push(Pin { h, kind: PinKind::GateP, metal1: false });
                 }
             }
         }
@@ -528,25 +698,63 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             return Err(format!("{}: port {port} reaches no device", circuit.name));
         }
     }
-    let nets: Vec<Net> = pins
+
+    // The middle node of a split device in two pieces joins them in Metal2 beside the contacts,
+    // and never enters the channel. A contact that its bar passes over reaches the channel in
+    // Metal1. A middle node in more pieces (a device of several fingers) is routed in the channel,
+    // because its bar would pass over the output between the fingers on both sides.
+    let middles: std::collections::BTreeSet<String> = middle_nodes(circuit)
         .into_iter()
-        .map(|(name, mut pins)| {
-            pins.sort_by_key(|p| p.h);
-            Net {
-                port: circuit.is_port(&name),
-                name,
-                pins,
-            }
-        })
+        .filter(|m| pins.get(m).is_some_and(|p| p.len() == 2))
         .collect();
+    let bars: Vec<(PinKind, usize, usize)> = pins
+        .iter()
+        .filter(|(name, _)| middles.contains(*name))
+        .filter_map(|(_, p)| Some((p.first()?.kind, p.iter().map(|q| q.h).min()?, p.iter().map(|q| q.h).max()?)))
+        .collect();
+    for (name, list) in pins.iter_mut() {
+        if middles.contains(name) {
+            continue;
+        }
+        for pin in list.iter_mut() {
+            pin.metal1 = bars.iter().any(|(kind, lo, hi)| *kind == pin.kind && *lo < pin.h && pin.h < *hi);
+        }
+    }
+    let mut jumpers = Vec::new();
+    let mut nets = Vec::new();
+    for (name, mut pins) in pins {
+        pins.sort_by_key(|p| p.h);
+        let track = match sleep_pins.get(name.as_str()) {
+            Some((_, t)) => Some(
+                track_y
+                    .iter()
+                    .position(|y| *y == rules.track_y(*t))
+                    .ok_or_else(|| format!("{}: the {name} pin's track is not in the channel", circuit.name))?,
+            ),
+            None => None,
+        };
+        let net = Net {
+            port: circuit.is_port(&name),
+            name,
+            pins,
+            track,
+        };
+        if middles.contains(&net.name) {
+            jumpers.push(jumper(&f, &n, &p, &net).map_err(|e| format!("{}: {e}", circuit.name))?);
+        } else {
+            nets.push(net);
+        }
+    }
+    let bar_of = |net: &Net| sleep_pins.contains_key(net.name.as_str());
     let channel = channel::Channel {
         positions,
         blocked,
         min_span,
         step_limit: 2_000_000,
     };
+    let metal2_space = rules.rule("metal2_space");
     let reach = |trunks: &[Option<channel::Trunk>], links: &[Vec<Link>]| {
-        let all: Vec<Wiring> = nets
+        let mut all: Vec<Wiring> = nets
             .iter()
             .enumerate()
             .map(|(i, net)| {
@@ -557,13 +765,15 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
                         vias: Vec::new(),
                     };
                 }
-                wiring(&f, &n, &p, net, trunks[i].as_ref(), &links[i], &track_y)
+                wiring(&f, &n, &p, net, trunks[i].as_ref(), &links[i], &track_y, bar_of(net))
             })
             .collect();
-        nets.iter().enumerate().filter(|(_, net)| net.port).all(|(i, _)| match &trunks[i] {
+        let reached = nets.iter().enumerate().filter(|(_, net)| net.port).all(|(i, _)| match &trunks[i] {
             Some(t) => in_reach(rules, &f, i, &all, track_y[t.track], width),
             None => true,
-        })
+        });
+        all.extend(jumpers.iter().cloned());
+        reached && metal2_apart(&all, metal2_space)
     };
     let routed = channel::route(&nets, &channel, &reach).map_err(|e| format!("{}: {e}", circuit.name))?;
 
@@ -611,15 +821,28 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
                 pads.push(track_of(a));
             }
             (a, b) => {
+                let height = rules.row_height();
                 if let Some(a) = a {
-                    let y = track_of(a);
-                    cell.add(Layer::GatPoly, line(bottom, y + f.poly_pad / 2));
-                    pads.push(y);
+                    if on_lane(Some(a), k) {
+                        let w = rows.n.gate_width(k).unwrap_or(0);
+                        cell.add(Layer::GatPoly, line(f.lane.map_or(bottom, |l| l.0), f.n_bottom + w + f.endcap));
+                    } else {
+                        let y = track_of(a);
+                        let from = if sleep_pins.contains_key(a) { f.lane.map_or(bottom, |l| l.0) } else { bottom };
+                        cell.add(Layer::GatPoly, line(from, y + f.poly_pad / 2));
+                        pads.push(y);
+                    }
                 }
                 if let Some(b) = b {
-                    let y = track_of(b);
-                    cell.add(Layer::GatPoly, line(y - f.poly_pad / 2, top));
-                    pads.push(y);
+                    if on_lane(Some(b), k) {
+                        let w = rows.p.gate_width(k).unwrap_or(0);
+                        cell.add(Layer::GatPoly, line(f.p_top - w - f.endcap, f.lane.map_or(top, |l| height - l.0)));
+                    } else {
+                        let y = track_of(b);
+                        let to = if sleep_pins.contains_key(b) { f.lane.map_or(top, |l| height - l.0) } else { top };
+                        cell.add(Layer::GatPoly, line(y - f.poly_pad / 2, to));
+                        pads.push(y);
+                    }
                 }
             }
         }
@@ -628,6 +851,22 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             cell.add(Layer::GatPoly, pad);
             cell.add(Layer::Cont, cut);
         }
+    }
+
+    // LANES
+    if let Some((low, high)) = f.lane {
+        let height = rules.row_height();
+        for (row, signal, y0, y1) in [(&rows.n, circuit::SLEEP_B, low, high), (&rows.p, circuit::SLEEP, height - high, height - low)] {
+            let columns: Vec<usize> = (0..rows.columns()).filter(|k| row.gate_signal(*k) == Some(signal)).collect();
+            if let (Some(first), Some(last)) = (columns.first(), columns.last()) {
+                cell.add(Layer::GatPoly, Rect::new(f.x(2 * first + 1) - f.length / 2, y0, f.x(2 * last + 1) + f.length / 2, y1));
+            }
+        }
+    }
+    for w in &jumpers {
+        cell.add_all(Layer::Metal1, &w.metal1);
+        cell.add_all(Layer::Metal2, &w.metal2);
+        cell.add_all(Layer::Via1, &w.vias);
     }
 
     // WIRING
@@ -643,7 +882,7 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
         }
     }
     for (i, net) in nets.iter().enumerate() {
-        let w = wiring(&f, &n, &p, net, routed.trunks[i].as_ref(), &routed.links[i], &track_y);
+        let w = wiring(&f, &n, &p, net, routed.trunks[i].as_ref(), &routed.links[i], &track_y, bar_of(net));
         cell.add_all(Layer::Via1, &w.vias);
         let mut shapes: Vec<(Layer, Rect)> = w.metal1.into_iter().map(|r| (Layer::Metal1, r)).collect();
         shapes.extend(w.metal2.into_iter().map(|r| (Layer::Metal2, r)));
@@ -735,3 +974,4 @@ mod tests {
         assert!(in_reach(&rules, &f, 0, &[net(vec![], vec![own]), net(vec![], vec![blocker])], Y, 4800));
     }
 }
+

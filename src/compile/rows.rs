@@ -1,6 +1,6 @@
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::circuit::{Circuit, Kind, Stage};
+use crate::circuit::{Circuit, Kind, Split, Stage, find_split};
 use crate::rules::Nm;
 
 /// What lies in one row between two diffusion slots.
@@ -409,9 +409,145 @@ fn append(cell: &mut Rows, next: &Rows) {
     cell.p.gates.extend(next.p.gates.iter().cloned());
 }
 
+/// Places the stages in their given order. A topology that splits its devices is placed as its
+/// reference stages first, and then every reference column is opened out into its split devices.
+pub fn place(circuit: &Circuit) -> Result<Rows, String> {
+    if circuit.topology.splits() {
+        let base = place_stages(&circuit.reference_circuit())?;
+        return expand(&base, circuit).map_err(|e| format!("{}: {e}", circuit.name));
+    }
+    place_stages(circuit)
+}
+
+/// One reference column opened out: a row's diffusion slots and the gate slots between them.
+#[derive(Clone, Debug)]
+struct Piece {
+    nodes: Vec<Option<String>>,
+    gates: Vec<GateSlot>,
+}
+
+impl Piece {
+    fn first(&self) -> &Option<String> {
+        &self.nodes[0]
+    }
+}
+
+/// Which column of the three holds the sleep device, counted from 1.
+fn sleep_columns(outer_left: bool) -> [usize; 2] {
+    if outer_left { [3, 2] } else { [1, 2] }
+}
+
+/// The three columns of a split device with its outer terminal on the left or right. The two
+/// halves and the sleep device meet at the middle node, so it takes the end away from the outer
+/// terminal and comes back once more between them.
+fn split_piece(split: &Split, gate: &str, width: Nm, outer_left: bool, sleep_at: usize) -> Piece {
+    let node = |n: &str| Some(n.to_string());
+    let on = |signal: &str| GateSlot::Gate {
+        signal: signal.into(),
+        width: width / 2,
+    };
+    let (m, o, i) = (&split.middle, &split.outer, &split.inner);
+    match (outer_left, sleep_at) {
+        (true, 3) => Piece {
+            nodes: vec![node(o), node(m), node(i), node(m)],
+            gates: vec![on(gate), on(gate), on(split.sleep)],
+        },
+        (true, _) => Piece {
+            nodes: vec![node(o), node(m), node(i), node(m)],
+            gates: vec![on(gate), on(split.sleep), on(gate)],
+        },
+        (false, 1) => Piece {
+            nodes: vec![node(m), node(i), node(m), node(o)],
+            gates: vec![on(split.sleep), on(gate), on(gate)],
+        },
+        (false, _) => Piece {
+            nodes: vec![node(m), node(i), node(m), node(o)],
+            gates: vec![on(gate), on(split.sleep), on(gate)],
+        },
+    }
+}
+
+/// Opens every reference column into three: the outer half, the inner half and the sleep device.
+/// Both rows put their sleep devices in the same column, so that SLEEP_B and SLEEP share a cut
+/// poly column, and a row whose reference column has no gate runs on or stays open beside them.
+fn expand(base: &Rows, circuit: &Circuit) -> Result<Rows, String> {
+    let mut pieces: Vec<(Piece, Piece)> = Vec::new();
+    for k in 0..base.columns() {
+        let mut splits = Vec::new();
+        for row in [&base.n, &base.p] {
+            let kind = if std::ptr::eq(row, &base.n) { Kind::Nmos } else { Kind::Pmos };
+            splits.push(match &row.gates[k] {
+                GateSlot::Gate { signal, width } => {
+                    let (Some(a), Some(b)) = (&row.nodes[k], &row.nodes[k + 1]) else {
+                        return Err(format!("column {k} of the {kind:?} row has a gate without diffusion"));
+                    };
+                    let split = find_split(&circuit.reference, kind, signal, a, b)?;
+                    let outer_left = split.outer == *a;
+                    Some((split, signal.clone(), *width, outer_left))
+                }
+                _ => None,
+            });
+        }
+        let allowed: Vec<[usize; 2]> = splits.iter().flatten().map(|s| sleep_columns(s.3)).collect();
+        // the sleep device at an end keeps the two gate columns of one signal side by side
+        let sleep_at = [1, 3, 2]
+            .into_iter()
+            .find(|c| allowed.iter().all(|a| a.contains(c)))
+            .unwrap_or(2);
+        // A row with no device in this column stays open beside the other; its neighbours'
+        // ends are those of their own split devices.
+        let open = |columns: usize| Piece {
+            nodes: vec![None; columns + 1],
+            gates: vec![GateSlot::Open; columns],
+        };
+        let columns = if splits.iter().all(|s| s.is_none()) { 1 } else { 3 };
+        let one = |split: &Option<(Split, String, Nm, bool)>| match split {
+            Some((split, gate, width, outer_left)) => split_piece(split, gate, *width, *outer_left, sleep_at),
+            None => open(columns),
+        };
+        pieces.push((one(&splits[0]), one(&splits[1])));
+    }
+    let mut rows = Rows {
+        n: Row {
+            nodes: Vec::new(),
+            gates: Vec::new(),
+        },
+        p: Row {
+            nodes: Vec::new(),
+            gates: Vec::new(),
+        },
+    };
+    for (n, p) in pieces {
+        if rows.n.nodes.is_empty() {
+            rows.n.nodes.push(n.first().clone());
+            rows.p.nodes.push(p.first().clone());
+        } else {
+            let n_last = rows.n.nodes.pop().flatten();
+            let p_last = rows.p.nodes.pop().flatten();
+            if mergeable(&n_last, n.first()) && mergeable(&p_last, p.first()) {
+                rows.n.nodes.push(n_last.or(n.first().clone()));
+                rows.p.nodes.push(p_last.or(p.first().clone()));
+            } else {
+                // a column of its own where either row must break
+                for (row, last, next) in [(&mut rows.n, n_last, n.first()), (&mut rows.p, p_last, p.first())] {
+                    let runs_on = last.is_some() && last == *next;
+                    row.gates.push(if runs_on { GateSlot::Stretch } else { GateSlot::Open });
+                    row.nodes.push(last);
+                    row.nodes.push(next.clone());
+                }
+            }
+        }
+        rows.n.nodes.extend(n.nodes[1..].iter().cloned());
+        rows.p.nodes.extend(p.nodes[1..].iter().cloned());
+        rows.n.gates.extend(n.gates);
+        rows.p.gates.extend(p.gates);
+    }
+    Ok(rows)
+}
+
 /// Places the stages in their given order, each in the layout that keeps the row narrowest:
 /// a stage shares its first diffusion slot with the one before where both rows allow.
-pub fn place(circuit: &Circuit) -> Result<Rows, String> {
+fn place_stages(circuit: &Circuit) -> Result<Rows, String> {
     if circuit.stages.is_empty() {
         return Err(format!("{}: no stages", circuit.name));
     }
