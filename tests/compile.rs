@@ -252,3 +252,93 @@ fn every_input_pin_holds_a_via_on_a_metal2_track_clear_of_other_metal2() {
         }
     }
 }
+
+#[test]
+fn each_topology_makes_the_devices_of_its_schematic() {
+    for topology in Topology::ALL {
+        let (name, count) = match topology {
+            Topology::Base => ("mux4_base_x2", 32),
+            Topology::SleepyStack => ("mux4_sleepystack_x2", 96),
+        };
+        let mux = cells::mux4::circuit(name, topology).unwrap();
+        assert_eq!(mux.device_count(), count, "{name}");
+        assert_eq!(layout_devices(&mux), schematic_devices(name), "{name}");
+    }
+}
+
+/// Two inverters in the sleepy stack, the first with NMOS of `wn`.
+fn sleepy_buffer(wn: Nm) -> Circuit {
+    let reference = vec![inverter("Y1", "A", "Y1", wn, 900), inverter("Y", "Y1", "Y", 600, 900)];
+    let mut ports: Vec<(String, Direction)> = vec![("A".into(), Direction::Input)];
+    ports.extend(Topology::SleepyStack.ports());
+    ports.push(("Y".into(), Direction::Output));
+    Circuit {
+        name: "probe".into(),
+        ports,
+        stages: Topology::SleepyStack.apply(reference.clone()).unwrap(),
+        reference,
+        topology: Topology::SleepyStack,
+        split_pairs: Topology::SleepyStack.split_pairs(),
+    }
+}
+
+#[test]
+fn every_split_half_holds_a_contact_and_one_a_grid_step_narrower_is_refused() {
+    let rules = rules();
+    let least = rules.smallest_split_half();
+    let mux = cells::mux4::circuit("mux4_sleepystack_x2", Topology::SleepyStack).unwrap();
+    for d in mux.devices() {
+        assert!(d.finger_width() >= least, "{d:?}");
+    }
+    assert_eq!(mux.devices().map(|d| d.finger_width()).min(), Some(least));
+
+    assert!(compile::compile(&rules, &sleepy_buffer(2 * least)).is_ok());
+    let message = compile::compile(&rules, &sleepy_buffer(2 * (least - rules.grid()))).unwrap_err();
+    assert!(message.contains("smallest split half"), "{message}");
+}
+
+#[test]
+fn a_device_that_cannot_be_halved_on_its_fingers_is_refused() {
+    let odd = vec![inverter("Y", "A", "Y", 605, 900)];
+    let message = Topology::SleepyStack.apply(odd).unwrap_err();
+    assert!(message.contains("halved"), "{message}");
+}
+
+#[test]
+fn sleep_devices_sit_across_the_half_nearer_the_supply() {
+    let mux = cells::mux4::circuit("mux4_sleepystack_x2", Topology::SleepyStack).unwrap();
+    let stage = mux.stages.iter().find(|s| s.name == "N01").unwrap();
+    let sleep: Vec<_> = stage.devices.iter().filter(|d| d.gate == "SLEEP_B" || d.gate == "SLEEP").collect();
+    assert_eq!(sleep.len(), 8);
+    for d in sleep {
+        let supply = if d.kind == Kind::Nmos { "VSS" } else { "VDD" };
+        let sleep_gate = if d.kind == Kind::Nmos { "SLEEP_B" } else { "SLEEP" };
+        assert_eq!(d.gate, sleep_gate);
+        // the inner half runs between the same two nodes, and the outer half never touches the supply
+        let inner = stage.devices.iter().filter(|e| e.kind == d.kind && e.gate != d.gate && e.drain == d.drain && e.source == d.source).count();
+        assert_eq!(inner, 1, "{d:?}");
+        let outer_touches_supply = stage.devices.iter().any(|e| e.kind == d.kind && e.source == d.drain && e.drain != d.drain && e.drain == supply);
+        assert!(!outer_touches_supply, "{d:?}");
+    }
+}
+
+#[test]
+fn sleep_pins_are_metal2_bars_at_their_reserved_heights_clear_of_both_edges() {
+    let rules = rules();
+    let cell = cells::build(&rules, "mux4_sleepystack_x2").unwrap();
+    let [sleep_track, sleep_b_track] = rules.template.sleep_tracks;
+    for (name, track) in [("SLEEP", sleep_track), ("SLEEP_B", sleep_b_track)] {
+        let pin = cell.pins.iter().find(|p| p.name == name).unwrap();
+        let bars: Vec<_> = pin.shapes.iter().filter(|(l, _)| *l == Layer::Metal2).map(|(_, r)| *r).collect();
+        assert_eq!(bars.len(), 1, "{name}");
+        let bar = bars[0];
+        assert_eq!(bar.centre_y(), rules.track_y(track), "{name}");
+        assert!(bar.x0 > 0 && bar.x1 < cell.width, "{name}");
+        // room for a via of Via1's size and its Metal2 endcap around the track
+        let via_end = rules.rule("via1_size") / 2 + rules.rule("metal2_endcap_of_via1");
+        let spans_a_track = (0..(cell.width / rules.template.site_width) as u32)
+            .map(|k| rules.metal2_x(k))
+            .any(|x| x - via_end >= bar.x0 && x + via_end <= bar.x1);
+        assert!(spans_a_track, "{name}");
+    }
+}

@@ -410,6 +410,40 @@ mod tests {
     }
 
     #[test]
+    fn a_net_held_to_one_track_takes_it() {
+        let mut held = net("s", &[(3, PinKind::GateN)]);
+        held.track = Some(2);
+        let r = route(&[held], &channel(3, 8)).unwrap();
+        assert_eq!(r.trunks[0].as_ref().map(|t| t.track), Some(2));
+    }
+
+    /// Net a is held to the upper of two tracks, with a bottom contact at 4 under net b's span.
+    fn under_a_crossing(metal1: bool) -> Vec<Net> {
+        let mut a = net("a", &[(4, PinKind::Bottom), (6, PinKind::Gate)]);
+        a.pins[0].metal1 = metal1;
+        a.track = Some(1);
+        vec![a, net("b", &[(1, PinKind::Gate), (9, PinKind::Gate)])]
+    }
+
+    #[test]
+    fn a_contact_held_to_metal1_keeps_other_trunks_from_under_its_own_in_either_order() {
+        for reversed in [false, true] {
+            let order = |mut nets: Vec<Net>| {
+                if reversed {
+                    nets.reverse();
+                }
+                nets
+            };
+            let free = route(&order(under_a_crossing(false)), &channel(2, 12)).unwrap();
+            let b = usize::from(!reversed);
+            assert_eq!(free.trunks[b].as_ref().map(|t| t.track), Some(0));
+            assert_eq!(free.links[1 - b][0], Link::Metal2);
+            assert!(route(&order(under_a_crossing(true)), &channel(2, 12)).is_err());
+            assert!(route(&order(under_a_crossing(true)), &channel(3, 12)).is_ok());
+        }
+    }
+
+    #[test]
     fn a_lone_facing_pair_needs_no_trunk() {
         let n = net("y", &[(4, PinKind::Top), (4, PinKind::Bottom)]);
         assert!(trunkless(&n));

@@ -572,6 +572,11 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
                 um(room)
             ));
         }
+        if circuit.topology.splits() {
+            rules
+                .check_split_half(finger)
+                .map_err(|e| format!("{}: the {:?} on {}: {e}", circuit.name, d.kind, d.gate))?;
+        }
         let least = ContactRules::from(rules).activ_for(1);
         if finger < least || finger % rules.grid() != 0 || d.width % d.fingers as Nm != 0 {
             return Err(format!(
@@ -582,11 +587,6 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
                 d.fingers,
                 um(least)
             ));
-        }
-        if circuit.topology.splits() {
-            rules
-                .check_split_half(finger)
-                .map_err(|e| format!("{}: the {:?} on {}: {e}", circuit.name, d.kind, d.gate))?;
         }
         if Circuit::is_supply(&d.gate) {
             return Err(format!("{}: a gate on {} needs a tie cell", circuit.name, d.gate));
@@ -963,6 +963,28 @@ mod tests {
         let short = Rect::new(track - f.via_pad_long + rules.grid(), Y - 105, track + f.via_pad_long, Y + 105);
         assert!(in_reach(&rules, &f, 0, &[net(vec![fits], vec![])], Y, 4800));
         assert!(!in_reach(&rules, &f, 0, &[net(vec![short], vec![])], Y, 4800));
+    }
+
+    #[test]
+    fn metal2_of_two_nets_one_step_under_mn_b_apart_is_refused_either_way_round() {
+        let space = rules().rule("metal2_space");
+        let bar = Rect::new(0, 1000, 2000, 1200);
+        for (dx, dy) in [(space, 0), (0, space)] {
+            let at = |gap: Nm| {
+                let (x, y) = if dx > 0 { (2000 + gap, 1000) } else { (0, 1200 + gap) };
+                Rect::new(x, y, x + 200, y + 200)
+            };
+            for gap in [dx.max(dy), dx.max(dy) - rules().grid()] {
+                let other = at(gap);
+                let pair = [net(vec![], vec![bar]), net(vec![], vec![other])];
+                let swapped = [net(vec![], vec![other]), net(vec![], vec![bar])];
+                let ok = gap >= space;
+                assert_eq!(metal2_apart(&pair, space), ok, "{gap}");
+                assert_eq!(metal2_apart(&swapped, space), ok, "{gap}");
+            }
+        }
+        let one_net = [net(vec![], vec![bar, Rect::new(2000, 1000, 2200, 1200)])];
+        assert!(metal2_apart(&one_net, space));
     }
 
     #[test]
