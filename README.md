@@ -40,10 +40,22 @@ make check    # builds, runs cargo test, extracts every cell and runs signoff
 | tap | substrate tie to VSS, NWell tie to VDD | 0 | 0.96 x 5.04 |
 | mux4_base_x2 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) | 32 | 12.00 x 5.04 |
 | cfglat_base | Q follows D while EN is high, holds while EN is low | 14 | 5.28 x 5.04 |
+| mux4_sleepystack_x2 | as mux4_base_x2, in both sleep states | 96 | 34.56 x 5.04 |
 
 Logic cells carry no ties. Their PMOS bodies are VDD and their NMOS bodies VSS, and the tap cell ties the wells.
 
 mux4_base_x2 is the reference multiplexer that every leakage topology starts from: two select inverters, three inverting 2:1 multiplexers in AOI22 form and a two-stage output buffer whose last stage has two fingers. cfglat_base is a static latch built from clocked inverters. Its storage node DB is written through an input clocked inverter enabled by EN and held by a feedback clocked inverter enabled by EN_B, and Q is buffered from DB so that the load never disturbs the loop. Every finger in both cells is at least 0.60 um wide, twice the smallest split half, so that the stacked topologies can halve them.
+
+mux4_sleepystack_x2 is the same reference multiplexer in the sleepy-stack topology. Every device is split into two halves in series, and a sleep device of the same half width lies across the half nearer the network's supply. NMOS sleep devices are driven by SLEEP_B and PMOS sleep devices by SLEEP. While awake (SLEEP low, SLEEP_B high) every sleep device conducts and the cell is a multiplexer of half-width stacks. While asleep the stacks keep their logic values, so X still follows the selected input, only more weakly driven.
+
+| port | direction | notes |
+|---|---|---|
+| A0 to A3, S0, S1 | input | as mux4_base_x2 |
+| SLEEP | input | high in sleep, Metal2 bar at the height of Metal1 track 6 (2.52 um) |
+| SLEEP_B | input | the complement of SLEEP, Metal2 bar at the height of Metal1 track 7 (2.94 um) |
+| X | output | |
+
+Each sleep pin is a Metal2 bar one site plus a via end long, well inside both cell edges, so a router can reach it from any Metal2 track that crosses it. The signoff configuration declares `legal = "SLEEP ^ SLEEP_B"` for this cell, so that only complementary sleep inputs are simulated.
 
 ## How row cells are drawn
 
@@ -53,3 +65,13 @@ inv_x1 and tap are drawn device by device. The multiplexer and the latch, and th
 - Stages follow each other along the row in the order given, and neighbours share a supply slot where both rows allow. Diffusion slots sit on a pitch of one contacted gate (0.51 um), and the NMOS row lies along the VSS rail and the PMOS row along the VDD rail.
 - The space between the rows is a channel whose tracks are the template's Metal1 tracks. Every net gets one horizontal Metal1 trunk on one track. Gates reach it by a poly contact, and diffusion contacts reach it by a Metal1 strap where no other trunk is in the way and by Metal2 otherwise. Every signal pin is its net's trunk, so it lies on the track grid.
 - Slot heights follow the gate beside them on each side, so that wider diffusion never runs along a narrower gate's poly.
+- Each port's trunk must leave a place where the block router can land a Via1 on a template Metal2 track clear of the cell's own Metal2, and no two nets' Metal2 may come closer than Mn.b. The channel search places the net with the fewest places left first, and when a net cannot be placed it goes straight back to the latest net that took one of its places.
+
+The topology is a parameter of the cell family (circuit::Topology). A topology that splits its devices, such as the sleepy stack, is drawn in three steps:
+
+- The reference stages are placed as for the base cell, and every reference column is then opened out into three columns: the outer half, the inner half and the sleep device. The middle node of a split device meets three devices, so its diffusion always comes in two pieces, two slots apart. The NMOS and PMOS sleep devices share one poly column, and a row with no device in a reference column stays open beside the other's three.
+- The two pieces of each middle node are joined by a Metal2 bar through the vias of their straps, beside the contacts, so they never take a channel track. A contact that such a bar passes over must reach the channel in Metal1. A middle node in more than two pieces (the two-finger output stage) is routed in the channel.
+- The sleep gates of each row are joined by a poly lane under the rail, half Gat.b inside the cell edge so that mirrored rows keep Gat.b between their lanes. Every other gate keeps its endcap Gat.b clear of the lane, so the rows of a sleep cell draw back from the rails (the NMOS row starts at 0.58 um, the PMOS row ends at 4.46 um). Only one sleep column of each row comes into the channel, where the fewest other nets pass, to a short trunk on the sleep pin's own track under its Metal2 bar.
+
+We took this route because the channel could not carry the sleepy stack otherwise. A count of overlapping net spans on the opened-out rows (a scratch script, not kept) gave 10 nets at the densest point with the middle nodes and both sleep nets in the channel, against 7 tracks, and 6 with them out.
+
