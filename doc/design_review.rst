@@ -33,7 +33,7 @@ Findings
      - high
      - Those NMOS are widened to 0.60 um. The rules module refuses any split half narrower than Cnt.a + 2 Cnt.c.
      - A rules test with a half one grid step under 0.30 um (refused) and one at 0.30 um (accepted), and DRC on every split cell.
-     - The cargo test refuses 0.295 um and accepts 0.30 um. mux4_base_x2 and cfglat_base are drawn with no finger under 0.60 um, a cargo test holds every finger of both at two smallest split halves or more, and both pass DRC. DRC on split cells comes with mux4_sleepystack_x2 and cfglat_sleepystack (``todo:cell:mux4_sleepystack_x2``, ``todo:cell:cfglat_sleepystack``).
+     - The cargo test refuses 0.295 um and accepts 0.30 um. mux4_base_x2 and cfglat_base are drawn with no finger under 0.60 um, a cargo test holds every finger of both at two smallest split halves or more, and both pass DRC. mux4_sleepystack_x2 is drawn with its narrowest halves at exactly 0.30 um and passes DRC. A cargo test holds every one of its 96 devices at the smallest split half or more, and the compiler refuses a split buffer whose NMOS halves are one grid step under it. DRC on cfglat_sleepystack comes with that cell (``todo:cell:cfglat_sleepystack``).
    * - 4
      - mux4_zigzag_x2 tested for retention only at its own sleep vector. With every input low, stage 7's pull-down holds X low directly, so a retention test bound by ``legal`` prints kept = 1.
      - high
@@ -88,7 +88,7 @@ Checked and found sound
 The following points were checked and need no change:
 
 - Swapping SLEEP and SLEEP_B moves the sleepy-stack sleep ratio from about 0.46 to about 2.2 at both corners, far beyond the 0.7 limit.
-- The select-swap and deleted-device faults fail only the checks they name. For select_swap this was run: on a copy with tests/faults/select_swap.patch applied and the GDS and LEF rebuilt, drc, abutment, lvs, pex, lef, original and rebuilt passed and logic failed at both corners (49 of 225 steps differ). The patch carries the LEF that the swapped layout gives, because a swap that left the committed abstract behind would also fail lef. The deleted-device fault comes with mux4_sleepystack_x2.
+- The select-swap and deleted-device faults fail only the checks they name. This was run on a copy of the project with each patch applied, the GDS and LEF rebuilt and the cells extracted, with the checks drc, abutment, lvs, pex, lef, original, rebuilt and logic. With tests/faults/select_swap.patch every one of them passed except logic, which failed at both corners for mux4_base_x2 (49 of 225 steps differ) and for mux4_sleepystack_x2 (48 of 225), because both are drawn from the same reference stages. With tests/faults/sleep_device_deleted.patch every one passed, logic included, except lvs, which found 47 NMOS in the layout against 48 in the schematic (parallel devices counted as one). Each patch carries the LEF that its layout gives, because a fault that left the committed abstract behind would also fail lef.
 - The Metal1 and Metal2 tracks and the pSD gap across the shared rail are legal.
 - The tap distance formula gives 18.72 um (39 sites), and the worst point lies within LU.a and LU.b. The rules module now computes this distance, and a cargo test holds it against a hand calculation.
 

@@ -178,7 +178,7 @@ fn a_clocked_inverter_shares_its_enable_column_only_in_the_allowed_sense() {
 #[test]
 fn every_signal_pin_lies_on_a_metal1_track() {
     let rules = rules();
-    for name in ["mux4_base_x2", "cfglat_base"] {
+    for name in ["mux4_base_x2", "cfglat_base", "mux4_sleepystack_x2"] {
         let cell = cells::build(&rules, name).unwrap();
         for pin in cell.pins.iter().filter(|p| p.name != "VDD" && p.name != "VSS") {
             let (layer, trunk) = pin.shapes[0];
@@ -229,9 +229,11 @@ fn every_input_pin_holds_a_via_on_a_metal2_track_clear_of_other_metal2() {
     // the router's least Metal2 pad, by the kit's area rule (read as um2 times 1000)
     let least = (rules.rule("metal2_area") * 1000 + metal2 - 1) / metal2;
     let space = rules.rule("metal2_space");
-    for name in ["mux4_base_x2", "cfglat_base"] {
+    for name in ["mux4_base_x2", "cfglat_base", "mux4_sleepystack_x2"] {
         let cell = cells::build(&rules, name).unwrap();
-        for pin in cell.pins.iter().filter(|p| p.direction == usher::geom::Direction::Input) {
+        // a sleep pin is reached on its Metal2 bar, which a test of its own holds
+        let bar = |p: &&usher::geom::Pin| p.shapes.iter().any(|(l, r)| *l == Layer::Metal2 && r.width() > r.height());
+        for pin in cell.pins.iter().filter(|p| p.direction == usher::geom::Direction::Input && !bar(p)) {
             let trunk = pin.shapes[0].1;
             let y = trunk.centre_y();
             let others: Vec<_> = cell
@@ -243,9 +245,8 @@ fn every_input_pin_holds_a_via_on_a_metal2_track_clear_of_other_metal2() {
                 .map(|k| rules.metal2_x(k as u32))
                 .filter(|x| x - pad >= trunk.x0 && x + pad <= trunk.x1)
                 .filter(|x| {
-                    others.iter().all(|r| {
-                        (r.centre_x() - x).abs() >= metal2 + space || r.y0 >= y + least / 2 + space || r.y1 <= y - least / 2 - space
-                    })
+                    let (x0, x1) = (x - metal2 / 2, x + metal2 / 2);
+                    others.iter().all(|r| r.x0 >= x1 + space || r.x1 <= x0 - space || r.y0 >= y + least / 2 + space || r.y1 <= y - least / 2 - space)
                 })
                 .collect();
             assert!(!places.is_empty(), "{name}/{}: no via place on {trunk:?}", pin.name);
@@ -341,4 +342,20 @@ fn sleep_pins_are_metal2_bars_at_their_reserved_heights_clear_of_both_edges() {
             .any(|x| x - via_end >= bar.x0 && x + via_end <= bar.x1);
         assert!(spans_a_track, "{name}");
     }
+}
+
+#[test]
+fn sleep_lanes_keep_gat_b_to_the_mirrored_row_and_to_every_other_gate() {
+    let rules = rules();
+    let space = rules.rule("poly_space");
+    let endcap = rules.rule("poly_endcap");
+    assert_eq!(Frame::new(&rules).unwrap().lane, None);
+    let f = Frame::with_lanes(&rules).unwrap();
+    let (bottom, top) = f.lane.unwrap();
+    // the lane of the row mirrored across the rail lies 2 * bottom away
+    assert!(2 * bottom >= space);
+    assert!(2 * (bottom - rules.grid()) < space);
+    assert_eq!(top - bottom, rules.rule("poly_width"));
+    assert_eq!(f.n_bottom - endcap - top, space);
+    assert_eq!(rules.row_height() - top - (f.p_top + endcap), space);
 }

@@ -480,6 +480,37 @@ fn in_reach(rules: &Rules, f: &Frame, own: usize, all: &[Wiring], track_y: Nm, w
         })
 }
 
+/// The sleep columns that come into the channel for the SLEEP and SLEEP_B pins: two different
+/// columns where the fewest other nets pass.
+fn sleep_pin_columns<'a>(rows: &'a Rows, pins: &'a BTreeMap<String, Vec<Pin>>) -> (Option<usize>, Option<usize>) {
+    let mut reach: BTreeMap<&'a str, (usize, usize)> = BTreeMap::new();
+    let mut widen = |name: &'a str, h: usize| {
+        let (lo, hi) = reach.get(name).copied().unwrap_or((h, h));
+        reach.insert(name, (lo.min(h), hi.max(h)));
+    };
+    for (name, list) in pins {
+        for pin in list {
+            widen(name, pin.h);
+        }
+    }
+    for k in 0..rows.columns() {
+        for signal in [rows.n.gate_signal(k), rows.p.gate_signal(k)].into_iter().flatten() {
+            if signal != circuit::SLEEP && signal != circuit::SLEEP_B {
+                widen(signal, 2 * k + 1);
+            }
+        }
+    }
+    let crowd = |h: usize| reach.values().filter(|(lo, hi)| lo < hi && *lo <= h + 2 && h <= hi + 2).count();
+    let quiet = |signal: &str, skip: Option<usize>| {
+        (0..rows.columns())
+            .filter(|k| rows.n.gate_signal(*k) == Some(signal) || rows.p.gate_signal(*k) == Some(signal))
+            .filter(|k| Some(*k) != skip)
+            .min_by_key(|k| (crowd(2 * k + 1), *k))
+    };
+    let sleep = quiet(circuit::SLEEP, None);
+    (sleep, quiet(circuit::SLEEP_B, sleep))
+}
+
 /// The middle node of every split device.
 fn middle_nodes(circuit: &Circuit) -> std::collections::BTreeSet<String> {
     let mut out = std::collections::BTreeSet::new();
@@ -632,44 +663,11 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
         }
     }
     // Sleep gates join their lane, and only one column of each comes into the channel, to the
-    // sleep pin's own track. The two columns are where the fewest other nets pass.
-    let mut reach: BTreeMap<String, (usize, usize)> = BTreeMap::new();
-    let mut widen = |name: &str, h: usize| {
-        let r = reach.entry(name.to_string()).or_insert((h, h));
-        *r = (r.0.min(h), r.1.max(h));
-    };
-    for (name, list) in &pins {
-        for pin in list {
-            widen(name.as_str(), pin.h);
-        }
-    }
-    for k in 0..rows.columns() {
-        for signal in [rows.n.gate_signal(k), rows.p.gate_signal(k)].into_iter().flatten() {
-            if signal != circuit::SLEEP && signal != circuit::SLEEP_B {
-                widen(signal, 2 * k + 1);
-            }
-        }
-    }
-    let crowd = |h: usize| reach.values().filter(|(lo, hi)| lo < hi && *lo <= h + 2 && h <= hi + 2).count();
-    let quiet = |signal: &str, skip: Option<usize>| -> Option<usize> {
-        (0..rows.columns())
-            .filter(|k| rows.n.gate_signal(*k) == Some(signal) || rows.p.gate_signal(*k) == Some(signal))
-            .filter(|k| Some(*k) != skip)
-            .min_by_key(|k| (crowd(2 * k + 1), *k))
-    };
-    let sleep_column = quiet(circuit::SLEEP, None);
-    let lane_pin = |signal: &str| -> Option<usize> {
-        match signal {
-            circuit::SLEEP => sleep_column,
-            _ => quiet(signal, sleep_column),
-        }
-    };
+    // sleep pin's own track.
     let sleep_pins: BTreeMap<&str, (Option<usize>, u32)> = if lanes {
         let t = rules.template.sleep_tracks;
-        BTreeMap::from([
-            (circuit::SLEEP, (lane_pin(circuit::SLEEP), t[0])),
-            (circuit::SLEEP_B, (lane_pin(circuit::SLEEP_B), t[1])),
-        ])
+        let (sleep, sleep_b) = sleep_pin_columns(&rows, &pins);
+        BTreeMap::from([(circuit::SLEEP, (sleep, t[0])), (circuit::SLEEP_B, (sleep_b, t[1]))])
     } else {
         BTreeMap::new()
     };
@@ -768,11 +766,12 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
                 wiring(&f, &n, &p, net, trunks[i].as_ref(), &links[i], &track_y, bar_of(net))
             })
             .collect();
+        // the middle nodes' bars follow the nets, so each net keeps its index
+        all.extend(jumpers.iter().cloned());
         let reached = nets.iter().enumerate().filter(|(_, net)| net.port).all(|(i, _)| match &trunks[i] {
             Some(t) => in_reach(rules, &f, i, &all, track_y[t.track], width),
             None => true,
         });
-        all.extend(jumpers.iter().cloned());
         reached && metal2_apart(&all, metal2_space)
     };
     let routed = channel::route(&nets, &channel, &reach).map_err(|e| format!("{}: {e}", circuit.name))?;

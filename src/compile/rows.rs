@@ -634,4 +634,50 @@ mod tests {
         assert!(found.iter().any(|w| w.nodes == ["VSS", "X", "VSS"]));
         assert!(found.iter().all(|w| w.items == [Item::Gate("A".into(), 740), Item::Gate("A".into(), 740)]));
     }
+
+    /// A sleepy-stack inverter pair, as the multiplexer family would build it.
+    fn sleepy(stages: Vec<Stage>) -> Circuit {
+        use crate::circuit::{Direction, Topology};
+        Circuit {
+            name: "probe".into(),
+            ports: vec![("A".into(), Direction::Input), ("Y".into(), Direction::Output)],
+            stages: Topology::SleepyStack.apply(stages.clone()).unwrap(),
+            reference: stages,
+            topology: Topology::SleepyStack,
+            split_pairs: Topology::SleepyStack.split_pairs(),
+        }
+    }
+
+    #[test]
+    fn each_reference_column_opens_into_three_with_both_sleep_gates_in_one() {
+        use crate::circuit::inverter;
+        let c = sleepy(vec![inverter("Y1", "A", "Y1", 600, 900), inverter("Y", "Y1", "Y", 600, 900)]);
+        let rows = place(&c).unwrap();
+        let gates = |row: &Row, signal: &str| (0..row.columns()).filter(|k| row.gate_signal(*k) == Some(signal)).collect::<Vec<_>>();
+        assert_eq!(gates(&rows.n, "SLEEP_B"), gates(&rows.p, "SLEEP"));
+        assert_eq!(gates(&rows.n, "SLEEP_B").len(), 2);
+        for signal in ["A", "Y1"] {
+            assert_eq!(gates(&rows.n, signal), gates(&rows.p, signal), "{signal}");
+            assert_eq!(gates(&rows.n, signal).len(), 2, "{signal}");
+        }
+        // every middle node lies in two pieces, two slots apart, in its own row only
+        for (row, middles) in [(&rows.n, ["Y1_N0", "Y_N0"]), (&rows.p, ["Y1_P0", "Y_P0"])] {
+            for m in middles {
+                let at: Vec<usize> = (0..row.nodes.len()).filter(|k| row.nodes[*k].as_deref() == Some(m)).collect();
+                assert_eq!(at.len(), 2, "{m}");
+                assert_eq!(at[1] - at[0], 2, "{m}");
+            }
+        }
+    }
+
+    #[test]
+    fn outer_terminals_on_opposite_sides_put_the_sleep_device_in_the_middle_column() {
+        for outer_left in [true, false] {
+            let allowed = [sleep_columns(outer_left), sleep_columns(!outer_left)];
+            let common: Vec<usize> = [1, 2, 3].into_iter().filter(|c| allowed.iter().all(|a| a.contains(c))).collect();
+            assert_eq!(common, vec![2]);
+        }
+        assert_eq!(sleep_columns(true), [3, 2]);
+        assert_eq!(sleep_columns(false), [1, 2]);
+    }
 }
