@@ -59,6 +59,15 @@ pub struct Rows {
 }
 
 impl Rows {
+    /// Two rows with not even a first slot, for cells to be appended to.
+    fn none() -> Rows {
+        let row = || Row {
+            nodes: Vec::new(),
+            gates: Vec::new(),
+        };
+        Rows { n: row(), p: row() }
+    }
+
     pub fn columns(&self) -> usize {
         self.n.columns()
     }
@@ -507,16 +516,7 @@ fn expand(base: &Rows, circuit: &Circuit) -> Result<Rows, String> {
         };
         pieces.push((one(&splits[0]), one(&splits[1])));
     }
-    let mut rows = Rows {
-        n: Row {
-            nodes: Vec::new(),
-            gates: Vec::new(),
-        },
-        p: Row {
-            nodes: Vec::new(),
-            gates: Vec::new(),
-        },
-    };
+    let mut rows = Rows::none();
     for (n, p) in pieces {
         if rows.n.nodes.is_empty() {
             rows.n.nodes.push(n.first().clone());
@@ -585,16 +585,7 @@ fn place_stages(circuit: &Circuit) -> Result<Rows, String> {
         picks[s] = k;
         k = best[s][k].1;
     }
-    let mut cell = Rows {
-        n: Row {
-            nodes: Vec::new(),
-            gates: Vec::new(),
-        },
-        p: Row {
-            nodes: Vec::new(),
-            gates: Vec::new(),
-        },
-    };
+    let mut cell = Rows::none();
     for (s, pick) in picks.iter().enumerate() {
         append(&mut cell, &options[s][*pick].0);
     }
