@@ -39,7 +39,7 @@ pub struct Frame {
     /// The poly lanes that join the sleep gates of each row, if the cell has them: the NMOS lane's
     /// bottom and top, mirrored below the top edge for the PMOS lane.
     pub lane: Option<(Nm, Nm)>,
-    pub bar_half: Nm,
+    pub bar_half: Nm, // half the length of a sleep pin's Metal2 bar
 }
 
 fn least_length(rules: &Rules, area_key: &str, width: Nm) -> Nm {
@@ -398,8 +398,8 @@ fn wiring(
             f.x(t.hi) + f.trunk_end,
             y + f.trunk_width / 2,
         ));
-        // A sleep pin is a Metal2 bar over its trunk, one site and a via end long, so that it
-        // always spans a Metal2 track; its via sits on the gate contact.
+        // A sleep pin is a Metal2 bar over its trunk, one site plus a via end at each side long,
+        // so that it always spans a Metal2 track; its via sits on the gate contact.
         if bar {
             let x = f.x(net.pins[0].h);
             let reach = f.bar_half;

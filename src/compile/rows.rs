@@ -478,13 +478,12 @@ fn split_piece(split: &Split, gate: &str, width: Nm, outer_left: bool, sleep_at:
 
 /// Opens every reference column into three: the outer half, the inner half and the sleep device.
 /// Both rows put their sleep devices in the same column, so that SLEEP_B and SLEEP share a cut
-/// poly column, and a row whose reference column has no gate runs on or stays open beside them.
+/// poly column, and a row whose reference column has no gate stays open beside them.
 fn expand(base: &Rows, circuit: &Circuit) -> Result<Rows, String> {
     let mut pieces: Vec<(Piece, Piece)> = Vec::new();
     for k in 0..base.columns() {
         let mut splits = Vec::new();
-        for row in [&base.n, &base.p] {
-            let kind = if std::ptr::eq(row, &base.n) { Kind::Nmos } else { Kind::Pmos };
+        for (kind, row) in [(Kind::Nmos, &base.n), (Kind::Pmos, &base.p)] {
             splits.push(match &row.gates[k] {
                 GateSlot::Gate { signal, width } => {
                     let (Some(a), Some(b)) = (&row.nodes[k], &row.nodes[k + 1]) else {

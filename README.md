@@ -55,7 +55,7 @@ mux4_sleepystack_x2 is the same reference multiplexer in the sleepy-stack topolo
 | SLEEP_B | input | the complement of SLEEP, Metal2 bar at the height of Metal1 track 7 (2.94 um) |
 | X | output | |
 
-Each sleep pin is a Metal2 bar one site plus a via end long, well inside both cell edges, so a router can reach it from any Metal2 track that crosses it. The signoff configuration declares `legal = "SLEEP ^ SLEEP_B"` for this cell, so that only complementary sleep inputs are simulated.
+Each sleep pin is a Metal2 bar one site plus a via end at each side long, well inside both cell edges, so a router can reach it from any Metal2 track that crosses it. The signoff configuration declares `legal = "SLEEP ^ SLEEP_B"` for this cell, so that only complementary sleep inputs are simulated.
 
 ## How row cells are drawn
 
