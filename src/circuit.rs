@@ -316,3 +316,26 @@ fn sleepy_stack(stage: &Stage) -> Result<Stage, String> {
     }
     Ok(Stage::new(&stage.name, devices))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_split_is_found_only_for_exactly_one_reference_device() {
+        let stages = vec![inverter("Y", "A", "Y", 600, 900)];
+        let found = find_split(&stages, Kind::Nmos, "A", "VSS", "Y").unwrap();
+        assert_eq!((found.outer.as_str(), found.inner.as_str(), found.sleep), ("Y", "VSS", SLEEP_B));
+        assert!(find_split(&stages, Kind::Nmos, "B", "Y", "VSS").unwrap_err().contains("no Nmos"));
+        let twice = vec![inverter("Y", "A", "Y", 600, 900), inverter("Y", "A", "Y", 600, 900)];
+        assert!(find_split(&twice, Kind::Pmos, "A", "Y", "VDD").unwrap_err().contains("more than one"));
+    }
+
+    #[test]
+    fn a_device_as_near_its_supply_from_both_ends_cannot_be_split() {
+        let stage = Stage::new("odd", vec![nmos("P", "A", "Q", 600), nmos("P", "B", "VSS", 600), nmos("Q", "C", "VSS", 600)]);
+        assert!(split(&stage, Kind::Nmos, 0).unwrap_err().contains("both ends"));
+        assert_eq!(split(&stage, Kind::Nmos, 1).unwrap().outer, "P");
+        assert!(split(&stage, Kind::Nmos, 3).is_err());
+    }
+}

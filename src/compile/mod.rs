@@ -965,6 +965,45 @@ mod tests {
     }
 
     #[test]
+    fn a_middle_bar_joins_two_pieces_in_one_row_and_refuses_anything_else() {
+        use crate::circuit::{Direction, Topology, inverter};
+        let rules = rules();
+        let f = Frame::with_lanes(&rules).unwrap();
+        let reference = vec![inverter("Y1", "A", "Y1", 600, 900), inverter("Y", "Y1", "Y", 600, 900)];
+        let c = Circuit {
+            name: "probe".into(),
+            ports: vec![("A".into(), Direction::Input), ("Y".into(), Direction::Output)],
+            stages: Topology::SleepyStack.apply(reference.clone()).unwrap(),
+            reference,
+            topology: Topology::SleepyStack,
+            split_pairs: Topology::SleepyStack.split_pairs(),
+        };
+        let rows = rows::place(&c).unwrap();
+        let n = side(&rules, &f, &c, &rows, Kind::Nmos).unwrap();
+        let p = side(&rules, &f, &c, &rows, Kind::Pmos).unwrap();
+        let pieces = |side: &Side, node: &str, kind: PinKind| -> Vec<Pin> {
+            side.straps
+                .iter()
+                .filter(|(_, s)| s.node == node)
+                .map(|(k, _)| Pin { h: 2 * k, kind, metal1: false })
+                .collect()
+        };
+        let bar = |pins: Vec<Pin>| {
+            jumper(&f, &n, &p, &Net { name: "m".into(), pins, port: false, track: None })
+        };
+        let bottom = pieces(&n, "Y1_N0", PinKind::Bottom);
+        let top = pieces(&p, "Y1_P0", PinKind::Top);
+        assert_eq!(bottom.len(), 2);
+        let joined = bar(bottom.clone()).unwrap();
+        assert_eq!(joined.metal2.len(), 1);
+        assert_eq!(joined.vias.len(), 2);
+        assert!(bar(top.clone()).is_ok());
+        assert!(bar(vec![bottom[0], top[0]]).unwrap_err().contains("both rows"));
+        assert!(bar(vec![bottom[0]]).unwrap_err().contains("one piece"));
+        assert!(bar(vec![Pin { h: 1, kind: PinKind::Gate, metal1: false }]).unwrap_err().contains("gate"));
+    }
+
+    #[test]
     fn metal2_of_two_nets_one_step_under_mn_b_apart_is_refused_either_way_round() {
         let space = rules().rule("metal2_space");
         let bar = Rect::new(0, 1000, 2000, 1200);
