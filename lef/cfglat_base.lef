@@ -63,7 +63,7 @@ MACRO cfglat_base
         END
     END VSS
     OBS
-        LAYER Metal1 ;
+        LAYER Metal1 DESIGNRULEWIDTH 1.595 ;
             RECT 1.64 1.575 4.735 1.785 ;
             RECT 1.705 0.4 1.865 0.965 ;
             RECT 1.68 0.535 1.89 0.825 ;
@@ -83,7 +83,7 @@ MACRO cfglat_base
             RECT 2.215 0.4 2.375 1.26 ;
             RECT 2.215 3.815 2.375 4.43 ;
             RECT 2.19 3.815 2.4 4.105 ;
-        LAYER Metal2 ;
+        LAYER Metal2 DESIGNRULEWIDTH 0.2 ;
             RECT 1.685 0.535 1.885 1.825 ;
             RECT 1.685 1.535 1.885 4.105 ;
             RECT 3.215 1.535 3.415 4.105 ;

@@ -106,7 +106,7 @@ MACRO mux4_base_x2
         END
     END VSS
     OBS
-        LAYER Metal1 ;
+        LAYER Metal1 DESIGNRULEWIDTH 1.565 ;
             RECT 8.27 1.575 10.345 1.785 ;
             RECT 8.335 0.4 8.495 0.965 ;
             RECT 8.31 0.54 8.52 0.83 ;
@@ -158,7 +158,7 @@ MACRO mux4_base_x2
             RECT 9.84 0.535 10.05 0.825 ;
             RECT 9.865 3.815 10.025 4.43 ;
             RECT 9.865 2.1 10.025 4.43 ;
-        LAYER Metal2 ;
+        LAYER Metal2 DESIGNRULEWIDTH 0.2 ;
             RECT 8.315 0.54 8.515 1.825 ;
             RECT 8.825 1.535 9.025 4.075 ;
             RECT 2.705 1.115 2.905 4.075 ;

@@ -132,7 +132,7 @@ MACRO mux4_sleepystack_x2
         END
     END VSS
     OBS
-        LAYER Metal1 ;
+        LAYER Metal1 DESIGNRULEWIDTH 1.385 ;
             RECT 22.615 0.4 22.775 0.965 ;
             RECT 22.59 0.595 22.8 0.885 ;
             RECT 23.635 0.4 23.795 0.965 ;
@@ -358,7 +358,7 @@ MACRO mux4_sleepystack_x2
             RECT 32.815 3.36 32.975 4.64 ;
             RECT 33.835 4.075 33.995 4.64 ;
             RECT 33.835 3.36 33.995 4.64 ;
-        LAYER Metal2 ;
+        LAYER Metal2 DESIGNRULEWIDTH 0.2 ;
             RECT 22.55 0.64 23.86 0.84 ;
             RECT 20.51 0.64 21.82 0.84 ;
             RECT 25.1 0.64 26.41 0.84 ;

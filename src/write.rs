@@ -4,7 +4,7 @@ use std::path::Path;
 use chrono::NaiveDate;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use lef21::{
-    LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro,
+    LefCoreClassType, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLayerSpacing, LefLibrary, LefMacro,
     LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSite,
     LefSiteClass, LefSymmetry,
 };
@@ -134,6 +134,34 @@ fn layer_geometries(shapes: &[(Layer, Rect)]) -> Vec<LefLayerGeometries> {
     out
 }
 
+/// The width that the router may take for a layer's obstructions: the narrower side of the bounding
+/// box of the widest group of touching shapes, which is never narrower than the metal itself.
+pub fn obstruction_width(rects: &[Rect]) -> Nm {
+    let touches = |a: &Rect, b: &Rect| a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+    let mut group: Vec<usize> = (0..rects.len()).collect();
+    fn root(group: &mut [usize], mut i: usize) -> usize {
+        while group[i] != i {
+            group[i] = group[group[i]];
+            i = group[i];
+        }
+        i
+    }
+    for i in 0..rects.len() {
+        for j in i + 1..rects.len() {
+            if touches(&rects[i], &rects[j]) {
+                let (a, b) = (root(&mut group, i), root(&mut group, j));
+                group[a] = b;
+            }
+        }
+    }
+    let mut boxes: Vec<Option<Rect>> = vec![None; rects.len()];
+    for (i, rect) in rects.iter().enumerate() {
+        let r = root(&mut group, i);
+        boxes[r] = Some(boxes[r].map_or(*rect, |b| b.union(rect)));
+    }
+    boxes.iter().flatten().map(|b| b.width().min(b.height())).max().unwrap_or(0)
+}
+
 /// A macro with its pins in `ports` order, which is the schematic's .subckt order.
 pub fn lef_macro(rules: &Rules, cell: &Cell, ports: &[&str]) -> Result<LefMacro, String> {
     let mut mac = LefMacro::new(cell.name.clone());
@@ -196,7 +224,17 @@ pub fn lef_macro(rules: &Rules, cell: &Cell, ports: &[&str]) -> Result<LefMacro,
         .filter(|s| !pin_shapes.contains(s))
         .cloned()
         .collect();
+    // OpenROAD checks a layer's obstructions without DESIGNRULEWIDTH as one polygon at every pin
+    // access point, which took 54 s of pin access for mux4_sleepystack_x2 against 4 s with it.
     mac.obs = layer_geometries(&obstructions);
+    for geometries in &mut mac.obs {
+        let rects: Vec<Rect> = obstructions
+            .iter()
+            .filter(|(l, _)| l.lef_name() == Some(geometries.layer_name.as_str()))
+            .map(|(_, r)| *r)
+            .collect();
+        geometries.spacing = Some(LefLayerSpacing::DesignRuleWidth(dec(obstruction_width(&rects))));
+    }
     Ok(mac)
 }
 

@@ -226,3 +226,73 @@ fn gds_reads_back_with_every_shape_and_label() {
         assert_eq!(std::fs::read(&path).unwrap(), std::fs::read(&again).unwrap());
     }
 }
+
+#[test]
+fn fill_is_one_site_of_rails_and_the_well_band_with_no_devices() {
+    let rules = rules();
+    let fill = cells::build(&rules, "fill").unwrap();
+    let inv = cells::build(&rules, "inv_x1").unwrap();
+    assert_eq!(fill.width, rules.template.site_width);
+    for layer in [Layer::Activ, Layer::GatPoly, Layer::Cont, Layer::Via1, Layer::Metal2] {
+        assert!(fill.shapes_on(layer).is_empty(), "{layer:?}");
+    }
+
+    // the same band across the whole site as a logic cell's
+    let band = |cell: &Cell, layer: Layer| {
+        let shapes = cell.shapes_on(layer);
+        assert_eq!(shapes.len(), 1, "{}: {layer:?}", cell.name);
+        let r = shapes[0];
+        (r.x0, r.x1 - cell.width, r.y0, r.y1)
+    };
+    assert_eq!(band(&fill, Layer::NWell), band(&inv, Layer::NWell));
+    assert_eq!(band(&fill, Layer::PSd), band(&inv, Layer::PSd));
+
+    let ports = cells::ports("fill").unwrap();
+    let text = write::lef_cell_text(&rules, &fill, ports).unwrap();
+    assert!(text.contains("CLASS CORE SPACER ;"), "{text}");
+}
+
+#[test]
+fn obstruction_width_takes_the_widest_group_of_touching_shapes() {
+    // a stub under a wider pad, and a lone strap
+    let stub = Rect::new(0, 0, 160, 565);
+    let pad = Rect::new(-25, 195, 185, 485);
+    let strap = Rect::new(1000, 0, 1300, 2000);
+    assert_eq!(write::obstruction_width(&[stub, pad]), 210);
+    assert_eq!(write::obstruction_width(&[pad, stub]), 210);
+    assert_eq!(write::obstruction_width(&[stub, pad, strap]), 300);
+    assert_eq!(write::obstruction_width(&[strap, pad, stub]), 300);
+
+    // an L of two thin straps counts as its whole bounding box
+    let across = Rect::new(0, 0, 2000, 160);
+    let up = Rect::new(1840, 0, 2000, 1000);
+    assert_eq!(write::obstruction_width(&[across, up]), 1000);
+    assert_eq!(write::obstruction_width(&[up, across]), 1000);
+
+    // shapes that only meet at an edge are one group, shapes one grid step apart are not
+    let left = Rect::new(0, 0, 200, 1000);
+    let right = Rect::new(200, 0, 400, 1000);
+    let apart = Rect::new(205, 0, 405, 1000);
+    assert_eq!(write::obstruction_width(&[left, right]), 400);
+    assert_eq!(write::obstruction_width(&[left, apart]), 200);
+    assert_eq!(write::obstruction_width(&[]), 0);
+}
+
+#[test]
+fn every_obstruction_layer_names_a_width_no_narrower_than_its_metal() {
+    let rules = rules();
+    for name in cells::names() {
+        let cell = cells::build(&rules, name).unwrap();
+        let mac = write::lef_macro(&rules, &cell, cells::ports(name).unwrap()).unwrap();
+        for layer in &mac.obs {
+            let Some(lef21::LefLayerSpacing::DesignRuleWidth(width)) = &layer.spacing else {
+                panic!("{name}: {} has no DESIGNRULEWIDTH", layer.layer_name);
+            };
+            for geometry in &layer.geometries {
+                let lef21::LefGeometry::Shape(lef21::LefShape::Rect(a, b)) = geometry else { panic!() };
+                let narrow = (b.x - a.x).min(b.y - a.y);
+                assert!(narrow <= *width, "{name}: {} shape {narrow} wider than {width}", layer.layer_name);
+            }
+        }
+    }
+}

@@ -4,6 +4,7 @@ use crate::geom::Cell;
 use crate::rules::Rules;
 
 pub mod cfglat;
+pub mod fill;
 pub mod inv;
 pub mod mux4;
 pub mod tap;
@@ -18,6 +19,7 @@ pub const CELLS: &[(&str, &[&str])] = &[
         "mux4_sleepystack_x2",
         &["A0", "A1", "A2", "A3", "S0", "S1", "SLEEP", "SLEEP_B", "X", "VDD", "VSS"],
     ),
+    ("fill", &["VDD", "VSS"]),
 ];
 
 pub fn ports(name: &str) -> Option<&'static [&'static str]> {
@@ -32,6 +34,7 @@ pub fn build(rules: &Rules, name: &str) -> Result<Cell, String> {
     let cell = match name {
         "inv_x1" => inv::inverter(rules, "inv_x1", 740, 1120)?,
         "tap" => tap::tap(rules)?,
+        "fill" => fill::fill(rules)?,
         "mux4_base_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Base)?)?,
         "cfglat_base" => compile::compile(rules, &cfglat::circuit(name, Topology::Base)?)?,
         "mux4_sleepystack_x2" => compile::compile(rules, &mux4::circuit(name, Topology::SleepyStack)?)?,
