@@ -3,10 +3,13 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 CARGO ?= cargo
 PYTHON_EXE ?= python3
 export PYTHON_EXE
+TILE := tile_central
+TILE_GDS := build/tile/$(TILE).gds
+KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all gds lef test extract signoff check clean
+.PHONY: all gds lef tile test extract signoff check clean
 
-all: gds lef
+all: gds lef tile
 
 $(USHER): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -18,18 +21,33 @@ gds: $(USHER)
 lef: $(USHER)
 	$(USHER) lef
 
+tile: $(TILE_GDS)
+
+# The flow's log goes to build/tile; its last lines name the router's totals.
+$(TILE_GDS): $(USHER) tech/rules.toml tile/$(TILE).v tile/flow.tcl tile/rules.tcl tile/stream.py | gds lef
+	mkdir -p build/tile
+	rm -f build/tile/$(TILE).*
+	DESIGN=$(TILE) USHER=$(USHER) openroad -no_init -exit tile/flow.tcl > build/tile/$(TILE).log 2>&1 \
+	  || { tail -n 20 build/tile/$(TILE).log; exit 1; }
+	grep -E '^tile:|^Design area|ANT-000[12]' build/tile/$(TILE).log
+	grep -E '^Total (wire length|number of vias) =' build/tile/$(TILE).log | tail -n 2
+	$(PYTHON_EXE) tile/stream.py --def build/tile/$(TILE).def \
+	  --tech-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef --map $(KIT)/libs.tech/klayout/tech/sg13g2.map \
+	  --lef-dir build/lef --gds-dir build/gds --out $@
+
 test: $(USHER)
 	$(CARGO) test --release --locked
 
 extract: gds lef
 	signoff extract signoff/usher.toml
 
-signoff: gds lef
+signoff: gds lef $(TILE_GDS)
 	signoff run signoff/usher.toml
 
 # Each step prints the core-minutes it took, because CI's budget is counted that way.
 check:
-	tools/timed build $(MAKE) --no-print-directory all
+	tools/timed build $(MAKE) --no-print-directory gds lef
+	tools/timed tile $(MAKE) --no-print-directory tile
 	tools/timed test $(MAKE) --no-print-directory test
 	tools/timed extract $(MAKE) --no-print-directory extract
 	tools/timed signoff $(MAKE) --no-print-directory signoff

@@ -712,6 +712,8 @@ impl Rules {
             ("grid_um", um(self.grid())),
             ("row_height_um", um(self.row_height())),
             ("site", format!("{} {} x {}", t.site_name, um(t.site_width), um(self.row_height()))),
+            ("track_pitch_um", um(t.track_pitch)),
+            ("rail_width_um", um(t.rail_width)),
             ("metal1_free_tracks_y_um", free.join(" ")),
             ("metal2_first_track_x_um", um(self.metal2_x(0))),
             ("rail_space_um", um(self.rail_space())),

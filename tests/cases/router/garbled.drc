@@ -1,0 +1,5 @@
+violation type: Metal Spacing
+	srcs: net:select1[0]
+	bbox = (17.3950, 27.6200) - (17.4200, 27.8650) on Layer Metal2
+violation tipe: Short
+	srcs: inst:switch6_mux net:sleep

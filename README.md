@@ -4,10 +4,10 @@ usher is a small standard-cell library for IHP SG13G2 that asks which leakage to
 
 ## Building
 
-The library needs Rust 1.95 (cargo), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), a Python with the `klayout` module in `$PYTHON_EXE`, and the sign-off command `signoff`, which the project needs for extraction and sign-off. On a fresh machine:
+The library needs Rust 1.95 (cargo), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), OpenROAD (`openroad`), `tclsh`, a Python with the `klayout` module in `$PYTHON_EXE`, and the sign-off command `signoff`, which the project needs for extraction and sign-off. On a fresh machine:
 
 ```
-make          # the library: build/gds/CELL.gds, build/lef/CELL.lef and the site's LEF
+make          # the library (build/gds/CELL.gds, build/lef/CELL.lef, the site's LEF) and the routed tile (build/tile/)
 make check    # builds, runs cargo test, extracts every cell and runs signoff
 ```
 
@@ -25,6 +25,7 @@ make check    # builds, runs cargo test, extracts every cell and runs signoff
 | src/ | rules module, geometry core, GDS and LEF writers, the row-cell compiler (compile/), cells |
 | cells/CELL/ | hand-written CDL schematic and Verilog model |
 | lef/ | committed LEF, compared with the rebuilt one by signoff |
+| tile/ | tile netlists, the OpenROAD flow (flow.tcl, rules.tcl) and the GDS stream (stream.py) |
 | signoff/ | usher.toml, the locked usher.limits.toml and the pending list |
 | tools/ | bbox_area.py (KLayout) and the step timer |
 | tests/ | cargo tests, test inputs (cases/), planted faults (faults/) |
@@ -38,11 +39,12 @@ make check    # builds, runs cargo test, extracts every cell and runs signoff
 |---|---|---|---|
 | inv_x1 | Y = !A | 2 | 1.44 x 5.04 |
 | tap | substrate tie to VSS, NWell tie to VDD | 0 | 0.96 x 5.04 |
+| fill | rails and the NWell and pSD band, LEF CLASS CORE SPACER | 0 | 0.48 x 5.04 |
 | mux4_base_x2 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) | 32 | 12.00 x 5.04 |
 | cfglat_base | Q follows D while EN is high, holds while EN is low | 14 | 5.28 x 5.04 |
 | mux4_sleepystack_x2 | as mux4_base_x2, in both sleep states | 96 | 34.56 x 5.04 |
 
-Logic cells carry no ties. Their PMOS bodies are VDD and their NMOS bodies VSS, and the tap cell ties the wells.
+Logic cells carry no ties. Their PMOS bodies are VDD and their NMOS bodies VSS, and the tap cell ties the wells. The fill cell carries the same NWell and pSD band as every other cell, so a gap that the placer fills never leaves the wells of its neighbours apart.
 
 mux4_base_x2 is the reference multiplexer that every leakage topology starts from: two select inverters, three inverting 2:1 multiplexers in AOI22 form and a two-stage output buffer whose last stage has two fingers. cfglat_base is a static latch built from clocked inverters. Its storage node DB is written through an input clocked inverter enabled by EN and held by a feedback clocked inverter enabled by EN_B, and Q is buffered from DB so that the load never disturbs the loop. Every finger in both cells is at least 0.60 um wide, twice the smallest split half, so that the stacked topologies can halve them.
 
@@ -75,3 +77,30 @@ The topology is a parameter of the cell family (circuit::Topology). A topology t
 
 We took this route because the channel could not carry the sleepy stack otherwise. A count of overlapping net spans on the opened-out rows (a scratch script, not kept) gave 10 nets at the densest point with the middle nodes and both sleep nets in the channel, against 7 tracks, and 6 with them out.
 
+
+## Routing tile
+
+tile/tile_central.v is a structural tile of eight routing switches built from the central cells. Each switch is two cfglat_base, on the shared configuration data pair `config_data[1:0]` and enabled by the switch's own `word_line`, and one multiplexer whose select inputs are the two latch outputs. Switches 0 to 3 use mux4_base_x2 and switches 4 to 7 mux4_sleepystack_x2. Input Aj of switch i is `routing_in[(4 i + 5 j) mod 16]`, so the base and sleepy-stack switches of the same i mod 4 see the same four inputs, and every routing input feeds two switches. SLEEP comes from the port `sleep` and SLEEP_B from one inv_x1.
+
+`make tile` runs tile/flow.tcl in OpenROAD with no synthesis and then streams the result with tile/stream.py:
+
+- The flow reads the kit's technology LEF and our LEF from build/lef, floorplans on usher_site at 40 % utilisation, makes tracks on the template's grid and places the pins on Metal2 and Metal3.
+- `tapcell` puts our tap at the distance that `usher rules` derives, a power grid joins the Metal1 rails to Metal4 and Metal5 straps (VDD and VSS pins on Metal5), and every gap left by placement is filled with our fill.
+- Global and detailed routing use Metal2 to Metal5. The flow fails if the router's violation report names any violation, and it writes build/tile/tile_central.odb and .def.
+- tile/stream.py reads the DEF with our cell GDS through a technology file that it writes into a temporary folder, and writes build/tile/tile_central.gds. A cell without a GDS stops it.
+
+Every template value that the flow uses (site, track pitch, Metal2 offset, rail width, tap distance) comes from `usher rules` through tile/rules.tcl, and a cargo test checks that a wider tap in a copy of the rules file changes the distance that the flow takes. Sign-off judges the tile's DRC and LVS (check routed).
+
+| figure | value |
+|---|---|
+| core | 58.56 x 55.44 um (3,246.6 um2) |
+| instances | 25 logic cells, 19 taps, 737 fills |
+| utilisation | 45 % (1,464 um2 of cells and taps) |
+| signal wire length | 2,134 um |
+| vias | 278 |
+| router violations | 0 |
+| antenna violations (check_antennas) | 0 |
+
+These are the figures that `make tile` printed in the .ci/run of the commit that added this section.
+
+Each LEF obstruction layer carries DESIGNRULEWIDTH, the narrower side of the bounding box of its widest group of touching shapes. Without it OpenROAD's pin access treats all of a cell's Metal1 obstructions as one polygon and took about two minutes on this tile, against about 10 s with it.
