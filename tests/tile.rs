@@ -108,3 +108,69 @@ fn a_garbled_router_report_fails() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("unparsed line"));
 }
+
+// GDS STREAM
+/// Streams a DEF with the LEF of inv_x1 and tap and the GDS of `cells` only.
+fn stream(def: &Path, cells: &[&str]) -> (Output, std::path::PathBuf) {
+    let views = scratch("views");
+    for (step, names) in [("gds", cells), ("lef", &["inv_x1", "tap"][..])] {
+        let mut args = vec![step];
+        args.extend_from_slice(names);
+        args.extend_from_slice(&["--out", views.to_str().unwrap()]);
+        let output = Command::new(env!("CARGO_BIN_EXE_usher"))
+            .args(&args)
+            .current_dir(project())
+            .env("PDK_ROOT", pdk_root())
+            .output()
+            .unwrap();
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    }
+    let kit = pdk_root().join("ihp-sg13g2");
+    let out = scratch("stream").join("block.gds");
+    let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
+    let output = Command::new(python)
+        .arg(project().join("tile/stream.py"))
+        .arg("--def")
+        .arg(def)
+        .arg("--tech-lef")
+        .arg(kit.join("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"))
+        .arg("--map")
+        .arg(kit.join("libs.tech/klayout/tech/sg13g2.map"))
+        .arg("--lef-dir")
+        .arg(&views)
+        .arg("--gds-dir")
+        .arg(&views)
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .expect("the stream script runs");
+    (output, out)
+}
+
+#[test]
+fn a_placed_def_streams_with_the_cells_own_gds() {
+    let (output, out) = stream(&project().join("tests/cases/stream/two_cells.def"), &["inv_x1", "tap"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let lib = gds21::GdsLibrary::load(&out).unwrap();
+    let inverter = lib.structs.iter().find(|s| s.name == "inv_x1").expect("inv_x1 in the GDS");
+    assert!(!inverter.elems.is_empty(), "inv_x1 streamed empty");
+    let top = lib.structs.iter().find(|s| s.name == "two_cells").expect("the top cell");
+    let placed = top.elems.iter().filter(|e| matches!(e, gds21::GdsElement::GdsStructRef(_))).count();
+    assert_eq!(placed, 2);
+}
+
+#[test]
+fn a_cell_without_its_gds_stops_the_stream() {
+    let (output, out) = stream(&project().join("tests/cases/stream/two_cells.def"), &["inv_x1"]);
+    assert!(!output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("no GDS for tap"), "{stderr}");
+    assert!(!out.exists());
+}
+
+#[test]
+fn a_missing_def_stops_the_stream() {
+    let (output, out) = stream(&scratch("none").join("block.def"), &["inv_x1", "tap"]);
+    assert!(!output.status.success());
+    assert!(!out.exists());
+}

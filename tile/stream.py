@@ -53,10 +53,7 @@ def main():
         layout = db.Layout()
         layout.read(args.def_file, tech.load_layout_options)
 
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        sys.exit(f"stream: {len(tops)} top cells in {args.def_file}")
-    top = tops[0]
+    top = layout.top_cell()
     missing = sorted({layout.cell(i).name for i in top.each_child_cell() if layout.cell(i).is_ghost_cell()})
     if missing:
         sys.exit(f"stream: no GDS for {', '.join(missing)}")
