@@ -29,7 +29,7 @@ $(TILE_GDS): $(USHER) tech/rules.toml tile/$(TILE).v tile/flow.tcl tile/rules.tc
 	rm -f build/tile/$(TILE).*
 	DESIGN=$(TILE) USHER=$(USHER) openroad -no_init -exit tile/flow.tcl > build/tile/$(TILE).log 2>&1 \
 	  || { tail -n 20 build/tile/$(TILE).log; exit 1; }
-	grep -E '^tile:|^Design area|ANT-000[12]' build/tile/$(TILE).log
+	grep -E '^tile:|^Design area|TAP-0005|DPL-0001|ANT-000[12]' build/tile/$(TILE).log
 	grep -E '^Total (wire length|number of vias) =' build/tile/$(TILE).log | tail -n 2
 	$(PYTHON_EXE) tile/stream.py --def build/tile/$(TILE).def \
 	  --tech-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef --map $(KIT)/libs.tech/klayout/tech/sg13g2.map \

@@ -101,6 +101,6 @@ Every template value that the flow uses (site, track pitch, Metal2 offset, rail 
 | router violations | 0 |
 | antenna violations (check_antennas) | 0 |
 
-These are the figures that `make tile` printed in the .ci/run of the commit that added this section.
+These are the figures that `make tile` printed in the .ci/run of the commit that added this section (taps and fills from the flow log of the same run).
 
 Each LEF obstruction layer carries DESIGNRULEWIDTH, the narrower side of the bounding box of its widest group of touching shapes. Without it OpenROAD's pin access treats all of a cell's Metal1 obstructions as one polygon and took about two minutes on this tile, against about 10 s with it.
