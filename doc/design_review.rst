@@ -27,7 +27,7 @@ Findings
      - high
      - The budget is counted in core-minutes for 2 cores, 100 in all. CI prints each step's core-minutes. A step that runs over shrinks its own work before any check is dropped.
      - The CI log of every run, and one run held to two cores with ``taskset -c 0,1``.
-     - The CI script prints each step's core-minutes. One run of .ci/run on a clean clone under ``taskset -c 0,1``, with the template and the five drawn cells (inv_x1, tap, mux4_base_x2, cfglat_base, mux4_sleepystack_x2), took 742 s and 19.9 core-minutes (build 2.97, test 0.79, extract 0.14, signoff 15.98). Sign-off grew from 5.46 core-minutes with four cells, mostly from logic on the 96-device multiplexer at both corners and from the faults that rebuild and re-simulate it. The run that tests the budget needs the characteriser and the study benches (``todo:budget:two_core_run``).
+     - The CI script prints each step's core-minutes. One run of .ci/run on a clean clone under ``taskset -c 0,1``, with the template, the six drawn cells (inv_x1, tap, fill, mux4_base_x2, cfglat_base, mux4_sleepystack_x2) and the routed tile_central, took 769 s and 21.8 core-minutes (build 2.79, tile 0.20, test 0.80, extract 0.15, signoff 17.84). Sign-off grew from 5.46 core-minutes with four cells, mostly from logic on the 96-device multiplexer at both corners and from the faults that rebuild and re-simulate it. The run that tests the budget needs the characteriser and the study benches (``todo:budget:two_core_run``).
    * - 3
      - A 0.42 um NMOS split into two 0.21 um halves. Each half must hold a 0.16 um contact with 0.07 um enclosure on both sides, which takes 0.30 um.
      - high
