@@ -7,9 +7,12 @@ TILE := tile_central
 TILE_GDS := build/tile/$(TILE).gds
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all gds lef tile test extract signoff check clean
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS := $(CORNERS:%=build/lib/usher_%.lib)
 
-all: gds lef tile
+.PHONY: all gds lef tile lib test extract signoff check clean
+
+all: gds lef tile lib
 
 $(USHER): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -35,21 +38,28 @@ $(TILE_GDS): $(USHER) tech/rules.toml tile/$(TILE).v tile/flow.tcl tile/rules.tc
 	  --tech-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef --map $(KIT)/libs.tech/klayout/tech/sg13g2.map \
 	  --lef-dir build/lef --gds-dir build/gds --out $@
 
+lib: $(LIBS)
+
+# One run writes the Liberty of every corner and the Verilog views; its runs go to build/characterise.
+$(LIBS) &: $(USHER) signoff/usher.toml signoff/usher.limits.toml $(wildcard cells/*/*.v) | extract
+	$(USHER) characterise
+
 test: $(USHER)
 	$(CARGO) test --release --locked
 
 extract: gds lef
 	signoff extract signoff/usher.toml
 
-signoff: gds lef $(TILE_GDS)
+signoff: gds lef $(TILE_GDS) $(LIBS)
 	signoff run signoff/usher.toml
 
 # Each step prints the core-minutes it took, because CI's budget is counted that way.
 check:
 	tools/timed build $(MAKE) --no-print-directory gds lef
 	tools/timed tile $(MAKE) --no-print-directory tile
-	tools/timed test $(MAKE) --no-print-directory test
 	tools/timed extract $(MAKE) --no-print-directory extract
+	tools/timed characterise $(MAKE) --no-print-directory lib
+	tools/timed test $(MAKE) --no-print-directory test
 	tools/timed signoff $(MAKE) --no-print-directory signoff
 
 clean:

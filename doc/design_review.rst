@@ -57,13 +57,13 @@ Findings
      - medium
      - The slowest side state is found at the table centre and two far corners and then swept alone. Delay tables are 5 x 5 and constraint tables 3 x 3. The run count is printed and held by a test.
      - Check arcs of ``signoff run``, and the characteriser's run-count test.
-     - Not built yet (``todo:characteriser``).
+     - Check arcs passes for inv_x1, mux4_base_x2, cfglat_base and mux4_sleepystack_x2 at both corners (every delay, slew, setup, hold, capacitance, energy and leakage item it simulates). The cargo test ``planned_runs_per_corner`` holds the runs of each cell and corner, and ``usher characterise`` fails if a run count differs from the plan.
    * - 8
      - Specify delays written into the hand-written model are never seen by the rebuilt check. Datasheets made from report.json have nothing to start from on a clean clone.
      - medium
      - The characteriser writes verilog/CELL.v from cells/CELL/CELL.v. Datasheets are made before sign-off from the Liberty, area and function. Both are [[rebuilt]] rows.
      - Check rebuilt of ``signoff run``.
-     - The Verilog views and datasheets it compares are not built yet (``todo:views:verilog``, ``todo:views:datasheets``).
+     - ``usher characterise`` writes verilog/CELL.v, and check rebuilt compares the committed lib/ and verilog/ with the ones it rebuilds in CI. The datasheets are not built yet (``todo:views:datasheets``).
    * - 9
      - Static power taken from the supply alone misses the gate current through the SLEEP_B driver of an awake sleepy-stack mux (about 140 pA at 25 C) and through every input.
      - medium
@@ -121,3 +121,49 @@ Four more cases came from a second reading. None of them was simulated, because 
      - The zigzag model shows a working output in sleep states where the real output floats (the plan, section Views). The all-inputs-low condition is only in ``legal`` of the sign-off configuration, which a user's simulation never reads. With S1 = S0 = 0 and A0 = 1, raising SLEEP leaves X floating (the last stage's header and pull-down are both off), yet the Verilog model still gives X = 1.
      - The Verilog model of mux4_zigzag_x2 makes X unknown while SLEEP is high and any data or select input is not low. The Liberty and the datasheet state the all-low condition.
      - Not built yet (``todo:views:zigzag_sleep_unknown``).
+
+Review of the characterisation changes
+--------------------------------------
+
+These findings came from a review of the characterisation, latch static power, load rows, zigzag views and budgets by reading and hand calculation. Findings 19 to 21 and 23 concern the study benches and come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 15
+     - mux4_sleepystack_x2 alone needs about 880 runs at about 1.35 s (96 devices, interpolated between 0.25 s for 26 and 1.5 s for 104), near 20 core-minutes, over the 18 then set for all five central cells. All thirteen cells need about 42 against 35.
+     - high
+     - Characterisation gets 45 core-minutes (26 for the central cells) and sign-off 35. The asleep tables are 3 x 3. The print step and stop time follow the slew and load.
+     - The run count and core-minutes that ``usher characterise`` prints in every CI log, and a pending row with the measured figure while it is over.
+     - Over budget, and so a row of signoff/pending (``todo:budget:characterise``). A full run of ``usher characterise`` on 8 cores took 114 core-minutes for the four central cells with arcs at both corners, 87 of them for mux4_sleepystack_x2, whose 62 runs a corner hold about 1,300 transients of its 96-device netlist at about 2 s each. The print step follows the slew, the window follows the estimated delay and slew, and the asleep tables are 3 x 3, as the fix says.
+   * - 16
+     - S0 to X of mux4_base_x2 with S1 = 0. The path through the select inverter is about 5 ps slower at the centre slew, but the direct path is about 155 ps slower at 2.51 ns, so a table swept with one state fails the arcs check at any point of that column.
+     - high
+     - Every legal side state is simulated at three points (the centre and both extreme-slew corners). Every state that is the slowest or within 2 % of it at any of them is swept, and each entry takes the slowest swept state at its point.
+     - The cargo tests ``pick_entries_follow_the_slower_state_across_the_grid`` (two synthetic states whose delays cross inside the table) and the ``candidates_*`` tests, and check arcs of ``signoff run``.
+     - Both tests pass, and check arcs of ``signoff run`` passes every delay and slew item of mux4_base_x2 and mux4_sleepystack_x2 at both corners.
+   * - 17
+     - A ``when`` of "!SLEEP" alone admits SLEEP = SLEEP_B = 0. The sleepy-stack mux's pull-downs then lose their sleep devices and the falling tables read 15 to 33 % slow, and the zigzag and sleep muxes never switch, so no Liberty is written.
+     - medium
+     - Each ``when`` of a sleep-capable cell names both sleep pins, and side states are filtered by the configuration's ``legal``.
+     - The cargo test ``legal_keeps_the_sleep_pins_complementary``, which gives every logic input of the multiplexer the ``when`` "!SLEEP" and ``legal`` "SLEEP ^ SLEEP_B".
+     - The test passes, and shows that without ``legal`` the same ``when`` admits SLEEP_B low. The Liberty of mux4_sleepystack_x2 names both pins in every ``when``.
+   * - 18
+     - Latch leakage over every state with both stored values includes EN high with a stored value that the open input overrides. The seeded operating point lands on the other value, the rail check fails and no Liberty is written.
+     - medium
+     - Six states awake (EN high with each D, EN low with each D and each stored value), and four asleep for cfglat_sleepystack.
+     - The cargo test ``latch_leakage_has_six_states``, and the rail checks of the written and seeded states in every characterisation run.
+     - The test passes. cfglat_base is characterised in its six states at both corners, each within 10 % of its rails after the write and at the seeded operating point. The four asleep states come with cfglat_sleepystack (``todo:cell:cfglat_sleepystack``).
+   * - 22
+     - fill, in the library since the tile landed, gets no Liberty from a characteriser written for five cells, so the liberty check fails its present items at both corners on the day the Liberty lands.
+     - medium
+     - The characteriser writes every listed cell, tap and fill with their area and supply pins only and no run.
+     - Check liberty of ``signoff run``, and the cargo test ``planned_runs_per_corner``, which holds tap and fill at zero runs.
+     - Check liberty passes at both corners with tap and fill in the Liberty, and the test passes.

@@ -1,4 +1,5 @@
 pub mod cells;
+pub mod characterise;
 pub mod circuit;
 pub mod compile;
 pub mod geom;

@@ -1,7 +1,9 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use usher::cells;
+use usher::characterise;
 use usher::rules::Rules;
 use usher::write;
 
@@ -10,13 +12,18 @@ const USAGE: &str = "usage: usher COMMAND [--rules FILE] [--out DIR] [ARGS]
   cells                  list the library's cells
   gds [CELL ...]         write build/gds/CELL.gds
   lef [CELL ...]         write build/lef/CELL.lef and the site's LEF
-  area CELL              print the cell's boundary in database units: x0 y0 x1 y1";
+  area CELL              print the cell's boundary in database units: x0 y0 x1 y1
+  characterise [CELL ...] [--jobs N] [--ngspice PROGRAM]
+                         simulate build/extracted/CELL.spice at every corner of signoff/usher.toml and
+                         write build/lib/usher_CORNER.lib and build/verilog/CELL.v";
 
 struct Args {
     command: String,
     rules: PathBuf,
     out: Option<PathBuf>,
     get: Option<String>,
+    jobs: Option<usize>,
+    ngspice: PathBuf,
     rest: Vec<String>,
 }
 
@@ -27,6 +34,8 @@ fn parse(mut argv: impl Iterator<Item = String>) -> Result<Args, String> {
         rules: PathBuf::from("tech/rules.toml"),
         out: None,
         get: None,
+        jobs: None,
+        ngspice: PathBuf::from("ngspice"),
         rest: Vec::new(),
     };
     while let Some(a) = argv.next() {
@@ -34,6 +43,11 @@ fn parse(mut argv: impl Iterator<Item = String>) -> Result<Args, String> {
             "--rules" => args.rules = PathBuf::from(argv.next().ok_or("--rules needs a file")?),
             "--out" => args.out = Some(PathBuf::from(argv.next().ok_or("--out needs a folder")?)),
             "--get" => args.get = Some(argv.next().ok_or("--get needs a name")?),
+            "--ngspice" => args.ngspice = PathBuf::from(argv.next().ok_or("--ngspice needs a program")?),
+            "--jobs" => {
+                let n = argv.next().ok_or("--jobs needs a count")?;
+                args.jobs = Some(n.parse().ok().filter(|n| *n > 0).ok_or(format!("--jobs takes a positive count, not {n}"))?);
+            }
             s if s.starts_with("--") => return Err(format!("unknown option {s}\n{USAGE}")),
             _ => args.rest.push(a),
         }
@@ -117,6 +131,51 @@ fn run(args: Args) -> Result<(), String> {
             let cell = cells::build(&rules, name)?;
             let b = cell.boundary();
             println!("{} {} {} {}", b.x0, b.y0, b.x1, b.y1);
+            Ok(())
+        }
+        "characterise" => {
+            let rules = load(&args.rules)?;
+            let names = selected(&args.rest)?;
+            let mut areas = BTreeMap::new();
+            for name in &names {
+                let area = cells::build(&rules, name)?.boundary().area() as f64 / 1e6;
+                areas.insert(name.clone(), area);
+            }
+            let opts = characterise::Options {
+                config: PathBuf::from("signoff/usher.toml"),
+                extracted: PathBuf::from("build/extracted"),
+                runs: PathBuf::from("build/characterise"),
+                lib: args.out.clone().unwrap_or_else(|| PathBuf::from("build/lib")),
+                models: PathBuf::from("cells"),
+                verilog: PathBuf::from("build/verilog"),
+                cells: names,
+                jobs: args.jobs.unwrap_or_else(characterise::default_jobs),
+                kit: characterise::kit_from_env()?,
+                ngspice: args.ngspice.clone(),
+            };
+            let started = std::time::Instant::now();
+            let names = opts.cells.clone();
+            let outcome = characterise::characterise(&opts, &areas)?;
+            for file in &outcome.files {
+                println!("wrote {}", file.display());
+            }
+            let mut total = 0.0;
+            for cell in &names {
+                let cost = outcome.cost.get(cell).cloned().unwrap_or_default();
+                let runs: usize = cost.runs.values().sum();
+                let per: Vec<String> = cost
+                    .cpu
+                    .iter()
+                    .map(|(corner, t)| format!("{corner} {} runs {:.2} core-minutes", cost.runs[corner], t.as_secs_f64() / 60.0))
+                    .collect();
+                total += cost.cpu.values().map(|t| t.as_secs_f64()).sum::<f64>();
+                println!("runs {cell}: {runs} ({})", per.join(", "));
+            }
+            println!(
+                "characterise: {:.2} core-minutes of ngspice in {:.0} s",
+                total / 60.0,
+                started.elapsed().as_secs_f64()
+            );
             Ok(())
         }
         other => Err(format!("unknown command {other}\n{USAGE}")),

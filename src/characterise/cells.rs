@@ -1,0 +1,108 @@
+use crate::cells;
+use crate::circuit::{SLEEP, SLEEP_B};
+
+/// What a cell does, as the characteriser drives it.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Behaviour {
+    /// No output and no run: area and supply pins only.
+    Passive,
+    Combinational {
+        output: &'static str,
+        function: &'static str,
+    },
+    /// A level-sensitive latch, transparent while `enable` is high. `storage` is the internal node
+    /// that holds the state, `storage_inverted` whether it holds the complement of `output`.
+    Latch {
+        output: &'static str,
+        data: &'static str,
+        enable: &'static str,
+        storage: &'static str,
+        storage_inverted: bool,
+    },
+}
+
+#[derive(Clone, Debug)]
+pub struct CellSpec {
+    pub name: &'static str,
+    /// Ports in the schematic's .subckt order, supplies included.
+    pub ports: &'static [&'static str],
+    pub behaviour: Behaviour,
+    /// (SLEEP, SLEEP_B) for a cell with sleep devices.
+    pub sleep: Option<(&'static str, &'static str)>,
+}
+
+pub const MUX4_FUNCTION: &str = "(A0 & !S0 & !S1) | (A1 & S0 & !S1) | (A2 & !S0 & S1) | (A3 & S0 & S1)";
+
+pub fn spec(name: &str) -> Result<CellSpec, String> {
+    let ports = cells::ports(name).ok_or_else(|| format!("no cell named {name}"))?;
+    let (behaviour, sleep) = match name {
+        "tap" | "fill" => (Behaviour::Passive, None),
+        "inv_x1" => (
+            Behaviour::Combinational {
+                output: "Y",
+                function: "!A",
+            },
+            None,
+        ),
+        "mux4_base_x2" => (
+            Behaviour::Combinational {
+                output: "X",
+                function: MUX4_FUNCTION,
+            },
+            None,
+        ),
+        "mux4_sleepystack_x2" => (
+            Behaviour::Combinational {
+                output: "X",
+                function: MUX4_FUNCTION,
+            },
+            Some((SLEEP, SLEEP_B)),
+        ),
+        "cfglat_base" => (
+            Behaviour::Latch {
+                output: "Q",
+                data: "D",
+                enable: "EN",
+                storage: "DB",
+                storage_inverted: true,
+            },
+            None,
+        ),
+        other => return Err(format!("the characteriser has no description of {other}")),
+    };
+    Ok(CellSpec {
+        name: cells::CELLS.iter().find(|(n, _)| *n == name).unwrap().0,
+        ports,
+        behaviour,
+        sleep,
+    })
+}
+
+impl CellSpec {
+    pub fn is_supply(pin: &str) -> bool {
+        pin == "VDD" || pin == "VSS"
+    }
+
+    pub fn output(&self) -> Option<&'static str> {
+        match &self.behaviour {
+            Behaviour::Passive => None,
+            Behaviour::Combinational { output, .. } | Behaviour::Latch { output, .. } => Some(output),
+        }
+    }
+
+    /// Signal inputs in port order, sleep pins included.
+    pub fn inputs(&self) -> Vec<&'static str> {
+        let out = self.output();
+        self.ports
+            .iter()
+            .copied()
+            .filter(|p| !Self::is_supply(p) && Some(*p) != out)
+            .collect()
+    }
+
+    /// Inputs that carry logic: every input but the sleep pins.
+    pub fn logic_inputs(&self) -> Vec<&'static str> {
+        let sleep: Vec<&str> = self.sleep.map(|(a, b)| vec![a, b]).unwrap_or_default();
+        self.inputs().into_iter().filter(|p| !sleep.contains(p)).collect()
+    }
+}

@@ -1,0 +1,1029 @@
+pub mod arcs;
+pub mod cells;
+pub mod config;
+pub mod deck;
+pub mod latch;
+pub mod liberty;
+pub mod logic;
+pub mod pool;
+pub mod verilog;
+pub mod wave;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::time::Duration;
+
+use arcs::{Arc, Drive, EdgeResult, Mode, Sample};
+use cells::{Behaviour, CellSpec};
+use config::{Config, Corner};
+use deck::Bench;
+use liberty::{Constraint, InputPin, Leakage, OutputPin, Power, Table, Template, Timing, TimingType};
+use logic::{State, all_states, when_of};
+use pool::{Job, Slots};
+use wave::{Edge, KIT_THRESHOLDS, Waves};
+
+/// Where the characteriser reads and writes.
+#[derive(Clone, Debug)]
+pub struct Options {
+    /// signoff/usher.toml: the corners and each cell's `legal`
+    pub config: PathBuf,
+    /// build/extracted, the netlists that `signoff extract` writes
+    pub extracted: PathBuf,
+    /// build/characterise, one folder a run
+    pub runs: PathBuf,
+    /// build/lib
+    pub lib: PathBuf,
+    /// cells, the hand-written models at cells/CELL/CELL.v
+    pub models: PathBuf,
+    /// build/verilog
+    pub verilog: PathBuf,
+    pub cells: Vec<String>,
+    pub jobs: usize,
+    pub kit: PathBuf,
+    pub ngspice: PathBuf,
+}
+
+/// How many runs a cell took and their processor time, by corner.
+#[derive(Clone, Debug, Default)]
+pub struct Cost {
+    pub runs: BTreeMap<String, usize>,
+    pub cpu: BTreeMap<String, Duration>,
+}
+
+pub struct Outcome {
+    pub libraries: Vec<liberty::Library>,
+    pub files: Vec<PathBuf>,
+    pub cost: BTreeMap<String, Cost>,
+}
+
+const PANICKED: &str = "a thread of the characteriser panicked";
+
+/// The share of the slowest delay within which a side state is swept over the whole table.
+pub const CANDIDATE_SHARE: f64 = 0.02;
+
+/// Offsets tried in each round of a constraint search, and the rounds.
+pub const PROBES: usize = 7;
+pub const ROUNDS: usize = 5;
+
+struct Runner<'a> {
+    opts: &'a Options,
+    spiceinit: String,
+    slots: Slots,
+    cost: Mutex<BTreeMap<String, Cost>>,
+}
+
+impl Runner<'_> {
+    fn run(
+        &self,
+        cell: &str,
+        corner: &str,
+        what: &str,
+        deck: String,
+        outputs: Vec<String>,
+    ) -> Result<pool::Done, String> {
+        let job = Job {
+            label: format!("{cell} at {corner}, {what}"),
+            dir: self.opts.runs.join(corner).join(cell).join(what),
+            deck,
+            outputs,
+        };
+        let done = pool::run(&job, &self.spiceinit, &self.slots, &self.opts.ngspice)?;
+        let mut cost = self.cost.lock().unwrap();
+        let c = cost.entry(cell.to_string()).or_default();
+        *c.runs.entry(corner.to_string()).or_default() += 1;
+        *c.cpu.entry(corner.to_string()).or_default() += done.cpu;
+        Ok(done)
+    }
+
+    /// Runs transients in one deck and returns each one's vectors.
+    fn transients(
+        &self,
+        bench: &Bench,
+        what: &str,
+        runs: &[deck::Transient],
+        extra: &[String],
+    ) -> Result<Vec<Waves>, String> {
+        let deck = bench.transients(what, runs, "t", extra)?;
+        let outputs: Vec<String> = (0..runs.len()).map(|n| format!("t.{n}.txt")).collect();
+        let done = self.run(bench.spec.name, &bench.corner.name, what, deck, outputs)?;
+        let mut names = bench.vectors();
+        names.extend(extra.iter().cloned());
+        let names: Vec<&str> = names.iter().map(String::as_str).collect();
+        done.files
+            .iter()
+            .enumerate()
+            .map(|(n, text)| {
+                Waves::parse(text, &names).map_err(|e| {
+                    format!(
+                        "{} at {}, {what}, transient {n}: {e}",
+                        bench.spec.name, bench.corner.name
+                    )
+                })
+            })
+            .collect()
+    }
+}
+
+fn mean(values: &[f64]) -> Option<f64> {
+    if values.is_empty() {
+        None
+    } else {
+        Some(values.iter().sum::<f64>() / values.len() as f64)
+    }
+}
+
+/// The tables and the input charge of one arc at one corner.
+struct ArcResult {
+    timing: Timing,
+    power: Power,
+    charge_rise: Vec<f64>,
+    charge_fall: Vec<f64>,
+}
+
+fn table(template: &str, grid: &arcs::Grid, f: impl Fn(usize, usize) -> f64) -> Table {
+    Table {
+        template: template.to_string(),
+        index_1: grid.slews.clone(),
+        index_2: grid.loads.clone(),
+        values: (0..grid.slews.len())
+            .map(|i| (0..grid.loads.len()).map(|j| f(i, j)).collect())
+            .collect(),
+    }
+}
+
+fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResult, String> {
+    let spec = &bench.spec;
+    let vdd = bench.corner.vdd;
+    let grid = &arc.grid;
+    let label = arc.label();
+    let at = |what: &str, i: usize, j: usize, s: usize| {
+        format!(
+            "{} at {}, arc {label}, {what} at slew {} ns, load {} pF, side state {}",
+            spec.name,
+            bench.corner.name,
+            grid.slews[i],
+            grid.loads[j],
+            arcs::describe_state(&arc.states[s], spec)
+        )
+    };
+    let mut samples: BTreeMap<(usize, usize, usize), Sample> = BTreeMap::new();
+
+    // SCREENING
+    let screen = grid.screening_points();
+    let mut windows: BTreeMap<(usize, usize), f64> = grid
+        .points()
+        .into_iter()
+        .map(|(i, j)| ((i, j), arcs::first_window(grid.slews[i], grid.loads[j])))
+        .collect();
+    let swept: Vec<usize> = if arc.screened() {
+        let mut stims = Vec::new();
+        let mut keys = Vec::new();
+        for s in 0..arc.states.len() {
+            for &(i, j) in &screen {
+                stims.push(arcs::stimulus(
+                    spec,
+                    arc,
+                    &arc.states[s],
+                    grid.slews[i],
+                    grid.loads[j],
+                    windows[&(i, j)],
+                    vdd,
+                )?);
+                keys.push((s, i, j));
+            }
+        }
+        let transients: Vec<_> = stims.iter().map(|s| s.transient.clone()).collect();
+        let waves = runner.transients(bench, &format!("{label}.screen"), &transients, &[])?;
+        for ((key, stim), w) in keys.iter().zip(&stims).zip(&waves) {
+            let sample = arcs::measure(spec, arc, stim, w, vdd, KIT_THRESHOLDS)
+                .map_err(|e| format!("{}: {e}", at("screening", key.1, key.2, key.0)))?;
+            samples.insert(*key, sample);
+        }
+        let delays: Vec<Vec<(f64, f64)>> = (0..arc.states.len())
+            .map(|s| {
+                screen
+                    .iter()
+                    .map(|&(i, j)| {
+                        let x = &samples[&(s, i, j)];
+                        (x.rise.delay, x.fall.delay)
+                    })
+                    .collect()
+            })
+            .collect();
+        let keep = arcs::candidates(&delays, CANDIDATE_SHARE);
+
+        // Window of each point from a plane through the screening points' slowest figures
+        let fit = |pick: &dyn Fn(&Sample) -> f64| {
+            let points: Vec<(f64, f64, f64)> = screen
+                .iter()
+                .map(|&(i, j)| {
+                    let worst = (0..arc.states.len())
+                        .map(|s| pick(&samples[&(s, i, j)]))
+                        .fold(0.0, f64::max);
+                    (grid.slews[i], grid.loads[j], worst)
+                })
+                .collect();
+            let floor = points.iter().map(|p| p.2).fold(f64::INFINITY, f64::min);
+            (arcs::plane(&points), floor)
+        };
+        let (delay_plane, delay_floor) = fit(&|x: &Sample| x.rise.delay.max(x.fall.delay));
+        let (slew_plane, slew_floor) = fit(&|x: &Sample| x.rise.transition.max(x.fall.transition));
+        let estimate = |plane: Option<[f64; 3]>, floor: f64, i: usize, j: usize| match plane {
+            Some(p) => (p[0] + p[1] * grid.slews[i] + p[2] * grid.loads[j]).max(floor),
+            None => floor,
+        };
+        for (i, j) in grid.points() {
+            let w = 4.0 * (estimate(delay_plane, delay_floor, i, j) + estimate(slew_plane, slew_floor, i, j)) + 0.3e-9;
+            windows.insert((i, j), w);
+        }
+        keep
+    } else {
+        (0..arc.states.len()).collect()
+    };
+
+    // SWEEP
+    // One deck for each row of input slew, so that the rows run side by side
+    let rows: Vec<Result<Vec<((usize, usize, usize), Sample)>, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..grid.slews.len())
+            .map(|i| {
+                let (samples, swept, windows, at, label) = (&samples, &swept, &windows, &at, &label);
+                scope.spawn(move || -> Result<Vec<((usize, usize, usize), Sample)>, String> {
+                    let mut stims = Vec::new();
+                    let mut keys = Vec::new();
+                    for &s in swept {
+                        for j in 0..grid.loads.len() {
+                            if samples.contains_key(&(s, i, j)) {
+                                continue;
+                            }
+                            stims.push(arcs::stimulus(
+                                spec,
+                                arc,
+                                &arc.states[s],
+                                grid.slews[i],
+                                grid.loads[j],
+                                windows[&(i, j)],
+                                vdd,
+                            )?);
+                            keys.push((s, i, j));
+                        }
+                    }
+                    let transients: Vec<_> = stims.iter().map(|s| s.transient.clone()).collect();
+                    let waves = runner.transients(bench, &format!("{label}.sweep{i}"), &transients, &[])?;
+                    let mut out = Vec::new();
+                    for ((key, stim), w) in keys.iter().zip(&stims).zip(&waves) {
+                        let sample = arcs::measure(spec, arc, stim, w, vdd, KIT_THRESHOLDS)
+                            .map_err(|e| format!("{}: {e}", at("sweep", key.1, key.2, key.0)))?;
+                        out.push((*key, sample));
+                    }
+                    Ok(out)
+                })
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
+            .collect()
+    });
+    for row in rows {
+        samples.extend(row?);
+    }
+
+    // TABLES
+    let values: BTreeMap<(usize, usize, Edge), EdgeResult> = arcs::pick_entries(grid, &swept, &samples)
+        .map_err(|e| format!("{} at {}, arc {label}: {e}", spec.name, bench.corner.name))?
+        .into_iter()
+        .map(|(k, (_, r))| (k, r))
+        .collect();
+    let delay_template = arc.template();
+    let energy_template = arc.energy_template();
+    let ns =
+        |edge: Edge, f: fn(&EdgeResult) -> f64| table(&delay_template, grid, |i, j| f(&values[&(i, j, edge)]) * 1e9);
+    let pj = |edge: Edge| table(&energy_template, grid, |i, j| values[&(i, j, edge)].energy * 1e12);
+    let (ci, cj) = screen[0];
+    let centre: Vec<&Sample> = (0..arc.states.len())
+        .filter_map(|s| samples.get(&(s, ci, cj)))
+        .collect();
+    Ok(ArcResult {
+        timing: Timing {
+            related_pin: arc.related.to_string(),
+            when: arc.when.clone(),
+            sense: arc.sense,
+            kind: arc.kind,
+            cell_rise: ns(Edge::Rise, |r| r.delay),
+            cell_fall: ns(Edge::Fall, |r| r.delay),
+            rise_transition: ns(Edge::Rise, |r| r.transition),
+            fall_transition: ns(Edge::Fall, |r| r.transition),
+        },
+        power: Power {
+            related_pin: arc.related.to_string(),
+            when: arc.when.clone(),
+            rise: pj(Edge::Rise),
+            fall: pj(Edge::Fall),
+        },
+        charge_rise: centre.iter().flat_map(|s| s.charge_rise.iter().copied()).collect(),
+        charge_fall: centre.iter().flat_map(|s| s.charge_fall.iter().copied()).collect(),
+    })
+}
+
+/// Static power of every input state from every source, at the DC operating point.
+fn combinational_leakage(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>) -> Result<Vec<Leakage>, String> {
+    let spec = &bench.spec;
+    let inputs = spec.inputs();
+    let vdd = bench.corner.vdd;
+    let mut states = Vec::new();
+    for s in all_states(&inputs) {
+        if legal.map(|l| l.eval(&s)).transpose()?.unwrap_or(true) {
+            states.push(s);
+        }
+    }
+    let rows: Vec<Vec<(String, f64)>> = states
+        .iter()
+        .map(|s| {
+            inputs
+                .iter()
+                .map(|p| (p.to_string(), if s[*p] { vdd } else { 0.0 }))
+                .collect()
+        })
+        .collect();
+    let deck = bench.operating_point_walk("leakage", &rows)?;
+    let done = runner.run(spec.name, &bench.corner.name, "leakage", deck, Vec::new())?;
+    let powers = static_powers(&done.log, &rows, vdd, &inputs)
+        .map_err(|e| format!("{} at {}, leakage: {e}", spec.name, bench.corner.name))?;
+    Ok(states
+        .iter()
+        .zip(powers)
+        .map(|(s, p)| Leakage {
+            when: when_of(s, &inputs),
+            value: p.0 * 1e12,
+        })
+        .collect())
+}
+
+/// Reads `op N NAME = VALUE` lines: each operating point's static power from every source (W),
+/// and its probed voltages by name.
+pub fn static_powers(
+    log: &str,
+    rows: &[Vec<(String, f64)>],
+    vdd: f64,
+    inputs: &[&str],
+) -> Result<Vec<(f64, BTreeMap<String, f64>)>, String> {
+    let mut values: BTreeMap<(usize, String), f64> = BTreeMap::new();
+    for line in log.lines() {
+        let Some(rest) = line.strip_prefix("op ") else { continue };
+        let (head, value) = rest
+            .split_once(" = ")
+            .ok_or_else(|| format!("cannot read the line \"{line}\""))?;
+        let (n, name) = head
+            .split_once(' ')
+            .ok_or_else(|| format!("cannot read the line \"{line}\""))?;
+        let n: usize = n.parse().map_err(|_| format!("cannot read the line \"{line}\""))?;
+        let v: f64 = value
+            .trim()
+            .parse()
+            .map_err(|_| format!("cannot read the value in \"{line}\""))?;
+        if !v.is_finite() {
+            return Err(format!("the line \"{line}\" holds no finite value"));
+        }
+        values.insert((n, name.to_string()), v);
+    }
+    let mut out = Vec::new();
+    for (n, row) in rows.iter().enumerate() {
+        let current = |source: &str| {
+            values
+                .get(&(n, format!("i({source})")))
+                .copied()
+                .ok_or_else(|| format!("operating point {n} printed no i({source})"))
+        };
+        let mut power = -vdd * current("vvdd")?;
+        for pin in inputs {
+            let v = row
+                .iter()
+                .find(|(p, _)| p == pin)
+                .map(|(_, v)| *v)
+                .ok_or_else(|| format!("no level for {pin}"))?;
+            power -= v * current(&deck::source(pin))?;
+        }
+        let probes = values
+            .iter()
+            .filter(|((k, name), _)| *k == n && name.starts_with("v("))
+            .map(|((_, name), v)| (name.clone(), *v))
+            .collect();
+        out.push((power, probes));
+    }
+    Ok(out)
+}
+
+/// Capacitance of the sleep pins, which switch together and have no arc: the pair moves at the
+/// centre slew, in four states of the logic inputs, and each pin's charge over swing is averaged.
+fn sleep_capacitance(runner: &Runner, bench: &Bench) -> Result<Vec<(String, f64, f64)>, String> {
+    let spec = &bench.spec;
+    let Some((sleep, sleep_b)) = spec.sleep else {
+        return Ok(Vec::new());
+    };
+    let vdd = bench.corner.vdd;
+    let logic = spec.logic_inputs();
+    let grid = arcs::awake_grid();
+    let slew = grid.slews[grid.slews.len() / 2];
+    let ramp = wave::ramp_time(slew * 1e-9, KIT_THRESHOLDS);
+    let window = arcs::first_window(slew, grid.loads[0]) + 1e-9;
+    let patterns: Vec<State> = [0usize, 1, 2, 3]
+        .iter()
+        .map(|k| {
+            logic
+                .iter()
+                .enumerate()
+                .map(|(n, p)| {
+                    let on = match k {
+                        0 => false,
+                        1 => true,
+                        2 => n % 2 == 0,
+                        _ => n % 2 == 1,
+                    };
+                    (p.to_string(), on)
+                })
+                .collect()
+        })
+        .collect();
+    let mut runs = Vec::new();
+    let t1 = arcs::LEAD;
+    let t2 = t1 + ramp + window;
+    let stop = t2 + ramp + window;
+    for state in &patterns {
+        let mut waves = Vec::new();
+        for pin in spec.inputs() {
+            let pwl = if pin == sleep || pin == sleep_b {
+                let (a, b) = if pin == sleep { (0.0, vdd) } else { (vdd, 0.0) };
+                vec![(0.0, a), (t1, a), (t1 + ramp, b), (t2, b), (t2 + ramp, a), (1e-3, a)]
+            } else {
+                let v = if state[pin] { vdd } else { 0.0 };
+                vec![(0.0, v), (1e-3, v)]
+            };
+            waves.push((pin.to_string(), pwl));
+        }
+        let (step, max_step) = arcs::steps(ramp, window);
+        runs.push(deck::Transient {
+            waves,
+            load: grid.loads[0] * 1e-12,
+            step,
+            stop,
+            max_step,
+        });
+    }
+    let waves = runner.transients(bench, "sleep_pins", &runs, &[])?;
+    let mut out = Vec::new();
+    for pin in [sleep, sleep_b] {
+        let (mut up, mut down) = (Vec::new(), Vec::new());
+        for w in &waves {
+            let i = w.column(&format!("i({})", deck::source(pin)))?;
+            let first = wave::integral(&w.time, i, t1, t2).abs() / vdd;
+            let second = wave::integral(&w.time, i, t2, stop).abs() / vdd;
+            if pin == sleep {
+                up.push(first);
+                down.push(second);
+            } else {
+                down.push(first);
+                up.push(second);
+            }
+        }
+        out.push((pin.to_string(), mean(&up).unwrap(), mean(&down).unwrap()));
+    }
+    Ok(out)
+}
+
+/// A latch's six leakage states, each written by a transient and then settled by an operating
+/// point seeded on the storage node; a state whose output or storage node is off its rail fails.
+fn latch_leakage(runner: &Runner, bench: &Bench, p: &latch::LatchPins) -> Result<Vec<Leakage>, String> {
+    let spec = &bench.spec;
+    let vdd = bench.corner.vdd;
+    let states = latch::leakage_states();
+    let storage = format!("v(xdut.{})", p.storage.to_ascii_lowercase());
+    let out = format!("v({})", p.output.to_ascii_lowercase());
+    let writes: Vec<deck::Transient> = states.iter().map(|s| latch::write_state(spec, p, s, vdd)).collect();
+    let waves = runner.transients(bench, "leakage.write", &writes, std::slice::from_ref(&storage))?;
+    let fail = |s: &latch::LeakageState, what: String| {
+        format!(
+            "{} at {}, leakage state {}: {what}",
+            spec.name,
+            bench.corner.name,
+            s.when(p)
+        )
+    };
+    let mut nodesets = Vec::new();
+    let mut rows = Vec::new();
+    for (s, w) in states.iter().zip(&waves) {
+        let (q_rail, storage_rail) = latch::expected(p, s, vdd);
+        let q = wave::value_at(&w.time, w.column(&out)?, w.end());
+        let node = wave::value_at(&w.time, w.column(&storage)?, w.end());
+        if !latch::on_rail(q, q_rail, vdd) || !latch::on_rail(node, storage_rail, vdd) {
+            return Err(fail(
+                s,
+                format!(
+                    "the write left {} at {q:.3} V and the storage node at {node:.3} V",
+                    p.output
+                ),
+            ));
+        }
+        nodesets.push(vec![(format!("xdut.{}", p.storage.to_ascii_lowercase()), storage_rail)]);
+        rows.push(vec![
+            (p.enable.to_string(), if s.enable { vdd } else { 0.0 }),
+            (p.data.to_string(), if s.data { vdd } else { 0.0 }),
+        ]);
+    }
+    let probes = vec![
+        format!("xdut.{}", p.storage.to_ascii_lowercase()),
+        p.output.to_ascii_lowercase(),
+    ];
+    let deck = bench.operating_points("leakage", &rows, &nodesets, &probes)?;
+    let done = runner.run(spec.name, &bench.corner.name, "leakage", deck, Vec::new())?;
+    let powers = static_powers(&done.log, &rows, vdd, &spec.inputs())
+        .map_err(|e| format!("{} at {}, leakage: {e}", spec.name, bench.corner.name))?;
+    let mut out_rows = Vec::new();
+    for (s, (power, probed)) in states.iter().zip(powers) {
+        let (q_rail, storage_rail) = latch::expected(p, s, vdd);
+        let q = probed
+            .get(&format!("v({})", probes[1]))
+            .copied()
+            .ok_or_else(|| fail(s, "no output voltage printed".into()))?;
+        let node = probed
+            .get(&format!("v({})", probes[0]))
+            .copied()
+            .ok_or_else(|| fail(s, "no storage voltage printed".into()))?;
+        if !latch::on_rail(q, q_rail, vdd) || !latch::on_rail(node, storage_rail, vdd) {
+            return Err(fail(
+                s,
+                format!(
+                    "the operating point put {} at {q:.3} V and the storage node at {node:.3} V",
+                    p.output
+                ),
+            ));
+        }
+        out_rows.push(Leakage {
+            when: s.when(p),
+            value: power * 1e12,
+        });
+    }
+    Ok(out_rows)
+}
+
+/// Setup and hold of D against EN's closing edge, for both D edges, on the constraint grid. Each
+/// check and edge is a search of its own that narrows a bracket round by round, every point of the
+/// grid in one deck a round, and the four searches run side by side.
+fn latch_constraints(runner: &Runner, bench: &Bench, p: &latch::LatchPins) -> Result<Vec<Constraint>, String> {
+    use latch::Check;
+    let searches: Vec<(Check, Edge)> = [Check::Setup, Check::Hold]
+        .iter()
+        .flat_map(|c| [(*c, Edge::Rise), (*c, Edge::Fall)])
+        .collect();
+    let tables: Vec<Result<Table, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = searches
+            .iter()
+            .map(|&(check, edge)| scope.spawn(move || constraint_search(runner, bench, p, check, edge)))
+            .collect();
+        handles
+            .into_iter()
+            .map(|h| h.join().unwrap_or_else(|_| Err("a search thread panicked".into())))
+            .collect()
+    });
+    let mut tables: Vec<Table> = tables.into_iter().collect::<Result<_, _>>()?;
+    let hold_fall = tables.pop().unwrap();
+    let hold_rise = tables.pop().unwrap();
+    let setup_fall = tables.pop().unwrap();
+    let setup_rise = tables.pop().unwrap();
+    Ok(vec![
+        Constraint {
+            related_pin: p.enable.to_string(),
+            kind: TimingType::SetupFalling,
+            rise: setup_rise,
+            fall: setup_fall,
+        },
+        Constraint {
+            related_pin: p.enable.to_string(),
+            kind: TimingType::HoldFalling,
+            rise: hold_rise,
+            fall: hold_fall,
+        },
+    ])
+}
+
+fn constraint_search(
+    runner: &Runner,
+    bench: &Bench,
+    p: &latch::LatchPins,
+    check: latch::Check,
+    edge: Edge,
+) -> Result<Table, String> {
+    use latch::Bracket;
+    let spec = &bench.spec;
+    let vdd = bench.corner.vdd;
+    let slews = arcs::constraint_slews();
+    let points: Vec<(usize, usize)> = (0..slews.len())
+        .flat_map(|i| (0..slews.len()).map(move |j| (i, j)))
+        .collect();
+    let what = format!("{}.{}", check.name(), edge.name());
+    let fail = |m: String| format!("{} at {}, {what}: {m}", spec.name, bench.corner.name);
+    let mut brackets: Vec<Bracket> = points
+        .iter()
+        .map(|&(i, j)| latch::first_bracket(slews[i], slews[j]))
+        .collect();
+    // The trial at the bracket's upper end has D far ahead of EN, so its delay is Q's own
+    let mut references: Vec<f64> = vec![0.0; points.len()];
+    for round in 0..ROUNDS {
+        let mut trials = Vec::new();
+        if round == 0 {
+            for (k, &(i, j)) in points.iter().enumerate() {
+                for o in [brackets[k].works, brackets[k].fails] {
+                    trials.push((k, latch::trial(spec, p, check, edge, slews[i], slews[j], o, vdd)));
+                }
+            }
+        }
+        for (k, &(i, j)) in points.iter().enumerate() {
+            for o in latch::probes(brackets[k], PROBES) {
+                trials.push((k, latch::trial(spec, p, check, edge, slews[i], slews[j], o, vdd)));
+            }
+        }
+        let transients: Vec<_> = trials.iter().map(|(_, t)| t.transient.clone()).collect();
+        let waves = runner.transients(bench, &format!("{what}.round{round}"), &transients, &[])?;
+        if round == 0 && check == latch::Check::Setup {
+            for k in 0..points.len() {
+                references[k] = latch::reference_delay(&trials[2 * k].1, &waves[2 * k], p, vdd).map_err(fail)?;
+            }
+        }
+        let mut outcomes: Vec<Vec<(f64, bool)>> = vec![Vec::new(); points.len()];
+        for ((k, t), w) in trials.iter().zip(&waves) {
+            let ok = latch::works(t, w, p, references[*k], vdd).map_err(fail)?;
+            outcomes[*k].push((t.offset, ok));
+        }
+        for (k, b) in brackets.iter_mut().enumerate() {
+            if round == 0 {
+                let (i, j) = points[k];
+                let at = |o: f64| outcomes[k].iter().find(|x| x.0 == o).map(|x| x.1);
+                if at(b.works) != Some(true) || at(b.fails) != Some(false) {
+                    return Err(fail(format!(
+                        "the search bracket from {:.1} ps to {:.1} ps does not hold the constraint at D slew {} ns, EN slew {} ns",
+                        b.fails * 1e12,
+                        b.works * 1e12,
+                        slews[i],
+                        slews[j]
+                    )));
+                }
+            }
+            *b = latch::narrow(*b, &outcomes[k]);
+        }
+    }
+    Ok(Table {
+        template: format!("constraint_{}x{}", slews.len(), slews.len()),
+        index_1: slews.clone(),
+        index_2: slews.clone(),
+        values: (0..slews.len())
+            .map(|i| {
+                (0..slews.len())
+                    .map(|j| brackets[i * slews.len() + j].works * 1e9)
+                    .collect()
+            })
+            .collect(),
+    })
+}
+
+/// The largest load at which every output transition stays within the inputs' largest slew:
+/// the table's largest load, or where a transition table crosses that slew, interpolated along
+/// the load at the row of the largest input slew.
+pub fn max_capacitance(timings: &[Timing], limit: f64) -> f64 {
+    let mut best = f64::INFINITY;
+    for t in timings {
+        for table in [&t.rise_transition, &t.fall_transition] {
+            let loads = &table.index_2;
+            let mut cap = *loads.last().unwrap();
+            for row in &table.values {
+                for j in 1..loads.len() {
+                    if row[j] > limit && row[j - 1] <= limit {
+                        let share = (limit - row[j - 1]) / (row[j] - row[j - 1]);
+                        cap = cap.min(loads[j - 1] + share * (loads[j] - loads[j - 1]));
+                        break;
+                    }
+                    if row[j - 1] > limit {
+                        cap = cap.min(loads[0]);
+                        break;
+                    }
+                }
+            }
+            best = best.min(cap);
+        }
+    }
+    if best.is_finite() { best } else { 0.0 }
+}
+
+fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64) -> Result<liberty::Cell, String> {
+    let spec = &bench.spec;
+    let vdd = bench.corner.vdd;
+    let mut cell = liberty::Cell {
+        name: spec.name.to_string(),
+        area,
+        leakage: Vec::new(),
+        inputs: Vec::new(),
+        outputs: Vec::new(),
+        latch: None,
+        notes: Vec::new(),
+    };
+    if spec.behaviour == Behaviour::Passive {
+        return Ok(cell);
+    }
+    let plan = arcs::plan(spec, config)?;
+    let latch_pins = latch::pins(spec);
+    let legal = config.legal(spec.name);
+    let (results, leakage, constraints, sleep) = std::thread::scope(|scope| {
+        let arcs: Vec<_> = plan
+            .iter()
+            .map(|arc| scope.spawn(move || characterise_arc(runner, bench, arc)))
+            .collect();
+        let leakage = scope.spawn(move || match &latch_pins {
+            Some(p) => latch_leakage(runner, bench, p),
+            None => combinational_leakage(runner, bench, legal),
+        });
+        let constraints = scope.spawn(move || match &latch_pins {
+            Some(p) => latch_constraints(runner, bench, p),
+            None => Ok(Vec::new()),
+        });
+        let sleep = scope.spawn(move || sleep_capacitance(runner, bench));
+        (
+            arcs.into_iter()
+                .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
+                .collect::<Vec<_>>(),
+            leakage.join().unwrap_or_else(|_| Err(PANICKED.into())),
+            constraints.join().unwrap_or_else(|_| Err(PANICKED.into())),
+            sleep.join().unwrap_or_else(|_| Err(PANICKED.into())),
+        )
+    });
+    let results: Vec<ArcResult> = results.into_iter().collect::<Result<_, _>>()?;
+    cell.leakage = leakage?;
+    let constraints = constraints?;
+    let sleep = sleep?;
+    for pin in spec.inputs() {
+        let (rise, fall) = if let Some((_, r, f)) = sleep.iter().find(|(n, _, _)| n == pin) {
+            (*r, *f)
+        } else {
+            let rise: Vec<f64> = results
+                .iter()
+                .filter(|r| r.timing.related_pin == pin)
+                .flat_map(|r| r.charge_rise.clone())
+                .collect();
+            let fall: Vec<f64> = results
+                .iter()
+                .filter(|r| r.timing.related_pin == pin)
+                .flat_map(|r| r.charge_fall.clone())
+                .collect();
+            let err = || {
+                format!(
+                    "{} at {}: no run moves {pin}, so it has no capacitance",
+                    spec.name, bench.corner.name
+                )
+            };
+            (mean(&rise).ok_or_else(err)? / vdd, mean(&fall).ok_or_else(err)? / vdd)
+        };
+        let clock = latch_pins.is_some_and(|p| p.enable == pin);
+        cell.inputs.push(InputPin {
+            name: pin.to_string(),
+            rise_capacitance: rise * 1e12,
+            fall_capacitance: fall * 1e12,
+            max_transition: arcs::MAX_TRANSITION,
+            clock,
+            constraints: if latch_pins.is_some_and(|p| p.data == pin) {
+                constraints.clone()
+            } else {
+                Vec::new()
+            },
+        });
+    }
+    let output = spec.output().unwrap();
+    let timing: Vec<Timing> = results.iter().map(|r| r.timing.clone()).collect();
+    let function = match &spec.behaviour {
+        Behaviour::Combinational { function, .. } => function.to_string(),
+        _ => "IQ".to_string(),
+    };
+    cell.outputs.push(OutputPin {
+        name: output.to_string(),
+        function,
+        max_capacitance: max_capacitance(&timing, arcs::MAX_TRANSITION),
+        power: results.iter().map(|r| r.power.clone()).collect(),
+        timing,
+    });
+    if let Some(p) = latch_pins {
+        cell.latch = Some(liberty::Latch {
+            enable: p.enable.to_string(),
+            data_in: p.data.to_string(),
+        });
+    }
+    if let Some((s, sb)) = spec.sleep {
+        cell.notes.push(format!(
+            "{s} and {sb} are complementary; the cell keeps its function asleep, more slowly"
+        ));
+    }
+    let _ = Mode::Always;
+    let _ = Drive::Toggle;
+    Ok(cell)
+}
+
+/// The ngspice runs that one corner of a cell takes: for each arc one sweep a row of input slew,
+/// and a screening run first where it has more than one side state; the leakage (two for a latch, which writes its
+/// states first), the sleep pins, and each round of the four constraint searches of a latch.
+pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
+    if spec.behaviour == Behaviour::Passive {
+        return Ok(0);
+    }
+    let arcs: usize = arcs::plan(spec, config)?
+        .iter()
+        .map(|a| usize::from(a.screened()) + a.grid.slews.len())
+        .sum();
+    let latch = latch::pins(spec).is_some();
+    let leakage = if latch { 2 } else { 1 };
+    let sleep = usize::from(spec.sleep.is_some());
+    let constraints = if latch { 4 * ROUNDS } else { 0 };
+    Ok(arcs + leakage + sleep + constraints)
+}
+
+pub fn templates() -> Vec<(String, Template)> {
+    let mut out = Vec::new();
+    for grid in [arcs::awake_grid(), arcs::asleep_grid()] {
+        let (n, m) = (grid.slews.len(), grid.loads.len());
+        out.push((
+            format!("delay_{n}x{m}"),
+            Template::Delay {
+                slews: grid.slews.clone(),
+                loads: grid.loads.clone(),
+            },
+        ));
+        out.push((
+            format!("energy_{n}x{m}"),
+            Template::Energy {
+                slews: grid.slews.clone(),
+                loads: grid.loads.clone(),
+            },
+        ));
+    }
+    let c = arcs::constraint_slews();
+    out.push((
+        format!("constraint_{}x{}", c.len(), c.len()),
+        Template::Constraint {
+            constrained: c.clone(),
+            related: c,
+        },
+    ));
+    out
+}
+
+pub fn library_name(corner: &Corner) -> String {
+    format!("usher_{}", corner.name)
+}
+
+/// Characterises the cells at every corner of the configuration and writes one Liberty file a
+/// corner. Nothing is written unless every run of every cell succeeded, and an earlier file of
+/// the same name is removed first.
+pub fn characterise(opts: &Options, areas: &BTreeMap<String, f64>) -> Result<Outcome, String> {
+    let config = Config::load(&opts.config)?;
+    let files: Vec<PathBuf> = config
+        .corners
+        .iter()
+        .map(|c| opts.lib.join(format!("{}.lib", library_name(c))))
+        .collect();
+    for f in &files {
+        let _ = std::fs::remove_file(f);
+    }
+    for cell in &opts.cells {
+        let _ = std::fs::remove_file(opts.verilog.join(format!("{cell}.v")));
+    }
+    let specs: Vec<CellSpec> = opts.cells.iter().map(|c| cells::spec(c)).collect::<Result<_, _>>()?;
+    for spec in &specs {
+        if spec.behaviour != Behaviour::Passive {
+            let netlist = opts.extracted.join(format!("{}.spice", spec.name));
+            if !netlist.is_file() {
+                return Err(format!(
+                    "{}: no extracted netlist at {} (run signoff extract first)",
+                    spec.name,
+                    netlist.display()
+                ));
+            }
+        }
+    }
+    let runner = Runner {
+        opts,
+        spiceinit: deck::spiceinit(&opts.kit)?,
+        slots: Slots::new(opts.jobs),
+        cost: Mutex::new(BTreeMap::new()),
+    };
+    let netlist_dir = std::fs::canonicalize(&opts.extracted).unwrap_or_else(|_| opts.extracted.clone());
+    let mut jobs = Vec::new();
+    for corner in &config.corners {
+        for spec in &specs {
+            let area = *areas
+                .get(spec.name)
+                .ok_or_else(|| format!("no area for {}", spec.name))?;
+            jobs.push((
+                corner.clone(),
+                Bench {
+                    spec: spec.clone(),
+                    corner: corner.clone(),
+                    netlist: netlist_dir.join(format!("{}.spice", spec.name)),
+                    kit: opts.kit.clone(),
+                },
+                area,
+            ));
+        }
+    }
+    let results: Vec<Result<liberty::Cell, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = jobs
+            .iter()
+            .map(|(_, bench, area)| {
+                let (runner, config) = (&runner, &config);
+                scope.spawn(move || characterise_cell(runner, bench, config, *area))
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|h| h.join().unwrap_or_else(|_| Err("a cell's thread panicked".into())))
+            .collect()
+    });
+    let mut errors = Vec::new();
+    let mut by_corner: BTreeMap<String, Vec<liberty::Cell>> = BTreeMap::new();
+    for ((corner, _, _), r) in jobs.iter().zip(results) {
+        match r {
+            Ok(cell) => by_corner.entry(corner.name.clone()).or_default().push(cell),
+            Err(e) => errors.push(e),
+        }
+    }
+    if !errors.is_empty() {
+        return Err(errors.join("\n"));
+    }
+    let cost = runner.cost.into_inner().unwrap();
+    for spec in &specs {
+        let planned = planned_runs(spec, &config)?;
+        for corner in &config.corners {
+            let ran = cost
+                .get(spec.name)
+                .and_then(|c| c.runs.get(&corner.name))
+                .copied()
+                .unwrap_or(0);
+            if ran != planned {
+                return Err(format!(
+                    "{} at {} took {ran} runs where {planned} were planned",
+                    spec.name, corner.name
+                ));
+            }
+        }
+    }
+    let mut libraries = Vec::new();
+    for corner in &config.corners {
+        libraries.push(liberty::Library {
+            name: library_name(corner),
+            corner: corner.clone(),
+            thresholds: KIT_THRESHOLDS,
+            templates: templates(),
+            cells: by_corner.remove(&corner.name).unwrap_or_default(),
+            generator: format!(
+                "Generated by usher characterise from the extracted netlists at {} ({}, {} V, {} C); do not edit",
+                corner.name, corner.process, corner.vdd, corner.temp
+            ),
+        });
+    }
+    std::fs::create_dir_all(&opts.lib).map_err(|e| format!("cannot make {}: {e}", opts.lib.display()))?;
+    let typical = libraries
+        .iter()
+        .find(|l| l.corner.process == "tt")
+        .ok_or("no corner of process tt, so the Verilog views have no typical Liberty")?;
+    let mut views = Vec::new();
+    for cell in &typical.cells {
+        let source = opts.models.join(cell.name.as_str()).join(format!("{}.v", cell.name));
+        let model = std::fs::read_to_string(&source).map_err(|e| format!("cannot read {}: {e}", source.display()))?;
+        let name = format!("cells/{0}/{0}.v", cell.name);
+        views.push((
+            opts.verilog.join(format!("{}.v", cell.name)),
+            verilog::view(&model, cell, &name)?,
+        ));
+    }
+    for (lib, file) in libraries.iter().zip(&files) {
+        crate::write::write_atomic(file, lib.text()?.as_bytes())?;
+    }
+    std::fs::create_dir_all(&opts.verilog).map_err(|e| format!("cannot make {}: {e}", opts.verilog.display()))?;
+    let mut written = files.clone();
+    for (path, text) in views {
+        crate::write::write_atomic(&path, text.as_bytes())?;
+        written.push(path);
+    }
+    Ok(Outcome {
+        libraries,
+        files: written,
+        cost,
+    })
+}
+
+pub fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+pub fn kit_from_env() -> Result<PathBuf, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let kit = Path::new(&root).join("ihp-sg13g2");
+    if !kit.is_dir() {
+        return Err(format!("no ihp-sg13g2 kit under {root}"));
+    }
+    Ok(kit)
+}

@@ -1,0 +1,4 @@
+include = "signoff/usher.limits.toml"
+
+[[corner]
+name = "typ_1p20V_25C"

@@ -1,0 +1,1155 @@
+mod common;
+
+use std::collections::BTreeMap;
+use std::os::unix::fs::PermissionsExt;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use usher::characterise::arcs::{self, EdgeResult, Sample};
+use usher::characterise::cells::{self, MUX4_FUNCTION};
+use usher::characterise::config::{Config, Corner};
+use usher::characterise::latch::{self, Bracket, LeakageState};
+use usher::characterise::liberty::{Cell, Constraint, InputPin, OutputPin, Sense, Table, Timing, TimingType};
+use usher::characterise::logic::{Expr, State, all_states, when_of};
+use usher::characterise::wave::{self, Edge, KIT_THRESHOLDS, Waves, edge_timing};
+use usher::characterise::{max_capacitance, planned_runs, static_powers, verilog};
+
+use common::*;
+
+const PS: f64 = 1e-12;
+
+fn state(pairs: &[(&str, bool)]) -> State {
+    pairs.iter().map(|(p, v)| (p.to_string(), *v)).collect()
+}
+
+fn cases() -> PathBuf {
+    project().join("tests/cases/characterise")
+}
+
+fn close(a: f64, b: f64, tolerance: f64) -> bool {
+    (a - b).abs() <= tolerance
+}
+
+// LOGIC
+
+fn truth(text: &str) -> Vec<bool> {
+    let expr = Expr::parse(text).unwrap_or_else(|e| panic!("{text}: {e}"));
+    all_states(&["A", "B"]).iter().map(|s| expr.eval(s).unwrap()).collect()
+}
+
+#[test]
+fn logic_reads_the_liberty_and_signoff_forms() {
+    let not_a = [true, true, false, false];
+    let and = [false, false, false, true];
+    let or = [false, true, true, true];
+    assert_eq!(truth("!A"), not_a);
+    assert_eq!(truth("A'"), not_a);
+    assert_eq!(truth("A & B"), and);
+    assert_eq!(truth("A*B"), and);
+    assert_eq!(truth("A B"), and);
+    assert_eq!(truth("A+B"), or);
+    assert_eq!(truth("A|B"), or);
+    assert_eq!(truth("A^B"), [false, true, true, false]);
+    assert_eq!(truth("A !B"), [false, false, true, false]);
+    assert_eq!(truth("!(A | B)"), [true, false, false, false]);
+    assert_eq!(truth("(A + B)'"), [true, false, false, false]);
+    assert_eq!(truth("A | B & !A"), [false, true, true, true]);
+    assert_eq!(truth("(A | B) & !A"), [false, true, false, false]);
+    assert_eq!(truth("A ^ A & B"), [false, false, true, false]);
+    assert_eq!(truth("A & 1"), [false, false, true, true]);
+    assert_eq!(truth("B | 0"), [false, true, false, true]);
+    assert_eq!(truth("0"), [false; 4]);
+    assert_eq!(truth("1"), [true; 4]);
+}
+
+#[test]
+fn logic_refuses_garbled_expressions() {
+    for text in ["A &", "(A", "A B)", "A $ B", "", "!", "A ^", "10"] {
+        assert!(
+            Expr::parse(text).is_err(),
+            "\"{text}\" was read as {:?}",
+            Expr::parse(text)
+        );
+    }
+}
+
+#[test]
+fn logic_refuses_a_pin_missing_from_the_state() {
+    let expr = Expr::parse("A & C").unwrap();
+    let error = expr.eval(&state(&[("A", false), ("B", true)])).unwrap_err();
+    assert!(error.contains('C'), "{error}");
+    assert!(expr.eval(&state(&[("A", true), ("C", true)])).unwrap());
+}
+
+#[test]
+fn all_states_count_with_the_first_pin_most_significant() {
+    let states = all_states(&["A", "B", "C"]);
+    assert_eq!(states.len(), 8);
+    for (n, s) in states.iter().enumerate() {
+        assert_eq!(
+            *s,
+            state(&[("A", n & 4 != 0), ("B", n & 2 != 0), ("C", n & 1 != 0)]),
+            "state {n}"
+        );
+    }
+    assert_eq!(all_states(&[]), vec![State::new()]);
+}
+
+#[test]
+fn when_of_follows_the_pin_order() {
+    let s = state(&[("D", true), ("EN", false)]);
+    assert_eq!(when_of(&s, &["EN", "D"]), "!EN & D");
+    assert_eq!(when_of(&s, &["D", "EN"]), "D & !EN");
+}
+
+// SIDE STATES
+
+fn mux4_sides(cell: &str, related: &str, when: Option<&str>, legal: Option<&str>) -> (Vec<State>, Sense) {
+    let inputs = cells::spec(cell).unwrap().inputs();
+    let function = Expr::parse(MUX4_FUNCTION).unwrap();
+    let when = when.map(|w| Expr::parse(w).unwrap());
+    let legal = legal.map(|l| Expr::parse(l).unwrap());
+    arcs::side_states(&inputs, related, &function, when.as_ref(), legal.as_ref()).unwrap()
+}
+
+#[test]
+fn a_data_input_has_eight_side_states_with_both_selects_low() {
+    let (states, sense) = mux4_sides("mux4_base_x2", "A0", None, None);
+    assert_eq!(states.len(), 8);
+    assert_eq!(sense, Sense::Positive);
+    for s in &states {
+        assert_eq!((s["S0"], s["S1"]), (false, false), "{s:?}");
+        assert!(!s.contains_key("A0"));
+    }
+}
+
+#[test]
+fn a_select_has_sixteen_side_states_and_no_unateness() {
+    let (states, sense) = mux4_sides("mux4_base_x2", "S0", None, None);
+    assert_eq!(states.len(), 16);
+    assert_eq!(sense, Sense::Non);
+}
+
+#[test]
+fn legal_keeps_the_sleep_pins_complementary() {
+    let cell = "mux4_sleepystack_x2";
+    let logic = cells::spec(cell).unwrap().logic_inputs();
+    let legal = Some("SLEEP ^ SLEEP_B");
+
+    // Without legal, !SLEEP alone leaves SLEEP_B free
+    let (states, _) = mux4_sides(cell, "A0", Some("!SLEEP"), None);
+    assert!(states.iter().any(|s| !s["SLEEP_B"]));
+
+    for related in &logic {
+        let (states, _) = mux4_sides(cell, related, Some("!SLEEP"), legal);
+        assert!(!states.is_empty(), "{related}");
+        assert!(states.iter().all(|s| s["SLEEP_B"]), "{related}: {states:?}");
+        for (when, sleep) in [("!SLEEP & SLEEP_B", false), ("SLEEP & !SLEEP_B", true)] {
+            let (states, _) = mux4_sides(cell, related, Some(when), legal);
+            assert!(!states.is_empty(), "{related} with {when}");
+            for s in &states {
+                assert_eq!((s["SLEEP"], s["SLEEP_B"]), (sleep, !sleep), "{related} with {when}");
+            }
+        }
+    }
+}
+
+// CANDIDATES AND PICKS
+
+fn flat(delay: f64) -> Vec<(f64, f64)> {
+    vec![(delay, delay)]
+}
+
+#[test]
+fn candidates_keep_the_slower_state_in_either_order() {
+    let (slow, fast) = (flat(200.0 * PS), flat(100.0 * PS));
+    assert_eq!(arcs::candidates(&[slow.clone(), fast.clone()], 0.02), [0]);
+    assert_eq!(arcs::candidates(&[fast, slow], 0.02), [1]);
+}
+
+#[test]
+fn candidates_keep_a_state_within_the_share_and_drop_one_past_it() {
+    let slowest = flat(100.0 * PS);
+    let within = flat(98.1 * PS);
+    let past = flat(97.9 * PS);
+    assert_eq!(
+        arcs::candidates(&[slowest.clone(), within.clone(), past.clone()], 0.02),
+        [0, 1]
+    );
+    assert_eq!(arcs::candidates(&[past, within, slowest], 0.02), [1, 2]);
+}
+
+#[test]
+fn candidates_judge_the_edges_apart() {
+    // Within 1 % of the slowest fall, far from the slowest rise
+    let first = vec![(100.0 * PS, 50.0 * PS)];
+    let second = vec![(60.0 * PS, 49.5 * PS)];
+    assert_eq!(arcs::candidates(&[first, second], 0.02), [0, 1]);
+
+    // A fall within 1 % of the slowest rise counts for nothing
+    let first = vec![(100.0 * PS, 200.0 * PS)];
+    let second = vec![(50.0 * PS, 99.0 * PS)];
+    assert_eq!(arcs::candidates(&[first, second], 0.02), [0]);
+}
+
+#[test]
+fn candidates_keep_a_state_slowest_at_one_point_only() {
+    let steady = vec![(100.0 * PS, 100.0 * PS); 3];
+    let one_point = vec![(50.0 * PS, 50.0 * PS), (50.0 * PS, 50.0 * PS), (150.0 * PS, 60.0 * PS)];
+    let never = vec![(50.0 * PS, 50.0 * PS); 3];
+    assert_eq!(
+        arcs::candidates(&[steady.clone(), one_point.clone(), never.clone()], 0.02),
+        [0, 1]
+    );
+    assert_eq!(arcs::candidates(&[never, one_point, steady], 0.02), [1, 2]);
+}
+
+fn edge(delay: f64, state: usize) -> EdgeResult {
+    EdgeResult {
+        delay,
+        transition: 2.0 * delay + state as f64 * PS,
+        energy: (state + 1) as f64 * 1e-15,
+    }
+}
+
+fn sample(rise: f64, fall: f64, state: usize) -> Sample {
+    Sample {
+        rise: edge(rise, state),
+        fall: edge(fall, state),
+        charge_rise: Vec::new(),
+        charge_fall: Vec::new(),
+    }
+}
+
+#[test]
+fn slowest_wins_in_either_order_and_a_tie_keeps_the_first() {
+    let slow = sample(120.0 * PS, 80.0 * PS, 0);
+    let fast = sample(100.0 * PS, 90.0 * PS, 1);
+    let rise = |x: &Sample| x.rise.delay;
+    let fall = |x: &Sample| x.fall.delay;
+    assert_eq!(arcs::slowest([(0, &slow), (1, &fast)], rise).unwrap().0, 0);
+    assert_eq!(arcs::slowest([(1, &fast), (0, &slow)], rise).unwrap().0, 0);
+    assert_eq!(arcs::slowest([(0, &slow), (1, &fast)], fall).unwrap().0, 1);
+    assert_eq!(arcs::slowest([(1, &fast), (0, &slow)], fall).unwrap().0, 1);
+
+    let twin = sample(120.0 * PS, 80.0 * PS, 2);
+    assert_eq!(arcs::slowest([(0, &slow), (2, &twin)], rise).unwrap().0, 0);
+    assert_eq!(arcs::slowest([(2, &twin), (0, &slow)], rise).unwrap().0, 2);
+    assert!(arcs::slowest(std::iter::empty(), rise).is_none());
+}
+
+#[test]
+fn pick_entries_follow_the_slower_state_across_the_grid() {
+    // State 0 rises more slowly at the three smallest slews, state 1 at the two largest; the fall
+    // the other way round
+    let grid = arcs::awake_grid();
+    let mut samples = BTreeMap::new();
+    for (i, j) in grid.points() {
+        let (x, y) = (i as f64, j as f64);
+        samples.insert((0, i, j), sample((10.0 + y) * PS, (7.5 + x + y) * PS, 0));
+        samples.insert((1, i, j), sample((7.5 + x + y) * PS, (10.0 + y) * PS, 1));
+    }
+    for swept in [[0, 1], [1, 0]] {
+        let entries = arcs::pick_entries(&grid, &swept, &samples).unwrap();
+        assert_eq!(entries.len(), 2 * 25);
+        for (i, j) in grid.points() {
+            let rise_state = if i <= 2 { 0 } else { 1 };
+            let fall_state = 1 - rise_state;
+            assert_eq!(
+                entries[&(i, j, Edge::Rise)],
+                (rise_state, samples[&(rise_state, i, j)].rise),
+                "rise at {i},{j}"
+            );
+            assert_eq!(
+                entries[&(i, j, Edge::Fall)],
+                (fall_state, samples[&(fall_state, i, j)].fall),
+                "fall at {i},{j}"
+            );
+        }
+    }
+
+    samples.remove(&(1, 4, 4));
+    let error = arcs::pick_entries(&grid, &[0, 1], &samples).unwrap_err();
+    assert!(
+        error.contains("state 1") && error.contains("2.5074") && error.contains("0.3"),
+        "{error}"
+    );
+}
+
+// WAVEFORMS
+
+/// Two straight ramps on a 1 ps grid from 0 to 500 ps: the input moves from `input.0` to
+/// `input.1` and the output from `output.0` to `output.1`.
+fn ramps(
+    input: (f64, f64),
+    input_edge: Edge,
+    output: (f64, f64),
+    output_edge: Edge,
+    vdd: f64,
+) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+    let ramp = |t: f64, (start, end): (f64, f64), edge: Edge| {
+        let share = ((t - start) / (end - start)).clamp(0.0, 1.0);
+        match edge {
+            Edge::Rise => vdd * share,
+            Edge::Fall => vdd * (1.0 - share),
+        }
+    };
+    let time: Vec<f64> = (0..=500).map(|k| k as f64 * PS).collect();
+    let a = time.iter().map(|t| ramp(*t, input, input_edge)).collect();
+    let y = time.iter().map(|t| ramp(*t, output, output_edge)).collect();
+    (time, a, y)
+}
+
+#[test]
+fn edge_timing_of_straight_ramps() {
+    let vdd = 1.2;
+
+    // Input 50 % at 150 ps, output 50 % at 250 ps; 80 % to 20 % is 0.6 of 200 ps
+    let (t, a, y) = ramps(
+        (100.0 * PS, 200.0 * PS),
+        Edge::Rise,
+        (150.0 * PS, 350.0 * PS),
+        Edge::Fall,
+        vdd,
+    );
+    let timing = edge_timing(&t, &a, Edge::Rise, &y, Edge::Fall, vdd, KIT_THRESHOLDS, 0.0, 500.0 * PS).unwrap();
+    assert!(close(timing.delay, 100.0 * PS, 1e-16), "{timing:?}");
+    assert!(close(timing.transition, 120.0 * PS, 1e-16), "{timing:?}");
+
+    // Input 50 % at 150 ps, output 50 % at 205 ps; 20 % to 80 % is 0.6 of 50 ps
+    let (t, a, y) = ramps(
+        (100.0 * PS, 200.0 * PS),
+        Edge::Fall,
+        (180.0 * PS, 230.0 * PS),
+        Edge::Rise,
+        vdd,
+    );
+    let timing = edge_timing(&t, &a, Edge::Fall, &y, Edge::Rise, vdd, KIT_THRESHOLDS, 0.0, 500.0 * PS).unwrap();
+    assert!(close(timing.delay, 55.0 * PS, 1e-16), "{timing:?}");
+    assert!(close(timing.transition, 30.0 * PS, 1e-16), "{timing:?}");
+}
+
+#[test]
+fn edge_timing_fails_without_an_output_crossing_in_the_window() {
+    let vdd = 1.2;
+    let (t, a, y) = ramps(
+        (100.0 * PS, 200.0 * PS),
+        Edge::Rise,
+        (150.0 * PS, 350.0 * PS),
+        Edge::Fall,
+        vdd,
+    );
+    let stuck = vec![vdd; t.len()];
+    assert!(
+        edge_timing(
+            &t,
+            &a,
+            Edge::Rise,
+            &stuck,
+            Edge::Fall,
+            vdd,
+            KIT_THRESHOLDS,
+            0.0,
+            500.0 * PS
+        )
+        .is_err()
+    );
+
+    // The output's 50 % lies 10 ps past the window's end
+    let error = edge_timing(&t, &a, Edge::Rise, &y, Edge::Fall, vdd, KIT_THRESHOLDS, 0.0, 240.0 * PS).unwrap_err();
+    assert!(error.contains("50 %"), "{error}");
+}
+
+#[test]
+fn waves_parse_refuses_bad_rows() {
+    let names = ["v(a)", "v(y)"];
+    let good = Waves::parse("0 0 1.2\n1e-12 0.1 1.1\n", &names).unwrap();
+    assert_eq!(good.time, [0.0, 1e-12]);
+    assert_eq!(good.column("v(y)").unwrap(), [1.2, 1.1]);
+    assert!(good.column("v(x)").is_err());
+
+    for (what, text) in [
+        ("a garbled number", "0 0 1.2\n1e-12 0.1 1.1x\n"),
+        ("too few columns", "0 0 1.2\n1e-12 0.1\n"),
+        ("too many columns", "0 0 1.2\n1e-12 0.1 1.1 0\n"),
+        ("not a number", "0 0 1.2\n1e-12 NaN 1.1\n"),
+        ("an infinity", "0 0 1.2\n1e-12 0.1 inf\n"),
+        ("time going backwards", "1e-12 0 1.2\n0.9e-12 0.1 1.1\n"),
+        ("one row", "0 0 1.2\n"),
+        ("no row", ""),
+    ] {
+        assert!(Waves::parse(text, &names).is_err(), "{what} was read");
+    }
+}
+
+#[test]
+fn integral_of_a_trapezoid() {
+    let time = [0.0, 1.0, 3.0, 4.0];
+    let values = [0.0, 2.0, 2.0, 0.0];
+    assert!(close(wave::integral(&time, &values, 0.0, 4.0), 6.0, 1e-12));
+    assert!(close(wave::integral(&time, &values, 0.5, 3.5), 5.5, 1e-12));
+    assert_eq!(wave::integral(&time, &values, 3.0, 1.0), 0.0);
+}
+
+#[test]
+fn value_at_interpolates_and_holds_the_ends() {
+    let time = [0.0, 1e-9, 2e-9];
+    let values = [0.0, 1.2, 0.6];
+    assert!(close(wave::value_at(&time, &values, 0.5e-9), 0.6, 1e-12));
+    assert!(close(wave::value_at(&time, &values, 1.5e-9), 0.9, 1e-12));
+    assert_eq!(wave::value_at(&time, &values, 1e-9), 1.2);
+    assert_eq!(wave::value_at(&time, &values, -1e-9), 0.0);
+    assert_eq!(wave::value_at(&time, &values, 3e-9), 0.6);
+}
+
+#[test]
+fn ramp_time_of_the_kit_thresholds() {
+    for slew in [18.6 * PS, 80.0 * PS, 2.5074e-9] {
+        assert!(close(wave::ramp_time(slew, KIT_THRESHOLDS), slew / 0.6, slew * 1e-12));
+    }
+}
+
+// LATCH
+
+#[test]
+fn latch_leakage_has_six_states() {
+    let pins = latch::pins(&cells::spec("cfglat_base").unwrap()).unwrap();
+    let states = latch::leakage_states();
+    let expected = [
+        (true, false, false, "EN & !D"),
+        (true, true, true, "EN & D"),
+        (false, false, false, "!EN & !D & !Q"),
+        (false, false, true, "!EN & !D & Q"),
+        (false, true, false, "!EN & D & !Q"),
+        (false, true, true, "!EN & D & Q"),
+    ];
+    assert_eq!(states.len(), expected.len());
+    for (s, (enable, data, stored, when)) in states.iter().zip(expected) {
+        assert_eq!(*s, LeakageState { enable, data, stored });
+        assert_eq!(s.when(&pins), when);
+    }
+}
+
+#[test]
+fn narrow_takes_the_smallest_offset_above_which_all_work() {
+    let bracket = Bracket {
+        fails: -100.0 * PS,
+        works: 100.0 * PS,
+    };
+    let narrowed = |outcomes: &[(f64, bool)]| {
+        let forward = latch::narrow(bracket, outcomes);
+        let reversed: Vec<(f64, bool)> = outcomes.iter().rev().copied().collect();
+        assert_eq!(latch::narrow(bracket, &reversed), forward, "{outcomes:?} reversed");
+        forward
+    };
+    let expect = |fails: f64, works: f64| Bracket {
+        fails: fails * PS,
+        works: works * PS,
+    };
+
+    assert_eq!(
+        narrowed(&[(-50.0 * PS, false), (0.0, false), (50.0 * PS, true)]),
+        expect(0.0, 50.0)
+    );
+    assert_eq!(
+        narrowed(&[(-50.0 * PS, false), (0.0, true), (50.0 * PS, true)]),
+        expect(-50.0, 0.0)
+    );
+
+    // -50 ps works but 0 ps does not, so only the offsets from 50 ps up are trusted
+    assert_eq!(
+        narrowed(&[(-50.0 * PS, true), (0.0, false), (50.0 * PS, true)]),
+        expect(0.0, 50.0)
+    );
+
+    assert_eq!(
+        narrowed(&[(-50.0 * PS, false), (50.0 * PS, false)]),
+        expect(50.0, 100.0)
+    );
+    assert_eq!(
+        narrowed(&[(-50.0 * PS, true), (50.0 * PS, true)]),
+        expect(-100.0, -50.0)
+    );
+}
+
+#[test]
+fn probes_are_evenly_spaced_inside_the_bracket() {
+    let bracket = Bracket {
+        fails: -80.0 * PS,
+        works: 80.0 * PS,
+    };
+    let probes = latch::probes(bracket, 7);
+    assert_eq!(probes.len(), 7);
+    for (k, p) in probes.iter().enumerate() {
+        assert!(close(*p, (-60.0 + 20.0 * k as f64) * PS, 1e-18), "{probes:?}");
+    }
+}
+
+#[test]
+fn the_first_bracket_straddles_zero() {
+    for data in arcs::constraint_slews() {
+        for enable in arcs::constraint_slews() {
+            let b = latch::first_bracket(data, enable);
+            assert!(b.fails < 0.0 && b.works > 0.0, "{data} ns and {enable} ns: {b:?}");
+        }
+    }
+}
+
+// STATIC POWER
+
+const OPERATING_POINTS: &str = "\
+Circuit: * leakage at tt, 1.2 V, 25 C
+op 0 i(vvdd) = -2.0e-09
+op 0 i(va) = -3.0e-10
+op 0 i(vb) = 5.0e-12
+op 0 v(xdut.db) = 1.19
+op 1 i(vvdd) = -4.0e-09
+op 1 i(va) = 7.0e-12
+op 1 i(vb) = -1.0e-10
+";
+
+fn levels() -> Vec<Vec<(String, f64)>> {
+    vec![
+        vec![("A".into(), 1.2), ("B".into(), 0.0)],
+        vec![("A".into(), 0.0), ("B".into(), 1.2)],
+    ]
+}
+
+#[test]
+fn static_power_sums_every_source() {
+    let powers = static_powers(OPERATING_POINTS, &levels(), 1.2, &["A", "B"]).unwrap();
+    assert_eq!(powers.len(), 2);
+
+    // 1.2 V x 2 nA + 1.2 V x 0.3 nA + 0 V x -5 pA
+    assert!(close(powers[0].0, 2.76e-9, 1e-21), "{}", powers[0].0);
+    // 1.2 V x 4 nA + 0 V x -7 pA + 1.2 V x 0.1 nA
+    assert!(close(powers[1].0, 4.92e-9, 1e-21), "{}", powers[1].0);
+    assert_eq!(powers[0].1.get("v(xdut.db)"), Some(&1.19));
+    assert!(powers[1].1.is_empty());
+}
+
+#[test]
+fn static_power_refuses_a_bad_log() {
+    let refused = |log: &str, words: &[&str]| {
+        let error = static_powers(log, &levels(), 1.2, &["A", "B"]).unwrap_err();
+        for w in words {
+            assert!(error.contains(w), "'{w}' missing from: {error}");
+        }
+    };
+    refused(
+        &OPERATING_POINTS.replace("op 1 i(va) = ", "op 1 i(va) "),
+        &["op 1 i(va)"],
+    );
+    refused(
+        &OPERATING_POINTS.replace("op 1 i(va) = 7.0e-12", "op 1 i(va) = 7.0e-12A"),
+        &["op 1 i(va)"],
+    );
+    refused(&OPERATING_POINTS.replace("op 1 i(va)", "op one i(va)"), &["op one"]);
+    refused(
+        &OPERATING_POINTS.replace("op 1 i(vb) = -1.0e-10\n", ""),
+        &["operating point 1", "i(vb)"],
+    );
+    refused(&OPERATING_POINTS.replace("-2.0e-09", "nan"), &["op 0 i(vvdd)"]);
+    refused(&OPERATING_POINTS.replace("-2.0e-09", "inf"), &["op 0 i(vvdd)"]);
+}
+
+// MAX CAPACITANCE
+
+const LIMIT: f64 = arcs::MAX_TRANSITION;
+
+fn grid_table(values: Vec<Vec<f64>>) -> Table {
+    let grid = arcs::awake_grid();
+    Table {
+        template: "delay_5x5".into(),
+        index_1: grid.slews,
+        index_2: grid.loads,
+        values,
+    }
+}
+
+/// A 5x5 table of small transitions with some rows replaced.
+fn rows(replaced: &[(usize, [f64; 5])]) -> Table {
+    let mut values = vec![vec![0.1, 0.2, 0.5, 1.0, 2.0]; 5];
+    for (i, row) in replaced {
+        values[*i] = row.to_vec();
+    }
+    grid_table(values)
+}
+
+fn transitions(rise: Table, fall: Table) -> Timing {
+    Timing {
+        related_pin: "A".into(),
+        when: None,
+        sense: Sense::Negative,
+        kind: TimingType::Combinational,
+        cell_rise: rise.clone(),
+        cell_fall: fall.clone(),
+        rise_transition: rise,
+        fall_transition: fall,
+    }
+}
+
+#[test]
+fn max_capacitance_interpolates_a_crossing() {
+    let crossing = rows(&[(4, [0.5, 1.0, 2.0, 3.0, 4.0])]);
+    let cap = max_capacitance(&[transitions(crossing, rows(&[]))], LIMIT);
+    assert!(close(cap, 0.04 + (LIMIT - 2.0) / (3.0 - 2.0) * 0.08, 1e-12), "{cap}");
+}
+
+#[test]
+fn max_capacitance_is_the_largest_load_under_the_limit() {
+    let under = rows(&[(4, [0.5, 1.0, 2.0, 2.4, LIMIT - 1e-4])]);
+    assert_eq!(max_capacitance(&[transitions(rows(&[]), under)], LIMIT), 0.3);
+
+    let past = rows(&[(4, [0.5, 1.0, 2.0, 2.4, LIMIT + 1e-4])]);
+    let cap = max_capacitance(&[transitions(rows(&[]), past)], LIMIT);
+    assert!(cap < 0.3 && cap > 0.299, "{cap}");
+}
+
+#[test]
+fn max_capacitance_takes_the_smallest_of_tables_and_rows() {
+    // 0.080592 pF from a rise row; 0.025222 pF from the second row of a fall table
+    let late = transitions(rows(&[(4, [0.5, 1.0, 2.0, 3.0, 4.0])]), rows(&[]));
+    let early = transitions(
+        rows(&[]),
+        rows(&[(1, [1.0, 2.0, 3.0, 4.0, 5.0]), (4, [0.5, 1.0, 2.0, 3.0, 4.0])]),
+    );
+    let expected = 0.01 + (LIMIT - 2.0) / (3.0 - 2.0) * 0.03;
+    for timings in [[late.clone(), early.clone()], [early.clone(), late.clone()]] {
+        let cap = max_capacitance(&timings, LIMIT);
+        assert!(close(cap, expected, 1e-12), "{cap}");
+    }
+    let swapped = transitions(
+        rows(&[]),
+        rows(&[(1, [0.5, 1.0, 2.0, 3.0, 4.0]), (4, [1.0, 2.0, 3.0, 4.0, 5.0])]),
+    );
+    assert!(close(max_capacitance(&[swapped], LIMIT), expected, 1e-12));
+}
+
+// PLANNED RUNS
+
+#[test]
+fn planned_runs_per_corner() {
+    let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
+    for (cell, runs) in [
+        ("inv_x1", 6),
+        ("mux4_base_x2", 37),
+        ("cfglat_base", 32),
+        ("mux4_sleepystack_x2", 62),
+        ("tap", 0),
+        ("fill", 0),
+    ] {
+        assert_eq!(
+            planned_runs(&cells::spec(cell).unwrap(), &config).unwrap(),
+            runs,
+            "{cell}"
+        );
+    }
+}
+
+// VERILOG VIEWS
+
+/// A 5x5 table whose entry (i, j) is base + i + j / 10.
+fn numbered(base: f64) -> Table {
+    grid_table(
+        (0..5)
+            .map(|i| (0..5).map(|j| base + i as f64 + j as f64 / 10.0).collect())
+            .collect(),
+    )
+}
+
+fn arc(related: &str, when: Option<&str>, base: f64) -> Timing {
+    Timing {
+        related_pin: related.into(),
+        when: when.map(String::from),
+        sense: Sense::Positive,
+        kind: TimingType::Combinational,
+        cell_rise: numbered(base),
+        cell_fall: numbered(base + 100.0),
+        rise_transition: numbered(0.0),
+        fall_transition: numbered(0.0),
+    }
+}
+
+fn constraint_table(values: [[f64; 3]; 3]) -> Table {
+    Table {
+        template: "constraint_3x3".into(),
+        index_1: arcs::constraint_slews(),
+        index_2: arcs::constraint_slews(),
+        values: values.iter().map(|r| r.to_vec()).collect(),
+    }
+}
+
+fn constraint(kind: TimingType, rise: [[f64; 3]; 3], fall: [[f64; 3]; 3]) -> Constraint {
+    Constraint {
+        related_pin: "EN".into(),
+        kind,
+        rise: constraint_table(rise),
+        fall: constraint_table(fall),
+    }
+}
+
+fn cell(timing: Vec<Timing>, constraints: Vec<Constraint>) -> Cell {
+    Cell {
+        name: "m".into(),
+        area: 1.0,
+        leakage: Vec::new(),
+        inputs: vec![InputPin {
+            name: "D".into(),
+            rise_capacitance: 0.001,
+            fall_capacitance: 0.001,
+            max_transition: LIMIT,
+            clock: false,
+            constraints,
+        }],
+        outputs: vec![OutputPin {
+            name: "X".into(),
+            function: "A0".into(),
+            max_capacitance: 0.3,
+            timing,
+            power: Vec::new(),
+        }],
+        latch: None,
+        notes: Vec::new(),
+    }
+}
+
+#[test]
+fn a_delay_specparam_takes_the_awake_arc() {
+    let (i, j) = verilog::DELAY_ENTRY;
+    let awake = arc("A0", Some("!SLEEP & SLEEP_B"), 10.0);
+    let asleep = arc("A0", Some("SLEEP & !SLEEP_B"), 50.0);
+    for timing in [vec![asleep.clone(), awake.clone()], vec![awake.clone(), asleep.clone()]] {
+        let c = cell(timing, Vec::new());
+        assert_eq!(verilog::value(&c, "tpd_a0_x_rise").unwrap(), awake.cell_rise.at(i, j));
+        assert_eq!(verilog::value(&c, "tpd_a0_x_fall").unwrap(), awake.cell_fall.at(i, j));
+    }
+    let plain = cell(vec![arc("A0", None, 20.0)], Vec::new());
+    assert_eq!(
+        verilog::value(&plain, "tpd_a0_x_rise").unwrap(),
+        20.0 + i as f64 + j as f64 / 10.0
+    );
+}
+
+#[test]
+fn setup_and_hold_take_the_largest_entry_of_both_tables() {
+    let small = [[0.1, 0.2, 0.1], [0.05, 0.1, 0.0], [0.1, 0.1, 0.1]];
+    let large = [[0.1, 0.2, 0.1], [0.05, 0.31, 0.0], [0.1, 0.1, 0.1]];
+    let negative = [[-0.2, -0.1, -0.3], [-0.05, -0.2, -0.1], [-0.4, -0.1, -0.2]];
+    let c = cell(
+        Vec::new(),
+        vec![
+            constraint(TimingType::SetupFalling, small, large),
+            constraint(TimingType::HoldFalling, negative, small),
+        ],
+    );
+    assert_eq!(verilog::value(&c, "tsetup_d_en").unwrap(), 0.31);
+    assert_eq!(verilog::value(&c, "thold_d_en").unwrap(), 0.2);
+
+    let c = cell(
+        Vec::new(),
+        vec![
+            constraint(TimingType::SetupFalling, large, small),
+            constraint(TimingType::HoldFalling, small, negative),
+        ],
+    );
+    assert_eq!(verilog::value(&c, "tsetup_d_en").unwrap(), 0.31);
+    assert_eq!(verilog::value(&c, "thold_d_en").unwrap(), 0.2);
+    assert_eq!(
+        verilog::value(
+            &cell(
+                Vec::new(),
+                vec![constraint(TimingType::HoldFalling, negative, negative)]
+            ),
+            "thold_d_en"
+        )
+        .unwrap(),
+        -0.05
+    );
+}
+
+#[test]
+fn an_unknown_specparam_or_a_missing_arc_fails() {
+    let c = cell(
+        vec![
+            arc("A0", Some("!SLEEP & SLEEP_B"), 10.0),
+            arc("A1", Some("SLEEP & !SLEEP_B"), 10.0),
+        ],
+        Vec::new(),
+    );
+    for name in ["tpd_a0_x", "tpd_a0_x_up", "tfoo_a0_x_rise", "tsetup_d", "speed"] {
+        assert!(verilog::value(&c, name).is_err(), "{name}");
+    }
+    for name in [
+        "tpd_a2_x_rise",
+        "tpd_a0_y_rise",
+        "tpd_a1_x_fall",
+        "tsetup_d_en",
+        "thold_d_en",
+    ] {
+        let error = verilog::value(&c, name).unwrap_err();
+        assert!(error.contains(name), "{error}");
+    }
+}
+
+#[test]
+fn view_fills_every_specparam_and_nothing_else() {
+    let model = "\
+// A small model
+`timescale 1ns / 1ps
+module m (A0, D, EN, X);
+  specify
+    specparam tpd_a0_x_rise = 0.0;
+      specparam tpd_a0_x_fall = 1.5;
+    specparam tsetup_d_en = 0.0;
+    (A0 => X) = (tpd_a0_x_rise, tpd_a0_x_fall);
+    $setup(D, negedge EN, tsetup_d_en);
+  endspecify
+endmodule
+";
+    let setup = [[0.1, 0.2, 0.1], [0.05, 0.31, 0.0], [0.1, 0.1, 0.1]];
+    let c = cell(
+        vec![arc("A0", None, 10.0)],
+        vec![constraint(TimingType::SetupFalling, setup, setup)],
+    );
+    let view = verilog::view(model, &c, "cells/m/m.v").unwrap();
+    let lines: Vec<&str> = view.lines().collect();
+    assert!(
+        lines[0].starts_with("// Generated by usher characterise from cells/m/m.v"),
+        "{}",
+        lines[0]
+    );
+    assert_eq!(lines.len(), model.lines().count() + 1);
+    for (old, new) in model.lines().zip(&lines[1..]) {
+        if !old.contains("specparam") {
+            assert_eq!(old, *new);
+        }
+    }
+    assert_eq!(lines[5], "    specparam tpd_a0_x_rise = 11.1000;");
+    assert_eq!(lines[6], "      specparam tpd_a0_x_fall = 111.1000;");
+    assert_eq!(lines[7], "    specparam tsetup_d_en = 0.3100;");
+
+    let unknown = model.replace("tsetup_d_en = 0.0", "tsetup_d_clk = 0.0");
+    assert!(verilog::view(&unknown, &c, "cells/m/m.v").is_err());
+}
+
+#[test]
+fn view_fills_a_specparam_line_of_two_names() {
+    let model = "  specify\n    specparam tpd_a0_x_rise = 0.0, tpd_a0_x_fall = 0.0;\n  endspecify\n";
+    let c = cell(vec![arc("A0", None, 10.0)], Vec::new());
+    let filled = verilog::view(model, &c, "cells/m/m.v");
+    let view = filled.as_deref().unwrap_or("");
+    assert!(
+        view.contains("tpd_a0_x_rise = 11.1000, tpd_a0_x_fall = 111.1000;"),
+        "{filled:?}"
+    );
+}
+
+// CONFIGURATION
+
+#[test]
+fn config_reads_the_corners_through_the_include() {
+    let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
+    let corner = |name: &str, process: &str, vdd: f64, temp: f64| Corner {
+        name: name.into(),
+        process: process.into(),
+        vdd,
+        temp,
+    };
+    assert_eq!(
+        config.corners,
+        [
+            corner("typ_1p20V_25C", "tt", 1.2, 25.0),
+            corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+        ]
+    );
+    assert_eq!(
+        config.legal("mux4_sleepystack_x2"),
+        Some(&Expr::parse("SLEEP ^ SLEEP_B").unwrap())
+    );
+    assert_eq!(config.legal("mux4_base_x2"), None);
+}
+
+#[test]
+fn config_refuses_a_bad_file() {
+    for (file, word) in [
+        ("no_corner.toml", "no corner"),
+        ("garbled.toml", "does not parse"),
+        ("missing_include.toml", "usher.limits.toml"),
+        ("absent.toml", "cannot read"),
+    ] {
+        let path = cases().join("config").join(file);
+        let error = Config::load(&path).unwrap_err();
+        assert!(error.contains(word), "{file}: {error}");
+    }
+}
+
+#[test]
+fn config_refuses_a_corner_given_in_part() {
+    let path = cases().join("config/partial_corner.toml");
+    let loaded = Config::load(&path).map(|c| c.corners.len());
+    assert!(loaded.is_err(), "read as {loaded:?}");
+}
+
+// COMMAND LINE
+
+const STALE: &str = "build/lib/usher_typ_1p20V_25C.lib";
+const STALE_VIEW: &str = "build/verilog/inv_x1.v";
+
+fn copy_tree(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap().flatten() {
+        let path = entry.path();
+        let target = to.join(entry.file_name());
+        if path.is_dir() {
+            copy_tree(&path, &target);
+        } else {
+            std::fs::copy(&path, &target).unwrap();
+        }
+    }
+}
+
+/// A project folder with the configuration, the rules, the cells, a stale typical Liberty and
+/// Verilog view and, if `netlist`, the extracted inv_x1.
+fn project_copy(name: &str, netlist: bool) -> PathBuf {
+    let dir = scratch(name);
+    for file in ["signoff/usher.toml", "signoff/usher.limits.toml", "tech/rules.toml"] {
+        std::fs::create_dir_all(dir.join(file).parent().unwrap()).unwrap();
+        std::fs::copy(project().join(file), dir.join(file)).unwrap();
+    }
+    copy_tree(&project().join("cells"), &dir.join("cells"));
+    if netlist {
+        std::fs::create_dir_all(dir.join("build/extracted")).unwrap();
+        std::fs::copy(
+            project().join("build/extracted/inv_x1.spice"),
+            dir.join("build/extracted/inv_x1.spice"),
+        )
+        .unwrap();
+    }
+    std::fs::create_dir_all(dir.join("build/lib")).unwrap();
+    std::fs::write(dir.join(STALE), "library (stale) {}\n").unwrap();
+    std::fs::create_dir_all(dir.join("build/verilog")).unwrap();
+    std::fs::write(dir.join(STALE_VIEW), "// stale\n").unwrap();
+    dir
+}
+
+/// Characterises inv_x1 in `dir`, with a copy of a fake ngspice from the cases if one is named.
+fn characterise(dir: &Path, fake: Option<&str>) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_usher"));
+    command.args(["characterise", "inv_x1", "--jobs", "2"]).current_dir(dir);
+    if let Some(script) = fake {
+        let copy = dir.join(script);
+        std::fs::copy(cases().join(script), &copy).unwrap();
+        std::fs::set_permissions(&copy, std::fs::Permissions::from_mode(0o755)).unwrap();
+        command.arg("--ngspice").arg(&copy);
+    }
+    command.output().expect("usher runs")
+}
+
+fn refused(dir: &Path, output: &Output, words: &[&str]) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "characterise must fail: {stderr}");
+    for word in words {
+        assert!(stderr.contains(word), "'{word}' missing from: {stderr}");
+    }
+    let libraries: Vec<PathBuf> = files_in(&dir.join("build/lib"))
+        .into_iter()
+        .filter(|f| f.extension().is_some_and(|e| e == "lib"))
+        .collect();
+    assert!(libraries.is_empty(), "left {libraries:?}");
+    assert!(!dir.join(STALE_VIEW).exists(), "left {STALE_VIEW}");
+}
+
+#[test]
+fn characterise_without_a_netlist_fails() {
+    let dir = project_copy("no-netlist", false);
+    let output = characterise(&dir, None);
+    refused(&dir, &output, &["inv_x1", "build/extracted/inv_x1.spice"]);
+}
+
+#[test]
+fn characterise_fails_when_ngspice_fails() {
+    let dir = project_copy("ngspice-error", true);
+    let output = characterise(&dir, Some("ngspice_error.sh"));
+    refused(
+        &dir,
+        &output,
+        &[
+            "inv_x1 at typ_1p20V_25C, A-Y.sweep",
+            "inv_x1 at slow_1p08V_125C, A-Y.sweep",
+            "status 1",
+            "Error: the fake simulator refuses every deck",
+        ],
+    );
+}
+
+#[test]
+fn characterise_fails_on_a_garbled_waveform() {
+    let dir = project_copy("ngspice-garbled", true);
+    let output = characterise(&dir, Some("ngspice_garbled.sh"));
+    refused(
+        &dir,
+        &output,
+        &["inv_x1 at typ_1p20V_25C, A-Y.sweep0, transient 0", "does not parse"],
+    );
+}
+
+#[test]
+fn characterise_fails_when_the_output_never_moves() {
+    let dir = project_copy("ngspice-flat", true);
+    let output = characterise(&dir, Some("ngspice_flat.sh"));
+    refused(
+        &dir,
+        &output,
+        &[
+            "inv_x1 at typ_1p20V_25C, arc A-Y, sweep at slew 0.0186 ns, load 0.001 pF, side state",
+            "never falls through 50 %",
+        ],
+    );
+}
+
+// A SECOND SIMULATION
+
+/// The text of one pin group of a Liberty cell, up to the next pin.
+fn pin_group<'a>(liberty: &'a str, pin: &str) -> &'a str {
+    let start = liberty
+        .find(&format!("pin ({pin})"))
+        .unwrap_or_else(|| panic!("no pin {pin}"));
+    let rest = &liberty[start + 1..];
+    &liberty[start..start + 1 + rest.find("pin (").unwrap_or(rest.len())]
+}
+
+fn attribute(group: &str, name: &str) -> f64 {
+    let at = group.find(&format!("{name} :")).unwrap_or_else(|| panic!("no {name}"));
+    let value = group[at + name.len() + 2..].split(';').next().unwrap();
+    value.trim().parse().unwrap_or_else(|_| panic!("{name} is {value}"))
+}
+
+/// The values of the first table of a group, by rows.
+fn table_values(group: &str, name: &str) -> Vec<Vec<f64>> {
+    let at = group
+        .find(&format!("{name} ("))
+        .unwrap_or_else(|| panic!("no table {name}"));
+    let body = &group[at..];
+    let values = &body[body.find("values").unwrap()..];
+    values[..values.find(");").unwrap()]
+        .split('"')
+        .skip(1)
+        .step_by(2)
+        .map(|row| row.split(',').map(|v| v.trim().parse().unwrap()).collect())
+        .collect()
+}
+
+/// The output's 20-80 % transition (rising, falling) in ns when inv_x1 at the typical corner drives
+/// `load` pF from a straight ramp of `slew` ns.
+fn inverter_transitions(load: f64, slew: f64) -> (f64, f64) {
+    let dir = scratch("second-simulation");
+    let kit = pdk_root().join("ihp-sg13g2");
+    let models = kit.join("libs.tech/ngspice/models");
+    let ramp = slew / 0.6;
+    let deck = format!(
+        "* inv_x1 into {load} pF
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.temp 25
+.include {netlist}
+xdut a y vdd vss inv_x1
+vvdd vdd 0 1.2
+vvss vss 0 0
+va a 0 pwl(0 0 1n 0 {rise_end}n 1.2 20n 1.2 {fall_end}n 0)
+cload y 0 {load}p
+.option klu method=gear reltol=1e-3
+.control
+tran 5p 40n 0 20p
+meas tran fall_upper when v(y)=0.96 fall=1
+meas tran fall_lower when v(y)=0.24 fall=1
+meas tran rise_lower when v(y)=0.24 rise=1
+meas tran rise_upper when v(y)=0.96 rise=1
+echo transition fall $&fall_upper $&fall_lower
+echo transition rise $&rise_lower $&rise_upper
+quit
+.endc
+.end
+",
+        models = models.display(),
+        netlist = project().join("build/extracted/inv_x1.spice").display(),
+        rise_end = 1.0 + ramp,
+        fall_end = 20.0 + ramp,
+    );
+    std::fs::write(dir.join("deck.sp"), deck).unwrap();
+    let spiceinit = std::fs::read_to_string(kit.join("libs.tech/ngspice/.spiceinit")).unwrap();
+    std::fs::write(dir.join(".spiceinit"), format!("{spiceinit}\nset num_threads=1\n")).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(&dir)
+        .env("PDK", "ihp-sg13g2")
+        .output()
+        .expect("ngspice runs");
+    let log = String::from_utf8_lossy(&output.stdout);
+    assert!(
+        output.status.success(),
+        "ngspice failed: {log}{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    let span = |edge: &str| {
+        let line = log
+            .lines()
+            .find(|l| l.starts_with(&format!("transition {edge} ")))
+            .unwrap_or_else(|| panic!("no {edge} transition in: {log}"));
+        let times: Vec<f64> = line
+            .split_whitespace()
+            .skip(2)
+            .map(|v| v.parse().unwrap_or_else(|_| panic!("{line}")))
+            .collect();
+        assert_eq!(times.len(), 2, "{line}");
+        (times[1] - times[0]) * 1e9
+    };
+    (span("rise"), span("fall"))
+}
+
+/// A row of a table at `load`, interpolated between the loads either side.
+fn along(row: &[f64], loads: &[f64], load: f64) -> f64 {
+    let j = loads.iter().position(|l| *l >= load).unwrap().max(1);
+    row[j - 1] + (load - loads[j - 1]) / (loads[j] - loads[j - 1]) * (row[j] - row[j - 1])
+}
+
+/// The typical Liberty of inv_x1, characterised with the real ngspice in a folder of its own.
+fn typical_liberty(name: &str) -> String {
+    let dir = project_copy(name, true);
+    let output = characterise(&dir, None);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    std::fs::read_to_string(dir.join(STALE)).unwrap()
+}
+
+#[test]
+fn max_capacitance_holds_in_a_simulation_of_its_own() {
+    let liberty = typical_liberty("max-capacitance");
+    let cap = attribute(pin_group(&liberty, "Y"), "max_capacitance");
+    assert!(
+        cap > 0.0 && cap <= *arcs::awake_grid().loads.last().unwrap(),
+        "max_capacitance {cap}"
+    );
+    let (rise, fall) = inverter_transitions(cap, LIMIT);
+    assert!(
+        rise <= LIMIT * 1.02 && fall <= LIMIT * 1.02,
+        "at {cap} pF: rise {rise} ns, fall {fall} ns"
+    );
+}
+
+#[test]
+fn the_largest_transition_entry_agrees_with_a_simulation_of_its_own() {
+    let liberty = typical_liberty("largest-transition");
+    let y = pin_group(&liberty, "Y");
+    let cap = attribute(y, "max_capacitance");
+    let loads = arcs::awake_grid().loads;
+    let load = (2.0 * cap).min(*loads.last().unwrap());
+    let (rise, fall) = inverter_transitions(load, LIMIT);
+    for (name, simulated) in [("rise_transition", rise), ("fall_transition", fall)] {
+        let table = table_values(y, name);
+        let listed = along(table.last().unwrap(), &loads, load);
+        assert!(
+            close(listed, simulated, 0.05 * simulated),
+            "{name} at {load} pF: the Liberty gives {listed} ns, the simulation {simulated} ns"
+        );
+    }
+}

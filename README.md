@@ -4,11 +4,11 @@ usher is a small standard-cell library for IHP SG13G2 that asks which leakage to
 
 ## Building
 
-The library needs Rust 1.95 (cargo), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), OpenROAD (`openroad`), `tclsh`, a Python with the `klayout` module in `$PYTHON_EXE`, and the sign-off command `signoff`, which the project needs for extraction and sign-off. On a fresh machine:
+The library needs Rust 1.95 (cargo), GNU make (4.3 or later), the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, OpenROAD (`openroad`), `tclsh`, a Python with the `klayout` module in `$PYTHON_EXE`, and the sign-off command `signoff`, which the project needs for extraction and sign-off. On a fresh machine:
 
 ```
-make          # the library (build/gds/CELL.gds, build/lef/CELL.lef, the site's LEF) and the routed tile (build/tile/)
-make check    # builds, runs cargo test, extracts every cell and runs signoff
+make          # the library (GDS, LEF, extracted netlists, Liberty, Verilog views) and the routed tile (build/tile/)
+make check    # builds, extracts and characterises every cell, runs cargo test and runs signoff
 ```
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
@@ -23,8 +23,11 @@ make check    # builds, runs cargo test, extracts every cell and runs signoff
 |---|---|
 | tech/rules.toml | the template's numbers and the kit rule behind every spacing, width and enclosure |
 | src/ | rules module, geometry core, GDS and LEF writers, the row-cell compiler (compile/), cells |
+| src/characterise/ | the characteriser: decks, runs, measurements, tables, Liberty and Verilog views |
 | cells/CELL/ | hand-written CDL schematic and Verilog model |
 | lef/ | committed LEF, compared with the rebuilt one by signoff |
+| lib/ | committed Liberty of both corners, compared with the rebuilt one by signoff |
+| verilog/ | committed Verilog views with their specify delays, compared with the rebuilt ones by signoff |
 | tile/ | tile netlists, the OpenROAD flow (flow.tcl, rules.tcl) and the GDS stream (stream.py) |
 | signoff/ | usher.toml, the locked usher.limits.toml and the pending list |
 | tools/ | bbox_area.py (KLayout) and the step timer |
@@ -58,6 +61,71 @@ mux4_sleepystack_x2 is the same reference multiplexer in the sleepy-stack topolo
 | X | output | |
 
 Each sleep pin is a Metal2 bar one site plus a via end at each side long, well inside both cell edges, so a router can reach it from any Metal2 track that crosses it. The signoff configuration declares `legal = "SLEEP ^ SLEEP_B"` for this cell, so that only complementary sleep inputs are simulated.
+
+## Timing and power views
+
+`make lib` runs `usher characterise`, which simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice, with Magic's resistances and capacitances) in ngspice with the kit's device models. It reads the corners (name, process, supply and temperature) from the locked limits that signoff/usher.toml includes, and each cell's `legal` from signoff/usher.toml. It writes build/lib/usher_typ_1p20V_25C.lib and build/lib/usher_slow_1p08V_125C.lib with every cell of the library, and build/verilog/CELL.v. Tap and fill carry their area and supply pins only and take no run. A failed ngspice run, a measure that finds no crossing, an output that has not settled at the end of its window, or a line of output that does not parse stops the command with a message that names the cell, corner, run and point, and it leaves no Liberty file or Verilog view of those cells behind.
+
+### Tables
+
+Delays are taken at 50 % of the supply and slews from 20 % to 80 %. Every input edge is a straight ramp whose 20-80 % time is the table's slew.
+
+| table | input slew (ns) | load (pF) |
+|---|---|---|
+| delay, slew and energy, awake | 0.0186, 0.08, 0.3, 1, 2.5074 | 0.001, 0.01, 0.04, 0.12, 0.3 |
+| delay, slew and energy, mux4_sleepystack_x2 asleep | 0.0186, 0.3, 2.5074 | 0.001, 0.04, 0.3 |
+| setup and hold | D: 0.0186, 0.3, 2.5074 | EN: 0.0186, 0.3, 2.5074 |
+
+The ranges are the kit's own, so timing never extrapolates where the kit's tables would not. The 10 fF load is about three inv_x1 inputs (C_inv is 3.20 fF at typ and 3.08 fF at slow).
+
+Every output has one timing group for each input that moves it. In mux4_sleepystack_x2 each input has two, one with `when : "!SLEEP & SLEEP_B"` and one with `when : "SLEEP & !SLEEP_B"`, so that no illegal sleep-pin pair enters a table. The SLEEP pins themselves have no arc. A table must be that of the slowest side state, and the slowest state can change across the table, so each arc is characterised in two steps:
+
+- Every side state that the `when` and the configuration's `legal` allow, and in which the input moves the output, is simulated at the table centre (300 ps, 40 fF) and at the two extreme-slew corners (18.6 ps at the largest load and 2.5074 ns at the smallest).
+- Every state that is the slowest, or within 2 % of the slowest, for either output edge at any of those points is then simulated at every other point. Each entry of the delay tables takes the slowest of these states at that point, for each output edge on its own, and the slew and energy tables take that same state.
+
+Each transient moves the input up and then down, so one run gives both output edges. The input's first edge comes 0.1 ns after the start. Each edge has a window after it that is long enough for the output to settle within 2 % of its rail. The screening windows are 1 ns plus 80 ns for every pF of load plus one and a half input ramps. The later windows are four times the delay and slew estimated for that point from the screening plus 0.3 ns. An arc with a single side state keeps the screening windows throughout.
+
+cfglat_base has a D to Q arc (EN high), an EN to Q arc (`rising_edge`), a `latch` group, and setup and hold of D against the falling edge of EN for both D edges:
+
+- Setup is the smallest time from D's mid-point to EN's at which Q follows D at most 1 % later than it does with D far ahead of EN, ends on the new value and does not come back.
+- Hold is the smallest time from EN's mid-point to D's at which Q leaves its rail by no more than 5 % of the supply.
+- Each is found by a bracket that starts a full ramp of both pins and more on either side, and narrows over five rounds of seven trials. Each entry is the bracket's passing end, so it is never under the boundary. The output load is 1 fF.
+
+### Power and capacitance
+
+- Leakage is the static power from every source (VDD and every input, the sleep pins included) at the DC operating point, for every input state that `legal` allows. `cell_leakage_power` is the mean of the states. For cfglat_base the six states (EN high with each D, and EN low with each D and each stored value) are first written by a transient. The operating point is then seeded with `.nodeset` on the storage node DB from the written value, and the run fails if Q or DB is more than 10 % off its rail after the write or at the operating point.
+- Input capacitance is the charge through the pin's source over each of its edges at the table centre, divided by the supply, averaged over the side states, for the rising and falling edge apart. SLEEP and SLEEP_B switch together, so their capacitance comes from moving the pair in four states of the other inputs.
+- Internal energy is the energy from VDD over the window of each output edge, less the static power over that window and, on a rising output, the load's C V^2.
+- `max_capacitance` is the largest load at which no transition table exceeds the inputs' `max_transition` of 2.5074 ns.
+
+### Runs
+
+Each run is one ngspice process with one thread in a folder of its own (build/characterise/CORNER/CELL/RUN/, with the deck, its log, its waveforms and its processor time). One deck holds every transient of a run, each set up with `alter`, so the models load once a run. The runs are spread over every core (`--jobs N` sets the count).
+
+| cell | runs each corner |
+|---|---|
+| inv_x1 | 6 |
+| mux4_base_x2 | 37 |
+| cfglat_base | 32 |
+| mux4_sleepystack_x2 | 62 |
+| tap, fill | 0 |
+
+An arc with one side state takes one run for each row of input slew. An arc with more takes one screening run first. A cell's leakage takes one run (two for the latch, whose states are written first), the sleep pins one, and each of the latch's four constraint searches one a round. The command prints the runs and the processor time of every cell and corner, and a cargo test holds the counts.
+
+The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. At ngspice's own trtol of 7, an output edge inside a slow input ramp was sampled so sparsely that its slew read up to 17 % long.
+
+### Liberty and Verilog
+
+The Liberty is written with the liberty-db crate. It writes `when` and `function` with `*` and `+` for and and or. The first line of each file says it is generated and from what.
+
+verilog/CELL.v is cells/CELL/CELL.v with every specparam filled from the typical Liberty, behind a first line that says so:
+
+| specparam | Liberty entry |
+|---|---|
+| tpd_PIN_OUT_rise, tpd_PIN_OUT_fall | cell_rise or cell_fall of the PIN to OUT arc at 80 ps and 10 fF (second index of each), awake for mux4_sleepystack_x2 |
+| tsetup_d_en, thold_d_en | the largest entry of the setup_falling or hold_falling tables of D, both D edges |
+
+lib/ and verilog/ hold committed copies that signoff compares with the rebuilt ones (check rebuilt).
 
 ## How row cells are drawn
 
