@@ -1002,7 +1002,7 @@ fn characterise_fails_when_the_output_never_moves() {
         &dir,
         &output,
         &[
-            "inv_x1 at typ_1p20V_25C, arc A-Y, sweep at slew 0.0186 ns, load 0.001 pF, side state",
+            "inv_x1 at typ_1p20V_25C, arc A-Y, sweep0 at slew 0.0186 ns, load 0.001 pF, side state",
             "never falls through 50 %",
         ],
     );

@@ -133,9 +133,7 @@ impl Bench {
             let _ = writeln!(o, "wrdata {prefix}.{n}.txt {vectors}");
             let _ = writeln!(o, "destroy all");
         }
-        let _ = writeln!(o, "quit");
-        let _ = writeln!(o, ".endc");
-        let _ = writeln!(o, ".end");
+        o.push_str("quit\n.endc\n.end\n");
         Ok(o)
     }
 
@@ -152,11 +150,7 @@ impl Bench {
         sources.extend(self.spec.inputs().iter().map(|p| source(p)));
         for (n, row) in rows.iter().enumerate() {
             for pin in self.spec.inputs() {
-                let v = row
-                    .iter()
-                    .find(|(p, _)| p == pin)
-                    .map(|(_, v)| *v)
-                    .ok_or_else(|| format!("no level for input {pin} in operating point {n}"))?;
+                let v = level_in(row, pin, n)?;
                 let _ = writeln!(o, "alter {} dc = {}", source(pin), num(v));
             }
             let _ = writeln!(o, "op");
@@ -165,9 +159,7 @@ impl Bench {
             }
             let _ = writeln!(o, "destroy all");
         }
-        let _ = writeln!(o, "quit");
-        let _ = writeln!(o, ".endc");
-        let _ = writeln!(o, ".end");
+        o.push_str("quit\n.endc\n.end\n");
         Ok(o)
     }
 
@@ -199,11 +191,7 @@ impl Bench {
             let _ = writeln!(o, ".subckt state{n}");
             o.push_str(&body);
             for pin in self.spec.inputs() {
-                let v = row
-                    .iter()
-                    .find(|(p, _)| p == pin)
-                    .map(|(_, v)| *v)
-                    .ok_or_else(|| format!("no level for input {pin} in operating point {n}"))?;
+                let v = level_in(row, pin, n)?;
                 let _ = writeln!(o, "{} {} 0 {}", source(pin), node(pin), num(v));
             }
             let _ = writeln!(o, ".ends");
@@ -224,11 +212,16 @@ impl Bench {
         let _ = writeln!(o, ".control");
         let _ = writeln!(o, "op");
         o.push_str(&lets);
-        let _ = writeln!(o, "quit");
-        let _ = writeln!(o, ".endc");
-        let _ = writeln!(o, ".end");
+        o.push_str("quit\n.endc\n.end\n");
         Ok(o)
     }
+}
+
+fn level_in(row: &[(String, f64)], pin: &str, n: usize) -> Result<f64, String> {
+    row.iter()
+        .find(|(p, _)| p == pin)
+        .map(|(_, v)| *v)
+        .ok_or_else(|| format!("no level for input {pin} in operating point {n}"))
 }
 
 pub fn pwl_text(points: &[(f64, f64)], sep: &str) -> String {

@@ -95,6 +95,19 @@ fn close(pwl: &mut Pwl) {
     pwl.push((1e-3, now));
 }
 
+/// Every input's waveform: EN's to the enable, D's to every other input.
+fn latch_waves(spec: &CellSpec, p: &LatchPins, mut en: Pwl, mut d: Pwl) -> Vec<(String, Pwl)> {
+    close(&mut en);
+    close(&mut d);
+    spec.inputs()
+        .iter()
+        .map(|pin| {
+            let w = if *pin == p.enable { en.clone() } else { d.clone() };
+            (pin.to_string(), w)
+        })
+        .collect()
+}
+
 /// A transient that writes a leakage state: the latch opens with D at the value to store, closes,
 /// and then D moves to the state's own value; the run ends a long window later.
 pub fn write_state(spec: &CellSpec, p: &LatchPins, state: &LeakageState, vdd: f64) -> Transient {
@@ -106,18 +119,9 @@ pub fn write_state(spec: &CellSpec, p: &LatchPins, state: &LeakageState, vdd: f6
         edge(&mut en, LEAD, ramp, 0.0);
         edge(&mut d, LEAD + ramp + window, ramp, level(state.data, vdd));
     }
-    close(&mut en);
-    close(&mut d);
     let (step, max_step) = steps(ramp, window);
     Transient {
-        waves: spec
-            .inputs()
-            .iter()
-            .map(|pin| {
-                let w = if *pin == p.enable { en.clone() } else { d.clone() };
-                (pin.to_string(), w)
-            })
-            .collect(),
+        waves: latch_waves(spec, p, en, d),
         load: 1e-15,
         step,
         stop: LEAD + 2.0 * (ramp + window) + window,
@@ -208,8 +212,6 @@ pub fn trial(
     edge(&mut d, data_at - rd / 2.0, rd, level(new, vdd));
     edge(&mut en, enable_at - re / 2.0, re, 0.0);
     let stop = data_at.max(enable_at) + rd.max(re) + window;
-    close(&mut en);
-    close(&mut d);
     let (step, max_step) = steps(rd.min(re), window);
     Trial {
         check,
@@ -220,14 +222,7 @@ pub fn trial(
         data_at,
         enable_at,
         transient: Transient {
-            waves: spec
-                .inputs()
-                .iter()
-                .map(|pin| {
-                    let w = if *pin == p.enable { en.clone() } else { d.clone() };
-                    (pin.to_string(), w)
-                })
-                .collect(),
+            waves: latch_waves(spec, p, en, d),
             load: CONSTRAINT_LOAD,
             step,
             stop,

@@ -14,7 +14,7 @@ use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use std::time::Duration;
 
-use arcs::{Arc, Drive, EdgeResult, Mode, Sample};
+use arcs::{Arc, EdgeResult, Sample};
 use cells::{Behaviour, CellSpec};
 use config::{Config, Corner};
 use deck::Bench;
@@ -152,22 +152,58 @@ fn table(template: &str, grid: &arcs::Grid, f: impl Fn(usize, usize) -> f64) -> 
     }
 }
 
-fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResult, String> {
+/// A sample key: side state, slew index and load index.
+type Key = (usize, usize, usize);
+
+/// Simulates an arc at the given keys in one run and measures each transient.
+fn simulate_arc(
+    runner: &Runner,
+    bench: &Bench,
+    arc: &Arc,
+    what: &str,
+    keys: &[Key],
+    windows: &BTreeMap<(usize, usize), f64>,
+) -> Result<Vec<(Key, Sample)>, String> {
     let spec = &bench.spec;
     let vdd = bench.corner.vdd;
     let grid = &arc.grid;
-    let label = arc.label();
-    let at = |what: &str, i: usize, j: usize, s: usize| {
-        format!(
-            "{} at {}, arc {label}, {what} at slew {} ns, load {} pF, side state {}",
-            spec.name,
-            bench.corner.name,
+    let mut stims = Vec::new();
+    for &(s, i, j) in keys {
+        stims.push(arcs::stimulus(
+            spec,
+            arc,
+            &arc.states[s],
             grid.slews[i],
             grid.loads[j],
-            arcs::describe_state(&arc.states[s], spec)
-        )
-    };
-    let mut samples: BTreeMap<(usize, usize, usize), Sample> = BTreeMap::new();
+            windows[&(i, j)],
+            vdd,
+        )?);
+    }
+    let transients: Vec<_> = stims.iter().map(|s| s.transient.clone()).collect();
+    let waves = runner.transients(bench, &format!("{}.{what}", arc.label()), &transients, &[])?;
+    let mut out = Vec::new();
+    for ((&(s, i, j), stim), w) in keys.iter().zip(&stims).zip(&waves) {
+        let sample = arcs::measure(spec, arc, stim, w, vdd, KIT_THRESHOLDS).map_err(|e| {
+            format!(
+                "{} at {}, arc {}, {what} at slew {} ns, load {} pF, side state {}: {e}",
+                spec.name,
+                bench.corner.name,
+                arc.label(),
+                grid.slews[i],
+                grid.loads[j],
+                arcs::describe_state(&arc.states[s], spec)
+            )
+        })?;
+        out.push(((s, i, j), sample));
+    }
+    Ok(out)
+}
+
+fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResult, String> {
+    let spec = &bench.spec;
+    let grid = &arc.grid;
+    let label = arc.label();
+    let mut samples: BTreeMap<Key, Sample> = BTreeMap::new();
 
     // SCREENING
     let screen = grid.screening_points();
@@ -177,29 +213,10 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
         .map(|(i, j)| ((i, j), arcs::first_window(grid.slews[i], grid.loads[j])))
         .collect();
     let swept: Vec<usize> = if arc.screened() {
-        let mut stims = Vec::new();
-        let mut keys = Vec::new();
-        for s in 0..arc.states.len() {
-            for &(i, j) in &screen {
-                stims.push(arcs::stimulus(
-                    spec,
-                    arc,
-                    &arc.states[s],
-                    grid.slews[i],
-                    grid.loads[j],
-                    windows[&(i, j)],
-                    vdd,
-                )?);
-                keys.push((s, i, j));
-            }
-        }
-        let transients: Vec<_> = stims.iter().map(|s| s.transient.clone()).collect();
-        let waves = runner.transients(bench, &format!("{label}.screen"), &transients, &[])?;
-        for ((key, stim), w) in keys.iter().zip(&stims).zip(&waves) {
-            let sample = arcs::measure(spec, arc, stim, w, vdd, KIT_THRESHOLDS)
-                .map_err(|e| format!("{}: {e}", at("screening", key.1, key.2, key.0)))?;
-            samples.insert(*key, sample);
-        }
+        let keys: Vec<Key> = (0..arc.states.len())
+            .flat_map(|s| screen.iter().map(move |&(i, j)| (s, i, j)))
+            .collect();
+        samples.extend(simulate_arc(runner, bench, arc, "screen", &keys, &windows)?);
         let delays: Vec<Vec<(f64, f64)>> = (0..arc.states.len())
             .map(|s| {
                 screen
@@ -244,40 +261,16 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
 
     // SWEEP
     // One deck for each row of input slew, so that the rows run side by side
-    let rows: Vec<Result<Vec<((usize, usize, usize), Sample)>, String>> = std::thread::scope(|scope| {
+    let rows: Vec<Result<Vec<(Key, Sample)>, String>> = std::thread::scope(|scope| {
         let handles: Vec<_> = (0..grid.slews.len())
             .map(|i| {
-                let (samples, swept, windows, at, label) = (&samples, &swept, &windows, &at, &label);
-                scope.spawn(move || -> Result<Vec<((usize, usize, usize), Sample)>, String> {
-                    let mut stims = Vec::new();
-                    let mut keys = Vec::new();
-                    for &s in swept {
-                        for j in 0..grid.loads.len() {
-                            if samples.contains_key(&(s, i, j)) {
-                                continue;
-                            }
-                            stims.push(arcs::stimulus(
-                                spec,
-                                arc,
-                                &arc.states[s],
-                                grid.slews[i],
-                                grid.loads[j],
-                                windows[&(i, j)],
-                                vdd,
-                            )?);
-                            keys.push((s, i, j));
-                        }
-                    }
-                    let transients: Vec<_> = stims.iter().map(|s| s.transient.clone()).collect();
-                    let waves = runner.transients(bench, &format!("{label}.sweep{i}"), &transients, &[])?;
-                    let mut out = Vec::new();
-                    for ((key, stim), w) in keys.iter().zip(&stims).zip(&waves) {
-                        let sample = arcs::measure(spec, arc, stim, w, vdd, KIT_THRESHOLDS)
-                            .map_err(|e| format!("{}: {e}", at("sweep", key.1, key.2, key.0)))?;
-                        out.push((*key, sample));
-                    }
-                    Ok(out)
-                })
+                let keys: Vec<Key> = swept
+                    .iter()
+                    .flat_map(|&s| (0..grid.loads.len()).map(move |j| (s, i, j)))
+                    .filter(|key| !samples.contains_key(key))
+                    .collect();
+                let windows = &windows;
+                scope.spawn(move || simulate_arc(runner, bench, arc, &format!("sweep{i}"), &keys, windows))
             })
             .collect();
         handles
@@ -818,8 +811,6 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
             "{s} and {sb} are complementary; the cell keeps its function asleep, more slowly"
         ));
     }
-    let _ = Mode::Always;
-    let _ = Drive::Toggle;
     Ok(cell)
 }
 
