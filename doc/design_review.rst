@@ -27,7 +27,7 @@ Findings
      - high
      - The budget is counted in core-minutes for 2 cores, 100 in all. CI prints each step's core-minutes. A step that runs over shrinks its own work before any check is dropped.
      - The CI log of every run, and one run held to two cores with ``taskset -c 0,1``.
-     - The CI script prints each step's core-minutes. One run of .ci/run on a clean clone under ``taskset -c 0,1``, with the template, the six drawn cells (inv_x1, tap, fill, mux4_base_x2, cfglat_base, mux4_sleepystack_x2) and the routed tile_central, took 769 s and 21.8 core-minutes (build 2.79, tile 0.20, test 0.80, extract 0.15, signoff 17.84). Sign-off grew from 5.46 core-minutes with four cells, mostly from logic on the 96-device multiplexer at both corners and from the faults that rebuild and re-simulate it. The run that tests the budget needs the characteriser and the study benches (``todo:budget:two_core_run``).
+     - The CI script prints each step's core-minutes. One run of .ci/run on a clean clone under ``taskset -c 0,1``, with the template, the six drawn cells (inv_x1, tap, fill, mux4_base_x2, cfglat_base, mux4_sleepystack_x2) and the routed tile_central, took 769 s and 21.8 core-minutes (build 2.79, tile 0.20, test 0.80, extract 0.15, signoff 17.84). With the characteriser, the .ci/run of commit df5dc6c on 8 cores took 130.9 core-minutes (build 6.92, tile 0.29, extract 0.16, characterise 93.39, test 3.67, signoff 26.48), over the 100 of the budget before any study bench, and was not repeated on two cores (``todo:budget:characterise``, ``todo:budget:two_core_run``).
    * - 3
      - A 0.42 um NMOS split into two 0.21 um halves. Each half must hold a 0.16 um contact with 0.07 um enclosure on both sides, which takes 0.30 um.
      - high
@@ -142,7 +142,7 @@ These findings came from a review of the characterisation, latch static power, l
      - high
      - Characterisation gets 45 core-minutes (26 for the central cells) and sign-off 35. The asleep tables are 3 x 3. The print step and stop time follow the slew and load.
      - The run count and core-minutes that ``usher characterise`` prints in every CI log, and a pending row with the measured figure while it is over.
-     - Over budget, and so a row of signoff/pending (``todo:budget:characterise``). A full run of ``usher characterise`` on 8 cores took 114 core-minutes for the four central cells with arcs at both corners, 87 of them for mux4_sleepystack_x2, whose 62 runs a corner hold about 1,300 transients of its 96-device netlist at about 2 s each. The print step follows the slew, the window follows the estimated delay and slew, and the asleep tables are 3 x 3, as the fix says.
+     - Over budget, and so a row of signoff/pending (``todo:budget:characterise``). In the .ci/run of commit df5dc6c, ``usher characterise`` took 93.1 core-minutes on 8 cores for the four central cells with arcs at both corners, 68.7 of them for mux4_sleepystack_x2, whose 62 runs a corner hold about 1,300 transients of its 96-device netlist at about 2 s each. The print step follows the slew, the window follows the estimated delay and slew, and the asleep tables are 3 x 3, as the fix says.
    * - 16
      - S0 to X of mux4_base_x2 with S1 = 0. The path through the select inverter is about 5 ps slower at the centre slew, but the direct path is about 155 ps slower at 2.51 ns, so a table swept with one state fails the arcs check at any point of that column.
      - high

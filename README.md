@@ -112,7 +112,9 @@ Each run is one ngspice process with one thread in a folder of its own (build/ch
 
 An arc with one side state takes one run for each row of input slew. An arc with more takes one screening run first. A cell's leakage takes one run (two for the latch, whose states are written first), the sleep pins one, and each of the latch's four constraint searches one a round. The command prints the runs and the processor time of every cell and corner, and a cargo test holds the counts.
 
-The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. At ngspice's own trtol of 7, an output edge inside a slow input ramp was sampled so sparsely that its slew read up to 17 % long.
+In the .ci/run of commit df5dc6c on 8 cores the characteriser took 93.1 core-minutes in 703 s: inv_x1 0.1, mux4_base_x2 19.1, cfglat_base 5.3 and mux4_sleepystack_x2 68.7, against the budget's 24 for these cells (a row of signoff/pending). Most of it is the sleepy-stack multiplexer, whose arcs sweep every side state within 2 % of the slowest, at about 2 s a transient of its 96-device netlist.
+
+The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
 ### Liberty and Verilog
 
