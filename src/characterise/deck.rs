@@ -217,7 +217,7 @@ impl Bench {
     }
 }
 
-fn level_in(row: &[(String, f64)], pin: &str, n: usize) -> Result<f64, String> {
+pub fn level_in(row: &[(String, f64)], pin: &str, n: usize) -> Result<f64, String> {
     row.iter()
         .find(|(p, _)| p == pin)
         .map(|(_, v)| *v)

@@ -1,7 +1,6 @@
 use super::arcs::{LEAD, first_window, steps};
 use super::cells::{Behaviour, CellSpec};
 use super::deck::{Pwl, Transient};
-use super::logic::State;
 use super::wave::{Edge, KIT_THRESHOLDS, Waves, crossing, ramp_time, value_at};
 
 /// The names a latch's characterisation needs.
@@ -167,8 +166,6 @@ pub struct Trial {
     pub check: Check,
     /// D's edge
     pub edge: Edge,
-    pub data_slew: f64,
-    pub enable_slew: f64,
     pub offset: f64,
     /// D's mid-point
     pub data_at: f64,
@@ -216,8 +213,6 @@ pub fn trial(
     Trial {
         check,
         edge: data_edge,
-        data_slew: data_slew_ns,
-        enable_slew: enable_slew_ns,
         offset,
         data_at,
         enable_at,
@@ -307,12 +302,4 @@ pub fn first_bracket(data_slew_ns: f64, enable_slew_ns: f64) -> Bracket {
         fails: -span - 0.1e-9,
         works: span + 0.5e-9,
     }
-}
-
-pub fn state_text(state: &State) -> String {
-    state
-        .iter()
-        .map(|(k, v)| format!("{k}={}", *v as u8))
-        .collect::<Vec<_>>()
-        .join(" ")
 }

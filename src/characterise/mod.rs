@@ -390,12 +390,7 @@ pub fn static_powers(
         };
         let mut power = -vdd * current("vvdd")?;
         for pin in inputs {
-            let v = row
-                .iter()
-                .find(|(p, _)| p == pin)
-                .map(|(_, v)| *v)
-                .ok_or_else(|| format!("no level for {pin}"))?;
-            power -= v * current(&deck::source(pin))?;
+            power -= deck::level_in(row, pin, n)? * current(&deck::source(pin))?;
         }
         let probes = values
             .iter()
