@@ -1153,3 +1153,24 @@ fn the_largest_transition_entry_agrees_with_a_simulation_of_its_own() {
         );
     }
 }
+
+#[test]
+fn characterise_refuses_a_bad_job_count() {
+    for count in ["0", "two", "-1"] {
+        let output = Command::new(env!("CARGO_BIN_EXE_usher"))
+            .args(["characterise", "inv_x1", "--jobs", count])
+            .current_dir(project())
+            .output()
+            .expect("usher runs");
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "--jobs {count} must be refused");
+        assert!(stderr.contains("--jobs takes a positive count"), "{count}: {stderr}");
+    }
+    let output = Command::new(env!("CARGO_BIN_EXE_usher"))
+        .args(["characterise", "inv_x1", "--jobs"])
+        .current_dir(project())
+        .output()
+        .expect("usher runs");
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--jobs needs a count"));
+}
