@@ -10,9 +10,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=build/lib/usher_%.lib)
 
-.PHONY: all gds lef tile lib test extract signoff check clean
+.PHONY: all gds lef tile lib benches test extract signoff handcheck check clean
 
-all: gds lef tile lib
+all: gds lef tile lib benches
 
 $(USHER): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -44,14 +44,22 @@ lib: $(LIBS)
 $(LIBS) &: $(USHER) signoff/usher.toml signoff/usher.limits.toml $(wildcard cells/*/*.v) | extract
 	$(USHER) characterise
 
+# The study decks size their walk windows from the committed Liberty and the kit's.
+benches: $(USHER)
+	$(USHER) benches
+
 test: $(USHER)
 	$(CARGO) test --release --locked
 
 extract: gds lef
 	signoff extract signoff/usher.toml
 
-signoff: gds lef $(TILE_GDS) $(LIBS)
+signoff: gds lef $(TILE_GDS) $(LIBS) benches
 	signoff run signoff/usher.toml
+
+# The hand checks and each bench's processor time, read from the logs of the last sign-off run.
+handcheck: $(USHER)
+	$(USHER) handcheck build/signoff/usher
 
 # Each step prints the core-minutes it took, because CI's budget is counted that way.
 check:
@@ -59,8 +67,10 @@ check:
 	tools/timed tile $(MAKE) --no-print-directory tile
 	tools/timed extract $(MAKE) --no-print-directory extract
 	tools/timed characterise $(MAKE) --no-print-directory lib
+	tools/timed benches $(MAKE) --no-print-directory benches
 	tools/timed test $(MAKE) --no-print-directory test
 	tools/timed signoff $(MAKE) --no-print-directory signoff
+	tools/timed handcheck $(MAKE) --no-print-directory handcheck
 
 clean:
 	rm -rf build

@@ -51,7 +51,7 @@ Findings
      - medium
      - The hold is 300 ns with a largest step of 1 ns. A 10 nA current moves a floating 10 fF node by 10 % of the supply in 120 ns, so the shorter hold still exposes a floating output.
      - The bench run counts in the CI log, and a hand calculation of the drift compared with the simulated floating output.
-     - Not built yet (``todo:study:retention``).
+     - study_mux4_sleepystack_x2 runs its eight cases in one transient with a 1 ns largest step, and every case holds at both corners (kept = 1). The cargo test ``floating_output_drifts_by_current_times_time_over_capacitance`` runs the same retention cases on a schematic sleep-style inverter whose output floats, with 10 fF on it: over the hold the output moved 0.203 V and 0.208 V against 0.217 V and 0.224 V from I t / C (10 nA, 300 ns, 10 fF plus the node's own 3.4 to 3.8 fF), and kept is 0. Doubling the current or reversing it fails the test's 25 % bar. The cases of the other topologies and of the latches come with those cells (``todo:study:retention``).
    * - 7
      - The arcs check of ``signoff`` compares each table with the slowest side state at a random grid point. A characteriser that takes a single side state fails it, and one that tries every state at every point costs 13,000 core-seconds.
      - medium
@@ -69,13 +69,13 @@ Findings
      - medium
      - Static power counts every source, the inputs and sleep drivers included.
      - One hand check at a single vector in the study bench's test.
-     - Not built yet (``todo:study:ranking``).
+     - Every study bench sums V times I over every source of the cell (VDD, each input and the sleep pins) at each operating point. ``usher handcheck`` recomputes one operating point from its printed voltages and currents and holds it to the bench's figure within 0.1 % on every study bench at both corners. At typ the awake sleepy-stack mux draws 100 pA through SLEEP's source and 89 pA through SLEEP_B's at that point. The ranking that uses these figures is not built yet (``todo:study:ranking``).
    * - 10
      - The kit switch (sg13g2_mux4_1 and two sg13g2_dlhq_1) has no latch figure, so its standby leakage cannot be formed.
      - medium
      - A study bench for sg13g2_dlhq_1 is placed beside the one for sg13g2_mux4_1.
      - Stretch rows for sg13g2_dlhq_1 in signoff/usher.limits.toml.
-     - The stretch rows are in the limits file. The bench that fills them is not built yet (``todo:study:bench:sg13g2_dlhq_1``).
+     - study_sg13g2_dlhq_1 and switching_sg13g2_dlhq_1 fill the rows at both corners: static power 0.334 nW at typ and 1.68 nW at slow over the six written states (the field notes give 334.2 pW and 1679 pW for the settled states), and a worst delay of 199 ps and 319 ps.
 
 Finding not confirmed
 ---------------------
@@ -112,11 +112,11 @@ Four more cases came from a second reading. None of them was simulated, because 
    * - 2
      - Latch static power is averaged over input vectors that leave the stored bit open (the plan, sections Study and Budgets). With EN low, each D allows a stored 0 or a stored 1, and the two leak differently. A DC operating point of the closed loop can land on either state or on the metastable balance, where the loop conducts microamps. If one awake vector lands on the balance and the sleep vectors do not, static_active_nw reaches microwatts and sleep_ratio falls near 0, so the 0.7 limit of cfglat_sleepystack_sleep_ratio passes whatever the latch leaks asleep. The same wrong figure enters the switch ranking, for cfglat_base and sg13g2_dlhq_1 as well.
      - Static power is averaged over D, EN and, with EN low, both stored values. Each state is written by a transient before its settled current is measured, and the bench fails if Q or the storage node is off its expected rail.
-     - Not built yet (``todo:study:latch_static_states``).
+     - The study benches of cfglat_base and sg13g2_dlhq_1 write each of the six states into an instance of its own and seed the operating point from it. The cargo test ``latch_seeded_at_mid_rail_is_off_its_rail`` seeds one state of cfglat_base at mid-rail instead: the operating point lands on the loop's balance (Q 0.59 V, storage node 0.61 V, 39 uW for that state), and the bench prints its off-rail error, while the unchanged deck prints 0.249 nW with no error. cfglat_sleepystack's asleep states come with that cell.
    * - 3
      - The ranking charges load leakage only to multiplexers that sleep (the plan, section Study). load_sleep_nw exists only while the cell sleeps, and the limits rows carry it for the sleep, zigzag and sleepy-stack muxes alone. The base, stack and kit muxes get no load figure, although their three inv_x1 loads leak too. For example, take a stack mux and a sleeping sleepy-stack mux that each leak 3 units, equal latches, and loads driven to a rail that leak 1 unit. The study gives 3 for the stack and 4 for the sleepy stack, so with the stack switch as reference the sleepy stack is rejected although the two are equal.
      - The benches of the base, stack and kit muxes measure and print the standby static power of the same three loads, and the ranking adds the load figure to every switch.
-     - Not built yet (``todo:study:load_leakage_all_muxes``).
+     - The study benches of mux4_base_x2 and sg13g2_mux4_1 print load_sleep_nw with the cell awake, and mux4_sleepystack_x2's with it asleep (0.137 nW at typ and 0.904 nW at slow for each). mux4_stack_x2's comes with that cell and the ranking with ``todo:study:ranking`` (``todo:study:load_leakage_all_muxes``).
    * - 4
      - The zigzag model shows a working output in sleep states where the real output floats (the plan, section Views). The all-inputs-low condition is only in ``legal`` of the sign-off configuration, which a user's simulation never reads. With S1 = S0 = 0 and A0 = 1, raising SLEEP leaves X floating (the last stage's header and pull-down are both off), yet the Verilog model still gives X = 1.
      - The Verilog model of mux4_zigzag_x2 makes X unknown while SLEEP is high and any data or select input is not low. The Liberty and the datasheet state the all-low condition.
@@ -167,3 +167,47 @@ These findings came from a review of the characterisation, latch static power, l
      - The characteriser writes every listed cell, tap and fill with their area and supply pins only and no run.
      - Check liberty of ``signoff run``, and the cargo test ``planned_runs_per_corner``, which holds tap and fill at zero runs.
      - Check liberty passes at both corners with tap and fill in the Liberty, and the test passes.
+
+Review of the study benches and the remaining topologies
+--------------------------------------------------------
+
+These findings came from a review of the study benches, the three remaining multiplexer topologies and the budgets, by reading and hand calculation against the plan, the field notes, measured walk costs and the documentation of ``signoff``. Finding 20 concerns mux4_zigzag_x2 and comes with that cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 19
+     - The sleepy-stack bench with awake and asleep walks in 10 ns windows, dynamic power and retention costs 15 to 17 core-minutes a pass, and the sleep_swap fault re-runs the same deck, so the central cells need 36 to 40 core-minutes against 10.
+     - high
+     - Two benches a cell. study_CELL holds the operating points and retention, which the fault re-runs. switching_CELL holds the walk and dynamic power. The walk runs awake only, and each window is sized from the delays of the pins that move in it.
+     - The bench core-seconds that ``usher handcheck`` prints in every CI log, and the budget row of signoff/pending.
+     - Each cell has study_CELL and switching_CELL, and the walk runs awake only, in gaps sized from the Liberty of the run's corner. ``usher handcheck`` after a ``signoff run --only spec`` of this change printed 8.32 core-minutes for the eleven benches at both corners: study_mux4_sleepystack_x2 45 core-seconds a corner (about 25 of them the 128 operating points, the rest the eight retention cases), switching_mux4_sleepystack_x2 107 to 113, switching_mux4_base_x2 42 and switching_sg13g2_mux4_1 29 to 30, the latches and inv_x1 under 6 each. The sleep_swap fault re-runs study_mux4_sleepystack_x2 at both corners, about 1.5 core-minutes more, so the benches and the fault take about 9.8 core-minutes, within the 12 set for them.
+   * - 21
+     - A walk window of twice the slowest delay. The side state set at the window's start can move X for one slowest delay before the input's edges do, so on the sleepy stack asleep at slow the last crossing lands 2.4 ns past a 4.84 ns window.
+     - high
+     - The input's first edge comes one slowest delay (of the pins that moved) after the side state is set, and the window ends one slowest delay after its last edge. The walk is not part of the fault's bench.
+     - The cargo test ``slow_select_gets_a_long_gap_after_every_event_that_moves_it`` (a select pin given a 4 ns delay in a synthetic Liberty), and the fault run.
+     - The test passes: every event that moves the slow pin, as a side state or as the arc's own input, is followed by a gap longer than its delay, events that move only fast pins stay under 1 ns, and an event that moves no pin gets the 20 ps settling time. Every gap is the driver's delay and ramp plus 1.3 times the cell's Liberty delay and transition from the slowest moved pin. The walk prints an error, which voids the run, when X crosses after the next event. sleep_swap's entry fails spec row mux4_sleepystack_x2_sleep_ratio, which runs study_mux4_sleepystack_x2 alone.
+   * - 23
+     - A dynamic-power hand check from C V^2 f of the load alone gives about 0.77 uW where the true figure is about 3.9 uW, because of the cell's own internal energy, and any tolerance that passes that also passes a bench that is 2x off.
+     - medium
+     - The hand figure adds the load's C V^2 for each X rise counted in the run and the Liberty internal energy of the pin edges counted, at the driver's slew and 3 C_inv, and must agree within 40 %.
+     - ``usher handcheck`` on every switching bench of a multiplexer, after each sign-off run.
+     - ``usher handcheck`` computes the figure for every multiplexer at both corners. The kit's sg13g2_mux4_1, whose Liberty gives input pins an energy of their own, agrees within 11 % (run over hand 0.96 at typ and 1.11 at slow). Our Liberty gives input pins none, so the input edges that leave X standing count nothing, and mux4_base_x2 reads 1.66 to 1.67 times the hand figure and mux4_sleepystack_x2 1.82. Both misses are rows of signoff/pending (``hand:dynamic:mux4_base_x2``, ``hand:dynamic:mux4_sleepystack_x2``) until the characteriser writes input-pin energy (``todo:views:input_pin_energy``).
+
+The sleep_swap fault on every check
+-----------------------------------
+
+tests/faults/sleep_swap.patch swaps SLEEP and SLEEP_B on every sleep device of mux4_sleepystack_x2, in the layout source and the schematic together. It was applied to a copy of the project, the GDS, LEF, tile and benches were rebuilt, and the committed Liberty and Verilog views were copied into build/ in place of a new characterisation. ``signoff run`` then ran every check but lock (the copy sits away from the shared lock) and faults.
+
+- Passed: drc, abutment, lvs, pex, lef, original, routed, logic, liberty and rebuilt. LVS matches, because both views carry the swap, and the LEF is unchanged. Logic passes because the swapped cell still works in both sleep states.
+- Failed: spec, on mux4_sleepystack_x2_sleep_ratio at 1.96 (typ) and 1.49 (slow) against the limit of 0.7, and arcs, on 101 of its 307 items, every one of mux4_sleepystack_x2 (delays, slews and leakage of states whose awake and asleep tables now trade places).
+
+The [[fault]] entry names spec row mux4_sleepystack_x2_sleep_ratio, which re-runs study_mux4_sleepystack_x2 alone.

@@ -4,4 +4,5 @@ pub mod circuit;
 pub mod compile;
 pub mod geom;
 pub mod rules;
+pub mod study;
 pub mod write;

@@ -5,6 +5,7 @@ use std::process::ExitCode;
 use usher::cells;
 use usher::characterise;
 use usher::rules::Rules;
+use usher::study;
 use usher::write;
 
 const USAGE: &str = "usage: usher COMMAND [--rules FILE] [--out DIR] [ARGS]
@@ -15,7 +16,12 @@ const USAGE: &str = "usage: usher COMMAND [--rules FILE] [--out DIR] [ARGS]
   area CELL              print the cell's boundary in database units: x0 y0 x1 y1
   characterise [CELL ...] [--jobs N] [--ngspice PROGRAM]
                          simulate build/extracted/CELL.spice at every corner of signoff/usher.toml and
-                         write build/lib/usher_CORNER.lib and build/verilog/CELL.v";
+                         write build/lib/usher_CORNER.lib and build/verilog/CELL.v
+  benches                write the study's ngspice decks, build/benches/study_CELL.sp and switching_CELL.sp,
+                         from lib/usher_CORNER.lib and the kit's Liberty
+  handcheck [RUN_FOLDER] check the study benches' logs under RUN_FOLDER/spec (build/signoff/usher) against
+                         hand figures and the Liberty; a miss passes only as a row hand:CHECK:CELL of
+                         signoff/pending";
 
 struct Args {
     command: String,
@@ -177,6 +183,27 @@ fn run(args: Args) -> Result<(), String> {
                 started.elapsed().as_secs_f64()
             );
             Ok(())
+        }
+        "benches" => {
+            let kit = characterise::kit_from_env()?;
+            let ctx = study::context(Path::new("signoff/usher.toml"), Path::new("."), &kit)?;
+            let cells = study::study_cells(&kit)?;
+            let out = args.out.unwrap_or_else(|| PathBuf::from("build/benches"));
+            for (name, text) in study::decks(&ctx, &cells)? {
+                let path = out.join(format!("{name}.sp"));
+                write::write_atomic(&path, text.as_bytes())?;
+                println!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        "handcheck" => {
+            let folder = match args.rest.as_slice() {
+                [] => PathBuf::from("build/signoff/usher"),
+                [folder] => PathBuf::from(folder),
+                _ => return Err(format!("handcheck takes one run folder at most\n{USAGE}")),
+            };
+            let kit = characterise::kit_from_env()?;
+            study::handcheck::run(Path::new("signoff/usher.toml"), Path::new("."), &kit, &folder)
         }
         other => Err(format!("unknown command {other}\n{USAGE}")),
     }

@@ -1,0 +1,791 @@
+use std::fmt::Write;
+
+use super::cells::{Kind, StudyCell};
+use super::timing::{Lookup, Table};
+use super::walk::{self, Levels, Window};
+
+/// Full swing time of the PWL edges that feed the input drivers, in ns.
+pub const SOURCE_RAMP: f64 = 0.04;
+/// Each event's gap: the driver's delay and ramp, then this many times the cell's delay and
+/// output transition, then a fixed settling time.
+pub const GAP_MARGIN: f64 = 1.3;
+pub const SETTLE: f64 = 0.02;
+/// Dynamic power: this many vectors, one every VECTOR_NS.
+pub const VECTORS: usize = 64;
+pub const VECTOR_NS: f64 = 4.0;
+/// The switching benches' print step and largest time step, in ns. Against a 10 ps step at a
+/// truncation tolerance of 0.5, mux4_base_x2's worst delay moved by 0.4 % and its dynamic power by
+/// 0.3 % at a third of the cost.
+pub const PRINT_STEP: f64 = 0.02;
+pub const MAX_STEP: f64 = 0.1;
+/// Every operating point of the sleepy-stack multiplexer ends in gmin stepping, so the first
+/// Newton attempt is skipped; the static powers came out the same to ten digits at 40 % less cost.
+/// Latches keep it, because their states rest on .nodeset.
+pub const STUDY_OP_OPTIONS: &str = ".option klu gmin=1e-15 noopiter";
+pub const SWITCHING_OPTIONS: &str = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16";
+/// Retention: asleep for HOLD_NS at a largest step of HOLD_STEP_NS, with HOLD_CURRENT pulling.
+pub const HOLD_NS: f64 = 300.0;
+pub const HOLD_STEP_NS: f64 = 1.0;
+pub const HOLD_CURRENT: f64 = 10e-9;
+/// A node is on its rail within this share of the supply.
+pub const RAIL_SHARE: f64 = 0.1;
+/// The vector of the static-power walk whose sources' currents are printed for the hand check.
+pub const HAND_VECTOR: usize = 5;
+/// Latch write sequence: event times in ns and the end of the writing transient.
+pub const LATCH_WRITE: [f64; 4] = [0.5, 1.5, 2.5, 3.5];
+pub const LATCH_END: f64 = 5.0;
+
+/// One sign-off corner as the benches see it, with the Liberty files that size the walk.
+pub struct Corner {
+    pub name: String,
+    pub vdd: f64,
+    pub ours: Lookup,
+    pub kit: Lookup,
+}
+
+pub struct Context {
+    pub corners: Vec<Corner>,
+}
+
+/// Timing of one corner that the walk needs: the driver's delay and ramp and the slew and load
+/// that the cell sees.
+#[derive(Clone, Copy, Debug)]
+pub struct Drive {
+    pub driver: f64,
+    pub slew: f64,
+    pub load: f64,
+}
+
+pub fn ns(t: f64) -> String {
+    format!("{}n", trim(t, 3))
+}
+
+fn trim(v: f64, places: usize) -> String {
+    let text = format!("{v:.places$}");
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text.is_empty() || text == "-0" {
+        "0".into()
+    } else {
+        text.into()
+    }
+}
+
+/// Rounds a gap up to the next 10 ps, so event times stay on a coarse grid.
+pub fn round_up(t: f64) -> f64 {
+    (t * 100.0 - 1e-9).ceil() / 100.0
+}
+
+impl Context {
+    pub fn lookup(&self, cell: &StudyCell, corner: usize) -> &Lookup {
+        match cell.source {
+            super::cells::Source::Library => &self.corners[corner].ours,
+            super::cells::Source::Kit => &self.corners[corner].kit,
+        }
+    }
+
+    /// C_inv in pF: inv_x1's A capacitance in this library's Liberty.
+    pub fn c_inv(&self, corner: usize) -> Result<f64, String> {
+        self.corners[corner].ours.capacitance("inv_x1", "A")
+    }
+
+    pub fn drive(&self, cell: &StudyCell, corner: usize, pin: &str) -> Result<Drive, String> {
+        let ours = &self.corners[corner].ours;
+        let pin_cap = self.lookup(cell, corner).capacitance(&cell.name, pin)?;
+        let source_slew = SOURCE_RAMP * 0.6;
+        let delay = ours.worst("inv_x1", "Y", "A", &[Table::CellRise, Table::CellFall], source_slew, pin_cap, None)?;
+        let slew = ours.worst(
+            "inv_x1",
+            "Y",
+            "A",
+            &[Table::RiseTransition, Table::FallTransition],
+            source_slew,
+            pin_cap,
+            None,
+        )?;
+        Ok(Drive {
+            driver: delay + slew / 0.6,
+            slew,
+            load: 3.0 * self.c_inv(corner)?,
+        })
+    }
+
+    /// The time that one input event may move the output: every moved pin's driver, the
+    /// cell's slowest delay and transition from that pin at the walk's slew and load, and margin.
+    pub fn gap(&self, cell: &StudyCell, corner: usize, moved: &[String]) -> Result<f64, String> {
+        let lookup = self.lookup(cell, corner);
+        let sleep = cell.sleep.as_ref().map(|(s, _)| s.as_str());
+        let mut gap = SETTLE;
+        for pin in moved {
+            let d = self.drive(cell, corner, pin)?;
+            let delay = lookup.worst(&cell.name, &cell.output, pin, &[Table::CellRise, Table::CellFall], d.slew, d.load, sleep)?;
+            let transition = lookup.worst(
+                &cell.name,
+                &cell.output,
+                pin,
+                &[Table::RiseTransition, Table::FallTransition],
+                d.slew,
+                d.load,
+                sleep,
+            )?;
+            gap = gap.max(d.driver + GAP_MARGIN * (delay + transition) + SETTLE);
+        }
+        Ok(round_up(gap))
+    }
+
+    /// `corner`, the index of the run's corner, from the supply that signoff gives the deck.
+    pub fn corner_param(&self) -> Result<String, String> {
+        let mut order: Vec<(f64, usize)> = self.corners.iter().enumerate().map(|(i, c)| (c.vdd, i)).collect();
+        order.sort_by(|a, b| a.0.total_cmp(&b.0));
+        if order.windows(2).any(|w| w[0].0 == w[1].0) {
+            return Err("two corners share a supply, so a deck cannot tell them apart".into());
+        }
+        let mut expr = order.last().ok_or("no corners")?.1.to_string();
+        for w in order.windows(2).rev() {
+            let threshold = (w[0].0 + w[1].0) / 2.0;
+            expr = format!("vdd < {} ? {} : {}", trim(threshold, 4), w[0].1, expr);
+        }
+        Ok(format!(".param corner = {{{expr}}}"))
+    }
+
+    /// A value that differs by corner, as a parameter expression.
+    pub fn pick(&self, values: &[String]) -> String {
+        if values.iter().all(|v| *v == values[0]) {
+            return values[0].clone();
+        }
+        let mut expr = values.last().unwrap().clone();
+        for (i, v) in values.iter().enumerate().rev().skip(1) {
+            expr = format!("corner == {i} ? {v} : {expr}");
+        }
+        format!("{{{expr}}}")
+    }
+}
+
+fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+fn header(out: &mut String, bench: &str, what: &str) {
+    let _ = writeln!(out, "{bench}");
+    let _ = writeln!(out, "* Generated by `usher benches` (src/study) {what}; rebuilt and compared in CI.");
+}
+
+/// The cell's instance, with its supplies on `supply` and 0 and its pins on their own nodes.
+fn instance(cell: &StudyCell, name: &str, supply: &str, suffix: &str) -> String {
+    let nodes: Vec<String> = cell
+        .ports
+        .iter()
+        .map(|p| match p.as_str() {
+            "VDD" => supply.to_string(),
+            "VSS" => "0".to_string(),
+            other => format!("{}{suffix}", node(other)),
+        })
+        .collect();
+    format!("{name} {} {}", nodes.join(" "), cell.name)
+}
+
+/// The cell's own sources besides VDD: its sleep pins, held awake.
+fn sleep_sources(cell: &StudyCell) -> Vec<(String, String, bool)> {
+    match &cell.sleep {
+        Some((s, sb)) => vec![(format!("v{}", node(s)), node(s), false), (format!("v{}", node(sb)), node(sb), true)],
+        None => Vec::new(),
+    }
+}
+
+fn level(high: bool) -> &'static str {
+    if high { "{vdd}" } else { "0" }
+}
+
+/// Piecewise-linear points of one driver input (the complement of its pin) over the events.
+fn driver_pwl(initial: bool, changes: &[(String, bool)]) -> String {
+    let mut points = vec![format!("0 {}", level(!initial))];
+    let mut now = initial;
+    for (time, value) in changes {
+        if *value == now {
+            continue;
+        }
+        points.push(format!("{{{time}}} {}", level(!now)));
+        points.push(format!("{{{time}+{}}} {}", ns(SOURCE_RAMP), level(!value)));
+        now = *value;
+    }
+    format!("PWL({})", points.join(" "))
+}
+
+/// What the post-processing needs to know of a switching bench.
+pub struct SwitchingPlan {
+    pub windows: Vec<Window>,
+    pub vectors: Vec<Levels>,
+}
+
+pub fn switching_plan(cell: &StudyCell) -> Result<SwitchingPlan, String> {
+    Ok(SwitchingPlan {
+        windows: walk::windows(cell)?,
+        vectors: walk::random_vectors(&cell.inputs, VECTORS, walk::SEED),
+    })
+}
+
+/// switching_CELL: the walk of every arc awake, then the random vectors for dynamic power.
+pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String> {
+    let plan = switching_plan(cell)?;
+    let (events, first) = walk::events(&plan.windows);
+    let corners = ctx.corners.len();
+
+    // EVENT TIMES
+    let mut times = Vec::new();
+    for c in 0..corners {
+        let mut gaps = Vec::new();
+        for e in &events {
+            gaps.push(ctx.gap(cell, c, &e.moved)?);
+        }
+        times.push(walk::times(&gaps));
+    }
+    let mut out = String::new();
+    header(
+        &mut out,
+        &format!("switching_{}", cell.name),
+        "from the cell's function and the Liberty delays of each corner",
+    );
+    let _ = writeln!(out, "\n* CORNER AND EVENT TIMES");
+    let _ = writeln!(out, "{}", ctx.corner_param()?);
+    for i in 0..=events.len() {
+        let values: Vec<String> = (0..corners).map(|c| ns(times[c][i])).collect();
+        let _ = writeln!(out, ".param e{i} = {}", ctx.pick(&values));
+    }
+    let walk_end = events.len();
+    let _ = writeln!(out, ".param ewalk = {{e{walk_end}}}");
+    let _ = writeln!(out, ".param eend = {{ewalk+{}}}", ns(VECTORS as f64 * VECTOR_NS));
+    let mut used: Vec<usize> = Vec::new();
+    for (w, window) in plan.windows.iter().enumerate() {
+        let rise = first[w] + window.starts.len();
+        used.extend([rise, rise + 1, rise + 2]);
+    }
+    used.sort();
+    used.dedup();
+    for i in &used {
+        let _ = writeln!(out, ".csparam e{i} = {{e{i}}}");
+    }
+    let _ = writeln!(out, ".csparam ewalk = {{ewalk}}");
+    let _ = writeln!(out, ".csparam eend = {{eend}}");
+    let _ = writeln!(out, ".csparam supply = {{vdd}}");
+    let _ = writeln!(out, "{SWITCHING_OPTIONS}");
+
+    // SUPPLIES
+    let _ = writeln!(out, "\n* SUPPLIES: the cell's own, the input drivers' and the loads'");
+    let _ = writeln!(out, "vvdd vdd 0 {{vdd}}");
+    let _ = writeln!(out, "vdrive vdrive 0 {{vdd}}");
+    let _ = writeln!(out, "vload vload 0 {{vdd}}");
+    for (name, n, high) in sleep_sources(cell) {
+        let _ = writeln!(out, "{name} {n} 0 {}", level(high));
+    }
+
+    // INPUTS
+    let _ = writeln!(out, "\n* INPUTS, each through an inv_x1");
+    let initial = events.first().map(|e| e.levels.clone()).unwrap_or_default();
+    for pin in &cell.inputs {
+        let mut changes = Vec::new();
+        for (i, e) in events.iter().enumerate() {
+            changes.push((format!("e{i}"), e.levels[pin]));
+        }
+        for (k, v) in plan.vectors.iter().enumerate() {
+            changes.push((format!("ewalk+{}", ns(k as f64 * VECTOR_NS)), v[pin]));
+        }
+        let n = node(pin);
+        let _ = writeln!(out, "v{n} {n}_drive 0 {}", driver_pwl(initial[pin], &changes));
+        let _ = writeln!(out, "xdrive_{n} {n}_drive {n} vdrive 0 inv_x1");
+    }
+
+    // CELL AND LOAD
+    let _ = writeln!(out, "\n* CELL AND ITS LOAD OF THREE inv_x1");
+    let _ = writeln!(out, "{}", instance(cell, "xdut", "vdd", ""));
+    let x = node(&cell.output);
+    for k in 1..=3 {
+        let _ = writeln!(out, "xload{k} {x} load{k} vload 0 inv_x1");
+    }
+
+    // MEASURES
+    let edges: usize = plan
+        .windows
+        .iter()
+        .map(|w| w.rise.is_some() as usize + w.fall.is_some() as usize)
+        .sum();
+    let data_edges: usize = plan
+        .windows
+        .iter()
+        .filter(|w| w.data)
+        .map(|w| w.rise.is_some() as usize + w.fall.is_some() as usize)
+        .sum();
+    let _ = writeln!(out, "\n.control");
+    let _ = writeln!(out, "tran {} $&eend 0 {}", ns(PRINT_STEP), ns(MAX_STEP));
+    let _ = writeln!(out, "let half = supply/2");
+    let _ = writeln!(out, "let delays = vector({edges})");
+    if cell.is_mux() {
+        let _ = writeln!(out, "let data_delays = vector({data_edges})");
+    }
+    let _ = writeln!(out, "\n* WALK");
+    let (mut k, mut kd) = (0, 0);
+    for (w, window) in plan.windows.iter().enumerate() {
+        let rise_event = first[w] + window.starts.len();
+        let pin = node(&window.pin);
+        let state: Vec<String> = window.starts.last().unwrap().iter().filter(|(p, _)| **p != window.pin).map(|(p, v)| format!("{p}={}", *v as u8)).collect();
+        let _ = writeln!(out, "* window {w}: {} with {}", window.pin, state.join(" "));
+        for (edge, output, event) in [("r", window.rise, rise_event), ("f", window.fall, rise_event + 1)] {
+            let Some(output_rises) = output else { continue };
+            let p_edge = if edge == "r" { "rise" } else { "fall" };
+            let x_edge = if output_rises { "rise" } else { "fall" };
+            let _ = writeln!(out, "meas tran w{w}p{edge} when v({pin})=$&half {p_edge}=1 td=$&e{event}");
+            let _ = writeln!(out, "meas tran w{w}x{edge} when v({x})=$&half {x_edge}=1 td=$&e{event}");
+            let _ = writeln!(out, "if w{w}x{edge} > e{}", event + 1);
+            let _ = writeln!(out, "  echo \"Error: window {w} ({} {p_edge}) moved {} past its next event\"", window.pin, cell.output);
+            let _ = writeln!(out, "end");
+            let _ = writeln!(out, "let delays[{k}] = w{w}x{edge} - w{w}p{edge}");
+            k += 1;
+            if window.data {
+                let _ = writeln!(out, "let data_delays[{kd}] = w{w}x{edge} - w{w}p{edge}");
+                kd += 1;
+            }
+        }
+    }
+    let _ = writeln!(out, "let delay_ps = vecmax(delays)*1e12");
+    let _ = writeln!(out, "print delay_ps");
+    if cell.is_mux() {
+        let _ = writeln!(out, "let data_delay_ps = vecmax(data_delays)*1e12");
+        let _ = writeln!(out, "print data_delay_ps");
+    }
+
+    // DYNAMIC POWER
+    let _ = writeln!(out, "\n* DYNAMIC POWER from the cell's own sources");
+    let mut terms = vec!["supply*q_vvdd".to_string()];
+    let _ = writeln!(out, "meas tran q_vvdd integ i(vvdd) from=$&ewalk to=$&eend");
+    for (name, _, high) in sleep_sources(cell) {
+        let _ = writeln!(out, "meas tran q_{name} integ i({name}) from=$&ewalk to=$&eend");
+        if high {
+            terms.push(format!("supply*q_{name}"));
+        }
+    }
+    let _ = writeln!(out, "let dynamic_uw = -({})/(eend-ewalk)*1e6", terms.join(" + "));
+    let _ = writeln!(out, "print dynamic_uw");
+    let _ = writeln!(out, "\n* OUTPUT AFTER EACH VECTOR, for the hand check of dynamic power");
+    let _ = writeln!(out, "meas tran xs0 find v({x}) at=$&ewalk");
+    let _ = writeln!(out, "let x_rises = 0");
+    let _ = writeln!(out, "let x_falls = 0");
+    for v in 1..=VECTORS {
+        let _ = writeln!(out, "let at = ewalk + {}e-9", trim(v as f64 * VECTOR_NS - 0.1, 3));
+        let _ = writeln!(out, "meas tran xs{v} find v({x}) at=$&at");
+        let _ = writeln!(out, "if (xs{v} > half) & (xs{} < half)", v - 1);
+        let _ = writeln!(out, "  let x_rises = x_rises + 1");
+        let _ = writeln!(out, "end");
+        let _ = writeln!(out, "if (xs{v} < half) & (xs{} > half)", v - 1);
+        let _ = writeln!(out, "  let x_falls = x_falls + 1");
+        let _ = writeln!(out, "end");
+    }
+    let _ = writeln!(out, "print x_rises x_falls");
+    let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
+    let _ = writeln!(out, ".endc\n.end");
+    Ok(out)
+}
+
+/// The cell's own sources of the static benches: VDD, then each input and sleep pin.
+fn cell_sources(cell: &StudyCell) -> Vec<(String, String)> {
+    let mut out = vec![("vvdd".to_string(), "vdd".to_string())];
+    for pin in &cell.inputs {
+        out.push((format!("v{}", node(pin)), node(pin)));
+    }
+    for (name, n, _) in sleep_sources(cell) {
+        out.push((name, n));
+    }
+    out
+}
+
+fn power_expr(sources: &[(String, String)]) -> String {
+    let terms: Vec<String> = sources.iter().map(|(s, n)| format!("v({n})*i({s})")).collect();
+    format!("-({})", terms.join(" + "))
+}
+
+/// Every input vector of the static benches, in counting order.
+pub fn all_vectors(inputs: &[String]) -> Vec<Levels> {
+    let n = inputs.len();
+    (0u32..1 << n)
+        .map(|i| inputs.iter().enumerate().map(|(b, p)| (p.clone(), i >> (n - 1 - b) & 1 == 1)).collect())
+        .collect()
+}
+
+/// One retention case of a multiplexer: the select value, and the data the selected input holds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RetentionCase {
+    pub levels: Levels,
+    pub data: bool,
+}
+
+/// A multiplexer's cases: each select value with its input at 0 and at 1, the other data inputs
+/// at the opposite value. Any other combinational cell: every input vector.
+pub fn retention_cases(cell: &StudyCell) -> Result<Vec<RetentionCase>, String> {
+    let function = crate::characterise::logic::Expr::parse(
+        cell.function
+            .as_deref()
+            .ok_or_else(|| format!("{} has no function", cell.name))?,
+    )?;
+    let Kind::Mux { data } = &cell.kind else {
+        return all_vectors(&cell.inputs)
+            .into_iter()
+            .map(|levels| Ok(RetentionCase { data: function.eval(&levels)?, levels }))
+            .collect();
+    };
+    let selects: Vec<String> = cell.inputs.iter().filter(|p| !data.contains(p)).cloned().collect();
+    let mut out = Vec::new();
+    for select in all_vectors(&selects) {
+        for value in [false, true] {
+            // The selected input is the one whose level the output takes
+            let mut chosen = None;
+            for d in data {
+                let mut levels = select.clone();
+                for other in data {
+                    levels.insert(other.clone(), !value);
+                }
+                levels.insert(d.clone(), value);
+                if function.eval(&levels)? == value {
+                    let mut flipped = levels.clone();
+                    flipped.insert(d.clone(), !value);
+                    if function.eval(&flipped)? != value {
+                        chosen = Some(levels);
+                        break;
+                    }
+                }
+            }
+            let levels = chosen.ok_or_else(|| format!("no input of {} is selected by {select:?}", cell.name))?;
+            out.push(RetentionCase { levels, data: value });
+        }
+    }
+    Ok(out)
+}
+
+/// Times of one retention case, relative to its start, in ns: sleep, wake, check and end.
+pub fn retention_times() -> (f64, f64, f64, f64) {
+    let sleep = 2.0;
+    let wake = sleep + HOLD_NS;
+    (sleep, wake, wake + 4.0, wake + 6.0)
+}
+
+/// study_CELL of a combinational cell: static power awake (and asleep) over every vector from
+/// every source, the load's standby power, and for a cell that sleeps, the retention cases.
+pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
+    if cell.is_latch() {
+        return latch_study_deck(cell);
+    }
+    let vectors = all_vectors(&cell.inputs);
+    let sources = cell_sources(cell);
+    let sleeps = cell.sleep.is_some();
+    let cases = if sleeps { retention_cases(cell)? } else { Vec::new() };
+    let mut out = String::new();
+    header(&mut out, &format!("study_{}", cell.name), "from the cell's ports and function");
+    let _ = writeln!(out, ".csparam supply = {{vdd}}");
+    let _ = writeln!(out, "{STUDY_OP_OPTIONS}");
+    let _ = writeln!(out, "{SWITCHING_OPTIONS}");
+
+    // SOURCES
+    let _ = writeln!(out, "\n* SOURCES: DC levels for the operating points{}", if sleeps { ", PWL for the retention cases" } else { "" });
+    let _ = writeln!(out, "vvdd vdd 0 {{vdd}}");
+    if cell.is_mux() {
+        let _ = writeln!(out, "vload vload 0 {{vdd}}");
+    }
+    let (t_sleep, t_wake, t_check, t_end) = retention_times();
+    let case_time = |c: usize, t: f64| c as f64 * t_end + t;
+    for pin in &cell.inputs {
+        let n = node(pin);
+        if cases.is_empty() {
+            let _ = writeln!(out, "v{n} {n} 0 0");
+            continue;
+        }
+        let mut points = vec![format!("0 {}", level(cases[0].levels[pin]))];
+        let mut now = cases[0].levels[pin];
+        for (c, case) in cases.iter().enumerate().skip(1) {
+            let v = case.levels[pin];
+            if v != now {
+                points.push(format!("{} {}", ns(case_time(c, 0.0)), level(now)));
+                points.push(format!("{} {}", ns(case_time(c, SOURCE_RAMP)), level(v)));
+                now = v;
+            }
+        }
+        let _ = writeln!(out, "v{n} {n} 0 DC 0 PWL({})", points.join(" "));
+    }
+    if let Some((s, sb)) = &cell.sleep {
+        for (pin, asleep_high) in [(s, true), (sb, false)] {
+            let n = node(pin);
+            if cases.is_empty() {
+                let _ = writeln!(out, "v{n} {n} 0 {}", level(!asleep_high));
+                continue;
+            }
+            let mut points = vec![format!("0 {}", level(!asleep_high))];
+            for c in 0..cases.len() {
+                for (t, asleep) in [(t_sleep, true), (t_wake, false)] {
+                    points.push(format!("{} {}", ns(case_time(c, t)), level(if asleep { !asleep_high } else { asleep_high })));
+                    points.push(format!(
+                        "{} {}",
+                        ns(case_time(c, t + SOURCE_RAMP)),
+                        level(if asleep { asleep_high } else { !asleep_high })
+                    ));
+                }
+            }
+            let _ = writeln!(out, "v{n} {n} 0 DC {} PWL({})", level(!asleep_high), points.join(" "));
+        }
+    }
+    let x = node(&cell.output);
+    if !cases.is_empty() {
+        // The disturbing current pulls the output toward the rail opposite its data
+        let mut points = Vec::new();
+        for (c, case) in cases.iter().enumerate() {
+            let amps = if case.data { HOLD_CURRENT } else { -HOLD_CURRENT };
+            if c == 0 {
+                points.push(format!("0 {amps:e}"));
+            } else {
+                let before = if cases[c - 1].data { HOLD_CURRENT } else { -HOLD_CURRENT };
+                points.push(format!("{} {before:e}", ns(case_time(c, 0.0))));
+                points.push(format!("{} {amps:e}", ns(case_time(c, SOURCE_RAMP))));
+            }
+        }
+        let _ = writeln!(out, "ihold {x} 0 DC 0 PWL({})", points.join(" "));
+    }
+
+    // CELL AND LOAD
+    let _ = writeln!(out, "\n* CELL{}", if cell.is_mux() { " AND ITS LOAD OF THREE inv_x1" } else { "" });
+    let _ = writeln!(out, "{}", instance(cell, "xdut", "vdd", ""));
+    if cell.is_mux() {
+        for k in 1..=3 {
+            let _ = writeln!(out, "xload{k} {x} load{k} vload 0 inv_x1");
+        }
+    }
+
+    // OPERATING POINTS
+    let _ = writeln!(out, "\n.control");
+    let modes: Vec<bool> = if cell.sleep.is_some() { vec![false, true] } else { vec![false] };
+    for asleep in &modes {
+        let name = if *asleep { "asleep" } else { "awake" };
+        let _ = writeln!(out, "let {name} = vector({})", vectors.len());
+        if cell.is_mux() {
+            let _ = writeln!(out, "let load_{name} = vector({})", vectors.len());
+        }
+    }
+    for asleep in modes.iter().copied() {
+        let name = if asleep { "asleep" } else { "awake" };
+        let _ = writeln!(out, "\n* {}", name.to_uppercase());
+        if let Some((s, sb)) = &cell.sleep {
+            let high = |on: bool| if on { "$&supply" } else { "0" };
+            let _ = writeln!(out, "alter v{} dc = {}", node(s), high(asleep));
+            let _ = writeln!(out, "alter v{} dc = {}", node(sb), high(!asleep));
+        }
+        for (k, v) in vectors.iter().enumerate() {
+            for pin in &cell.inputs {
+                let _ = writeln!(out, "alter v{} dc = {}", node(pin), if v[pin] { "$&supply" } else { "0" });
+            }
+            let _ = writeln!(out, "op");
+            let _ = writeln!(out, "let {name}[{k}] = {}", power_expr(&sources));
+            if cell.is_mux() {
+                let _ = writeln!(out, "let load_{name}[{k}] = -v(vload)*i(vload)");
+            }
+            if k == HAND_VECTOR && !asleep {
+                for (s, n) in &sources {
+                    let _ = writeln!(out, "let hand_v_{s} = v({n})");
+                    let _ = writeln!(out, "let hand_i_{s} = i({s})");
+                    let _ = writeln!(out, "print hand_v_{s} hand_i_{s}");
+                }
+                let _ = writeln!(out, "let hand_power = {name}[{k}]");
+                let _ = writeln!(out, "print hand_power");
+            }
+        }
+    }
+    let _ = writeln!(out, "\n* FIGURES");
+    let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");
+    let _ = writeln!(out, "print static_active_nw");
+    if cell.sleep.is_some() {
+        let _ = writeln!(out, "let static_sleep_nw = mean(asleep)*1e9");
+        let _ = writeln!(out, "let sleep_ratio = static_sleep_nw/static_active_nw");
+        let _ = writeln!(out, "print static_sleep_nw sleep_ratio");
+    }
+    if cell.is_mux() {
+        // The switch stands by asleep where the cell can sleep, awake where it cannot
+        let standby = if cell.sleep.is_some() { "load_asleep" } else { "load_awake" };
+        let _ = writeln!(out, "let load_sleep_nw = mean({standby})*1e9");
+        let _ = writeln!(out, "print load_sleep_nw");
+    }
+
+    // RETENTION
+    if !cases.is_empty() {
+        let stop = case_time(cases.len(), 0.0);
+        let _ = writeln!(out, "\n* RETENTION: {} cases, each {} asleep with {} pulling {}", cases.len(), ns(HOLD_NS), format!("{:.0}nA", HOLD_CURRENT * 1e9), cell.output);
+        let _ = writeln!(out, "tran {} {} 0 {}", ns(HOLD_STEP_NS), ns(stop), ns(HOLD_STEP_NS));
+        let _ = writeln!(out, "let low = supply*{RAIL_SHARE}");
+        let _ = writeln!(out, "let high = supply*{}", 1.0 - RAIL_SHARE);
+        let _ = writeln!(out, "let kept = 1");
+        for (c, case) in cases.iter().enumerate() {
+            let from = case_time(c, t_sleep + 1.0);
+            let to = case_time(c, t_wake);
+            let check = case_time(c, t_check);
+            let state: Vec<String> = case.levels.iter().map(|(p, v)| format!("{p}={}", *v as u8)).collect();
+            let _ = writeln!(out, "* case {c}: {}", state.join(" "));
+            let (kind, test) = if case.data { ("min", "< high") } else { ("max", "> low") };
+            let _ = writeln!(out, "meas tran r{c}_hold {kind} v({x}) from={} to={}", ns(from), ns(to));
+            let _ = writeln!(out, "meas tran r{c}_woke find v({x}) at={}", ns(check));
+            let _ = writeln!(out, "let held{c} = 1");
+            let _ = writeln!(out, "if (r{c}_hold {test}) | (r{c}_woke {test})");
+            let _ = writeln!(out, "  let held{c} = 0");
+            let _ = writeln!(out, "  let kept = 0");
+            let _ = writeln!(out, "end");
+            let _ = writeln!(out, "print held{c}");
+        }
+        let _ = writeln!(out, "print kept");
+    }
+    let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
+    let _ = writeln!(out, ".endc\n.end");
+    Ok(out)
+}
+
+/// The six latch states: (EN, D, stored value), the stored value only with EN low.
+pub fn latch_states() -> Vec<(bool, bool, Option<bool>)> {
+    vec![
+        (true, false, None),
+        (true, true, None),
+        (false, false, Some(false)),
+        (false, false, Some(true)),
+        (false, true, Some(false)),
+        (false, true, Some(true)),
+    ]
+}
+
+/// study_CELL of a latch: each state written by a transient into an instance of its own, then
+/// a DC operating point seeded from that state; Q and the storage node must sit on their rails.
+fn latch_study_deck(cell: &StudyCell) -> Result<String, String> {
+    let Kind::Latch {
+        data,
+        enable,
+        storage,
+        storage_inverted,
+    } = &cell.kind
+    else {
+        return Err(format!("{} is not a latch", cell.name));
+    };
+    let states = latch_states();
+    let mut out = String::new();
+    header(&mut out, &format!("study_{}", cell.name), "from the cell's ports and latch states");
+    let _ = writeln!(out, ".csparam supply = {{vdd}}");
+    let _ = writeln!(out, "{}", crate::characterise::deck::OP_OPTIONS);
+    let _ = writeln!(out, "{SWITCHING_OPTIONS}");
+    let q = node(&cell.output);
+    let (d, en) = (node(data), node(enable));
+    for (k, (e, dv, stored)) in states.iter().enumerate() {
+        let target = stored.unwrap_or(*dv);
+        let state = match stored {
+            Some(s) => format!("{enable}=0 {data}={} stored {}", *dv as u8, *s as u8),
+            None => format!("{enable}=1 {data}={}", *dv as u8),
+        };
+        let _ = writeln!(out, "\n* STATE {k}: {state}");
+        // Written from the opposite value, so the transient must move the loop; the sources start
+        // at the state's own levels, which the operating point uses
+        let [t1, t2, t3, t4] = LATCH_WRITE;
+        let edge = |t: f64, from: bool, to: bool| format!("{} {} {} {}", ns(t), level(from), ns(t + SOURCE_RAMP), level(to));
+        let d_pwl = format!("0 {} {} {} {}", level(*dv), edge(t1, *dv, !target), edge(t2, !target, target), edge(t4, target, *dv));
+        let en_pwl = format!("0 {} {} {}", level(*e), edge(t1 - 0.2, *e, true), edge(t3, true, *e));
+        let _ = writeln!(out, "vvdd{k} vdd{k} 0 {{vdd}}");
+        let _ = writeln!(out, "v{d}{k} {d}{k} 0 DC {} PWL({d_pwl})", level(*dv));
+        let _ = writeln!(out, "v{en}{k} {en}{k} 0 DC {} PWL({en_pwl})", level(*e));
+        let _ = writeln!(out, "{}", instance(cell, &format!("xdut{k}"), &format!("vdd{k}"), &k.to_string()));
+        let stored_level = target != *storage_inverted;
+        let _ = writeln!(
+            out,
+            ".nodeset v({q}{k})={} v(xdut{k}.{storage})={}",
+            level(target),
+            level(stored_level)
+        );
+    }
+
+    let _ = writeln!(out, "\n.control");
+    let _ = writeln!(out, "let low = supply*{RAIL_SHARE}");
+    let _ = writeln!(out, "let high = supply*{}", 1.0 - RAIL_SHARE);
+    let _ = writeln!(out, "\n* WRITE EACH STATE");
+    let _ = writeln!(out, "tran {} {}", ns(PRINT_STEP), ns(LATCH_END));
+    let rail_check = |out: &mut String, k: usize, what: &str, value: String, high: bool| {
+        let test = if high { "< high" } else { "> low" };
+        let _ = writeln!(out, "let check = {value}");
+        let _ = writeln!(out, "if check {test}");
+        let _ = writeln!(out, "  echo \"Error: state {k} {what} is off its rail\"");
+        let _ = writeln!(out, "end");
+    };
+    for (k, (_, dv, stored)) in states.iter().enumerate() {
+        let target = stored.unwrap_or(*dv);
+        let _ = writeln!(out, "meas tran written_q{k} find v({q}{k}) at={}", ns(LATCH_END - 0.1));
+        let _ = writeln!(out, "meas tran written_s{k} find v(xdut{k}.{storage}) at={}", ns(LATCH_END - 0.1));
+        rail_check(&mut out, k, "written Q", format!("written_q{k}"), target);
+        rail_check(&mut out, k, "written storage node", format!("written_s{k}"), target != *storage_inverted);
+    }
+    let _ = writeln!(out, "\n* SETTLED STATIC POWER");
+    let _ = writeln!(out, "op");
+    let _ = writeln!(out, "let awake = vector({})", states.len());
+    for (k, (_, dv, stored)) in states.iter().enumerate() {
+        let target = stored.unwrap_or(*dv);
+        rail_check(&mut out, k, "Q", format!("v({q}{k})"), target);
+        rail_check(&mut out, k, "storage node", format!("v(xdut{k}.{storage})"), target != *storage_inverted);
+        let sources = vec![
+            (format!("vvdd{k}"), format!("vdd{k}")),
+            (format!("v{d}{k}"), format!("{d}{k}")),
+            (format!("v{en}{k}"), format!("{en}{k}")),
+        ];
+        let _ = writeln!(out, "let awake[{k}] = {}", power_expr(&sources));
+        if k == 0 {
+            for (s, n) in &sources {
+                let _ = writeln!(out, "let hand_v_{s} = v({n})");
+                let _ = writeln!(out, "let hand_i_{s} = i({s})");
+                let _ = writeln!(out, "print hand_v_{s} hand_i_{s}");
+            }
+            let _ = writeln!(out, "let hand_power = awake[0]");
+            let _ = writeln!(out, "print hand_power");
+        }
+    }
+    let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");
+    let _ = writeln!(out, "print static_active_nw");
+    let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
+    let _ = writeln!(out, ".endc\n.end");
+    Ok(out)
+}
+
+/// study_inv_x1: C_inv as the charge over the swing of A, and the inverter's own static power.
+pub fn inverter_deck(cell: &StudyCell) -> Result<String, String> {
+    let mut out = String::new();
+    header(&mut out, &format!("study_{}", cell.name), "for the study's load unit");
+    let _ = writeln!(out, ".csparam supply = {{vdd}}");
+    let _ = writeln!(out, "{}", crate::characterise::deck::OP_OPTIONS);
+    let _ = writeln!(out, "{SWITCHING_OPTIONS}");
+    let a = node(&cell.inputs[0]);
+    let _ = writeln!(out, "\nvvdd vdd 0 {{vdd}}");
+    let _ = writeln!(
+        out,
+        "v{a} {a} 0 DC 0 PWL(0 0 1n 0 {} {{vdd}} 3n {{vdd}} {} 0)",
+        ns(1.0 + SOURCE_RAMP),
+        ns(3.0 + SOURCE_RAMP)
+    );
+    let _ = writeln!(out, "{}", instance(cell, "xdut", "vdd", ""));
+    let sources = vec![("vvdd".to_string(), "vdd".to_string()), (format!("v{a}"), a.clone())];
+    let _ = writeln!(out, "\n.control");
+    let _ = writeln!(out, "let awake = vector(2)");
+    for (k, high) in [(0, false), (1, true)] {
+        let _ = writeln!(out, "alter v{a} dc = {}", if high { "$&supply" } else { "0" });
+        let _ = writeln!(out, "op");
+        let _ = writeln!(out, "let awake[{k}] = {}", power_expr(&sources));
+        if k == 1 {
+            for (s, n) in &sources {
+                let _ = writeln!(out, "let hand_v_{s} = v({n})");
+                let _ = writeln!(out, "let hand_i_{s} = i({s})");
+                let _ = writeln!(out, "print hand_v_{s} hand_i_{s}");
+            }
+            let _ = writeln!(out, "let hand_power = awake[1]");
+            let _ = writeln!(out, "print hand_power");
+        }
+    }
+    let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");
+    let _ = writeln!(out, "print static_active_nw");
+    let _ = writeln!(out, "\n* C_INV: the charge that A's source gives on each edge, over the swing");
+    let _ = writeln!(out, "tran {} 5n", ns(PRINT_STEP));
+    let _ = writeln!(out, "meas tran q_rise integ i(v{a}) from=0.9n to=2.9n");
+    let _ = writeln!(out, "meas tran q_fall integ i(v{a}) from=2.9n to=4.9n");
+    let _ = writeln!(out, "let c_inv_ff = (abs(q_rise) + abs(q_fall))/(2*supply)*1e15");
+    let _ = writeln!(out, "print c_inv_ff");
+    let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
+    let _ = writeln!(out, ".endc\n.end");
+    Ok(out)
+}

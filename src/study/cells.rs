@@ -1,0 +1,195 @@
+use std::path::{Path, PathBuf};
+
+use crate::characterise::cells::{Behaviour, MUX4_FUNCTION, spec};
+
+/// The role of a cell in the study.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Kind {
+    /// The study's load and driver, measured for C_inv and its own static power.
+    Inverter,
+    /// A four-input multiplexer; `data` are its routing inputs A0 to A3.
+    Mux { data: Vec<String> },
+    /// A configuration latch, transparent while `enable` is high. `storage` is the node that
+    /// holds the state, `storage_inverted` whether it holds the complement of the output.
+    Latch {
+        data: String,
+        enable: String,
+        storage: String,
+        storage_inverted: bool,
+    },
+}
+
+/// Where a cell's Liberty comes from.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Source {
+    /// lib/usher_CORNER.lib of this library.
+    Library,
+    /// The kit's sg13g2_stdcell Liberty of the corner.
+    Kit,
+}
+
+#[derive(Clone, Debug)]
+pub struct StudyCell {
+    pub name: String,
+    /// Ports in the order of the netlist that the bench instantiates, supplies included.
+    pub ports: Vec<String>,
+    pub output: String,
+    /// Logic inputs in port order, sleep pins left out.
+    pub inputs: Vec<String>,
+    /// (SLEEP, SLEEP_B)
+    pub sleep: Option<(String, String)>,
+    /// The output as a function of the inputs, for combinational cells.
+    pub function: Option<String>,
+    pub kind: Kind,
+    pub source: Source,
+}
+
+/// Every cell that has study benches, in the order the benches are written.
+pub const STUDY_CELLS: [&str; 6] = [
+    "inv_x1",
+    "mux4_base_x2",
+    "mux4_sleepystack_x2",
+    "cfglat_base",
+    "sg13g2_mux4_1",
+    "sg13g2_dlhq_1",
+];
+
+impl StudyCell {
+    pub fn is_mux(&self) -> bool {
+        matches!(self.kind, Kind::Mux { .. })
+    }
+
+    pub fn is_latch(&self) -> bool {
+        matches!(self.kind, Kind::Latch { .. })
+    }
+
+    /// Whether the pin is one of the multiplexer's routing inputs.
+    pub fn is_data(&self, pin: &str) -> bool {
+        match &self.kind {
+            Kind::Mux { data } => data.iter().any(|d| d == pin),
+            _ => false,
+        }
+    }
+}
+
+/// The kit's CDL, which gives the port order of its cells.
+pub fn kit_cdl(kit: &Path) -> PathBuf {
+    kit.join("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
+}
+
+/// The port list of a .SUBCKT line in a netlist's text.
+pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>, String> {
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            return Ok(words[2..].iter().map(|w| w.to_string()).collect());
+        }
+    }
+    Err(format!("no .SUBCKT {cell} in the kit's netlist"))
+}
+
+fn ours(name: &str) -> Result<StudyCell, String> {
+    let s = spec(name)?;
+    let ports: Vec<String> = s.ports.iter().map(|p| p.to_string()).collect();
+    let inputs: Vec<String> = s.logic_inputs().iter().map(|p| p.to_string()).collect();
+    let sleep = s.sleep.map(|(a, b)| (a.to_string(), b.to_string()));
+    let (output, function, kind) = match &s.behaviour {
+        Behaviour::Combinational { output, function } if *output == "Y" => {
+            (output.to_string(), Some(function.to_string()), Kind::Inverter)
+        }
+        Behaviour::Combinational { output, function } => (
+            output.to_string(),
+            Some(function.to_string()),
+            Kind::Mux {
+                data: inputs.iter().filter(|p| p.starts_with('A')).cloned().collect(),
+            },
+        ),
+        Behaviour::Latch {
+            output,
+            data,
+            enable,
+            storage,
+            storage_inverted,
+        } => (
+            output.to_string(),
+            None,
+            Kind::Latch {
+                data: data.to_string(),
+                enable: enable.to_string(),
+                storage: storage.to_lowercase(),
+                storage_inverted: *storage_inverted,
+            },
+        ),
+        Behaviour::Passive => return Err(format!("{name} has no output to study")),
+    };
+    Ok(StudyCell {
+        name: name.to_string(),
+        ports,
+        output,
+        inputs,
+        sleep,
+        function,
+        kind,
+        source: Source::Library,
+    })
+}
+
+fn kit_cell(name: &str, cdl: &str) -> Result<StudyCell, String> {
+    let ports = subckt_ports(cdl, name)?;
+    let signals = |skip: &[&str]| -> Vec<String> {
+        ports
+            .iter()
+            .filter(|p| !["VDD", "VSS"].contains(&p.as_str()) && !skip.contains(&p.as_str()))
+            .cloned()
+            .collect()
+    };
+    let cell = match name {
+        "sg13g2_mux4_1" => {
+            let inputs = signals(&["X"]);
+            StudyCell {
+                name: name.into(),
+                ports: ports.clone(),
+                output: "X".into(),
+                kind: Kind::Mux {
+                    data: inputs.iter().filter(|p| p.starts_with('A')).cloned().collect(),
+                },
+                inputs,
+                sleep: None,
+                function: Some(MUX4_FUNCTION.into()),
+                source: Source::Kit,
+            }
+        }
+        // The kit's latch holds its state on qint, which drives Q through two inverters
+        "sg13g2_dlhq_1" => StudyCell {
+            name: name.into(),
+            ports: ports.clone(),
+            output: "Q".into(),
+            inputs: signals(&["Q"]),
+            sleep: None,
+            function: None,
+            kind: Kind::Latch {
+                data: "D".into(),
+                enable: "GATE".into(),
+                storage: "qint".into(),
+                storage_inverted: false,
+            },
+            source: Source::Kit,
+        },
+        other => return Err(format!("the study has no description of the kit cell {other}")),
+    };
+    for pin in cell.inputs.iter().chain([&cell.output]) {
+        if !ports.contains(pin) {
+            return Err(format!("the kit's {name} has no port {pin}"));
+        }
+    }
+    Ok(cell)
+}
+
+/// The study's description of one cell; kit cells take their ports from the kit's CDL text.
+pub fn study_cell(name: &str, kit_cdl_text: &str) -> Result<StudyCell, String> {
+    if name.starts_with("sg13g2_") {
+        kit_cell(name, kit_cdl_text)
+    } else {
+        ours(name)
+    }
+}

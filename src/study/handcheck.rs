@@ -1,0 +1,561 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+use super::benches::{self, Context, VECTOR_NS, VECTORS};
+use super::cells::StudyCell;
+use super::timing::Table;
+use super::walk::{self, Levels};
+use crate::characterise::logic::Expr;
+
+/// Bars of the hand checks, as shares of the reference figure.
+pub const STATIC_SHARE: f64 = 0.001;
+pub const C_INV_SHARE: f64 = 0.1;
+pub const DYNAMIC_SHARE: f64 = 0.4;
+/// The walk drives A0 through an inv_x1 and the Liberty uses a straight ramp of the same 20-80 %
+/// slew, so the two are held within 10 %.
+pub const ARC_SHARE: f64 = 0.1;
+
+/// The pin whose rising arc is held against the Liberty.
+pub const ARC_PIN: &str = "A0";
+
+pub const CHECKS: [&str; 5] = ["static", "c_inv", "data_delay", "arc", "dynamic"];
+
+/// Where `signoff run` leaves the log of one bench at one corner.
+pub fn log_path(run: &Path, bench: &str, corner: &str) -> PathBuf {
+    run.join("spec").join(bench).join(corner).join("run.log")
+}
+
+// LOG
+
+/// The figures that a deck printed, each with the first word after its `=`.
+pub struct Log {
+    file: String,
+    figures: BTreeMap<String, Vec<String>>,
+}
+
+fn is_name(word: &str) -> bool {
+    let mut chars = word.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+/// A finite number in the form ngspice prints; "nan", "inf" and anything else fail.
+pub fn number(word: &str) -> Option<f64> {
+    word.parse::<f64>().ok().filter(|v| v.is_finite())
+}
+
+impl Log {
+    pub fn parse(text: &str, file: &str) -> Log {
+        let mut figures: BTreeMap<String, Vec<String>> = BTreeMap::new();
+        for line in text.lines() {
+            let Some((name, rest)) = line.split_once('=') else {
+                continue;
+            };
+            let name = name.trim();
+            if !is_name(name) {
+                continue;
+            }
+            let word = rest.split_whitespace().next().unwrap_or("");
+            figures.entry(name.to_string()).or_default().push(word.to_string());
+        }
+        Log {
+            file: file.to_string(),
+            figures,
+        }
+    }
+
+    pub fn read(path: &Path) -> Result<Log, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read the log {}: {e}", path.display()))?;
+        Ok(Log::parse(&text, &path.display().to_string()))
+    }
+
+    pub fn figure(&self, name: &str) -> Result<f64, String> {
+        let words = self
+            .figures
+            .get(name)
+            .ok_or_else(|| format!("{} prints no {name}", self.file))?;
+        if words.len() > 1 {
+            return Err(format!("{} prints {name} {} times", self.file, words.len()));
+        }
+        number(&words[0]).ok_or_else(|| format!("{}: {name} = \"{}\" is not a number", self.file, words[0]))
+    }
+}
+
+/// The sources whose voltage and current a study deck prints for the static hand check.
+pub fn hand_sources(deck: &str) -> Vec<String> {
+    deck.lines()
+        .filter_map(|line| line.trim().strip_prefix("print hand_v_"))
+        .filter_map(|rest| rest.split_whitespace().next())
+        .map(str::to_string)
+        .collect()
+}
+
+// ARITHMETIC
+
+/// Whether `value` lies within `share` of `reference`, relative to the reference.
+pub fn within(value: f64, reference: f64, share: f64) -> bool {
+    (value - reference).abs() <= share * reference.abs()
+}
+
+/// Static power from each source's (voltage, current), the current flowing into the source's
+/// positive node as ngspice gives it.
+pub fn static_power(pairs: &[(f64, f64)]) -> f64 {
+    -pairs.iter().map(|(v, i)| v * i).sum::<f64>()
+}
+
+pub fn static_agrees(hand: f64, printed: f64) -> bool {
+    within(hand, printed, STATIC_SHARE)
+}
+
+pub fn c_inv_agrees(run_ff: f64, liberty_ff: f64) -> bool {
+    within(run_ff, liberty_ff, C_INV_SHARE)
+}
+
+pub fn arc_agrees(run: f64, liberty: f64) -> bool {
+    within(run, liberty, ARC_SHARE)
+}
+
+pub fn data_delay_holds(data_delay: f64, delay: f64) -> bool {
+    data_delay <= delay
+}
+
+pub fn dynamic_agrees(run_uw: f64, hand_uw: f64) -> bool {
+    within(run_uw, hand_uw, DYNAMIC_SHARE)
+}
+
+/// The largest output-minus-pin crossing time over (pin, output) pairs.
+pub fn largest_delay(pairs: &[(f64, f64)]) -> Option<f64> {
+    pairs.iter().map(|(pin, output)| output - pin).reduce(f64::max)
+}
+
+/// Average power in uW of an energy in pJ spread over the vectors.
+pub fn power_uw(energy_pj: f64, vectors: usize, vector_ns: f64) -> f64 {
+    energy_pj / (vectors as f64 * vector_ns) * 1e3
+}
+
+fn percent(value: f64, reference: f64) -> f64 {
+    (value - reference) / reference * 100.0
+}
+
+// DYNAMIC POWER STEPS
+
+/// One vector of the dynamic-power run: every changed pin with its new level, the output's edge
+/// (true for a rise) where it moved, and the pin that the Liberty charges with that edge.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Step {
+    pub changed: Vec<(String, bool)>,
+    pub output: Option<bool>,
+    pub responsible: Option<String>,
+}
+
+/// The first changed pin, in input order, whose change alone moves the output given the new
+/// levels of the others, or the first changed pin where none alone does.
+pub fn responsible(function: &Expr, inputs: &[String], before: &Levels, after: &Levels) -> Result<Option<String>, String> {
+    let mut changed = Vec::new();
+    for pin in inputs {
+        match (before.get(pin), after.get(pin)) {
+            (Some(old), Some(new)) if old != new => changed.push((pin, *old)),
+            (Some(_), Some(_)) => {}
+            _ => return Err(format!("no level for {pin} on both sides of a vector")),
+        }
+    }
+    let settled = function.eval(after)?;
+    for (pin, old) in &changed {
+        let mut alone = after.clone();
+        alone.insert((*pin).clone(), *old);
+        if function.eval(&alone)? != settled {
+            return Ok(Some((*pin).clone()));
+        }
+    }
+    Ok(changed.first().map(|(pin, _)| (*pin).clone()))
+}
+
+/// The steps of the run from the levels before the first vector and the output's level before
+/// it and after each vector.
+pub fn steps(function: &Expr, inputs: &[String], start: &Levels, vectors: &[Levels], outputs: &[bool]) -> Result<Vec<Step>, String> {
+    if outputs.len() != vectors.len() + 1 {
+        return Err(format!("{} output levels for {} vectors", outputs.len(), vectors.len()));
+    }
+    let mut out = Vec::new();
+    let mut before = start;
+    for (k, after) in vectors.iter().enumerate() {
+        let changed = inputs
+            .iter()
+            .filter(|p| before.get(*p) != after.get(*p))
+            .map(|p| after.get(p).map(|v| (p.clone(), *v)).ok_or_else(|| format!("vector {} has no level for {p}", k + 1)))
+            .collect::<Result<Vec<_>, String>>()?;
+        let output = (outputs[k] != outputs[k + 1]).then_some(outputs[k + 1]);
+        out.push(Step {
+            changed,
+            output,
+            responsible: responsible(function, inputs, before, after)?,
+        });
+        before = after;
+    }
+    Ok(out)
+}
+
+/// Energies of a run in pJ: the hand figure, every changed pin's arc where the output moved, and
+/// the responsible pin's arc alone.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Energy {
+    pub hand: f64,
+    pub every_arc: f64,
+    pub responsible_only: f64,
+}
+
+/// One step's energies. `load` is C_L V^2, `arc(pin, rise)` the internal energy of the output's
+/// edge from a pin and `pin(pin, rise)` a pin's own input energy, all in pJ.
+pub fn step_energy(
+    step: &Step,
+    load: f64,
+    arc: &dyn Fn(&str, bool) -> Result<f64, String>,
+    pin: &dyn Fn(&str, bool) -> Result<f64, String>,
+) -> Result<Energy, String> {
+    let Some(edge) = step.output else {
+        let mut own = 0.0;
+        for (p, rise) in &step.changed {
+            own += pin(p, *rise)?;
+        }
+        return Ok(Energy {
+            hand: own,
+            every_arc: own,
+            responsible_only: 0.0,
+        });
+    };
+    let charge = if edge { load } else { 0.0 };
+    let chosen = step
+        .responsible
+        .as_deref()
+        .ok_or("the output moved in a step where no input changed")?;
+    let chosen_arc = arc(chosen, edge)?;
+    let mut hand = charge + chosen_arc;
+    let mut every_arc = charge;
+    for (p, rise) in &step.changed {
+        every_arc += arc(p, edge)?;
+        if p != chosen {
+            hand += pin(p, *rise)?;
+        }
+    }
+    Ok(Energy {
+        hand,
+        every_arc,
+        responsible_only: charge + chosen_arc,
+    })
+}
+
+// PENDING ROWS AND VERDICTS
+
+/// Keys of the rows in signoff/pending that name a hand check, `hand:CHECK:CELL`.
+pub fn listed(pending: &str) -> BTreeSet<String> {
+    pending
+        .lines()
+        .map(str::trim)
+        .filter(|line| !line.is_empty() && !line.starts_with('#'))
+        .filter_map(|line| line.split_whitespace().next())
+        .filter(|key| key.starts_with("hand:"))
+        .map(str::to_string)
+        .collect()
+}
+
+pub fn key(check: &str, cell: &str) -> String {
+    format!("hand:{check}:{cell}")
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum State {
+    Pass,
+    Miss,
+    /// The check could not run: a missing log or figure, or a number that does not parse.
+    Broken,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Outcome {
+    pub check: String,
+    pub cell: String,
+    pub corner: String,
+    pub state: State,
+    pub text: String,
+}
+
+/// The printed line of each outcome, in order, then the failures: every unlisted miss, every
+/// check that could not run, and every listed row under which nothing misses. A row over a check
+/// that could not run is not called stale, because whether it still misses is unknown until it runs.
+pub fn judge(outcomes: &[Outcome], listed: &BTreeSet<String>) -> (Vec<String>, Vec<String>) {
+    let mut lines = Vec::new();
+    let mut failures = Vec::new();
+    let mut open = BTreeSet::new();
+    for o in outcomes {
+        let key = key(&o.check, &o.cell);
+        let head = format!("{} {} {}", o.check, o.cell, o.corner);
+        let line = match o.state {
+            State::Pass => format!("pass {head}: {}", o.text),
+            State::Miss if listed.contains(&key) => {
+                open.insert(key.clone());
+                format!("listed miss {head}: {} ({key} in signoff/pending)", o.text)
+            }
+            State::Miss => {
+                failures.push(format!("{head} misses: {}", o.text));
+                format!("miss {head}: {}", o.text)
+            }
+            State::Broken => {
+                open.insert(key.clone());
+                failures.push(format!("{head} cannot run: {}", o.text));
+                format!("fail {head}: {}", o.text)
+            }
+        };
+        lines.push(line);
+    }
+    for key in listed.difference(&open) {
+        let message = format!("nothing misses under the pending row {key}: remove the row");
+        lines.push(format!("fail {message}"));
+        failures.push(message);
+    }
+    (lines, failures)
+}
+
+// CHECKS
+
+type Logs<'a> = &'a BTreeMap<(String, String), Result<Log, String>>;
+
+fn log<'a>(logs: Logs<'a>, bench: &str, corner: &str) -> Result<&'a Log, String> {
+    logs.get(&(bench.to_string(), corner.to_string()))
+        .ok_or_else(|| format!("no log of {bench} at {corner} was looked for"))?
+        .as_ref()
+        .map_err(Clone::clone)
+}
+
+fn graded(pass: bool, text: String) -> (State, String) {
+    (if pass { State::Pass } else { State::Miss }, text)
+}
+
+fn static_check(log: &Log, sources: &[String]) -> Result<(State, String), String> {
+    if sources.is_empty() {
+        return Err("the deck prints no hand_v_ and hand_i_ pairs".into());
+    }
+    let mut pairs = Vec::new();
+    for s in sources {
+        pairs.push((log.figure(&format!("hand_v_{s}"))?, log.figure(&format!("hand_i_{s}"))?));
+    }
+    let hand = static_power(&pairs);
+    let printed = log.figure("hand_power")?;
+    Ok(graded(
+        static_agrees(hand, printed),
+        format!(
+            "-sum(v*i) over {} sources {hand:.6e} W, hand_power {printed:.6e} W, {:+.4} % (bar 0.1 %)",
+            sources.len(),
+            percent(hand, printed)
+        ),
+    ))
+}
+
+fn c_inv_check(ctx: &Context, corner: usize, log: &Log) -> Result<(State, String), String> {
+    let run = log.figure("c_inv_ff")?;
+    let liberty = ctx.c_inv(corner)? * 1e3;
+    Ok(graded(
+        c_inv_agrees(run, liberty),
+        format!(
+            "c_inv_ff {run:.4} fF, inv_x1 A in the Liberty {liberty:.4} fF, {:+.2} % (bar 10 %)",
+            percent(run, liberty)
+        ),
+    ))
+}
+
+fn data_delay_check(log: &Log) -> Result<(State, String), String> {
+    let delay = log.figure("delay_ps")?;
+    let data = log.figure("data_delay_ps")?;
+    Ok(graded(
+        data_delay_holds(data, delay),
+        format!("data_delay_ps {data:.2} ps, delay_ps {delay:.2} ps"),
+    ))
+}
+
+fn arc_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> Result<(State, String), String> {
+    let plan = benches::switching_plan(cell)?;
+    let mut pairs = Vec::new();
+    for (w, window) in plan.windows.iter().enumerate() {
+        if window.pin == ARC_PIN && window.rise == Some(true) {
+            pairs.push((log.figure(&format!("w{w}pr"))?, log.figure(&format!("w{w}xr"))?));
+        }
+    }
+    let run = largest_delay(&pairs).ok_or_else(|| format!("no window of the walk raises {} with {ARC_PIN}", cell.output))? * 1e9;
+    let drive = ctx.drive(cell, corner, ARC_PIN)?;
+    let sleep = cell.sleep.as_ref().map(|(s, _)| s.as_str());
+    let liberty = ctx
+        .lookup(cell, corner)
+        .worst(&cell.name, &cell.output, ARC_PIN, &[Table::CellRise], drive.slew, drive.load, sleep)?;
+    Ok(graded(
+        arc_agrees(run, liberty),
+        format!(
+            "largest {ARC_PIN} rise to {} over {} windows {:.2} ps, Liberty worst cell_rise {:.2} ps at {:.2} ps slew and {:.2} fF, run/Liberty {:.3} (bar 10 %)",
+            cell.output,
+            pairs.len(),
+            run * 1e3,
+            liberty * 1e3,
+            drive.slew * 1e3,
+            drive.load * 1e3,
+            run / liberty
+        ),
+    ))
+}
+
+fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> Result<(State, String), String> {
+    let function = Expr::parse(cell.function.as_deref().ok_or_else(|| format!("{} has no function", cell.name))?)?;
+    let plan = benches::switching_plan(cell)?;
+    let (events, _) = walk::events(&plan.windows);
+    let start = &events.last().ok_or_else(|| format!("the walk of {} has no event", cell.name))?.levels;
+    let vdd = ctx.corners[corner].vdd;
+
+    // Output levels from the log
+    let mut outputs = Vec::new();
+    for k in 0..=plan.vectors.len() {
+        outputs.push(log.figure(&format!("xs{k}"))? > vdd / 2.0);
+    }
+    let rises = outputs.windows(2).filter(|w| !w[0] && w[1]).count();
+    let printed_rises = log.figure("x_rises")?;
+    if printed_rises != rises as f64 {
+        return Err(format!("x_rises is {printed_rises} but xs0 to xs{} rise {rises} times", plan.vectors.len()));
+    }
+    let mut expected = vec![function.eval(start)?];
+    for v in &plan.vectors {
+        expected.push(function.eval(v)?);
+    }
+    if let Some(k) = (0..outputs.len()).find(|k| outputs[*k] != expected[*k]) {
+        return Err(format!(
+            "xs{k} is {} but the function gives {} for those levels",
+            outputs[k] as u8, expected[k] as u8
+        ));
+    }
+
+    // Liberty energies
+    let lookup = ctx.lookup(cell, corner);
+    let sleep = cell.sleep.as_ref().map(|(s, _)| s.as_str());
+    let load = 3.0 * ctx.c_inv(corner)?;
+    let arc = |pin: &str, rise: bool| -> Result<f64, String> {
+        let drive = ctx.drive(cell, corner, pin)?;
+        lookup.arc_energy(&cell.name, &cell.output, pin, rise, drive.slew, load, sleep)
+    };
+    let own = |pin: &str, rise: bool| -> Result<f64, String> {
+        let drive = ctx.drive(cell, corner, pin)?;
+        Ok(lookup.pin_energy(&cell.name, pin, rise, drive.slew)?.unwrap_or(0.0))
+    };
+    let mut total = Energy::default();
+    let mut edges = 0;
+    for step in steps(&function, &cell.inputs, start, &plan.vectors, &outputs)? {
+        edges += step.output.is_some() as usize;
+        let e = step_energy(&step, load * vdd * vdd, &arc, &own)?;
+        total.hand += e.hand;
+        total.every_arc += e.every_arc;
+        total.responsible_only += e.responsible_only;
+    }
+
+    let run = log.figure("dynamic_uw")?;
+    let uw = |pj: f64| power_uw(pj, VECTORS, VECTOR_NS);
+    let hand = uw(total.hand);
+    Ok(graded(
+        dynamic_agrees(run, hand),
+        format!(
+            "dynamic_uw {run:.4} uW, hand {hand:.4} uW, run/hand {:.3} (bar 40 %), every changed pin's arc {:.4} uW, responsible pin alone {:.4} uW, {rises} rises and {edges} output edges over {VECTORS} vectors",
+            run / hand,
+            uw(total.every_arc),
+            uw(total.responsible_only)
+        ),
+    ))
+}
+
+// COMMAND
+
+/// `usher handcheck`: every study bench's log under `run` at every corner, against the hand
+/// figures and the Liberty. Prints one line per result and fails on any unlisted miss.
+pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), String> {
+    let ctx = super::context(config, root, kit)?;
+    let cells = super::study_cells(kit)?;
+    let decks = super::decks(&ctx, &cells)?;
+    let pending_file = root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&pending_file).map_err(|e| format!("cannot read {}: {e}", pending_file.display()))?;
+    let corners: Vec<String> = ctx.corners.iter().map(|c| c.name.clone()).collect();
+
+    let mut logs = BTreeMap::new();
+    for (bench, _) in &decks {
+        for corner in &corners {
+            logs.insert((bench.clone(), corner.clone()), Log::read(&log_path(folder, bench, corner)));
+        }
+    }
+    let mut outcomes = Vec::new();
+    let mut outcome = |check: &str, cell: &str, corner: &str, result: Result<(State, String), String>| {
+        let (state, text) = result.unwrap_or_else(|e| (State::Broken, e));
+        outcomes.push(Outcome {
+            check: check.to_string(),
+            cell: cell.to_string(),
+            corner: corner.to_string(),
+            state,
+            text,
+        });
+    };
+
+    // BENCH COST
+    println!("BENCH COST");
+    println!("{:<32} {:<18} {:>12}", "bench", "corner", "core-seconds");
+    let (mut seconds, mut unknown) = (0.0, 0);
+    for (bench, _) in &decks {
+        for corner in &corners {
+            match log(&logs, bench, corner).and_then(|l| l.figure("cpu_seconds")) {
+                Ok(s) => {
+                    seconds += s;
+                    println!("{bench:<32} {corner:<18} {s:>12.2}");
+                }
+                Err(e) => {
+                    unknown += 1;
+                    println!("{bench:<32} {corner:<18} {:>12}", "none");
+                    outcome("cost", bench, corner, Err(e));
+                }
+            }
+        }
+    }
+    match unknown {
+        0 => println!("total {:.2} core-minutes", seconds / 60.0),
+        n => println!("total {:.2} core-minutes without the {n} runs above that give no figure", seconds / 60.0),
+    }
+
+    // HAND CHECKS
+    for cell in &cells {
+        let study = format!("study_{}", cell.name);
+        let switching = format!("switching_{}", cell.name);
+        let deck = decks
+            .iter()
+            .find(|(name, _)| *name == study)
+            .ok_or_else(|| format!("no study deck for {}", cell.name))?;
+        let sources = hand_sources(&deck.1);
+        for (c, corner) in corners.iter().enumerate() {
+            outcome("static", &cell.name, corner, log(&logs, &study, corner).and_then(|l| static_check(l, &sources)));
+            if matches!(cell.kind, super::cells::Kind::Inverter) {
+                outcome("c_inv", &cell.name, corner, log(&logs, &study, corner).and_then(|l| c_inv_check(&ctx, c, l)));
+            }
+            if !cell.is_mux() {
+                continue;
+            }
+            let switching_log = log(&logs, &switching, corner);
+            outcome("data_delay", &cell.name, corner, switching_log.clone().and_then(data_delay_check));
+            outcome("arc", &cell.name, corner, switching_log.clone().and_then(|l| arc_check(&ctx, cell, c, l)));
+            outcome("dynamic", &cell.name, corner, switching_log.and_then(|l| dynamic_check(&ctx, cell, c, l)));
+        }
+    }
+    outcomes.sort_by_key(|o| CHECKS.iter().position(|c| *c == o.check).unwrap_or(0));
+
+    let (lines, failures) = judge(&outcomes, &listed(&pending));
+    let mut heading = None;
+    for (i, line) in lines.iter().enumerate() {
+        let check = outcomes.get(i).map_or("pending rows", |o| o.check.as_str());
+        if heading != Some(check) {
+            heading = Some(check);
+            println!("\n{}", check.to_uppercase().replace('_', " "));
+        }
+        println!("{line}");
+    }
+    if failures.is_empty() {
+        println!("\nhandcheck: every check passes or is listed in signoff/pending");
+        return Ok(());
+    }
+    Err(format!("{} of the hand checks failed:\n{}", failures.len(), failures.join("\n")))
+}

@@ -1,0 +1,240 @@
+use std::path::Path;
+
+use liberty_db::DefaultCtx;
+
+type Library = liberty_db::Library<DefaultCtx>;
+
+/// A Liberty file read for its tables: times in ns, loads in pF, energies in pJ.
+pub struct Lookup {
+    lib: Library,
+    file: String,
+}
+
+/// A two-dimensional table: index_1 the input slew, index_2 the load. A table with no index_2
+/// depends on the slew alone.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Grid {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<f64>,
+}
+
+impl Grid {
+    /// Bilinear interpolation, extrapolating from the outermost two points of an index.
+    pub fn at(&self, slew: f64, load: f64) -> Result<f64, String> {
+        let columns = self.index_2.len().max(1);
+        if self.index_1.is_empty() || self.values.len() != self.index_1.len() * columns {
+            return Err(format!(
+                "a table of {} values has indices of {} and {}",
+                self.values.len(),
+                self.index_1.len(),
+                self.index_2.len()
+            ));
+        }
+        let (i, u) = bracket(&self.index_1, slew);
+        let value = |row: usize| -> f64 {
+            if self.index_2.is_empty() {
+                return self.values[row];
+            }
+            let (j, v) = bracket(&self.index_2, load);
+            let base = row * columns;
+            if self.index_2.len() == 1 {
+                return self.values[base];
+            }
+            self.values[base + j] * (1.0 - v) + self.values[base + j + 1] * v
+        };
+        if self.index_1.len() == 1 {
+            return Ok(value(0));
+        }
+        Ok(value(i) * (1.0 - u) + value(i + 1) * u)
+    }
+}
+
+/// The lower index of the pair around x and the fraction of the way to the upper one.
+fn bracket(index: &[f64], x: f64) -> (usize, f64) {
+    if index.len() < 2 {
+        return (0, 0.0);
+    }
+    let i = index.windows(2).position(|w| x <= w[1]).unwrap_or(index.len() - 2);
+    let (a, b) = (index[i], index[i + 1]);
+    (i, if b == a { 0.0 } else { (x - a) / (b - a) })
+}
+
+/// Which of a timing group's tables to read.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Table {
+    CellRise,
+    CellFall,
+    RiseTransition,
+    FallTransition,
+}
+
+/// An arc's group is awake when its `when` is absent or holds the SLEEP pin low.
+fn awake(when: Option<String>, sleep: Option<&str>) -> bool {
+    let (Some(when), Some(sleep)) = (when, sleep) else {
+        return true;
+    };
+    let bytes = when.as_bytes();
+    let word = |c: u8| c.is_ascii_alphanumeric() || c == b'_';
+    let mut start = 0;
+    while let Some(found) = when[start..].find(sleep) {
+        let at = start + found;
+        let end = at + sleep.len();
+        let whole = (at == 0 || !word(bytes[at - 1])) && (end == bytes.len() || !word(bytes[end]));
+        if whole {
+            return at > 0 && bytes[at - 1] == b'!';
+        }
+        start = end;
+    }
+    true
+}
+
+impl Lookup {
+    pub fn read(path: &Path) -> Result<Lookup, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        Lookup::parse(&text, &path.display().to_string())
+    }
+
+    pub fn parse(text: &str, file: &str) -> Result<Lookup, String> {
+        let lib = Library::parse_lib(text, None).map_err(|e| format!("{file}: {e}"))?;
+        Ok(Lookup {
+            lib,
+            file: file.to_string(),
+        })
+    }
+
+    fn cell(&self, cell: &str) -> Result<&liberty_db::Cell<DefaultCtx>, String> {
+        self.lib
+            .cell
+            .get(cell)
+            .ok_or_else(|| format!("{} has no cell {cell}", self.file))
+    }
+
+    fn pin(&self, cell: &str, pin: &str) -> Result<&liberty_db::Pin<DefaultCtx>, String> {
+        self.cell(cell)?
+            .pin
+            .iter()
+            .find(|p| p.name == pin)
+            .ok_or_else(|| format!("{} has no pin {pin} on {cell}", self.file))
+    }
+
+    pub fn capacitance(&self, cell: &str, pin: &str) -> Result<f64, String> {
+        self.pin(cell, pin)?
+            .capacitance
+            .ok_or_else(|| format!("{}: {cell}.{pin} has no capacitance", self.file))
+    }
+
+    /// Every table of one kind from `related` to `output`, awake (sleep names the cell's SLEEP pin).
+    pub fn timing_grids(
+        &self,
+        cell: &str,
+        output: &str,
+        related: &str,
+        table: Table,
+        sleep: Option<&str>,
+    ) -> Result<Vec<Grid>, String> {
+        let mut grids = Vec::new();
+        for t in &self.pin(cell, output)?.timing {
+            if t.related_pin.to_string().trim_matches('"') != related {
+                continue;
+            }
+            if !awake(t.when.as_ref().map(|w| w.to_string()), sleep) {
+                continue;
+            }
+            let found = match table {
+                Table::CellRise => &t.cell_rise,
+                Table::CellFall => &t.cell_fall,
+                Table::RiseTransition => &t.rise_transition,
+                Table::FallTransition => &t.fall_transition,
+            };
+            if let Some(g) = found {
+                grids.push(Grid {
+                    index_1: g.index_1.clone(),
+                    index_2: g.index_2.clone(),
+                    values: g.values.clone(),
+                });
+            }
+        }
+        if grids.is_empty() {
+            return Err(format!("{}: {cell} has no {table:?} table from {related} to {output}", self.file));
+        }
+        Ok(grids)
+    }
+
+    /// The largest of every awake table of one kind from `related` to `output` at one point.
+    pub fn worst(
+        &self,
+        cell: &str,
+        output: &str,
+        related: &str,
+        tables: &[Table],
+        slew: f64,
+        load: f64,
+        sleep: Option<&str>,
+    ) -> Result<f64, String> {
+        if tables.is_empty() {
+            return Err(format!("no table asked from {related} to {output} of {cell}"));
+        }
+        let mut worst = f64::NEG_INFINITY;
+        for table in tables {
+            for g in self.timing_grids(cell, output, related, *table, sleep)? {
+                worst = worst.max(g.at(slew, load)?);
+            }
+        }
+        Ok(worst)
+    }
+
+    /// The internal energy of `output` rising (or falling) from `related`, the mean of its
+    /// awake groups at one point.
+    pub fn arc_energy(
+        &self,
+        cell: &str,
+        output: &str,
+        related: &str,
+        rise: bool,
+        slew: f64,
+        load: f64,
+        sleep: Option<&str>,
+    ) -> Result<f64, String> {
+        let mut found = Vec::new();
+        for p in &self.pin(cell, output)?.internal_power {
+            if p.related_pin.to_string().trim_matches('"') != related {
+                continue;
+            }
+            if !awake(p.when.as_ref().map(|w| w.to_string()), sleep) {
+                continue;
+            }
+            let table = if rise { &p.rise_power } else { &p.fall_power };
+            if let Some(t) = table {
+                let grid = Grid {
+                    index_1: t.index_1.clone(),
+                    index_2: t.index_2.clone(),
+                    values: t.values.inner.clone(),
+                };
+                found.push(grid.at(slew, load)?);
+            }
+        }
+        if found.is_empty() {
+            return Err(format!("{}: {cell} has no internal power from {related} to {output}", self.file));
+        }
+        Ok(found.iter().sum::<f64>() / found.len() as f64)
+    }
+
+    /// The energy of an input pin's own edge, the mean over its groups, or None where the Liberty
+    /// gives the pin none.
+    pub fn pin_energy(&self, cell: &str, pin: &str, rise: bool, slew: f64) -> Result<Option<f64>, String> {
+        let mut found = Vec::new();
+        for p in &self.pin(cell, pin)?.internal_power {
+            let table = if rise { &p.rise_power } else { &p.fall_power };
+            if let Some(t) = table {
+                let grid = Grid {
+                    index_1: t.index_1.clone(),
+                    index_2: t.index_2.clone(),
+                    values: t.values.inner.clone(),
+                };
+                found.push(grid.at(slew, 0.0)?);
+            }
+        }
+        Ok((!found.is_empty()).then(|| found.iter().sum::<f64>() / found.len() as f64))
+    }
+}

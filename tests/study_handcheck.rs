@@ -1,0 +1,310 @@
+mod common;
+
+use std::collections::BTreeSet;
+use std::path::PathBuf;
+use std::process::Command;
+
+use common::*;
+use usher::characterise::cells::MUX4_FUNCTION;
+use usher::characterise::logic::Expr;
+use usher::study::handcheck::*;
+use usher::study::walk::Levels;
+
+fn case(name: &str) -> PathBuf {
+    project().join("tests/cases/study").join(name)
+}
+
+fn log(name: &str) -> Log {
+    Log::read(&case(name)).expect("the fixture reads")
+}
+
+fn levels(pairs: &[(&str, bool)]) -> Levels {
+    pairs.iter().map(|(p, v)| (p.to_string(), *v)).collect()
+}
+
+fn mux_inputs() -> Vec<String> {
+    ["A0", "A1", "A2", "A3", "S0", "S1"].iter().map(|p| p.to_string()).collect()
+}
+
+fn mux(a: [bool; 4], s0: bool, s1: bool) -> Levels {
+    levels(&[("A0", a[0]), ("A1", a[1]), ("A2", a[2]), ("A3", a[3]), ("S0", s0), ("S1", s1)])
+}
+
+fn outcome(check: &str, cell: &str, corner: &str, state: State) -> Outcome {
+    Outcome {
+        check: check.into(),
+        cell: cell.into(),
+        corner: corner.into(),
+        state,
+        text: "figures".into(),
+    }
+}
+
+// LOG PARSER
+
+#[test]
+fn print_and_meas_lines_give_their_first_number() {
+    let l = log("figures.txt");
+    assert_eq!(l.figure("hand_v_vvdd").unwrap(), 1.2);
+    assert_eq!(l.figure("hand_i_va").unwrap(), -2.5e-11);
+    assert_eq!(l.figure("q_rise").unwrap(), -3.75e-15);
+    assert_eq!(l.figure("w0xr").unwrap(), 3e-10);
+    assert_eq!(l.figure("cpu_seconds").unwrap(), 0.42);
+}
+
+#[test]
+fn a_missing_figure_fails() {
+    let e = log("figures.txt").figure("dynamic_uw").unwrap_err();
+    assert!(e.contains("prints no dynamic_uw"), "{e}");
+    assert!(log("figures.txt").figure("TEMP").is_err());
+}
+
+#[test]
+fn garbled_numbers_fail() {
+    let l = log("garbled.txt");
+    for name in ["hand_power", "c_inv_ff", "delay_ps", "data_delay_ps", "cpu_seconds"] {
+        let e = l.figure(name).unwrap_err();
+        assert!(e.contains("is not a number"), "{name}: {e}");
+    }
+    assert!(l.figure("dynamic_uw").unwrap_err().contains("2 times"));
+    assert_eq!(number("1.2.3"), None);
+    assert_eq!(number("nan"), None);
+    assert_eq!(number("-4.5e-06"), Some(-4.5e-6));
+}
+
+#[test]
+fn a_missing_log_fails() {
+    let missing = scratch("handcheck").join("spec/study_inv_x1/typ_1p20V_25C/run.log");
+    let e = Log::read(&missing).err().expect("a missing log must fail");
+    assert!(e.contains("cannot read the log") && e.contains("run.log"), "{e}");
+}
+
+#[test]
+fn logs_sit_under_spec_bench_corner() {
+    let path = log_path(&PathBuf::from("build/signoff/usher"), "study_inv_x1", "slow_1p08V_125C");
+    assert_eq!(path, PathBuf::from("build/signoff/usher/spec/study_inv_x1/slow_1p08V_125C/run.log"));
+}
+
+#[test]
+fn hand_sources_come_from_the_deck_prints() {
+    let deck = "let hand_v_vvdd = v(vdd)\nprint hand_v_vvdd hand_i_vvdd\n  print hand_v_va0 hand_i_va0\nprint hand_power\n";
+    assert_eq!(hand_sources(deck), vec!["vvdd", "va0"]);
+}
+
+// BARS
+
+#[test]
+fn static_power_is_minus_the_sum_of_v_times_i() {
+    let l = log("figures.txt");
+    let pairs = [
+        (l.figure("hand_v_vvdd").unwrap(), l.figure("hand_i_vvdd").unwrap()),
+        (l.figure("hand_v_va").unwrap(), l.figure("hand_i_va").unwrap()),
+    ];
+    let hand = static_power(&pairs);
+    assert!((hand - 9e-11).abs() < 1e-20, "{hand}");
+    assert!(static_agrees(hand, l.figure("hand_power").unwrap()));
+}
+
+#[test]
+fn static_bar_is_a_tenth_of_a_percent() {
+    let printed = 6.0e-10;
+    assert!(static_agrees(printed * 1.00099, printed));
+    assert!(static_agrees(printed * 0.99901, printed));
+    assert!(!static_agrees(printed * 1.00101, printed));
+    assert!(!static_agrees(printed * 0.99899, printed));
+}
+
+#[test]
+fn c_inv_bar_is_ten_percent() {
+    let liberty = 3.2;
+    assert!(c_inv_agrees(liberty * 1.099, liberty));
+    assert!(c_inv_agrees(liberty * 0.901, liberty));
+    assert!(!c_inv_agrees(liberty * 1.101, liberty));
+    assert!(!c_inv_agrees(liberty * 0.899, liberty));
+}
+
+#[test]
+fn arc_bar_is_ten_percent() {
+    let liberty = 0.239;
+    assert!(arc_agrees(liberty * 1.099, liberty));
+    assert!(arc_agrees(liberty * 0.901, liberty));
+    assert!(!arc_agrees(liberty * 1.101, liberty));
+    assert!(!arc_agrees(liberty * 0.899, liberty));
+}
+
+#[test]
+fn dynamic_bar_is_forty_percent() {
+    let hand = 5.0;
+    assert!(dynamic_agrees(hand * 1.399, hand));
+    assert!(dynamic_agrees(hand * 0.601, hand));
+    assert!(!dynamic_agrees(hand * 1.401, hand));
+    assert!(!dynamic_agrees(hand * 0.599, hand));
+}
+
+#[test]
+fn data_delay_may_equal_the_delay_but_never_exceed_it() {
+    assert!(data_delay_holds(239.0, 299.0));
+    assert!(data_delay_holds(299.18, 299.18));
+    assert!(!data_delay_holds(299.19, 299.18));
+}
+
+#[test]
+fn the_largest_delay_is_taken_in_either_order() {
+    let short = (1.0e-9, 1.2e-9);
+    let long = (2.0e-9, 2.3e-9);
+    for pairs in [[short, long], [long, short]] {
+        let d = largest_delay(&pairs).unwrap();
+        assert!((d - 0.3e-9).abs() < 1e-15, "{d}");
+    }
+    assert_eq!(largest_delay(&[]), None);
+}
+
+#[test]
+fn power_is_energy_over_the_vectors() {
+    assert!((power_uw(256.0, 64, 4.0) - 1000.0).abs() < 1e-9);
+}
+
+// DYNAMIC POWER STEPS
+
+#[test]
+fn the_responsible_pin_moves_the_output_alone() {
+    let f = Expr::parse(MUX4_FUNCTION).unwrap();
+    let inputs = mux_inputs();
+
+    // A2 comes first but is not selected, so S0 is charged with the edge
+    let before = mux([false, true, false, false], false, false);
+    let after = mux([false, true, true, false], true, false);
+    assert_eq!(responsible(&f, &inputs, &before, &after).unwrap().as_deref(), Some("S0"));
+
+    // Both selects move from A0 to A3, and neither alone would move X
+    let before = mux([false, true, true, true], false, false);
+    let after = mux([false, true, true, true], true, true);
+    assert_eq!(responsible(&f, &inputs, &before, &after).unwrap().as_deref(), Some("S0"));
+
+    // The selected input comes after an unselected one
+    let before = mux([false, false, false, false], true, false);
+    let after = mux([true, true, false, false], true, false);
+    assert_eq!(responsible(&f, &inputs, &before, &after).unwrap().as_deref(), Some("A1"));
+}
+
+#[test]
+fn steps_follow_the_output_levels() {
+    let f = Expr::parse(MUX4_FUNCTION).unwrap();
+    let inputs = mux_inputs();
+    let start = mux([false; 4], false, false);
+    let vectors = vec![mux([true, false, false, false], false, false), mux([true, false, false, false], true, false)];
+    let found = steps(&f, &inputs, &start, &vectors, &[false, true, false]).unwrap();
+    assert_eq!(found[0].changed, vec![("A0".to_string(), true)]);
+    assert_eq!(found[0].output, Some(true));
+    assert_eq!(found[1].changed, vec![("S0".to_string(), true)]);
+    assert_eq!(found[1].output, Some(false));
+    assert!(steps(&f, &inputs, &start, &vectors, &[false, true]).is_err());
+}
+
+#[test]
+fn step_energy_charges_one_arc_and_the_other_pins_own_energy() {
+    let arc = |pin: &str, rise: bool| -> Result<f64, String> {
+        Ok(match (pin, rise) {
+            ("A1", true) => 0.020,
+            ("S0", true) => 0.030,
+            _ => return Err(format!("no arc from {pin}")),
+        })
+    };
+    let own = |pin: &str, _rise: bool| -> Result<f64, String> { Ok(if pin == "A1" { 0.004 } else { 0.0 }) };
+    let load = 0.0138;
+    let rising = Step {
+        changed: vec![("A1".into(), true), ("S0".into(), true)],
+        output: Some(true),
+        responsible: Some("S0".into()),
+    };
+    let e = step_energy(&rising, load, &arc, &own).unwrap();
+    assert!((e.hand - (load + 0.030 + 0.004)).abs() < 1e-12, "{e:?}");
+    assert!((e.every_arc - (load + 0.020 + 0.030)).abs() < 1e-12, "{e:?}");
+    assert!((e.responsible_only - (load + 0.030)).abs() < 1e-12, "{e:?}");
+
+    let held = Step {
+        changed: vec![("A1".into(), false)],
+        output: None,
+        responsible: Some("A1".into()),
+    };
+    let e = step_energy(&held, load, &arc, &own).unwrap();
+    assert_eq!((e.hand, e.every_arc, e.responsible_only), (0.004, 0.004, 0.0));
+
+    let missing_arc = Step {
+        changed: vec![("A2".into(), true)],
+        output: Some(false),
+        responsible: Some("A2".into()),
+    };
+    assert!(step_energy(&missing_arc, load, &arc, &own).is_err());
+}
+
+// PENDING ROWS
+
+#[test]
+fn only_hand_rows_are_read() {
+    let text = std::fs::read_to_string(case("pending.txt")).unwrap();
+    let rows = listed(&text);
+    let expected: BTreeSet<String> = ["hand:dynamic:mux4_base_x2", "hand:arc:sg13g2_mux4_1"].iter().map(|s| s.to_string()).collect();
+    assert_eq!(rows, expected);
+}
+
+#[test]
+fn a_listed_miss_does_not_fail() {
+    let rows: BTreeSet<String> = ["hand:dynamic:mux4_base_x2".to_string()].into();
+    let outcomes = [
+        outcome("dynamic", "mux4_base_x2", "typ_1p20V_25C", State::Miss),
+        outcome("dynamic", "mux4_base_x2", "slow_1p08V_125C", State::Pass),
+    ];
+    let (lines, failures) = judge(&outcomes, &rows);
+    assert!(failures.is_empty(), "{failures:?}");
+    assert!(lines[0].starts_with("listed miss dynamic mux4_base_x2 typ_1p20V_25C"), "{}", lines[0]);
+}
+
+#[test]
+fn an_unlisted_miss_fails() {
+    let rows: BTreeSet<String> = ["hand:dynamic:mux4_base_x2".to_string()].into();
+    let outcomes = [outcome("dynamic", "mux4_sleepystack_x2", "typ_1p20V_25C", State::Miss)];
+    let (_, failures) = judge(&outcomes, &rows);
+    assert!(failures.iter().any(|f| f.contains("mux4_sleepystack_x2") && f.contains("misses")), "{failures:?}");
+}
+
+#[test]
+fn a_stale_listed_row_fails() {
+    let text = std::fs::read_to_string(case("pending.txt")).unwrap();
+    let outcomes = [
+        outcome("dynamic", "mux4_base_x2", "typ_1p20V_25C", State::Miss),
+        outcome("arc", "sg13g2_mux4_1", "typ_1p20V_25C", State::Pass),
+        outcome("arc", "sg13g2_mux4_1", "slow_1p08V_125C", State::Pass),
+    ];
+    let (_, failures) = judge(&outcomes, &listed(&text));
+    assert_eq!(failures.len(), 1, "{failures:?}");
+    assert!(failures[0].contains("hand:arc:sg13g2_mux4_1") && failures[0].contains("remove the row"));
+}
+
+#[test]
+fn a_check_that_cannot_run_fails_even_when_listed() {
+    let rows: BTreeSet<String> = ["hand:static:inv_x1".to_string()].into();
+    let outcomes = [outcome("static", "inv_x1", "typ_1p20V_25C", State::Broken)];
+    let (lines, failures) = judge(&outcomes, &rows);
+    assert_eq!(failures.len(), 1, "{failures:?}");
+    assert!(failures[0].contains("cannot run"));
+    assert!(lines[0].starts_with("fail static inv_x1"));
+}
+
+// COMMAND
+
+#[test]
+fn the_command_fails_on_a_run_folder_without_logs() {
+    let run = scratch("handcheck-run");
+    let output = Command::new(env!("CARGO_BIN_EXE_usher"))
+        .args(["handcheck", run.to_str().unwrap()])
+        .current_dir(project())
+        .env("PDK_ROOT", pdk_root())
+        .output()
+        .expect("usher runs");
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "{stdout}");
+    assert!(stderr.contains("cannot read the log") && stderr.contains("spec/study_inv_x1/typ_1p20V_25C/run.log"), "{stderr}");
+    assert!(stdout.contains("fail dynamic mux4_base_x2 slow_1p08V_125C"), "{stdout}");
+}

@@ -129,6 +129,45 @@ verilog/CELL.v is cells/CELL/CELL.v with every specparam filled from the typical
 
 lib/ and verilog/ hold committed copies that signoff compares with the rebuilt ones (check rebuilt).
 
+## Study benches
+
+The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp and switching_CELL.sp for inv_x1, mux4_base_x2, mux4_sleepystack_x2, cfglat_base, sg13g2_mux4_1 and sg13g2_dlhq_1 (inv_x1 has a study bench only). The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
+
+| bench | what it runs | prints |
+|---|---|---|
+| study_CELL (multiplexers) | a DC operating point for each of the 64 input vectors from every source of the cell, awake and, for the sleepy stack, asleep; the same for the three inv_x1 loads on X, which have their own supply; the eight retention cases of a cell that sleeps | static_active_nw, static_sleep_nw, sleep_ratio, load_sleep_nw, kept |
+| study_CELL (latches) | six states (EN high with each D, EN low with each D and each stored value), each written by a transient into an instance of its own and then settled by an operating point seeded with `.nodeset` on Q and the storage node | static_active_nw |
+| study_inv_x1 | operating points at A = 0 and 1, and the charge of A's source over a rising and a falling edge | static_active_nw, c_inv_ff |
+| switching_CELL | one transient: the walk of every arc awake, then 64 random vectors, one every 4 ns | delay_ps, data_delay_ps (multiplexers), dynamic_uw |
+
+Every input of a switching bench is driven through an inv_x1 from a PWL source with 40 ps edges, and X drives three inv_x1. The drivers, the loads and the cell have separate supplies, so dynamic_uw is the power of the cell's own sources (VDD and the sleep pins). A latch fails its study bench when Q or the storage node is more than 10 % of the supply off its rail after the write or at the operating point, and the deck then prints an error that voids the run.
+
+### The walk
+
+The walk visits every arc in one transient. A multiplexer arc is an input with a side state (a value of the other five inputs) in which the input moves X, 64 arcs in all. The side states of each input follow a Gray code, so neighbouring windows move few pins. Each window sets the side state, raises the input and lowers it again. A latch has three windows: D rising and falling with EN high, and EN rising onto each value of D after D has moved with EN low.
+
+Every event (a side state set, an input edge) is followed by a gap long enough for anything it moved to reach X. The gap is the largest, over the pins that moved, of the inv_x1 driver's delay and ramp plus 1.3 times the cell's delay and output transition from that pin, plus 20 ps, rounded up to 10 ps. The delays and transitions are read from the committed Liberty (the kit's Liberty for kit cells) at the walk's own slew and load, so the deck carries one set of event times for each corner and picks them by the supply that signoff gives it. X must cross 50 % in the right direction before the next event, or the deck prints an error and the run is void. The asleep delays of the sleepy stack are not walked; they are the asleep tables of its Liberty, which the arcs check re-simulates.
+
+The switching transients use a 20 ps print step and a 100 ps largest step at ngspice's own truncation tolerance. Against a 10 ps step at trtol 0.5 this moved mux4_base_x2's worst delay by 0.4 % and its dynamic power by 0.3 % and cost a third as much.
+
+### Retention
+
+A cell that sleeps has eight retention cases, each select value with its data input at 0 and at 1 (the other data inputs at the opposite value). Each case sets the inputs, sleeps at 2 ns, holds for 300 ns with a 1 ns largest step while 10 nA pulls X toward the other rail, and wakes. A case holds when X stays within 10 % of its rail from 1 ns after sleep until the wake and is on the data's rail 4 ns after it. kept is 1 when all cases hold.
+
+### Hand checks and cost
+
+`make check` runs `usher handcheck` after sign-off. It reads every bench's log and prints each bench's processor time (each deck ends with `tools/ngspice_cpu`, which prints the time of the ngspice that runs it) and the hand checks below. A check that misses fails the step unless signoff/pending holds a row `hand:CHECK:CELL` for it.
+
+| check | against | bar |
+|---|---|---|
+| static | the sum of V times I over the printed sources of one operating point | 0.1 % |
+| c_inv | inv_x1's A capacitance in the Liberty | 10 % |
+| data_delay | data_delay_ps never above delay_ps | |
+| arc | the slowest walked A0-to-X rise against the Liberty at the walk's slew and load | 10 % |
+| dynamic | C V^2 of the load for each X rise plus the Liberty internal energy of the pin edges | 40 % |
+
+The dynamic hand figure reads the Liberty as a power tool does. Each output edge takes the internal energy of the arc from one changed pin (the first, in port order, that would move X alone), every other changed pin takes its own input-pin energy, and each rise adds the load's C V^2, all at the walk's slew and 3 C_inv. The kit's Liberty gives input pins energy of their own, and sg13g2_mux4_1 agrees within 11 %. Ours gives them none, so the figure leaves out every input edge that does not move X, and our two multiplexers read about half their simulated power. Those two misses are rows of signoff/pending until the characteriser writes input-pin energy.
+
 ## How row cells are drawn
 
 inv_x1 and tap are drawn device by device. The multiplexer and the latch, and the topologies that will follow them, are described as transistor stages (src/cells/mux4.rs, src/cells/cfglat.rs) and drawn by the row-cell compiler in src/compile/:
