@@ -395,6 +395,18 @@ fn cell_sources(cell: &StudyCell) -> Vec<(String, String)> {
     out
 }
 
+/// Lines that print one operating point's source voltages and currents and its power, for the
+/// static hand check.
+fn hand_lines(out: &mut String, sources: &[(String, String)], power: &str) {
+    for (s, n) in sources {
+        let _ = writeln!(out, "let hand_v_{s} = v({n})");
+        let _ = writeln!(out, "let hand_i_{s} = i({s})");
+        let _ = writeln!(out, "print hand_v_{s} hand_i_{s}");
+    }
+    let _ = writeln!(out, "let hand_power = {power}");
+    let _ = writeln!(out, "print hand_power");
+}
+
 fn power_expr(sources: &[(String, String)]) -> String {
     let terms: Vec<String> = sources.iter().map(|(s, n)| format!("v({n})*i({s})")).collect();
     format!("-({})", terms.join(" + "))
@@ -581,13 +593,7 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
                 let _ = writeln!(out, "let load_{name}[{k}] = -v(vload)*i(vload)");
             }
             if k == HAND_VECTOR && !asleep {
-                for (s, n) in &sources {
-                    let _ = writeln!(out, "let hand_v_{s} = v({n})");
-                    let _ = writeln!(out, "let hand_i_{s} = i({s})");
-                    let _ = writeln!(out, "print hand_v_{s} hand_i_{s}");
-                }
-                let _ = writeln!(out, "let hand_power = {name}[{k}]");
-                let _ = writeln!(out, "print hand_power");
+                hand_lines(&mut out, &sources, &format!("{name}[{k}]"));
             }
         }
     }
@@ -728,13 +734,7 @@ fn latch_study_deck(cell: &StudyCell) -> Result<String, String> {
         ];
         let _ = writeln!(out, "let awake[{k}] = {}", power_expr(&sources));
         if k == 0 {
-            for (s, n) in &sources {
-                let _ = writeln!(out, "let hand_v_{s} = v({n})");
-                let _ = writeln!(out, "let hand_i_{s} = i({s})");
-                let _ = writeln!(out, "print hand_v_{s} hand_i_{s}");
-            }
-            let _ = writeln!(out, "let hand_power = awake[0]");
-            let _ = writeln!(out, "print hand_power");
+            hand_lines(&mut out, &sources, "awake[0]");
         }
     }
     let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");
@@ -768,13 +768,7 @@ pub fn inverter_deck(cell: &StudyCell) -> Result<String, String> {
         let _ = writeln!(out, "op");
         let _ = writeln!(out, "let awake[{k}] = {}", power_expr(&sources));
         if k == 1 {
-            for (s, n) in &sources {
-                let _ = writeln!(out, "let hand_v_{s} = v({n})");
-                let _ = writeln!(out, "let hand_i_{s} = i({s})");
-                let _ = writeln!(out, "print hand_v_{s} hand_i_{s}");
-            }
-            let _ = writeln!(out, "let hand_power = awake[1]");
-            let _ = writeln!(out, "print hand_power");
+            hand_lines(&mut out, &sources, "awake[1]");
         }
     }
     let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");

@@ -89,6 +89,11 @@ fn awake(when: Option<String>, sleep: Option<&str>) -> bool {
     true
 }
 
+/// A group from `related` that applies while the cell is awake.
+fn wanted(group_pin: &str, when: Option<String>, related: &str, sleep: Option<&str>) -> bool {
+    group_pin.trim_matches('"') == related && awake(when, sleep)
+}
+
 impl Lookup {
     pub fn read(path: &Path) -> Result<Lookup, String> {
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -135,10 +140,7 @@ impl Lookup {
     ) -> Result<Vec<Grid>, String> {
         let mut grids = Vec::new();
         for t in &self.pin(cell, output)?.timing {
-            if t.related_pin.to_string().trim_matches('"') != related {
-                continue;
-            }
-            if !awake(t.when.as_ref().map(|w| w.to_string()), sleep) {
+            if !wanted(&t.related_pin.to_string(), t.when.as_ref().map(|w| w.to_string()), related, sleep) {
                 continue;
             }
             let found = match table {
@@ -198,10 +200,7 @@ impl Lookup {
     ) -> Result<f64, String> {
         let mut found = Vec::new();
         for p in &self.pin(cell, output)?.internal_power {
-            if p.related_pin.to_string().trim_matches('"') != related {
-                continue;
-            }
-            if !awake(p.when.as_ref().map(|w| w.to_string()), sleep) {
+            if !wanted(&p.related_pin.to_string(), p.when.as_ref().map(|w| w.to_string()), related, sleep) {
                 continue;
             }
             let table = if rise { &p.rise_power } else { &p.fall_power };
