@@ -116,7 +116,7 @@ Four more cases came from a second reading. None of them was simulated, because 
    * - 3
      - The ranking charges load leakage only to multiplexers that sleep (the plan, section Study). load_sleep_nw exists only while the cell sleeps, and the limits rows carry it for the sleep, zigzag and sleepy-stack muxes alone. The base, stack and kit muxes get no load figure, although their three inv_x1 loads leak too. For example, take a stack mux and a sleeping sleepy-stack mux that each leak 3 units, equal latches, and loads driven to a rail that leak 1 unit. The study gives 3 for the stack and 4 for the sleepy stack, so with the stack switch as reference the sleepy stack is rejected although the two are equal.
      - The benches of the base, stack and kit muxes measure and print the standby static power of the same three loads, and the ranking adds the load figure to every switch.
-     - The study benches of mux4_base_x2 and sg13g2_mux4_1 print load_sleep_nw with the cell awake, and mux4_sleepystack_x2's with it asleep (0.137 nW at typ and 0.904 nW at slow for each). mux4_stack_x2's comes with that cell and the ranking with ``todo:study:ranking`` (``todo:study:load_leakage_all_muxes``).
+     - The study benches of mux4_base_x2 and sg13g2_mux4_1 print load_sleep_nw with the cell awake, and mux4_sleepystack_x2's with it asleep (0.137 nW at typ and 0.904 nW at slow for each). ``usher handcheck`` holds each of them within 2 % of three inv_x1 at the output's levels, from the supply power that study_inv_x1 prints at A = 0 and A = 1, and they agree to 0.01 %. mux4_stack_x2's comes with that cell and the ranking with ``todo:study:ranking`` (``todo:study:load_leakage_all_muxes``).
    * - 4
      - The zigzag model shows a working output in sleep states where the real output floats (the plan, section Views). The all-inputs-low condition is only in ``legal`` of the sign-off configuration, which a user's simulation never reads. With S1 = S0 = 0 and A0 = 1, raising SLEEP leaves X floating (the last stage's header and pull-down are both off), yet the Verilog model still gives X = 1.
      - The Verilog model of mux4_zigzag_x2 makes X unknown while SLEEP is high and any data or select input is not low. The Liberty and the datasheet state the all-low condition.
@@ -188,7 +188,7 @@ These findings came from a review of the study benches, the three remaining mult
      - high
      - Two benches a cell. study_CELL holds the operating points and retention, which the fault re-runs. switching_CELL holds the walk and dynamic power. The walk runs awake only, and each window is sized from the delays of the pins that move in it.
      - The bench core-seconds that ``usher handcheck`` prints in every CI log, and the budget row of signoff/pending.
-     - Each cell has study_CELL and switching_CELL, and the walk runs awake only, in gaps sized from the Liberty of the run's corner. ``usher handcheck`` after a ``signoff run --only spec`` of this change printed 8.32 core-minutes for the eleven benches at both corners: study_mux4_sleepystack_x2 45 core-seconds a corner (about 25 of them the 128 operating points, the rest the eight retention cases), switching_mux4_sleepystack_x2 107 to 113, switching_mux4_base_x2 42 and switching_sg13g2_mux4_1 29 to 30, the latches and inv_x1 under 6 each. The sleep_swap fault re-runs study_mux4_sleepystack_x2 at both corners, about 1.5 core-minutes more, so the benches and the fault take about 9.8 core-minutes, within the 12 set for them.
+     - Each cell has study_CELL and switching_CELL, and the walk runs awake only, in gaps sized from the Liberty of the run's corner. In the .ci/run of commit 1b5a470 on six cores, ``usher handcheck`` printed 8.02 core-minutes for the eleven benches at both corners: switching_mux4_sleepystack_x2 109 to 110 core-seconds a corner, study_mux4_sleepystack_x2 39 to 44 (about 25 of them its 128 operating points, the rest the eight retention cases), switching_mux4_base_x2 42 to 43, switching_sg13g2_mux4_1 27, and the latches and inv_x1 under 6 each. The sleep_swap fault re-ran study_mux4_sleepystack_x2 at both corners in 79 core-seconds, so the benches and the fault's benches took 9.34 core-minutes, within the 12 set for them. The fault's own rebuild of the layout source is counted with the other faults in sign-off.
    * - 21
      - A walk window of twice the slowest delay. The side state set at the window's start can move X for one slowest delay before the input's edges do, so on the sleepy stack asleep at slow the last crossing lands 2.4 ns past a 4.84 ns window.
      - high

@@ -308,3 +308,44 @@ fn the_command_fails_on_a_run_folder_without_logs() {
     assert!(stderr.contains("cannot read the log") && stderr.contains("spec/study_inv_x1/typ_1p20V_25C/run.log"), "{stderr}");
     assert!(stdout.contains("fail dynamic mux4_base_x2 slow_1p08V_125C"), "{stdout}");
 }
+
+#[test]
+fn fault_logs_are_found_under_each_fault_in_order() {
+    let run = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("fault-logs-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&run);
+    for (fault, corner) in [("sleep_swap", "typ_1p20V_25C"), ("sleep_swap", "slow_1p08V_125C"), ("a_fault", "typ_1p20V_25C")] {
+        let dir = run.join("faults").join(fault).join("run/spec/study_x").join(corner);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("run.log"), "cpu_seconds = 1.5\n").unwrap();
+    }
+    // A fault whose check ran no bench leaves no run folder
+    std::fs::create_dir_all(run.join("faults/no_bench")).unwrap();
+    let found: Vec<(String, String)> = fault_logs(&run).into_iter().map(|(f, _, c, _)| (f, c)).collect();
+    assert_eq!(
+        found,
+        [
+            ("a_fault".to_string(), "typ_1p20V_25C".to_string()),
+            ("sleep_swap".to_string(), "slow_1p08V_125C".to_string()),
+            ("sleep_swap".to_string(), "typ_1p20V_25C".to_string()),
+        ]
+    );
+    assert!(fault_logs(&run.join("absent")).is_empty());
+    let _ = std::fs::remove_dir_all(&run);
+}
+
+#[test]
+fn load_by_hand_weights_each_level_by_its_share() {
+    // Unequal levels in both orders: the share says which one counts more
+    assert!((load_by_hand(1.0, 3.0, 0.25) - 3.0 * 1.5).abs() < 1e-12);
+    assert!((load_by_hand(3.0, 1.0, 0.25) - 3.0 * 2.5).abs() < 1e-12);
+    assert!((load_by_hand(0.0375, 0.054, 0.5) - 0.13725).abs() < 1e-12);
+}
+
+#[test]
+fn load_bar_is_two_percent() {
+    let hand = 0.1373;
+    assert!(load_agrees(hand * 1.0199, hand));
+    assert!(load_agrees(hand * 0.9801, hand));
+    assert!(!load_agrees(hand * 1.0201, hand));
+    assert!(!load_agrees(hand * 0.9799, hand));
+}

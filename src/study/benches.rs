@@ -767,6 +767,9 @@ pub fn inverter_deck(cell: &StudyCell) -> Result<String, String> {
         let _ = writeln!(out, "alter v{a} dc = {}", if high { "$&supply" } else { "0" });
         let _ = writeln!(out, "op");
         let _ = writeln!(out, "let awake[{k}] = {}", power_expr(&sources));
+        // The supply's share alone is what a load inv_x1 draws, since its input is driven by X
+        let _ = writeln!(out, "let supply_nw_a{k} = -v(vdd)*i(vvdd)*1e9");
+        let _ = writeln!(out, "print supply_nw_a{k}");
         if k == 1 {
             hand_lines(&mut out, &sources, "awake[1]");
         }

@@ -11,6 +11,8 @@ use crate::characterise::logic::Expr;
 pub const STATIC_SHARE: f64 = 0.001;
 pub const C_INV_SHARE: f64 = 0.1;
 pub const DYNAMIC_SHARE: f64 = 0.4;
+/// The loads' standby power against three inv_x1 at the output's levels.
+pub const LOAD_SHARE: f64 = 0.02;
 /// The walk drives A0 through an inv_x1 and the Liberty uses a straight ramp of the same 20-80 %
 /// slew, so the two are held within 10 %.
 pub const ARC_SHARE: f64 = 0.1;
@@ -18,11 +20,36 @@ pub const ARC_SHARE: f64 = 0.1;
 /// The pin whose rising arc is held against the Liberty.
 pub const ARC_PIN: &str = "A0";
 
-pub const CHECKS: [&str; 5] = ["static", "c_inv", "data_delay", "arc", "dynamic"];
+pub const CHECKS: [&str; 6] = ["static", "c_inv", "load", "data_delay", "arc", "dynamic"];
 
 /// Where `signoff run` leaves the log of one bench at one corner.
 pub fn log_path(run: &Path, bench: &str, corner: &str) -> PathBuf {
     run.join("spec").join(bench).join(corner).join("run.log")
+}
+
+/// The bench logs of every fault's copy, as signoff leaves them under RUN/faults/FAULT/run:
+/// (fault, bench, corner, log).
+pub fn fault_logs(run: &Path) -> Vec<(String, String, String, PathBuf)> {
+    let mut out = Vec::new();
+    let list = |dir: &Path| -> Vec<PathBuf> {
+        let mut found: Vec<PathBuf> = std::fs::read_dir(dir)
+            .map(|entries| entries.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.is_dir()).collect())
+            .unwrap_or_default();
+        found.sort();
+        found
+    };
+    let name = |p: &Path| p.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+    for fault in list(&run.join("faults")) {
+        for bench in list(&fault.join("run").join("spec")) {
+            for corner in list(&bench) {
+                let file = corner.join("run.log");
+                if file.is_file() {
+                    out.push((name(&fault), name(&bench), name(&corner), file));
+                }
+            }
+        }
+    }
+    out
 }
 
 // LOG
@@ -109,6 +136,17 @@ pub fn static_agrees(hand: f64, printed: f64) -> bool {
 
 pub fn c_inv_agrees(run_ff: f64, liberty_ff: f64) -> bool {
     within(run_ff, liberty_ff, C_INV_SHARE)
+}
+
+/// The standby power of three inv_x1 loads from their own supply, when the output is high in
+/// `high_share` of the vectors: `supply_low` and `supply_high` are one inverter's supply power in nW
+/// with its input low and high.
+pub fn load_by_hand(supply_low: f64, supply_high: f64, high_share: f64) -> f64 {
+    3.0 * (supply_low * (1.0 - high_share) + supply_high * high_share)
+}
+
+pub fn load_agrees(run: f64, hand: f64) -> bool {
+    within(run, hand, LOAD_SHARE)
 }
 
 pub fn arc_agrees(run: f64, liberty: f64) -> bool {
@@ -362,6 +400,27 @@ fn c_inv_check(ctx: &Context, corner: usize, log: &Log) -> Result<(State, String
     ))
 }
 
+fn load_check(cell: &StudyCell, inverter: &Log, log: &Log) -> Result<(State, String), String> {
+    let function = Expr::parse(cell.function.as_deref().ok_or_else(|| format!("{} has no function", cell.name))?)?;
+    let vectors = benches::all_vectors(&cell.inputs);
+    let mut high = 0;
+    for v in &vectors {
+        high += function.eval(v)? as usize;
+    }
+    let share = high as f64 / vectors.len() as f64;
+    let (low_nw, high_nw) = (inverter.figure("supply_nw_a0")?, inverter.figure("supply_nw_a1")?);
+    let hand = load_by_hand(low_nw, high_nw, share);
+    let run = log.figure("load_sleep_nw")?;
+    Ok(graded(
+        load_agrees(run, hand),
+        format!(
+            "load_sleep_nw {run:.4} nW, three inv_x1 from study_inv_x1 ({low_nw:.4} nW at A = 0, {high_nw:.4} nW at A = 1, output high in {high} of {} vectors) {hand:.4} nW, {:+.2} % (bar 2 %)",
+            vectors.len(),
+            percent(run, hand)
+        ),
+    ))
+}
+
 fn data_delay_check(log: &Log) -> Result<(State, String), String> {
     let delay = log.figure("delay_ps")?;
     let data = log.figure("data_delay_ps")?;
@@ -518,6 +577,20 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
         n => println!("total {:.2} core-minutes without the {n} runs above that give no figure", seconds / 60.0),
     }
 
+    // Benches that a planted fault re-ran in its copy of the project
+    let mut fault_seconds = 0.0;
+    for (fault, bench, corner, file) in fault_logs(folder) {
+        let s = Log::read(&file)?.figure("cpu_seconds")?;
+        fault_seconds += s;
+        println!("{:<32} {corner:<18} {s:>12.2}", format!("{bench} ({fault})"));
+    }
+    if fault_seconds > 0.0 {
+        println!(
+            "total with the faults' benches {:.2} core-minutes",
+            (seconds + fault_seconds) / 60.0
+        );
+    }
+
     // HAND CHECKS
     for cell in &cells {
         let study = format!("study_{}", cell.name);
@@ -535,6 +608,12 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
             if !cell.is_mux() {
                 continue;
             }
+            outcome(
+                "load",
+                &cell.name,
+                corner,
+                log(&logs, "study_inv_x1", corner).and_then(|inv| log(&logs, &study, corner).and_then(|l| load_check(cell, inv, l))),
+            );
             let switching_log = log(&logs, &switching, corner);
             outcome("data_delay", &cell.name, corner, switching_log.clone().and_then(data_delay_check));
             outcome("arc", &cell.name, corner, switching_log.clone().and_then(|l| arc_check(&ctx, cell, c, l)));

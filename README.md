@@ -156,12 +156,13 @@ A cell that sleeps has eight retention cases, each select value with its data in
 
 ### Hand checks and cost
 
-`make check` runs `usher handcheck` after sign-off. It reads every bench's log and prints each bench's processor time (each deck ends with `tools/ngspice_cpu`, which prints the time of the ngspice that runs it) and the hand checks below. A check that misses fails the step unless signoff/pending holds a row `hand:CHECK:CELL` for it.
+`make check` runs `usher handcheck` after sign-off. It reads every bench's log and prints each bench's processor time (each deck ends with `tools/ngspice_cpu`, which prints the time of the ngspice that runs it), the time of the benches that a planted fault re-ran in its copy, and the hand checks below. A check that misses fails the step unless signoff/pending holds a row `hand:CHECK:CELL` for it.
 
 | check | against | bar |
 |---|---|---|
 | static | the sum of V times I over the printed sources of one operating point | 0.1 % |
 | c_inv | inv_x1's A capacitance in the Liberty | 10 % |
+| load | three inv_x1 at the output's levels over the vectors, from study_inv_x1's supply power at A = 0 and A = 1 | 2 % |
 | data_delay | data_delay_ps never above delay_ps | |
 | arc | the slowest walked A0-to-X rise against the Liberty at the walk's slew and load | 10 % |
 | dynamic | C V^2 of the load for each X rise plus the Liberty internal energy of the pin edges | 40 % |
