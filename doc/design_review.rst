@@ -27,7 +27,7 @@ Findings
      - high
      - The budget is counted in core-minutes for 2 cores, 100 in all. CI prints each step's core-minutes. A step that runs over shrinks its own work before any check is dropped.
      - The CI log of every run, and one run held to two cores with ``taskset -c 0,1``.
-     - The CI script prints each step's core-minutes. One run of .ci/run on a clean clone under ``taskset -c 0,1``, with the template, the six drawn cells (inv_x1, tap, fill, mux4_base_x2, cfglat_base, mux4_sleepystack_x2) and the routed tile_central, took 769 s and 21.8 core-minutes (build 2.79, tile 0.20, test 0.80, extract 0.15, signoff 17.84). With the characteriser, the .ci/run of commit df5dc6c on 8 cores took 130.9 core-minutes (build 6.92, tile 0.29, extract 0.16, characterise 93.39, test 3.67, signoff 26.48), over the 100 of the budget before any study bench, and was not repeated on two cores (``todo:budget:characterise``, ``todo:budget:two_core_run``).
+     - The CI script prints each step's core-minutes. One run of .ci/run on a clean clone under ``taskset -c 0,1``, with the template, the six drawn cells (inv_x1, tap, fill, mux4_base_x2, cfglat_base, mux4_sleepystack_x2) and the routed tile_central, took 769 s and 21.8 core-minutes (build 2.79, tile 0.20, test 0.80, extract 0.15, signoff 17.84). With the characteriser, the .ci/run of commit df5dc6c on 8 cores took 130.9 core-minutes (build 6.92, tile 0.29, extract 0.16, characterise 93.39, test 3.67, signoff 26.48), over the 100 of the budget before any study bench. With the study benches, the .ci/run of commit 1b5a470 held to two cores with ``taskset -c 0,1`` passed in about 98 minutes and 182.0 core-minutes (build 9.14, tile 0.31, extract 0.17, characterise 111.20, test 4.98, signoff 56.18), over both the 60 minutes and the 100 core-minutes (``todo:budget:characterise``, ``todo:budget:two_core_run``).
    * - 3
      - A 0.42 um NMOS split into two 0.21 um halves. Each half must hold a 0.16 um contact with 0.07 um enclosure on both sides, which takes 0.30 um.
      - high

@@ -7,15 +7,15 @@ usher is a small standard-cell library for IHP SG13G2 that asks which leakage to
 The library needs Rust 1.95 (cargo), GNU make (4.3 or later), the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, OpenROAD (`openroad`), `tclsh`, a Python with the `klayout` module in `$PYTHON_EXE`, and the sign-off command `signoff`, which the project needs for extraction and sign-off. On a fresh machine:
 
 ```
-make          # the library (GDS, LEF, extracted netlists, Liberty, Verilog views) and the routed tile (build/tile/)
-make check    # builds, extracts and characterises every cell, runs cargo test and runs signoff
+make          # the library (GDS, LEF, extracted netlists, Liberty, Verilog views), the routed tile (build/tile/) and the study benches (build/benches/)
+make check    # builds, extracts and characterises every cell, runs cargo test, runs signoff and then the study's hand checks
 ```
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
 
 ## Sign-off
 
-`signoff run signoff/usher.toml` judges the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, each with its reason, and nothing is signed off while that list holds a row.
+`signoff run signoff/usher.toml` judges the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off; `make check` prints the hand checks of `usher handcheck` after that line. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, each with its reason, and nothing is signed off while that list holds a row.
 
 ## Layout
 
