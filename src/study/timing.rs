@@ -89,6 +89,14 @@ fn awake(when: Option<String>, sleep: Option<&str>) -> bool {
     true
 }
 
+fn power_grid(t: &liberty_db::table::TableLookUp<DefaultCtx>) -> Grid {
+    Grid {
+        index_1: t.index_1.clone(),
+        index_2: t.index_2.clone(),
+        values: t.values.inner.clone(),
+    }
+}
+
 /// A group from `related` that applies while the cell is awake.
 fn wanted(group_pin: &str, when: Option<String>, related: &str, sleep: Option<&str>) -> bool {
     group_pin.trim_matches('"') == related && awake(when, sleep)
@@ -205,11 +213,7 @@ impl Lookup {
             }
             let table = if rise { &p.rise_power } else { &p.fall_power };
             if let Some(t) = table {
-                let grid = Grid {
-                    index_1: t.index_1.clone(),
-                    index_2: t.index_2.clone(),
-                    values: t.values.inner.clone(),
-                };
+                let grid = power_grid(t);
                 found.push(grid.at(slew, load)?);
             }
         }
@@ -226,11 +230,7 @@ impl Lookup {
         for p in &self.pin(cell, pin)?.internal_power {
             let table = if rise { &p.rise_power } else { &p.fall_power };
             if let Some(t) = table {
-                let grid = Grid {
-                    index_1: t.index_1.clone(),
-                    index_2: t.index_2.clone(),
-                    values: t.values.inner.clone(),
-                };
+                let grid = power_grid(t);
                 found.push(grid.at(slew, 0.0)?);
             }
         }
