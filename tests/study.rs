@@ -6,7 +6,6 @@ use std::process::Command;
 
 use usher::characterise::deck;
 use usher::characterise::logic::Expr;
-use usher::study;
 use usher::study::benches::{self, Context, Corner, RetentionCase};
 use usher::study::cells::{Kind, Source, StudyCell, study_cell};
 use usher::study::timing::{Grid, Lookup, Table};
@@ -630,7 +629,6 @@ fn reseeded(deck: &str, state: usize, q: &str, storage: &str) -> String {
 #[test]
 fn latch_seeded_at_mid_rail_is_off_its_rail() {
     let netlist = extracted("cfglat_base");
-    let ctx = study::context(&project().join("signoff/usher.toml"), &project(), &kit()).unwrap();
     let cell = ours("cfglat_base");
     let Kind::Latch { storage, .. } = &cell.kind else { panic!("cfglat_base is not a latch") };
     assert_eq!(storage, "db");
@@ -747,4 +745,46 @@ fn floating_output_drifts_by_current_times_time_over_capacitance() {
         assert!(!drift_agrees(doubled[c], c), "case {c} passed at twice the current: {}", doubled[c]);
         assert!(!drift_agrees(reversed[c], c), "case {c} passed with the current reversed: {}", reversed[c]);
     }
+}
+
+#[test]
+fn ngspice_cpu_agrees_with_the_processor_time_of_its_ngspice() {
+    use usher::characterise::pool::{Job, Slots, run};
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let script = root.join("tools/ngspice_cpu");
+    let job = Job {
+        label: "ngspice_cpu".into(),
+        dir: PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("ngspice-cpu-{}", std::process::id())),
+        deck: format!(
+            "ngspice_cpu check\nv1 a 0 PULSE(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 300n\nshell {}\n.endc\n.end\n",
+            script.display()
+        ),
+        outputs: Vec::new(),
+    };
+    let done = run(&job, "set num_threads=1\n", &Slots::new(1), Path::new("ngspice")).unwrap();
+    let printed: f64 = done
+        .log
+        .lines()
+        .find_map(|l| l.strip_prefix("cpu_seconds = "))
+        .unwrap_or_else(|| panic!("no cpu_seconds line in\n{}", done.log))
+        .trim()
+        .parse()
+        .unwrap();
+    // The line is printed before ngspice tears down, and the clock ticks are 10 ms
+    let measured = done.cpu.as_secs_f64();
+    assert!(measured > 0.5, "the deck ran too briefly to compare: {measured} s");
+    assert!(
+        (printed - measured).abs() <= 0.05 * measured + 0.05,
+        "ngspice_cpu printed {printed} s, wait4 gave {measured} s"
+    );
+    let _ = std::fs::remove_dir_all(&job.dir);
+}
+
+#[test]
+fn ngspice_cpu_fails_outside_ngspice() {
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tools/ngspice_cpu");
+    let done = Command::new(&script).output().unwrap();
+    assert!(!done.status.success());
+    assert!(String::from_utf8_lossy(&done.stderr).contains("no ngspice"));
+    assert!(!String::from_utf8_lossy(&done.stdout).contains("cpu_seconds"));
 }

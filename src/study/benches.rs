@@ -3,6 +3,7 @@ use std::fmt::Write;
 use super::cells::{Kind, StudyCell};
 use super::timing::{Lookup, Table};
 use super::walk::{self, Levels, Window};
+use crate::characterise::wave::{KIT_THRESHOLDS, ramp_time};
 
 /// Full swing time of the PWL edges that feed the input drivers, in ns.
 pub const SOURCE_RAMP: f64 = 0.04;
@@ -91,7 +92,8 @@ impl Context {
     pub fn drive(&self, cell: &StudyCell, corner: usize, pin: &str) -> Result<Drive, String> {
         let ours = &self.corners[corner].ours;
         let pin_cap = self.lookup(cell, corner).capacitance(&cell.name, pin)?;
-        let source_slew = SOURCE_RAMP * 0.6;
+        let th = KIT_THRESHOLDS;
+        let source_slew = SOURCE_RAMP * (th.upper - th.lower);
         let delay = ours.worst("inv_x1", "Y", "A", &[Table::CellRise, Table::CellFall], source_slew, pin_cap, None)?;
         let slew = ours.worst(
             "inv_x1",
@@ -103,7 +105,7 @@ impl Context {
             None,
         )?;
         Ok(Drive {
-            driver: delay + slew / 0.6,
+            driver: delay + ramp_time(slew, th),
             slew,
             load: 3.0 * self.c_inv(corner)?,
         })

@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::characterise::cells::{Behaviour, MUX4_FUNCTION, spec};
+use crate::characterise::latch;
 
 /// The role of a cell in the study.
 #[derive(Clone, Debug, PartialEq)]
@@ -94,7 +95,7 @@ fn ours(name: &str) -> Result<StudyCell, String> {
     let inputs: Vec<String> = s.logic_inputs().iter().map(|p| p.to_string()).collect();
     let sleep = s.sleep.map(|(a, b)| (a.to_string(), b.to_string()));
     let (output, function, kind) = match &s.behaviour {
-        Behaviour::Combinational { output, function } if *output == "Y" => {
+        Behaviour::Combinational { output, function } if inputs.len() == 1 => {
             (output.to_string(), Some(function.to_string()), Kind::Inverter)
         }
         Behaviour::Combinational { output, function } => (
@@ -104,22 +105,19 @@ fn ours(name: &str) -> Result<StudyCell, String> {
                 data: inputs.iter().filter(|p| p.starts_with('A')).cloned().collect(),
             },
         ),
-        Behaviour::Latch {
-            output,
-            data,
-            enable,
-            storage,
-            storage_inverted,
-        } => (
-            output.to_string(),
-            None,
-            Kind::Latch {
-                data: data.to_string(),
-                enable: enable.to_string(),
-                storage: storage.to_lowercase(),
-                storage_inverted: *storage_inverted,
-            },
-        ),
+        Behaviour::Latch { .. } => {
+            let p = latch::pins(&s).ok_or_else(|| format!("{name} has no latch pins"))?;
+            (
+                p.output.to_string(),
+                None,
+                Kind::Latch {
+                    data: p.data.to_string(),
+                    enable: p.enable.to_string(),
+                    storage: p.storage.to_lowercase(),
+                    storage_inverted: p.storage_inverted,
+                },
+            )
+        }
         Behaviour::Passive => return Err(format!("{name} has no output to study")),
     };
     Ok(StudyCell {
