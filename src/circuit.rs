@@ -169,39 +169,171 @@ pub const SLEEP_B: &str = "SLEEP_B";
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Topology {
     Base,
+    /// Every device two halves in series.
+    Stack,
+    /// A header on every stage's pull-up and a footer on every pull-down.
+    Sleep,
+    /// One sleep device on each stage, on the network that is off with every input low.
+    Zigzag,
     SleepyStack,
 }
 
 impl Topology {
-    pub const ALL: [Topology; 2] = [Topology::Base, Topology::SleepyStack];
+    pub const ALL: [Topology; 5] = [Topology::Base, Topology::Stack, Topology::Sleep, Topology::Zigzag, Topology::SleepyStack];
 
     /// Whether the technique splits every device into halves, each of which must hold a contact.
     pub fn splits(self) -> bool {
-        matches!(self, Topology::SleepyStack)
+        matches!(self, Topology::Stack | Topology::SleepyStack)
+    }
+
+    /// Whether the technique adds sleep devices, and with them the SLEEP and SLEEP_B ports.
+    pub fn sleeps(self) -> bool {
+        matches!(self, Topology::Sleep | Topology::Zigzag | Topology::SleepyStack)
     }
 
     /// Gate pairs (NMOS gate, PMOS gate) of the technique's own that may share a cut poly column.
     pub fn split_pairs(self) -> Vec<(String, String)> {
-        match self {
-            Topology::Base => Vec::new(),
-            Topology::SleepyStack => vec![(SLEEP_B.into(), SLEEP.into())],
+        if self.sleeps() {
+            vec![(SLEEP_B.into(), SLEEP.into())]
+        } else {
+            Vec::new()
         }
     }
 
     /// The ports that the technique adds to the family's own.
     pub fn ports(self) -> Vec<(String, Direction)> {
-        match self {
-            Topology::Base => Vec::new(),
-            Topology::SleepyStack => vec![(SLEEP.into(), Direction::Input), (SLEEP_B.into(), Direction::Input)],
+        if self.sleeps() {
+            vec![(SLEEP.into(), Direction::Input), (SLEEP_B.into(), Direction::Input)]
+        } else {
+            Vec::new()
         }
     }
 
     pub fn apply(self, stages: Vec<Stage>) -> Result<Vec<Stage>, String> {
         match self {
             Topology::Base => Ok(stages),
+            Topology::Stack => stages.iter().map(forced_stack).collect(),
+            Topology::Sleep => stages.iter().map(|s| gated(s, true, true)).collect(),
+            Topology::Zigzag => {
+                let levels = sleep_vector_levels(&stages)?;
+                stages
+                    .iter()
+                    .map(|s| {
+                        let high = levels[&output(s)?];
+                        gated(s, !high, high)
+                    })
+                    .collect()
+            }
             Topology::SleepyStack => stages.iter().map(sleepy_stack).collect(),
         }
     }
+}
+
+/// The node that joins a stage's pull-down and pull-up networks.
+pub fn output(stage: &Stage) -> Result<String, String> {
+    let touches = |kind: Kind, node: &str| stage.devices.iter().any(|d| d.kind == kind && (d.drain == node || d.source == node));
+    let mut found: Vec<&str> = Vec::new();
+    for d in &stage.devices {
+        for node in [d.drain.as_str(), d.source.as_str()] {
+            if !Circuit::is_supply(node) && touches(Kind::Nmos, node) && touches(Kind::Pmos, node) && !found.contains(&node) {
+                found.push(node);
+            }
+        }
+    }
+    match found.as_slice() {
+        [one] => Ok(one.to_string()),
+        [] => Err(format!("stage {} has no node joining its two networks", stage.name)),
+        _ => Err(format!("stage {} joins its networks at {}", stage.name, found.join(" and "))),
+    }
+}
+
+/// Whether the devices of `kind` that conduct at `levels` join `from` to the network's supply.
+fn conducts(stage: &Stage, kind: Kind, levels: &BTreeMap<String, bool>, from: &str) -> Result<bool, String> {
+    let supply = if kind == Kind::Nmos { VSS } else { VDD };
+    let mut reached = vec![from.to_string()];
+    let mut k = 0;
+    while k < reached.len() {
+        let node = reached[k].clone();
+        if node == supply {
+            return Ok(true);
+        }
+        for d in stage.devices.iter().filter(|d| d.kind == kind) {
+            let Some(gate) = levels.get(&d.gate) else {
+                return Err(format!("stage {}: the gate {} has no level", stage.name, d.gate));
+            };
+            if *gate != (kind == Kind::Nmos) {
+                continue;
+            }
+            for (a, b) in [(&d.drain, &d.source), (&d.source, &d.drain)] {
+                if *a == node && !reached.contains(b) {
+                    reached.push(b.clone());
+                }
+            }
+        }
+        k += 1;
+    }
+    Ok(false)
+}
+
+/// Every stage output's level with every input low, the zigzag's sleep vector.
+pub fn sleep_vector_levels(stages: &[Stage]) -> Result<BTreeMap<String, bool>, String> {
+    let outputs: Vec<String> = stages.iter().map(output).collect::<Result<_, _>>()?;
+    let mut levels: BTreeMap<String, bool> = BTreeMap::new();
+    for d in stages.iter().flat_map(|s| s.devices.iter()) {
+        if !outputs.contains(&d.gate) {
+            levels.insert(d.gate.clone(), false);
+        }
+    }
+    // each pass settles at least one more stage, whatever order the stages come in
+    for _ in 0..stages.len() {
+        for (stage, out) in stages.iter().zip(&outputs) {
+            if stage.devices.iter().any(|d| !levels.contains_key(&d.gate)) {
+                continue;
+            }
+            let down = conducts(stage, Kind::Nmos, &levels, out)?;
+            let up = conducts(stage, Kind::Pmos, &levels, out)?;
+            if down == up {
+                return Err(format!("stage {} is {} with every input low", stage.name, if down { "shorted" } else { "floating" }));
+            }
+            levels.insert(out.clone(), up);
+        }
+    }
+    match outputs.iter().find(|o| !levels.contains_key(*o)) {
+        Some(o) => Err(format!("the level of {o} does not follow from the inputs")),
+        None => Ok(levels),
+    }
+}
+
+/// A header between VDD and the stage's pull-up network and a footer between its pull-down
+/// network and VSS, each as wide and in as many fingers as the widest device of its network.
+fn gated(stage: &Stage, header: bool, footer: bool) -> Result<Stage, String> {
+    let mut devices = stage.devices.clone();
+    for (kind, wanted, supply, gate, letter) in [(Kind::Pmos, header, VDD, SLEEP, 'H'), (Kind::Nmos, footer, VSS, SLEEP_B, 'F')] {
+        if !wanted {
+            continue;
+        }
+        let virtual_rail = format!("{}_{letter}", stage.name);
+        let Some(widest) = stage.devices.iter().filter(|d| d.kind == kind).max_by_key(|d| d.width) else {
+            return Err(format!("stage {} has no {kind:?} network", stage.name));
+        };
+        let (width, fingers) = (widest.width, widest.fingers);
+        for d in devices.iter_mut().filter(|d| d.kind == kind) {
+            for end in [&mut d.drain, &mut d.source] {
+                if end == supply {
+                    *end = virtual_rail.clone();
+                }
+            }
+        }
+        devices.push(Device {
+            kind,
+            drain: virtual_rail,
+            gate: gate.into(),
+            source: supply.into(),
+            width,
+            fingers,
+        });
+    }
+    Ok(Stage::new(&stage.name, devices))
 }
 
 /// How many devices a node lies from its network's supply, counting through the stage's own
@@ -292,15 +424,12 @@ fn sleepy_stack(stage: &Stage) -> Result<Stage, String> {
     let mut devices = Vec::new();
     for kind in [Kind::Nmos, Kind::Pmos] {
         for (k, d) in stage.devices.iter().filter(|d| d.kind == kind).enumerate() {
-            if d.width % (2 * d.fingers as Nm) != 0 {
-                return Err(format!("stage {}: the {kind:?} on {} cannot be halved finger by finger", stage.name, d.gate));
-            }
             let Split {
                 outer,
                 middle,
                 inner,
                 sleep,
-            } = split(stage, kind, k)?;
+            } = halves(stage, kind, k, d)?;
             let half = |drain: &str, gate: &str, source: &str| Device {
                 kind,
                 drain: drain.into(),
@@ -315,6 +444,27 @@ fn sleepy_stack(stage: &Stage) -> Result<Stage, String> {
         }
     }
     Ok(Stage::new(&stage.name, devices))
+}
+
+/// Every device becomes two in series, each half its width.
+fn forced_stack(stage: &Stage) -> Result<Stage, String> {
+    let mut devices = Vec::new();
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        for (k, d) in stage.devices.iter().filter(|d| d.kind == kind).enumerate() {
+            let Split { outer, middle, inner, .. } = halves(stage, kind, k, d)?;
+            devices.push(Device { drain: outer, source: middle.clone(), width: d.width / 2, ..d.clone() });
+            devices.push(Device { drain: middle, source: inner, width: d.width / 2, ..d.clone() });
+        }
+    }
+    Ok(Stage::new(&stage.name, devices))
+}
+
+/// The split of device `k`, refused where its fingers cannot be halved.
+fn halves(stage: &Stage, kind: Kind, k: usize, d: &Device) -> Result<Split, String> {
+    if d.width % (2 * d.fingers as Nm) != 0 {
+        return Err(format!("stage {}: the {kind:?} on {} cannot be halved finger by finger", stage.name, d.gate));
+    }
+    split(stage, kind, k)
 }
 
 #[cfg(test)]

@@ -259,6 +259,9 @@ fn each_topology_makes_the_devices_of_its_schematic() {
     for topology in Topology::ALL {
         let (name, count) = match topology {
             Topology::Base => ("mux4_base_x2", 32),
+            Topology::Stack => ("mux4_stack_x2", 64),
+            Topology::Sleep => ("mux4_sleep_x2", 46),
+            Topology::Zigzag => ("mux4_zigzag_x2", 39),
             Topology::SleepyStack => ("mux4_sleepystack_x2", 96),
         };
         let mux = cells::mux4::circuit(name, topology).unwrap();

@@ -20,6 +20,15 @@ pub const CELLS: &[(&str, &[&str])] = &[
         &["A0", "A1", "A2", "A3", "S0", "S1", "SLEEP", "SLEEP_B", "X", "VDD", "VSS"],
     ),
     ("fill", &["VDD", "VSS"]),
+    ("mux4_stack_x2", &["A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"]),
+    (
+        "mux4_sleep_x2",
+        &["A0", "A1", "A2", "A3", "S0", "S1", "SLEEP", "SLEEP_B", "X", "VDD", "VSS"],
+    ),
+    (
+        "mux4_zigzag_x2",
+        &["A0", "A1", "A2", "A3", "S0", "S1", "SLEEP", "SLEEP_B", "X", "VDD", "VSS"],
+    ),
 ];
 
 pub fn ports(name: &str) -> Option<&'static [&'static str]> {
@@ -38,6 +47,9 @@ pub fn build(rules: &Rules, name: &str) -> Result<Cell, String> {
         "mux4_base_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Base)?)?,
         "cfglat_base" => compile::compile(rules, &cfglat::circuit(name, Topology::Base)?)?,
         "mux4_sleepystack_x2" => compile::compile(rules, &mux4::circuit(name, Topology::SleepyStack)?)?,
+        "mux4_stack_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Stack)?)?,
+        "mux4_sleep_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Sleep)?)?,
+        "mux4_zigzag_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Zigzag)?)?,
         _ => return Err(format!("no cell named {name}; the library has {}", names().join(", "))),
     };
     cell.check_grid(rules.grid())?;

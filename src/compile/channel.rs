@@ -44,6 +44,11 @@ pub struct Channel {
     pub positions: usize,
     /// blocked[t][h]: track t cannot carry metal at half-slot h
     pub blocked: Vec<Vec<bool>>,
+    /// pad_blocked[t][h]: track t cannot take a gate's poly contact at half-slot h
+    pub pad_blocked: Vec<Vec<bool>>,
+    /// Whether a whole gate column whose trunk lies where its poly contact cannot may take the
+    /// contact on the nearest track that can, and reach the trunk in Metal1 along the column.
+    pub jogs: bool,
     pub min_span: usize,
     pub step_limit: usize,
 }
@@ -61,6 +66,8 @@ pub struct Routed {
     pub trunks: Vec<Option<Trunk>>,
     /// Per net and pin, how a diffusion pin reaches its trunk (gate pins: Metal1).
     pub links: Vec<Vec<Link>>,
+    /// Per net and pin, the track of a gate's poly contact where it is not the trunk's.
+    pub pads: Vec<Vec<Option<usize>>>,
 }
 
 impl Channel {
@@ -104,10 +111,45 @@ fn spans(net: &Net, channel: &Channel) -> Vec<(usize, usize)> {
     out
 }
 
-fn free_of_blocks(channel: &Channel, track: usize, lo: usize, hi: usize) -> bool {
+fn free_of_blocks(channel: &Channel, net: &Net, track: usize, lo: usize, hi: usize) -> bool {
     let from = lo.saturating_sub(1);
     let to = (hi + 1).min(channel.positions - 1);
-    (from..=to).all(|h| !channel.blocked[track][h])
+    (from..=to).all(|h| !channel.blocked[track][h]) && pads(channel, net, track).is_some()
+}
+
+/// The poly contact track of each pin of a net whose trunk is on `track`: None for a pin that is
+/// no gate or has its contact on the trunk. None in all where a gate has no place for its contact.
+fn pads(channel: &Channel, net: &Net, track: usize) -> Option<Vec<Option<usize>>> {
+    net.pins
+        .iter()
+        .map(|p| {
+            if !matches!(p.kind, PinKind::Gate | PinKind::GateN | PinKind::GateP) || !channel.pad_blocked[track][p.h] {
+                return Some(None);
+            }
+            if !channel.jogs || p.kind != PinKind::Gate {
+                return None;
+            }
+            let free = |t: usize| !channel.pad_blocked[t][p.h] && !channel.blocked[t][p.h];
+            (0..channel.tracks()).filter(|t| free(*t)).min_by_key(|t| (t.abs_diff(track), *t)).map(Some)
+        })
+        .collect()
+}
+
+/// The places a net's jogs take: each track from a gate's contact up to but not including its
+/// trunk's, at the gate's half-slot, as trunks one position long.
+fn jog_cells(channel: &Channel, net: &Net, trunk: &Trunk) -> Vec<Trunk> {
+    let Some(found) = pads(channel, net, trunk.track) else { return Vec::new() };
+    let mut out = Vec::new();
+    for (p, pad) in net.pins.iter().zip(found) {
+        let Some(pad) = pad else { continue };
+        let tracks = if pad < trunk.track { pad..trunk.track } else { trunk.track + 1..pad + 1 };
+        out.extend(tracks.map(|track| Trunk { track, lo: p.h, hi: p.h }));
+    }
+    out
+}
+
+fn overlap(a: &Trunk, b: &Trunk) -> bool {
+    a.track == b.track && !(a.hi + 2 <= b.lo || b.hi + 2 <= a.lo)
 }
 
 /// Judges an assignment, whole or in part (nets not yet placed have no trunk), from the trunks and
@@ -132,9 +174,17 @@ impl Search<'_> {
     /// first net that it breaks a rule with.
     fn fits(&self, i: usize, t: &Trunk) -> Result<(), usize> {
         let a = &self.nets[i];
+        let mine = jog_cells(self.channel, a, t);
         for (j, other) in self.trunks.iter().enumerate() {
             let Some(o) = other else { continue };
             if o.track == t.track && !(t.hi + 2 <= o.lo || o.hi + 2 <= t.lo) {
+                return Err(j);
+            }
+            let theirs = jog_cells(self.channel, &self.nets[j], o);
+            let crossed = mine.iter().any(|c| overlap(c, o) || theirs.iter().any(|d| overlap(c, d))) || theirs.iter().any(|d| overlap(d, t));
+            let beside = a.pins.iter().any(|p| p.metal1 && theirs.iter().any(|d| in_the_way(t, d, p)))
+                || self.nets[j].pins.iter().any(|q| q.metal1 && mine.iter().any(|c| in_the_way(o, c, q)));
+            if crossed || beside {
                 return Err(j);
             }
             if a.pins.iter().any(|p| p.metal1 && in_the_way(t, o, p)) || self.nets[j].pins.iter().any(|q| q.metal1 && in_the_way(o, t, q)) {
@@ -201,7 +251,7 @@ impl Search<'_> {
         let mut culprits = BTreeSet::new();
         for &(lo, hi) in self.options[i].iter().take(spans) {
             for track in self.tracks(i) {
-                if !free_of_blocks(self.channel, track, lo, hi) {
+                if !free_of_blocks(self.channel, &self.nets[i], track, lo, hi) {
                     continue;
                 }
                 match self.fits(i, &Trunk { track, lo, hi }) {
@@ -260,7 +310,7 @@ impl Search<'_> {
                         self.channel.step_limit
                     ));
                 }
-                if !free_of_blocks(self.channel, track, lo, hi) {
+                if !free_of_blocks(self.channel, &self.nets[i], track, lo, hi) {
                     continue;
                 }
                 let trunk = Trunk { track, lo, hi };
@@ -269,7 +319,7 @@ impl Search<'_> {
                     continue;
                 }
                 self.trunks[i] = Some(trunk);
-                if !(self.accept)(&self.trunks, &links(self.nets, &self.trunks)) {
+                if !(self.accept)(&self.trunks, &links(self.channel, self.nets, &self.trunks)) {
                     self.trunks[i] = None;
                     conflict.extend(self.near(lo, hi));
                     continue;
@@ -301,17 +351,14 @@ fn in_the_way(own: &Trunk, other: &Trunk, pin: &Pin) -> bool {
     between && !(pin.h + 1 < other.lo || pin.h > other.hi + 1)
 }
 
-/// Whether a diffusion pin can reach its trunk in Metal1 without passing another net's trunk.
-fn metal1_clear(trunks: &[Option<Trunk>], own: usize, pin: &Pin) -> bool {
+/// Whether a diffusion pin can reach its trunk in Metal1 without passing another net's trunk or jog.
+fn metal1_clear(trunks: &[Option<Trunk>], jogs: &[Trunk], own: usize, pin: &Pin) -> bool {
     let track = match &trunks[own] {
         Some(t) => t.track,
         None => return false,
     };
-    trunks.iter().enumerate().all(|(j, other)| {
-        let Some(o) = other else { return true };
-        if j == own {
-            return true;
-        }
+    let others = trunks.iter().enumerate().filter(|(j, _)| *j != own).filter_map(|(_, t)| t.as_ref());
+    others.chain(jogs.iter()).all(|o| {
         let between = match pin.kind {
             PinKind::Bottom => o.track < track,
             PinKind::Top => o.track > track,
@@ -322,14 +369,20 @@ fn metal1_clear(trunks: &[Option<Trunk>], own: usize, pin: &Pin) -> bool {
 }
 
 /// How each pin reaches its trunk, given the trunks placed so far.
-fn links(nets: &[Net], trunks: &[Option<Trunk>]) -> Vec<Vec<Link>> {
+fn links(channel: &Channel, nets: &[Net], trunks: &[Option<Trunk>]) -> Vec<Vec<Link>> {
+    let jogs: Vec<Vec<Trunk>> = nets
+        .iter()
+        .zip(trunks)
+        .map(|(net, t)| t.as_ref().map(|t| jog_cells(channel, net, t)).unwrap_or_default())
+        .collect();
     nets.iter()
         .enumerate()
         .map(|(i, net)| {
+            let others: Vec<Trunk> = jogs.iter().enumerate().filter(|(j, _)| *j != i).flat_map(|(_, c)| c.clone()).collect();
             net.pins
                 .iter()
                 .map(|p| match p.kind {
-                    PinKind::Top | PinKind::Bottom if !metal1_clear(trunks, i, p) => Link::Metal2,
+                    PinKind::Top | PinKind::Bottom if !metal1_clear(trunks, &others, i, p) => Link::Metal2,
                     _ => Link::Metal1,
                 })
                 .collect()
@@ -376,10 +429,19 @@ pub fn route(nets: &[Net], channel: &Channel, accept: Accept) -> Result<Routed, 
             search.order.len()
         ));
     }
-    let links = links(nets, &search.trunks);
+    let links = links(channel, nets, &search.trunks);
+    let pads = nets
+        .iter()
+        .zip(&search.trunks)
+        .map(|(net, t)| match t {
+            Some(t) => pads(channel, net, t.track).unwrap_or_default(),
+            None => vec![None; net.pins.len()],
+        })
+        .collect();
     Ok(Routed {
         trunks: search.trunks,
         links,
+        pads,
     })
 }
 
@@ -391,6 +453,8 @@ mod tests {
         Channel {
             positions,
             blocked: vec![vec![false; positions]; tracks],
+            pad_blocked: vec![vec![false; positions]; tracks],
+            jogs: false,
             min_span: 1,
             step_limit: 100_000,
         }

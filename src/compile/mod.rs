@@ -204,25 +204,41 @@ struct Side {
     straps: BTreeMap<usize, Strap>,
 }
 
+/// Whether trunks of the channel may pass over the devices' gates, held back only by the straps,
+/// while each gate's own poly contact keeps its clearance to the active. The topologies drawn
+/// after the central cells use it, because their sleep lanes draw both rows in from the rails, or
+/// their split devices crowd the channel, and leave it too few tracks otherwise.
+fn over_the_devices(circuit: &Circuit) -> bool {
+    matches!(circuit.topology, circuit::Topology::Stack | circuit::Topology::Sleep | circuit::Topology::Zigzag)
+}
+
 /// The lowest and highest template track that the gates' poly clearance leaves to the channel,
-/// and the contact limits that keep every strap clear of them.
+/// and the contact limits that keep every strap clear of them. Where trunks pass over the
+/// devices, the lowest and highest tracks are those that still leave one contact below or above.
 fn contact_limits(rules: &Rules, f: &Frame, circuit: &Circuit) -> (Nm, Nm) {
     let tracks: Vec<Nm> = (0..=rules.template.tracks).map(|k| rules.track_y(k)).collect();
-    let n_floor = circuit
-        .devices()
-        .filter(|d| d.kind == Kind::Nmos)
-        .map(|d| f.n_bottom + d.finger_width() + f.poly_clear)
-        .min()
-        .unwrap_or(0);
-    let p_ceiling = circuit
-        .devices()
-        .filter(|d| d.kind == Kind::Pmos)
-        .map(|d| f.p_top - d.finger_width() - f.poly_clear)
-        .max()
-        .unwrap_or(rules.row_height());
+    let clear = f.trunk_width / 2 + rules.rule("metal1_space") + rules.rule("metal1_endcap_of_cont");
+    let (n_floor, p_ceiling) = if over_the_devices(circuit) {
+        let c = ContactRules::from(rules);
+        let reach = c.activ_enclosure + c.size + clear;
+        (f.n_bottom + reach, f.p_top - reach)
+    } else {
+        let n_floor = circuit
+            .devices()
+            .filter(|d| d.kind == Kind::Nmos)
+            .map(|d| f.n_bottom + d.finger_width() + f.poly_clear)
+            .min()
+            .unwrap_or(0);
+        let p_ceiling = circuit
+            .devices()
+            .filter(|d| d.kind == Kind::Pmos)
+            .map(|d| f.p_top - d.finger_width() - f.poly_clear)
+            .max()
+            .unwrap_or(rules.row_height());
+        (n_floor, p_ceiling)
+    };
     let lowest = tracks.iter().copied().find(|y| *y >= n_floor).unwrap_or(n_floor);
     let highest = tracks.iter().copied().rev().find(|y| *y <= p_ceiling).unwrap_or(p_ceiling);
-    let clear = f.trunk_width / 2 + rules.rule("metal1_space") + rules.rule("metal1_endcap_of_cont");
     (lowest - clear, highest + clear)
 }
 
@@ -279,13 +295,14 @@ fn side(rules: &Rules, f: &Frame, circuit: &Circuit, rows: &Rows, kind: Kind) ->
             (Kind::Nmos, true) => (Rect::new(x - half, rules.template.rail_width / 2, x + half, high), 0),
             (Kind::Pmos, true) => (Rect::new(x - half, low, x + half, rules.row_height() - rules.template.rail_width / 2), 0),
             (Kind::Nmos, false) => {
-                let via_y = cuts.iter().map(|r| r.centre_y()).max().unwrap_or(0);
+                // a via pad on a lone low contact would come nearer the rail than the strap may
+                let via_y = cuts.iter().map(|r| r.centre_y()).max().unwrap_or(0).max(f.strap_floor + f.via_pad_long);
                 let bottom = low.min((high - f.strap_least).max(f.strap_floor));
                 let top = high.max(bottom + f.strap_least).max(via_y + f.via_pad_long);
                 (Rect::new(x - half, bottom, x + half, top), via_y)
             }
             (Kind::Pmos, false) => {
-                let via_y = cuts.iter().map(|r| r.centre_y()).min().unwrap_or(0);
+                let via_y = cuts.iter().map(|r| r.centre_y()).min().unwrap_or(0).min(f.strap_ceiling - f.via_pad_long);
                 let top = high.max((low + f.strap_least).min(f.strap_ceiling));
                 let bottom = low.min(top - f.strap_least).min(via_y - f.via_pad_long);
                 (Rect::new(x - half, bottom, x + half, top), via_y)
@@ -310,7 +327,8 @@ fn side(rules: &Rules, f: &Frame, circuit: &Circuit, rows: &Rows, kind: Kind) ->
 }
 
 /// Per half-slot, the lowest and highest track centre that keeps clear of both rows.
-fn channel_bounds(f: &Frame, rules: &Rules, rows: &Rows, n: &Side, p: &Side) -> (Vec<Nm>, Vec<Nm>) {
+/// With `actives` false, only the straps bound the channel.
+fn channel_bounds(f: &Frame, rules: &Rules, rows: &Rows, n: &Side, p: &Side, actives: bool) -> (Vec<Nm>, Vec<Nm>) {
     let positions = 2 * rows.slots() - 1;
     let mut n_active = vec![Nm::MIN; positions];
     let mut p_active = vec![Nm::MAX; positions];
@@ -341,10 +359,10 @@ fn channel_bounds(f: &Frame, rules: &Rules, rows: &Rows, n: &Side, p: &Side) -> 
     for h in 0..positions {
         let near = h.saturating_sub(1)..=(h + 1).min(positions - 1);
         for g in near {
-            if n_active[g] != Nm::MIN {
+            if actives && n_active[g] != Nm::MIN {
                 floor[h] = floor[h].max(n_active[g] + f.poly_clear);
             }
-            if p_active[g] != Nm::MAX {
+            if actives && p_active[g] != Nm::MAX {
                 ceiling[h] = ceiling[h].min(p_active[g] - f.poly_clear);
             }
             if g % 2 == 0 {
@@ -511,9 +529,15 @@ fn sleep_pin_columns<'a>(rows: &'a Rows, pins: &'a BTreeMap<String, Vec<Pin>>) -
     (sleep, quiet(circuit::SLEEP_B, sleep))
 }
 
-/// The middle node of every split device.
+/// The middle node of every split device, and the virtual rail that each header or footer of
+/// the sleep and zigzag topologies feeds.
 fn middle_nodes(circuit: &Circuit) -> std::collections::BTreeSet<String> {
     let mut out = std::collections::BTreeSet::new();
+    if matches!(circuit.topology, circuit::Topology::Sleep | circuit::Topology::Zigzag) {
+        for d in circuit.devices().filter(|d| d.gate == circuit::SLEEP || d.gate == circuit::SLEEP_B) {
+            out.insert(d.drain.clone());
+        }
+    }
     if !circuit.topology.splits() {
         return out;
     }
@@ -527,6 +551,17 @@ fn middle_nodes(circuit: &Circuit) -> std::collections::BTreeSet<String> {
         }
     }
     out
+}
+
+/// Whether another net has a contact in the same row between the two pieces of node `m`, which
+/// a bar joining them would pass over. Outside the sleepy stack such a node is routed in the
+/// channel instead, so that the contact keeps its Metal2 link.
+fn covers_a_contact(pins: &BTreeMap<String, Vec<Pin>>, m: &str) -> bool {
+    let Some([a, b]) = pins.get(m).map(|p| p.as_slice()) else { return false };
+    let (lo, hi) = (a.h.min(b.h), a.h.max(b.h));
+    pins.iter()
+        .filter(|(name, _)| name.as_str() != m)
+        .any(|(_, list)| list.iter().any(|q| q.kind == a.kind && lo < q.h && q.h < hi))
 }
 
 /// A middle node's pieces, all in one row, joined by a Metal2 bar through the vias of their straps.
@@ -583,11 +618,70 @@ fn metal2_apart(all: &[Wiring], space: Nm) -> bool {
     true
 }
 
-/// Draws a circuit as one row cell in the template: NMOS along the bottom, PMOS along the top,
-/// and a routing channel between them.
-pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
-    let lanes = circuit.devices().any(|d| d.gate == circuit::SLEEP || d.gate == circuit::SLEEP_B);
-    let f = if lanes { Frame::with_lanes(rules)? } else { Frame::new(rules)? };
+/// The column that comes into the channel and the track of each sleep pin.
+type SleepPins = BTreeMap<&'static str, (Option<usize>, u32)>;
+
+/// The rows of a circuit, the diffusion of each side and the cell width they take.
+struct Placement {
+    rows: Rows,
+    n: Side,
+    p: Side,
+    width: Nm,
+}
+
+/// The routed channel, with its track heights, the middle nodes' bars and the sleep pins.
+struct Routing {
+    track_y: Vec<Nm>,
+    nets: Vec<Net>,
+    jumpers: Vec<Wiring>,
+    routed: channel::Routed,
+    sleep_pins: SleepPins,
+}
+
+impl Routing {
+    /// The height of a net's trunk, 0 if it has none.
+    fn track_of(&self, net: &str) -> Nm {
+        let i = self.nets.iter().position(|n| n.name == net).unwrap_or(0);
+        self.routed.trunks[i].as_ref().map(|t| self.track_y[t.track]).unwrap_or(0)
+    }
+
+    /// The height of the poly contact of a net's gate at half-slot h: its trunk's, or the
+    /// track its jog starts from.
+    fn pad_of(&self, net: &str, h: usize) -> Nm {
+        let i = self.nets.iter().position(|n| n.name == net).unwrap_or(0);
+        let jog = self.nets[i].pins.iter().zip(&self.routed.pads[i]).find(|(p, _)| p.h == h).and_then(|(_, t)| *t);
+        jog.map_or_else(|| self.track_of(net), |t| self.track_y[t])
+    }
+
+    /// The Metal1 of a net's jogs: a pad on the contact's track and a strip along the column to
+    /// the trunk.
+    fn jogs(&self, f: &Frame, i: usize) -> Vec<Rect> {
+        let mut out = Vec::new();
+        let Some(trunk) = self.routed.trunks[i].as_ref() else { return out };
+        let y = self.track_y[trunk.track];
+        for (pin, pad) in self.nets[i].pins.iter().zip(&self.routed.pads[i]) {
+            let Some(pad) = pad else { continue };
+            let (x, from) = (f.x(pin.h), self.track_y[*pad]);
+            let half = f.trunk_width / 2;
+            out.push(Rect::new(x - f.trunk_end, from - half, x + f.trunk_end, from + half));
+            out.push(Rect::new(x - half, from.min(y) - half, x + half, from.max(y) + half));
+        }
+        out
+    }
+}
+
+/// Whether the cell needs sleep lanes: any gate on SLEEP or SLEEP_B.
+fn sleep_lanes(circuit: &Circuit) -> bool {
+    circuit.devices().any(|d| d.gate == circuit::SLEEP || d.gate == circuit::SLEEP_B)
+}
+
+/// The frame of a circuit's cell, with sleep lanes where its gates need them.
+fn frame_for(rules: &Rules, circuit: &Circuit) -> Result<Frame, String> {
+    if sleep_lanes(circuit) { Frame::with_lanes(rules) } else { Frame::new(rules) }
+}
+
+/// Every device must fit its region in whole contacts on the grid, and no gate may sit on a supply.
+fn check_devices(rules: &Rules, f: &Frame, circuit: &Circuit) -> Result<(), String> {
     for d in circuit.devices() {
         let finger = d.finger_width();
         let room = match d.kind {
@@ -623,18 +717,26 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             return Err(format!("{}: a gate on {} needs a tie cell", circuit.name, d.gate));
         }
     }
+    Ok(())
+}
 
+/// The rows, both sides and the cell width, rounded up to whole sites.
+fn placement(rules: &Rules, f: &Frame, circuit: &Circuit) -> Result<Placement, String> {
+    check_devices(rules, f, circuit)?;
     let rows = rows::place(circuit)?;
-    let n = side(rules, &f, circuit, &rows, Kind::Nmos)?;
-    let p = side(rules, &f, circuit, &rows, Kind::Pmos)?;
-    let slots = rows.slots();
+    let n = side(rules, f, circuit, &rows, Kind::Nmos)?;
+    let p = side(rules, f, circuit, &rows, Kind::Pmos)?;
     let site = rules.template.site_width;
-    let span = 2 * f.first + f.half * 2 * (slots as Nm - 1);
+    let span = 2 * f.first + f.half * 2 * (rows.slots() as Nm - 1);
     let width = (span + site - 1) / site * site;
-    let height = rules.row_height();
+    Ok(Placement { rows, n, p, width })
+}
 
-    // TRACKS
-    let (floor, ceiling) = channel_bounds(&f, rules, &rows, &n, &p);
+/// The channel's track heights, where each track is blocked, and the least trunk span.
+fn channel_tracks(rules: &Rules, f: &Frame, circuit: &Circuit, placement: &Placement) -> (Vec<Nm>, channel::Channel) {
+    let Placement { rows, n, p, .. } = placement;
+    let (floor, ceiling) = channel_bounds(f, rules, rows, n, p, !over_the_devices(circuit));
+    let (pad_floor, pad_ceiling) = channel_bounds(f, rules, rows, n, p, true);
     // The channel's tracks are the template's Metal1 tracks, so every pin lies on the track grid.
     let lowest = *floor.iter().min().unwrap_or(&0);
     let highest = *ceiling.iter().max().unwrap_or(&0);
@@ -642,18 +744,43 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
         .map(|k| rules.track_y(k))
         .filter(|y| *y >= lowest && *y <= highest)
         .collect();
-    let positions = 2 * slots - 1;
+    let positions = 2 * rows.slots() - 1;
     let blocked: Vec<Vec<bool>> = track_y
         .iter()
         .map(|y| (0..positions).map(|h| *y < floor[h] || *y > ceiling[h]).collect())
         .collect();
+    let pad_blocked: Vec<Vec<bool>> = track_y
+        .iter()
+        .map(|y| (0..positions).map(|h| *y < pad_floor[h] || *y > pad_ceiling[h]).collect())
+        .collect();
     let min_span = (0..positions)
         .find(|s| f.half * *s as Nm + 2 * f.trunk_end >= f.trunk_least)
         .unwrap_or(positions);
+    let channel = channel::Channel {
+        positions,
+        blocked,
+        pad_blocked,
+        jogs: over_the_devices(circuit),
+        min_span,
+        step_limit: 2_000_000,
+    };
+    (track_y, channel)
+}
 
-    // NETS
+/// Whether a sleep gate at column k stays on its lane, away from the channel.
+fn on_lane(sleep_pins: &SleepPins, signal: Option<&str>, k: usize) -> bool {
+    signal.is_some_and(|s| sleep_pins.get(s).is_some_and(|(column, _)| *column != Some(k)))
+}
+
+/// The pins of every node in the channel, and the sleep pins.
+fn channel_pins(
+    rules: &Rules,
+    circuit: &Circuit,
+    placement: &Placement,
+) -> Result<(BTreeMap<String, Vec<Pin>>, SleepPins), String> {
+    let rows = &placement.rows;
     let mut pins: BTreeMap<String, Vec<Pin>> = BTreeMap::new();
-    for side in [&n, &p] {
+    for side in [&placement.n, &placement.p] {
         for (k, strap) in &side.straps {
             if Circuit::is_supply(&strap.node) {
                 continue;
@@ -664,21 +791,18 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
     }
     // Sleep gates join their lane, and only one column of each comes into the channel, to the
     // sleep pin's own track.
-    let sleep_pins: BTreeMap<&str, (Option<usize>, u32)> = if lanes {
+    let sleep_pins: SleepPins = if sleep_lanes(circuit) {
         let t = rules.template.sleep_tracks;
-        let (sleep, sleep_b) = sleep_pin_columns(&rows, &pins);
+        let (sleep, sleep_b) = sleep_pin_columns(rows, &pins);
         BTreeMap::from([(circuit::SLEEP, (sleep, t[0])), (circuit::SLEEP_B, (sleep_b, t[1]))])
     } else {
         BTreeMap::new()
     };
-    let on_lane = |signal: Option<&str>, k: usize| -> bool {
-        signal.is_some_and(|s| sleep_pins.get(s).is_some_and(|(column, _)| *column != Some(k)))
-    };
     for k in 0..rows.columns() {
         let h = 2 * k + 1;
         let (a, b) = (rows.n.gate_signal(k), rows.p.gate_signal(k));
-        let a = a.filter(|_| !on_lane(a, k));
-        let b = b.filter(|_| !on_lane(b, k));
+        let a = a.filter(|_| !on_lane(&sleep_pins, a, k));
+        let b = b.filter(|_| !on_lane(&sleep_pins, b, k));
         match (a, b) {
             (Some(a), Some(b)) if a == b => pins.entry(a.into()).or_default().push(Pin { h, kind: PinKind::Gate, metal1: false }),
             (a, b) => {
@@ -696,7 +820,19 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             return Err(format!("{}: port {port} reaches no device", circuit.name));
         }
     }
+    Ok((pins, sleep_pins))
+}
 
+/// The nets that the channel routes, and the bars of the middle nodes that stay out of it.
+fn channel_nets(
+    rules: &Rules,
+    f: &Frame,
+    circuit: &Circuit,
+    placement: &Placement,
+    mut pins: BTreeMap<String, Vec<Pin>>,
+    sleep_pins: &SleepPins,
+    track_y: &[Nm],
+) -> Result<(Vec<Net>, Vec<Wiring>), String> {
     // The middle node of a split device in two pieces joins them in Metal2 beside the contacts,
     // and never enters the channel. A contact that its bar passes over reaches the channel in
     // Metal1. A middle node in more pieces (a device of several fingers) is routed in the channel,
@@ -704,6 +840,7 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
     let middles: std::collections::BTreeSet<String> = middle_nodes(circuit)
         .into_iter()
         .filter(|m| pins.get(m).is_some_and(|p| p.len() == 2))
+        .filter(|m| circuit.topology == circuit::Topology::SleepyStack || !covers_a_contact(&pins, m))
         .collect();
     let bars: Vec<(PinKind, usize, usize)> = pins
         .iter()
@@ -738,18 +875,21 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             track,
         };
         if middles.contains(&net.name) {
-            jumpers.push(jumper(&f, &n, &p, &net).map_err(|e| format!("{}: {e}", circuit.name))?);
+            jumpers.push(jumper(f, &placement.n, &placement.p, &net).map_err(|e| format!("{}: {e}", circuit.name))?);
         } else {
             nets.push(net);
         }
     }
+    Ok((nets, jumpers))
+}
+
+/// Routes the channel so that every port stays in reach and all Metal2 keeps apart.
+fn route_channel(rules: &Rules, f: &Frame, circuit: &Circuit, placement: &Placement) -> Result<Routing, String> {
+    let (track_y, channel) = channel_tracks(rules, f, circuit, placement);
+    let (pins, sleep_pins) = channel_pins(rules, circuit, placement)?;
+    let (nets, jumpers) = channel_nets(rules, f, circuit, placement, pins, &sleep_pins, &track_y)?;
+
     let bar_of = |net: &Net| sleep_pins.contains_key(net.name.as_str());
-    let channel = channel::Channel {
-        positions,
-        blocked,
-        min_span,
-        step_limit: 2_000_000,
-    };
     let metal2_space = rules.rule("metal2_space");
     let reach = |trunks: &[Option<channel::Trunk>], links: &[Vec<Link>]| {
         let mut all: Vec<Wiring> = nets
@@ -763,24 +903,33 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
                         vias: Vec::new(),
                     };
                 }
-                wiring(&f, &n, &p, net, trunks[i].as_ref(), &links[i], &track_y, bar_of(net))
+                wiring(f, &placement.n, &placement.p, net, trunks[i].as_ref(), &links[i], &track_y, bar_of(net))
             })
             .collect();
         // the middle nodes' bars follow the nets, so each net keeps its index
         all.extend(jumpers.iter().cloned());
         let reached = nets.iter().enumerate().filter(|(_, net)| net.port).all(|(i, _)| match &trunks[i] {
-            Some(t) => in_reach(rules, &f, i, &all, track_y[t.track], width),
+            Some(t) => in_reach(rules, f, i, &all, track_y[t.track], placement.width),
             None => true,
         });
         reached && metal2_apart(&all, metal2_space)
     };
     let routed = channel::route(&nets, &channel, &reach).map_err(|e| format!("{}: {e}", circuit.name))?;
+    Ok(Routing {
+        track_y,
+        nets,
+        jumpers,
+        routed,
+        sleep_pins,
+    })
+}
 
-    // DEVICES
-    let mut cell = Cell::new(&circuit.name, width, height, CellClass::Core);
-    geom::template_frame(rules, &mut cell);
-    geom::psd_band(rules, &mut cell, rules.psd_top());
-    for side in [&n, &p] {
+/// The template frame, the actives and contacts of both rows and the active under each gate.
+fn draw_devices(rules: &Rules, cell: &mut Cell, f: &Frame, placement: &Placement) {
+    let Placement { rows, n, p, .. } = placement;
+    geom::template_frame(rules, cell);
+    geom::psd_band(rules, cell, rules.psd_top());
+    for side in [n, p] {
         cell.add_all(Layer::Activ, &side.actives);
         for strap in side.straps.values() {
             cell.add_all(Layer::Cont, &strap.cuts);
@@ -801,12 +950,11 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             cell.add(Layer::Activ, Rect::new(x - f.length / 2, y0, x + f.length / 2, y1));
         }
     }
+}
 
-    // POLY
-    let track_of = |net: &str| -> Nm {
-        let i = nets.iter().position(|n| n.name == net).unwrap_or(0);
-        routed.trunks[i].as_ref().map(|t| track_y[t.track]).unwrap_or(0)
-    };
+/// Each column's poly, out to its lane or to a contact on its net's trunk.
+fn draw_poly(rules: &Rules, cell: &mut Cell, f: &Frame, rows: &Rows, routing: &Routing) {
+    let sleep_pins = &routing.sleep_pins;
     for k in 0..rows.columns() {
         let x = f.x(2 * k + 1);
         let gate = |x0: Nm, y0: Nm, x1: Nm, y1: Nm| Rect::new(x0, y0, x1, y1);
@@ -817,27 +965,27 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
         match (rows.n.gate_signal(k), rows.p.gate_signal(k)) {
             (Some(a), Some(b)) if a == b => {
                 cell.add(Layer::GatPoly, line(bottom, top));
-                pads.push(track_of(a));
+                pads.push(routing.pad_of(a, 2 * k + 1));
             }
             (a, b) => {
                 let height = rules.row_height();
                 if let Some(a) = a {
-                    if on_lane(Some(a), k) {
+                    if on_lane(sleep_pins, Some(a), k) {
                         let w = rows.n.gate_width(k).unwrap_or(0);
                         cell.add(Layer::GatPoly, line(f.lane.map_or(bottom, |l| l.0), f.n_bottom + w + f.endcap));
                     } else {
-                        let y = track_of(a);
+                        let y = routing.track_of(a);
                         let from = if sleep_pins.contains_key(a) { f.lane.map_or(bottom, |l| l.0) } else { bottom };
                         cell.add(Layer::GatPoly, line(from, y + f.poly_pad / 2));
                         pads.push(y);
                     }
                 }
                 if let Some(b) = b {
-                    if on_lane(Some(b), k) {
+                    if on_lane(sleep_pins, Some(b), k) {
                         let w = rows.p.gate_width(k).unwrap_or(0);
                         cell.add(Layer::GatPoly, line(f.p_top - w - f.endcap, f.lane.map_or(top, |l| height - l.0)));
                     } else {
-                        let y = track_of(b);
+                        let y = routing.track_of(b);
                         let to = if sleep_pins.contains_key(b) { f.lane.map_or(top, |l| height - l.0) } else { top };
                         cell.add(Layer::GatPoly, line(y - f.poly_pad / 2, to));
                         pads.push(y);
@@ -851,27 +999,33 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             cell.add(Layer::Cont, cut);
         }
     }
+}
 
-    // LANES
-    if let Some((low, high)) = f.lane {
-        let height = rules.row_height();
-        for (row, signal, y0, y1) in [(&rows.n, circuit::SLEEP_B, low, high), (&rows.p, circuit::SLEEP, height - high, height - low)] {
-            let columns: Vec<usize> = (0..rows.columns()).filter(|k| row.gate_signal(*k) == Some(signal)).collect();
-            if let (Some(first), Some(last)) = (columns.first(), columns.last()) {
-                cell.add(Layer::GatPoly, Rect::new(f.x(2 * first + 1) - f.length / 2, y0, f.x(2 * last + 1) + f.length / 2, y1));
-            }
+/// The poly lane of each row from its first sleep gate to its last.
+fn draw_lanes(rules: &Rules, cell: &mut Cell, f: &Frame, rows: &Rows) {
+    let Some((low, high)) = f.lane else { return };
+    let height = rules.row_height();
+    for (row, signal, y0, y1) in [(&rows.n, circuit::SLEEP_B, low, high), (&rows.p, circuit::SLEEP, height - high, height - low)] {
+        let columns: Vec<usize> = (0..rows.columns()).filter(|k| row.gate_signal(*k) == Some(signal)).collect();
+        if let (Some(first), Some(last)) = (columns.first(), columns.last()) {
+            cell.add(Layer::GatPoly, Rect::new(f.x(2 * first + 1) - f.length / 2, y0, f.x(2 * last + 1) + f.length / 2, y1));
         }
     }
-    for w in &jumpers {
+}
+
+/// The middle nodes' bars, every net's metal and vias with the ports as pins, and the rails.
+fn draw_wiring(rules: &Rules, cell: &mut Cell, f: &Frame, circuit: &Circuit, placement: &Placement, routing: &Routing) {
+    let Placement { n, p, .. } = placement;
+    let Routing { track_y, nets, jumpers, routed, sleep_pins } = routing;
+    for w in jumpers {
         cell.add_all(Layer::Metal1, &w.metal1);
         cell.add_all(Layer::Metal2, &w.metal2);
         cell.add_all(Layer::Via1, &w.vias);
     }
 
-    // WIRING
     let mut vss_extra = Vec::new();
     let mut vdd_extra = Vec::new();
-    for side in [&n, &p] {
+    for side in [n, p] {
         for strap in side.straps.values() {
             match strap.node.as_str() {
                 circuit::VSS => vss_extra.push(strap.metal),
@@ -881,9 +1035,11 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
         }
     }
     for (i, net) in nets.iter().enumerate() {
-        let w = wiring(&f, &n, &p, net, routed.trunks[i].as_ref(), &routed.links[i], &track_y, bar_of(net));
+        let bar = sleep_pins.contains_key(net.name.as_str());
+        let w = wiring(f, n, p, net, routed.trunks[i].as_ref(), &routed.links[i], track_y, bar);
         cell.add_all(Layer::Via1, &w.vias);
         let mut shapes: Vec<(Layer, Rect)> = w.metal1.into_iter().map(|r| (Layer::Metal1, r)).collect();
+        shapes.extend(routing.jogs(f, i).into_iter().map(|r| (Layer::Metal1, r)));
         shapes.extend(w.metal2.into_iter().map(|r| (Layer::Metal2, r)));
         match circuit.ports.iter().find(|(p, _)| *p == net.name) {
             Some((_, dir)) => {
@@ -900,7 +1056,21 @@ pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
             }
         }
     }
-    geom::rails(rules, &mut cell, &vdd_extra, &vss_extra);
+    geom::rails(rules, cell, &vdd_extra, &vss_extra);
+}
+
+/// Draws a circuit as one row cell in the template: NMOS along the bottom, PMOS along the top,
+/// and a routing channel between them.
+pub fn compile(rules: &Rules, circuit: &Circuit) -> Result<Cell, String> {
+    let f = frame_for(rules, circuit)?;
+    let placement = placement(rules, &f, circuit)?;
+    let routing = route_channel(rules, &f, circuit, &placement)?;
+
+    let mut cell = Cell::new(&circuit.name, placement.width, rules.row_height(), CellClass::Core);
+    draw_devices(rules, &mut cell, &f, &placement);
+    draw_poly(rules, &mut cell, &f, &placement.rows, &routing);
+    draw_lanes(rules, &mut cell, &f, &placement.rows);
+    draw_wiring(rules, &mut cell, &f, circuit, &placement, &routing);
     geom::nwell_label(rules, &mut cell);
     Ok(cell)
 }

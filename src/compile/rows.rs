@@ -1,6 +1,6 @@
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::circuit::{Circuit, Kind, Split, Stage, find_split};
+use crate::circuit::{Circuit, Kind, SLEEP, SLEEP_B, Split, Stage, Topology, find_split};
 use crate::rules::Nm;
 
 /// What lies in one row between two diffusion slots.
@@ -121,8 +121,9 @@ fn edges(devices: &[&crate::circuit::Device]) -> Vec<Edge> {
     out
 }
 
-/// Every walk that covers each edge once with the fewest breaks, up to `limit` of them.
-fn walks(edges: &[Edge], limit: usize) -> Vec<Walk> {
+/// Every walk that covers each edge once with at most `slack` breaks more than the fewest, up to
+/// `limit` of them.
+fn walks(edges: &[Edge], limit: usize, slack: usize) -> Vec<Walk> {
     let mut degree: BTreeMap<&str, usize> = BTreeMap::new();
     for e in edges {
         *degree.entry(&e.a).or_default() += 1;
@@ -138,10 +139,10 @@ fn walks(edges: &[Edge], limit: usize) -> Vec<Walk> {
             nodes: vec![start.clone()],
             items: Vec::new(),
         };
-        search(edges, &nodes, &mut used, &mut walk, &mut found, &mut seen, &mut best, limit);
+        search(edges, &nodes, &mut used, &mut walk, &mut found, &mut seen, &mut best, limit, slack);
     }
     let fewest = found.iter().map(breaks).min().unwrap_or(0);
-    found.retain(|w| breaks(w) == fewest);
+    found.retain(|w| breaks(w) <= fewest + slack);
     found
 }
 
@@ -159,8 +160,9 @@ fn search(
     seen: &mut BTreeSet<String>,
     best: &mut usize,
     limit: usize,
+    slack: usize,
 ) {
-    if found.len() >= limit || breaks(walk) > *best {
+    if found.len() >= limit || breaks(walk) > best.saturating_add(slack) {
         return;
     }
     if used.iter().all(|u| *u) {
@@ -187,7 +189,7 @@ fn search(
         used[i] = true;
         walk.items.push(Item::Gate(e.gate.clone(), e.width));
         walk.nodes.push(next);
-        search(edges, nodes, used, walk, found, seen, best, limit);
+        search(edges, nodes, used, walk, found, seen, best, limit, slack);
         walk.nodes.pop();
         walk.items.pop();
         used[i] = false;
@@ -200,7 +202,7 @@ fn search(
             }
             walk.items.push(Item::Break);
             walk.nodes.push(start.clone());
-            search(edges, nodes, used, walk, found, seen, best, limit);
+            search(edges, nodes, used, walk, found, seen, best, limit, slack);
             walk.nodes.pop();
             walk.items.pop();
         }
@@ -330,19 +332,33 @@ fn stage_layouts(stage: &Stage, split_pairs: &[(String, String)], circuit: &Circ
     if n_edges.is_empty() || p_edges.is_empty() {
         return Err(format!("{}: stage {} needs both a pull-down and a pull-up", circuit.name, stage.name));
     }
-    let n_walks = walks(&n_edges, WALKS);
-    let p_walks = walks(&p_edges, WALKS);
+    // A header or footer makes its virtual rail a node of odd degree, and the narrowest rows then
+    // often break once more than the fewest, to bring the rail back beside its sleep device.
+    let slack = usize::from(matches!(circuit.topology, Topology::Sleep | Topology::Zigzag));
+    let n_walks = walks(&n_edges, WALKS, slack);
+    let p_walks = walks(&p_edges, WALKS, slack);
     let wired = |node: &str| circuit.is_port(node) || circuit.drives_a_gate(node);
-    let mut fewest = (usize::MAX, usize::MAX, usize::MAX);
+    let rails: Vec<&str> = stage
+        .devices
+        .iter()
+        .filter(|d| matches!(circuit.topology, Topology::Sleep | Topology::Zigzag) && (d.gate == SLEEP || d.gate == SLEEP_B))
+        .map(|d| d.drain.as_str())
+        .collect();
+    let mut fewest = (usize::MAX, usize::MAX, usize::MAX, usize::MAX);
     let mut kept: BTreeMap<String, (Rows, usize)> = BTreeMap::new();
     for nw in &n_walks {
         for pw in &p_walks {
             let Some((rows, unshared)) = align(nw, pw, split_pairs) else { continue };
-            if (rows.columns(), unshared) > (fewest.0, fewest.1) {
+            let needs_contact = |n: &str| wired(n) || pieces(&rows, n) > 1;
+            let covered = under_bars(&rows, &rails, &needs_contact);
+            // Where sleep devices are added, every internal node split in pieces costs a channel
+            // net, which the crowded channel values as much as a column.
+            let split_nodes = if rails.is_empty() { 0 } else { internal_splits(&rows, &wired) };
+            if (rows.columns() + split_nodes, covered, unshared) > (fewest.0, fewest.1, fewest.2) {
                 continue;
             }
-            let pins = signal_contacts(&rows, &|n| wired(n) || pieces(&rows, n) > 1);
-            let cost = (rows.columns(), unshared, pins);
+            let pins = signal_contacts(&rows, &needs_contact);
+            let cost = (rows.columns() + split_nodes, covered, unshared, pins);
             if cost > fewest {
                 continue;
             }
@@ -364,6 +380,33 @@ fn stage_layouts(stage: &Stage, split_pairs: &[(String, String)], circuit: &Circ
         return Err(format!("{}: stage {} has no layout whose poly columns line up", circuit.name, stage.name));
     }
     Ok(kept.into_values().collect())
+}
+
+/// Contacted pieces of other nodes that lie between the two ends of a virtual rail in its row,
+/// which the rail's Metal2 bar would pass over.
+fn under_bars(rows: &Rows, rails: &[&str], needs_contact: &dyn Fn(&str) -> bool) -> usize {
+    let mut count = 0;
+    for row in [&rows.n, &rows.p] {
+        for rail in rails {
+            let at: Vec<usize> = (0..row.nodes.len()).filter(|k| row.nodes[*k].as_deref() == Some(*rail)).collect();
+            let (Some(first), Some(last)) = (at.first(), at.last()) else { continue };
+            count += (first + 1..*last)
+                .filter(|k| row.nodes[*k].as_deref().is_some_and(|n| n != *rail && !Circuit::is_supply(n) && needs_contact(n)))
+                .count();
+        }
+    }
+    count
+}
+
+/// How many pieces beyond the first the internal nodes have: nodes that are no supply, port or
+/// gate input, each of whose extra pieces the channel must join.
+fn internal_splits(rows: &Rows, wired: &dyn Fn(&str) -> bool) -> usize {
+    let nodes: BTreeSet<&String> = rows.n.nodes.iter().chain(&rows.p.nodes).flatten().collect();
+    nodes
+        .into_iter()
+        .filter(|n| !Circuit::is_supply(n) && !wired(n))
+        .map(|n| pieces(rows, n).saturating_sub(1))
+        .sum()
 }
 
 /// How many separate pieces of diffusion a node has in both rows.
@@ -476,10 +519,27 @@ fn split_piece(split: &Split, gate: &str, width: Nm, outer_left: bool, sleep_at:
     }
 }
 
-/// Opens every reference column into three: the outer half, the inner half and the sleep device.
-/// Both rows put their sleep devices in the same column, so that SLEEP_B and SLEEP share a cut
-/// poly column, and a row whose reference column has no gate stays open beside them.
+/// The two columns of a split device with no sleep device: its halves meet at the middle node,
+/// which lies in one piece between them.
+fn stack_piece(split: &Split, gate: &str, width: Nm, outer_left: bool) -> Piece {
+    let node = |n: &str| Some(n.to_string());
+    let on = GateSlot::Gate {
+        signal: gate.into(),
+        width: width / 2,
+    };
+    let (left, right) = if outer_left { (&split.outer, &split.inner) } else { (&split.inner, &split.outer) };
+    Piece {
+        nodes: vec![node(left), node(&split.middle), node(right)],
+        gates: vec![on.clone(), on],
+    }
+}
+
+/// Opens every reference column into its split devices: two columns for the two halves, and in
+/// the sleepy stack a third for the sleep device. Both rows put their sleep devices in the same
+/// column, so that SLEEP_B and SLEEP share a cut poly column, and a row whose reference column
+/// has no gate stays open beside them.
 fn expand(base: &Rows, circuit: &Circuit) -> Result<Rows, String> {
+    let sleepy = circuit.topology == Topology::SleepyStack;
     let mut pieces: Vec<(Piece, Piece)> = Vec::new();
     for k in 0..base.columns() {
         let mut splits = Vec::new();
@@ -508,9 +568,14 @@ fn expand(base: &Rows, circuit: &Circuit) -> Result<Rows, String> {
             nodes: vec![None; columns + 1],
             gates: vec![GateSlot::Open; columns],
         };
-        let columns = if splits.iter().all(|s| s.is_none()) { 1 } else { 3 };
+        let columns = match (splits.iter().all(|s| s.is_none()), sleepy) {
+            (true, _) => 1,
+            (false, true) => 3,
+            (false, false) => 2,
+        };
         let one = |split: &Option<(Split, String, Nm, bool)>| match split {
-            Some((split, gate, width, outer_left)) => split_piece(split, gate, *width, *outer_left, sleep_at),
+            Some((split, gate, width, outer_left)) if sleepy => split_piece(split, gate, *width, *outer_left, sleep_at),
+            Some((split, gate, width, outer_left)) => stack_piece(split, gate, *width, *outer_left),
             None => open(columns),
         };
         pieces.push((one(&splits[0]), one(&splits[1])));
@@ -600,7 +665,7 @@ mod tests {
     fn an_aoi22_walks_each_network_without_a_break() {
         let stage = aoi22_mux("N", "A", "SA", "B", "SB", "N", 640, 1000);
         for kind in [Kind::Nmos, Kind::Pmos] {
-            let found = walks(&edges(&stage.of(kind)), 1000);
+            let found = walks(&edges(&stage.of(kind)), 1000, 0);
             assert!(!found.is_empty());
             assert!(found.iter().all(|w| breaks(w) == 0 && w.items.len() == 4), "{kind:?}");
         }
@@ -612,7 +677,7 @@ mod tests {
             "two",
             vec![crate::circuit::nmos("X", "A", "VSS", 600), crate::circuit::nmos("Y", "B", "Z", 600)],
         );
-        let found = walks(&edges(&stage.of(Kind::Nmos)), 1000);
+        let found = walks(&edges(&stage.of(Kind::Nmos)), 1000, 0);
         assert!(!found.is_empty());
         assert!(found.iter().all(|w| breaks(w) == 1));
     }
@@ -620,7 +685,7 @@ mod tests {
     #[test]
     fn fingers_of_one_device_walk_as_parallel_edges() {
         let stage = Stage::new("x", vec![crate::circuit::nmos("X", "A", "VSS", 1480).with_fingers(2)]);
-        let found = walks(&edges(&stage.of(Kind::Nmos)), 1000);
+        let found = walks(&edges(&stage.of(Kind::Nmos)), 1000, 0);
         assert!(found.iter().any(|w| w.nodes == ["VSS", "X", "VSS"]));
         assert!(found.iter().all(|w| w.items == [Item::Gate("A".into(), 740), Item::Gate("A".into(), 740)]));
     }
