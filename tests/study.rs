@@ -7,7 +7,8 @@ use std::process::Command;
 use usher::characterise::deck;
 use usher::characterise::logic::Expr;
 use usher::study::benches::{self, Context, Corner, RetentionCase};
-use usher::study::cells::{Kind, Source, StudyCell, study_cell};
+use usher::study;
+use usher::study::cells::{Kind, Source, Standby, StudyCell, study_cell};
 use usher::study::timing::{Grid, Lookup, Table};
 use usher::study::walk::{self, Levels, Window};
 
@@ -378,6 +379,208 @@ fn inverter_retention_cases_are_its_two_inputs() {
     assert!(benches::retention_cases(&latch).is_err());
 }
 
+// STANDBY AND THE STUDY DECKS
+
+fn all_low(cell: &StudyCell) -> Levels {
+    cell.inputs.iter().map(|p| (p.clone(), false)).collect()
+}
+
+#[test]
+fn new_multiplexers_take_their_ports_and_standby_from_the_library() {
+    for (name, sleep, standby) in [
+        ("mux4_stack_x2", false, Standby::AwakeHeld),
+        ("mux4_sleep_x2", true, Standby::Floats),
+        ("mux4_zigzag_x2", true, Standby::SleepVector),
+        ("mux4_sleepystack_x2", true, Standby::Retains),
+        ("mux4_base_x2", false, Standby::Awake),
+    ] {
+        let cell = ours(name);
+        assert_eq!(cell.inputs, names(&["A0", "A1", "A2", "A3", "S0", "S1"]), "{name}");
+        assert_eq!(cell.output, "X");
+        assert_eq!(cell.kind, Kind::Mux { data: names(&["A0", "A1", "A2", "A3"]) });
+        assert_eq!(cell.sleep.is_some(), sleep, "{name}");
+        assert_eq!(cell.standby, standby, "{name}");
+        let expected: Vec<&str> = usher::cells::ports(name).unwrap().to_vec();
+        assert_eq!(cell.ports, expected, "{name}");
+    }
+}
+
+#[test]
+fn legal_asleep_vectors_are_every_vector_or_the_sleep_vector() {
+    for name in ["mux4_sleepystack_x2", "mux4_sleep_x2"] {
+        let cell = ours(name);
+        let every = benches::all_vectors(&cell.inputs);
+        assert!(every.iter().all(|v| cell.may_sleep_at(v)), "{name}");
+        assert_eq!(cell.asleep_vectors(), every, "{name}");
+        assert_eq!(cell.standby_vectors(), every, "{name}");
+    }
+
+    // The zigzag sleeps at its all-low vector alone: one high input of either kind is illegal
+    let zigzag = ours("mux4_zigzag_x2");
+    let low = all_low(&zigzag);
+    assert!(zigzag.may_sleep_at(&low));
+    for pin in ["A0", "A3", "S0", "S1"] {
+        let mut one = low.clone();
+        one.insert(pin.into(), true);
+        assert!(!zigzag.may_sleep_at(&one), "asleep with {pin} high");
+    }
+    assert!(!zigzag.may_sleep_at(&Levels::new()), "a vector without levels is not the sleep vector");
+    assert_eq!(zigzag.asleep_vectors(), vec![low.clone()]);
+    assert_eq!(zigzag.standby_vectors(), vec![low]);
+
+    // Cells without sleep devices never sleep, and stand by awake over every vector
+    for name in ["mux4_base_x2", "mux4_stack_x2"] {
+        let cell = ours(name);
+        let every = benches::all_vectors(&cell.inputs);
+        assert!(every.iter().all(|v| !cell.may_sleep_at(v)), "{name}");
+        assert!(cell.asleep_vectors().is_empty(), "{name}");
+        assert_eq!(cell.standby_vectors(), every, "{name}");
+    }
+}
+
+/// The lines of a deck from the one that starts with `from` up to the one that starts with `to`.
+fn section<'a>(deck: &'a str, from: &str, to: &str) -> Vec<&'a str> {
+    let lines: Vec<&str> = deck.lines().collect();
+    let start = lines.iter().position(|l| l.starts_with(from)).unwrap_or_else(|| panic!("no {from} in the deck"));
+    let end = start + lines[start..].iter().position(|l| l.starts_with(to)).unwrap_or_else(|| panic!("no {to} after {from}"));
+    lines[start..end].to_vec()
+}
+
+fn count(lines: &[&str], line: &str) -> usize {
+    lines.iter().filter(|l| **l == line).count()
+}
+
+#[test]
+fn stack_deck_holds_its_retention_cases_without_a_sleep_source() {
+    let cell = ours("mux4_stack_x2");
+    let deck = benches::study_deck(&cell).unwrap();
+    let lines: Vec<&str> = deck.lines().collect();
+    assert!(
+        !lines.iter().any(|l| l.starts_with("vsleep") || l.contains("alter vsleep") || l.contains(" sleep")),
+        "the stack has no sleep source"
+    );
+    assert!(!deck.contains("static_sleep_nw") && !deck.contains("sleep_ratio"));
+    assert!(!deck.contains("* ASLEEP") && !deck.contains("vector(1)"));
+    assert_eq!(count(&lines, "let load_sleep_nw = mean(load_awake)*1e9"), 1);
+    assert_eq!(lines.iter().filter(|l| l.starts_with("ihold x 0 DC 0 PWL(")).count(), 1);
+    assert!(deck.contains("* RETENTION: 8 cases, each 300n held awake with 10nA pulling X"));
+    for c in 0..8 {
+        assert_eq!(count(&lines, &format!("print held{c}")), 1, "case {c}");
+    }
+    assert_eq!(count(&lines, "print kept"), 1);
+
+    // The same window, step and current as a cell that sleeps
+    let sleepy = benches::study_deck(&ours("mux4_sleepystack_x2")).unwrap();
+    let retention = |d: &str| -> Vec<String> {
+        d.lines()
+            .skip_while(|l| !l.starts_with("* RETENTION"))
+            .skip(1)
+            .map(str::to_string)
+            .collect()
+    };
+    assert_eq!(retention(&deck), retention(&sleepy));
+    let ihold = |d: &str| d.lines().find(|l| l.starts_with("ihold")).unwrap().to_string();
+    assert_eq!(ihold(&deck), ihold(&sleepy));
+}
+
+#[test]
+fn zigzag_sleeps_at_one_vector_and_holds_every_retention_case() {
+    let cell = ours("mux4_zigzag_x2");
+    let deck = benches::study_deck(&cell).unwrap();
+    let lines: Vec<&str> = deck.lines().collect();
+    assert_eq!(count(&lines, "let asleep = vector(1)"), 1);
+    assert_eq!(count(&lines, "let load_asleep = vector(1)"), 1);
+    assert_eq!(count(&lines, "let awake = vector(64)"), 1);
+
+    let asleep = section(&deck, "* ASLEEP", "* FIGURES");
+    assert_eq!(count(&asleep, "op"), 1, "{asleep:#?}");
+    for pin in ["va0", "va1", "va2", "va3", "vs0", "vs1"] {
+        assert_eq!(count(&asleep, &format!("alter {pin} dc = 0")), 1, "{pin}");
+    }
+    assert!(!asleep.iter().any(|l| l.starts_with("alter va") && l.ends_with("$&supply")));
+    assert!(!deck.contains("hand_x_asleep"), "the zigzag's X is driven at its sleep vector");
+    assert_eq!(count(&lines, "let static_sleep_nw = mean(asleep)*1e9"), 1);
+    assert_eq!(count(&lines, "let load_sleep_nw = mean(load_asleep)*1e9"), 1);
+
+    // Retention ignores the sleep vector, so most cases sleep with inputs high
+    assert!(deck.contains("* RETENTION: 8 cases, each 300n asleep with 10nA pulling X"));
+    for c in 0..8 {
+        assert_eq!(count(&lines, &format!("print held{c}")), 1, "case {c}");
+    }
+    let cases = benches::retention_cases(&cell).unwrap();
+    assert!(cases.iter().all(|c| !cell.may_sleep_at(&c.levels)), "every case breaks the sleep vector");
+}
+
+#[test]
+fn sleep_mux_prints_its_floating_output_and_loads_at_one_asleep_vector() {
+    let cell = ours("mux4_sleep_x2");
+    let deck = benches::study_deck(&cell).unwrap();
+    let lines: Vec<&str> = deck.lines().collect();
+    assert_eq!(count(&lines, "let asleep = vector(64)"), 1);
+    let asleep = section(&deck, "* ASLEEP", "* FIGURES");
+    assert_eq!(count(&asleep, "op"), 64);
+    assert_eq!(count(&lines, "print hand_x_asleep hand_load_asleep"), 1);
+    assert_eq!(count(&asleep, "print hand_x_asleep hand_load_asleep"), 1, "printed asleep");
+
+    // At the hand vector the selected input is low, so the stage before X holds M low
+    let vector = &benches::all_vectors(&cell.inputs)[benches::HAND_VECTOR];
+    let function = Expr::parse(cell.function.as_deref().unwrap()).unwrap();
+    assert!(!function.eval(vector).unwrap());
+    let at = asleep.iter().position(|l| *l == "let hand_x_asleep = v(x)").unwrap();
+    assert!(asleep[at - 2].starts_with(&format!("let asleep[{}] = ", benches::HAND_VECTOR)), "{}", asleep[at - 2]);
+    assert_eq!(asleep[at + 1], "let hand_load_asleep = -i(vload)");
+    for c in 0..8 {
+        assert_eq!(count(&lines, &format!("print held{c}")), 1, "case {c}");
+    }
+}
+
+#[test]
+fn a_cell_whose_sleep_pins_and_standby_disagree_has_no_deck() {
+    let mut cell = ours("mux4_zigzag_x2");
+    cell.standby = Standby::AwakeHeld;
+    assert!(benches::study_deck(&cell).unwrap_err().contains("disagree"));
+    let mut cell = ours("mux4_stack_x2");
+    cell.standby = Standby::Retains;
+    assert!(benches::study_deck(&cell).is_err());
+}
+
+#[test]
+fn inverter_deck_sweeps_a_over_the_supply() {
+    let deck = benches::inverter_deck(&ours("inv_x1")).unwrap();
+    let lines: Vec<&str> = deck.lines().collect();
+    assert_eq!(count(&lines, &format!("let sweep_step = supply/{}", benches::SWEEP_STEPS)), 1);
+    assert_eq!(count(&lines, "dc va 0 $&supply $&sweep_step"), 1);
+    assert_eq!(count(&lines, "let dc_i = -i(vvdd)"), 1);
+    for k in 0..=benches::SWEEP_STEPS {
+        assert_eq!(count(&lines, &format!("print sweep_a{k} sweep_i{k}")), 1, "point {k}");
+    }
+    assert!(!deck.contains(&format!("sweep_a{}", benches::SWEEP_STEPS + 1)));
+
+    // The sweep comes after the figures that the committed deck already printed
+    let sweep = lines.iter().position(|l| l.starts_with("dc va")).unwrap();
+    let c_inv = lines.iter().position(|l| *l == "print c_inv_ff").unwrap();
+    assert!(sweep > c_inv);
+}
+
+#[test]
+fn cells_off_the_switching_list_get_their_study_deck_alone() {
+    let cells = vec![ours("inv_x1"), ours("mux4_stack_x2"), ours("mux4_sleep_x2"), ours("mux4_zigzag_x2"), ours("mux4_base_x2")];
+    let left: Vec<&str> = study::without_switching(&cells).iter().map(|c| c.name.as_str()).collect();
+    assert_eq!(left, ["mux4_stack_x2", "mux4_sleep_x2", "mux4_zigzag_x2"]);
+
+    // The slow-select Liberty has none of the new cells, and their decks need none
+    let ctx = slow_context();
+    let decks = study::decks(&ctx, &cells[..4]).unwrap();
+    let found: Vec<&str> = decks.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(found, ["study_inv_x1", "study_mux4_stack_x2", "study_mux4_sleep_x2", "study_mux4_zigzag_x2"]);
+
+    // A listed cell's switching deck is timed from its Liberty, so it fails where the Liberty lacks the cell
+    let decks = study::decks(&ctx, &cells[4..]).unwrap();
+    let found: Vec<&str> = decks.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(found, ["study_mux4_base_x2", "switching_mux4_base_x2"]);
+    assert!(benches::switching_deck(&ctx, &cells[1]).is_err());
+}
+
 #[test]
 fn latch_has_six_states() {
     let states = benches::latch_states();
@@ -679,6 +882,7 @@ fn sleep_inverter() -> StudyCell {
         function: Some("!A".into()),
         kind: Kind::Inverter,
         source: Source::Library,
+        standby: Standby::Floats,
     }
 }
 

@@ -349,3 +349,156 @@ fn load_bar_is_two_percent() {
     assert!(!load_agrees(hand * 1.0201, hand));
     assert!(!load_agrees(hand * 0.9799, hand));
 }
+
+// LOADS ON A FLOATING OUTPUT
+
+/// study_inv_x1's sweep as it prints it: the current peaks at 0.6 V and falls to both rails, in
+/// straight pieces between the points, so interpolation is exact.
+fn inverter_sweep(vdd: f64) -> String {
+    let steps = usher::study::benches::SWEEP_STEPS;
+    let mut text = String::new();
+    for k in 0..=steps {
+        let a = vdd * k as f64 / steps as f64;
+        let i = 1e-5 * (1.0 - (a - vdd / 2.0).abs() / (vdd / 2.0)) + 1e-11;
+        text.push_str(&format!("sweep_a{k} = {a:.10e}\nsweep_i{k} = {i:.10e}\n"));
+    }
+    text
+}
+
+/// One inv_x1's current at `level` on the sweep above.
+fn inverter_current(vdd: f64, level: f64) -> f64 {
+    1e-5 * (1.0 - (level - vdd / 2.0).abs() / (vdd / 2.0)) + 1e-11
+}
+
+fn floating_bench(level: f64, current: f64) -> Log {
+    Log::parse(&format!("hand_x_asleep = {level:.10e}\nhand_load_asleep = {current:.10e}\n"), "study_mux4_sleep_x2")
+}
+
+fn mid_rail(inverter: &str, level: f64, current: f64) -> Result<(State, String), String> {
+    mid_rail_check(&Log::parse(inverter, "study_inv_x1"), &floating_bench(level, current))
+}
+
+#[test]
+fn current_at_interpolates_on_rising_and_falling_sides() {
+    let sweep = [(0.0, 1.0), (0.5, 3.0), (1.0, 2.0)];
+    assert!((current_at(&sweep, 0.25).unwrap() - 2.0).abs() < 1e-12, "rising");
+    assert!((current_at(&sweep, 0.75).unwrap() - 2.5).abs() < 1e-12, "falling");
+    assert_eq!(current_at(&sweep, 0.0).unwrap(), 1.0);
+    assert_eq!(current_at(&sweep, 0.5).unwrap(), 3.0);
+    assert_eq!(current_at(&sweep, 1.0).unwrap(), 2.0);
+
+    // Past either end, on levels that do not rise, or with too few points it fails
+    assert!(current_at(&sweep, -0.001).is_err());
+    assert!(current_at(&sweep, 1.001).is_err());
+    assert!(current_at(&[(0.0, 1.0), (0.5, 3.0), (0.5, 2.0)], 0.25).is_err());
+    assert!(current_at(&[(0.5, 1.0), (0.0, 3.0)], 0.25).is_err());
+    assert!(current_at(&[(0.0, 1.0)], 0.0).is_err());
+    assert!((mid_rail_by_hand(&sweep, 0.75).unwrap() - 7.5).abs() < 1e-12);
+}
+
+#[test]
+fn mid_rail_bar_is_two_percent_either_way() {
+    let hand = 2.5e-5;
+    assert!(mid_rail_agrees(hand * 1.0199, hand));
+    assert!(mid_rail_agrees(hand * 0.9801, hand));
+    assert!(!mid_rail_agrees(hand * 1.0201, hand));
+    assert!(!mid_rail_agrees(hand * 0.9799, hand));
+    assert!(!mid_rail_agrees(2.0 * hand, hand), "a factor of 2 fails");
+    assert!(!mid_rail_agrees(hand * 2.0 / 3.0, hand), "two loads of three fail");
+}
+
+#[test]
+fn mid_rail_check_holds_the_loads_at_the_measured_level() {
+    for (vdd, level) in [(1.2, 0.68), (1.08, 0.78), (1.2, 0.35)] {
+        let sweep = inverter_sweep(vdd);
+        let hand = 3.0 * inverter_current(vdd, level);
+        for (factor, state) in [(1.019, State::Pass), (0.981, State::Pass), (1.021, State::Miss), (0.979, State::Miss)] {
+            let (found, text) = mid_rail(&sweep, level, hand * factor).unwrap();
+            assert_eq!(found, state, "{vdd} V, X at {level} V, run {factor} of hand: {text}");
+        }
+    }
+
+    // Loads read 20 mV away from the printed level, or one load alone, miss
+    let sweep = inverter_sweep(1.2);
+    let (found, _) = mid_rail(&sweep, 0.68, 3.0 * inverter_current(1.2, 0.70)).unwrap();
+    assert_eq!(found, State::Miss, "20 mV off");
+    let (found, _) = mid_rail(&sweep, 0.68, inverter_current(1.2, 0.68)).unwrap();
+    assert_eq!(found, State::Miss);
+}
+
+#[test]
+fn mid_rail_check_fails_on_missing_or_garbled_figures() {
+    let sweep = inverter_sweep(1.2);
+    let current = 3.0 * inverter_current(1.2, 0.68);
+
+    // The bench's figures
+    let inverter = Log::parse(&sweep, "study_inv_x1");
+    let no_level = Log::parse(&format!("hand_load_asleep = {current:e}\n"), "bench");
+    assert!(mid_rail_check(&inverter, &no_level).unwrap_err().contains("prints no hand_x_asleep"));
+    let no_current = Log::parse("hand_x_asleep = 0.68\n", "bench");
+    assert!(mid_rail_check(&inverter, &no_current).unwrap_err().contains("prints no hand_load_asleep"));
+    let garbled = Log::parse("hand_x_asleep = 0.68\nhand_load_asleep = nan\n", "bench");
+    assert!(mid_rail_check(&inverter, &garbled).unwrap_err().contains("is not a number"));
+    let twice = Log::parse(&format!("hand_x_asleep = 0.68\nhand_x_asleep = 0.7\nhand_load_asleep = {current:e}\n"), "bench");
+    assert!(mid_rail_check(&inverter, &twice).is_err());
+
+    // The sweep's points: one missing, one garbled, levels out of order, X beyond the sweep
+    let missing: String = sweep.lines().filter(|l| !l.starts_with("sweep_i17 ")).map(|l| format!("{l}\n")).collect();
+    assert!(mid_rail(&missing, 0.68, current).unwrap_err().contains("prints no sweep_i17"));
+    let last = usher::study::benches::SWEEP_STEPS;
+    let short: String = sweep.lines().filter(|l| !l.starts_with(&format!("sweep_a{last} "))).map(|l| format!("{l}\n")).collect();
+    assert!(mid_rail(&short, 0.68, current).is_err());
+    let garbled = sweep.replacen("sweep_a3 = ", "sweep_a3 = x", 1);
+    assert!(mid_rail(&garbled, 0.68, current).unwrap_err().contains("is not a number"));
+    let unordered = sweep.replacen("sweep_a100 = ", "sweep_a100 = 9", 1);
+    assert!(mid_rail(&unordered, 0.68, current).unwrap_err().contains("do not rise"));
+    assert!(mid_rail(&sweep, 1.3, current).unwrap_err().contains("outside the sweep"));
+}
+
+// EXEMPTIONS
+
+fn cell(name: &str) -> usher::study::cells::StudyCell {
+    usher::study::cells::study_cell(name, "").unwrap()
+}
+
+#[test]
+fn every_multiplexer_check_runs_or_names_its_exemption() {
+    let switching = "no switching bench";
+    for (name, exempt) in [
+        ("mux4_base_x2", vec![("mid_rail", "stays on a rail")]),
+        ("mux4_sleepystack_x2", vec![("mid_rail", "stays on a rail")]),
+        (
+            "mux4_stack_x2",
+            vec![("mid_rail", "stays on a rail"), ("data_delay", switching), ("arc", switching), ("dynamic", switching)],
+        ),
+        (
+            "mux4_zigzag_x2",
+            vec![("mid_rail", "stays on a rail"), ("data_delay", switching), ("arc", switching), ("dynamic", switching)],
+        ),
+        (
+            "mux4_sleep_x2",
+            vec![("load", "floats asleep"), ("data_delay", switching), ("arc", switching), ("dynamic", switching)],
+        ),
+    ] {
+        let c = cell(name);
+        for check in MUX_CHECKS {
+            let reason = exemption(&c, check);
+            match exempt.iter().find(|(k, _)| *k == check) {
+                Some((_, text)) => assert!(reason.as_deref().is_some_and(|r| r.contains(text)), "{name} {check}: {reason:?}"),
+                None => assert_eq!(reason, None, "{name} {check} must run"),
+            }
+        }
+    }
+}
+
+#[test]
+fn an_exempt_check_passes_but_a_row_over_it_is_stale() {
+    let outcomes = [outcome("data_delay", "mux4_stack_x2", "typ_1p20V_25C", State::Exempt)];
+    let (lines, failures) = judge(&outcomes, &BTreeSet::new());
+    assert!(failures.is_empty(), "{failures:?}");
+    assert!(lines[0].starts_with("exempt data_delay mux4_stack_x2 typ_1p20V_25C"), "{}", lines[0]);
+    let rows: BTreeSet<String> = ["hand:data_delay:mux4_stack_x2".to_string()].into();
+    let (_, failures) = judge(&outcomes, &rows);
+    assert_eq!(failures.len(), 1, "{failures:?}");
+    assert!(failures[0].contains("remove the row"));
+}

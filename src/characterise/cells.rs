@@ -58,6 +58,27 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
             },
             Some((SLEEP, SLEEP_B)),
         ),
+        "mux4_stack_x2" => (
+            Behaviour::Combinational {
+                output: "X",
+                function: MUX4_FUNCTION,
+            },
+            None,
+        ),
+        "mux4_sleep_x2" => (
+            Behaviour::Combinational {
+                output: "X",
+                function: MUX4_FUNCTION,
+            },
+            Some((SLEEP, SLEEP_B)),
+        ),
+        "mux4_zigzag_x2" => (
+            Behaviour::Combinational {
+                output: "X",
+                function: MUX4_FUNCTION,
+            },
+            Some((SLEEP, SLEEP_B)),
+        ),
         "cfglat_base" => (
             Behaviour::Latch {
                 output: "Q",

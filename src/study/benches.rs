@@ -1,6 +1,6 @@
 use std::fmt::Write;
 
-use super::cells::{Kind, StudyCell};
+use super::cells::{Kind, Standby, StudyCell};
 use super::timing::{Lookup, Table};
 use super::walk::{self, Levels, Window};
 use crate::characterise::wave::{KIT_THRESHOLDS, ramp_time};
@@ -31,7 +31,13 @@ pub const HOLD_CURRENT: f64 = 10e-9;
 /// A node is on its rail within this share of the supply.
 pub const RAIL_SHARE: f64 = 0.1;
 /// The vector of the static-power walk whose sources' currents are printed for the hand check.
+/// Asleep, a cell whose output floats prints the output's level and its loads' current at the
+/// same vector, at which the selected input (A2) is low.
 pub const HAND_VECTOR: usize = 5;
+/// study_inv_x1 sweeps A from 0 to the supply in this many steps. Linear interpolation between
+/// them stays within 0.25 % of a sweep in 0.5 mV steps, from 20 mV above 0 to 20 mV below the
+/// supply, at both corners.
+pub const SWEEP_STEPS: usize = 240;
 /// Latch write sequence: event times in ns and the end of the writing transient.
 pub const LATCH_WRITE: [f64; 4] = [0.5, 1.5, 2.5, 3.5];
 pub const LATCH_END: f64 = 5.0;
@@ -478,16 +484,23 @@ pub fn retention_times() -> (f64, f64, f64, f64) {
     (sleep, wake, wake + 4.0, wake + 6.0)
 }
 
-/// study_CELL of a combinational cell: static power awake (and asleep) over every vector from
-/// every source, the load's standby power, and for a cell that sleeps, the retention cases.
+/// study_CELL of a combinational cell: static power awake over every vector and asleep over the
+/// vectors at which the cell may sleep, from every source, the load's standby power, and the
+/// retention cases of a cell that has them.
 pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
     if cell.is_latch() {
         return latch_study_deck(cell);
     }
+    if cell.sleep.is_some() != cell.sleeps() {
+        return Err(format!("{}: its sleep pins and its standby ({:?}) disagree", cell.name, cell.standby));
+    }
     let vectors = all_vectors(&cell.inputs);
+    let asleep_vectors = cell.asleep_vectors();
+    if cell.sleeps() && asleep_vectors.is_empty() {
+        return Err(format!("{} sleeps at no input vector", cell.name));
+    }
     let sources = cell_sources(cell);
-    let sleeps = cell.sleep.is_some();
-    let cases = if sleeps { retention_cases(cell)? } else { Vec::new() };
+    let cases = if cell.has_retention() { retention_cases(cell)? } else { Vec::new() };
     let mut out = String::new();
     header(&mut out, &format!("study_{}", cell.name), "from the cell's ports and function");
     let _ = writeln!(out, ".csparam supply = {{vdd}}");
@@ -495,7 +508,11 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
     let _ = writeln!(out, "{SWITCHING_OPTIONS}");
 
     // SOURCES
-    let _ = writeln!(out, "\n* SOURCES: DC levels for the operating points{}", if sleeps { ", PWL for the retention cases" } else { "" });
+    let _ = writeln!(
+        out,
+        "\n* SOURCES: DC levels for the operating points{}",
+        if cases.is_empty() { "" } else { ", PWL for the retention cases" }
+    );
     let _ = writeln!(out, "vvdd vdd 0 {{vdd}}");
     if cell.is_mux() {
         let _ = writeln!(out, "vload vload 0 {{vdd}}");
@@ -569,15 +586,19 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
 
     // OPERATING POINTS
     let _ = writeln!(out, "\n.control");
-    let modes: Vec<bool> = if cell.sleep.is_some() { vec![false, true] } else { vec![false] };
-    for asleep in &modes {
+    let modes: Vec<(bool, &Vec<Levels>)> = if cell.sleeps() {
+        vec![(false, &vectors), (true, &asleep_vectors)]
+    } else {
+        vec![(false, &vectors)]
+    };
+    for (asleep, mode_vectors) in &modes {
         let name = if *asleep { "asleep" } else { "awake" };
-        let _ = writeln!(out, "let {name} = vector({})", vectors.len());
+        let _ = writeln!(out, "let {name} = vector({})", mode_vectors.len());
         if cell.is_mux() {
-            let _ = writeln!(out, "let load_{name} = vector({})", vectors.len());
+            let _ = writeln!(out, "let load_{name} = vector({})", mode_vectors.len());
         }
     }
-    for asleep in modes.iter().copied() {
+    for (asleep, mode_vectors) in modes.iter().copied() {
         let name = if asleep { "asleep" } else { "awake" };
         let _ = writeln!(out, "\n* {}", name.to_uppercase());
         if let Some((s, sb)) = &cell.sleep {
@@ -585,7 +606,7 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
             let _ = writeln!(out, "alter v{} dc = {}", node(s), high(asleep));
             let _ = writeln!(out, "alter v{} dc = {}", node(sb), high(!asleep));
         }
-        for (k, v) in vectors.iter().enumerate() {
+        for (k, v) in mode_vectors.iter().enumerate() {
             for pin in &cell.inputs {
                 let _ = writeln!(out, "alter v{} dc = {}", node(pin), if v[pin] { "$&supply" } else { "0" });
             }
@@ -597,19 +618,24 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
             if k == HAND_VECTOR && !asleep {
                 hand_lines(&mut out, &sources, &format!("{name}[{k}]"));
             }
+            if k == HAND_VECTOR && asleep && cell.is_mux() && cell.standby == Standby::Floats {
+                let _ = writeln!(out, "let hand_x_asleep = v({})", node(&cell.output));
+                let _ = writeln!(out, "let hand_load_asleep = -i(vload)");
+                let _ = writeln!(out, "print hand_x_asleep hand_load_asleep");
+            }
         }
     }
     let _ = writeln!(out, "\n* FIGURES");
     let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");
     let _ = writeln!(out, "print static_active_nw");
-    if cell.sleep.is_some() {
+    if cell.sleeps() {
         let _ = writeln!(out, "let static_sleep_nw = mean(asleep)*1e9");
         let _ = writeln!(out, "let sleep_ratio = static_sleep_nw/static_active_nw");
         let _ = writeln!(out, "print static_sleep_nw sleep_ratio");
     }
     if cell.is_mux() {
         // The switch stands by asleep where the cell can sleep, awake where it cannot
-        let standby = if cell.sleep.is_some() { "load_asleep" } else { "load_awake" };
+        let standby = if cell.sleeps() { "load_asleep" } else { "load_awake" };
         let _ = writeln!(out, "let load_sleep_nw = mean({standby})*1e9");
         let _ = writeln!(out, "print load_sleep_nw");
     }
@@ -617,7 +643,8 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
     // RETENTION
     if !cases.is_empty() {
         let stop = case_time(cases.len(), 0.0);
-        let _ = writeln!(out, "\n* RETENTION: {} cases, each {} asleep with {} pulling {}", cases.len(), ns(HOLD_NS), format!("{:.0}nA", HOLD_CURRENT * 1e9), cell.output);
+        let held = if cell.sleeps() { "asleep" } else { "held awake" };
+        let _ = writeln!(out, "\n* RETENTION: {} cases, each {} {held} with {} pulling {}", cases.len(), ns(HOLD_NS), format!("{:.0}nA", HOLD_CURRENT * 1e9), cell.output);
         let _ = writeln!(out, "tran {} {} 0 {}", ns(HOLD_STEP_NS), ns(stop), ns(HOLD_STEP_NS));
         let _ = writeln!(out, "let low = supply*{RAIL_SHARE}");
         let _ = writeln!(out, "let high = supply*{}", 1.0 - RAIL_SHARE);
@@ -746,7 +773,8 @@ fn latch_study_deck(cell: &StudyCell) -> Result<String, String> {
     Ok(out)
 }
 
-/// study_inv_x1: C_inv as the charge over the swing of A, and the inverter's own static power.
+/// study_inv_x1: C_inv as the charge over the swing of A, the inverter's own static power, and
+/// its supply current over a DC sweep of A.
 pub fn inverter_deck(cell: &StudyCell) -> Result<String, String> {
     let mut out = String::new();
     header(&mut out, &format!("study_{}", cell.name), "for the study's load unit");
@@ -784,6 +812,16 @@ pub fn inverter_deck(cell: &StudyCell) -> Result<String, String> {
     let _ = writeln!(out, "meas tran q_fall integ i(v{a}) from=2.9n to=4.9n");
     let _ = writeln!(out, "let c_inv_ff = (abs(q_rise) + abs(q_fall))/(2*supply)*1e15");
     let _ = writeln!(out, "print c_inv_ff");
+    let _ = writeln!(out, "\n* SUPPLY CURRENT OVER A SWEEP OF A, for the hand check of loads on a mid-rail output");
+    let _ = writeln!(out, "let sweep_step = supply/{SWEEP_STEPS}");
+    let _ = writeln!(out, "dc v{a} 0 $&supply $&sweep_step");
+    let _ = writeln!(out, "let dc_a = v({a})");
+    let _ = writeln!(out, "let dc_i = -i(vvdd)");
+    for k in 0..=SWEEP_STEPS {
+        let _ = writeln!(out, "let sweep_a{k} = dc_a[{k}]");
+        let _ = writeln!(out, "let sweep_i{k} = dc_i[{k}]");
+        let _ = writeln!(out, "print sweep_a{k} sweep_i{k}");
+    }
     let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
     let _ = writeln!(out, ".endc\n.end");
     Ok(out)

@@ -1,5 +1,7 @@
 use std::path::{Path, PathBuf};
 
+use super::benches::all_vectors;
+use super::walk::Levels;
 use crate::characterise::cells::{Behaviour, MUX4_FUNCTION, spec};
 use crate::characterise::latch;
 
@@ -29,6 +31,22 @@ pub enum Source {
     Kit,
 }
 
+/// How a switch stands by with the cell in it, which sets the cell's asleep figures and its
+/// retention cases.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Standby {
+    /// Stays awake, with no retention cases.
+    Awake,
+    /// Stays awake, and its retention cases hold the inputs through the window with no sleep edge.
+    AwakeHeld,
+    /// Sleeps at every input vector and drives its output asleep.
+    Retains,
+    /// Sleeps at every input vector and leaves its output floating.
+    Floats,
+    /// Sleeps only at its sleep vector, every data and select input low.
+    SleepVector,
+}
+
 #[derive(Clone, Debug)]
 pub struct StudyCell {
     pub name: String,
@@ -43,11 +61,25 @@ pub struct StudyCell {
     pub function: Option<String>,
     pub kind: Kind,
     pub source: Source,
+    pub standby: Standby,
 }
 
 /// Every cell that has study benches, in the order the benches are written.
-pub const STUDY_CELLS: [&str; 6] = [
+pub const STUDY_CELLS: [&str; 9] = [
     "inv_x1",
+    "mux4_base_x2",
+    "mux4_stack_x2",
+    "mux4_sleep_x2",
+    "mux4_zigzag_x2",
+    "mux4_sleepystack_x2",
+    "cfglat_base",
+    "sg13g2_mux4_1",
+    "sg13g2_dlhq_1",
+];
+
+/// The cells that also have a switching bench, whose walk is timed from the cell's Liberty. A
+/// cell is listed once its Liberty is committed; until then `usher benches` names it as omitted.
+pub const SWITCHING_CELLS: [&str; 5] = [
     "mux4_base_x2",
     "mux4_sleepystack_x2",
     "cfglat_base",
@@ -62,6 +94,43 @@ impl StudyCell {
 
     pub fn is_latch(&self) -> bool {
         matches!(self.kind, Kind::Latch { .. })
+    }
+
+    pub fn has_switching_bench(&self) -> bool {
+        SWITCHING_CELLS.contains(&self.name.as_str())
+    }
+
+    pub fn sleeps(&self) -> bool {
+        matches!(self.standby, Standby::Retains | Standby::Floats | Standby::SleepVector)
+    }
+
+    pub fn has_retention(&self) -> bool {
+        self.standby != Standby::Awake
+    }
+
+    /// Whether the cell may sleep with its inputs at `levels`. Every asleep figure takes its
+    /// vectors from here.
+    pub fn may_sleep_at(&self, levels: &Levels) -> bool {
+        match self.standby {
+            Standby::Awake | Standby::AwakeHeld => false,
+            Standby::Retains | Standby::Floats => true,
+            Standby::SleepVector => self.inputs.iter().all(|p| levels.get(p) == Some(&false)),
+        }
+    }
+
+    /// The input vectors at which the cell is measured asleep, in counting order.
+    pub fn asleep_vectors(&self) -> Vec<Levels> {
+        all_vectors(&self.inputs).into_iter().filter(|v| self.may_sleep_at(v)).collect()
+    }
+
+    /// The vectors over which the switch stands by: asleep where the cell sleeps, every vector
+    /// awake where it cannot.
+    pub fn standby_vectors(&self) -> Vec<Levels> {
+        if self.sleeps() {
+            self.asleep_vectors()
+        } else {
+            all_vectors(&self.inputs)
+        }
     }
 
     /// Whether the pin is one of the multiplexer's routing inputs.
@@ -120,6 +189,14 @@ fn ours(name: &str) -> Result<StudyCell, String> {
         }
         Behaviour::Passive => return Err(format!("{name} has no output to study")),
     };
+    let standby = match (name, &sleep) {
+        ("mux4_stack_x2", None) => Standby::AwakeHeld,
+        (_, None) => Standby::Awake,
+        ("mux4_sleepystack_x2", Some(_)) => Standby::Retains,
+        ("mux4_sleep_x2", Some(_)) => Standby::Floats,
+        ("mux4_zigzag_x2", Some(_)) => Standby::SleepVector,
+        (_, Some(_)) => return Err(format!("the study does not know at which vectors {name} may sleep")),
+    };
     Ok(StudyCell {
         name: name.to_string(),
         ports,
@@ -129,6 +206,7 @@ fn ours(name: &str) -> Result<StudyCell, String> {
         function,
         kind,
         source: Source::Library,
+        standby,
     })
 }
 
@@ -155,6 +233,7 @@ fn kit_cell(name: &str, cdl: &str) -> Result<StudyCell, String> {
                 sleep: None,
                 function: Some(MUX4_FUNCTION.into()),
                 source: Source::Kit,
+                standby: Standby::Awake,
             }
         }
         // The kit's latch holds its state on qint, which drives Q through two inverters
@@ -172,6 +251,7 @@ fn kit_cell(name: &str, cdl: &str) -> Result<StudyCell, String> {
                 storage_inverted: false,
             },
             source: Source::Kit,
+            standby: Standby::Awake,
         },
         other => return Err(format!("the study has no description of the kit cell {other}")),
     };

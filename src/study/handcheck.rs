@@ -1,8 +1,8 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use super::benches::{self, Context, VECTOR_NS, VECTORS};
-use super::cells::StudyCell;
+use super::benches::{self, Context, SWEEP_STEPS, VECTOR_NS, VECTORS};
+use super::cells::{Standby, StudyCell};
 use super::timing::Table;
 use super::walk::{self, Levels};
 use crate::characterise::logic::Expr;
@@ -13,6 +13,13 @@ pub const C_INV_SHARE: f64 = 0.1;
 pub const DYNAMIC_SHARE: f64 = 0.4;
 /// The loads' standby power against three inv_x1 at the output's levels.
 pub const LOAD_SHARE: f64 = 0.02;
+/// The loads' current on a floating output against three inv_x1 at its measured level, from
+/// study_inv_x1's sweep of A. Both are the same netlist at the same corner, so they differ only by
+/// the linear interpolation (at most 0.25 % at the sweep's step) and the operating points'
+/// tolerance (0.1 % a current). The bar leaves room for both and still fails a load too many or
+/// too few (a third), or the output's level read 1 mV off where the current changes by 2.6 % a
+/// millivolt.
+pub const MID_RAIL_SHARE: f64 = 0.02;
 /// The walk drives A0 through an inv_x1 and the Liberty uses a straight ramp of the same 20-80 %
 /// slew, so the two are held within 10 %.
 pub const ARC_SHARE: f64 = 0.1;
@@ -20,7 +27,30 @@ pub const ARC_SHARE: f64 = 0.1;
 /// The pin whose rising arc is held against the Liberty.
 pub const ARC_PIN: &str = "A0";
 
-pub const CHECKS: [&str; 6] = ["static", "c_inv", "load", "data_delay", "arc", "dynamic"];
+pub const CHECKS: [&str; 7] = ["static", "c_inv", "load", "mid_rail", "data_delay", "arc", "dynamic"];
+
+/// The checks that every multiplexer takes unless `exemption` gives a reason.
+pub const MUX_CHECKS: [&str; 5] = ["load", "mid_rail", "data_delay", "arc", "dynamic"];
+
+/// Why a multiplexer check does not apply to a cell, or None where it must run.
+pub fn exemption(cell: &StudyCell, check: &str) -> Option<String> {
+    let floats = cell.standby == Standby::Floats;
+    match check {
+        "load" if floats => Some(format!(
+            "{} floats asleep, so the loads are held at its measured level by the mid_rail check",
+            cell.output
+        )),
+        "mid_rail" if !floats => Some(format!(
+            "{} stays on a rail in standby, so the load check holds the loads",
+            cell.output
+        )),
+        "data_delay" | "arc" | "dynamic" if !cell.has_switching_bench() => Some(
+            "no switching bench: the cell is not in the study's switching list, which it joins once its Liberty is committed"
+                .into(),
+        ),
+        _ => None,
+    }
+}
 
 /// Where `signoff run` leaves the log of one bench at one corner.
 pub fn log_path(run: &Path, bench: &str, corner: &str) -> PathBuf {
@@ -147,6 +177,40 @@ pub fn load_by_hand(supply_low: f64, supply_high: f64, high_share: f64) -> f64 {
 
 pub fn load_agrees(run: f64, hand: f64) -> bool {
     within(run, hand, LOAD_SHARE)
+}
+
+/// One inverter's supply current at an input level, by linear interpolation in a sweep of
+/// (level, current) points. The levels must rise strictly and hold the level asked for.
+pub fn current_at(sweep: &[(f64, f64)], level: f64) -> Result<f64, String> {
+    if sweep.len() < 2 {
+        return Err(format!("a sweep of {} points", sweep.len()));
+    }
+    if let Some(k) = sweep.windows(2).position(|w| w[1].0 <= w[0].0) {
+        return Err(format!("the swept levels do not rise at point {}: {} then {}", k + 1, sweep[k].0, sweep[k + 1].0));
+    }
+    let (first, last) = (sweep[0].0, sweep[sweep.len() - 1].0);
+    if !(first..=last).contains(&level) {
+        return Err(format!("{level} V lies outside the sweep from {first} V to {last} V"));
+    }
+    let k = sweep.windows(2).position(|w| level <= w[1].0).unwrap_or(sweep.len() - 2);
+    let ((a0, i0), (a1, i1)) = (sweep[k], sweep[k + 1]);
+    Ok(i0 + (i1 - i0) * (level - a0) / (a1 - a0))
+}
+
+/// The current of three inv_x1 loads whose inputs sit at `level`.
+pub fn mid_rail_by_hand(sweep: &[(f64, f64)], level: f64) -> Result<f64, String> {
+    Ok(3.0 * current_at(sweep, level)?)
+}
+
+pub fn mid_rail_agrees(run: f64, hand: f64) -> bool {
+    within(run, hand, MID_RAIL_SHARE)
+}
+
+/// study_inv_x1's sweep of A as (level, supply current) points.
+pub fn sweep(inverter: &Log) -> Result<Vec<(f64, f64)>, String> {
+    (0..=SWEEP_STEPS)
+        .map(|k| Ok((inverter.figure(&format!("sweep_a{k}"))?, inverter.figure(&format!("sweep_i{k}"))?)))
+        .collect()
 }
 
 pub fn arc_agrees(run: f64, liberty: f64) -> bool {
@@ -306,6 +370,8 @@ pub enum State {
     Miss,
     /// The check could not run: a missing log or figure, or a number that does not parse.
     Broken,
+    /// The check does not apply to the cell, for the reason in the text.
+    Exempt,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -329,6 +395,7 @@ pub fn judge(outcomes: &[Outcome], listed: &BTreeSet<String>) -> (Vec<String>, V
         let head = format!("{} {} {}", o.check, o.cell, o.corner);
         let line = match o.state {
             State::Pass => format!("pass {head}: {}", o.text),
+            State::Exempt => format!("exempt {head}: {}", o.text),
             State::Miss if listed.contains(&key) => {
                 open.insert(key.clone());
                 format!("listed miss {head}: {} ({key} in signoff/pending)", o.text)
@@ -402,7 +469,11 @@ fn c_inv_check(ctx: &Context, corner: usize, log: &Log) -> Result<(State, String
 
 fn load_check(cell: &StudyCell, inverter: &Log, log: &Log) -> Result<(State, String), String> {
     let function = Expr::parse(cell.function.as_deref().ok_or_else(|| format!("{} has no function", cell.name))?)?;
-    let vectors = benches::all_vectors(&cell.inputs);
+    let vectors = cell.standby_vectors();
+    if vectors.is_empty() {
+        return Err(format!("{} has no standby vector", cell.name));
+    }
+    let mode = if cell.sleeps() { "asleep" } else { "awake" };
     let mut high = 0;
     for v in &vectors {
         high += function.eval(v)? as usize;
@@ -414,8 +485,24 @@ fn load_check(cell: &StudyCell, inverter: &Log, log: &Log) -> Result<(State, Str
     Ok(graded(
         load_agrees(run, hand),
         format!(
-            "load_sleep_nw {run:.4} nW, three inv_x1 from study_inv_x1 ({low_nw:.4} nW at A = 0, {high_nw:.4} nW at A = 1, output high in {high} of {} vectors) {hand:.4} nW, {:+.2} % (bar 2 %)",
+            "load_sleep_nw {run:.4} nW, three inv_x1 from study_inv_x1 ({low_nw:.4} nW at A = 0, {high_nw:.4} nW at A = 1, output high in {high} of {} vectors {mode}) {hand:.4} nW, {:+.2} % (bar 2 %)",
             vectors.len(),
+            percent(run, hand)
+        ),
+    ))
+}
+
+pub fn mid_rail_check(inverter: &Log, log: &Log) -> Result<(State, String), String> {
+    let points = sweep(inverter)?;
+    let level = log.figure("hand_x_asleep")?;
+    let run = log.figure("hand_load_asleep")?;
+    let hand = mid_rail_by_hand(&points, level)?;
+    Ok(graded(
+        mid_rail_agrees(run, hand),
+        format!(
+            "hand_load_asleep {:.5} uA at X = {level:.4} V, three inv_x1 at that level from study_inv_x1's sweep of A {:.5} uA, {:+.2} % (bar 2 %)",
+            run * 1e6,
+            hand * 1e6,
             percent(run, hand)
         ),
     ))
@@ -608,16 +695,24 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
             if !cell.is_mux() {
                 continue;
             }
-            outcome(
-                "load",
-                &cell.name,
-                corner,
-                log(&logs, "study_inv_x1", corner).and_then(|inv| log(&logs, &study, corner).and_then(|l| load_check(cell, inv, l))),
-            );
-            let switching_log = log(&logs, &switching, corner);
-            outcome("data_delay", &cell.name, corner, switching_log.clone().and_then(data_delay_check));
-            outcome("arc", &cell.name, corner, switching_log.clone().and_then(|l| arc_check(&ctx, cell, c, l)));
-            outcome("dynamic", &cell.name, corner, switching_log.and_then(|l| dynamic_check(&ctx, cell, c, l)));
+            for check in MUX_CHECKS {
+                if let Some(reason) = exemption(cell, check) {
+                    outcome(check, &cell.name, corner, Ok((State::Exempt, reason)));
+                    continue;
+                }
+                let inverter = || log(&logs, "study_inv_x1", corner);
+                let study_log = || log(&logs, &study, corner);
+                let switching_log = || log(&logs, &switching, corner);
+                let result = match check {
+                    "load" => inverter().and_then(|inv| study_log().and_then(|l| load_check(cell, inv, l))),
+                    "mid_rail" => inverter().and_then(|inv| study_log().and_then(|l| mid_rail_check(inv, l))),
+                    "data_delay" => switching_log().and_then(data_delay_check),
+                    "arc" => switching_log().and_then(|l| arc_check(&ctx, cell, c, l)),
+                    "dynamic" => switching_log().and_then(|l| dynamic_check(&ctx, cell, c, l)),
+                    other => Err(format!("no multiplexer check named {other}")),
+                };
+                outcome(check, &cell.name, corner, result);
+            }
         }
     }
     outcomes.sort_by_key(|o| CHECKS.iter().position(|c| *c == o.check).unwrap_or(0));

@@ -131,14 +131,26 @@ lib/ and verilog/ hold committed copies that signoff compares with the rebuilt o
 
 ## Study benches
 
-The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp and switching_CELL.sp for inv_x1, mux4_base_x2, mux4_sleepystack_x2, cfglat_base, sg13g2_mux4_1 and sg13g2_dlhq_1 (inv_x1 has a study bench only). The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
+The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp for inv_x1, mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2, mux4_sleepystack_x2, cfglat_base, sg13g2_mux4_1 and sg13g2_dlhq_1, and switching_CELL.sp for the cells of the study's switching list (src/study/cells.rs). The switching benches time their walk from the cell's Liberty, so a cell joins that list once its Liberty is committed, and until then `usher benches` names it as having no switching bench. The study benches read no Liberty. The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
 
 | bench | what it runs | prints |
 |---|---|---|
-| study_CELL (multiplexers) | a DC operating point for each of the 64 input vectors from every source of the cell, awake and, for the sleepy stack, asleep; the same for the three inv_x1 loads on X, which have their own supply; the eight retention cases of a cell that sleeps | static_active_nw, static_sleep_nw, sleep_ratio, load_sleep_nw, kept |
+| study_CELL (multiplexers) | a DC operating point for each of the 64 input vectors from every source of the cell, awake, and asleep at the vectors where the cell may sleep; the same for the three inv_x1 loads on X, which have their own supply; the eight retention cases of a cell that sleeps and of the forced stack | static_active_nw, static_sleep_nw, sleep_ratio, load_sleep_nw, kept, held0 to held7 |
 | study_CELL (latches) | six states (EN high with each D, EN low with each D and each stored value), each written by a transient into an instance of its own and then settled by an operating point seeded with `.nodeset` on Q and the storage node | static_active_nw |
-| study_inv_x1 | operating points at A = 0 and 1, and the charge of A's source over a rising and a falling edge | static_active_nw, c_inv_ff |
+| study_inv_x1 | operating points at A = 0 and 1, the charge of A's source over a rising and a falling edge, and the supply current over a DC sweep of A from 0 to the supply in 240 steps | static_active_nw, c_inv_ff, sweep_a0 to sweep_a240, sweep_i0 to sweep_i240 |
 | switching_CELL | one transient: the walk of every arc awake, then 64 random vectors, one every 4 ns | delay_ps, data_delay_ps (multiplexers), dynamic_uw |
+
+Which vectors a cell may sleep at is decided in one place, the cell's standby in src/study/cells.rs, and every asleep figure takes its vectors from there:
+
+| cell | asleep vectors | load_sleep_nw | retention |
+|---|---|---|---|
+| mux4_base_x2, sg13g2_mux4_1 | none | loads with the cell awake, every vector | none |
+| mux4_stack_x2 | none | loads with the cell awake, every vector | eight cases held awake, no sleep edge |
+| mux4_sleepystack_x2 | every vector | loads with the cell asleep, every vector | eight cases asleep |
+| mux4_sleep_x2 | every vector | loads with the cell asleep, every vector | eight cases asleep |
+| mux4_zigzag_x2 | its sleep vector alone (every data and select input low) | loads with the cell asleep at that vector | eight cases asleep |
+
+mux4_sleep_x2's X floats while it sleeps and settles between the rails, where the awake loads behind it conduct. Its bench therefore also prints X's level and the loads' supply current at one asleep vector (hand_x_asleep and hand_load_asleep, at vector 5, where the selected input is low).
 
 Every input of a switching bench is driven through an inv_x1 from a PWL source with 40 ps edges, and X drives three inv_x1. The drivers, the loads and the cell have separate supplies, so dynamic_uw is the power of the cell's own sources (VDD and the sleep pins). A latch fails its study bench when Q or the storage node is more than 10 % of the supply off its rail after the write or at the operating point, and the deck then prints an error that voids the run.
 
@@ -152,7 +164,9 @@ The switching transients use a 20 ps print step and a 100 ps largest step at ngs
 
 ### Retention
 
-A cell that sleeps has eight retention cases, each select value with its data input at 0 and at 1 (the other data inputs at the opposite value). Each case sets the inputs, sleeps at 2 ns, holds for 300 ns with a 1 ns largest step while 10 nA pulls X toward the other rail, and wakes. A case holds when X stays within 10 % of its rail from 1 ns after sleep until the wake and is on the data's rail 4 ns after it. kept is 1 when all cases hold.
+A cell that sleeps has eight retention cases, each select value with its data input at 0 and at 1 (the other data inputs at the opposite value). Each case sets the inputs, sleeps at 2 ns, holds for 300 ns with a 1 ns largest step while 10 nA pulls X toward the other rail, and wakes. A case holds when X stays within 10 % of its rail from 1 ns after sleep until the wake and is on the data's rail 4 ns after it. kept is 1 when all cases hold, and held0 to held7 name the cases that did.
+
+The cases hold every input through sleep whatever the configuration's `legal` allows, so the zigzag is asleep off its sleep vector in most of them. mux4_sleep_x2 and mux4_zigzag_x2 are expected to print kept = 0, which the study reports as state-destructive, never as a fault. mux4_stack_x2 has no sleep pin but is held to retention all the same: its cases use the same window, current, step and check with no sleep edge.
 
 ### Hand checks and cost
 
@@ -162,10 +176,15 @@ A cell that sleeps has eight retention cases, each select value with its data in
 |---|---|---|
 | static | the sum of V times I over the printed sources of one operating point | 0.1 % |
 | c_inv | inv_x1's A capacitance in the Liberty | 10 % |
-| load | three inv_x1 at the output's levels over the vectors, from study_inv_x1's supply power at A = 0 and A = 1 | 2 % |
+| load | three inv_x1 at the output's levels over the standby vectors, from study_inv_x1's supply power at A = 0 and A = 1 | 2 % |
+| mid_rail | three inv_x1 at the floating output's level (hand_x_asleep), interpolated in study_inv_x1's sweep of A, against hand_load_asleep | 2 % |
 | data_delay | data_delay_ps never above delay_ps | |
 | arc | the slowest walked A0-to-X rise against the Liberty at the walk's slew and load | 10 % |
 | dynamic | C V^2 of the load for each X rise plus the Liberty internal energy of the pin edges | 40 % |
+
+Every multiplexer takes the load, mid_rail, data_delay, arc and dynamic checks unless src/study/handcheck.rs names an exemption, which is printed with its reason. mux4_sleep_x2 takes mid_rail in place of load, since its X is off the rails asleep, and every other multiplexer the load check alone. A cell without a switching bench is exempt from data_delay, arc and dynamic.
+
+The mid_rail bar follows from the two figures being the same inv_x1 netlist at the same corner. Linear interpolation on the 240-step sweep stays within 0.25 % of a sweep in 0.5 mV steps, and each operating point's current is good to 0.1 %. At 2 % the check still fails a load too many or too few, a factor of 2, or X read 1 mV off where the loads' current changes by 2.6 % a millivolt.
 
 The dynamic hand figure reads the Liberty as a power tool does. Each output edge takes the internal energy of the arc from one changed pin (the first, in port order, that would move X alone), every other changed pin takes its own input-pin energy, and each rise adds the load's C V^2, all at the walk's slew and 3 C_inv. The kit's Liberty gives input pins energy of their own, and sg13g2_mux4_1 agrees within 11 %. Ours gives them none, so the figure leaves out every input edge that does not move X, and our two multiplexers read about half their simulated power. Those two misses are rows of signoff/pending until the characteriser writes input-pin energy.
 
