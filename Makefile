@@ -5,12 +5,13 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 TILE := tile_central
 TILE_GDS := build/tile/$(TILE).gds
+PROBE_GDS := build/tile/probe_topologies.gds
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=build/lib/usher_%.lib)
 
-.PHONY: all gds lef tile lib benches test extract signoff handcheck check clean
+.PHONY: all gds lef tile probe lib benches test extract signoff handcheck check clean
 
 all: gds lef tile lib benches
 
@@ -26,15 +27,18 @@ lef: $(USHER)
 
 tile: $(TILE_GDS)
 
+# One switch of every multiplexer topology, routed as the tile is; neither all nor check runs it.
+probe: $(PROBE_GDS)
+
 # The flow's log goes to build/tile; its last lines name the router's totals.
-$(TILE_GDS): $(USHER) tech/rules.toml tile/$(TILE).v tile/flow.tcl tile/rules.tcl tile/stream.py | gds lef
+build/tile/%.gds: $(USHER) tech/rules.toml tile/%.v tile/flow.tcl tile/rules.tcl tile/stream.py | gds lef
 	mkdir -p build/tile
-	rm -f build/tile/$(TILE).*
-	DESIGN=$(TILE) USHER=$(USHER) openroad -no_init -exit tile/flow.tcl > build/tile/$(TILE).log 2>&1 \
-	  || { tail -n 20 build/tile/$(TILE).log; exit 1; }
-	grep -E '^tile:|^Design area|TAP-0005|DPL-0001|ANT-000[12]' build/tile/$(TILE).log
-	grep -E '^Total (wire length|number of vias) =' build/tile/$(TILE).log | tail -n 2
-	$(PYTHON_EXE) tile/stream.py --def build/tile/$(TILE).def \
+	rm -f build/tile/$*.*
+	DESIGN=$* USHER=$(USHER) openroad -no_init -exit tile/flow.tcl > build/tile/$*.log 2>&1 \
+	  || { tail -n 20 build/tile/$*.log; exit 1; }
+	grep -E '^tile:|^Design area|TAP-0005|DPL-0001|ANT-000[12]' build/tile/$*.log
+	grep -E '^Total (wire length|number of vias) =' build/tile/$*.log | tail -n 2
+	$(PYTHON_EXE) tile/stream.py --def build/tile/$*.def \
 	  --tech-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef --map $(KIT)/libs.tech/klayout/tech/sg13g2.map \
 	  --lef-dir build/lef --gds-dir build/gds --out $@
 

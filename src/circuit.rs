@@ -488,4 +488,139 @@ mod tests {
         assert_eq!(split(&stage, Kind::Nmos, 1).unwrap().outer, "P");
         assert!(split(&stage, Kind::Nmos, 3).is_err());
     }
+
+    fn reference() -> Vec<Stage> {
+        crate::cells::mux4::circuit("mux4_base_x2", Topology::Base).unwrap().stages
+    }
+
+    fn sleep_devices(stage: &Stage) -> Vec<&Device> {
+        stage.devices.iter().filter(|d| d.gate == SLEEP || d.gate == SLEEP_B).collect()
+    }
+
+    #[test]
+    fn the_output_is_the_one_node_joining_both_networks() {
+        assert_eq!(output(&inverter("Y", "A", "Y", 600, 900)).unwrap(), "Y");
+        assert_eq!(output(&aoi22_mux("N", "A", "SA", "B", "SB", "N", 640, 1000)).unwrap(), "N");
+        let apart = Stage::new("s", vec![nmos("Y", "A", "VSS", 600), pmos("Z", "A", "VDD", 900)]);
+        assert!(output(&apart).unwrap_err().contains("no node joining"));
+        let mut twice = inverter("s", "A", "Y", 600, 900);
+        twice.devices.extend(inverter("s", "B", "Z", 600, 900).devices);
+        assert!(output(&twice).unwrap_err().contains("Y and Z"));
+    }
+
+    #[test]
+    fn the_reference_stages_settle_with_every_input_low_in_either_order() {
+        let mut stages = reference();
+        for _ in 0..2 {
+            let levels = sleep_vector_levels(&stages).unwrap();
+            for node in ["S0_B", "S1_B", "N01", "N23", "X_B"] {
+                assert_eq!(levels.get(node), Some(&true), "{node}");
+            }
+            for node in ["M", "X", "A0", "A1", "A2", "A3", "S0", "S1"] {
+                assert_eq!(levels.get(node), Some(&false), "{node}");
+            }
+            stages.reverse();
+        }
+    }
+
+    #[test]
+    fn a_shorted_floating_or_unsettled_stage_has_no_sleep_vector() {
+        let high = inverter("B", "A", "B", 600, 900);
+        let shorted = Stage::new("Y", vec![nmos("Y", "B", "VSS", 600), pmos("Y", "A", "VDD", 900)]);
+        let floating = Stage::new("Y", vec![nmos("Y", "A", "VSS", 600), pmos("Y", "B", "VDD", 900)]);
+        let message = sleep_vector_levels(&[high.clone(), shorted]).unwrap_err();
+        assert!(message.contains("shorted"), "{message}");
+        let message = sleep_vector_levels(&[floating, high]).unwrap_err();
+        assert!(message.contains("floating"), "{message}");
+        let ring = [inverter("P", "Q", "P", 600, 900), inverter("Q", "P", "Q", 600, 900)];
+        let message = sleep_vector_levels(&ring).unwrap_err();
+        assert!(message.contains("does not follow"), "{message}");
+    }
+
+    #[test]
+    fn a_sleep_device_takes_the_widest_of_its_network_on_the_stages_own_rail() {
+        let stages = Topology::Sleep.apply(reference()).unwrap();
+        let output = stages.iter().find(|s| s.name == "X").unwrap();
+        let header = Device { fingers: 2, ..pmos("X_H", SLEEP, VDD, 2240) };
+        let footer = Device { fingers: 2, ..nmos("X_F", SLEEP_B, VSS, 1480) };
+        assert_eq!(sleep_devices(output), [&header, &footer]);
+        let mux = stages.iter().find(|s| s.name == "N01").unwrap();
+        assert_eq!(sleep_devices(mux), [&pmos("N01_H", SLEEP, VDD, 1000), &nmos("N01_F", SLEEP_B, VSS, 640)]);
+
+        // only the supply ends of the stage's own network move to its rail
+        for (before, after) in reference().iter().zip(&stages) {
+            let (rail_h, rail_f) = (format!("{}_H", before.name), format!("{}_F", before.name));
+            let moved: Vec<Device> = before
+                .devices
+                .iter()
+                .map(|d| {
+                    let rail = if d.kind == Kind::Pmos { &rail_h } else { &rail_f };
+                    let end = |n: &String| if Circuit::is_supply(n) { rail.clone() } else { n.clone() };
+                    Device { drain: end(&d.drain), source: end(&d.source), ..d.clone() }
+                })
+                .collect();
+            assert_eq!(after.devices[..moved.len()], moved[..], "{}", before.name);
+            assert_eq!(after.devices.len(), moved.len() + 2, "{}", before.name);
+        }
+
+        // the wider device wins in either order, and a missing network is refused
+        let (narrow, wide) = (pmos("Y", "A", "P", 900), pmos("P", "B", "VDD", 1200));
+        for order in [vec![narrow.clone(), wide.clone()], vec![wide.clone(), narrow.clone()]] {
+            let mut devices = vec![nmos("Y", "A", "VSS", 600)];
+            devices.extend(order);
+            let stage = gated(&Stage::new("Y", devices), true, false).unwrap();
+            assert_eq!(sleep_devices(&stage), [&pmos("Y_H", SLEEP, VDD, 1200)]);
+        }
+        let no_pull_up = Stage::new("Y", vec![nmos("Y", "A", "VSS", 600)]);
+        assert!(gated(&no_pull_up, true, false).unwrap_err().contains("no Pmos"));
+        assert!(gated(&no_pull_up, false, true).is_ok());
+    }
+
+    #[test]
+    fn the_zigzag_puts_a_footer_on_every_high_output_and_a_header_on_every_low_one() {
+        let levels = sleep_vector_levels(&reference()).unwrap();
+        let stages = Topology::Zigzag.apply(reference()).unwrap();
+        for stage in &stages {
+            let high = levels[&output(stage).unwrap()];
+            let sleep = sleep_devices(stage);
+            assert_eq!(sleep.len(), 1, "{}", stage.name);
+            let (kind, gate, rail) = if high { (Kind::Nmos, SLEEP_B, "F") } else { (Kind::Pmos, SLEEP, "H") };
+            assert_eq!((sleep[0].kind, sleep[0].gate.as_str()), (kind, gate), "{}", stage.name);
+            assert_eq!(sleep[0].drain, format!("{}_{rail}", stage.name));
+        }
+        let footers: Vec<&str> = stages.iter().filter(|s| sleep_devices(s)[0].kind == Kind::Nmos).map(|s| s.name.as_str()).collect();
+        assert_eq!(footers, ["S0_B", "N01", "N23", "S1_B", "X_B"]);
+    }
+
+    #[test]
+    fn the_forced_stack_halves_every_device_and_refuses_an_odd_width() {
+        for (before, after) in reference().iter().zip(Topology::Stack.apply(reference()).unwrap()) {
+            let reference_devices: Vec<&Device> = [Kind::Nmos, Kind::Pmos].iter().flat_map(|k| before.of(*k)).collect();
+            assert_eq!(after.devices.len(), 2 * reference_devices.len(), "{}", before.name);
+            for (d, halves) in reference_devices.iter().zip(after.devices.chunks(2)) {
+                for half in halves {
+                    assert_eq!((half.kind, &half.gate, half.width, half.fingers), (d.kind, &d.gate, d.width / 2, d.fingers));
+                }
+                // the halves meet at a middle node of their own and keep the device's two ends
+                assert_eq!(halves[0].source, halves[1].drain);
+                let mut ends = [halves[0].drain.clone(), halves[1].source.clone()];
+                let mut own = [d.drain.clone(), d.source.clone()];
+                ends.sort();
+                own.sort();
+                assert_eq!(ends, own);
+            }
+        }
+        assert!(Topology::Stack.apply(vec![inverter("Y", "A", "Y", 602, 900)]).is_ok());
+        let message = Topology::Stack.apply(vec![inverter("Y", "A", "Y", 605, 900)]).unwrap_err();
+        assert!(message.contains("halved"), "{message}");
+        let two_fingers = |width: Nm| {
+            let mut stage = inverter("Y", "A", "Y", width, 2240);
+            for d in &mut stage.devices {
+                d.fingers = 2;
+            }
+            Topology::Stack.apply(vec![stage])
+        };
+        assert!(two_fingers(1480).is_ok());
+        assert!(two_fingers(1490).unwrap_err().contains("halved"));
+    }
 }

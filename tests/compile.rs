@@ -329,21 +329,64 @@ fn sleep_devices_sit_across_the_half_nearer_the_supply() {
 #[test]
 fn sleep_pins_are_metal2_bars_at_their_reserved_heights_clear_of_both_edges() {
     let rules = rules();
-    let cell = cells::build(&rules, "mux4_sleepystack_x2").unwrap();
+    let sleepy: Vec<&str> = cells::CELLS.iter().filter(|(_, ports)| ports.contains(&"SLEEP")).map(|(n, _)| *n).collect();
+    assert_eq!(sleepy, ["mux4_sleepystack_x2", "mux4_sleep_x2", "mux4_zigzag_x2"]);
     let [sleep_track, sleep_b_track] = rules.template.sleep_tracks;
-    for (name, track) in [("SLEEP", sleep_track), ("SLEEP_B", sleep_b_track)] {
-        let pin = cell.pins.iter().find(|p| p.name == name).unwrap();
-        let bars: Vec<_> = pin.shapes.iter().filter(|(l, _)| *l == Layer::Metal2).map(|(_, r)| *r).collect();
-        assert_eq!(bars.len(), 1, "{name}");
-        let bar = bars[0];
-        assert_eq!(bar.centre_y(), rules.track_y(track), "{name}");
-        assert!(bar.x0 > 0 && bar.x1 < cell.width, "{name}");
-        // room for a via of Via1's size and its Metal2 endcap around the track
-        let via_end = rules.rule("via1_size") / 2 + rules.rule("metal2_endcap_of_via1");
-        let spans_a_track = (0..(cell.width / rules.template.site_width) as u32)
-            .map(|k| rules.metal2_x(k))
-            .any(|x| x - via_end >= bar.x0 && x + via_end <= bar.x1);
-        assert!(spans_a_track, "{name}");
+    for cell_name in sleepy {
+        let cell = cells::build(&rules, cell_name).unwrap();
+        for (name, track) in [("SLEEP", sleep_track), ("SLEEP_B", sleep_b_track)] {
+            let pin = cell.pins.iter().find(|p| p.name == name).unwrap();
+            let bars: Vec<_> = pin.shapes.iter().filter(|(l, _)| *l == Layer::Metal2).map(|(_, r)| *r).collect();
+            assert_eq!(bars.len(), 1, "{cell_name}/{name}");
+            let bar = bars[0];
+            assert_eq!(bar.centre_y(), rules.track_y(track), "{cell_name}/{name}");
+            assert!(bar.x0 > 0 && bar.x1 < cell.width, "{cell_name}/{name}");
+            // room for a via of Via1's size and its Metal2 endcap around the track
+            let via_end = rules.rule("via1_size") / 2 + rules.rule("metal2_endcap_of_via1");
+            let spans_a_track = (0..(cell.width / rules.template.site_width) as u32)
+                .map(|k| rules.metal2_x(k))
+                .any(|x| x - via_end >= bar.x0 && x + via_end <= bar.x1);
+            assert!(spans_a_track, "{cell_name}/{name}");
+        }
+    }
+}
+
+#[test]
+fn the_stack_sleep_and_zigzag_multiplexers_build_with_the_pins_of_their_schematics() {
+    let rules = rules();
+    for name in ["mux4_stack_x2", "mux4_sleep_x2", "mux4_zigzag_x2"] {
+        let cell = cells::build(&rules, name).unwrap();
+        let mut pins: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+        let mut ports = cells::ports(name).unwrap().to_vec();
+        pins.sort();
+        ports.sort();
+        assert_eq!(pins, ports, "{name}");
+    }
+}
+
+/// The number of shapes and labels of a cell, and a digest of every one's layer, box and text.
+fn fingerprint(cell: &Cell) -> (usize, usize, u64) {
+    let mut lines: Vec<String> = cell.shapes.iter().map(|(l, r)| format!("{} {} {} {} {}", l.key(), r.x0, r.y0, r.x1, r.y1)).collect();
+    lines.extend(cell.labels.iter().map(|l| format!("{} {} {} {}", l.layer.key(), l.text, l.x, l.y)));
+    lines.sort();
+    let mut digest: u64 = 0xcbf2_9ce4_8422_2325;
+    for byte in lines.join("\n").bytes() {
+        digest = (digest ^ u64::from(byte)).wrapping_mul(0x0100_0000_01b3);
+    }
+    (cell.shapes.len(), cell.labels.len(), digest)
+}
+
+#[test]
+fn the_central_cells_keep_the_geometry_they_had_before_the_new_topologies() {
+    let rules = rules();
+    // figures recorded at commit 73de397
+    for (name, width, figures) in [
+        ("mux4_base_x2", 12000, (354, 10, 5627284220795987889)),
+        ("mux4_sleepystack_x2", 34560, (1038, 12, 10485734549383970619)),
+        ("cfglat_base", 5280, (163, 6, 15794267000697298977)),
+    ] {
+        let cell = cells::build(&rules, name).unwrap();
+        assert_eq!((cell.width, fingerprint(&cell)), (width, figures), "{name}");
     }
 }
 

@@ -651,4 +651,114 @@ mod tests {
         assert!(up >= down + 2, "up {up} down {down}");
         assert!(route(&nets, &channel(2, 12)).is_err());
     }
+
+    /// A channel with jogs whose pads are refused on `blocked` tracks at half-slot 5.
+    fn pad_channel(tracks: usize, blocked: &[usize]) -> Channel {
+        let mut c = channel(tracks, 12);
+        c.jogs = true;
+        for t in blocked {
+            c.pad_blocked[*t][5] = true;
+        }
+        c
+    }
+
+    /// A net with a gate at half-slot 5 and another at 9, held to `track`.
+    fn held_gate(name: &str, kind: PinKind, track: usize) -> Net {
+        let mut n = net(name, &[(5, kind), (9, PinKind::Gate)]);
+        n.track = Some(track);
+        n
+    }
+
+    #[test]
+    fn a_gate_jogs_to_the_nearest_free_pad_track_and_the_lower_of_two_as_near() {
+        // the trunk on track 3: pad tracks refused, and the one the gate must take
+        let cases: [(&[usize], usize); 7] = [
+            (&[2, 3, 4, 5], 1),
+            (&[1, 2, 3, 4], 5),
+            (&[2, 3], 4),
+            (&[3, 4], 2),
+            (&[3], 2),
+            (&[2, 3, 4], 1),
+            (&[1, 2, 3, 4, 5], 0),
+        ];
+        for (blocked, pad) in cases {
+            let r = route(&[held_gate("a", PinKind::Gate, 3)], &pad_channel(7, blocked)).unwrap();
+            assert_eq!(r.pads[0], [Some(pad), None], "{blocked:?}");
+        }
+        // a track that carries no metal there takes no pad either
+        let mut c = pad_channel(7, &[2, 3]);
+        c.blocked[4][5] = true;
+        let r = route(&[held_gate("a", PinKind::Gate, 3)], &c).unwrap();
+        assert_eq!(r.pads[0], [Some(1), None]);
+        let r = route(&[held_gate("a", PinKind::Gate, 3)], &pad_channel(7, &[])).unwrap();
+        assert_eq!(r.pads[0], [None, None]);
+    }
+
+    #[test]
+    fn a_gate_with_no_free_pad_track_jogs_off_or_a_cut_column_is_refused() {
+        let all: Vec<usize> = (0..4).collect();
+        assert!(route(&[held_gate("a", PinKind::Gate, 2)], &pad_channel(4, &all)).is_err());
+        assert!(route(&[held_gate("a", PinKind::Gate, 2)], &pad_channel(4, &[2])).is_ok());
+        let mut off = pad_channel(4, &[2]);
+        off.jogs = false;
+        assert!(route(&[held_gate("a", PinKind::Gate, 2)], &off).is_err());
+        for kind in [PinKind::GateN, PinKind::GateP] {
+            assert!(route(&[held_gate("a", kind, 2)], &pad_channel(4, &[2])).is_err(), "{kind:?}");
+            assert!(route(&[held_gate("a", kind, 2)], &pad_channel(4, &[1])).is_ok(), "{kind:?}");
+        }
+    }
+
+    /// Net a on track 3 jogs down to its pad on track 0 at half-slot 5, and net b runs along `track`.
+    fn jog_and_crossing(track: usize) -> (Channel, Vec<Net>, [Trunk; 2]) {
+        let c = pad_channel(5, &[1, 2, 3, 4]);
+        let a = held_gate("a", PinKind::Gate, 3);
+        let mut b = net("b", &[(1, PinKind::Gate), (11, PinKind::Gate)]);
+        b.track = Some(track);
+        let trunks = [Trunk { track: 3, lo: 5, hi: 9 }, Trunk { track, lo: 1, hi: 11 }];
+        (c, vec![a, b], trunks)
+    }
+
+    #[test]
+    fn a_jog_across_another_trunk_is_refused_whichever_is_placed_first() {
+        for (track, crossed) in [(0, true), (1, true), (2, true), (4, false)] {
+            let (c, nets, trunks) = jog_and_crossing(track);
+            for first in [0, 1] {
+                let mut search = Search {
+                    nets: &nets,
+                    channel: &c,
+                    accept: &|_, _| true,
+                    order: vec![0, 1],
+                    options: vec![Vec::new(); 2],
+                    trunks: vec![None; 2],
+                    placed: BTreeSet::new(),
+                    depth_of: BTreeMap::new(),
+                    steps: 0,
+                };
+                search.trunks[first] = Some(trunks[first].clone());
+                let second = 1 - first;
+                assert_eq!(search.fits(second, &trunks[second]).is_err(), crossed, "track {track}, {first} first");
+            }
+            let mut reversed = nets.clone();
+            reversed.reverse();
+            assert_eq!(route(&nets, &c).is_err(), crossed, "track {track}");
+            assert_eq!(route(&reversed, &c).is_err(), crossed, "track {track}");
+        }
+    }
+
+    #[test]
+    fn a_metal1_link_beside_another_nets_jog_becomes_metal2() {
+        // net a jogs down from track 3 to its pad on track 0 at half-slot 5, and net c's contact reaches track 1 from below
+        let c = pad_channel(5, &[1, 2, 3, 4]);
+        let a = held_gate("a", PinKind::Gate, 3);
+        let trunks = |h: usize| vec![Some(Trunk { track: 3, lo: 5, hi: 9 }), Some(Trunk { track: 1, lo: h, hi: h + 1 })];
+        for (h, link) in [(2, Link::Metal1), (4, Link::Metal2), (6, Link::Metal2), (8, Link::Metal1)] {
+            let nets = [a.clone(), net("c", &[(h, PinKind::Bottom)])];
+            assert_eq!(links(&c, &nets, &trunks(h))[1][0], link, "contact at {h}");
+        }
+        // without the jog the same contact keeps Metal1
+        let mut free = c.clone();
+        free.pad_blocked[3][5] = false;
+        let nets = [a, net("c", &[(4, PinKind::Bottom)])];
+        assert_eq!(links(&free, &nets, &trunks(4))[1][0], Link::Metal1);
+    }
 }

@@ -1203,5 +1203,44 @@ mod tests {
         let blocker = Rect::new(1000, 0, 1200, 5040);
         assert!(in_reach(&rules, &f, 0, &[net(vec![], vec![own]), net(vec![], vec![blocker])], Y, 4800));
     }
+
+    #[test]
+    fn a_bar_covers_only_a_contact_of_its_own_row_strictly_between_its_ends() {
+        let pin = |h: usize, kind: PinKind| Pin { h, kind, metal1: false };
+        let with = |m: Vec<Pin>, other: Pin| BTreeMap::from([("m".to_string(), m), ("c".to_string(), vec![other])]);
+        for ends in [[2, 8], [8, 2]] {
+            let m: Vec<Pin> = ends.iter().map(|h| pin(*h, PinKind::Bottom)).collect();
+            for (h, covered) in [(0, false), (2, false), (4, true), (6, true), (8, false), (10, false)] {
+                assert_eq!(covers_a_contact(&with(m.clone(), pin(h, PinKind::Bottom)), "m"), covered, "{ends:?} {h}");
+            }
+            assert!(!covers_a_contact(&with(m.clone(), pin(4, PinKind::Top)), "m"));
+            assert!(!covers_a_contact(&with(m.clone(), pin(5, PinKind::Gate)), "m"));
+        }
+        let three = vec![pin(2, PinKind::Bottom), pin(6, PinKind::Bottom), pin(10, PinKind::Bottom)];
+        assert!(!covers_a_contact(&with(three, pin(4, PinKind::Bottom)), "m"));
+        assert!(!covers_a_contact(&with(vec![pin(2, PinKind::Bottom), pin(8, PinKind::Bottom)], pin(4, PinKind::Bottom)), "n"));
+    }
+
+    #[test]
+    fn a_via_on_a_lone_low_contact_of_the_forced_stack_keeps_m1_b_to_the_rail() {
+        let rules = rules();
+        let c = crate::cells::mux4::circuit("mux4_stack_x2", circuit::Topology::Stack).unwrap();
+        let f = frame_for(&rules, &c).unwrap();
+        let placed = placement(&rules, &f, &c).unwrap();
+        let clear = rules.template.rail_width / 2 + rules.rule("metal1_space");
+        let mut raised = 0;
+        for (k, strap) in placed.n.straps.iter().filter(|(_, s)| !Circuit::is_supply(&s.node)) {
+            assert!(strap.via_y - f.via_pad_long >= clear, "slot {k}: via at {}", strap.via_y);
+            let highest_cut = strap.cuts.iter().map(|r| r.centre_y()).max().unwrap();
+            if strap.via_y > highest_cut {
+                raised += 1;
+                assert_eq!(strap.via_y - f.via_pad_long, f.strap_floor, "slot {k}");
+            }
+        }
+        assert!(raised > 0, "no strap of mux4_stack_x2 has a lone low contact");
+        for (k, strap) in placed.p.straps.iter().filter(|(_, s)| !Circuit::is_supply(&s.node)) {
+            assert!(strap.via_y + f.via_pad_long <= rules.row_height() - clear, "slot {k}: via at {}", strap.via_y);
+        }
+    }
 }
 

@@ -735,4 +735,73 @@ mod tests {
         assert_eq!(sleep_columns(true), [3, 2]);
         assert_eq!(sleep_columns(false), [1, 2]);
     }
+
+    /// A row of the given nodes with a gate between every two of them, or a stretch where `|` stands.
+    fn row(text: &str) -> Row {
+        let mut nodes = Vec::new();
+        let mut gates = Vec::new();
+        for word in text.split_whitespace() {
+            match word {
+                "|" => gates.push(GateSlot::Stretch),
+                node => nodes.push(Some(node.to_string())),
+            }
+            if nodes.len() > gates.len() + 1 {
+                gates.push(GateSlot::Gate { signal: "G".into(), width: 600 });
+            }
+        }
+        Row { nodes, gates }
+    }
+
+    #[test]
+    fn internal_splits_count_the_extra_pieces_of_unwired_nodes_only() {
+        let none = |_: &str| false;
+        let rows = Rows { n: row("VSS M Y M VSS"), p: row("VDD Y VDD") };
+        // M lies in two pieces of one row, Y in one piece of each row
+        assert_eq!(internal_splits(&rows, &none), 2);
+        assert_eq!(internal_splits(&rows, &|n: &str| n == "M"), 1);
+        assert_eq!(internal_splits(&rows, &|n: &str| n == "M" || n == "Y"), 0);
+        // a stretch keeps one piece
+        let stretched = Rows { n: row("VSS M | M Y"), p: row("VDD Y VDD") };
+        assert_eq!(internal_splits(&stretched, &|n: &str| n == "Y"), 0);
+        let four = Rows { n: row("M VSS M Y M"), p: row("VDD M VDD") };
+        assert_eq!(internal_splits(&four, &none), 3);
+        assert_eq!(internal_splits(&four, &|n: &str| n == "M"), 0);
+    }
+
+    #[test]
+    fn under_bars_count_contacted_pieces_strictly_between_a_rails_ends() {
+        let all = |_: &str| true;
+        let rows = Rows { n: row("A Y_F B VSS C Y_F D"), p: row("VDD Y Y_F VDD") };
+        assert_eq!(under_bars(&rows, &["Y_F"], &all), 2);
+        assert_eq!(under_bars(&rows, &["Y_F"], &|n: &str| n != "B"), 1);
+        assert_eq!(under_bars(&rows, &[], &all), 0);
+        // the nearest slots inside each end, and just outside them
+        let inside = Rows { n: row("Y_F B Y_F"), p: row("VDD Y VDD") };
+        assert_eq!(under_bars(&inside, &["Y_F"], &all), 1);
+        let outside = Rows { n: row("B Y_F Y_F B"), p: row("Y_H B Y_H") };
+        assert_eq!(under_bars(&outside, &["Y_F"], &all), 0);
+        assert_eq!(under_bars(&outside, &["Y_F", "Y_H"], &all), 1);
+        let lone = Rows { n: row("A Y_F B"), p: row("VDD Y VDD") };
+        assert_eq!(under_bars(&lone, &["Y_F"], &all), 0);
+    }
+
+    #[test]
+    fn one_break_of_slack_keeps_walks_with_one_more_break_and_no_slack_does_not() {
+        use crate::circuit::{SLEEP_B, nmos};
+        // a footer makes a path Y, Y_F, VSS: no break at the fewest, one when it starts at Y_F
+        let stage = Stage::new("Y", vec![nmos("Y", "A", "Y_F", 600), nmos("Y_F", SLEEP_B, "VSS", 600)]);
+        let footer = edges(&stage.of(Kind::Nmos));
+        let tight = walks(&footer, 1000, 0);
+        let loose = walks(&footer, 1000, 1);
+        assert!(!tight.is_empty() && tight.iter().all(|w| breaks(w) == 0));
+        assert!(tight.iter().all(|w| loose.contains(w)));
+        assert!(loose.iter().any(|w| breaks(w) == 1 && w.nodes[0] == "Y_F"));
+        assert!(loose.iter().all(|w| breaks(w) <= 1));
+        // slack counts from the fewest, which here is one
+        let apart = Stage::new("two", vec![nmos("X", "A", "VSS", 600), nmos("Y", "B", "Z", 600), nmos("Z", "C", "W", 600)]);
+        let apart = edges(&apart.of(Kind::Nmos));
+        assert!(walks(&apart, 1000, 0).iter().all(|w| breaks(w) == 1));
+        let loose = walks(&apart, 1000, 1);
+        assert!(loose.iter().any(|w| breaks(w) == 2) && loose.iter().all(|w| breaks(w) <= 2));
+    }
 }

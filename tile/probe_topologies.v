@@ -1,0 +1,57 @@
+// One routing switch of every multiplexer topology, to see the router reach each cell's pins.
+module probe_topologies (
+  input  wire [15:0] routing_in,
+  input  wire [1:0]  config_data,
+  input  wire [4:0]  word_line,
+  input  wire        sleep,
+  output wire [4:0]  routing_out
+);
+
+  wire       sleep_b;
+  wire [4:0] select0;
+  wire [4:0] select1;
+
+  // SLEEP DRIVER
+  inv_x1 sleep_driver (.A(sleep), .Y(sleep_b));
+
+  // SWITCH 0
+  cfglat_base switch0_latch0 (.D(config_data[0]), .EN(word_line[0]), .Q(select0[0]));
+  cfglat_base switch0_latch1 (.D(config_data[1]), .EN(word_line[0]), .Q(select1[0]));
+  mux4_base_x2 switch0_mux (
+    .A0(routing_in[0]), .A1(routing_in[5]), .A2(routing_in[10]), .A3(routing_in[15]),
+    .S0(select0[0]), .S1(select1[0]), .X(routing_out[0])
+  );
+
+  // SWITCH 1
+  cfglat_base switch1_latch0 (.D(config_data[0]), .EN(word_line[1]), .Q(select0[1]));
+  cfglat_base switch1_latch1 (.D(config_data[1]), .EN(word_line[1]), .Q(select1[1]));
+  mux4_stack_x2 switch1_mux (
+    .A0(routing_in[4]), .A1(routing_in[9]), .A2(routing_in[14]), .A3(routing_in[3]),
+    .S0(select0[1]), .S1(select1[1]), .X(routing_out[1])
+  );
+
+  // SWITCH 2
+  cfglat_base switch2_latch0 (.D(config_data[0]), .EN(word_line[2]), .Q(select0[2]));
+  cfglat_base switch2_latch1 (.D(config_data[1]), .EN(word_line[2]), .Q(select1[2]));
+  mux4_sleep_x2 switch2_mux (
+    .A0(routing_in[8]), .A1(routing_in[13]), .A2(routing_in[2]), .A3(routing_in[7]),
+    .S0(select0[2]), .S1(select1[2]), .SLEEP(sleep), .SLEEP_B(sleep_b), .X(routing_out[2])
+  );
+
+  // SWITCH 3
+  cfglat_base switch3_latch0 (.D(config_data[0]), .EN(word_line[3]), .Q(select0[3]));
+  cfglat_base switch3_latch1 (.D(config_data[1]), .EN(word_line[3]), .Q(select1[3]));
+  mux4_zigzag_x2 switch3_mux (
+    .A0(routing_in[12]), .A1(routing_in[1]), .A2(routing_in[6]), .A3(routing_in[11]),
+    .S0(select0[3]), .S1(select1[3]), .SLEEP(sleep), .SLEEP_B(sleep_b), .X(routing_out[3])
+  );
+
+  // SWITCH 4
+  cfglat_base switch4_latch0 (.D(config_data[0]), .EN(word_line[4]), .Q(select0[4]));
+  cfglat_base switch4_latch1 (.D(config_data[1]), .EN(word_line[4]), .Q(select1[4]));
+  mux4_sleepystack_x2 switch4_mux (
+    .A0(routing_in[0]), .A1(routing_in[5]), .A2(routing_in[10]), .A3(routing_in[15]),
+    .S0(select0[4]), .S1(select1[4]), .SLEEP(sleep), .SLEEP_B(sleep_b), .X(routing_out[4])
+  );
+
+endmodule

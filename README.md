@@ -4,7 +4,7 @@ usher is a small standard-cell library for IHP SG13G2 that asks which leakage to
 
 ## Building
 
-The library needs Rust 1.95 (cargo), GNU make (4.3 or later), the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, OpenROAD (`openroad`), `tclsh`, a Python with the `klayout` module in `$PYTHON_EXE`, and the sign-off command `signoff`, which the project needs for extraction and sign-off. On a fresh machine:
+The library needs Rust 1.95 (cargo), GNU make (4.3 or later), the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), ngspice, OpenROAD (`openroad`), `tclsh`, Icarus Verilog (`iverilog`, `vvp`, for the tests of the Verilog models), a Python with the `klayout` module in `$PYTHON_EXE`, and the sign-off command `signoff`, which the project needs for extraction and sign-off. On a fresh machine:
 
 ```
 make          # the library (GDS, LEF, extracted netlists, Liberty, Verilog views), the routed tile (build/tile/) and the study benches (build/benches/)
@@ -45,6 +45,9 @@ make check    # builds, extracts and characterises every cell, runs cargo test, 
 | fill | rails and the NWell and pSD band, LEF CLASS CORE SPACER | 0 | 0.48 x 5.04 |
 | mux4_base_x2 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) | 32 | 12.00 x 5.04 |
 | cfglat_base | Q follows D while EN is high, holds while EN is low | 14 | 5.28 x 5.04 |
+| mux4_stack_x2 | as mux4_base_x2 | 64 | 20.64 x 5.04 |
+| mux4_sleep_x2 | as mux4_base_x2 awake; X floats asleep | 46 | 18.24 x 5.04 |
+| mux4_zigzag_x2 | as mux4_base_x2 awake; asleep X = 0 only with every data and select input low | 39 | 16.32 x 5.04 |
 | mux4_sleepystack_x2 | as mux4_base_x2, in both sleep states | 96 | 34.56 x 5.04 |
 
 Logic cells carry no ties. Their PMOS bodies are VDD and their NMOS bodies VSS, and the tap cell ties the wells. The fill cell carries the same NWell and pSD band as every other cell, so a gap that the placer fills never leaves the wells of its neighbours apart.
@@ -61,6 +64,14 @@ mux4_sleepystack_x2 is the same reference multiplexer in the sleepy-stack topolo
 | X | output | |
 
 Each sleep pin is a Metal2 bar one site plus a via end at each side long, well inside both cell edges, so a router can reach it from any Metal2 track that crosses it. The signoff configuration declares `legal = "SLEEP ^ SLEEP_B"` for this cell, so that only complementary sleep inputs are simulated.
+
+The other three topologies of the reference multiplexer are drawn from the same stages:
+
+- mux4_stack_x2 (forced stack) splits every device into two halves in series and has no sleep port. It keeps its function at all times and trades area and speed for the stack's lower leakage.
+- mux4_sleep_x2 puts a header PMOS (gate SLEEP) between VDD and every stage's pull-up network and a footer NMOS (gate SLEEP_B) between every pull-down network and VSS, each as wide as the widest device of its network and in as many fingers. Asleep every stage floats, so X is a three-state output: its Liberty names the sleep pair as X's three-state enable, and its Verilog model gives X as high impedance while SLEEP is high. The gates behind a floating X conduct, which the study counts in load_sleep_nw.
+- mux4_zigzag_x2 takes its sleep vector as every input low (configuration 00 and idle routing inputs). Each stage gets one sleep device, sized as in mux4_sleep_x2, on the network that is off at that vector: a footer on S0_B, S1_B, N01, N23 and X_B, whose outputs are high there, and a header on M and X, whose outputs are low. Asleep it drives X = 0 at its sleep vector and nothing else is defined. Its `legal` holds every data and select input low while SLEEP is high (`(SLEEP ^ SLEEP_B) & (!SLEEP | !(A0 | A1 | A2 | A3 | S0 | S1))`), so it has no asleep arcs, and its Verilog model gives X unknown while SLEEP is high and any data or select input is not low.
+
+The sleep pins of mux4_sleep_x2 and mux4_zigzag_x2 are the same Metal2 bars as those of mux4_sleepystack_x2.
 
 ## Timing and power views
 
@@ -203,6 +214,13 @@ The topology is a parameter of the cell family (circuit::Topology). A topology t
 - The reference stages are placed as for the base cell, and every reference column is then opened out into three columns: the outer half, the inner half and the sleep device. The middle node of a split device meets three devices, so its diffusion always comes in two pieces, two slots apart. The NMOS and PMOS sleep devices share one poly column, and a row with no device in a reference column stays open beside the other's three.
 - The two pieces of each middle node are joined by a Metal2 bar through the vias of their straps, beside the contacts, so they never take a channel track. A contact that such a bar passes over must reach the channel in Metal1. A middle node in more than two pieces (the two-finger output stage) is routed in the channel.
 - The sleep gates of each row are joined by a poly lane under the rail, half Gat.b inside the cell edge so that mirrored rows keep Gat.b between their lanes. Every other gate keeps its endcap Gat.b clear of the lane, so the rows of a sleep cell draw back from the rails (the NMOS row starts at 0.58 um, the PMOS row ends at 4.46 um). Only one sleep column of each row comes into the channel, where the fewest other nets pass, to a short trunk on the sleep pin's own track under its Metal2 bar.
+
+The forced stack opens every reference column into its two halves in the same way, with no sleep column. Its middle nodes need no contact, except those of the two-finger output stage, which meet in two pieces. The sleep and zigzag topologies are placed by the walk placer on their own stages:
+
+- A header or footer makes its stage's virtual rail (`{stage}_H`, `{stage}_F`) a node of odd degree, so the walks of these stages may break once more than the fewest. The stage's layout is the one with the fewest columns plus internal nodes in pieces (each of which costs a channel net), then the fewest contacts under a virtual rail's bar.
+- A virtual rail in two pieces is joined by a Metal2 bar like a middle node, unless another net's contact lies between the pieces, and is routed in the channel otherwise.
+- The sleep lanes draw both rows in from the rails, and with the full-width devices of these topologies a poly contact then fits on only four tracks over most of the row. The channel's trunks may therefore pass over the devices, held back only by the straps (whose contacts stop below the lowest track), while a gate's poly contact keeps its clearance to the active. A whole gate column whose trunk lies on a track where its contact has no room takes the contact on the nearest track that has, and reaches its trunk by a Metal1 jog along the column. A Metal1 link beside another net's jog goes in Metal2. The forced stack uses the same channel.
+- A strap whose only contact lies low takes its via at the strap's lowest allowed height, so that the via's Metal1 pad keeps M1.b to the rail.
 
 We took this route because the channel could not carry the sleepy stack otherwise. A count of overlapping net spans on the opened-out rows (a scratch script, not kept) gave 10 nets at the densest point with the middle nodes and both sleep nets in the channel, against 7 tracks, and 6 with them out.
 
