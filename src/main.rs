@@ -194,12 +194,6 @@ fn run(args: Args) -> Result<(), String> {
                 write::write_atomic(&path, text.as_bytes())?;
                 println!("wrote {}", path.display());
             }
-            for cell in study::without_switching(&cells) {
-                println!(
-                    "no switching_{}: the cell is not in the study's switching list, which it joins once its Liberty is committed",
-                    cell.name
-                );
-            }
             Ok(())
         }
         "handcheck" => {

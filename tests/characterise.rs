@@ -636,6 +636,9 @@ fn planned_runs_per_corner() {
         ("mux4_base_x2", 37),
         ("cfglat_base", 32),
         ("mux4_sleepystack_x2", 62),
+        ("mux4_stack_x2", 37),
+        ("mux4_zigzag_x2", 38),
+        ("mux4_sleep_x2", 51),
         ("tap", 0),
         ("fill", 0),
     ] {
@@ -705,6 +708,8 @@ fn cell(timing: Vec<Timing>, constraints: Vec<Constraint>) -> Cell {
         outputs: vec![OutputPin {
             name: "X".into(),
             function: "A0".into(),
+            three_state: None,
+            capacitance: None,
             max_capacitance: 0.3,
             timing,
             power: Vec::new(),

@@ -563,22 +563,18 @@ fn inverter_deck_sweeps_a_over_the_supply() {
 }
 
 #[test]
-fn cells_off_the_switching_list_get_their_study_deck_alone() {
-    let cells = vec![ours("inv_x1"), ours("mux4_stack_x2"), ours("mux4_sleep_x2"), ours("mux4_zigzag_x2"), ours("mux4_base_x2")];
-    let left: Vec<&str> = study::without_switching(&cells).iter().map(|c| c.name.as_str()).collect();
-    assert_eq!(left, ["mux4_stack_x2", "mux4_sleep_x2", "mux4_zigzag_x2"]);
-
-    // The slow-select Liberty has none of the new cells, and their decks need none
+fn every_cell_but_the_inverter_gets_a_switching_deck_timed_from_its_liberty() {
+    let cells = vec![ours("inv_x1"), ours("mux4_base_x2")];
     let ctx = slow_context();
-    let decks = study::decks(&ctx, &cells[..4]).unwrap();
+    let decks = study::decks(&ctx, &cells).unwrap();
     let found: Vec<&str> = decks.iter().map(|(n, _)| n.as_str()).collect();
-    assert_eq!(found, ["study_inv_x1", "study_mux4_stack_x2", "study_mux4_sleep_x2", "study_mux4_zigzag_x2"]);
+    assert_eq!(found, ["study_inv_x1", "study_mux4_base_x2", "switching_mux4_base_x2"]);
 
-    // A listed cell's switching deck is timed from its Liberty, so it fails where the Liberty lacks the cell
-    let decks = study::decks(&ctx, &cells[4..]).unwrap();
-    let found: Vec<&str> = decks.iter().map(|(n, _)| n.as_str()).collect();
-    assert_eq!(found, ["study_mux4_base_x2", "switching_mux4_base_x2"]);
-    assert!(benches::switching_deck(&ctx, &cells[1]).is_err());
+    // The slow-select Liberty has none of the newer multiplexers, so their switching decks fail
+    for name in ["mux4_stack_x2", "mux4_sleep_x2", "mux4_zigzag_x2"] {
+        assert!(benches::switching_deck(&ctx, &ours(name)).is_err(), "{name}");
+        assert!(study::decks(&ctx, &[ours(name)]).is_err(), "{name}");
+    }
 }
 
 #[test]

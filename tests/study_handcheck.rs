@@ -463,22 +463,12 @@ fn cell(name: &str) -> usher::study::cells::StudyCell {
 
 #[test]
 fn every_multiplexer_check_runs_or_names_its_exemption() {
-    let switching = "no switching bench";
     for (name, exempt) in [
         ("mux4_base_x2", vec![("mid_rail", "stays on a rail")]),
         ("mux4_sleepystack_x2", vec![("mid_rail", "stays on a rail")]),
-        (
-            "mux4_stack_x2",
-            vec![("mid_rail", "stays on a rail"), ("data_delay", switching), ("arc", switching), ("dynamic", switching)],
-        ),
-        (
-            "mux4_zigzag_x2",
-            vec![("mid_rail", "stays on a rail"), ("data_delay", switching), ("arc", switching), ("dynamic", switching)],
-        ),
-        (
-            "mux4_sleep_x2",
-            vec![("load", "floats asleep"), ("data_delay", switching), ("arc", switching), ("dynamic", switching)],
-        ),
+        ("mux4_stack_x2", vec![("mid_rail", "stays on a rail")]),
+        ("mux4_zigzag_x2", vec![("mid_rail", "stays on a rail")]),
+        ("mux4_sleep_x2", vec![("load", "floats asleep")]),
     ] {
         let c = cell(name);
         for check in MUX_CHECKS {
@@ -493,11 +483,11 @@ fn every_multiplexer_check_runs_or_names_its_exemption() {
 
 #[test]
 fn an_exempt_check_passes_but_a_row_over_it_is_stale() {
-    let outcomes = [outcome("data_delay", "mux4_stack_x2", "typ_1p20V_25C", State::Exempt)];
+    let outcomes = [outcome("load", "mux4_sleep_x2", "typ_1p20V_25C", State::Exempt)];
     let (lines, failures) = judge(&outcomes, &BTreeSet::new());
     assert!(failures.is_empty(), "{failures:?}");
-    assert!(lines[0].starts_with("exempt data_delay mux4_stack_x2 typ_1p20V_25C"), "{}", lines[0]);
-    let rows: BTreeSet<String> = ["hand:data_delay:mux4_stack_x2".to_string()].into();
+    assert!(lines[0].starts_with("exempt load mux4_sleep_x2 typ_1p20V_25C"), "{}", lines[0]);
+    let rows: BTreeSet<String> = ["hand:load:mux4_sleep_x2".to_string()].into();
     let (_, failures) = judge(&outcomes, &rows);
     assert_eq!(failures.len(), 1, "{failures:?}");
     assert!(failures[0].contains("remove the row"));

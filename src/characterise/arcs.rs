@@ -1,9 +1,12 @@
 use super::cells::{Behaviour, CellSpec};
 use super::config::Config;
-use super::deck::{Pwl, Transient};
+use super::deck::{Hold, Pwl, Transient};
 use super::liberty::{Sense, TimingType};
 use super::logic::{Expr, State, all_states, describe};
-use super::wave::{Edge, EdgeTiming, KIT_THRESHOLDS, Thresholds, Waves, edge_timing, integral, ramp_time, value_at};
+use super::wave::{
+    Edge, EdgeTiming, KIT_THRESHOLDS, Thresholds, Waves, crossing, early_edge_timing, edge_timing, integral, ramp_time,
+    value_at,
+};
 
 /// Table indices: input slews in ns and loads in pF.
 #[derive(Clone, Debug, PartialEq)]
@@ -65,6 +68,12 @@ pub enum Drive {
     /// A latch's enable: the latch is written with one value, closed, its data changed, and
     /// opened, once for each value.
     LatchEnable { data: &'static str },
+    /// The sleep pair wakes the cell, whose floating output was pulled to the rail opposite the
+    /// one it is driven to and let go just before the edge.
+    Wake,
+    /// The sleep pair puts the awake cell to sleep while a pull of DISABLE_PULL draws the output
+    /// toward the other rail.
+    Sleep,
 }
 
 /// One timing group of an output: a related pin, its `when`, its side states and its table.
@@ -85,6 +94,11 @@ pub struct Arc {
 
 impl Arc {
     pub fn label(&self) -> String {
+        match self.kind {
+            TimingType::ThreeStateEnable => return format!("{}-{}.enable", self.related, self.output),
+            TimingType::ThreeStateDisable => return format!("{}-{}.disable", self.related, self.output),
+            _ => {}
+        }
         match self.mode {
             Mode::Always => format!("{}-{}", self.related, self.output),
             Mode::Awake => format!("{}-{}.awake", self.related, self.output),
@@ -103,6 +117,11 @@ impl Arc {
     /// Whether this arc is simulated at three points first to find its slowest side states.
     pub fn screened(&self) -> bool {
         self.states.len() > 1
+    }
+
+    /// Whether the sleep pair enables or disables a three-state output in this arc.
+    pub fn three_state(&self) -> bool {
+        matches!(self.drive, Drive::Wake | Drive::Sleep)
     }
 }
 
@@ -158,17 +177,28 @@ pub fn side_states(
     Ok((states, sense))
 }
 
-/// Every timing group of a cell.
+/// Every timing group of a cell. A cell that floats asleep has no asleep arcs and instead a
+/// three-state enable and disable arc from SLEEP; its twin from SLEEP_B is made from the same
+/// tables (see `partner`).
 pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
     let legal = config.legal(spec.name);
+    if let Some(l) = legal {
+        let inputs = spec.inputs();
+        if let Some(stranger) = l.pins().iter().find(|p| !inputs.contains(&p.as_str())) {
+            return Err(format!(
+                "the legal condition of {} names {stranger}, which is no input of the cell",
+                spec.name
+            ));
+        }
+    }
     match &spec.behaviour {
         Behaviour::Passive => Ok(Vec::new()),
         Behaviour::Combinational { output, function } => {
             let function = Expr::parse(function)?;
-            let modes = if spec.sleep.is_some() {
-                vec![Mode::Awake, Mode::Asleep]
-            } else {
-                vec![Mode::Always]
+            let modes = match (spec.sleep, spec.three_state()) {
+                (None, _) => vec![Mode::Always],
+                (Some(_), Some(_)) => vec![Mode::Awake],
+                (Some(_), None) => vec![Mode::Awake, Mode::Asleep],
             };
             let mut arcs = Vec::new();
             for mode in modes {
@@ -193,6 +223,25 @@ pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
                         },
                         drive: Drive::Toggle,
                         states,
+                    });
+                }
+            }
+            if let (Some((sleep, _)), Some(_)) = (spec.sleep, spec.three_state()) {
+                let states = sleep_states(spec, legal)?;
+                for (kind, sense, drive) in [
+                    (TimingType::ThreeStateEnable, Sense::Negative, Drive::Wake),
+                    (TimingType::ThreeStateDisable, Sense::Positive, Drive::Sleep),
+                ] {
+                    arcs.push(Arc {
+                        related: sleep,
+                        output,
+                        when: None,
+                        mode: Mode::Always,
+                        sense,
+                        kind,
+                        grid: awake_grid(),
+                        drive,
+                        states: states.clone(),
                     });
                 }
             }
@@ -228,6 +277,71 @@ pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
             ])
         }
     }
+}
+
+/// The values of the logic inputs that `legal` allows both asleep and awake: the side states of
+/// a three-state arc, in which only the sleep pair moves.
+pub fn sleep_states(spec: &CellSpec, legal: Option<&Expr>) -> Result<Vec<State>, String> {
+    let (sleep, sleep_b) = spec.sleep.ok_or_else(|| format!("{} has no sleep pins", spec.name))?;
+    let mut out = Vec::new();
+    for state in all_states(&spec.logic_inputs()) {
+        let mut allowed = true;
+        for asleep in [true, false] {
+            let mut s = state.clone();
+            s.insert(sleep.to_string(), asleep);
+            s.insert(sleep_b.to_string(), !asleep);
+            allowed &= legal.map(|l| l.eval(&s)).transpose()?.unwrap_or(true);
+        }
+        if allowed {
+            out.push(state);
+        }
+    }
+    Ok(out)
+}
+
+/// The table of a three-state arc that a side state feeds: an enable's output edge, or for a
+/// disable the level the output leaves, as Liberty counts them (rise for 0 to z, fall for 1 to z).
+pub fn table_edge(spec: &CellSpec, arc: &Arc, state: &State) -> Result<Edge, String> {
+    let Behaviour::Combinational { function, .. } = &spec.behaviour else {
+        return Err(format!("{} has no three-state output", spec.name));
+    };
+    let (sleep, sleep_b) = spec.sleep.ok_or_else(|| format!("{} has no sleep pins", spec.name))?;
+    let mut awake = state.clone();
+    awake.insert(sleep.to_string(), false);
+    awake.insert(sleep_b.to_string(), true);
+    let high = Expr::parse(function)?.eval(&awake)?;
+    match arc.drive {
+        Drive::Wake => Ok(if high { Edge::Rise } else { Edge::Fall }),
+        Drive::Sleep => Ok(if high { Edge::Fall } else { Edge::Rise }),
+        _ => Err(format!("{} is no three-state arc", arc.label())),
+    }
+}
+
+/// The side states of a three-state arc split by the table they feed: (rise, fall), as indices.
+pub fn states_by_edge(spec: &CellSpec, arc: &Arc) -> Result<(Vec<usize>, Vec<usize>), String> {
+    let (mut rise, mut fall) = (Vec::new(), Vec::new());
+    for (n, state) in arc.states.iter().enumerate() {
+        match table_edge(spec, arc, state)? {
+            Edge::Rise => rise.push(n),
+            Edge::Fall => fall.push(n),
+        }
+    }
+    Ok((rise, fall))
+}
+
+/// The pin that moves with a three-state arc's related pin and carries the same tables in a
+/// timing group of its own, with the opposite sense: SLEEP_B, because `legal` pairs it with SLEEP.
+pub fn partner(spec: &CellSpec, arc: &Arc) -> Option<(&'static str, Sense)> {
+    if !matches!(arc.kind, TimingType::ThreeStateEnable | TimingType::ThreeStateDisable) {
+        return None;
+    }
+    let (sleep, sleep_b) = spec.sleep?;
+    let sense = match arc.sense {
+        Sense::Positive => Sense::Negative,
+        Sense::Negative => Sense::Positive,
+        Sense::Non => Sense::Non,
+    };
+    Some((if arc.related == sleep { sleep_b } else { sleep }, sense))
 }
 
 /// One measured output edge of a transient.
@@ -367,6 +481,59 @@ pub fn stimulus(
             push(&mut events, data, Edge::Fall, None);
             push(&mut events, enable, Edge::Rise, Some(Edge::Fall));
         }
+        Drive::Wake | Drive::Sleep => {
+            let (sleep, sleep_b) = spec.sleep.ok_or_else(|| format!("{} has no sleep pins", spec.name))?;
+            let edge = table_edge(spec, arc, state)?;
+            let wakes = arc.drive == Drive::Wake;
+            start.insert(sleep.to_string(), wakes);
+            start.insert(sleep_b.to_string(), !wakes);
+            let at = if wakes { LEAD + PULL_TIME + RELEASE_GAP } else { LEAD };
+            let (first, second) = if wakes { (Edge::Fall, Edge::Rise) } else { (Edge::Rise, Edge::Fall) };
+            for (pin, pin_edge, measure) in [(sleep, first, Some(edge)), (sleep_b, second, None)] {
+                events.push(Event {
+                    pin,
+                    edge: pin_edge,
+                    start: at,
+                    ramp,
+                    end: at + segment,
+                    measure,
+                });
+            }
+            // A wake pulls the output to the rail opposite its edge, a disable toward the rail
+            // opposite the one the cell holds it at
+            let load = load_pf * 1e-12;
+            let pull = if wakes {
+                pull_conductance(LEAD, LEAD + PULL_TIME, PULL_STRENGTH * (load + PULL_MARGIN) / PULL_TIME)
+            } else {
+                vec![(0.0, DISABLE_PULL), (1e-3, DISABLE_PULL)]
+            };
+            let none = vec![(0.0, 0.0), (1e-3, 0.0)];
+            let toward_ground = (edge == Edge::Rise) == wakes;
+            let hold = if toward_ground {
+                Hold::Pulled {
+                    to_ground: pull,
+                    to_supply: none,
+                }
+            } else {
+                Hold::Pulled {
+                    to_ground: none,
+                    to_supply: pull,
+                }
+            };
+            let stop = at + segment;
+            let (step, max_step) = steps(ramp, window);
+            return Ok(Stimulus {
+                transient: Transient {
+                    waves: waves(spec, &start, &events, vdd)?,
+                    load,
+                    step,
+                    stop,
+                    max_step,
+                    hold,
+                },
+                events,
+            });
+        }
     }
     let stop = events.last().unwrap().end;
     let (step, max_step) = steps(ramp, window);
@@ -377,9 +544,51 @@ pub fn stimulus(
             step,
             stop,
             max_step,
+            hold: Hold::Free,
         },
         events,
     })
+}
+
+/// How long the pull before a wake edge holds the floating output, and the gap between its
+/// release and the start of the edge. The output floats through the gap, so the enable delay
+/// is the cell's alone and starts from a known level.
+pub const PULL_TIME: f64 = 1e-9;
+pub const RELEASE_GAP: f64 = 50e-12;
+
+/// The wake pull's conductance is PULL_STRENGTH time constants over PULL_TIME for the load and
+/// PULL_MARGIN, which covers the output's own capacitance.
+pub const PULL_STRENGTH: f64 = 10.0;
+pub const PULL_MARGIN: f64 = 20e-15;
+
+/// The pull against which a disable is measured, in S (50 kohm), and the share of the supply by
+/// which the output must move from its level at the sleep edge's start. Against a stronger pull
+/// the slow corner's output stage, with its footer in series, holds the output more than 10 % off
+/// its rail.
+pub const DISABLE_PULL: f64 = 2e-5;
+pub const DISABLE_SHARE: f64 = 0.1;
+
+/// The share of the supply by which the awake output may sit off its rail against the disable
+/// pull, the most that still reads as a logic level.
+pub const HELD: f64 = 0.1;
+
+/// A disable delay hangs on the output stage alone, which every side state of one table leaves
+/// the same, so its states differ by far less than CANDIDATE_SHARE; only the slowest at the
+/// screening points is swept.
+pub const DISABLE_CANDIDATE_SHARE: f64 = 0.0;
+
+/// A pull's conductance over time: off, on from `on` to `off` at `siemens`, off again. Each side
+/// is a ramp of a fiftieth of the time on, which the pull has finished by `off`.
+pub fn pull_conductance(on: f64, off: f64, siemens: f64) -> Pwl {
+    let lag = (off - on) / 50.0;
+    vec![
+        (0.0, 0.0),
+        (on, 0.0),
+        (on + lag, siemens),
+        (off - lag, siemens),
+        (off, 0.0),
+        (1e-3, 0.0),
+    ]
 }
 
 /// The share of the supply by which the output may still be off its rail at a window's end.
@@ -450,38 +659,169 @@ pub fn measure(
     })
 }
 
-/// The side states to sweep over the whole table: every state that is the slowest, or within
-/// `share` of the slowest, for either output edge at any screening point. `delays[s][p]` holds
-/// (rise, fall) of state s at screening point p.
-pub fn candidates(delays: &[Vec<(f64, f64)>], share: f64) -> Vec<usize> {
+/// One output edge of a three-state arc: the delay and, for an enable, the output's transition.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct StateEdge {
+    /// s
+    pub delay: f64,
+    /// s
+    pub transition: Option<f64>,
+}
+
+/// Reads one transient of a three-state arc. An enable is timed as any arc, from the pull's level
+/// at the edge's start; a disable is the time from SLEEP's mid-point to the output's moving
+/// DISABLE_SHARE of the supply from where the cell held it.
+pub fn measure_three_state(
+    spec: &CellSpec,
+    arc: &Arc,
+    stim: &Stimulus,
+    waves: &Waves,
+    vdd: f64,
+    th: Thresholds,
+) -> Result<StateEdge, String> {
+    let output = spec.output().ok_or("no output")?;
+    let out = waves.column(&format!("v({})", output.to_ascii_lowercase()))?;
+    let t = &waves.time;
+    let e = stim
+        .events
+        .iter()
+        .find(|e| e.measure.is_some())
+        .ok_or("the transient has no measured edge")?;
+    let edge = e.measure.unwrap();
+    let input = waves.column(&format!("v({})", e.pin.to_ascii_lowercase()))?;
+    let before = value_at(t, out, e.start);
+    match arc.drive {
+        Drive::Wake => {
+            let pulled = level(edge == Edge::Fall, vdd);
+            if (before - pulled).abs() > SETTLED * vdd {
+                return Err(format!(
+                    "{output} is at {before:.3} V at the wake edge, not pulled within {:.0} % of {pulled} V",
+                    SETTLED * 100.0
+                ));
+            }
+            let timing = early_edge_timing(t, input, e.edge, out, edge, vdd, th, e.start, e.end)
+                .map_err(|m| format!("{} {} edge at {:.4} ns: {m}", e.pin, e.edge.name(), e.start * 1e9))?;
+            let settled = value_at(t, out, e.end);
+            let target = level(edge == Edge::Rise, vdd);
+            if (settled - target).abs() > SETTLED * vdd {
+                return Err(format!(
+                    "{output} is at {settled:.3} V at the end of the window after the wake at {:.4} ns, not settled within {:.0} % of {target} V",
+                    e.start * 1e9,
+                    SETTLED * 100.0
+                ));
+            }
+            Ok(StateEdge {
+                delay: timing.delay,
+                transition: Some(timing.transition),
+            })
+        }
+        Drive::Sleep => {
+            let held = level(edge == Edge::Fall, vdd);
+            if (before - held).abs() > HELD * vdd {
+                return Err(format!(
+                    "{output} is at {before:.3} V before the sleep edge, not held within {:.0} % of {held} V against the pull",
+                    HELD * 100.0
+                ));
+            }
+            let input_at = crossing(t, input, th.delay * vdd, e.edge, e.start, e.end).ok_or_else(|| {
+                format!("{} never {}s through {:.0} % in its window", e.pin, e.edge.name(), th.delay * 100.0)
+            })?;
+            let moved = match edge {
+                Edge::Rise => before + DISABLE_SHARE * vdd,
+                Edge::Fall => before - DISABLE_SHARE * vdd,
+            };
+            let at = crossing(t, out, moved, edge, e.start, e.end).ok_or_else(|| {
+                format!(
+                    "{output} never moves {:.0} % of the supply from {before:.3} V after {} {}s at {:.4} ns",
+                    DISABLE_SHARE * 100.0,
+                    e.pin,
+                    e.edge.name(),
+                    e.start * 1e9
+                )
+            })?;
+            Ok(StateEdge {
+                delay: at - input_at,
+                transition: None,
+            })
+        }
+        _ => Err(format!("{} is no three-state arc", arc.label())),
+    }
+}
+
+/// The side states to sweep over the whole table for one output edge: every state that is the
+/// slowest, or within `share` of the slowest, at any screening point. `delays[s][p]` holds the
+/// delay of state s at screening point p, which may be negative (a three-state enable at a slow
+/// edge).
+pub fn edge_candidates(delays: &[Vec<f64>], share: f64) -> Vec<usize> {
     let points = delays.first().map(|d| d.len()).unwrap_or(0);
     let mut keep = vec![false; delays.len()];
     for p in 0..points {
-        for pick in [|d: (f64, f64)| d.0, |d: (f64, f64)| d.1] {
-            let slowest = delays.iter().map(|d| pick(d[p])).fold(f64::NEG_INFINITY, f64::max);
-            for (s, d) in delays.iter().enumerate() {
-                if pick(d[p]) >= slowest * (1.0 - share) {
-                    keep[s] = true;
-                }
+        let slowest = delays.iter().map(|d| d[p]).fold(f64::NEG_INFINITY, f64::max);
+        let bar = if slowest >= 0.0 {
+            slowest * (1.0 - share)
+        } else {
+            slowest * (1.0 + share)
+        };
+        for (s, d) in delays.iter().enumerate() {
+            if d[p] >= bar {
+                keep[s] = true;
             }
         }
     }
     (0..delays.len()).filter(|s| keep[*s]).collect()
 }
 
+/// The side states to sweep over the whole table: every state that is the slowest, or within
+/// `share` of the slowest, for either output edge at any screening point. `delays[s][p]` holds
+/// (rise, fall) of state s at screening point p.
+pub fn candidates(delays: &[Vec<(f64, f64)>], share: f64) -> Vec<usize> {
+    let rise: Vec<Vec<f64>> = delays.iter().map(|d| d.iter().map(|x| x.0).collect()).collect();
+    let fall: Vec<Vec<f64>> = delays.iter().map(|d| d.iter().map(|x| x.1).collect()).collect();
+    let mut keep = edge_candidates(&rise, share);
+    keep.extend(edge_candidates(&fall, share));
+    keep.sort();
+    keep.dedup();
+    keep
+}
+
 /// The slowest of several states at one point, by the delay that `pick` takes; the first state
 /// wins a tie.
-pub fn slowest<'a>(
-    samples: impl IntoIterator<Item = (usize, &'a Sample)>,
-    pick: impl Fn(&Sample) -> f64,
-) -> Option<(usize, &'a Sample)> {
-    let mut best: Option<(usize, &Sample)> = None;
+pub fn slowest<'a, T>(
+    samples: impl IntoIterator<Item = (usize, &'a T)>,
+    pick: impl Fn(&T) -> f64,
+) -> Option<(usize, &'a T)> {
+    let mut best: Option<(usize, &T)> = None;
     for (s, sample) in samples {
         if best.is_none_or(|(_, b)| pick(sample) > pick(b)) {
             best = Some((s, sample));
         }
     }
     best
+}
+
+/// The table entries of a three-state arc for one edge: at every point, the swept state of that
+/// edge whose delay is the largest there.
+pub fn pick_edge_entries(
+    grid: &Grid,
+    swept: &[usize],
+    samples: &std::collections::BTreeMap<(usize, usize, usize), StateEdge>,
+) -> Result<std::collections::BTreeMap<(usize, usize), (usize, StateEdge)>, String> {
+    let mut out = std::collections::BTreeMap::new();
+    for (i, j) in grid.points() {
+        let mut present = Vec::new();
+        for s in swept {
+            let sample = samples.get(&(*s, i, j)).ok_or_else(|| {
+                format!(
+                    "no sample of state {s} at slew {} ns, load {} pF",
+                    grid.slews[i], grid.loads[j]
+                )
+            })?;
+            present.push((*s, sample));
+        }
+        let (s, sample) = slowest(present, |x: &StateEdge| x.delay).ok_or("no swept state")?;
+        out.insert((i, j), (s, *sample));
+    }
+    Ok(out)
 }
 
 /// The table entries of an arc: at every point and for each output edge, the figures of the swept

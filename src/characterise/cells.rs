@@ -1,5 +1,5 @@
 use crate::cells;
-use crate::circuit::{SLEEP, SLEEP_B};
+use crate::circuit::{SLEEP, SLEEP_B, Topology};
 
 /// What a cell does, as the characteriser drives it.
 #[derive(Clone, Debug, PartialEq)]
@@ -29,56 +29,33 @@ pub struct CellSpec {
     pub behaviour: Behaviour,
     /// (SLEEP, SLEEP_B) for a cell with sleep devices.
     pub sleep: Option<(&'static str, &'static str)>,
+    /// The leakage technique, which sets what the output does asleep.
+    pub topology: Topology,
 }
 
 pub const MUX4_FUNCTION: &str = "(A0 & !S0 & !S1) | (A1 & S0 & !S1) | (A2 & !S0 & S1) | (A3 & S0 & S1)";
 
 pub fn spec(name: &str) -> Result<CellSpec, String> {
     let ports = cells::ports(name).ok_or_else(|| format!("no cell named {name}"))?;
-    let (behaviour, sleep) = match name {
-        "tap" | "fill" => (Behaviour::Passive, None),
+    let mux4 = Behaviour::Combinational {
+        output: "X",
+        function: MUX4_FUNCTION,
+    };
+    let (behaviour, sleep, topology) = match name {
+        "tap" | "fill" => (Behaviour::Passive, None, Topology::Base),
         "inv_x1" => (
             Behaviour::Combinational {
                 output: "Y",
                 function: "!A",
             },
             None,
+            Topology::Base,
         ),
-        "mux4_base_x2" => (
-            Behaviour::Combinational {
-                output: "X",
-                function: MUX4_FUNCTION,
-            },
-            None,
-        ),
-        "mux4_sleepystack_x2" => (
-            Behaviour::Combinational {
-                output: "X",
-                function: MUX4_FUNCTION,
-            },
-            Some((SLEEP, SLEEP_B)),
-        ),
-        "mux4_stack_x2" => (
-            Behaviour::Combinational {
-                output: "X",
-                function: MUX4_FUNCTION,
-            },
-            None,
-        ),
-        "mux4_sleep_x2" => (
-            Behaviour::Combinational {
-                output: "X",
-                function: MUX4_FUNCTION,
-            },
-            Some((SLEEP, SLEEP_B)),
-        ),
-        "mux4_zigzag_x2" => (
-            Behaviour::Combinational {
-                output: "X",
-                function: MUX4_FUNCTION,
-            },
-            Some((SLEEP, SLEEP_B)),
-        ),
+        "mux4_base_x2" => (mux4, None, Topology::Base),
+        "mux4_stack_x2" => (mux4, None, Topology::Stack),
+        "mux4_sleep_x2" => (mux4, Some((SLEEP, SLEEP_B)), Topology::Sleep),
+        "mux4_zigzag_x2" => (mux4, Some((SLEEP, SLEEP_B)), Topology::Zigzag),
+        "mux4_sleepystack_x2" => (mux4, Some((SLEEP, SLEEP_B)), Topology::SleepyStack),
         "cfglat_base" => (
             Behaviour::Latch {
                 output: "Q",
@@ -88,6 +65,7 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
                 storage_inverted: true,
             },
             None,
+            Topology::Base,
         ),
         other => return Err(format!("the characteriser has no description of {other}")),
     };
@@ -96,6 +74,7 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
         ports,
         behaviour,
         sleep,
+        topology,
     })
 }
 
@@ -119,6 +98,15 @@ impl CellSpec {
             .copied()
             .filter(|p| !Self::is_supply(p) && Some(*p) != out)
             .collect()
+    }
+
+    /// The condition under which the output floats, in Liberty's `three_state` form: the sleep
+    /// topology turns off every stage's header and footer, so X floats while SLEEP is high.
+    pub fn three_state(&self) -> Option<String> {
+        match (self.topology, self.sleep) {
+            (Topology::Sleep, Some((s, sb))) => Some(format!("{s} & !{sb}")),
+            _ => None,
+        }
     }
 
     /// Inputs that carry logic: every input but the sleep pins.

@@ -27,7 +27,35 @@ pub struct Transient {
     pub step: f64,
     pub stop: f64,
     pub max_step: f64,
+    pub hold: Hold,
 }
+
+/// What acts on the output besides its load. Every transient of a deck must hold it the same way,
+/// because the deck's elements differ.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub enum Hold {
+    #[default]
+    Free,
+    /// Conductances in S, as PWL, from the output to ground and to the supply: a pull on an output
+    /// that floats.
+    Pulled { to_ground: Pwl, to_supply: Pwl },
+    /// A voltage source drives the output in place of the load, for the capacitance of an output
+    /// whose driver is off.
+    Driven(Pwl),
+}
+
+impl Hold {
+    fn kind(&self) -> &'static str {
+        match self {
+            Hold::Free => "free",
+            Hold::Pulled { .. } => "pulled",
+            Hold::Driven(_) => "driven",
+        }
+    }
+}
+
+/// The sources that carry a pull's conductances as volts.
+const PULL_SOURCES: [&str; 2] = ["vpull0", "vpull1"];
 
 /// The simulator options of every transient. At ngspice's own truncation tolerance (7) an output
 /// edge inside a slow input ramp is sampled so sparsely that its 20-80 % time reads up to 17 %
@@ -97,7 +125,8 @@ impl Bench {
         v
     }
 
-    /// A deck that runs each transient in turn and writes its vectors to PREFIX.N.txt.
+    /// A deck that runs each transient in turn and writes its vectors to PREFIX.N.txt. A deck whose
+    /// output is driven saves the driving source's current as i(vX) among `extra`'s vectors.
     pub fn transients(
         &self,
         title: &str,
@@ -106,6 +135,13 @@ impl Bench {
         extra: &[String],
     ) -> Result<String, String> {
         let first = runs.first().ok_or("a deck needs at least one transient")?;
+        if let Some(other) = runs.iter().find(|t| t.hold.kind() != first.hold.kind()) {
+            return Err(format!(
+                "a deck holds its output one way, and here one transient is {} and another {}",
+                first.hold.kind(),
+                other.hold.kind()
+            ));
+        }
         let mut o = self.head(title)?;
         for pin in self.spec.inputs() {
             let wave = first
@@ -116,7 +152,26 @@ impl Bench {
             let _ = writeln!(o, "{} {} 0 pwl({})", source(pin), node(pin), pwl_text(&wave.1, " "));
         }
         let out = self.spec.output().ok_or("a transient needs an output")?;
-        let _ = writeln!(o, "cload {} 0 {}", node(out), num(first.load));
+        let x = node(out);
+        match &first.hold {
+            Hold::Free => {
+                let _ = writeln!(o, "cload {x} 0 {}", num(first.load));
+            }
+            Hold::Pulled { to_ground, to_supply } => {
+                let _ = writeln!(o, "cload {x} 0 {}", num(first.load));
+                for (name, wave) in PULL_SOURCES.iter().zip([to_ground, to_supply]) {
+                    let _ = writeln!(o, "{name} {} 0 pwl({})", &name[1..], pwl_text(wave, " "));
+                }
+                let _ = writeln!(
+                    o,
+                    "bpull {x} 0 i=v(pull0)*v({x})+v(pull1)*(v({x})-{})",
+                    num(self.corner.vdd)
+                );
+            }
+            Hold::Driven(wave) => {
+                let _ = writeln!(o, "{} {x} 0 pwl({})", source(out), pwl_text(wave, " "));
+            }
+        }
         let _ = writeln!(o, "{TRAN_OPTIONS}");
         let _ = writeln!(o, ".control");
         let _ = writeln!(o, "set wr_singlescale");
@@ -128,7 +183,20 @@ impl Bench {
             for (pin, wave) in &t.waves {
                 let _ = writeln!(o, "alter @{}[pwl] = [ {} ]", source(pin), pwl_text(wave, " "));
             }
-            let _ = writeln!(o, "alter cload = {}", num(t.load));
+            match &t.hold {
+                Hold::Free => {
+                    let _ = writeln!(o, "alter cload = {}", num(t.load));
+                }
+                Hold::Pulled { to_ground, to_supply } => {
+                    let _ = writeln!(o, "alter cload = {}", num(t.load));
+                    for (name, wave) in PULL_SOURCES.iter().zip([to_ground, to_supply]) {
+                        let _ = writeln!(o, "alter @{name}[pwl] = [ {} ]", pwl_text(wave, " "));
+                    }
+                }
+                Hold::Driven(wave) => {
+                    let _ = writeln!(o, "alter @{}[pwl] = [ {} ]", source(out), pwl_text(wave, " "));
+                }
+            }
             let _ = writeln!(o, "tran {} {} 0 {}", num(t.step), num(t.stop), num(t.max_step));
             let _ = writeln!(o, "wrdata {prefix}.{n}.txt {vectors}");
             let _ = writeln!(o, "destroy all");

@@ -1,6 +1,6 @@
 use super::arcs::{LEAD, first_window, steps};
 use super::cells::{Behaviour, CellSpec};
-use super::deck::{Pwl, Transient};
+use super::deck::{Hold, Pwl, Transient};
 use super::wave::{Edge, KIT_THRESHOLDS, Waves, crossing, ramp_time, value_at};
 
 /// The names a latch's characterisation needs.
@@ -125,6 +125,7 @@ pub fn write_state(spec: &CellSpec, p: &LatchPins, state: &LeakageState, vdd: f6
         step,
         stop: LEAD + 2.0 * (ramp + window) + window,
         max_step,
+        hold: Hold::Free,
     }
 }
 
@@ -222,6 +223,7 @@ pub fn trial(
             step,
             stop,
             max_step,
+            hold: Hold::Free,
         },
     }
 }

@@ -55,6 +55,10 @@ pub enum TimingType {
     RisingEdge,
     SetupFalling,
     HoldFalling,
+    /// From z to 0 (cell_fall) or to 1 (cell_rise)
+    ThreeStateEnable,
+    /// From 0 to z (cell_rise) or from 1 to z (cell_fall)
+    ThreeStateDisable,
 }
 
 impl TimingType {
@@ -64,6 +68,8 @@ impl TimingType {
             TimingType::RisingEdge => "rising_edge",
             TimingType::SetupFalling => "setup_falling",
             TimingType::HoldFalling => "hold_falling",
+            TimingType::ThreeStateEnable => "three_state_enable",
+            TimingType::ThreeStateDisable => "three_state_disable",
         }
     }
 }
@@ -119,6 +125,10 @@ impl InputPin {
 pub struct OutputPin {
     pub name: String,
     pub function: String,
+    /// The condition under which the output floats; such a pin must have a capacitance.
+    pub three_state: Option<String>,
+    /// pF, the output's own capacitance with its driver off
+    pub capacitance: Option<f64>,
     pub max_capacitance: f64,
     pub timing: Vec<Timing>,
     pub power: Vec<Power>,
@@ -475,6 +485,17 @@ fn cell_group(cell: &Cell, library: &str) -> Result<liberty_db::Cell<C>, String>
         p.related_power_pin = "VDD".into();
         p.related_ground_pin = "VSS".into();
         p.function = Some(expr(&g, &pin.function, &at_pin(" function"))?);
+        if let Some(t) = &pin.three_state {
+            p.three_state = Some(expr(&g, t, &at_pin(" three_state"))?);
+            if !pin.capacitance.is_some_and(|c| c > 0.0) {
+                return Err(at_pin(
+                    ": a three-state output needs a capacitance above zero, since it loads a shared net",
+                ));
+            }
+        }
+        if let Some(c) = pin.capacitance {
+            p.capacitance = Some(round(c, &at_pin(" capacitance"))?);
+        }
         p.max_capacitance = Some(round(pin.max_capacitance, &at_pin(" max_capacitance"))?);
         for t in &pin.timing {
             let arc = format!(

@@ -16,8 +16,9 @@ use std::time::Duration;
 
 use arcs::{Arc, EdgeResult, Sample};
 use cells::{Behaviour, CellSpec};
+use crate::circuit::Topology;
 use config::{Config, Corner};
-use deck::Bench;
+use deck::{Bench, Hold};
 use liberty::{Constraint, InputPin, Leakage, OutputPin, Power, Table, Template, Timing, TimingType};
 use logic::{State, all_states, when_of};
 use pool::{Job, Slots};
@@ -319,17 +320,265 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
     })
 }
 
+/// Simulates a three-state arc at the given keys in one run and measures each transient.
+fn simulate_three_state(
+    runner: &Runner,
+    bench: &Bench,
+    arc: &Arc,
+    what: &str,
+    keys: &[Key],
+    windows: &BTreeMap<(usize, usize), f64>,
+) -> Result<Vec<(Key, arcs::StateEdge)>, String> {
+    let spec = &bench.spec;
+    let vdd = bench.corner.vdd;
+    let grid = &arc.grid;
+    let mut stims = Vec::new();
+    for &(s, i, j) in keys {
+        stims.push(arcs::stimulus(
+            spec,
+            arc,
+            &arc.states[s],
+            grid.slews[i],
+            grid.loads[j],
+            windows[&(i, j)],
+            vdd,
+        )?);
+    }
+    let transients: Vec<_> = stims.iter().map(|s| s.transient.clone()).collect();
+    let waves = runner.transients(bench, &format!("{}.{what}", arc.label()), &transients, &[])?;
+    let mut out = Vec::new();
+    for ((&(s, i, j), stim), w) in keys.iter().zip(&stims).zip(&waves) {
+        let sample = arcs::measure_three_state(spec, arc, stim, w, vdd, KIT_THRESHOLDS).map_err(|e| {
+            format!(
+                "{} at {}, arc {}, {what} at slew {} ns, load {} pF, side state {}: {e}",
+                spec.name,
+                bench.corner.name,
+                arc.label(),
+                grid.slews[i],
+                grid.loads[j],
+                arcs::describe_state(&arc.states[s], spec)
+            )
+        })?;
+        out.push(((s, i, j), sample));
+    }
+    Ok(out)
+}
+
+/// A three-state enable or disable arc, found as any other arc: every side state at the screening
+/// points, the slowest of each table and those within CANDIDATE_SHARE of it swept (for a disable,
+/// DISABLE_CANDIDATE_SHARE), and each entry the slowest swept state of its table at that point. A side state feeds one table only, since
+/// it fixes the level the output is driven to or held at.
+fn characterise_three_state(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<Timing, String> {
+    let spec = &bench.spec;
+    let grid = &arc.grid;
+    let label = arc.label();
+    let fail = |e: String| format!("{} at {}, arc {label}: {e}", spec.name, bench.corner.name);
+    let (rising, falling) = arcs::states_by_edge(spec, arc)?;
+    if rising.is_empty() || falling.is_empty() {
+        return Err(fail("no legal side state drives the output to each rail".into()));
+    }
+    let mut samples: BTreeMap<Key, arcs::StateEdge> = BTreeMap::new();
+
+    // SCREENING
+    let screen = grid.screening_points();
+    let mut windows: BTreeMap<(usize, usize), f64> = grid
+        .points()
+        .into_iter()
+        .map(|(i, j)| ((i, j), arcs::first_window(grid.slews[i], grid.loads[j])))
+        .collect();
+    let keys: Vec<Key> = (0..arc.states.len())
+        .flat_map(|s| screen.iter().map(move |&(i, j)| (s, i, j)))
+        .collect();
+    samples.extend(simulate_three_state(runner, bench, arc, "screen", &keys, &windows)?);
+    let mut swept = Vec::new();
+    for states in [&rising, &falling] {
+        let delays: Vec<Vec<f64>> = states
+            .iter()
+            .map(|&s| screen.iter().map(|&(i, j)| samples[&(s, i, j)].delay).collect())
+            .collect();
+        let share = if arc.drive == arcs::Drive::Sleep {
+            arcs::DISABLE_CANDIDATE_SHARE
+        } else {
+            CANDIDATE_SHARE
+        };
+        swept.push(
+            arcs::edge_candidates(&delays, share)
+                .into_iter()
+                .map(|k| states[k])
+                .collect::<Vec<usize>>(),
+        );
+    }
+    let points: Vec<(f64, f64, f64)> = screen
+        .iter()
+        .map(|&(i, j)| {
+            let worst = (0..arc.states.len())
+                .map(|s| {
+                    let x = &samples[&(s, i, j)];
+                    x.delay.max(0.0) + x.transition.unwrap_or(0.0)
+                })
+                .fold(0.0, f64::max);
+            (grid.slews[i], grid.loads[j], worst)
+        })
+        .collect();
+    let floor = points.iter().map(|p| p.2).fold(f64::INFINITY, f64::min);
+    let plane = arcs::plane(&points);
+    for (i, j) in grid.points() {
+        let estimate = match plane {
+            Some(p) => (p[0] + p[1] * grid.slews[i] + p[2] * grid.loads[j]).max(floor),
+            None => floor,
+        };
+        windows.insert((i, j), 4.0 * estimate + 0.3e-9);
+    }
+
+    // SWEEP
+    let all: Vec<usize> = swept.iter().flatten().copied().collect();
+    let rows: Vec<Result<Vec<(Key, arcs::StateEdge)>, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..grid.slews.len())
+            .map(|i| {
+                let keys: Vec<Key> = all
+                    .iter()
+                    .flat_map(|&s| (0..grid.loads.len()).map(move |j| (s, i, j)))
+                    .filter(|key| !samples.contains_key(key))
+                    .collect();
+                let windows = &windows;
+                scope.spawn(move || simulate_three_state(runner, bench, arc, &format!("sweep{i}"), &keys, windows))
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
+            .collect()
+    });
+    for row in rows {
+        samples.extend(row?);
+    }
+
+    // TABLES
+    let rise = arcs::pick_edge_entries(grid, &swept[0], &samples).map_err(fail)?;
+    let fall = arcs::pick_edge_entries(grid, &swept[1], &samples).map_err(fail)?;
+    let template = arc.template();
+    let ns = |entries: &BTreeMap<(usize, usize), (usize, arcs::StateEdge)>, f: fn(&arcs::StateEdge) -> f64| {
+        table(&template, grid, |i, j| f(&entries[&(i, j)].1) * 1e9)
+    };
+    // A disable leaves the output with no edge of its own, so its transition tables repeat its
+    // delays, as the kit's own three-state cells do, but never below zero: a slow sleep edge lets
+    // the output go before SLEEP's mid-point. OpenSTA warns of a timing group without them.
+    let transition = |entries: &BTreeMap<(usize, usize), (usize, arcs::StateEdge)>| -> Result<Table, String> {
+        if arc.drive == arcs::Drive::Sleep {
+            return Ok(ns(entries, |x| x.delay.max(0.0)));
+        }
+        if entries.values().any(|(_, x)| x.transition.is_none()) {
+            return Err(fail("an enable sample has no transition".into()));
+        }
+        Ok(ns(entries, |x| x.transition.unwrap_or(f64::NAN)))
+    };
+    Ok(Timing {
+        related_pin: arc.related.to_string(),
+        when: arc.when.clone(),
+        sense: arc.sense,
+        kind: arc.kind,
+        cell_rise: ns(&rise, |x| x.delay),
+        cell_fall: ns(&fall, |x| x.delay),
+        rise_transition: transition(&rise)?,
+        fall_transition: transition(&fall)?,
+    })
+}
+
+/// The capacitance of an output whose driver is off, in F: asleep, in four states of the logic
+/// inputs that `legal` allows there, a source drives the output up and down at the centre slew,
+/// and its charge over swing is averaged over both edges.
+fn output_capacitance(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>) -> Result<f64, String> {
+    let spec = &bench.spec;
+    let (sleep, sleep_b) = spec.sleep.ok_or_else(|| format!("{} has no sleep pins", spec.name))?;
+    let output = spec.output().ok_or("no output")?;
+    let vdd = bench.corner.vdd;
+    let grid = arcs::awake_grid();
+    let slew = grid.slews[grid.slews.len() / 2];
+    let ramp = wave::ramp_time(slew * 1e-9, KIT_THRESHOLDS);
+    let window = arcs::first_window(slew, grid.loads[0]);
+    let patterns = logic_patterns(spec, legal, &[true])?;
+    let t1 = arcs::LEAD;
+    let t2 = t1 + ramp + window;
+    let stop = t2 + ramp + window;
+    let mut runs = Vec::new();
+    for state in &patterns {
+        let mut waves = Vec::new();
+        for pin in spec.inputs() {
+            let on = if pin == sleep {
+                true
+            } else if pin == sleep_b {
+                false
+            } else {
+                state[pin]
+            };
+            let v = if on { vdd } else { 0.0 };
+            waves.push((pin.to_string(), vec![(0.0, v), (1e-3, v)]));
+        }
+        let (step, max_step) = arcs::steps(ramp, window);
+        runs.push(deck::Transient {
+            waves,
+            load: 0.0,
+            step,
+            stop,
+            max_step,
+            hold: Hold::Driven(vec![(0.0, 0.0), (t1, 0.0), (t1 + ramp, vdd), (t2, vdd), (t2 + ramp, 0.0), (1e-3, 0.0)]),
+        });
+    }
+    let current = format!("i({})", deck::source(output));
+    let waves = runner.transients(bench, "output_capacitance", &runs, std::slice::from_ref(&current))?;
+    let mut charges = Vec::new();
+    for w in &waves {
+        let i = w.column(&current)?;
+        charges.push(wave::integral(&w.time, i, t1, t2).abs() / vdd);
+        charges.push(wave::integral(&w.time, i, t2, stop).abs() / vdd);
+    }
+    mean(&charges).ok_or_else(|| format!("{} at {}: no output capacitance run", spec.name, bench.corner.name))
+}
+
+/// Up to four states of the logic inputs (all low, all high, and the two alternating ones) that
+/// `legal` allows at every given sleep level, in that order; an error if none is.
+fn logic_patterns(spec: &CellSpec, legal: Option<&logic::Expr>, asleep: &[bool]) -> Result<Vec<State>, String> {
+    let logic = spec.logic_inputs();
+    let mut out = Vec::new();
+    for k in 0..4 {
+        let state: State = logic
+            .iter()
+            .enumerate()
+            .map(|(n, p)| {
+                let on = match k {
+                    0 => false,
+                    1 => true,
+                    2 => n % 2 == 0,
+                    _ => n % 2 == 1,
+                };
+                (p.to_string(), on)
+            })
+            .collect();
+        let mut allowed = true;
+        for &a in asleep {
+            let mut s = state.clone();
+            if let Some((sleep, sleep_b)) = spec.sleep {
+                s.insert(sleep.to_string(), a);
+                s.insert(sleep_b.to_string(), !a);
+            }
+            allowed &= legal.map(|l| l.eval(&s)).transpose()?.unwrap_or(true);
+        }
+        if allowed {
+            out.push(state);
+        }
+    }
+    if out.is_empty() {
+        return Err(format!("{}: legal allows none of the logic input patterns", spec.name));
+    }
+    Ok(out)
+}
+
 /// Static power of every input state from every source, at the DC operating point.
 fn combinational_leakage(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>) -> Result<Vec<Leakage>, String> {
     let spec = &bench.spec;
     let inputs = spec.inputs();
     let vdd = bench.corner.vdd;
-    let mut states = Vec::new();
-    for s in all_states(&inputs) {
-        if legal.map(|l| l.eval(&s)).transpose()?.unwrap_or(true) {
-            states.push(s);
-        }
-    }
+    let states = leakage_states(spec, legal)?;
     let rows: Vec<Vec<(String, f64)>> = states
         .iter()
         .map(|s| {
@@ -351,6 +600,18 @@ fn combinational_leakage(runner: &Runner, bench: &Bench, legal: Option<&logic::E
             value: p.0 * 1e12,
         })
         .collect())
+}
+
+/// The input states whose static power a combinational cell's Liberty lists: every one that
+/// `legal` allows, sleep pins included.
+pub fn leakage_states(spec: &CellSpec, legal: Option<&logic::Expr>) -> Result<Vec<State>, String> {
+    let mut states = Vec::new();
+    for s in all_states(&spec.inputs()) {
+        if legal.map(|l| l.eval(&s)).transpose()?.unwrap_or(true) {
+            states.push(s);
+        }
+    }
+    Ok(states)
 }
 
 /// Reads `op N NAME = VALUE` lines: each operating point's static power from every source (W),
@@ -403,36 +664,19 @@ pub fn static_powers(
 }
 
 /// Capacitance of the sleep pins, which switch together and have no arc: the pair moves at the
-/// centre slew, in four states of the logic inputs, and each pin's charge over swing is averaged.
-fn sleep_capacitance(runner: &Runner, bench: &Bench) -> Result<Vec<(String, f64, f64)>, String> {
+/// centre slew, in up to four states of the logic inputs that `legal` allows both asleep and
+/// awake, and each pin's charge over swing is averaged.
+fn sleep_capacitance(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>) -> Result<Vec<(String, f64, f64)>, String> {
     let spec = &bench.spec;
     let Some((sleep, sleep_b)) = spec.sleep else {
         return Ok(Vec::new());
     };
     let vdd = bench.corner.vdd;
-    let logic = spec.logic_inputs();
     let grid = arcs::awake_grid();
     let slew = grid.slews[grid.slews.len() / 2];
     let ramp = wave::ramp_time(slew * 1e-9, KIT_THRESHOLDS);
     let window = arcs::first_window(slew, grid.loads[0]) + 1e-9;
-    let patterns: Vec<State> = [0usize, 1, 2, 3]
-        .iter()
-        .map(|k| {
-            logic
-                .iter()
-                .enumerate()
-                .map(|(n, p)| {
-                    let on = match k {
-                        0 => false,
-                        1 => true,
-                        2 => n % 2 == 0,
-                        _ => n % 2 == 1,
-                    };
-                    (p.to_string(), on)
-                })
-                .collect()
-        })
-        .collect();
+    let patterns = logic_patterns(spec, legal, &[true, false])?;
     let mut runs = Vec::new();
     let t1 = arcs::LEAD;
     let t2 = t1 + ramp + window;
@@ -456,6 +700,7 @@ fn sleep_capacitance(runner: &Runner, bench: &Bench) -> Result<Vec<(String, f64,
             step,
             stop,
             max_step,
+            hold: Hold::Free,
         });
     }
     let waves = runner.transients(bench, "sleep_pins", &runs, &[])?;
@@ -717,12 +962,17 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
         return Ok(cell);
     }
     let plan = arcs::plan(spec, config)?;
+    let (ordinary, three_state): (Vec<&Arc>, Vec<&Arc>) = plan.iter().partition(|a| !a.three_state());
     let latch_pins = latch::pins(spec);
     let legal = config.legal(spec.name);
-    let (results, leakage, constraints, sleep) = std::thread::scope(|scope| {
-        let arcs: Vec<_> = plan
+    let (results, enables, leakage, constraints, sleep, floating) = std::thread::scope(|scope| {
+        let arcs: Vec<_> = ordinary
             .iter()
-            .map(|arc| scope.spawn(move || characterise_arc(runner, bench, arc)))
+            .map(|&arc| scope.spawn(move || characterise_arc(runner, bench, arc)))
+            .collect();
+        let enables: Vec<_> = three_state
+            .iter()
+            .map(|&arc| scope.spawn(move || characterise_three_state(runner, bench, arc)))
             .collect();
         let leakage = scope.spawn(move || match &latch_pins {
             Some(p) => latch_leakage(runner, bench, p),
@@ -732,14 +982,23 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
             Some(p) => latch_constraints(runner, bench, p),
             None => Ok(Vec::new()),
         });
-        let sleep = scope.spawn(move || sleep_capacitance(runner, bench));
+        let sleep = scope.spawn(move || sleep_capacitance(runner, bench, legal));
+        let floating = scope.spawn(move || match spec.three_state() {
+            Some(_) => output_capacitance(runner, bench, legal).map(Some),
+            None => Ok(None),
+        });
         (
             arcs.into_iter()
+                .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
+                .collect::<Vec<_>>(),
+            enables
+                .into_iter()
                 .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
                 .collect::<Vec<_>>(),
             leakage.join().unwrap_or_else(|_| Err(PANICKED.into())),
             constraints.join().unwrap_or_else(|_| Err(PANICKED.into())),
             sleep.join().unwrap_or_else(|_| Err(PANICKED.into())),
+            floating.join().unwrap_or_else(|_| Err(PANICKED.into())),
         )
     });
     let results: Vec<ArcResult> = results.into_iter().collect::<Result<_, _>>()?;
@@ -783,7 +1042,17 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
         });
     }
     let output = spec.output().unwrap();
-    let timing: Vec<Timing> = results.iter().map(|r| r.timing.clone()).collect();
+    let mut timing: Vec<Timing> = results.iter().map(|r| r.timing.clone()).collect();
+    for (arc, t) in three_state.iter().zip(enables) {
+        let t = t?;
+        let twin = arcs::partner(spec, arc).map(|(pin, sense)| Timing {
+            related_pin: pin.to_string(),
+            sense,
+            ..t.clone()
+        });
+        timing.push(t);
+        timing.extend(twin);
+    }
     let function = match &spec.behaviour {
         Behaviour::Combinational { function, .. } => function.to_string(),
         _ => "IQ".to_string(),
@@ -791,6 +1060,8 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
     cell.outputs.push(OutputPin {
         name: output.to_string(),
         function,
+        three_state: spec.three_state(),
+        capacitance: floating?.map(|c| c * 1e12),
         max_capacitance: max_capacitance(&timing, arcs::MAX_TRANSITION),
         power: results.iter().map(|r| r.power.clone()).collect(),
         timing,
@@ -801,17 +1072,52 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
             data_in: p.data.to_string(),
         });
     }
-    if let Some((s, sb)) = spec.sleep {
-        cell.notes.push(format!(
-            "{s} and {sb} are complementary; the cell keeps its function asleep, more slowly"
-        ));
-    }
+    cell.notes = sleep_notes(spec, output);
     Ok(cell)
 }
 
-/// The ngspice runs that one corner of a cell takes: for each arc one sweep a row of input slew,
-/// and a screening run first where it has more than one side state; the leakage (two for a latch, which writes its
-/// states first), the sleep pins, and each round of the four constraint searches of a latch.
+/// What the Liberty says of sleep, as lines of the cell's comment, by topology.
+pub fn sleep_notes(spec: &CellSpec, output: &str) -> Vec<String> {
+    let Some((s, sb)) = spec.sleep else {
+        return Vec::new();
+    };
+    let inputs = spec.logic_inputs().join(", ");
+    match spec.topology {
+        Topology::Zigzag => vec![
+            format!("{s} and {sb} are complementary."),
+            format!(
+                "Asleep, the cell keeps its function only with every data and select input ({inputs}) low, where {output} is 0."
+            ),
+            format!(
+                "The Verilog model gives {output} unknown while {s} is high and any data or select input is not low."
+            ),
+        ],
+        Topology::Sleep => vec![
+            format!("{s} and {sb} are complementary."),
+            format!(
+                "{output} floats while {s} is high (three_state), and the Verilog model gives {output} z there."
+            ),
+            format!(
+                "Enable delays start with {output} pulled to the opposite rail and let go {:.0} ps before the sleep edge.",
+                arcs::RELEASE_GAP * 1e12
+            ),
+            format!(
+                "Disable delays run from {s}'s mid-point to {output} moving {:.0} % of the supply, while a {:.0} kohm pull draws {output} from the rail the cell held it at. A slow sleep edge lets {output} go before that mid-point, so some are negative. Their transition tables repeat the delays, floored at zero.",
+                arcs::DISABLE_SHARE * 100.0,
+                1e-3 / arcs::DISABLE_PULL
+            ),
+            format!("The capacitance of {output} is measured asleep, with its driver off."),
+        ],
+        _ => vec![format!(
+            "{s} and {sb} are complementary; the cell keeps its function asleep, more slowly"
+        )],
+    }
+}
+
+/// The ngspice runs that one corner of a cell takes: for each arc, three-state arcs included, one
+/// sweep a row of input slew, and a screening run first where it has more than one side state; the
+/// leakage (two for a latch, which writes its states first), the sleep pins, the capacitance of an
+/// output that floats, and each round of the four constraint searches of a latch.
 pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
     if spec.behaviour == Behaviour::Passive {
         return Ok(0);
@@ -823,8 +1129,9 @@ pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
     let latch = latch::pins(spec).is_some();
     let leakage = if latch { 2 } else { 1 };
     let sleep = usize::from(spec.sleep.is_some());
+    let floating = usize::from(spec.three_state().is_some());
     let constraints = if latch { 4 * ROUNDS } else { 0 };
-    Ok(arcs + leakage + sleep + constraints)
+    Ok(arcs + leakage + sleep + floating + constraints)
 }
 
 pub fn templates() -> Vec<(String, Template)> {

@@ -191,6 +191,37 @@ pub fn edge_timing(
     from: f64,
     to: f64,
 ) -> Result<EdgeTiming, String> {
+    timing_of(time, input, input_edge, output, output_edge, vdd, th, from, to, false)
+}
+
+/// As `edge_timing`, but the output may pass its mid-point before the input does, so the delay
+/// may be negative: a three-state output's sleep devices turn on early in a slow sleep edge.
+pub fn early_edge_timing(
+    time: &[f64],
+    input: &[f64],
+    input_edge: Edge,
+    output: &[f64],
+    output_edge: Edge,
+    vdd: f64,
+    th: Thresholds,
+    from: f64,
+    to: f64,
+) -> Result<EdgeTiming, String> {
+    timing_of(time, input, input_edge, output, output_edge, vdd, th, from, to, true)
+}
+
+fn timing_of(
+    time: &[f64],
+    input: &[f64],
+    input_edge: Edge,
+    output: &[f64],
+    output_edge: Edge,
+    vdd: f64,
+    th: Thresholds,
+    from: f64,
+    to: f64,
+    early: bool,
+) -> Result<EdgeTiming, String> {
     let input_at = crossing(time, input, th.delay * vdd, input_edge, from, to).ok_or_else(|| {
         format!(
             "the input never {}s through {:.0} % in its window",
@@ -198,7 +229,8 @@ pub fn edge_timing(
             th.delay * 100.0
         )
     })?;
-    let output_at = crossing(time, output, th.delay * vdd, output_edge, input_at, to).ok_or_else(|| {
+    let output_from = if early { from } else { input_at };
+    let output_at = crossing(time, output, th.delay * vdd, output_edge, output_from, to).ok_or_else(|| {
         format!(
             "the output never {}s through {:.0} % within its window",
             output_edge.name(),

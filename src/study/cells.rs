@@ -77,16 +77,6 @@ pub const STUDY_CELLS: [&str; 9] = [
     "sg13g2_dlhq_1",
 ];
 
-/// The cells that also have a switching bench, whose walk is timed from the cell's Liberty. A
-/// cell is listed once its Liberty is committed; until then `usher benches` names it as omitted.
-pub const SWITCHING_CELLS: [&str; 5] = [
-    "mux4_base_x2",
-    "mux4_sleepystack_x2",
-    "cfglat_base",
-    "sg13g2_mux4_1",
-    "sg13g2_dlhq_1",
-];
-
 impl StudyCell {
     pub fn is_mux(&self) -> bool {
         matches!(self.kind, Kind::Mux { .. })
@@ -94,10 +84,6 @@ impl StudyCell {
 
     pub fn is_latch(&self) -> bool {
         matches!(self.kind, Kind::Latch { .. })
-    }
-
-    pub fn has_switching_bench(&self) -> bool {
-        SWITCHING_CELLS.contains(&self.name.as_str())
     }
 
     pub fn sleeps(&self) -> bool {

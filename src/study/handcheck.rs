@@ -44,10 +44,6 @@ pub fn exemption(cell: &StudyCell, check: &str) -> Option<String> {
             "{} stays on a rail in standby, so the load check holds the loads",
             cell.output
         )),
-        "data_delay" | "arc" | "dynamic" if !cell.has_switching_bench() => Some(
-            "no switching bench: the cell is not in the study's switching list, which it joins once its Liberty is committed"
-                .into(),
-        ),
         _ => None,
     }
 }

@@ -42,8 +42,8 @@ pub fn study_cells(kit: &Path) -> Result<Vec<StudyCell>, String> {
     STUDY_CELLS.iter().map(|name| study_cell(name, &text)).collect()
 }
 
-/// Every bench deck's name and text: study_CELL for each study cell, switching_CELL for each cell
-/// of the study's switching list. Only the switching decks read the Liberty.
+/// Every bench deck's name and text: study_CELL for each study cell, and switching_CELL for each
+/// but the inverter. Only the switching decks read the Liberty.
 pub fn decks(ctx: &Context, cells: &[StudyCell]) -> Result<Vec<(String, String)>, String> {
     let mut out = Vec::new();
     for cell in cells {
@@ -52,18 +52,7 @@ pub fn decks(ctx: &Context, cells: &[StudyCell]) -> Result<Vec<(String, String)>
             continue;
         }
         out.push((format!("study_{}", cell.name), benches::study_deck(cell)?));
-        if cell.has_switching_bench() {
-            out.push((format!("switching_{}", cell.name), benches::switching_deck(ctx, cell)?));
-        }
+        out.push((format!("switching_{}", cell.name), benches::switching_deck(ctx, cell)?));
     }
     Ok(out)
-}
-
-/// The cells whose switching bench is left out, because they are not in the study's switching
-/// list yet.
-pub fn without_switching(cells: &[StudyCell]) -> Vec<&StudyCell> {
-    cells
-        .iter()
-        .filter(|c| !matches!(c.kind, cells::Kind::Inverter) && !c.has_switching_bench())
-        .collect()
 }

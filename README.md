@@ -142,7 +142,7 @@ lib/ and verilog/ hold committed copies that signoff compares with the rebuilt o
 
 ## Study benches
 
-The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp for inv_x1, mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2, mux4_sleepystack_x2, cfglat_base, sg13g2_mux4_1 and sg13g2_dlhq_1, and switching_CELL.sp for the cells of the study's switching list (src/study/cells.rs). The switching benches time their walk from the cell's Liberty, so a cell joins that list once its Liberty is committed, and until then `usher benches` names it as having no switching bench. The study benches read no Liberty. The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
+The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp for inv_x1, mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2, mux4_sleepystack_x2, cfglat_base, sg13g2_mux4_1 and sg13g2_dlhq_1, and switching_CELL.sp for each of them but inv_x1. The switching benches time their walk from the cell's committed Liberty, while the study benches read no Liberty. The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
 
 | bench | what it runs | prints |
 |---|---|---|
