@@ -21,7 +21,7 @@ Findings
      - high
      - The static power of the loads while the cell sleeps is a figure of its own (load_sleep_nw) and is added to the switch's standby leakage. The study states that the sleep topology leaves the gates behind it unprotected. sleep_ratio stays the cell's own figure, so the load cannot dilute it.
      - The study bench for mux4_sleep_x2, which prints load_sleep_nw, and one hand check of the load current at the measured mid-rail level.
-     - Not built yet (``todo:study:bench:mux4_sleep_x2``).
+     - In the sign-off run of commit ddd72b9, study_mux4_sleep_x2 left X at 0.889 V (typ) and 1.019 V (slow) at its hand-check vector, and load_sleep_nw was 5,884 nW at typ and 3.76 nW at slow, 47,000 and 5.6 times the cell's own static_sleep_nw (0.125 and 0.671 nW). The floating level sits higher than the review's estimate, and at slow near enough to VDD that the loads barely conduct. ``usher handcheck`` holds the three loads' current at that vector within 2 % of three inv_x1 at the same input level, read from a DC sweep of A in study_inv_x1 (a second simulation of the extracted inv_x1).
    * - 2
      - On a 2-core machine the first budget (53 min on 8 cores) grows to 160 to 210 min. A CI job killed at 60 min is a failure and never becomes a pending row.
      - high
@@ -39,7 +39,7 @@ Findings
      - high
      - Eight retention cases, every select value with data 0 and with data 1, each input held through sleep whatever ``legal`` allows.
      - The study bench for mux4_zigzag_x2 printing kept = 0, with the failing cases listed in the study report.
-     - Not built yet (``todo:study:retention``).
+     - study_mux4_zigzag_x2 holds every input of its eight cases through sleep whatever ``legal`` allows, and in the sign-off run of commit ddd72b9 it printed kept = 0 at both corners, with the four cases of data 0 held and the four of data 1 failed (held0, held2, held4 and held6 are 1). The study report comes with ``todo:study:ranking``.
    * - 5
      - A one-site fill that carries only the rails leaves 0.48 um without NWell between the cells on either side of a filled gap, less than NW.b (0.62 um). Abutment pairs never show this, only the routed tile does.
      - high
@@ -51,7 +51,7 @@ Findings
      - medium
      - The hold is 300 ns with a largest step of 1 ns. A 10 nA current moves a floating 10 fF node by 10 % of the supply in 120 ns, so the shorter hold still exposes a floating output.
      - The bench run counts in the CI log, and a hand calculation of the drift compared with the simulated floating output.
-     - study_mux4_sleepystack_x2 runs its eight cases in one transient with a 1 ns largest step, and every case holds at both corners (kept = 1). The cargo test ``floating_output_drifts_by_current_times_time_over_capacitance`` runs the same retention cases on a schematic sleep-style inverter whose output floats, with 10 fF on it: over the hold the output moved 0.203 V and 0.208 V against 0.217 V and 0.224 V from I t / C (10 nA, 300 ns, 10 fF plus the node's own 3.4 to 3.8 fF), and kept is 0. Doubling the current or reversing it fails the test's 25 % bar. The cases of the other topologies and of the latches come with those cells (``todo:study:retention``).
+     - study_mux4_sleepystack_x2 runs its eight cases in one transient with a 1 ns largest step, and every case holds at both corners (kept = 1). The cargo test ``floating_output_drifts_by_current_times_time_over_capacitance`` runs the same retention cases on a schematic sleep-style inverter whose output floats, with 10 fF on it: over the hold the output moved 0.203 V and 0.208 V against 0.217 V and 0.224 V from I t / C (10 nA, 300 ns, 10 fF plus the node's own 3.4 to 3.8 fF), and kept is 0. Doubling the current or reversing it fails the test's 25 % bar. mux4_stack_x2, mux4_sleep_x2 and mux4_zigzag_x2 run their eight cases the same way (the stack with its inputs held and no sleep edge). The latch cases come with cfglat_sleepystack (``todo:study:retention``).
    * - 7
      - The arcs check of ``signoff`` compares each table with the slowest side state at a random grid point. A characteriser that takes a single side state fails it, and one that tries every state at every point costs 13,000 core-seconds.
      - medium
@@ -116,11 +116,11 @@ Four more cases came from a second reading. None of them was simulated, because 
    * - 3
      - The ranking charges load leakage only to multiplexers that sleep (the plan, section Study). load_sleep_nw exists only while the cell sleeps, and the limits rows carry it for the sleep, zigzag and sleepy-stack muxes alone. The base, stack and kit muxes get no load figure, although their three inv_x1 loads leak too. For example, take a stack mux and a sleeping sleepy-stack mux that each leak 3 units, equal latches, and loads driven to a rail that leak 1 unit. The study gives 3 for the stack and 4 for the sleepy stack, so with the stack switch as reference the sleepy stack is rejected although the two are equal.
      - The benches of the base, stack and kit muxes measure and print the standby static power of the same three loads, and the ranking adds the load figure to every switch.
-     - The study benches of mux4_base_x2 and sg13g2_mux4_1 print load_sleep_nw with the cell awake, and mux4_sleepystack_x2's with it asleep (0.137 nW at typ and 0.904 nW at slow for each). ``usher handcheck`` holds each of them within 2 % of three inv_x1 at the output's levels, from the supply power that study_inv_x1 prints at A = 0 and A = 1, and they agree to 0.01 %. mux4_stack_x2's comes with that cell and the ranking with ``todo:study:ranking`` (``todo:study:load_leakage_all_muxes``).
+     - The study benches of mux4_base_x2 and sg13g2_mux4_1 print load_sleep_nw with the cell awake, and mux4_sleepystack_x2's with it asleep (0.137 nW at typ and 0.904 nW at slow for each). ``usher handcheck`` holds each of them within 2 % of three inv_x1 at the output's levels, from the supply power that study_inv_x1 prints at A = 0 and A = 1, and they agree to 0.01 %. mux4_stack_x2's, with the cell awake, is 0.137 and 0.904 nW in the sign-off run of commit ddd72b9 and passes the same check. The ranking comes with ``todo:study:ranking``.
    * - 4
      - The zigzag model shows a working output in sleep states where the real output floats (the plan, section Views). The all-inputs-low condition is only in ``legal`` of the sign-off configuration, which a user's simulation never reads. With S1 = S0 = 0 and A0 = 1, raising SLEEP leaves X floating (the last stage's header and pull-down are both off), yet the Verilog model still gives X = 1.
      - The Verilog model of mux4_zigzag_x2 makes X unknown while SLEEP is high and any data or select input is not low. The Liberty and the datasheet state the all-low condition.
-     - Not built yet (``todo:views:zigzag_sleep_unknown``).
+     - The cargo test ``the_zigzag_model_is_unknown_asleep_off_its_sleep_vector`` runs the model in Icarus Verilog: with S1 = S0 = 0 and A0 = 1 asleep X is x, at the sleep vector it is 0, and awake it follows the function. The Liberty of both corners carries the condition in the cell's note. The datasheet comes with ``todo:views:datasheets``.
 
 Review of the characterisation changes
 --------------------------------------
@@ -189,6 +189,12 @@ These findings came from a review of the study benches, the three remaining mult
      - Two benches a cell. study_CELL holds the operating points and retention, which the fault re-runs. switching_CELL holds the walk and dynamic power. The walk runs awake only, and each window is sized from the delays of the pins that move in it.
      - The bench core-seconds that ``usher handcheck`` prints in every CI log, and the budget row of signoff/pending.
      - Each cell has study_CELL and switching_CELL, and the walk runs awake only, in gaps sized from the Liberty of the run's corner. In the .ci/run of commit 1b5a470 on six cores, ``usher handcheck`` printed 8.02 core-minutes for the eleven benches at both corners: switching_mux4_sleepystack_x2 109 to 110 core-seconds a corner, study_mux4_sleepystack_x2 39 to 44 (about 25 of them its 128 operating points, the rest the eight retention cases), switching_mux4_base_x2 42 to 43, switching_sg13g2_mux4_1 27, and the latches and inv_x1 under 6 each. The sleep_swap fault re-ran study_mux4_sleepystack_x2 at both corners in 79 core-seconds, so the benches and the fault's benches took 9.34 core-minutes, within the 12 set for them. The fault's own rebuild of the layout source is counted with the other faults in sign-off.
+   * - 20
+     - mux4_zigzag_x2 with ``legal = "SLEEP ^ SLEEP_B"``. Asleep with S1 = S0 = 0 and A0 = 1, the gated stages leave X floating from 1 or driven to 0, so check logic fails, and the characteriser's asleep A0 arc finds no crossing and writes no Liberty.
+     - high
+     - The zigzag's ``legal`` also holds every data and select input low while SLEEP is high, so it has no asleep arcs.
+     - Check logic of ``signoff run`` on mux4_zigzag_x2.
+     - signoff/usher.toml gives mux4_zigzag_x2 ``legal = "(SLEEP ^ SLEEP_B) & (!SLEEP | !(A0 | A1 | A2 | A3 | S0 | S1))"``. In the sign-off run of commit ddd72b9 check logic passed it at both corners (29 of 29 items for the library), and its Liberty has awake arcs only. The cargo test ``without_the_all_low_term_the_zigzag_would_have_asleep_arcs`` shows that the pair alone would give asleep arcs, and ``the_zigzag_legal_leaves_awake_arcs_and_the_sleep_vector_alone_asleep`` that with the term only the sleep vector is a leakage state asleep.
    * - 21
      - A walk window of twice the slowest delay. The side state set at the window's start can move X for one slowest delay before the input's edges do, so on the sleepy stack asleep at slow the last crossing lands 2.4 ns past a 4.84 ns window.
      - high

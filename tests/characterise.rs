@@ -737,6 +737,25 @@ fn a_delay_specparam_takes_the_awake_arc() {
 }
 
 #[test]
+fn a_sleep_pin_delay_takes_the_enable_arc_and_never_the_disable() {
+    let (i, j) = verilog::DELAY_ENTRY;
+    let of = |related: &str, kind: TimingType, base: f64| Timing { kind, ..arc(related, None, base) };
+    let enable = of("SLEEP_B", TimingType::ThreeStateEnable, 30.0);
+    let disable = of("SLEEP_B", TimingType::ThreeStateDisable, 70.0);
+    for timing in [vec![disable.clone(), enable.clone()], vec![enable.clone(), disable.clone()]] {
+        let c = cell(timing, Vec::new());
+        assert_eq!(verilog::value(&c, "tpd_sleep_b_x_rise").unwrap(), enable.cell_rise.at(i, j));
+        assert_eq!(verilog::value(&c, "tpd_sleep_b_x_fall").unwrap(), enable.cell_fall.at(i, j));
+        // SLEEP is another pin than SLEEP_B, and has no arc here
+        assert!(verilog::value(&c, "tpd_sleep_x_rise").is_err());
+    }
+    let only_disable = cell(vec![disable], Vec::new());
+    assert!(verilog::value(&only_disable, "tpd_sleep_b_x_rise").is_err());
+    assert!(verilog::figure("tpd_sleep_b_x_up").is_err());
+    assert!(verilog::figure("tpd_x_rise").is_err());
+}
+
+#[test]
 fn setup_and_hold_take_the_largest_entry_of_both_tables() {
     let small = [[0.1, 0.2, 0.1], [0.05, 0.1, 0.0], [0.1, 0.1, 0.1]];
     let large = [[0.1, 0.2, 0.1], [0.05, 0.31, 0.0], [0.1, 0.1, 0.1]];

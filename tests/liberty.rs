@@ -974,8 +974,10 @@ fn named_entry(lib: &Parsed, cell: &str, name: &str) -> f64 {
                 .timing
                 .iter()
                 .find(|t| {
+                    let kind = t.timing_type.map(|k| k.to_string());
                     t.related_pin.to_string().eq_ignore_ascii_case(&from)
                         && t.when.as_ref().is_none_or(|w| w.to_string().starts_with('!'))
+                        && matches!(kind.as_deref(), None | Some("combinational" | "rising_edge" | "three_state_enable"))
                 })
                 .unwrap_or_else(|| panic!("no awake arc from {from} for {name}"));
             let table = if rise { &t.cell_rise } else { &t.cell_fall }.as_ref().unwrap();
@@ -1027,5 +1029,5 @@ fn committed_verilog_specparams_are_the_liberty_entries_they_name() {
             }
         }
     }
-    assert_eq!(checked, 2 + 12 + 6 + 12 + 3 * 12, "specparams checked");
+    assert_eq!(checked, 2 + 12 + 6 + 12 + 3 * 12 + 4, "specparams checked");
 }

@@ -30,12 +30,19 @@ module mux4_sleep_x2 (A0, A1, A2, A3, S0, S1, SLEEP, SLEEP_B, X);
     specparam tpd_s0_x_fall = 0.0;
     specparam tpd_s1_x_rise = 0.0;
     specparam tpd_s1_x_fall = 0.0;
+    specparam tpd_sleep_x_rise = 0.0;
+    specparam tpd_sleep_x_fall = 0.0;
+    specparam tpd_sleep_b_x_rise = 0.0;
+    specparam tpd_sleep_b_x_fall = 0.0;
     (A0 => X) = (tpd_a0_x_rise, tpd_a0_x_fall);
     (A1 => X) = (tpd_a1_x_rise, tpd_a1_x_fall);
     (A2 => X) = (tpd_a2_x_rise, tpd_a2_x_fall);
     (A3 => X) = (tpd_a3_x_rise, tpd_a3_x_fall);
     (S0 => X) = (tpd_s0_x_rise, tpd_s0_x_fall);
     (S1 => X) = (tpd_s1_x_rise, tpd_s1_x_fall);
+    // the sleep pair's edges that wake X from high impedance
+    (SLEEP => X) = (tpd_sleep_x_rise, tpd_sleep_x_fall);
+    (SLEEP_B => X) = (tpd_sleep_b_x_rise, tpd_sleep_b_x_fall);
   endspecify
 endmodule
 `endcelldefine

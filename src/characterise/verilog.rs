@@ -14,6 +14,19 @@ pub enum Figure {
 }
 
 pub fn figure(name: &str) -> Result<Figure, String> {
+    // A pin name may hold an underscore (SLEEP_B), so a delay's edge and output come off the end
+    let delay = name
+        .strip_prefix("tpd_")
+        .and_then(|rest| rest.rsplit_once('_'))
+        .filter(|(_, edge)| matches!(*edge, "rise" | "fall"))
+        .and_then(|(path, edge)| path.rsplit_once('_').map(|(from, to)| (from, to, edge)));
+    if let Some((from, to, edge)) = delay {
+        return Ok(Figure::Delay {
+            from: from.to_string(),
+            to: to.to_string(),
+            rise: edge == "rise",
+        });
+    }
     let parts: Vec<&str> = name.split('_').collect();
     match parts.as_slice() {
         ["tpd", from, to, edge @ ("rise" | "fall")] => Ok(Figure::Delay {
@@ -42,7 +55,8 @@ fn largest(tables: &[&Table]) -> f64 {
 }
 
 /// The value of one specparam in ns. A delay is the entry DELAY_ENTRY of the awake arc (no `when`,
-/// or one that holds the cell awake); a setup or hold is the largest entry of both its tables.
+/// or one that holds the cell awake), or of the three-state enable arc from a sleep pin; a setup
+/// or hold is the largest entry of both its tables.
 pub fn value(cell: &Cell, name: &str) -> Result<f64, String> {
     let missing = || format!("{}: the Liberty has no figure for the specparam {name}", cell.name);
     match figure(name)? {
@@ -58,7 +72,7 @@ pub fn value(cell: &Cell, name: &str) -> Result<f64, String> {
                 .find(|t| {
                     t.related_pin.eq_ignore_ascii_case(&from)
                         && t.when.as_deref().is_none_or(|w| w.starts_with('!'))
-                        && matches!(t.kind, TimingType::Combinational | TimingType::RisingEdge)
+                        && matches!(t.kind, TimingType::Combinational | TimingType::RisingEdge | TimingType::ThreeStateEnable)
                 })
                 .ok_or_else(missing)?;
             let table = if rise { &timing.cell_rise } else { &timing.cell_fall };

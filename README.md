@@ -250,4 +250,6 @@ Every template value that the flow uses (site, track pitch, Metal2 offset, rail 
 
 These are the figures that `make tile` printed in the .ci/run of the commit that added this section (taps and fills from the flow log of the same run).
 
+`make probe` routes tile/probe_topologies.v through the same flow, outside `make` and `make check`: one routing switch of each multiplexer topology (mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2 and mux4_sleepystack_x2), each with its two cfglat_base, SLEEP from a port and SLEEP_B from an inv_x1. In the run of the commit that added it, the flow placed 16 cells and 10 taps on a 44.16 x 40.32 um core (47 % after placement), and the detailed router ended with 0 violations after three passes (8, 1, 0), 1,408 um of wire and 188 vias, with no antenna violation. Sign-off does not judge the probe.
+
 Each LEF obstruction layer carries DESIGNRULEWIDTH, the narrower side of the bounding box of its widest group of touching shapes. Without it OpenROAD's pin access treats all of a cell's Metal1 obstructions as one polygon and took about two minutes on this tile, against about 10 s with it.
