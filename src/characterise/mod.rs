@@ -156,15 +156,16 @@ fn table(template: &str, grid: &arcs::Grid, f: impl Fn(usize, usize) -> f64) -> 
 /// A sample key: side state, slew index and load index.
 type Key = (usize, usize, usize);
 
-/// Simulates an arc at the given keys in one run and measures each transient.
-fn simulate_arc(
+/// Simulates an arc at the given keys in one run and measures each transient with `measure`.
+fn simulate<T>(
     runner: &Runner,
     bench: &Bench,
     arc: &Arc,
     what: &str,
     keys: &[Key],
     windows: &BTreeMap<(usize, usize), f64>,
-) -> Result<Vec<(Key, Sample)>, String> {
+    measure: fn(&CellSpec, &Arc, &arcs::Stimulus, &Waves, f64, wave::Thresholds) -> Result<T, String>,
+) -> Result<Vec<(Key, T)>, String> {
     let spec = &bench.spec;
     let vdd = bench.corner.vdd;
     let grid = &arc.grid;
@@ -184,7 +185,7 @@ fn simulate_arc(
     let waves = runner.transients(bench, &format!("{}.{what}", arc.label()), &transients, &[])?;
     let mut out = Vec::new();
     for ((&(s, i, j), stim), w) in keys.iter().zip(&stims).zip(&waves) {
-        let sample = arcs::measure(spec, arc, stim, w, vdd, KIT_THRESHOLDS).map_err(|e| {
+        let sample = measure(spec, arc, stim, w, vdd, KIT_THRESHOLDS).map_err(|e| {
             format!(
                 "{} at {}, arc {}, {what} at slew {} ns, load {} pF, side state {}: {e}",
                 spec.name,
@@ -196,6 +197,41 @@ fn simulate_arc(
             )
         })?;
         out.push(((s, i, j), sample));
+    }
+    Ok(out)
+}
+
+/// Every point of the grid for the given side states that has no sample yet, in one deck for each
+/// row of input slew, so that the rows run side by side.
+fn sweep<T: Send>(
+    runner: &Runner,
+    bench: &Bench,
+    arc: &Arc,
+    states: &[usize],
+    samples: &BTreeMap<Key, T>,
+    windows: &BTreeMap<(usize, usize), f64>,
+    measure: fn(&CellSpec, &Arc, &arcs::Stimulus, &Waves, f64, wave::Thresholds) -> Result<T, String>,
+) -> Result<Vec<(Key, T)>, String> {
+    let grid = &arc.grid;
+    let rows: Vec<Result<Vec<(Key, T)>, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..grid.slews.len())
+            .map(|i| {
+                let keys: Vec<Key> = states
+                    .iter()
+                    .flat_map(|&s| (0..grid.loads.len()).map(move |j| (s, i, j)))
+                    .filter(|key| !samples.contains_key(key))
+                    .collect();
+                scope.spawn(move || simulate(runner, bench, arc, &format!("sweep{i}"), &keys, windows, measure))
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
+            .collect()
+    });
+    let mut out = Vec::new();
+    for row in rows {
+        out.extend(row?);
     }
     Ok(out)
 }
@@ -217,7 +253,7 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
         let keys: Vec<Key> = (0..arc.states.len())
             .flat_map(|s| screen.iter().map(move |&(i, j)| (s, i, j)))
             .collect();
-        samples.extend(simulate_arc(runner, bench, arc, "screen", &keys, &windows)?);
+        samples.extend(simulate(runner, bench, arc, "screen", &keys, &windows, arcs::measure)?);
         let delays: Vec<Vec<(f64, f64)>> = (0..arc.states.len())
             .map(|s| {
                 screen
@@ -261,27 +297,8 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
     };
 
     // SWEEP
-    // One deck for each row of input slew, so that the rows run side by side
-    let rows: Vec<Result<Vec<(Key, Sample)>, String>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..grid.slews.len())
-            .map(|i| {
-                let keys: Vec<Key> = swept
-                    .iter()
-                    .flat_map(|&s| (0..grid.loads.len()).map(move |j| (s, i, j)))
-                    .filter(|key| !samples.contains_key(key))
-                    .collect();
-                let windows = &windows;
-                scope.spawn(move || simulate_arc(runner, bench, arc, &format!("sweep{i}"), &keys, windows))
-            })
-            .collect();
-        handles
-            .into_iter()
-            .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
-            .collect()
-    });
-    for row in rows {
-        samples.extend(row?);
-    }
+    let swept_samples = sweep(runner, bench, arc, &swept, &samples, &windows, arcs::measure)?;
+    samples.extend(swept_samples);
 
     // TABLES
     let values: BTreeMap<(usize, usize, Edge), EdgeResult> = arcs::pick_entries(grid, &swept, &samples)
@@ -320,50 +337,6 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
     })
 }
 
-/// Simulates a three-state arc at the given keys in one run and measures each transient.
-fn simulate_three_state(
-    runner: &Runner,
-    bench: &Bench,
-    arc: &Arc,
-    what: &str,
-    keys: &[Key],
-    windows: &BTreeMap<(usize, usize), f64>,
-) -> Result<Vec<(Key, arcs::StateEdge)>, String> {
-    let spec = &bench.spec;
-    let vdd = bench.corner.vdd;
-    let grid = &arc.grid;
-    let mut stims = Vec::new();
-    for &(s, i, j) in keys {
-        stims.push(arcs::stimulus(
-            spec,
-            arc,
-            &arc.states[s],
-            grid.slews[i],
-            grid.loads[j],
-            windows[&(i, j)],
-            vdd,
-        )?);
-    }
-    let transients: Vec<_> = stims.iter().map(|s| s.transient.clone()).collect();
-    let waves = runner.transients(bench, &format!("{}.{what}", arc.label()), &transients, &[])?;
-    let mut out = Vec::new();
-    for ((&(s, i, j), stim), w) in keys.iter().zip(&stims).zip(&waves) {
-        let sample = arcs::measure_three_state(spec, arc, stim, w, vdd, KIT_THRESHOLDS).map_err(|e| {
-            format!(
-                "{} at {}, arc {}, {what} at slew {} ns, load {} pF, side state {}: {e}",
-                spec.name,
-                bench.corner.name,
-                arc.label(),
-                grid.slews[i],
-                grid.loads[j],
-                arcs::describe_state(&arc.states[s], spec)
-            )
-        })?;
-        out.push(((s, i, j), sample));
-    }
-    Ok(out)
-}
-
 /// A three-state enable or disable arc, found as any other arc: every side state at the screening
 /// points, the slowest of each table and those within CANDIDATE_SHARE of it swept (for a disable,
 /// DISABLE_CANDIDATE_SHARE), and each entry the slowest swept state of its table at that point. A side state feeds one table only, since
@@ -389,7 +362,7 @@ fn characterise_three_state(runner: &Runner, bench: &Bench, arc: &Arc) -> Result
     let keys: Vec<Key> = (0..arc.states.len())
         .flat_map(|s| screen.iter().map(move |&(i, j)| (s, i, j)))
         .collect();
-    samples.extend(simulate_three_state(runner, bench, arc, "screen", &keys, &windows)?);
+    samples.extend(simulate(runner, bench, arc, "screen", &keys, &windows, arcs::measure_three_state)?);
     let mut swept = Vec::new();
     for states in [&rising, &falling] {
         let delays: Vec<Vec<f64>> = states
@@ -432,26 +405,8 @@ fn characterise_three_state(runner: &Runner, bench: &Bench, arc: &Arc) -> Result
 
     // SWEEP
     let all: Vec<usize> = swept.iter().flatten().copied().collect();
-    let rows: Vec<Result<Vec<(Key, arcs::StateEdge)>, String>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..grid.slews.len())
-            .map(|i| {
-                let keys: Vec<Key> = all
-                    .iter()
-                    .flat_map(|&s| (0..grid.loads.len()).map(move |j| (s, i, j)))
-                    .filter(|key| !samples.contains_key(key))
-                    .collect();
-                let windows = &windows;
-                scope.spawn(move || simulate_three_state(runner, bench, arc, &format!("sweep{i}"), &keys, windows))
-            })
-            .collect();
-        handles
-            .into_iter()
-            .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
-            .collect()
-    });
-    for row in rows {
-        samples.extend(row?);
-    }
+    let swept_samples = sweep(runner, bench, arc, &all, &samples, &windows, arcs::measure_three_state)?;
+    samples.extend(swept_samples);
 
     // TABLES
     let rise = arcs::pick_edge_entries(grid, &swept[0], &samples).map_err(fail)?;
