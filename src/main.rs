@@ -165,6 +165,12 @@ fn run(args: Args) -> Result<(), String> {
             for file in &outcome.files {
                 println!("wrote {}", file.display());
             }
+            for s in &outcome.screened {
+                println!(
+                    "screened {} at {}, {}: {} states, {} classes, {} swept",
+                    s.cell, s.corner, s.arc, s.states, s.classes, s.swept
+                );
+            }
             let mut total = 0.0;
             for cell in &names {
                 let cost = outcome.cost.get(cell).cloned().unwrap_or_default();
@@ -176,6 +182,17 @@ fn run(args: Args) -> Result<(), String> {
                     .collect();
                 total += cost.cpu.values().map(|t| t.as_secs_f64()).sum::<f64>();
                 println!("runs {cell}: {runs} ({})", per.join(", "));
+                let mine: Vec<&characterise::Screened> = outcome.screened.iter().filter(|s| &s.cell == cell).collect();
+                if !mine.is_empty() {
+                    let sum = |f: fn(&characterise::Screened) -> usize| mine.iter().map(|s| f(s)).sum::<usize>();
+                    println!(
+                        "side states {cell}: {} states, {} classes, {} swept, over {} arcs at every corner",
+                        sum(|s| s.states),
+                        sum(|s| s.classes),
+                        sum(|s| s.swept),
+                        mine.len()
+                    );
+                }
             }
             println!(
                 "characterise: {:.2} core-minutes of ngspice in {:.0} s",

@@ -204,6 +204,83 @@ fn candidates_keep_a_state_slowest_at_one_point_only() {
     assert_eq!(arcs::candidates(&[never, one_point, steady], 0.02), [1, 2]);
 }
 
+// SIDE-STATE CLASSES
+
+/// Centre figures of a state: rise and fall delay, then rise and fall slew.
+fn centre(rise: f64, fall: f64) -> Vec<f64> {
+    vec![rise * PS, fall * PS, 2.0 * rise * PS, 2.0 * fall * PS]
+}
+
+fn classed(figures: &[Vec<f64>]) -> Vec<Vec<usize>> {
+    let slowness: Vec<f64> = figures.iter().map(|f| f[0].max(f[1])).collect();
+    arcs::classes(figures, &slowness, arcs::CLASS_SHARE).unwrap()
+}
+
+#[test]
+fn a_state_just_inside_the_class_share_joins_and_one_just_past_it_does_not() {
+    let slowest = centre(100.0, 80.0);
+    let inside = centre(99.76, 80.0);
+    let past = centre(99.74, 80.0);
+    assert_eq!(classed(&[slowest.clone(), inside.clone()]), [vec![0, 1]]);
+    assert_eq!(classed(&[inside.clone(), slowest.clone()]), [vec![1, 0]]);
+    assert_eq!(classed(&[slowest.clone(), past.clone()]), [vec![0], vec![1]]);
+    assert_eq!(classed(&[past, slowest]), [vec![1], vec![0]]);
+}
+
+#[test]
+fn classes_judge_both_edges_and_both_slews() {
+    // Equal rise, fall 0.3 % apart
+    assert_eq!(classed(&[centre(100.0, 80.0), centre(100.0, 80.24)]), [vec![0], vec![1]]);
+
+    // Equal delays, one slew 0.3 % apart
+    let mut slew_apart = centre(100.0, 80.0);
+    slew_apart[3] *= 1.003;
+    assert_eq!(classed(&[centre(100.0, 80.0), slew_apart]), [vec![0], vec![1]]);
+}
+
+#[test]
+fn a_class_holds_only_states_that_agree_with_every_member() {
+    // Each neighbour within 0.2 %, the two ends 0.4 % apart
+    let chain = [centre(100.0, 50.0), centre(99.8, 50.0), centre(99.6, 50.0)];
+    assert_eq!(classed(&chain), [vec![0, 1], vec![2]]);
+    let reversed = [chain[2].clone(), chain[1].clone(), chain[0].clone()];
+    assert_eq!(classed(&reversed), [vec![2, 1], vec![0]]);
+}
+
+#[test]
+fn classes_refuse_a_figure_that_is_no_number_or_a_count_that_differs() {
+    let figures = vec![centre(100.0, 80.0), vec![f64::NAN, 80.0 * PS, 200.0 * PS, 160.0 * PS]];
+    assert!(arcs::classes(&figures, &[100.0 * PS, 80.0 * PS], arcs::CLASS_SHARE).is_err());
+    assert!(arcs::classes(&figures[..1], &[100.0 * PS, 80.0 * PS], arcs::CLASS_SHARE).is_err());
+    assert!(arcs::classes(&[centre(100.0, 80.0)], &[f64::INFINITY], arcs::CLASS_SHARE).is_err());
+}
+
+#[test]
+fn a_class_just_inside_the_sweep_share_is_swept_and_one_just_past_it_is_not() {
+    let slowest = flat(100.0 * PS);
+    let inside = flat(99.55 * PS);
+    let past = flat(99.45 * PS);
+    assert_eq!(
+        arcs::candidates(&[slowest.clone(), inside.clone(), past.clone()], arcs::SWEEP_SHARE),
+        [0, 1]
+    );
+    assert_eq!(arcs::candidates(&[past, inside, slowest], arcs::SWEEP_SHARE), [1, 2]);
+}
+
+#[test]
+fn a_crossing_pair_is_swept_whole() {
+    // Centre, fastest slew at the largest load, slowest slew at the smallest load: the direct path
+    // is slowest at the slow corner, the path through the select inverter at the fast one
+    let direct = vec![(300.0 * PS, 280.0 * PS), (150.0 * PS, 140.0 * PS), (900.0 * PS, 860.0 * PS)];
+    let inverted = vec![(305.0 * PS, 282.0 * PS), (160.0 * PS, 150.0 * PS), (745.0 * PS, 700.0 * PS)];
+    let never = vec![(250.0 * PS, 250.0 * PS), (120.0 * PS, 120.0 * PS), (600.0 * PS, 600.0 * PS)];
+    assert_eq!(
+        arcs::candidates(&[direct.clone(), inverted.clone(), never.clone()], arcs::SWEEP_SHARE),
+        [0, 1]
+    );
+    assert_eq!(arcs::candidates(&[never, inverted, direct], arcs::SWEEP_SHARE), [1, 2]);
+}
+
 fn edge(delay: f64, state: usize) -> EdgeResult {
     EdgeResult {
         delay,
@@ -633,12 +710,12 @@ fn planned_runs_per_corner() {
     let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
     for (cell, runs) in [
         ("inv_x1", 6),
-        ("mux4_base_x2", 37),
+        ("mux4_base_x2", 43),
         ("cfglat_base", 32),
-        ("mux4_sleepystack_x2", 62),
-        ("mux4_stack_x2", 37),
-        ("mux4_zigzag_x2", 38),
-        ("mux4_sleep_x2", 51),
+        ("mux4_sleepystack_x2", 74),
+        ("mux4_stack_x2", 43),
+        ("mux4_zigzag_x2", 44),
+        ("mux4_sleep_x2", 59),
         ("tap", 0),
         ("fill", 0),
     ] {

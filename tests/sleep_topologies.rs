@@ -105,7 +105,7 @@ fn without_the_all_low_term_the_zigzag_would_have_asleep_arcs() {
 
     // The term alone is what removes them: the project's legal differs from this one only by it
     let runs = |c: &Config| planned_runs(&spec, c).unwrap();
-    assert_eq!(runs(&paired) - runs(&config()), asleep.len() * (1 + arcs::asleep_grid().slews.len()));
+    assert_eq!(runs(&paired) - runs(&config()), asleep.len() * (2 + arcs::asleep_grid().slews.len()));
 }
 
 // SLEEP

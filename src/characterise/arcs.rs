@@ -748,13 +748,70 @@ pub fn measure_three_state(
     }
 }
 
-/// The side states to sweep over the whole table for one output edge: every state that is the
-/// slowest, or within `share` of the slowest, at any screening point. `delays[s][p]` holds the
-/// delay of state s at screening point p, which may be negative (a three-state enable at a slow
-/// edge).
-pub fn edge_candidates(delays: &[Vec<f64>], share: f64) -> Vec<usize> {
+/// Two side states whose delays and slews at the table centre agree within this share, for both
+/// output edges, form one class.
+pub const CLASS_SHARE: f64 = 0.0025;
+
+/// A class that is the slowest, or within this share of the slowest, for either output edge at
+/// any screening point is swept over the rest of the table.
+pub const SWEEP_SHARE: f64 = 0.005;
+
+/// Whether two lists of figures agree within `share` of the larger magnitude, figure by figure.
+pub fn agree(a: &[f64], b: &[f64], share: f64) -> bool {
+    a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= share * x.abs().max(y.abs()))
+}
+
+/// Side-state classes from each state's figures at the table centre. States are taken slowest
+/// first, and a state joins the first class with every member of which it agrees, so each class
+/// lists its states slowest first and its first member represents it. Equal slowness keeps the
+/// states' own order.
+pub fn classes(figures: &[Vec<f64>], slowness: &[f64], share: f64) -> Result<Vec<Vec<usize>>, String> {
+    if figures.len() != slowness.len() {
+        return Err(format!(
+            "{} side states have figures and {} a slowness",
+            figures.len(),
+            slowness.len()
+        ));
+    }
+    if let Some(s) = (0..figures.len()).find(|&s| !slowness[s].is_finite() || figures[s].iter().any(|x| !x.is_finite())) {
+        return Err(format!("side state {s} has a figure that is no finite number"));
+    }
+    let mut order: Vec<usize> = (0..figures.len()).collect();
+    order.sort_by(|&a, &b| slowness[b].total_cmp(&slowness[a]).then(a.cmp(&b)));
+    let mut out: Vec<Vec<usize>> = Vec::new();
+    for s in order {
+        match out
+            .iter_mut()
+            .find(|c| c.iter().all(|&m| agree(&figures[m], &figures[s], share)))
+        {
+            Some(class) => class.push(s),
+            None => out.push(vec![s]),
+        }
+    }
+    Ok(out)
+}
+
+/// The centre figures of a sample by which side states are classed, and its slowness.
+pub fn class_figures(x: &Sample) -> (Vec<f64>, f64) {
+    (
+        vec![x.rise.delay, x.fall.delay, x.rise.transition, x.fall.transition],
+        x.rise.delay.max(x.fall.delay),
+    )
+}
+
+/// The centre figures of a three-state sample, and its slowness.
+pub fn state_edge_figures(x: &StateEdge) -> (Vec<f64>, f64) {
+    let mut figures = vec![x.delay];
+    figures.extend(x.transition);
+    (figures, x.delay)
+}
+
+/// For each state and screening point, whether the state is the slowest there, or within `share`
+/// of the slowest, for one output edge. `delays[s][p]` holds the delay of state s at screening
+/// point p, which may be negative (a three-state enable at a slow edge).
+pub fn edge_wins(delays: &[Vec<f64>], share: f64) -> Vec<Vec<bool>> {
     let points = delays.first().map(|d| d.len()).unwrap_or(0);
-    let mut keep = vec![false; delays.len()];
+    let mut wins = vec![vec![false; points]; delays.len()];
     for p in 0..points {
         let slowest = delays.iter().map(|d| d[p]).fold(f64::NEG_INFINITY, f64::max);
         let bar = if slowest >= 0.0 {
@@ -763,25 +820,39 @@ pub fn edge_candidates(delays: &[Vec<f64>], share: f64) -> Vec<usize> {
             slowest * (1.0 + share)
         };
         for (s, d) in delays.iter().enumerate() {
-            if d[p] >= bar {
-                keep[s] = true;
-            }
+            wins[s][p] = d[p] >= bar;
         }
     }
-    (0..delays.len()).filter(|s| keep[*s]).collect()
+    wins
+}
+
+/// The same for both output edges: `delays[s][p]` holds (rise, fall), and a state wins at a point
+/// where it wins for either edge.
+pub fn wins(delays: &[Vec<(f64, f64)>], share: f64) -> Vec<Vec<bool>> {
+    let rise: Vec<Vec<f64>> = delays.iter().map(|d| d.iter().map(|x| x.0).collect()).collect();
+    let fall: Vec<Vec<f64>> = delays.iter().map(|d| d.iter().map(|x| x.1).collect()).collect();
+    let (rise, fall) = (edge_wins(&rise, share), edge_wins(&fall, share));
+    rise.iter()
+        .zip(&fall)
+        .map(|(r, f)| r.iter().zip(f).map(|(a, b)| *a || *b).collect())
+        .collect()
+}
+
+fn winners(wins: &[Vec<bool>]) -> Vec<usize> {
+    (0..wins.len()).filter(|&s| wins[s].iter().any(|w| *w)).collect()
+}
+
+/// The side states to sweep over the whole table for one output edge: every state that is the
+/// slowest, or within `share` of the slowest, at any screening point.
+pub fn edge_candidates(delays: &[Vec<f64>], share: f64) -> Vec<usize> {
+    winners(&edge_wins(delays, share))
 }
 
 /// The side states to sweep over the whole table: every state that is the slowest, or within
 /// `share` of the slowest, for either output edge at any screening point. `delays[s][p]` holds
 /// (rise, fall) of state s at screening point p.
 pub fn candidates(delays: &[Vec<(f64, f64)>], share: f64) -> Vec<usize> {
-    let rise: Vec<Vec<f64>> = delays.iter().map(|d| d.iter().map(|x| x.0).collect()).collect();
-    let fall: Vec<Vec<f64>> = delays.iter().map(|d| d.iter().map(|x| x.1).collect()).collect();
-    let mut keep = edge_candidates(&rise, share);
-    keep.extend(edge_candidates(&fall, share));
-    keep.sort();
-    keep.dedup();
-    keep
+    winners(&wins(delays, share))
 }
 
 /// The slowest of several states at one point, by the delay that `pick` takes; the first state

@@ -56,25 +56,47 @@ pub struct Outcome {
     pub libraries: Vec<liberty::Library>,
     pub files: Vec<PathBuf>,
     pub cost: BTreeMap<String, Cost>,
+    pub screened: Vec<Screened>,
 }
 
 const PANICKED: &str = "a thread of the characteriser panicked";
 
-/// The share of the slowest delay within which a side state is swept over the whole table.
-pub const CANDIDATE_SHARE: f64 = 0.02;
-
 /// Offsets tried in each round of a constraint search, and the rounds.
 pub const PROBES: usize = 7;
 pub const ROUNDS: usize = 5;
+
+/// What the screening of one arc at one corner found: its side states, their classes and the
+/// classes swept over the table.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Screened {
+    pub cell: String,
+    pub corner: String,
+    pub arc: String,
+    pub states: usize,
+    pub classes: usize,
+    pub swept: usize,
+}
 
 struct Runner<'a> {
     opts: &'a Options,
     spiceinit: String,
     slots: Slots,
     cost: Mutex<BTreeMap<String, Cost>>,
+    screened: Mutex<Vec<Screened>>,
 }
 
 impl Runner<'_> {
+    fn screened(&self, bench: &Bench, arc: &Arc, classes: usize, swept: usize) {
+        self.screened.lock().unwrap().push(Screened {
+            cell: bench.spec.name.to_string(),
+            corner: bench.corner.name.clone(),
+            arc: arc.label(),
+            states: arc.states.len(),
+            classes,
+            swept,
+        });
+    }
+
     fn run(
         &self,
         cell: &str,
@@ -164,7 +186,7 @@ fn simulate<T>(
     what: &str,
     keys: &[Key],
     windows: &BTreeMap<(usize, usize), f64>,
-    measure: fn(&CellSpec, &Arc, &arcs::Stimulus, &Waves, f64, wave::Thresholds) -> Result<T, String>,
+    measure: Measure<T>,
 ) -> Result<Vec<(Key, T)>, String> {
     let spec = &bench.spec;
     let vdd = bench.corner.vdd;
@@ -210,7 +232,7 @@ fn sweep<T: Send>(
     states: &[usize],
     samples: &BTreeMap<Key, T>,
     windows: &BTreeMap<(usize, usize), f64>,
-    measure: fn(&CellSpec, &Arc, &arcs::Stimulus, &Waves, f64, wave::Thresholds) -> Result<T, String>,
+    measure: Measure<T>,
 ) -> Result<Vec<(Key, T)>, String> {
     let grid = &arc.grid;
     let rows: Vec<Result<Vec<(Key, T)>, String>> = std::thread::scope(|scope| {
@@ -236,6 +258,51 @@ fn sweep<T: Send>(
     Ok(out)
 }
 
+/// How one transient of an arc is read.
+type Measure<T> = fn(&CellSpec, &Arc, &arcs::Stimulus, &Waves, f64, wave::Thresholds) -> Result<T, String>;
+
+/// The first two steps of an arc's screening: every side state of the groups at the table centre,
+/// the states of each group put in classes by their centre figures, and each class's slowest
+/// member at the two extreme-slew corners, one run each step. Returns, for each group, the
+/// members that represent its classes, slowest class first.
+#[allow(clippy::too_many_arguments)]
+fn screen_classes<T>(
+    runner: &Runner,
+    bench: &Bench,
+    arc: &Arc,
+    groups: &[Vec<usize>],
+    samples: &mut BTreeMap<Key, T>,
+    windows: &BTreeMap<(usize, usize), f64>,
+    measure: Measure<T>,
+    figures: fn(&T) -> (Vec<f64>, f64),
+) -> Result<Vec<Vec<usize>>, String> {
+    let screen = arc.grid.screening_points();
+    let (ci, cj) = screen[0];
+
+    // CENTRE
+    let keys: Vec<Key> = groups.iter().flatten().map(|&s| (s, ci, cj)).collect();
+    samples.extend(simulate(runner, bench, arc, "centre", &keys, windows, measure)?);
+
+    // CLASSES
+    let mut reps = Vec::new();
+    for group in groups {
+        let (figures, slowness): (Vec<Vec<f64>>, Vec<f64>) =
+            group.iter().map(|&s| figures(&samples[&(s, ci, cj)])).unzip();
+        let classes = arcs::classes(&figures, &slowness, arcs::CLASS_SHARE)
+            .map_err(|e| format!("{} at {}, arc {}: {e}", bench.spec.name, bench.corner.name, arc.label()))?;
+        reps.push(classes.iter().map(|c| group[c[0]]).collect::<Vec<usize>>());
+    }
+
+    // CORNERS
+    let keys: Vec<Key> = reps
+        .iter()
+        .flatten()
+        .flat_map(|&s| screen[1..].iter().map(move |&(i, j)| (s, i, j)))
+        .collect();
+    samples.extend(simulate(runner, bench, arc, "corners", &keys, windows, measure)?);
+    Ok(reps)
+}
+
 fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResult, String> {
     let spec = &bench.spec;
     let grid = &arc.grid;
@@ -250,12 +317,21 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
         .map(|(i, j)| ((i, j), arcs::first_window(grid.slews[i], grid.loads[j])))
         .collect();
     let swept: Vec<usize> = if arc.screened() {
-        let keys: Vec<Key> = (0..arc.states.len())
-            .flat_map(|s| screen.iter().map(move |&(i, j)| (s, i, j)))
-            .collect();
-        samples.extend(simulate(runner, bench, arc, "screen", &keys, &windows, arcs::measure)?);
-        let delays: Vec<Vec<(f64, f64)>> = (0..arc.states.len())
-            .map(|s| {
+        let all: Vec<usize> = (0..arc.states.len()).collect();
+        let reps = screen_classes(
+            runner,
+            bench,
+            arc,
+            &[all],
+            &mut samples,
+            &windows,
+            arcs::measure,
+            arcs::class_figures,
+        )?
+        .remove(0);
+        let delays: Vec<Vec<(f64, f64)>> = reps
+            .iter()
+            .map(|&s| {
                 screen
                     .iter()
                     .map(|&(i, j)| {
@@ -265,15 +341,21 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
                     .collect()
             })
             .collect();
-        let keep = arcs::candidates(&delays, CANDIDATE_SHARE);
+        let keep: Vec<usize> = arcs::candidates(&delays, arcs::SWEEP_SHARE)
+            .into_iter()
+            .map(|k| reps[k])
+            .collect();
+        runner.screened(bench, arc, reps.len(), keep.len());
 
         // Window of each point from a plane through the screening points' slowest figures
         let fit = |pick: &dyn Fn(&Sample) -> f64| {
             let points: Vec<(f64, f64, f64)> = screen
                 .iter()
                 .map(|&(i, j)| {
-                    let worst = (0..arc.states.len())
-                        .map(|s| pick(&samples[&(s, i, j)]))
+                    let worst = samples
+                        .iter()
+                        .filter(|((_, a, b), _)| (*a, *b) == (i, j))
+                        .map(|(_, x)| pick(x))
                         .fold(0.0, f64::max);
                     (grid.slews[i], grid.loads[j], worst)
                 })
@@ -293,6 +375,7 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
         }
         keep
     } else {
+        runner.screened(bench, arc, 1, 1);
         (0..arc.states.len()).collect()
     };
 
@@ -337,10 +420,11 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
     })
 }
 
-/// A three-state enable or disable arc, found as any other arc: every side state at the screening
-/// points, the slowest of each table and those within CANDIDATE_SHARE of it swept (for a disable,
-/// DISABLE_CANDIDATE_SHARE), and each entry the slowest swept state of its table at that point. A side state feeds one table only, since
-/// it fixes the level the output is driven to or held at.
+/// A three-state enable or disable arc, found as any other arc: the side states of each table put in
+/// classes at the table centre, the classes screened at the extreme-slew corners, those within
+/// SWEEP_SHARE of the slowest swept (for a disable, DISABLE_CANDIDATE_SHARE), and each entry the
+/// slowest swept class of its table at that point. A side state feeds one table only, since it
+/// fixes the level the output is driven to or held at.
 fn characterise_three_state(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<Timing, String> {
     let spec = &bench.spec;
     let grid = &arc.grid;
@@ -359,36 +443,47 @@ fn characterise_three_state(runner: &Runner, bench: &Bench, arc: &Arc) -> Result
         .into_iter()
         .map(|(i, j)| ((i, j), arcs::first_window(grid.slews[i], grid.loads[j])))
         .collect();
-    let keys: Vec<Key> = (0..arc.states.len())
-        .flat_map(|s| screen.iter().map(move |&(i, j)| (s, i, j)))
-        .collect();
-    samples.extend(simulate(runner, bench, arc, "screen", &keys, &windows, arcs::measure_three_state)?);
+    let reps = screen_classes(
+        runner,
+        bench,
+        arc,
+        &[rising.clone(), falling.clone()],
+        &mut samples,
+        &windows,
+        arcs::measure_three_state,
+        arcs::state_edge_figures,
+    )?;
+    let share = if arc.drive == arcs::Drive::Sleep {
+        arcs::DISABLE_CANDIDATE_SHARE
+    } else {
+        arcs::SWEEP_SHARE
+    };
     let mut swept = Vec::new();
-    for states in [&rising, &falling] {
-        let delays: Vec<Vec<f64>> = states
+    for group in &reps {
+        let delays: Vec<Vec<f64>> = group
             .iter()
             .map(|&s| screen.iter().map(|&(i, j)| samples[&(s, i, j)].delay).collect())
             .collect();
-        let share = if arc.drive == arcs::Drive::Sleep {
-            arcs::DISABLE_CANDIDATE_SHARE
-        } else {
-            CANDIDATE_SHARE
-        };
         swept.push(
             arcs::edge_candidates(&delays, share)
                 .into_iter()
-                .map(|k| states[k])
+                .map(|k| group[k])
                 .collect::<Vec<usize>>(),
         );
     }
+    runner.screened(
+        bench,
+        arc,
+        reps.iter().map(Vec::len).sum(),
+        swept.iter().map(Vec::len).sum(),
+    );
     let points: Vec<(f64, f64, f64)> = screen
         .iter()
         .map(|&(i, j)| {
-            let worst = (0..arc.states.len())
-                .map(|s| {
-                    let x = &samples[&(s, i, j)];
-                    x.delay.max(0.0) + x.transition.unwrap_or(0.0)
-                })
+            let worst = samples
+                .iter()
+                .filter(|((_, a, b), _)| (*a, *b) == (i, j))
+                .map(|(_, x)| x.delay.max(0.0) + x.transition.unwrap_or(0.0))
                 .fold(0.0, f64::max);
             (grid.slews[i], grid.loads[j], worst)
         })
@@ -1070,7 +1165,8 @@ pub fn sleep_notes(spec: &CellSpec, output: &str) -> Vec<String> {
 }
 
 /// The ngspice runs that one corner of a cell takes: for each arc, three-state arcs included, one
-/// sweep a row of input slew, and a screening run first where it has more than one side state; the
+/// sweep a row of input slew, and two screening runs first (the table centre, then the classes at
+/// the extreme-slew corners) where it has more than one side state; the
 /// leakage (two for a latch, which writes its states first), the sleep pins, the capacitance of an
 /// output that floats, and each round of the four constraint searches of a latch.
 pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
@@ -1079,7 +1175,7 @@ pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
     }
     let arcs: usize = arcs::plan(spec, config)?
         .iter()
-        .map(|a| usize::from(a.screened()) + a.grid.slews.len())
+        .map(|a| 2 * usize::from(a.screened()) + a.grid.slews.len())
         .sum();
     let latch = latch::pins(spec).is_some();
     let leakage = if latch { 2 } else { 1 };
@@ -1157,6 +1253,7 @@ pub fn characterise(opts: &Options, areas: &BTreeMap<String, f64>) -> Result<Out
         spiceinit: deck::spiceinit(&opts.kit)?,
         slots: Slots::new(opts.jobs),
         cost: Mutex::new(BTreeMap::new()),
+        screened: Mutex::new(Vec::new()),
     };
     let netlist_dir = std::fs::canonicalize(&opts.extracted).unwrap_or_else(|_| opts.extracted.clone());
     let mut jobs = Vec::new();
@@ -1256,10 +1353,13 @@ pub fn characterise(opts: &Options, areas: &BTreeMap<String, f64>) -> Result<Out
         crate::write::write_atomic(&path, text.as_bytes())?;
         written.push(path);
     }
+    let mut screened = runner.screened.into_inner().unwrap();
+    screened.sort_by(|a, b| (&a.cell, &a.corner, &a.arc).cmp(&(&b.cell, &b.corner, &b.arc)));
     Ok(Outcome {
         libraries,
         files: written,
         cost,
+        screened,
     })
 }
 
