@@ -8,6 +8,7 @@ use std::process::{Command, Output};
 use usher::characterise::arcs::{self, EdgeResult, Sample};
 use usher::characterise::cells::{self, MUX4_FUNCTION};
 use usher::characterise::config::{Config, Corner};
+use usher::characterise::deck::Bench;
 use usher::characterise::latch::{self, Bracket, LeakageState};
 use usher::characterise::liberty::{Cell, Constraint, InputPin, OutputPin, Sense, Table, Timing, TimingType};
 use usher::characterise::logic::{Expr, State, all_states, when_of};
@@ -430,59 +431,287 @@ fn latch_leakage_has_six_states() {
     }
 }
 
+// CONSTRAINT SEARCH
+
 #[test]
-fn narrow_takes_the_smallest_offset_above_which_all_work() {
-    let bracket = Bracket {
-        fails: -100.0 * PS,
-        works: 100.0 * PS,
-    };
-    let narrowed = |outcomes: &[(f64, bool)]| {
-        let forward = latch::narrow(bracket, outcomes);
-        let reversed: Vec<(f64, bool)> = outcomes.iter().rev().copied().collect();
-        assert_eq!(latch::narrow(bracket, &reversed), forward, "{outcomes:?} reversed");
-        forward
-    };
-    let expect = |fails: f64, works: f64| Bracket {
-        fails: fails * PS,
-        works: works * PS,
-    };
+fn a_bisection_of_a_2p5_ns_bracket_to_1_ps_takes_12_trials() {
+    assert_eq!(latch::bisection_trials(2.5e-9, latch::RESOLUTION), 12);
+    assert_eq!(latch::bisection_trials(1.0 * PS, PS), 0);
+    assert_eq!(latch::bisection_trials(1.001 * PS, PS), 1);
+    assert_eq!(latch::bisection_trials(2.0 * PS, PS), 1);
+    assert_eq!(latch::bisection_trials(2.002 * PS, PS), 2);
 
-    assert_eq!(
-        narrowed(&[(-50.0 * PS, false), (0.0, false), (50.0 * PS, true)]),
-        expect(0.0, 50.0)
-    );
-    assert_eq!(
-        narrowed(&[(-50.0 * PS, false), (0.0, true), (50.0 * PS, true)]),
-        expect(-50.0, 0.0)
-    );
+    // the ends come first; the fastest point's bracket is 724 ps and the slowest 17.3 ns wide
+    let planned: Vec<usize> = latch::search_points(&arcs::constraint_slews())
+        .iter()
+        .map(|s| s.planned_trials())
+        .collect();
+    assert_eq!(planned, [12, 13, 16, 13, 14, 16, 16, 16, 17]);
+}
 
-    // -50 ps works but 0 ps does not, so only the offsets from 50 ps up are trusted
-    assert_eq!(
-        narrowed(&[(-50.0 * PS, true), (0.0, false), (50.0 * PS, true)]),
-        expect(0.0, 50.0)
-    );
+#[test]
+fn a_trial_moves_only_the_edge_of_its_offset() {
+    let spec = cells::spec("cfglat_base").unwrap();
+    let p = latch::pins(&spec).unwrap();
+    for check in [latch::Check::Setup, latch::Check::Hold] {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let trial = |offset: f64| latch::trial(&spec, &p, check, edge, 0.3, 2.5074, offset, 1.2);
+            let zero = trial(0.0);
+            let shifts = latch::shifts(&zero, &p);
+            for offset in [-400.0 * PS, 250.0 * PS] {
+                let moved = trial(offset);
+                assert!(close(moved.transient.stop, latch::stop_at(&zero, offset), 1e-21));
+                for (((pin, wave), (_, base)), (_, shift)) in
+                    moved.transient.waves.iter().zip(&zero.transient.waves).zip(&shifts)
+                {
+                    let numbers: Vec<f64> = wave.iter().flat_map(|(t, v)| [*t, *v]).collect();
+                    let written: Vec<f64> = base.iter().flat_map(|(t, v)| [*t, *v]).collect();
+                    for ((n, w), s) in numbers.iter().zip(&written).zip(shift) {
+                        assert!(
+                            close(*n, w + s * offset, 1e-21),
+                            "{check:?} {edge:?} {pin} at {offset}: {wave:?}"
+                        );
+                    }
+                }
+            }
+            let moving: Vec<&str> = shifts
+                .iter()
+                .filter(|(_, s)| s.iter().any(|v| *v != 0.0))
+                .map(|(p, _)| p.as_str())
+                .collect();
+            let expected = if check == latch::Check::Setup {
+                vec!["EN"]
+            } else {
+                vec!["D"]
+            };
+            assert_eq!(moving, expected);
+        }
+    }
+}
 
-    assert_eq!(
-        narrowed(&[(-50.0 * PS, false), (50.0 * PS, false)]),
-        expect(50.0, 100.0)
+fn search_bench() -> Bench {
+    Bench {
+        spec: cells::spec("cfglat_base").unwrap(),
+        corner: Corner {
+            name: "typ_1p20V_25C".into(),
+            process: "tt".into(),
+            vdd: 1.2,
+            temp: 25.0,
+        },
+        netlist: PathBuf::from("/nowhere/cfglat_base.spice"),
+        kit: PathBuf::from("/nowhere/ihp-sg13g2"),
+    }
+}
+
+#[test]
+fn every_point_of_a_search_deck_checks_both_ends_and_then_bisects() {
+    let bench = search_bench();
+    let p = latch::pins(&bench.spec).unwrap();
+    let points = latch::search_points(&arcs::constraint_slews());
+    for check in [latch::Check::Setup, latch::Check::Hold] {
+        let deck = latch::search_deck(&bench, &p, check, Edge::Fall, &points).unwrap();
+        let count = |text: &str| deck.matches(text).count();
+        assert_eq!(count("\ntran "), 3 * points.len());
+        assert_eq!(count("\nwhile (hi - lo) gt 1e-12\n"), points.len());
+        for (k, s) in points.iter().enumerate() {
+            let at = deck
+                .find(&format!("* POINT {k}:"))
+                .unwrap_or_else(|| panic!("no point {k}"));
+            let end = deck[at + 1..].find("* POINT ").map_or(deck.len(), |e| at + 1 + e);
+            let point = &deck[at..end];
+            let order = [
+                format!("let lo = {:e}\n", s.first.fails),
+                format!("let hi = {:e}\n", s.first.works),
+                "let offset = hi\n".to_string(),
+                "let passing = ok\n".to_string(),
+                "let offset = lo\n".to_string(),
+                "let failing = ok\n".to_string(),
+                "if passing * (1 - failing)\n".to_string(),
+                "let offset = (lo + hi) / 2\n".to_string(),
+                format!("print works_{k} fails_{k} trials_{k}\n"),
+                format!("echo refused {k} passing $&passing failing $&failing\n"),
+            ];
+            let mut from = 0;
+            for line in &order {
+                let found = point[from..]
+                    .find(line.as_str())
+                    .unwrap_or_else(|| panic!("{check:?} point {k}: no {line} after {from}"));
+                from += found + line.len();
+            }
+            assert_eq!(
+                point.matches("let reference = qat").count(),
+                usize::from(check == latch::Check::Setup)
+            );
+        }
+    }
+}
+
+/// Two points whose first brackets are 250 ps wide, so each takes 2 + 8 trials.
+fn two_points() -> Vec<latch::SearchPoint> {
+    [(0.0186, 0.3), (2.5074, 0.0186)]
+        .iter()
+        .map(|&(data, enable)| latch::SearchPoint {
+            data_slew_ns: data,
+            enable_slew_ns: enable,
+            first: Bracket {
+                fails: -100.0 * PS,
+                works: 150.0 * PS,
+            },
+        })
+        .collect()
+}
+
+const SEARCH_LOG: &str = "\
+Circuit: * setup.rise at tt, 1.2 v, 25 c
+No. of Data Rows : 172
+works_0 = 2.05000000000000000e-11
+fails_0 = 2.00000000000000000e-11
+trials_0 = 1.00000000000000000e+01
+works_1 = -3.10000000000000000e-11
+fails_1 = -3.19990000000000000e-11
+trials_1 = 1.00000000000000000e+01
+ngspice-45 done
+";
+
+fn search_log(from: &str, to: &str) -> String {
+    assert!(SEARCH_LOG.contains(from), "{from}");
+    SEARCH_LOG.replace(from, to)
+}
+
+fn search_refused(log: &str, words: &[&str]) {
+    let error = latch::search_results(log, &two_points()).expect_err(log);
+    for word in words {
+        assert!(error.contains(word), "'{word}' missing from: {error}");
+    }
+}
+
+#[test]
+fn search_results_read_every_point_in_any_order() {
+    let expected = vec![
+        Bracket {
+            fails: 2.0e-11,
+            works: 2.05e-11,
+        },
+        Bracket {
+            fails: -3.1999e-11,
+            works: -3.1e-11,
+        },
+    ];
+    assert_eq!(latch::search_results(SEARCH_LOG, &two_points()).unwrap(), expected);
+    let reversed: String = SEARCH_LOG.lines().rev().map(|l| format!("{l}\n")).collect();
+    assert_eq!(latch::search_results(&reversed, &two_points()).unwrap(), expected);
+}
+
+#[test]
+fn search_results_refuse_a_missing_garbled_or_repeated_line() {
+    let first_point: String = SEARCH_LOG
+        .lines()
+        .filter(|l| !l.contains("_1 ="))
+        .map(|l| format!("{l}\n"))
+        .collect();
+    search_refused(
+        &first_point,
+        &["D slew 2.5074 ns, EN slew 0.0186 ns", "printed no works, fails, trials"],
     );
-    assert_eq!(
-        narrowed(&[(-50.0 * PS, true), (50.0 * PS, true)]),
-        expect(-100.0, -50.0)
+    search_refused(
+        &search_log("trials_1 = 1.00000000000000000e+01\n", ""),
+        &["D slew 2.5074 ns", "printed no trials"],
+    );
+    search_refused(
+        &search_log("2.05000000000000000e-11", "2.0500000x0000000e-11"),
+        &["garbled", "works_0"],
+    );
+    search_refused(&search_log("2.05000000000000000e-11", "nan"), &["garbled", "works_0"]);
+    search_refused(
+        &search_log("works_0 = 2.05000000000000000e-11", "works_0 2.05000000000000000e-11"),
+        &["garbled"],
+    );
+    search_refused(
+        &search_log("ngspice-45 done", "fails_1 = -3.19990000000000000e-11"),
+        &["fails_1 twice"],
+    );
+    search_refused(
+        &search_log("ngspice-45 done", "works_2 = 1.0e-11"),
+        &["no point", "works_2"],
+    );
+    search_refused(
+        "",
+        &["D slew 0.0186 ns, EN slew 0.3 ns", "printed no works, fails, trials"],
     );
 }
 
 #[test]
-fn probes_are_evenly_spaced_inside_the_bracket() {
-    let bracket = Bracket {
-        fails: -80.0 * PS,
-        works: 80.0 * PS,
+fn search_results_refuse_a_point_whose_ends_do_not_hold() {
+    let refused = |passing: u8, failing: u8| {
+        search_log(
+            "works_1 = -3.10000000000000000e-11\nfails_1 = -3.19990000000000000e-11\ntrials_1 = 1.00000000000000000e+01\n",
+            &format!("refused 1 passing {passing} failing {failing}\n"),
+        )
     };
-    let probes = latch::probes(bracket, 7);
-    assert_eq!(probes.len(), 7);
-    for (k, p) in probes.iter().enumerate() {
-        assert!(close(*p, (-60.0 + 20.0 * k as f64) * PS, 1e-18), "{probes:?}");
-    }
+    search_refused(
+        &refused(0, 0),
+        &[
+            "bracket from -100.0 ps to 150.0 ps does not hold the constraint at D slew 2.5074 ns, EN slew 0.0186 ns",
+            "its passing end fails",
+        ],
+    );
+    search_refused(&refused(1, 1), &["D slew 2.5074 ns", "its failing end works"]);
+    search_refused(&refused(0, 1), &["its passing end fails and its failing end works"]);
+    search_refused(&refused(1, 0), &["refused a point whose ends hold"]);
+    search_refused(
+        &search_log("trials_1 = 1.00000000000000000e+01", "refused 1 passing 0"),
+        &["garbled"],
+    );
+    search_refused(
+        &search_log("trials_1 = 1.00000000000000000e+01", "refused 1 passing yes failing 0"),
+        &["garbled"],
+    );
+}
+
+#[test]
+fn search_results_hold_the_final_bracket_to_1_ps_inside_the_first() {
+    // the log's second bracket is 0.999 ps wide; here it is 1.001 ps, and then the ends swap
+    search_refused(
+        &search_log("-3.19990000000000000e-11", "-3.20010000000000000e-11"),
+        &["D slew 2.5074 ns", "at most 1 ps wide"],
+    );
+    search_refused(
+        &search_log("fails_0 = 2.00000000000000000e-11", "fails_0 = 2.06000000000000000e-11"),
+        &["D slew 0.0186 ns", "at most 1 ps wide"],
+    );
+
+    // a passing end just past the first bracket's, and a failing end just under its own
+    let past = "works_0 = 1.50010000000000000e-10\nfails_0 = 1.50000000000000000e-10";
+    search_refused(
+        &search_log(
+            "works_0 = 2.05000000000000000e-11\nfails_0 = 2.00000000000000000e-11",
+            past,
+        ),
+        &["leaves the first"],
+    );
+    let under = "works_1 = -9.99990000000000000e-11\nfails_1 = -1.00001000000000000e-10";
+    search_refused(
+        &search_log(
+            "works_1 = -3.10000000000000000e-11\nfails_1 = -3.19990000000000000e-11",
+            under,
+        ),
+        &["leaves the first"],
+    );
+
+    search_refused(
+        &search_log(
+            "trials_0 = 1.00000000000000000e+01",
+            "trials_0 = 1.10000000000000000e+01",
+        ),
+        &["11 trials where 10 were planned"],
+    );
+    search_refused(
+        &search_log(
+            "trials_1 = 1.00000000000000000e+01",
+            "trials_1 = 9.00000000000000000e+00",
+        ),
+        &["9 trials where 10 were planned"],
+    );
 }
 
 #[test]
@@ -634,7 +863,7 @@ fn planned_runs_per_corner() {
     for (cell, runs) in [
         ("inv_x1", 6),
         ("mux4_base_x2", 37),
-        ("cfglat_base", 32),
+        ("cfglat_base", 16),
         ("mux4_sleepystack_x2", 62),
         ("mux4_stack_x2", 37),
         ("mux4_zigzag_x2", 38),

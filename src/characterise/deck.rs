@@ -97,7 +97,7 @@ impl Bench {
     }
 
     /// Title, models, temperature, the cell and its supplies.
-    fn head(&self, title: &str) -> Result<String, String> {
+    pub fn head(&self, title: &str) -> Result<String, String> {
         let mut o = String::new();
         let c = &self.corner;
         let _ = writeln!(o, "* {title} at {}, {} V, {} C", c.process, c.vdd, c.temp);

@@ -1,7 +1,9 @@
+use std::fmt::Write;
+
 use super::arcs::{LEAD, first_window, steps};
 use super::cells::{Behaviour, CellSpec};
-use super::deck::{Hold, Pwl, Transient};
-use super::wave::{Edge, KIT_THRESHOLDS, Waves, crossing, ramp_time, value_at};
+use super::deck::{Bench, Hold, Pwl, TRAN_OPTIONS, Transient, node, num, pwl_text, source};
+use super::wave::{Edge, KIT_THRESHOLDS, ramp_time};
 
 /// The names a latch's characterisation needs.
 #[derive(Clone, Copy, Debug)]
@@ -228,73 +230,11 @@ pub fn trial(
     }
 }
 
-/// The delay from D's mid-point to Q's, in a setup trial with D far ahead of EN; an error if Q
-/// never follows.
-pub fn reference_delay(t: &Trial, waves: &Waves, p: &LatchPins, vdd: f64) -> Result<f64, String> {
-    let q = waves.column(&format!("v({})", p.output.to_ascii_lowercase()))?;
-    let at = crossing(&waves.time, q, 0.5 * vdd, t.edge, t.data_at - 1e-9, waves.end())
-        .ok_or("Q never follows D with D far ahead of EN's closing edge")?;
-    Ok(at - t.data_at)
-}
-
-/// Whether the latch works in a trial. Setup: Q follows D once, ends within 10 % of the new
-/// value, and its delay from D exceeds the reference by at most PUSH_OUT. Hold: Q never leaves
-/// its old rail by more than GLITCH.
-pub fn works(t: &Trial, waves: &Waves, p: &LatchPins, reference: f64, vdd: f64) -> Result<bool, String> {
-    let q = waves.column(&format!("v({})", p.output.to_ascii_lowercase()))?;
-    let time = &waves.time;
-    let new = t.edge == Edge::Rise;
-    match t.check {
-        Check::Setup => {
-            let Some(at) = crossing(time, q, 0.5 * vdd, t.edge, 0.0, waves.end()) else {
-                return Ok(false);
-            };
-            let back = crossing(time, q, 0.5 * vdd, t.edge.opposite(), at, waves.end());
-            let end = value_at(time, q, waves.end());
-            Ok(back.is_none() && on_rail(end, level(new, vdd), vdd) && at - t.data_at <= reference * (1.0 + PUSH_OUT))
-        }
-        Check::Hold => {
-            let old = level(!new, vdd);
-            Ok(q.iter().all(|v| (v - old).abs() <= GLITCH * vdd))
-        }
-    }
-}
-
-/// A bracket [fails, works] of offsets around a constraint, narrowed round by round.
+/// A bracket [fails, works] of offsets around a constraint.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Bracket {
     pub fails: f64,
     pub works: f64,
-}
-
-/// The offsets to try inside a bracket: `count` evenly spaced points strictly inside.
-pub fn probes(b: Bracket, count: usize) -> Vec<f64> {
-    (1..=count)
-        .map(|k| b.fails + (b.works - b.fails) * k as f64 / (count + 1) as f64)
-        .collect()
-}
-
-/// The new bracket from the outcomes of a round: its upper end is the smallest offset above which
-/// every trial works, its lower end the largest failing offset below that.
-pub fn narrow(b: Bracket, outcomes: &[(f64, bool)]) -> Bracket {
-    let mut all: Vec<(f64, bool)> = outcomes.to_vec();
-    all.push((b.fails, false));
-    all.push((b.works, true));
-    all.sort_by(|x, y| x.0.total_cmp(&y.0));
-    let mut works = b.works;
-    for (offset, ok) in all.iter().rev() {
-        if *ok {
-            works = *offset;
-        } else {
-            break;
-        }
-    }
-    let fails = all
-        .iter()
-        .filter(|(o, ok)| !ok && *o < works)
-        .map(|(o, _)| *o)
-        .fold(b.fails, f64::max);
-    Bracket { fails, works }
 }
 
 /// The first bracket: D a full ramp of each pin and more ahead of or behind EN.
@@ -304,4 +244,343 @@ pub fn first_bracket(data_slew_ns: f64, enable_slew_ns: f64) -> Bracket {
         fails: -span - 0.1e-9,
         works: span + 0.5e-9,
     }
+}
+
+/// A search ends once its bracket is this narrow.
+pub const RESOLUTION: f64 = 1e-12;
+
+/// The trials a bisection takes to narrow a bracket of `width` to `resolution`, the two ends apart.
+pub fn bisection_trials(width: f64, resolution: f64) -> usize {
+    let mut left = width;
+    let mut trials = 0;
+    while left > resolution {
+        left /= 2.0;
+        trials += 1;
+    }
+    trials
+}
+
+/// One point of the constraint grid, with the bracket its search starts from.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct SearchPoint {
+    pub data_slew_ns: f64,
+    pub enable_slew_ns: f64,
+    pub first: Bracket,
+}
+
+impl SearchPoint {
+    fn name(&self) -> String {
+        format!("D slew {} ns, EN slew {} ns", self.data_slew_ns, self.enable_slew_ns)
+    }
+
+    /// Every trial of the point's search: both ends, then the bisection.
+    pub fn planned_trials(&self) -> usize {
+        2 + bisection_trials(self.first.works - self.first.fails, RESOLUTION)
+    }
+}
+
+/// Every point of the grid, D's slew in the outer loop.
+pub fn search_points(slews: &[f64]) -> Vec<SearchPoint> {
+    slews
+        .iter()
+        .flat_map(|&data| {
+            slews.iter().map(move |&enable| SearchPoint {
+                data_slew_ns: data,
+                enable_slew_ns: enable,
+                first: first_bracket(data, enable),
+            })
+        })
+        .collect()
+}
+
+/// How each number of every input's PWL (time, level, time, level, ...) moves with a trial's
+/// offset: 1 for the times of the edge that the offset moves (EN's in a setup trial, D's in a hold
+/// trial), 0 for the rest.
+pub fn shifts(t: &Trial, p: &LatchPins) -> Vec<(String, Vec<f64>)> {
+    t.transient
+        .waves
+        .iter()
+        .map(|(pin, pwl)| {
+            let moves = (pin == p.enable) == (t.check == Check::Setup);
+            let numbers = (0..pwl.len())
+                .flat_map(|k| [if moves && (k == 1 || k == 2) { 1.0 } else { 0.0 }, 0.0])
+                .collect();
+            (pin.clone(), numbers)
+        })
+        .collect()
+}
+
+/// A trial's stop time at `offset`, from its stop at offset zero: a later edge of either pin
+/// lengthens it.
+pub fn stop_at(zero: &Trial, offset: f64) -> f64 {
+    zero.transient.stop + offset.max(0.0)
+}
+
+fn exact(v: f64) -> String {
+    format!("{v:e}")
+}
+
+/// The control-language lines that judge the trial just simulated, setting `ok` to 1 where the
+/// latch works. Setup: Q passes 50 % in D's direction, never comes back, ends within 10 % of the
+/// new rail, and its delay from D's mid-point is at most (1 + PUSH_OUT) times the reference, which
+/// the trial at the passing end of the first bracket measures. Hold: Q never leaves its old rail
+/// by more than GLITCH of the supply. Every figure comes from vector arithmetic, because a `meas`
+/// that finds no crossing leaves no vector and logs an error.
+fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64, reference: bool) {
+    let q = format!("v({})", node(p.output));
+    let half = num(0.5 * vdd);
+    let new = t.edge == Edge::Rise;
+    match t.check {
+        Check::Setup => {
+            let (old_side, new_side) = if new { ("lt", "ge") } else { ("ge", "lt") };
+            let data_at = num(t.data_at);
+            let _ = writeln!(o, "let qn = length({q})");
+            let _ = writeln!(o, "let qi = vector(qn)");
+            let _ = writeln!(o, "let qfirst = vecmin(qi + ({q} {new_side} {half}) * qn)");
+            let _ = writeln!(o, "let qnew = ({q} {new_side} {half}) * (qi gt qfirst)");
+            let _ = writeln!(o, "let qfound = vecmax(qnew)");
+            let _ = writeln!(o, "if qfound");
+            let _ = writeln!(o, "let qk = vecmin(qi + (1 - qnew) * qn)");
+            let _ = writeln!(
+                o,
+                "let qat = time[qk-1] + ({half} - {q}[qk-1]) / ({q}[qk] - {q}[qk-1]) * (time[qk] - time[qk-1])"
+            );
+            if reference {
+                let _ = writeln!(o, "let reference = qat - {data_at}");
+            }
+            let _ = writeln!(o, "let qback = vecmax(({q} {old_side} {half}) * (qi gt qk))");
+            let _ = writeln!(
+                o,
+                "let qrail = abs({q}[qn-1] - {}) le {}",
+                num(level(new, vdd)),
+                num(0.1 * vdd)
+            );
+            let _ = writeln!(
+                o,
+                "let ok = (1 - qback) * qrail * ((qat - {data_at}) le (reference * {}))",
+                num(1.0 + PUSH_OUT)
+            );
+            let _ = writeln!(o, "end");
+        }
+        Check::Hold => {
+            let _ = writeln!(
+                o,
+                "let ok = vecmax(abs({q} - {})) le {}",
+                num(level(!new, vdd)),
+                num(GLITCH * vdd)
+            );
+        }
+    }
+}
+
+/// The lines of one trial at the offset held in the vector `offset`.
+fn trial_lines(o: &mut String, zero: &Trial, p: &LatchPins, vdd: f64, reference: bool) {
+    for (pin, _) in &zero.transient.waves {
+        let n = node(pin);
+        let _ = writeln!(o, "let wave_{n} = base_{n} + shift_{n} * offset");
+        let _ = writeln!(o, "alter @{}[pwl] = wave_{n}", source(pin));
+    }
+    // $&stop passes six significant digits, so the stop may fall up to 0.1 ps from the trial's
+    let _ = writeln!(o, "let stop = {} + (offset gt 0) * offset", num(zero.transient.stop));
+    let _ = writeln!(
+        o,
+        "tran {} $&stop 0 {}",
+        num(zero.transient.step),
+        num(zero.transient.max_step)
+    );
+    let _ = writeln!(o, "let trials = trials + 1");
+    let _ = writeln!(o, "let ok = 0");
+    judge(o, zero, p, vdd, reference);
+    let _ = writeln!(o, "destroy all");
+}
+
+/// The deck of one search (a check and a D edge). Each point of the grid simulates both ends of
+/// its first bracket and, if the passing end works and the failing end fails, halves the bracket
+/// in a control-language loop until it is RESOLUTION wide. A point then prints `works_K`,
+/// `fails_K` and `trials_K` in full precision, and a refused point prints
+/// `refused K passing P failing F` with the outcome (1 or 0) at each end.
+pub fn search_deck(
+    bench: &Bench,
+    p: &LatchPins,
+    check: Check,
+    data_edge: Edge,
+    points: &[SearchPoint],
+) -> Result<String, String> {
+    let spec = &bench.spec;
+    let vdd = bench.corner.vdd;
+    let zeros: Vec<Trial> = points
+        .iter()
+        .map(|s| trial(spec, p, check, data_edge, s.data_slew_ns, s.enable_slew_ns, 0.0, vdd))
+        .collect();
+    let first = zeros.first().ok_or("a search needs at least one point")?;
+    let mut o = bench.head(&format!("{}.{}", check.name(), data_edge.name()))?;
+    for (pin, wave) in &first.transient.waves {
+        let _ = writeln!(o, "{} {} 0 pwl({})", source(pin), node(pin), pwl_text(wave, " "));
+    }
+    let _ = writeln!(o, "cload {} 0 {}", node(p.output), num(CONSTRAINT_LOAD));
+    let _ = writeln!(o, "{TRAN_OPTIONS}");
+    let _ = writeln!(o, ".control");
+    let _ = writeln!(o, "set numdgt = 17");
+    let _ = writeln!(o, "save v({})", node(p.output));
+
+    // The search's own vectors are made in the constant plot first, so that every later `let`
+    // writes there and `destroy all` after each trial keeps them.
+    for name in [
+        "offset",
+        "lo",
+        "hi",
+        "ok",
+        "passing",
+        "failing",
+        "reference",
+        "trials",
+        "stop",
+    ] {
+        let _ = writeln!(o, "let {name} = 0");
+    }
+    for (k, (point, zero)) in points.iter().zip(&zeros).enumerate() {
+        let _ = writeln!(o, "* POINT {k}: {}", point.name());
+        for ((pin, wave), (_, shift)) in zero.transient.waves.iter().zip(shifts(zero, p)) {
+            let base: Vec<String> = wave.iter().flat_map(|(t, v)| [num(*t), num(*v)]).collect();
+            let shift: Vec<String> = shift.iter().map(|s| num(*s)).collect();
+            let _ = writeln!(o, "compose base_{} values {}", node(pin), base.join(" "));
+            let _ = writeln!(o, "compose shift_{} values {}", node(pin), shift.join(" "));
+        }
+        let _ = writeln!(o, "let lo = {}", exact(point.first.fails));
+        let _ = writeln!(o, "let hi = {}", exact(point.first.works));
+        let _ = writeln!(o, "let trials = 0");
+        let _ = writeln!(o, "let reference = 0");
+
+        let _ = writeln!(o, "let offset = hi");
+        trial_lines(&mut o, zero, p, vdd, check == Check::Setup);
+        let _ = writeln!(o, "let passing = ok");
+        let _ = writeln!(o, "let offset = lo");
+        trial_lines(&mut o, zero, p, vdd, false);
+        let _ = writeln!(o, "let failing = ok");
+
+        let _ = writeln!(o, "if passing * (1 - failing)");
+        let _ = writeln!(o, "while (hi - lo) gt {}", exact(RESOLUTION));
+        let _ = writeln!(o, "let offset = (lo + hi) / 2");
+        trial_lines(&mut o, zero, p, vdd, false);
+        let _ = writeln!(o, "if ok");
+        let _ = writeln!(o, "let hi = offset");
+        let _ = writeln!(o, "else");
+        let _ = writeln!(o, "let lo = offset");
+        let _ = writeln!(o, "end");
+        let _ = writeln!(o, "end");
+        let _ = writeln!(o, "let works_{k} = hi");
+        let _ = writeln!(o, "let fails_{k} = lo");
+        let _ = writeln!(o, "let trials_{k} = trials");
+        let _ = writeln!(o, "print works_{k} fails_{k} trials_{k}");
+        let _ = writeln!(o, "else");
+        let _ = writeln!(o, "echo refused {k} passing $&passing failing $&failing");
+        let _ = writeln!(o, "end");
+    }
+    o.push_str("quit\n.endc\n.end\n");
+    Ok(o)
+}
+
+/// The final bracket of every point from a search's log. A refused point, a missing, repeated or
+/// garbled line, a bracket wider than RESOLUTION or outside the first one, and a trial count other
+/// than planned are errors.
+pub fn search_results(log: &str, points: &[SearchPoint]) -> Result<Vec<Bracket>, String> {
+    const NAMES: [&str; 3] = ["works", "fails", "trials"];
+    let mut found: Vec<[Option<f64>; 3]> = vec![[None; 3]; points.len()];
+    let mut refusals = Vec::new();
+    let point = |text: &str, line: &str| -> Result<usize, String> {
+        text.parse::<usize>()
+            .ok()
+            .filter(|k| *k < points.len())
+            .ok_or_else(|| format!("the search printed a line for no point of its grid: {line}"))
+    };
+    let flag = |text: &str, line: &str| match text {
+        "0" => Ok(false),
+        "1" => Ok(true),
+        _ => Err(format!("the search printed a garbled line: {line}")),
+    };
+    for line in log.lines().map(str::trim) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.first() == Some(&"refused") {
+            let ["refused", k, "passing", passing, "failing", failing] = words.as_slice() else {
+                return Err(format!("the search printed a garbled line: {line}"));
+            };
+            let s = &points[point(k, line)?];
+            let mut ends = Vec::new();
+            if !flag(passing, line)? {
+                ends.push("its passing end fails");
+            }
+            if flag(failing, line)? {
+                ends.push("its failing end works");
+            }
+            if ends.is_empty() {
+                return Err(format!("the search refused a point whose ends hold: {line}"));
+            }
+            refusals.push(format!(
+                "the search bracket from {:.1} ps to {:.1} ps does not hold the constraint at {} ({})",
+                s.first.fails * 1e12,
+                s.first.works * 1e12,
+                s.name(),
+                ends.join(" and ")
+            ));
+            continue;
+        }
+        let Some((slot, k)) = words
+            .first()
+            .and_then(|w| w.split_once('_'))
+            .and_then(|(name, k)| NAMES.iter().position(|n| *n == name).map(|slot| (slot, k)))
+        else {
+            continue;
+        };
+        let [_, "=", value] = words.as_slice() else {
+            return Err(format!("the search printed a garbled line: {line}"));
+        };
+        let k = point(k, line)?;
+        let value = value
+            .parse::<f64>()
+            .ok()
+            .filter(|v| v.is_finite())
+            .ok_or_else(|| format!("the search printed a garbled line: {line}"))?;
+        if found[k][slot].replace(value).is_some() {
+            return Err(format!("the search printed {}_{k} twice", NAMES[slot]));
+        }
+    }
+    if !refusals.is_empty() {
+        return Err(refusals.join("; "));
+    }
+    let slack = 1e-6 * RESOLUTION;
+    points
+        .iter()
+        .zip(found)
+        .map(|(s, values)| {
+            let fail = |m: String| format!("at {}: {m}", s.name());
+            let [Some(works), Some(fails), Some(trials)] = values else {
+                let missing: Vec<&str> = NAMES
+                    .iter()
+                    .zip(values)
+                    .filter(|(_, v)| v.is_none())
+                    .map(|(n, _)| *n)
+                    .collect();
+                return Err(fail(format!("the search printed no {}", missing.join(", "))));
+            };
+            let planned = s.planned_trials();
+            if trials != planned as f64 {
+                return Err(fail(format!(
+                    "the search took {trials} trials where {planned} were planned"
+                )));
+            }
+            if !(fails < works && works - fails <= RESOLUTION) {
+                return Err(fail(format!(
+                    "the final bracket from {fails:e} s to {works:e} s is not a bracket at most {} ps wide",
+                    RESOLUTION * 1e12
+                )));
+            }
+            if fails < s.first.fails - slack || works > s.first.works + slack {
+                return Err(fail(format!(
+                    "the final bracket from {fails:e} s to {works:e} s leaves the first, from {:e} s to {:e} s",
+                    s.first.fails, s.first.works
+                )));
+            }
+            Ok(Bracket { fails, works })
+        })
+        .collect()
 }

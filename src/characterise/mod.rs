@@ -63,10 +63,6 @@ const PANICKED: &str = "a thread of the characteriser panicked";
 /// The share of the slowest delay within which a side state is swept over the whole table.
 pub const CANDIDATE_SHARE: f64 = 0.02;
 
-/// Offsets tried in each round of a constraint search, and the rounds.
-pub const PROBES: usize = 7;
-pub const ROUNDS: usize = 5;
-
 struct Runner<'a> {
     opts: &'a Options,
     spiceinit: String,
@@ -755,8 +751,8 @@ fn latch_leakage(runner: &Runner, bench: &Bench, p: &latch::LatchPins) -> Result
 }
 
 /// Setup and hold of D against EN's closing edge, for both D edges, on the constraint grid. Each
-/// check and edge is a search of its own that narrows a bracket round by round, every point of the
-/// grid in one deck a round, and the four searches run side by side.
+/// check and edge is a search of its own, one run that bisects every point of the grid in turn,
+/// and the four searches run side by side.
 fn latch_constraints(runner: &Runner, bench: &Bench, p: &latch::LatchPins) -> Result<Vec<Constraint>, String> {
     use latch::Check;
     let searches: Vec<(Check, Edge)> = [Check::Setup, Check::Hold]
@@ -801,64 +797,14 @@ fn constraint_search(
     check: latch::Check,
     edge: Edge,
 ) -> Result<Table, String> {
-    use latch::Bracket;
     let spec = &bench.spec;
-    let vdd = bench.corner.vdd;
     let slews = arcs::constraint_slews();
-    let points: Vec<(usize, usize)> = (0..slews.len())
-        .flat_map(|i| (0..slews.len()).map(move |j| (i, j)))
-        .collect();
+    let points = latch::search_points(&slews);
     let what = format!("{}.{}", check.name(), edge.name());
     let fail = |m: String| format!("{} at {}, {what}: {m}", spec.name, bench.corner.name);
-    let mut brackets: Vec<Bracket> = points
-        .iter()
-        .map(|&(i, j)| latch::first_bracket(slews[i], slews[j]))
-        .collect();
-    // The trial at the bracket's upper end has D far ahead of EN, so its delay is Q's own
-    let mut references: Vec<f64> = vec![0.0; points.len()];
-    for round in 0..ROUNDS {
-        let mut trials = Vec::new();
-        if round == 0 {
-            for (k, &(i, j)) in points.iter().enumerate() {
-                for o in [brackets[k].works, brackets[k].fails] {
-                    trials.push((k, latch::trial(spec, p, check, edge, slews[i], slews[j], o, vdd)));
-                }
-            }
-        }
-        for (k, &(i, j)) in points.iter().enumerate() {
-            for o in latch::probes(brackets[k], PROBES) {
-                trials.push((k, latch::trial(spec, p, check, edge, slews[i], slews[j], o, vdd)));
-            }
-        }
-        let transients: Vec<_> = trials.iter().map(|(_, t)| t.transient.clone()).collect();
-        let waves = runner.transients(bench, &format!("{what}.round{round}"), &transients, &[])?;
-        if round == 0 && check == latch::Check::Setup {
-            for k in 0..points.len() {
-                references[k] = latch::reference_delay(&trials[2 * k].1, &waves[2 * k], p, vdd).map_err(fail)?;
-            }
-        }
-        let mut outcomes: Vec<Vec<(f64, bool)>> = vec![Vec::new(); points.len()];
-        for ((k, t), w) in trials.iter().zip(&waves) {
-            let ok = latch::works(t, w, p, references[*k], vdd).map_err(fail)?;
-            outcomes[*k].push((t.offset, ok));
-        }
-        for (k, b) in brackets.iter_mut().enumerate() {
-            if round == 0 {
-                let (i, j) = points[k];
-                let at = |o: f64| outcomes[k].iter().find(|x| x.0 == o).map(|x| x.1);
-                if at(b.works) != Some(true) || at(b.fails) != Some(false) {
-                    return Err(fail(format!(
-                        "the search bracket from {:.1} ps to {:.1} ps does not hold the constraint at D slew {} ns, EN slew {} ns",
-                        b.fails * 1e12,
-                        b.works * 1e12,
-                        slews[i],
-                        slews[j]
-                    )));
-                }
-            }
-            *b = latch::narrow(*b, &outcomes[k]);
-        }
-    }
+    let deck = latch::search_deck(bench, p, check, edge, &points).map_err(fail)?;
+    let done = runner.run(spec.name, &bench.corner.name, &what, deck, Vec::new())?;
+    let brackets = latch::search_results(&done.log, &points).map_err(fail)?;
     Ok(Table {
         template: format!("constraint_{}x{}", slews.len(), slews.len()),
         index_1: slews.clone(),
@@ -1072,7 +1018,7 @@ pub fn sleep_notes(spec: &CellSpec, output: &str) -> Vec<String> {
 /// The ngspice runs that one corner of a cell takes: for each arc, three-state arcs included, one
 /// sweep a row of input slew, and a screening run first where it has more than one side state; the
 /// leakage (two for a latch, which writes its states first), the sleep pins, the capacitance of an
-/// output that floats, and each round of the four constraint searches of a latch.
+/// output that floats, and the four constraint searches of a latch.
 pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
     if spec.behaviour == Behaviour::Passive {
         return Ok(0);
@@ -1085,7 +1031,7 @@ pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
     let leakage = if latch { 2 } else { 1 };
     let sleep = usize::from(spec.sleep.is_some());
     let floating = usize::from(spec.three_state().is_some());
-    let constraints = if latch { 4 * ROUNDS } else { 0 };
+    let constraints = if latch { 4 } else { 0 };
     Ok(arcs + leakage + sleep + floating + constraints)
 }
 
