@@ -573,7 +573,7 @@ pub const DISABLE_SHARE: f64 = 0.1;
 pub const HELD: f64 = 0.1;
 
 /// A disable delay hangs on the output stage alone, which every side state of one table leaves
-/// the same, so its states differ by far less than CANDIDATE_SHARE; only the slowest at the
+/// the same, so its states differ by far less than SWEEP_SHARE; only the slowest at the
 /// screening points is swept.
 pub const DISABLE_CANDIDATE_SHARE: f64 = 0.0;
 
