@@ -1,0 +1,16 @@
+#[path = "../common/mod.rs"]
+mod common;
+
+mod area;
+mod characterise;
+mod cli;
+mod compile;
+mod core;
+mod liberty;
+mod models;
+mod rules;
+mod sleep_topologies;
+mod study;
+mod study_handcheck;
+mod tile;
+mod timed;
