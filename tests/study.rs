@@ -656,6 +656,18 @@ fn gap_takes_the_slowest_moved_pin_in_either_order() {
 }
 
 #[test]
+fn switching_transient_takes_its_print_step_and_largest_step() {
+    let deck = benches::switching_deck(&slow_context(), &ours("mux4_base_x2")).unwrap();
+    let tran: Vec<&str> = deck.lines().filter(|l| l.starts_with("tran ")).collect();
+    let expected = format!("tran {} $&eend 0 {}", benches::ns(benches::PRINT_STEP), benches::ns(benches::MAX_STEP));
+    assert_eq!(tran, [expected.as_str()]);
+
+    // Every random vector still gets several steps when nothing moves
+    assert!(benches::PRINT_STEP < benches::MAX_STEP);
+    assert!(benches::MAX_STEP * 4.0 <= benches::VECTOR_NS);
+}
+
+#[test]
 fn gap_of_an_event_that_moves_no_pin_is_the_settling_time() {
     let ctx = slow_context();
     let gap = ctx.gap(&ours("mux4_base_x2"), 0, &[]).unwrap();

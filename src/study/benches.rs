@@ -16,9 +16,13 @@ pub const VECTORS: usize = 64;
 pub const VECTOR_NS: f64 = 4.0;
 /// The switching benches' print step and largest time step, in ns. Against a 10 ps step at a
 /// truncation tolerance of 0.5, mux4_base_x2's worst delay moved by 0.4 % and its dynamic power by
-/// 0.3 % at a third of the cost.
+/// 0.3 % at a third of the cost. The truncation error on the node charges (chgtol) sets the step
+/// wherever a node moves, so the largest step only bounds the quiet stretches between events:
+/// raising it from 0.1 to 0.5 ns took 6 % of the Newton iterations off mux4_base_x2 and moved its
+/// delays and dynamic power by less than 0.05 %. A chgtol of 1e-15 instead of 1e-16 saved 40 % but
+/// moved the worst delay by 1.5 %.
 pub const PRINT_STEP: f64 = 0.02;
-pub const MAX_STEP: f64 = 0.1;
+pub const MAX_STEP: f64 = 0.5;
 /// Every operating point of the sleepy-stack multiplexer ends in gmin stepping, so the first
 /// Newton attempt is skipped; the static powers came out the same to ten digits at 40 % less cost.
 /// Latches keep it, because their states rest on .nodeset.
