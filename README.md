@@ -127,6 +127,16 @@ In the .ci/run of commit df5dc6c on 8 cores the characteriser took 93.1 core-min
 
 The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
+A truncation tolerance is used only where every delay and slew at the largest input slew stays within 2 % of a second run at signoff's finer trtol of 0.15, and trtol 1 failed that, so the transients keep trtol 0.5. We tried trtol 1 on inv_x1 and mux4_base_x2 at both corners at the largest input slew (2.5074 ns). The decks were those that `usher characterise inv_x1 mux4_base_x2` writes at commit a68be9f: every arc's screening run, which holds every side state at 1 fF, and its sweep of the 2.5074 ns row. One more deck, built with the same stimulus, held the side states left out of that sweep at 0.3 pF. Each deck ran at trtol 0.15, 0.5 and 1 with nothing else changed, and the characteriser's own measurement read it. At trtol 0.5 the table entries equal the committed Liberty.
+
+| comparison | delay, largest difference | slew, largest difference |
+|---|---|---|
+| trtol 1 against 0.15, table entries at 1 fF and 0.3 pF | 0.64 % | 2.39 % |
+| trtol 1 against 0.15, every side state at 1 fF and 0.3 pF | 0.64 % | 2.74 % |
+| trtol 0.5 against 0.15, every simulated point of the row | 0.48 % | 1.55 % |
+
+The slews past 2 % are the fast output edges of mux4_base_x2 at 1 fF (about 19 ps at typ and 29 ps at slow), which trtol 1 samples too sparsely inside the slow input ramp. Four of the 56 slew entries at these points, all of them mux4_base_x2's at 1 fF, are off by more than 2 %. The gain was also smaller than the 35 % seen on one screening transient at the table centre. The same decks took 12 % and 16 % less processor time at trtol 1 than at 0.5 in two runs (369 against 418 s, then 326 against 390 s), and 30 % more at trtol 0.15.
+
 ### Liberty and Verilog
 
 The Liberty is written with the liberty-db crate. It writes `when` and `function` with `*` and `+` for and and or. The first line of each file says it is generated and from what.
