@@ -167,8 +167,8 @@ fn run(args: Args) -> Result<(), String> {
             }
             for s in &outcome.screened {
                 println!(
-                    "screened {} at {}, {}: {} states, {} classes, {} swept",
-                    s.cell, s.corner, s.arc, s.states, s.classes, s.swept
+                    "screened {} at {}, {}: {} states, {} classes, {} swept ({} on one side)",
+                    s.cell, s.corner, s.arc, s.states, s.classes, s.swept, s.one_sided
                 );
             }
             let mut total = 0.0;
@@ -186,10 +186,11 @@ fn run(args: Args) -> Result<(), String> {
                 if !mine.is_empty() {
                     let sum = |f: fn(&characterise::Screened) -> usize| mine.iter().map(|s| f(s)).sum::<usize>();
                     println!(
-                        "side states {cell}: {} states, {} classes, {} swept, over {} arcs at every corner",
+                        "side states {cell}: {} states, {} classes, {} swept ({} on one side), over {} arcs at every corner",
                         sum(|s| s.states),
                         sum(|s| s.classes),
                         sum(|s| s.swept),
+                        sum(|s| s.one_sided),
                         mine.len()
                     );
                 }

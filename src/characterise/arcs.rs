@@ -895,6 +895,19 @@ pub fn pick_edge_entries(
     Ok(out)
 }
 
+/// The slew rows over which a swept class is simulated, from whether it wins at each screening
+/// point (the centre, the fastest slew at the largest load, the slowest slew at the smallest load):
+/// every row, or, for a class that wins at one extreme-slew corner alone, the rows from the centre
+/// row to that side.
+pub fn sweep_rows(wins: &[bool], rows: usize) -> std::ops::Range<usize> {
+    let centre = rows / 2;
+    match wins {
+        [false, true, false] => 0..centre + 1,
+        [false, false, true] => centre..rows,
+        _ => 0..rows,
+    }
+}
+
 /// The table entries of an arc: at every point and for each output edge, the figures of the swept
 /// state whose delay is the largest there. `samples` is keyed by (state, slew index, load index).
 pub fn pick_entries(
@@ -902,11 +915,21 @@ pub fn pick_entries(
     swept: &[usize],
     samples: &std::collections::BTreeMap<(usize, usize, usize), Sample>,
 ) -> Result<std::collections::BTreeMap<(usize, usize, Edge), (usize, EdgeResult)>, String> {
+    let whole: Vec<(usize, std::ops::Range<usize>)> = swept.iter().map(|&s| (s, 0..grid.slews.len())).collect();
+    pick_entries_in_rows(grid, &whole, samples)
+}
+
+/// The same, with each swept state taken only in its own slew rows.
+pub fn pick_entries_in_rows(
+    grid: &Grid,
+    swept: &[(usize, std::ops::Range<usize>)],
+    samples: &std::collections::BTreeMap<(usize, usize, usize), Sample>,
+) -> Result<std::collections::BTreeMap<(usize, usize, Edge), (usize, EdgeResult)>, String> {
     let mut out = std::collections::BTreeMap::new();
     for (i, j) in grid.points() {
         for edge in [Edge::Rise, Edge::Fall] {
             let mut present = Vec::new();
-            for s in swept {
+            for s in swept.iter().filter(|(_, rows)| rows.contains(&i)).map(|(s, _)| s) {
                 let sample = samples.get(&(*s, i, j)).ok_or_else(|| {
                     format!(
                         "no sample of state {s} at slew {} ns, load {} pF",

@@ -71,6 +71,8 @@ pub struct Screened {
     pub states: usize,
     pub classes: usize,
     pub swept: usize,
+    /// swept classes that win at one extreme-slew corner alone, swept on that side of the centre
+    pub one_sided: usize,
 }
 
 struct Runner<'a> {
@@ -82,7 +84,7 @@ struct Runner<'a> {
 }
 
 impl Runner<'_> {
-    fn screened(&self, bench: &Bench, arc: &Arc, classes: usize, swept: usize) {
+    fn screened(&self, bench: &Bench, arc: &Arc, classes: usize, swept: usize, one_sided: usize) {
         self.screened.lock().unwrap().push(Screened {
             cell: bench.spec.name.to_string(),
             corner: bench.corner.name.clone(),
@@ -90,6 +92,7 @@ impl Runner<'_> {
             states: arc.states.len(),
             classes,
             swept,
+            one_sided,
         });
     }
 
@@ -225,7 +228,7 @@ fn sweep<T: Send>(
     runner: &Runner,
     bench: &Bench,
     arc: &Arc,
-    states: &[usize],
+    states: &[(usize, std::ops::Range<usize>)],
     samples: &BTreeMap<Key, T>,
     windows: &BTreeMap<(usize, usize), f64>,
     measure: Measure<T>,
@@ -236,7 +239,8 @@ fn sweep<T: Send>(
             .map(|i| {
                 let keys: Vec<Key> = states
                     .iter()
-                    .flat_map(|&s| (0..grid.loads.len()).map(move |j| (s, i, j)))
+                    .filter(|(_, rows)| rows.contains(&i))
+                    .flat_map(|(s, _)| (0..grid.loads.len()).map(move |j| (*s, i, j)))
                     .filter(|key| !samples.contains_key(key))
                     .collect();
                 scope.spawn(move || simulate(runner, bench, arc, &format!("sweep{i}"), &keys, windows, measure))
@@ -312,7 +316,7 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
         .into_iter()
         .map(|(i, j)| ((i, j), arcs::first_window(grid.slews[i], grid.loads[j])))
         .collect();
-    let swept: Vec<usize> = if arc.screened() {
+    let swept: Vec<(usize, std::ops::Range<usize>)> = if arc.screened() {
         let all: Vec<usize> = (0..arc.states.len()).collect();
         let reps = screen_classes(
             runner,
@@ -337,11 +341,15 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
                     .collect()
             })
             .collect();
-        let keep: Vec<usize> = arcs::candidates(&delays, arcs::SWEEP_SHARE)
-            .into_iter()
-            .map(|k| reps[k])
+        let wins = arcs::wins(&delays, arcs::SWEEP_SHARE);
+        let keep: Vec<(usize, std::ops::Range<usize>)> = reps
+            .iter()
+            .zip(&wins)
+            .filter(|(_, w)| w.iter().any(|x| *x))
+            .map(|(&s, w)| (s, arcs::sweep_rows(w, grid.slews.len())))
             .collect();
-        runner.screened(bench, arc, reps.len(), keep.len());
+        let one_sided = keep.iter().filter(|(_, rows)| rows.len() < grid.slews.len()).count();
+        runner.screened(bench, arc, reps.len(), keep.len(), one_sided);
 
         // Window of each point from a plane through the screening points' slowest figures
         let fit = |pick: &dyn Fn(&Sample) -> f64| {
@@ -371,8 +379,8 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
         }
         keep
     } else {
-        runner.screened(bench, arc, 1, 1);
-        (0..arc.states.len()).collect()
+        runner.screened(bench, arc, 1, 1, 0);
+        (0..arc.states.len()).map(|s| (s, 0..grid.slews.len())).collect()
     };
 
     // SWEEP
@@ -380,7 +388,7 @@ fn characterise_arc(runner: &Runner, bench: &Bench, arc: &Arc) -> Result<ArcResu
     samples.extend(swept_samples);
 
     // TABLES
-    let values: BTreeMap<(usize, usize, Edge), EdgeResult> = arcs::pick_entries(grid, &swept, &samples)
+    let values: BTreeMap<(usize, usize, Edge), EdgeResult> = arcs::pick_entries_in_rows(grid, &swept, &samples)
         .map_err(|e| format!("{} at {}, arc {label}: {e}", spec.name, bench.corner.name))?
         .into_iter()
         .map(|(k, (_, r))| (k, r))
@@ -472,6 +480,7 @@ fn characterise_three_state(runner: &Runner, bench: &Bench, arc: &Arc) -> Result
         arc,
         reps.iter().map(Vec::len).sum(),
         swept.iter().map(Vec::len).sum(),
+        0,
     );
     let points: Vec<(f64, f64, f64)> = screen
         .iter()
@@ -495,7 +504,7 @@ fn characterise_three_state(runner: &Runner, bench: &Bench, arc: &Arc) -> Result
     }
 
     // SWEEP
-    let all: Vec<usize> = swept.iter().flatten().copied().collect();
+    let all: Vec<(usize, std::ops::Range<usize>)> = swept.iter().flatten().map(|&s| (s, 0..grid.slews.len())).collect();
     let swept_samples = sweep(runner, bench, arc, &all, &samples, &windows, arcs::measure_three_state)?;
     samples.extend(swept_samples);
 

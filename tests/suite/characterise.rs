@@ -282,6 +282,25 @@ fn a_crossing_pair_is_swept_whole() {
     assert_eq!(arcs::candidates(&[never, inverted, direct], arcs::SWEEP_SHARE), [1, 2]);
 }
 
+#[test]
+fn a_class_winning_at_one_extreme_corner_alone_is_swept_on_that_side() {
+    assert_eq!(arcs::sweep_rows(&[false, true, false], 5), 0..3);
+    assert_eq!(arcs::sweep_rows(&[false, false, true], 5), 2..5);
+    assert_eq!(arcs::sweep_rows(&[true, true, false], 5), 0..5);
+    assert_eq!(arcs::sweep_rows(&[false, true, true], 5), 0..5);
+    assert_eq!(arcs::sweep_rows(&[true, false, false], 5), 0..5);
+    assert_eq!(arcs::sweep_rows(&[false, true, false], 3), 0..2);
+
+    // The crossing pair: the direct path wins at the slow corner alone, the other at the centre
+    let direct = vec![(300.0 * PS, 280.0 * PS), (150.0 * PS, 140.0 * PS), (900.0 * PS, 860.0 * PS)];
+    let inverted = vec![(305.0 * PS, 282.0 * PS), (160.0 * PS, 150.0 * PS), (745.0 * PS, 700.0 * PS)];
+    for (states, direct_at) in [([direct.clone(), inverted.clone()], 0), ([inverted, direct], 1)] {
+        let wins = arcs::wins(&states, arcs::SWEEP_SHARE);
+        assert_eq!(arcs::sweep_rows(&wins[direct_at], 5), 2..5);
+        assert_eq!(arcs::sweep_rows(&wins[1 - direct_at], 5), 0..5);
+    }
+}
+
 fn edge(delay: f64, state: usize) -> EdgeResult {
     EdgeResult {
         delay,
@@ -930,6 +949,31 @@ fn max_capacitance_takes_the_smallest_of_tables_and_rows() {
         rows(&[(1, [0.5, 1.0, 2.0, 3.0, 4.0]), (4, [1.0, 2.0, 3.0, 4.0, 5.0])]),
     );
     assert!(close(max_capacitance(&[swapped], LIMIT), expected, 1e-12));
+}
+
+#[test]
+fn a_state_swept_on_one_side_counts_only_in_its_rows() {
+    // State 1 is slower everywhere but is swept only over the slow rows
+    let grid = arcs::awake_grid();
+    let mut samples = BTreeMap::new();
+    for (i, j) in grid.points() {
+        samples.insert((0, i, j), sample(100.0 * PS, 100.0 * PS, 0));
+        if i >= 2 {
+            samples.insert((1, i, j), sample(200.0 * PS, 200.0 * PS, 1));
+        }
+    }
+    for swept in [vec![(0, 0..5), (1, 2..5)], vec![(1, 2..5), (0, 0..5)]] {
+        let entries = arcs::pick_entries_in_rows(&grid, &swept, &samples).unwrap();
+        for (i, j) in grid.points() {
+            let want = if i >= 2 { 1 } else { 0 };
+            assert_eq!(entries[&(i, j, Edge::Rise)].0, want);
+            assert_eq!(entries[&(i, j, Edge::Fall)].0, want);
+        }
+    }
+
+    // A state with no sample inside its own rows fails
+    samples.remove(&(1, 3, 4));
+    assert!(arcs::pick_entries_in_rows(&grid, &[(0, 0..5), (1, 2..5)], &samples).is_err());
 }
 
 // PLANNED RUNS
