@@ -633,12 +633,12 @@ fn planned_runs_per_corner() {
     let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
     for (cell, runs) in [
         ("inv_x1", 6),
-        ("mux4_base_x2", 37),
-        ("cfglat_base", 32),
-        ("mux4_sleepystack_x2", 62),
-        ("mux4_stack_x2", 37),
-        ("mux4_zigzag_x2", 38),
-        ("mux4_sleep_x2", 51),
+        ("mux4_base_x2", 38),
+        ("cfglat_base", 33),
+        ("mux4_sleepystack_x2", 63),
+        ("mux4_stack_x2", 38),
+        ("mux4_zigzag_x2", 39),
+        ("mux4_sleep_x2", 52),
         ("tap", 0),
         ("fill", 0),
     ] {
@@ -704,6 +704,7 @@ fn cell(timing: Vec<Timing>, constraints: Vec<Constraint>) -> Cell {
             max_transition: LIMIT,
             clock: false,
             constraints,
+            power: Vec::new(),
         }],
         outputs: vec![OutputPin {
             name: "X".into(),

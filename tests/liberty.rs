@@ -10,7 +10,8 @@ use liberty_db::DefaultCtx;
 use usher::characterise::cells::MUX4_FUNCTION;
 use usher::characterise::config::Corner;
 use usher::characterise::liberty::{
-    Cell, Constraint, InputPin, Latch, Leakage, Library, OutputPin, Power, Sense, Table, Template, Timing, TimingType,
+    Cell, Constraint, InputPin, Latch, Leakage, Library, OutputPin, PinPower, Power, Sense, Table, Template, Timing,
+    TimingType,
 };
 use usher::characterise::wave::KIT_THRESHOLDS;
 
@@ -72,6 +73,25 @@ fn input(name: &str, clock: bool, constraints: Vec<Constraint>) -> InputPin {
         max_transition: 0.2976,
         clock,
         constraints,
+        power: Vec::new(),
+    }
+}
+
+/// An input pin's own energy over the slews alone: `base + 0.001 i`.
+fn passive(base: f64) -> Table {
+    Table {
+        template: "passive_energy_5".into(),
+        index_1: SLEWS5.to_vec(),
+        index_2: Vec::new(),
+        values: vec![(0..5).map(|i| base + 0.001 * i as f64 + 0.0000123).collect()],
+    }
+}
+
+fn pin_power(when: &str, base: f64) -> PinPower {
+    PinPower {
+        when: Some(when.into()),
+        rise: passive(base),
+        fall: passive(base / 2.0),
     }
 }
 
@@ -222,6 +242,10 @@ fn library() -> Library {
     for pin in ["A0", "A1", "A2", "A3", "S0", "S1", "SLEEP", "SLEEP_B"] {
         sleepy.inputs.push(input(pin, false, Vec::new()));
     }
+    sleepy.inputs[4].power = vec![
+        pin_power(&format!("{AWAKE} & A0 & A1 & !S1"), 0.0151234567),
+        pin_power(&format!("{AWAKE} & !A2 & !A3 & S1"), 0.012),
+    ];
     sleepy.outputs.push(OutputPin {
         name: "X".into(),
         function: MUX4_FUNCTION.into(),
@@ -266,6 +290,12 @@ fn library() -> Library {
                 Template::Energy {
                     slews: SLEWS5.to_vec(),
                     loads: LOADS5.to_vec(),
+                },
+            ),
+            (
+                "passive_energy_5".into(),
+                Template::Passive {
+                    slews: SLEWS5.to_vec(),
                 },
             ),
             (
@@ -417,7 +447,7 @@ fn written_library_reads_back() {
     let vmap: Vec<(String, f64)> = lib.voltage_map.iter().map(|v| (v.name.clone(), v.voltage)).collect();
     assert_eq!(vmap, [("VDD".to_string(), 1.2), ("VSS".to_string(), 0.0)]);
     assert_eq!(lib.lu_table_template.len(), 2);
-    assert_eq!(lib.power_lut_template.len(), 1);
+    assert_eq!(lib.power_lut_template.len(), 2);
     for t in lib.lu_table_template.iter().chain(lib.power_lut_template.iter()) {
         assert!(t.attributes.is_empty(), "template {}: {:?}", t.name, t.attributes);
     }
@@ -558,6 +588,24 @@ fn written_library_reads_back() {
             );
             assert_eq!(p.max_transition, Some(i.max_transition), "{at}: max_transition");
             assert_eq!(p.timing.len(), i.constraints.len(), "{at}: constraint groups");
+            assert_eq!(p.internal_power.len(), i.power.len(), "{at}: internal_power groups");
+            for w in &i.power {
+                let want_when = w.when.as_deref().map(|x| logic(got, x));
+                let ip = p
+                    .internal_power
+                    .iter()
+                    .find(|ip| ip.when == want_when)
+                    .unwrap_or_else(|| panic!("{at}: no internal_power when {:?}", w.when));
+                assert!(ip.related_pin.inner.is_empty(), "{at}: an input pin's group names no related pin");
+                for (name, got, want) in [("rise_power", &ip.rise_power, &w.rise), ("fall_power", &ip.fall_power, &w.fall)] {
+                    let got = got.as_ref().unwrap_or_else(|| panic!("{at}: no {name}"));
+                    assert_eq!(got.name, want.template, "{at}: {name} template");
+                    assert_eq!(got.index_1, want.index_1, "{at}: {name} index_1");
+                    assert!(got.index_2.is_empty(), "{at}: {name} has an index_2");
+                    let row: Vec<f64> = want.values[0].iter().map(|v| six(*v)).collect();
+                    assert_eq!(got.values.inner, row, "{at}: {name} values");
+                }
+            }
             for c in &i.constraints {
                 let kind = match c.kind {
                     TimingType::SetupFalling => "setup_falling",
@@ -1030,4 +1078,52 @@ fn committed_verilog_specparams_are_the_liberty_entries_they_name() {
         }
     }
     assert_eq!(checked, 2 + 12 + 6 + 12 + 3 * 12 + 4, "specparams checked");
+}
+
+// INPUT-PIN ENERGY
+
+/// The text of one pin group of one cell, from its opening line to the next pin or cell.
+fn pin_text<'a>(text: &'a str, cell: &str, pin: &str) -> &'a str {
+    let from = text.find(&format!("cell ({cell})")).unwrap_or_else(|| panic!("no cell {cell}"));
+    let rest = &text[from..];
+    let at = rest.find(&format!("pin ({pin})")).unwrap_or_else(|| panic!("no pin {pin} in {cell}"));
+    let body = &rest[at + 1..];
+    let end = [body.find("pin ("), body.find("cell (")].into_iter().flatten().min().unwrap_or(body.len());
+    &rest[at..at + 1 + end]
+}
+
+#[test]
+fn an_input_pin_with_two_energy_groups_is_written_over_the_slews_alone() {
+    let text = library().text().expect("text");
+    let s0 = pin_text(&text, "mux4_sleepy", "S0");
+    assert_eq!(s0.matches("internal_power").count(), 2, "{s0}");
+    assert_eq!(s0.matches("rise_power (passive_energy_5)").count(), 2, "{s0}");
+    assert_eq!(s0.matches("fall_power (passive_energy_5)").count(), 2, "{s0}");
+    assert!(!s0.contains("index_2") && !s0.contains("related_pin"), "{s0}");
+    assert!(s0.contains("0.0151358") && s0.contains("0.00757403"), "{s0}");
+    let at = text.find("power_lut_template (passive_energy_5)").expect("template");
+    let template = &text[at..at + text[at..].find('}').unwrap()];
+    assert!(template.contains("variable_1 : input_transition_time"), "{template}");
+    assert!(!template.contains("variable_2") && !template.contains("index_2"), "{template}");
+    for other in ["A0", "S1", "SLEEP"] {
+        assert!(!pin_text(&text, "mux4_sleepy", other).contains("internal_power"), "{other}");
+    }
+}
+
+#[test]
+fn a_garbled_input_pin_energy_table_is_refused() {
+    let faults: [(&str, fn(&mut PinPower)); 5] = [
+        ("not a number", |w| w.rise.values[0][2] = f64::NAN),
+        ("a short row", |w| {
+            w.fall.values[0].pop();
+        }),
+        ("two rows", |w| w.rise.values.push(vec![0.0; 5])),
+        ("an index_2", |w| w.fall.index_2 = vec![0.001]),
+        ("a when over no pin of the cell", |w| w.when = Some("!SLEEP & SLEEP_B & A7".into())),
+    ];
+    for (what, fault) in faults {
+        let mut lib = library();
+        fault(&mut lib.cells[2].inputs[4].power[1]);
+        assert!(lib.text().is_err(), "{what} was written");
+    }
 }

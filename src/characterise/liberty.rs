@@ -105,6 +105,15 @@ pub struct Power {
     pub fall: Table,
 }
 
+/// Energy of an input pin's own rising and falling edge under `when`, where the output stands:
+/// tables of the input slew alone (index_2 empty).
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinPower {
+    pub when: Option<String>,
+    pub rise: Table,
+    pub fall: Table,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct InputPin {
     pub name: String,
@@ -113,6 +122,7 @@ pub struct InputPin {
     pub max_transition: f64,
     pub clock: bool,
     pub constraints: Vec<Constraint>,
+    pub power: Vec<PinPower>,
 }
 
 impl InputPin {
@@ -185,6 +195,8 @@ pub struct Library {
 pub enum Template {
     Delay { slews: Vec<f64>, loads: Vec<f64> },
     Energy { slews: Vec<f64>, loads: Vec<f64> },
+    /// An input pin's own energy, over its slew alone
+    Passive { slews: Vec<f64> },
     Constraint { constrained: Vec<f64>, related: Vec<f64> },
 }
 
@@ -238,6 +250,29 @@ fn timing_table(t: &Table, what: &str) -> Result<TimingTableLookUp<C>, String> {
         values,
         ..Default::default()
     })
+}
+
+/// A table of the input slew alone, with no index_2.
+fn passive_table(t: &Table, what: &str) -> Result<TableLookUp<C>, String> {
+    if t.index_1.is_empty() || !t.index_2.is_empty() {
+        return Err(format!("{what}: an input pin's energy table has index_1 alone"));
+    }
+    if t.values.len() != 1 || t.values[0].len() != t.index_1.len() {
+        return Err(format!(
+            "{what}: the values are not one row of {} as index_1 says",
+            t.index_1.len()
+        ));
+    }
+    let index_1 = rounded(&t.index_1, what)?;
+    let values = rounded(&t.values[0], what)?;
+    let mut out = TableLookUp::<C>::default();
+    out.name = t.template.clone();
+    out.values = Values {
+        chunk_size: values.len(),
+        inner: values,
+    };
+    out.index_1 = index_1;
+    Ok(out)
 }
 
 fn power_table(t: &Table, what: &str) -> Result<TableLookUp<C>, String> {
@@ -342,31 +377,32 @@ impl Library {
             let (v1, v2, i1, i2) = match t {
                 Template::Delay { slews, loads } => (
                     Variable::INPUT_NET_TRANSITION,
-                    Variable::TOTAL_OUTPUT_NET_CAPACITANCE,
+                    Some(Variable::TOTAL_OUTPUT_NET_CAPACITANCE),
                     slews,
-                    loads,
+                    Some(loads),
                 ),
                 Template::Energy { slews, loads } => (
                     Variable::INPUT_TRANSITION_TIME,
-                    Variable::TOTAL_OUTPUT_NET_CAPACITANCE,
+                    Some(Variable::TOTAL_OUTPUT_NET_CAPACITANCE),
                     slews,
-                    loads,
+                    Some(loads),
                 ),
+                Template::Passive { slews } => (Variable::INPUT_TRANSITION_TIME, None, slews, None),
                 Template::Constraint { constrained, related } => (
                     Variable::CONSTRAINED_PIN_TRANSITION,
-                    Variable::RELATED_PIN_TRANSITION,
+                    Some(Variable::RELATED_PIN_TRANSITION),
                     constrained,
-                    related,
+                    Some(related),
                 ),
             };
             let mut tt = TableTemple::<C>::default();
             tt.name = name.clone();
             tt.variable_1 = Some(v1);
-            tt.variable_2 = Some(v2);
+            tt.variable_2 = v2;
             tt.index_1 = Some(rounded(i1, &what)?);
-            tt.index_2 = Some(rounded(i2, &what)?);
+            tt.index_2 = i2.map(|i| rounded(i, &what)).transpose()?;
             let fresh = match t {
-                Template::Energy { .. } => lib.power_lut_template.insert(tt),
+                Template::Energy { .. } | Template::Passive { .. } => lib.power_lut_template.insert(tt),
                 _ => lib.lu_table_template.insert(tt),
             };
             inserted(fresh, &what)?;
@@ -474,6 +510,20 @@ fn cell_group(cell: &Cell, library: &str) -> Result<liberty_db::Cell<C>, String>
                 &at_pin(&format!(", {} fall_constraint", c.kind.name())),
             )?);
             inserted(p.timing.insert(t), &what)?;
+        }
+        for w in &pin.power {
+            let group = format!(
+                ", internal_power{}",
+                w.when.as_ref().map(|w| format!(" when {w:?}")).unwrap_or_default()
+            );
+            let what = at_pin(&group);
+            let mut ip = InternalPower::<C>::default();
+            if let Some(when) = &w.when {
+                ip.when = Some(expr(&g, when, &what)?);
+            }
+            ip.rise_power = Some(passive_table(&w.rise, &at_pin(&format!("{group}, rise_power")))?);
+            ip.fall_power = Some(passive_table(&w.fall, &at_pin(&format!("{group}, fall_power")))?);
+            inserted(p.internal_power.insert(ip), &what)?;
         }
         inserted(g.pin.insert(p), &at_pin(""))?;
     }

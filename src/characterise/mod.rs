@@ -5,6 +5,7 @@ pub mod deck;
 pub mod latch;
 pub mod liberty;
 pub mod logic;
+pub mod pins;
 pub mod pool;
 pub mod verilog;
 pub mod wave;
@@ -19,7 +20,7 @@ use cells::{Behaviour, CellSpec};
 use crate::circuit::Topology;
 use config::{Config, Corner};
 use deck::{Bench, Hold};
-use liberty::{Constraint, InputPin, Leakage, OutputPin, Power, Table, Template, Timing, TimingType};
+use liberty::{Constraint, InputPin, Leakage, OutputPin, PinPower, Power, Table, Template, Timing, TimingType};
 use logic::{State, all_states, when_of};
 use pool::{Job, Slots};
 use wave::{Edge, KIT_THRESHOLDS, Waves};
@@ -618,6 +619,68 @@ pub fn static_powers(
     Ok(out)
 }
 
+/// The input pins' own energy: every group of every pin at every slew, in one run.
+fn pin_energy(runner: &Runner, bench: &Bench, groups: &[pins::PinGroup]) -> Result<Vec<(&'static str, PinPower)>, String> {
+    if groups.is_empty() {
+        return Ok(Vec::new());
+    }
+    let spec = &bench.spec;
+    let vdd = bench.corner.vdd;
+    let slews = pins::slews();
+    let mut runs = Vec::new();
+    let mut keys = Vec::new();
+    for (g, group) in groups.iter().enumerate() {
+        for (i, slew) in slews.iter().enumerate() {
+            let (transient, edges) = pins::stimulus(spec, group, *slew, vdd)?;
+            runs.push(transient);
+            keys.push((g, i, edges));
+        }
+    }
+    let waves = runner.transients(bench, "pin_energy", &runs, &[])?;
+    if waves.len() != keys.len() {
+        return Err(format!(
+            "{} at {}, pin_energy: {} transients read back of {}",
+            spec.name,
+            bench.corner.name,
+            waves.len(),
+            keys.len()
+        ));
+    }
+    let mut samples = BTreeMap::new();
+    for ((g, i, edges), w) in keys.iter().zip(&waves) {
+        let group = &groups[*g];
+        let energy = pins::measure(spec, group, edges, w, vdd).map_err(|e| {
+            format!(
+                "{} at {}, energy of {} when {:?} at slew {} ns: {e}",
+                spec.name, bench.corner.name, group.pin, group.when, slews[*i]
+            )
+        })?;
+        samples.insert((*g, *i), energy);
+    }
+    let tables = pins::tables(groups.len(), &samples, slews.len())
+        .map_err(|e| format!("{} at {}: {e}", spec.name, bench.corner.name))?;
+    let row = |values: Vec<f64>| Table {
+        template: pins::template(),
+        index_1: slews.clone(),
+        index_2: Vec::new(),
+        values: vec![values],
+    };
+    Ok(groups
+        .iter()
+        .zip(tables)
+        .map(|(group, (rise, fall))| {
+            (
+                group.pin,
+                PinPower {
+                    when: (!group.when.is_empty()).then(|| group.when.clone()),
+                    rise: row(rise),
+                    fall: row(fall),
+                },
+            )
+        })
+        .collect())
+}
+
 /// Capacitance of the sleep pins, which switch together and have no arc: the pair moves at the
 /// centre slew, in up to four states of the logic inputs that `legal` allows both asleep and
 /// awake, and each pin's charge over swing is averaged.
@@ -920,7 +983,8 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
     let (ordinary, three_state): (Vec<&Arc>, Vec<&Arc>) = plan.iter().partition(|a| !a.three_state());
     let latch_pins = latch::pins(spec);
     let legal = config.legal(spec.name);
-    let (results, enables, leakage, constraints, sleep, floating) = std::thread::scope(|scope| {
+    let groups = pins::groups(spec, config)?;
+    let (results, enables, leakage, constraints, sleep, floating, own) = std::thread::scope(|scope| {
         let arcs: Vec<_> = ordinary
             .iter()
             .map(|&arc| scope.spawn(move || characterise_arc(runner, bench, arc)))
@@ -942,6 +1006,7 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
             Some(_) => output_capacitance(runner, bench, legal).map(Some),
             None => Ok(None),
         });
+        let own = scope.spawn(|| pin_energy(runner, bench, &groups));
         (
             arcs.into_iter()
                 .map(|h| h.join().unwrap_or_else(|_| Err(PANICKED.into())))
@@ -954,8 +1019,10 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
             constraints.join().unwrap_or_else(|_| Err(PANICKED.into())),
             sleep.join().unwrap_or_else(|_| Err(PANICKED.into())),
             floating.join().unwrap_or_else(|_| Err(PANICKED.into())),
+            own.join().unwrap_or_else(|_| Err(PANICKED.into())),
         )
     });
+    let own = own?;
     let results: Vec<ArcResult> = results.into_iter().collect::<Result<_, _>>()?;
     cell.leakage = leakage?;
     let constraints = constraints?;
@@ -994,6 +1061,7 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
             } else {
                 Vec::new()
             },
+            power: own.iter().filter(|(p, _)| *p == pin).map(|(_, w)| w.clone()).collect(),
         });
     }
     let output = spec.output().unwrap();
@@ -1072,7 +1140,8 @@ pub fn sleep_notes(spec: &CellSpec, output: &str) -> Vec<String> {
 /// The ngspice runs that one corner of a cell takes: for each arc, three-state arcs included, one
 /// sweep a row of input slew, and a screening run first where it has more than one side state; the
 /// leakage (two for a latch, which writes its states first), the sleep pins, the capacitance of an
-/// output that floats, and each round of the four constraint searches of a latch.
+/// output that floats, each round of the four constraint searches of a latch, and the input pins'
+/// own energy.
 pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
     if spec.behaviour == Behaviour::Passive {
         return Ok(0);
@@ -1086,7 +1155,8 @@ pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
     let sleep = usize::from(spec.sleep.is_some());
     let floating = usize::from(spec.three_state().is_some());
     let constraints = if latch { 4 * ROUNDS } else { 0 };
-    Ok(arcs + leakage + sleep + floating + constraints)
+    let own = usize::from(!pins::groups(spec, config)?.is_empty());
+    Ok(arcs + leakage + sleep + floating + constraints + own)
 }
 
 pub fn templates() -> Vec<(String, Template)> {
@@ -1108,6 +1178,7 @@ pub fn templates() -> Vec<(String, Template)> {
             },
         ));
     }
+    out.push((pins::template(), Template::Passive { slews: pins::slews() }));
     let c = arcs::constraint_slews();
     out.push((
         format!("constraint_{}x{}", c.len(), c.len()),
