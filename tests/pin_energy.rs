@@ -194,7 +194,7 @@ fn a_missing_or_garbled_sample_fails() {
     // a window past the transient's end
     let w = Waves::parse(&waves(1.2, 1.2), &["v(x)", "i(vvdd)"]).unwrap();
     let mut long = edges();
-    long[1].end = 2.5e-9;
+    long[1].end = 2.01e-9;
     assert!(pins::measure(&spec, &group(true), &long, &w, 1.2).is_err());
     // one edge only
     assert!(pins::measure(&spec, &group(true), &edges()[..1], &w, 1.2).is_err());

@@ -492,3 +492,55 @@ fn an_exempt_check_passes_but_a_row_over_it_is_stale() {
     assert_eq!(failures.len(), 1, "{failures:?}");
     assert!(failures[0].contains("remove the row"));
 }
+
+// INPUT-PIN ENERGY BY WHEN
+
+fn pin_library(default: bool) -> String {
+    let table = |values: &str| format!("index_1 (\"0.1, 0.2, 0.3\");\n values (\"{values}\");");
+    let group = |when: Option<&str>, rise: &str, fall: &str| {
+        format!(
+            "internal_power () {{ {} rise_power (p3) {{ {} }} fall_power (p3) {{ {} }} }}",
+            when.map(|w| format!("when : \"{w}\";")).unwrap_or_default(),
+            table(rise),
+            table(fall)
+        )
+    };
+    let mut groups = group(Some("A0 * A1"), "1, 2, 3", "4, 5, 6") + &group(Some("!A0 * !A1"), "10, 20, 30", "40, 50, 60");
+    if default {
+        groups += &group(None, "100, 200, 300", "400, 500, 600");
+    }
+    format!(
+        "library (t) {{
+  power_lut_template (p3) {{ variable_1 : input_transition_time; index_1 (\"0.1, 0.2, 0.3\"); }}
+  cell (c) {{
+    pin (A0) {{ direction : input; capacitance : 0.001; }}
+    pin (A1) {{ direction : input; capacitance : 0.001; }}
+    pin (S0) {{ direction : input; capacitance : 0.002; {groups} }}
+  }}
+}}
+"
+    )
+}
+
+#[test]
+fn pin_energy_takes_the_group_whose_when_holds() {
+    use usher::study::timing::Lookup;
+    let lib = Lookup::parse(&pin_library(false), "t.lib").unwrap();
+    let at = |a0, a1, rise| lib.pin_energy("c", "S0", rise, 0.2, &levels(&[("A0", a0), ("A1", a1), ("S0", false)]));
+    assert_eq!(at(true, true, true).unwrap(), Some(2.0));
+    assert_eq!(at(true, true, false).unwrap(), Some(5.0));
+    assert_eq!(at(false, false, true).unwrap(), Some(20.0));
+    // both orders of the two groups' values, and no group where neither holds
+    assert_eq!(at(false, true, true).unwrap(), None);
+    assert_eq!(at(true, false, false).unwrap(), None);
+    // a state that lacks a pin the `when` names fails
+    assert!(lib.pin_energy("c", "S0", true, 0.2, &levels(&[("A0", true)])).is_err());
+
+    // A group without a `when` serves where no other holds, and only there
+    let lib = Lookup::parse(&pin_library(true), "t.lib").unwrap();
+    let at = |a0, a1| lib.pin_energy("c", "S0", true, 0.2, &levels(&[("A0", a0), ("A1", a1)]));
+    assert_eq!(at(true, true).unwrap(), Some(2.0));
+    assert_eq!(at(true, false).unwrap(), Some(200.0));
+    // a pin with no group
+    assert_eq!(lib.pin_energy("c", "A0", true, 0.2, &levels(&[("A1", true)])).unwrap(), None);
+}

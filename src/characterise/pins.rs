@@ -267,7 +267,8 @@ pub fn measure(spec: &CellSpec, group: &PinGroup, edges: &[PinEdge], waves: &Wav
     let power: Vec<f64> = supply.iter().map(|i| -i * vdd).collect();
     let (mut rise, mut fall) = (None, None);
     for e in edges {
-        if e.end > waves.end() {
+        // ngspice prints the last time point to nine digits, a hair short of the stop time
+        if e.end > waves.end() * (1.0 + 1e-6) {
             return Err(format!("the transient ends before the window of the {} edge at {:.4} ns", e.edge.name(), e.start * 1e9));
         }
         let inside = t

@@ -578,15 +578,22 @@ fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> R
         let drive = ctx.drive(cell, corner, pin)?;
         lookup.arc_energy(&cell.name, &cell.output, pin, rise, drive.slew, load, sleep)
     };
-    let own = |pin: &str, rise: bool| -> Result<f64, String> {
-        let drive = ctx.drive(cell, corner, pin)?;
-        Ok(lookup.pin_energy(&cell.name, pin, rise, drive.slew)?.unwrap_or(0.0))
-    };
     let mut total = Energy::default();
     let mut edges = 0;
-    for step in steps(&function, &cell.inputs, start, &plan.vectors, &outputs)? {
+    let all = steps(&function, &cell.inputs, start, &plan.vectors, &outputs)?;
+    for (step, after) in all.iter().zip(&plan.vectors) {
+        // Each pin's group is the one whose `when` holds at the vector's levels, awake
+        let mut levels = after.clone();
+        if let Some((sleep, sleep_b)) = &cell.sleep {
+            levels.insert(sleep.clone(), false);
+            levels.insert(sleep_b.clone(), true);
+        }
+        let own = |pin: &str, rise: bool| -> Result<f64, String> {
+            let drive = ctx.drive(cell, corner, pin)?;
+            Ok(lookup.pin_energy(&cell.name, pin, rise, drive.slew, &levels)?.unwrap_or(0.0))
+        };
         edges += step.output.is_some() as usize;
-        let e = step_energy(&step, load * vdd * vdd, &arc, &own)?;
+        let e = step_energy(step, load * vdd * vdd, &arc, &own)?;
         total.hand += e.hand;
         total.every_arc += e.every_arc;
         total.responsible_only += e.responsible_only;

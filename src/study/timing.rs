@@ -2,6 +2,8 @@ use std::path::Path;
 
 use liberty_db::DefaultCtx;
 
+use crate::characterise::logic::{Expr, State};
+
 type Library = liberty_db::Library<DefaultCtx>;
 
 /// A Liberty file read for its tables: times in ns, loads in pF, energies in pJ.
@@ -223,17 +225,29 @@ impl Lookup {
         Ok(found.iter().sum::<f64>() / found.len() as f64)
     }
 
-    /// The energy of an input pin's own edge, the mean over its groups, or None where the Liberty
-    /// gives the pin none.
-    pub fn pin_energy(&self, cell: &str, pin: &str, rise: bool, slew: f64) -> Result<Option<f64>, String> {
-        let mut found = Vec::new();
+    /// The energy of an input pin's own edge at the levels of the cell's inputs, as a power tool
+    /// reads it: the groups whose `when` holds there, or where none does, the groups without a
+    /// `when`, the mean of them at the slew; None where no group applies.
+    pub fn pin_energy(&self, cell: &str, pin: &str, rise: bool, slew: f64, levels: &State) -> Result<Option<f64>, String> {
+        let (mut held, mut plain) = (Vec::new(), Vec::new());
         for p in &self.pin(cell, pin)?.internal_power {
             let table = if rise { &p.rise_power } else { &p.fall_power };
-            if let Some(t) = table {
-                let grid = power_grid(t);
-                found.push(grid.at(slew, 0.0)?);
+            let Some(t) = table else { continue };
+            let value = power_grid(t).at(slew, 0.0)?;
+            match &p.when {
+                Some(w) => {
+                    let text = w.to_string();
+                    let holds = Expr::parse(&text)
+                        .and_then(|e| e.eval(levels))
+                        .map_err(|e| format!("{}: {cell}.{pin} internal_power when {text:?}: {e}", self.file))?;
+                    if holds {
+                        held.push(value);
+                    }
+                }
+                None => plain.push(value),
             }
         }
+        let found = if held.is_empty() { plain } else { held };
         Ok((!found.is_empty()).then(|| found.iter().sum::<f64>() / found.len() as f64))
     }
 }
