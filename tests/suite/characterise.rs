@@ -983,12 +983,12 @@ fn planned_runs_per_corner() {
     let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
     for (cell, runs) in [
         ("inv_x1", 6),
-        ("mux4_base_x2", 43),
-        ("cfglat_base", 16),
-        ("mux4_sleepystack_x2", 74),
-        ("mux4_stack_x2", 43),
-        ("mux4_zigzag_x2", 44),
-        ("mux4_sleep_x2", 59),
+        ("mux4_base_x2", 44),
+        ("cfglat_base", 17),
+        ("mux4_sleepystack_x2", 75),
+        ("mux4_stack_x2", 44),
+        ("mux4_zigzag_x2", 45),
+        ("mux4_sleep_x2", 60),
         ("tap", 0),
         ("fill", 0),
     ] {
@@ -1054,6 +1054,7 @@ fn cell(timing: Vec<Timing>, constraints: Vec<Constraint>) -> Cell {
             max_transition: LIMIT,
             clock: false,
             constraints,
+            power: Vec::new(),
         }],
         outputs: vec![OutputPin {
             name: "X".into(),

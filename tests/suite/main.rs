@@ -8,6 +8,7 @@ mod compile;
 mod core;
 mod liberty;
 mod models;
+mod pin_energy;
 mod rules;
 mod sleep_topologies;
 mod study;
