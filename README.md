@@ -13,6 +13,8 @@ make check    # builds, extracts and characterises every cell, runs cargo test, 
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
 
+The release profile compiles at opt-level 1, where rustc shares generic instances between crates, so the one integration-test binary (tests/suite) takes liberty-db's parser and writer from the library instead of compiling them again. It is also incremental, because each planted fault patches the crate in a copy of the tree that keeps target/, and its build then recompiles only what the patch touched. On a machine shared with other builds, `cargo test --release` took 0.9 core-minutes to compile against 4.0 before these changes (commits a68be9f and 188d1e5, from an empty target folder with `-j 2`), and the crate's rebuild after the contact_enclosure patch took 0.2 core-minutes against about 3.8.
+
 ## Sign-off
 
 `signoff run signoff/usher.toml` judges the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off; `make check` prints the hand checks of `usher handcheck` after that line. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, each with its reason, and nothing is signed off while that list holds a row.
@@ -89,10 +91,13 @@ Delays are taken at 50 % of the supply and slews from 20 % to 80 %. Every input 
 
 The ranges are the kit's own, so timing never extrapolates where the kit's tables would not. The 10 fF load is about three inv_x1 inputs (C_inv is 3.20 fF at typ and 3.08 fF at slow).
 
-Every output has one timing group for each input that moves it. In mux4_sleepystack_x2 each input has two, one with `when : "!SLEEP & SLEEP_B"` and one with `when : "SLEEP & !SLEEP_B"`, so that no illegal sleep-pin pair enters a table. The SLEEP pins themselves have no arc. A table must be that of the slowest side state, and the slowest state can change across the table, so each arc is characterised in two steps:
+Every output has one timing group for each input that moves it. In mux4_sleepystack_x2 each input has two, one with `when : "!SLEEP & SLEEP_B"` and one with `when : "SLEEP & !SLEEP_B"`, so that no illegal sleep-pin pair enters a table. The SLEEP pins themselves have no arc. A table must be that of the slowest side state, and the slowest state can change across the table, so each arc is characterised in three steps:
 
-- Every side state that the `when` and the configuration's `legal` allow, and in which the input moves the output, is simulated at the table centre (300 ps, 40 fF) and at the two extreme-slew corners (18.6 ps at the largest load and 2.5074 ns at the smallest).
-- Every state that is the slowest, or within 2 % of the slowest, for either output edge at any of those points is then simulated at every other point. Each entry of the delay tables takes the slowest of these states at that point, for each output edge on its own, and the slew and energy tables take that same state.
+- Every side state that the `when` and the configuration's `legal` allow, and in which the input moves the output, is simulated at the table centre (300 ps, 40 fF). States whose delays and slews agree within 0.25 % for both output edges form one class, and the slowest member represents the class. A state joins a class only if it agrees with every member.
+- The representative of every class is simulated at the two extreme-slew corners (18.6 ps at the largest load and 2.5074 ns at the smallest).
+- Every class that is the slowest, or within 0.5 % of the slowest, for either output edge at any of the three points is swept over the rest of the table. A class that wins at one extreme-slew corner alone is swept over the slew rows from the centre row to that side. Each entry of the delay tables takes the slowest swept class at that point, for each output edge on its own, and the slew and energy tables take that same class.
+
+The three-state arcs of mux4_sleep_x2 follow the same steps with the classes of each table apart, because a side state fixes the level the output is driven to. `usher characterise` prints the states, classes and swept classes of every arc and corner, and their sums for each cell.
 
 Each transient moves the input up and then down, so one run gives both output edges. The input's first edge comes 0.1 ns after the start. Each edge has a window after it that is long enough for the output to settle within 2 % of its rail. The screening windows are 1 ns plus 80 ns for every pF of load plus one and a half input ramps. The later windows are four times the delay and slew estimated for that point from the screening plus 0.3 ns. An arc with a single side state keeps the screening windows throughout.
 
@@ -100,7 +105,8 @@ cfglat_base has a D to Q arc (EN high), an EN to Q arc (`rising_edge`), a `latch
 
 - Setup is the smallest time from D's mid-point to EN's at which Q follows D at most 1 % later than it does with D far ahead of EN, ends on the new value and does not come back.
 - Hold is the smallest time from EN's mid-point to D's at which Q leaves its rail by no more than 5 % of the supply.
-- Each is found by a bracket that starts a full ramp of both pins and more on either side, and narrows over five rounds of seven trials. Each entry is the bracket's passing end, so it is never under the boundary. The output load is 1 fF.
+- Each is found in one ngspice run for each check and D edge. For every point of the grid the run first simulates both ends of a bracket that starts a full ramp of both pins and more on either side, and fails unless the passing end works and the failing end fails. A control-language loop then halves the bracket until it is at most 1 ps wide, which takes 10 to 15 trials after the two ends (12 for a 2.5 ns bracket). Each entry is the final bracket's passing end. The output load is 1 fF.
+- The bisection takes the verdict to change once across the bracket. At the slow corner with D falling and both slews at 2.5074 ns it does not: Q's delay wanders within 0.4 % of its 1 % limit over offsets from 0.7 to 2.1 ns, so trials there pass and fail by half a picosecond of delay. The bisection settles on 0.699 ns, where the earlier five rounds of seven had landed on 2.063 ns. Every other entry at both corners lies within 0.8 ps of the earlier search.
 
 ### Power and capacitance
 
@@ -181,7 +187,7 @@ The walk visits every arc in one transient. A multiplexer arc is an input with a
 
 Every event (a side state set, an input edge) is followed by a gap long enough for anything it moved to reach X. The gap is the largest, over the pins that moved, of the inv_x1 driver's delay and ramp plus 1.3 times the cell's delay and output transition from that pin, plus 20 ps, rounded up to 10 ps. The delays and transitions are read from the committed Liberty (the kit's Liberty for kit cells) at the walk's own slew and load, so the deck carries one set of event times for each corner and picks them by the supply that signoff gives it. X must cross 50 % in the right direction before the next event, or the deck prints an error and the run is void. The asleep delays of the sleepy stack are not walked; they are the asleep tables of its Liberty, which the arcs check re-simulates.
 
-The switching transients use a 20 ps print step and a 100 ps largest step at ngspice's own truncation tolerance. Against a 10 ps step at trtol 0.5 this moved mux4_base_x2's worst delay by 0.4 % and its dynamic power by 0.3 % and cost a third as much.
+The switching transients use a 20 ps print step and a 0.5 ns largest step at ngspice's own truncation tolerance, with reltol 1e-3 and chgtol 1e-16. The charge tolerance sets the step wherever a node moves, so the largest step only bounds the quiet stretches between events. Raising it from 0.1 ns to 0.5 ns moved no figure of any bench at either corner by more than 0.23 % and took 6 % of the Newton iterations off switching_mux4_base_x2 (`signoff sim` of every bench at both corners, commits a68be9f and 6bf4c5a). Against a run of switching_mux4_base_x2 at typ with a 5 ps print step, a 10 ps largest step and trtol 1, its worst delay is 0.4 % longer and its dynamic power 0.2 % lower. A chgtol of 1e-15 would have saved 40 % of the iterations but lengthened that delay by 1.5 %, so it was not taken. The retention transients keep their 1 ns largest step.
 
 ### Retention
 
