@@ -146,9 +146,9 @@ These findings came from a review of the characterisation, latch static power, l
    * - 16
      - S0 to X of mux4_base_x2 with S1 = 0. The path through the select inverter is about 5 ps slower at the centre slew, but the direct path is about 155 ps slower at 2.51 ns, so a table swept with one state fails the arcs check at any point of that column.
      - high
-     - Every legal side state is simulated at three points (the centre and both extreme-slew corners). Every state that is the slowest or within 2 % of it at any of them is swept, and each entry takes the slowest swept state at its point.
-     - The cargo tests ``pick_entries_follow_the_slower_state_across_the_grid`` (two synthetic states whose delays cross inside the table) and the ``candidates_*`` tests, and check arcs of ``signoff run``.
-     - Both tests pass, and check arcs of ``signoff run`` passes every delay and slew item of mux4_base_x2 and mux4_sleepystack_x2 at both corners.
+     - Every legal side state is simulated at the table centre, and states whose delays and slews agree within 0.25 % for both output edges form one class, represented by its slowest member. Every class is simulated at both extreme-slew corners. Every class that is the slowest or within 0.5 % of it at any of the three points is swept, and each entry takes the slowest swept class at its point.
+     - The cargo tests ``pick_entries_follow_the_slower_state_across_the_grid`` (two synthetic states whose delays cross inside the table), ``a_crossing_pair_is_swept_whole``, the class and sweep bounds just inside and just past 0.25 % and 0.5 % in both orders, and check arcs of ``signoff run``.
+     - The tests pass. In the sign-off run of the committed Liberty, check arcs passed 640 of 640 items, every delay and slew item of the five multiplexers at both corners among them, and the delay and slew entries of mux4_base_x2 and mux4_sleepystack_x2 lie within 0.84 % of the earlier method, which swept every state within 2 %.
    * - 17
      - A ``when`` of "!SLEEP" alone admits SLEEP = SLEEP_B = 0. The sleepy-stack mux's pull-downs then lose their sleep devices and the falling tables read 15 to 33 % slow, and the zigzag and sleep muxes never switch, so no Liberty is written.
      - medium
@@ -206,7 +206,35 @@ These findings came from a review of the study benches, the three remaining mult
      - medium
      - The hand figure adds the load's C V^2 for each X rise counted in the run and the Liberty internal energy of the pin edges counted, at the driver's slew and 3 C_inv, and must agree within 40 %.
      - ``usher handcheck`` on every switching bench of a multiplexer, after each sign-off run.
-     - ``usher handcheck`` computes the figure for every multiplexer at both corners. The kit's sg13g2_mux4_1, whose Liberty gives input pins an energy of their own, agrees within 11 % (run over hand 0.96 at typ and 1.11 at slow). Our Liberty gives input pins none, so the input edges that leave X standing count nothing, and mux4_base_x2 reads 1.66 to 1.67 times the hand figure and mux4_sleepystack_x2 1.82. Both misses are rows of signoff/pending (``hand:dynamic:mux4_base_x2``, ``hand:dynamic:mux4_sleepystack_x2``) until the characteriser writes input-pin energy (``todo:views:input_pin_energy``).
+     - ``usher handcheck`` computes the figure for every multiplexer at both corners. The kit's sg13g2_mux4_1, whose Liberty gives input pins an energy of their own, agrees within 11 % (run over hand 0.96 at typ and 1.11 at slow). Our Liberty now gives input pins an energy of their own for edges that leave X standing, grouped by ``when`` as the kit's is, and ``usher handcheck`` gives 1.14 to 1.17 for every multiplexer at both corners, so the hand:dynamic rows are gone. The input pins' energy is about a third of the hand figure, so the check would not catch a factor of 2 in it alone (``todo:views:pin_energy_check``).
+
+Review of the budget, the latch that sleeps, the drivers and the mixed tile
+--------------------------------------------------------------------------
+
+These findings came from a review of the characteriser's side-state method, the budget, cfglat_sleepystack, the drivers and tie, and tile_mixed, by reading and hand calculation against the plan, the field notes, the measured .ci/run of commit a68be9f and the documentation of ``signoff``. Finding 26 concerns cfglat_sleepystack and comes with that cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 24
+     - The characterisation budget of 40 core-minutes against its own basis. Screening 43 halved, sweeps 134 cut 2.75 times, searches 4.4 cut 3 times and leakage 2 give about 81 for the nine cells (54 with trtol 1), so the whole check stays near 140 core-minutes with thirteen cells, and a bisection of "a third of seven trials" cannot reach 1 ps.
+     - high
+     - The budget states what each lever gives and keeps the remaining gap as a pending row with the measured two-core time. No side state is dropped to save time, and table points stay 5 by 5. The bisection is counted as about 12 trials against the 35 of five rounds of seven. select_swap names mux4_base_x2's logic items, which signoff then re-runs alone.
+     - The characterisation issue's targets and its clean-clone run under ``taskset -c 0,1``, and check faults with the narrowed ``fails``.
+     - Open, and a row of signoff/pending (``todo:budget:characterise``). No side state is dropped and the tables stay 5 by 5. The classes and the one-sided sweep, the bisection (12 to 17 trials a point against 35 before) and the names of mux4_base_x2's logic items in select_swap are in place, while trtol 1 failed its trial and stays out. ``make lib`` took 79.2 core-minutes on 8 cores for the nine cells at both corners, against 180.1 in the .ci/run of commit a68be9f, and check faults caught all five faults.
+   * - 25
+     - Two-core time from core-minutes alone. The measured run kept 6.3 of 8 cores busy, a serial part of about 10.6 minutes, so 110 core-minutes take about 60 minutes on two cores, not 55.
+     - high
+     - The budget converts core-minutes with the measured serial part, so 60 minutes on two cores allow about 109 core-minutes. A clean-clone run under ``taskset -c 0,1`` is repeated whenever a budget row changes.
+     - The two-core run's wall time in the budget row of signoff/pending.
+     - The budget row ``todo:budget:two_core_run`` of signoff/pending gives the wall time and the core-minutes of each step of the clean-clone .ci/run under ``taskset -c 0,1`` of the characteriser's issue.
 
 The sleep_swap fault on every check
 -----------------------------------

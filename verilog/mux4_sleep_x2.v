@@ -21,7 +21,7 @@ module mux4_sleep_x2 (A0, A1, A2, A3, S0, S1, SLEEP, SLEEP_B, X);
   specify
     specparam tpd_a0_x_rise = 0.4505;
     specparam tpd_a0_x_fall = 0.4724;
-    specparam tpd_a1_x_rise = 0.4267;
+    specparam tpd_a1_x_rise = 0.4266;
     specparam tpd_a1_x_fall = 0.4455;
     specparam tpd_a2_x_rise = 0.3984;
     specparam tpd_a2_x_fall = 0.4155;
@@ -30,7 +30,7 @@ module mux4_sleep_x2 (A0, A1, A2, A3, S0, S1, SLEEP, SLEEP_B, X);
     specparam tpd_s0_x_rise = 0.5445;
     specparam tpd_s0_x_fall = 0.5507;
     specparam tpd_s1_x_rise = 0.3637;
-    specparam tpd_s1_x_fall = 0.3553;
+    specparam tpd_s1_x_fall = 0.3552;
     specparam tpd_sleep_x_rise = 0.1603;
     specparam tpd_sleep_x_fall = 0.2111;
     specparam tpd_sleep_b_x_rise = 0.1603;

@@ -26,7 +26,7 @@ module mux4_stack_x2 (A0, A1, A2, A3, S0, S1, X);
     specparam tpd_s0_x_rise = 1.1797;
     specparam tpd_s0_x_fall = 1.2681;
     specparam tpd_s1_x_rise = 0.7313;
-    specparam tpd_s1_x_fall = 0.7013;
+    specparam tpd_s1_x_fall = 0.7005;
     (A0 => X) = (tpd_a0_x_rise, tpd_a0_x_fall);
     (A1 => X) = (tpd_a1_x_rise, tpd_a1_x_fall);
     (A2 => X) = (tpd_a2_x_rise, tpd_a2_x_fall);

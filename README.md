@@ -13,7 +13,7 @@ make check    # builds, extracts and characterises every cell, runs cargo test, 
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
 
-The release profile compiles at opt-level 1, where rustc shares generic instances between crates, so the one integration-test binary (tests/suite) takes liberty-db's parser and writer from the library instead of compiling them again. It is also incremental, because each planted fault patches the crate in a copy of the tree that keeps target/, and its build then recompiles only what the patch touched. On a machine shared with other builds, `cargo test --release` took 0.9 core-minutes to compile against 4.0 before these changes (commits a68be9f and 188d1e5, from an empty target folder with `-j 2`), and the crate's rebuild after the contact_enclosure patch took 0.2 core-minutes against about 3.8.
+The release profile compiles the dependencies at opt-level 1, where rustc shares generic instances between crates, so the one integration-test binary (tests/suite) takes liberty-db's parser and writer from the library instead of compiling them again. Our own crate is compiled at opt-level 0, because every planted fault compiles it again in a copy of the tree and ngspice does the characteriser's work. On this machine a rebuild of the crate alone took 32 core-seconds at opt-level 0 against 231 at opt-level 1, `usher gds` then takes 1.2 s against 0.2 s and `cargo test` runs in 40 core-seconds, and the GDS, LEF, printed rules and study benches are byte-identical (commit 6275bd4's tree, `cargo build --release -j 8`). From an empty target folder with `-j 2` on a machine shared with other builds, `cargo test --release` took 0.9 core-minutes to compile against 4.0 at commit a68be9f.
 
 ## Sign-off
 
@@ -99,6 +99,19 @@ Every output has one timing group for each input that moves it. In mux4_sleepyst
 
 The three-state arcs of mux4_sleep_x2 follow the same steps with the classes of each table apart, because a side state fixes the level the output is driven to. `usher characterise` prints the states, classes and swept classes of every arc and corner, and their sums for each cell.
 
+The classes were checked against the earlier method, which swept every state within 2 % of the slowest at any screening point. `usher characterise mux4_base_x2 mux4_sleepystack_x2` at commit bb854f4 (classes, every winner swept over the whole table) gave these largest differences from the Liberty of commit a68be9f (the earlier method), over every delay and slew entry of each cell:
+
+| cell | corner | delay, largest rise | delay, largest fall | slew, largest rise | slew, largest fall |
+|---|---|---|---|---|---|
+| mux4_base_x2 | typ | +0.010 % (A1 fall, 18.6 ps, 0.12 pF) | -0.089 % (S1 fall, 0.3 ns, 1 fF) | +0.668 % (A0 rise, 1 ns, 40 fF) | -0.543 % (A0 rise, 2.5074 ns, 0.12 pF) |
+| mux4_base_x2 | slow | +0.018 % (S0 rise, 1 ns, 0.12 pF) | -0.065 % (S1 rise, 2.5074 ns, 0.3 pF) | +0.630 % (S1 rise, 2.5074 ns, 0.3 pF) | -0.576 % (A1 rise, 1 ns, 40 fF) |
+| mux4_sleepystack_x2 | typ | +0.077 % (S0 awake rise, 80 ps, 0.3 pF) | -0.132 % (A3 awake rise, 80 ps, 0.3 pF) | +0.574 % (S0 awake rise, 80 ps, 0.12 pF) | -0.838 % (S1 awake rise, 2.5074 ns, 1 fF) |
+| mux4_sleepystack_x2 | slow | +0.105 % (S0 awake rise, 18.6 ps, 0.3 pF) | -0.114 % (S1 awake fall, 80 ps, 0.3 pF) | +0.428 % (A0 asleep rise, 0.3 ns, 1 fF) | -0.732 % (S0 awake rise, 1 ns, 1 fF) |
+
+Every entry lies within 1 % of the earlier method's. The delays move by the width of a class, and the slews move more because a slew entry is that of the state with the slowest delay at its point, and states whose delays differ by less than a class can differ in slew by a few tenths of a percent away from the centre.
+
+Two further savings were allowed where they keep every delay and slew entry of mux4_base_x2 and mux4_sleepystack_x2 within 0.5 % of the full three steps at both corners. Sweeping a class that wins at one extreme-slew corner alone over the rows on that side of the centre is used. At commit 6275bd4 it swept 13 of mux4_base_x2's 32 winners and 2 of mux4_sleepystack_x2's 37 on one side, and every delay and slew entry of both cells at both corners equals that of commit bb854f4. Letting the slow corner take the classes found at typ was not built. In the run of commit bb854f4 the slow corner's centre runs took 14 % (mux4_base_x2) and 18 % (mux4_sleepystack_x2) of its processor time, and the representatives of the classes, about 60 % of the states, would still be simulated there, so it could save about 3 % of the characterisation.
+
 Each transient moves the input up and then down, so one run gives both output edges. The input's first edge comes 0.1 ns after the start. Each edge has a window after it that is long enough for the output to settle within 2 % of its rail. The screening windows are 1 ns plus 80 ns for every pF of load plus one and a half input ramps. The later windows are four times the delay and slew estimated for that point from the screening plus 0.3 ns. An arc with a single side state keeps the screening windows throughout.
 
 cfglat_base has a D to Q arc (EN high), an EN to Q arc (`rising_edge`), a `latch` group, and setup and hold of D against the falling edge of EN for both D edges:
@@ -113,6 +126,7 @@ cfglat_base has a D to Q arc (EN high), an EN to Q arc (`rising_edge`), a `latch
 - Leakage is the static power from every source (VDD and every input, the sleep pins included) at the DC operating point, for every input state that `legal` allows. `cell_leakage_power` is the mean of the states. For cfglat_base the six states (EN high with each D, and EN low with each D and each stored value) are first written by a transient. The operating point is then seeded with `.nodeset` on the storage node DB from the written value, and the run fails if Q or DB is more than 10 % off its rail after the write or at the operating point.
 - Input capacitance is the charge through the pin's source over each of its edges at the table centre, divided by the supply, averaged over the side states, for the rising and falling edge apart. SLEEP and SLEEP_B switch together, so their capacitance comes from moving the pair in four states of the other inputs.
 - Internal energy is the energy from VDD over the window of each output edge, less the static power over that window and, on a rising output, the load's C V^2.
+- Input pins carry energy of their own for edges that leave the output standing, under a `when` over the other inputs, in tables of the input slew alone (template passive_energy_5, the awake slews). The groups are the fewest blocks of the other inputs' levels in which the output holds one level whatever the pin does. On mux4_base_x2 this gives S0 and S1 four groups each, as the kit's mux4_1 has, and each data input six (the deselected select values with the selected input's level). No input in a group's free part can reach the output, so each group is simulated in one state, with its free inputs low. The figure is the energy from VDD over the edge's screening window at 1 fF, less the static power over that window, and the run fails if the output crosses 50 % in any window. cfglat_base has D with EN low (`!EN & Q`, `!EN & !Q`) and EN with D equal to Q (`D & Q`, `!D & !Q`). Sleep-capable cells have awake groups only, with both sleep pins named. SLEEP and SLEEP_B have none, because they move as a pair and their charge is in their capacitance.
 - `max_capacitance` is the largest load at which no transition table exceeds the inputs' `max_transition` of 2.5074 ns.
 
 ### Runs
@@ -122,14 +136,29 @@ Each run is one ngspice process with one thread in a folder of its own (build/ch
 | cell | runs each corner |
 |---|---|
 | inv_x1 | 6 |
-| mux4_base_x2 | 37 |
-| cfglat_base | 32 |
-| mux4_sleepystack_x2 | 62 |
+| mux4_base_x2 | 44 |
+| mux4_stack_x2 | 44 |
+| mux4_sleep_x2 | 60 |
+| mux4_zigzag_x2 | 45 |
+| mux4_sleepystack_x2 | 75 |
+| cfglat_base | 17 |
 | tap, fill | 0 |
 
-An arc with one side state takes one run for each row of input slew. An arc with more takes one screening run first. A cell's leakage takes one run (two for the latch, whose states are written first), the sleep pins one, and each of the latch's four constraint searches one a round. The command prints the runs and the processor time of every cell and corner, and a cargo test holds the counts.
+An arc with one side state takes one run for each row of input slew. An arc with more takes two screening runs first, the table centre and then the classes at the extreme-slew corners. A cell's leakage takes one run (two for the latch, whose states are written first), the sleep pins one, the capacitance of an output that floats one, each of the latch's four constraint searches one, and the input pins' own energy one. The command prints the runs and the processor time of every cell and corner, and a cargo test holds the counts.
 
-In the .ci/run of commit df5dc6c on 8 cores the characteriser took 93.1 core-minutes in 703 s: inv_x1 0.1, mux4_base_x2 19.1, cfglat_base 5.3 and mux4_sleepystack_x2 68.7, against the budget's 24 for these cells (a row of signoff/pending). Most of it is the sleepy-stack multiplexer, whose arcs sweep every side state within 2 % of the slowest, at about 2 s a transient of its 96-device netlist.
+The committed Liberty was made by `make lib` at commit a4d49fb on 8 cores with nothing else running, which took 79.2 core-minutes in 600 s (the ngspice processes alone 78.8):
+
+| cell | runs | core-minutes, typ | core-minutes, slow | states, classes, swept (one side) over both corners |
+|---|---|---|---|---|
+| inv_x1 | 12 | 0.03 | 0.03 | 2, 2, 2 (0) |
+| mux4_base_x2 | 88 | 4.08 | 3.73 | 128, 76, 32 (13) |
+| mux4_stack_x2 | 88 | 8.80 | 8.72 | 128, 78, 23 (0) |
+| mux4_sleep_x2 | 120 | 10.50 | 7.56 | 384, 160, 47 (7) |
+| mux4_zigzag_x2 | 90 | 4.88 | 3.71 | 128, 68, 27 (13) |
+| mux4_sleepystack_x2 | 150 | 12.99 | 11.85 | 256, 158, 37 (2) |
+| cfglat_base | 34 | 0.97 | 0.94 | 4, 4, 4 (0) |
+
+In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending). A class stays a class of states that agree within 0.25 % at the centre, and the extracted netlists that `signoff extract` writes differ slightly from one extraction to the next, so a class can split or join between runs. Between two runs on two extractions of the same GDS, one energy entry of 18,604 differed by more than 1 % (2.4 %, where two swept classes of mux4_stack_x2's A0 arc tie in delay at 1 ns and 0.3 pF), and every delay and slew entry agreed within 1 % or 0.5 ps.
 
 The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
@@ -213,7 +242,7 @@ Every multiplexer takes the load, mid_rail, data_delay, arc and dynamic checks u
 
 The mid_rail bar follows from the two figures being the same inv_x1 netlist at the same corner. Linear interpolation on the 240-step sweep stays within 0.25 % of a sweep in 0.5 mV steps, and each operating point's current is good to 0.1 %. At 2 % the check still fails a load too many or too few, a factor of 2, or X read 1 mV off where the loads' current changes by 2.6 % a millivolt.
 
-The dynamic hand figure reads the Liberty as a power tool does. Each output edge takes the internal energy of the arc from one changed pin (the first, in port order, that would move X alone), every other changed pin takes its own input-pin energy, and each rise adds the load's C V^2, all at the walk's slew and 3 C_inv. The kit's Liberty gives input pins energy of their own, and sg13g2_mux4_1 agrees within 11 %. Ours gives them none, so the figure leaves out every input edge that does not move X, and our two multiplexers read about half their simulated power. Those two misses are rows of signoff/pending until the characteriser writes input-pin energy.
+The dynamic hand figure reads the Liberty as a power tool does. Each output edge takes the internal energy of the arc from one changed pin (the first, in port order, that would move X alone), and every other changed pin takes the energy of its group whose `when` holds at the vector's levels (awake), or of a group without `when` where none holds. Each rise adds the load's C V^2, all at the walk's slew and 3 C_inv. With the input pins' own energy in our Liberty, dynamic_uw is 1.14 to 1.17 times the hand figure for all five multiplexers at both corners, and sg13g2_mux4_1's is 0.96 at typ and 1.09 at slow (`usher handcheck` after the sign-off run of the committed Liberty). The input pins' energy is about a third of each hand figure, so this bar alone would not catch it twice or half its size (`todo:views:pin_energy_check`).
 
 ## How row cells are drawn
 
