@@ -5,6 +5,7 @@ pub mod deck;
 pub mod latch;
 pub mod liberty;
 pub mod logic;
+pub mod netlist;
 pub mod pins;
 pub mod pool;
 pub mod verilog;
@@ -1280,7 +1281,17 @@ pub fn characterise(opts: &Options, areas: &BTreeMap<String, f64>) -> Result<Out
         cost: Mutex::new(BTreeMap::new()),
         screened: Mutex::new(Vec::new()),
     };
-    let netlist_dir = std::fs::canonicalize(&opts.extracted).unwrap_or_else(|_| opts.extracted.clone());
+    // One canonical copy of each extracted netlist, so that another extraction of the same layout
+    // gives the same decks and the same Liberty
+    let canonical_dir = opts.runs.join("netlists");
+    std::fs::create_dir_all(&canonical_dir).map_err(|e| format!("cannot make {}: {e}", canonical_dir.display()))?;
+    for spec in specs.iter().filter(|s| s.behaviour != Behaviour::Passive) {
+        let source = opts.extracted.join(format!("{}.spice", spec.name));
+        let text = std::fs::read_to_string(&source).map_err(|e| format!("cannot read {}: {e}", source.display()))?;
+        let canonical = netlist::canonical(&text).map_err(|e| format!("{}: {e}", source.display()))?;
+        crate::write::write_atomic(&canonical_dir.join(format!("{}.spice", spec.name)), canonical.as_bytes())?;
+    }
+    let netlist_dir = std::fs::canonicalize(&canonical_dir).unwrap_or_else(|_| canonical_dir.clone());
     let mut jobs = Vec::new();
     for corner in &config.corners {
         for spec in &specs {

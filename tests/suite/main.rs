@@ -8,6 +8,7 @@ mod compile;
 mod core;
 mod liberty;
 mod models;
+mod netlist;
 mod pin_energy;
 mod rules;
 mod sleep_topologies;

@@ -19,6 +19,18 @@ The release profile compiles the dependencies at opt-level 1, where rustc shares
 
 `signoff run signoff/usher.toml` judges the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off; `make check` prints the hand checks of `usher handcheck` after that line. A last line of `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, each with its reason, and nothing is signed off while that list holds a row.
 
+Each planted fault is a patch in tests/faults/ that says in its first lines that it is a deliberate test bug. Signoff applies it to a copy of the tree, rebuilds what it touches and runs the check that must fail:
+
+| fault | must fail |
+|---|---|
+| contact_enclosure | `drc:mux4_base_x2` |
+| select_swap | `logic:mux4_base_x2/*` |
+| sleep_device_deleted | `lvs:mux4_sleepystack_x2` |
+| fill_rails_only | `routed` |
+| sleep_swap | `spec:mux4_sleepystack_x2_sleep_ratio` |
+
+Where a check's items are by cell, the entry names the cell, so that the faulted copy re-runs that cell's items alone where the check can narrow them. In the sign-off run of the committed Liberty, logic re-ran select_swap's five items of mux4_base_x2 alone, while drc and lvs still judged every cell (9 and 18 items), and all five faults were caught. Each fault's build compiles our crate again in its copy.
+
 ## Layout
 
 | path | contents |
