@@ -19,13 +19,13 @@ module mux4_sleepystack_x2 (A0, A1, A2, A3, S0, S1, SLEEP, SLEEP_B, X);
   specify
     specparam tpd_a0_x_rise = 0.9165;
     specparam tpd_a0_x_fall = 0.9466;
-    specparam tpd_a1_x_rise = 0.8467;
-    specparam tpd_a1_x_fall = 0.8827;
+    specparam tpd_a1_x_rise = 0.8466;
+    specparam tpd_a1_x_fall = 0.8829;
     specparam tpd_a2_x_rise = 0.7746;
     specparam tpd_a2_x_fall = 0.7981;
     specparam tpd_a3_x_rise = 0.7030;
     specparam tpd_a3_x_fall = 0.7332;
-    specparam tpd_s0_x_rise = 1.0757;
+    specparam tpd_s0_x_rise = 1.0758;
     specparam tpd_s0_x_fall = 1.1065;
     specparam tpd_s1_x_rise = 0.6059;
     specparam tpd_s1_x_fall = 0.5818;

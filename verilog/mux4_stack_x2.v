@@ -16,15 +16,15 @@ module mux4_stack_x2 (A0, A1, A2, A3, S0, S1, X);
 
   specify
     specparam tpd_a0_x_rise = 0.9803;
-    specparam tpd_a0_x_fall = 1.0285;
+    specparam tpd_a0_x_fall = 1.0284;
     specparam tpd_a1_x_rise = 0.9278;
-    specparam tpd_a1_x_fall = 0.9896;
+    specparam tpd_a1_x_fall = 0.9895;
     specparam tpd_a2_x_rise = 0.8654;
-    specparam tpd_a2_x_fall = 0.8851;
+    specparam tpd_a2_x_fall = 0.8850;
     specparam tpd_a3_x_rise = 0.8168;
     specparam tpd_a3_x_fall = 0.8438;
     specparam tpd_s0_x_rise = 1.1797;
-    specparam tpd_s0_x_fall = 1.2681;
+    specparam tpd_s0_x_fall = 1.2682;
     specparam tpd_s1_x_rise = 0.7313;
     specparam tpd_s1_x_fall = 0.7005;
     (A0 => X) = (tpd_a0_x_rise, tpd_a0_x_fall);

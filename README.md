@@ -91,6 +91,8 @@ The sleep pins of mux4_sleep_x2 and mux4_zigzag_x2 are the same Metal2 bars as t
 
 `make lib` runs `usher characterise`, which simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice, with Magic's resistances and capacitances) in ngspice with the kit's device models. It reads the corners (name, process, supply and temperature) from the locked limits that signoff/usher.toml includes, and each cell's `legal` from signoff/usher.toml. It writes build/lib/usher_typ_1p20V_25C.lib and build/lib/usher_slow_1p08V_125C.lib with every cell of the library, and build/verilog/CELL.v. Tap and fill carry their area and supply pins only and take no run. A failed ngspice run, a measure that finds no crossing, an output that has not settled at the end of its window, or a line of output that does not parse stops the command with a message that names the cell, corner, run and point, and it leaves no Liberty file or Verilog view of those cells behind.
 
+The characteriser first writes a canonical copy of each extracted netlist to build/characterise/netlists/ and simulates that. Two runs of `signoff extract` on the same GDS give the same devices, resistors and nodes, but list them in another order and split the capacitance between two nodes into a different number of parallel parts. ngspice then takes other time steps, delays move by up to about 0.1 %, and where two side states tie in delay an energy entry can follow the other state and move by 2.4 %, past the 1 % that check rebuilt allows. The copy lists the devices in text order and the resistors sorted by their nodes, and merges the capacitors between each pair of nodes into one, summed in exact decimals and rounded to four significant digits. The three different extractions of this tree seen so far give byte-identical copies.
+
 ### Tables
 
 Delays are taken at 50 % of the supply and slews from 20 % to 80 %. Every input edge is a straight ramp whose 20-80 % time is the table's slew.
@@ -170,7 +172,7 @@ The committed Liberty was made by `make lib` at commit a4d49fb on 8 cores with n
 | mux4_sleepystack_x2 | 150 | 12.99 | 11.85 | 256, 158, 37 (2) |
 | cfglat_base | 34 | 0.97 | 0.94 | 4, 4, 4 (0) |
 
-In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending). A class stays a class of states that agree within 0.25 % at the centre, and the extracted netlists that `signoff extract` writes differ slightly from one extraction to the next, so a class can split or join between runs. Between two runs on two extractions of the same GDS, one energy entry of 18,604 differed by more than 1 % (2.4 %, where two swept classes of mux4_stack_x2's A0 arc tie in delay at 1 ns and 0.3 pF), and every delay and slew entry agreed within 1 % or 0.5 ps.
+In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
 
 The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
