@@ -148,7 +148,7 @@ These findings came from a review of the characterisation, latch static power, l
      - high
      - Every legal side state is simulated at the table centre, and states whose delays and slews agree within 0.25 % for both output edges form one class, represented by its slowest member. Every class is simulated at both extreme-slew corners. Every class that is the slowest or within 0.5 % of it at any of the three points is swept, and each entry takes the slowest swept class at its point.
      - The cargo tests ``pick_entries_follow_the_slower_state_across_the_grid`` (two synthetic states whose delays cross inside the table), ``a_crossing_pair_is_swept_whole``, the class and sweep bounds just inside and just past 0.25 % and 0.5 % in both orders, and check arcs of ``signoff run``.
-     - The tests pass. In the sign-off run of the committed Liberty, check arcs passed 640 of 640 items, every delay and slew item of the five multiplexers at both corners among them, and the delay and slew entries of mux4_base_x2 and mux4_sleepystack_x2 lie within 0.84 % of the earlier method, which swept every state within 2 %.
+     - The tests pass. In the clean-clone .ci/run of commit 2544f1d under ``taskset -c 0,1``, check arcs passed 640 of 640 items, every delay and slew item of the five multiplexers at both corners among them. The delay and slew entries of mux4_base_x2 and mux4_sleepystack_x2 in that commit's Liberty lie within 0.98 % of the earlier method's (commit a68be9f), which swept every state within 2 %.
    * - 17
      - A ``when`` of "!SLEEP" alone admits SLEEP = SLEEP_B = 0. The sleepy-stack mux's pull-downs then lose their sleep devices and the falling tables read 15 to 33 % slow, and the zigzag and sleep muxes never switch, so no Liberty is written.
      - medium
@@ -228,13 +228,13 @@ These findings came from a review of the characteriser's side-state method, the 
      - high
      - The budget states what each lever gives and keeps the remaining gap as a pending row with the measured two-core time. No side state is dropped to save time, and table points stay 5 by 5. The bisection is counted as about 12 trials against the 35 of five rounds of seven. select_swap names mux4_base_x2's logic items, which signoff then re-runs alone.
      - The characterisation issue's targets and its clean-clone run under ``taskset -c 0,1``, and check faults with the narrowed ``fails``.
-     - Open, and a row of signoff/pending (``todo:budget:characterise``). No side state is dropped and the tables stay 5 by 5. The classes and the one-sided sweep, the bisection (12 to 17 trials a point against 35 before) and the names of mux4_base_x2's logic items in select_swap are in place, while trtol 1 failed its trial and stays out. ``make lib`` took 79.2 core-minutes on 8 cores for the nine cells at both corners, against 180.1 in the .ci/run of commit a68be9f, and check faults caught all five faults.
+     - Open, and a row of signoff/pending (``todo:budget:characterise``). No side state is dropped and the tables stay 5 by 5. The classes and the one-sided sweep, the bisection (12 to 17 trials a point against 35 before) and the names of mux4_base_x2's logic items in select_swap are in place, while trtol 1 failed its trial and stays out. In the clean-clone .ci/run of commit 2544f1d under ``taskset -c 0,1``, characterisation took 89.2 core-minutes against 180.1 in the .ci/run of commit a68be9f, the study benches 10.0 (11.7 with the fault's re-run), the build 4.6 and the test 0.9, and check faults caught all five faults, select_swap on mux4_base_x2's five logic items alone.
    * - 25
      - Two-core time from core-minutes alone. The measured run kept 6.3 of 8 cores busy, a serial part of about 10.6 minutes, so 110 core-minutes take about 60 minutes on two cores, not 55.
      - high
      - The budget converts core-minutes with the measured serial part, so 60 minutes on two cores allow about 109 core-minutes. A clean-clone run under ``taskset -c 0,1`` is repeated whenever a budget row changes.
      - The two-core run's wall time in the budget row of signoff/pending.
-     - The budget row ``todo:budget:two_core_run`` of signoff/pending gives the wall time and the core-minutes of each step of the clean-clone .ci/run under ``taskset -c 0,1`` of the characteriser's issue.
+     - Open, and a row of signoff/pending (``todo:budget:two_core_run``). The clean-clone .ci/run of commit 2544f1d under ``taskset -c 0,1`` with an empty HOME passed in 72.2 minutes with 141.5 core-minutes, over the 60 minutes and 110 core-minutes of the budget and within the 120 minutes after which CI fails. By the serial model, 141.5 core-minutes give 10.6 + (141.5 - 10.6) / 2 = 76 minutes, so the run came in 4 minutes under it.
 
 The sleep_swap fault on every check
 -----------------------------------

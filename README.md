@@ -13,6 +13,22 @@ make check    # builds, extracts and characterises every cell, runs cargo test, 
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
 
+CI may run on a machine with two cores. A clean-clone `.ci/run` of commit 2544f1d under `taskset -c 0,1` with an empty HOME passed in 72.2 minutes:
+
+| step | core-minutes, two cores, commit 2544f1d | core-minutes, eight cores, commit a68be9f |
+|---|---|---|
+| build | 4.61 | 7.11 |
+| tile | 0.22 | 0.19 |
+| extract | 0.26 | 0.21 |
+| characterise | 89.22 | 180.07 |
+| benches | 0.01 | 0.01 |
+| test | 0.85 | 4.26 |
+| signoff | 46.29 | 72.17 |
+| handcheck | 0.03 | 0.01 |
+| whole check | 141.5 | 264.0 |
+
+Inside signoff the study benches took 10.0 core-minutes and 11.7 with the sleep_swap fault's re-run (`usher handcheck`). The whole check is still over the budget of 110 core-minutes and 60 minutes on two cores, with characterisation the part over, as signoff/pending says.
+
 The release profile compiles the dependencies at opt-level 1, where rustc shares generic instances between crates, so the one integration-test binary (tests/suite) takes liberty-db's parser and writer from the library instead of compiling them again. Our own crate is compiled at opt-level 0, because every planted fault compiles it again in a copy of the tree and ngspice does the characteriser's work. On this machine a rebuild of the crate alone took 32 core-seconds at opt-level 0 against 231 at opt-level 1, `usher gds` then takes 1.2 s against 0.2 s and `cargo test` runs in 40 core-seconds, and the GDS, LEF, printed rules and study benches are byte-identical (commit 6275bd4's tree, `cargo build --release -j 8`). From an empty target folder with `-j 2` on a machine shared with other builds, `cargo test --release` took 0.9 core-minutes to compile against 4.0 at commit a68be9f.
 
 ## Sign-off
@@ -113,14 +129,16 @@ Every output has one timing group for each input that moves it. In mux4_sleepyst
 
 The three-state arcs of mux4_sleep_x2 follow the same steps with the classes of each table apart, because a side state fixes the level the output is driven to. `usher characterise` prints the states, classes and swept classes of every arc and corner, and their sums for each cell.
 
-The classes were checked against the earlier method, which swept every state within 2 % of the slowest at any screening point. `usher characterise mux4_base_x2 mux4_sleepystack_x2` at commit bb854f4 (classes, every winner swept over the whole table) gave these largest differences from the Liberty of commit a68be9f (the earlier method), over every delay and slew entry of each cell:
+The classes were checked against the earlier method, which swept every state within 2 % of the slowest at any screening point. The committed Liberty (commit 2544f1d, `usher characterise` on the canonical netlists) differs from that of commit a68be9f (the earlier method) at most as follows, over every delay and slew entry of each cell:
 
 | cell | corner | delay, largest rise | delay, largest fall | slew, largest rise | slew, largest fall |
 |---|---|---|---|---|---|
-| mux4_base_x2 | typ | +0.010 % (A1 fall, 18.6 ps, 0.12 pF) | -0.089 % (S1 fall, 0.3 ns, 1 fF) | +0.668 % (A0 rise, 1 ns, 40 fF) | -0.543 % (A0 rise, 2.5074 ns, 0.12 pF) |
-| mux4_base_x2 | slow | +0.018 % (S0 rise, 1 ns, 0.12 pF) | -0.065 % (S1 rise, 2.5074 ns, 0.3 pF) | +0.630 % (S1 rise, 2.5074 ns, 0.3 pF) | -0.576 % (A1 rise, 1 ns, 40 fF) |
-| mux4_sleepystack_x2 | typ | +0.077 % (S0 awake rise, 80 ps, 0.3 pF) | -0.132 % (A3 awake rise, 80 ps, 0.3 pF) | +0.574 % (S0 awake rise, 80 ps, 0.12 pF) | -0.838 % (S1 awake rise, 2.5074 ns, 1 fF) |
-| mux4_sleepystack_x2 | slow | +0.105 % (S0 awake rise, 18.6 ps, 0.3 pF) | -0.114 % (S1 awake fall, 80 ps, 0.3 pF) | +0.428 % (A0 asleep rise, 0.3 ns, 1 fF) | -0.732 % (S0 awake rise, 1 ns, 1 fF) |
+| mux4_base_x2 | typ | +0.137 % (A3 fall, 80 ps, 0.3 pF) | -0.191 % (A3 fall, 18.6 ps, 0.3 pF) | +0.668 % (A0 rise, 1 ns, 40 fF) | -0.551 % (A0 rise, 2.5074 ns, 0.12 pF) |
+| mux4_base_x2 | slow | +0.050 % (S0 rise, 18.6 ps, 0.12 pF) | -0.196 % (S1 rise, 18.6 ps, 0.3 pF) | +0.630 % (S1 rise, 2.5074 ns, 0.3 pF) | -0.608 % (S0 rise, 0.3 ns, 0.12 pF) |
+| mux4_sleepystack_x2 | typ | +0.099 % (S0 awake rise, 1 ns, 0.3 pF) | -0.131 % (A3 awake rise, 80 ps, 0.3 pF) | +0.979 % (A0 awake fall, 80 ps, 1 fF) | -0.835 % (A2 awake fall, 80 ps, 1 fF) |
+| mux4_sleepystack_x2 | slow | +0.139 % (S0 awake rise, 18.6 ps, 0.3 pF) | -0.113 % (S1 awake fall, 80 ps, 0.3 pF) | +0.611 % (A1 awake rise, 1 ns, 40 fF) | -0.804 % (A1 awake rise, 1 ns, 1 fF) |
+
+The two Liberty files also come from different extractions, since a68be9f simulated the extracted netlists as they were. At commit bb854f4, before the canonical copy and with every winner swept over the whole table, `usher characterise mux4_base_x2 mux4_sleepystack_x2` gave at most 0.132 % on delay and 0.838 % on slew against a68be9f's Liberty.
 
 Every entry lies within 1 % of the earlier method's. The delays move by the width of a class, and the slews move more because a slew entry is that of the state with the slowest delay at its point, and states whose delays differ by less than a class can differ in slew by a few tenths of a percent away from the centre.
 
@@ -160,23 +178,23 @@ Each run is one ngspice process with one thread in a folder of its own (build/ch
 
 An arc with one side state takes one run for each row of input slew. An arc with more takes two screening runs first, the table centre and then the classes at the extreme-slew corners. A cell's leakage takes one run (two for the latch, whose states are written first), the sleep pins one, the capacitance of an output that floats one, each of the latch's four constraint searches one, and the input pins' own energy one. The command prints the runs and the processor time of every cell and corner, and a cargo test holds the counts.
 
-The committed Liberty was made by `make lib` at commit a4d49fb on 8 cores with nothing else running, which took 79.2 core-minutes in 600 s (the ngspice processes alone 78.8):
+The committed Liberty was made by `usher characterise --jobs 4` at commit 96cad8c, while a second run on another extraction of the same GDS, which wrote a byte-identical Liberty, took the other four cores. It took 86.9 core-minutes in 1323 s:
 
 | cell | runs | core-minutes, typ | core-minutes, slow | states, classes, swept (one side) over both corners |
 |---|---|---|---|---|
-| inv_x1 | 12 | 0.03 | 0.03 | 2, 2, 2 (0) |
-| mux4_base_x2 | 88 | 4.08 | 3.73 | 128, 76, 32 (13) |
-| mux4_stack_x2 | 88 | 8.80 | 8.72 | 128, 78, 23 (0) |
-| mux4_sleep_x2 | 120 | 10.50 | 7.56 | 384, 160, 47 (7) |
-| mux4_zigzag_x2 | 90 | 4.88 | 3.71 | 128, 68, 27 (13) |
-| mux4_sleepystack_x2 | 150 | 12.99 | 11.85 | 256, 158, 37 (2) |
-| cfglat_base | 34 | 0.97 | 0.94 | 4, 4, 4 (0) |
+| inv_x1 | 12 | 0.04 | 0.03 | 2, 2, 2 (0) |
+| mux4_base_x2 | 88 | 4.72 | 3.88 | 128, 77, 33 (14) |
+| mux4_stack_x2 | 88 | 8.84 | 8.19 | 128, 75, 21 (0) |
+| mux4_sleep_x2 | 120 | 10.28 | 8.87 | 384, 159, 46 (7) |
+| mux4_zigzag_x2 | 90 | 5.29 | 3.86 | 128, 68, 27 (13) |
+| mux4_sleepystack_x2 | 150 | 16.03 | 14.59 | 256, 155, 36 (3) |
+| cfglat_base | 34 | 1.16 | 1.10 | 4, 4, 4 (0) |
 
-In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
+The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
 
 The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
-A truncation tolerance is used only where every delay and slew at the largest input slew stays within 2 % of a second run at signoff's finer trtol of 0.15, and trtol 1 failed that, so the transients keep trtol 0.5. We tried trtol 1 on inv_x1 and mux4_base_x2 at both corners at the largest input slew (2.5074 ns). The decks were those that `usher characterise inv_x1 mux4_base_x2` writes at commit a68be9f: every arc's screening run, which holds every side state at 1 fF, and its sweep of the 2.5074 ns row. One more deck, built with the same stimulus, held the side states left out of that sweep at 0.3 pF. Each deck ran at trtol 0.15, 0.5 and 1 with nothing else changed, and the characteriser's own measurement read it. At trtol 0.5 the table entries equal the committed Liberty.
+A truncation tolerance is used only where every delay and slew at the largest input slew stays within 2 % of a second run at signoff's finer trtol of 0.15, and trtol 1 failed that, so the transients keep trtol 0.5. We tried trtol 1 on inv_x1 and mux4_base_x2 at both corners at the largest input slew (2.5074 ns). The decks were those that `usher characterise inv_x1 mux4_base_x2` writes at commit a68be9f: every arc's screening run, which holds every side state at 1 fF, and its sweep of the 2.5074 ns row. One more deck, built with the same stimulus, held the side states left out of that sweep at 0.3 pF. Each deck ran at trtol 0.15, 0.5 and 1 with nothing else changed, and the characteriser's own measurement read it. At trtol 0.5 the table entries equal the Liberty of commit a68be9f.
 
 | comparison | delay, largest difference | slew, largest difference |
 |---|---|---|
