@@ -13,13 +13,12 @@ fn reference() -> Vec<Stage> {
 
 /// Q follows D while EN is high and holds while EN is low.
 pub fn circuit(name: &str, topology: Topology) -> Result<Circuit, String> {
+    let mut ports: Vec<(String, Direction)> = vec![("D".into(), Direction::Input), ("EN".into(), Direction::Input)];
+    ports.extend(topology.ports());
+    ports.push(("Q".into(), Direction::Output));
     Ok(Circuit {
         name: name.into(),
-        ports: vec![
-            ("D".into(), Direction::Input),
-            ("EN".into(), Direction::Input),
-            ("Q".into(), Direction::Output),
-        ],
+        ports,
         stages: topology.apply(reference()).map_err(|e| format!("{name}: {e}"))?,
         reference: reference(),
         topology,

@@ -29,6 +29,7 @@ pub const CELLS: &[(&str, &[&str])] = &[
         "mux4_zigzag_x2",
         &["A0", "A1", "A2", "A3", "S0", "S1", "SLEEP", "SLEEP_B", "X", "VDD", "VSS"],
     ),
+    ("cfglat_sleepystack", &["D", "EN", "SLEEP", "SLEEP_B", "Q", "VDD", "VSS"]),
 ];
 
 pub fn ports(name: &str) -> Option<&'static [&'static str]> {
@@ -50,6 +51,7 @@ pub fn build(rules: &Rules, name: &str) -> Result<Cell, String> {
         "mux4_stack_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Stack)?)?,
         "mux4_sleep_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Sleep)?)?,
         "mux4_zigzag_x2" => compile::compile(rules, &mux4::circuit(name, Topology::Zigzag)?)?,
+        "cfglat_sleepystack" => compile::compile(rules, &cfglat::circuit(name, Topology::SleepyStack)?)?,
         _ => return Err(format!("no cell named {name}; the library has {}", names().join(", "))),
     };
     cell.check_grid(rules.grid())?;

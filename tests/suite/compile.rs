@@ -78,6 +78,10 @@ fn layout_sources_hold_the_schematics_devices() {
     assert_eq!(latch.device_count(), 14);
     assert_eq!(layout_devices(&mux), schematic_devices("mux4_base_x2"));
     assert_eq!(layout_devices(&latch), schematic_devices("cfglat_base"));
+    let sleepy = cells::cfglat::circuit("cfglat_sleepystack", Topology::SleepyStack).unwrap();
+    assert_eq!(sleepy.device_count(), 42);
+    assert_eq!(sleepy.devices().filter(|d| d.gate == "SLEEP" || d.gate == "SLEEP_B").count(), 14);
+    assert_eq!(layout_devices(&sleepy), schematic_devices("cfglat_sleepystack"));
 }
 
 #[test]

@@ -7,19 +7,24 @@ use common::{project, scratch};
 /// X of a cell's hand-written model at each vector, given as (port, value) pairs in the order of
 /// the vectors. Each vector is applied for 1 ns and X is printed as 0, 1, x or z.
 fn simulate(cell: &str, ports: &[&str], vectors: &[&[(&str, char)]]) -> Vec<char> {
+    simulate_output(cell, ports, "X", vectors)
+}
+
+/// The same for a cell whose output is `output`.
+fn simulate_output(cell: &str, ports: &[&str], output: &str, vectors: &[&[(&str, char)]]) -> Vec<char> {
     let dir = scratch(&format!("model-{cell}"));
     let mut bench = String::from("`timescale 1ns / 1ps\nmodule bench;\n");
     for p in ports {
         bench.push_str(&format!("  reg {p};\n"));
     }
-    bench.push_str("  wire X;\n");
+    bench.push_str(&format!("  wire {output};\n"));
     let connections: Vec<String> = ports.iter().map(|p| format!(".{p}({p})")).collect();
-    bench.push_str(&format!("  {cell} dut ({}, .X(X));\n  initial begin\n", connections.join(", ")));
+    bench.push_str(&format!("  {cell} dut ({}, .{output}({output}));\n  initial begin\n", connections.join(", ")));
     for vector in vectors {
         for (pin, value) in *vector {
             bench.push_str(&format!("    {pin} = 1'b{value};\n"));
         }
-        bench.push_str("    #1 $display(\"X=%b\", X);\n");
+        bench.push_str(&format!("    #1 $display(\"X=%b\", {output});\n"));
     }
     bench.push_str("    $finish;\n  end\nendmodule\n");
     let bench_file = dir.join("bench.v");
@@ -117,4 +122,68 @@ fn the_stack_model_selects_like_the_base_model_at_every_vector() {
 fn a_model_that_does_not_compile_fails_the_test() {
     let result = std::panic::catch_unwind(|| simulate("no_such_cell", &["A"], &[&[("A", '0')]]));
     assert!(result.is_err());
+}
+
+const LATCH_SLEEP_PORTS: &[&str] = &["D", "EN", "SLEEP", "SLEEP_B"];
+
+fn latch(d: char, en: char, sleep: char, sleep_b: char) -> Vec<(&'static str, char)> {
+    vec![("D", d), ("EN", en), ("SLEEP", sleep), ("SLEEP_B", sleep_b)]
+}
+
+fn latch_q(cases: &[(Vec<(&'static str, char)>, char)]) -> (Vec<char>, Vec<char>) {
+    let vectors: Vec<&[(&str, char)]> = cases.iter().map(|(v, _)| v.as_slice()).collect();
+    let found = simulate_output("cfglat_sleepystack", LATCH_SLEEP_PORTS, "Q", &vectors);
+    (found, cases.iter().map(|(_, q)| *q).collect())
+}
+
+#[test]
+fn the_sleepy_latch_model_holds_asleep_with_en_low() {
+    let (found, wanted) = latch_q(&[
+        (latch('1', '1', '0', '1'), '1'),
+        (latch('1', '0', '0', '1'), '1'),
+        (latch('0', '0', '1', '0'), '1'),
+        (latch('1', '0', '1', '0'), '1'),
+        (latch('0', '0', '0', '1'), '1'),
+        (latch('0', '1', '0', '1'), '0'),
+        (latch('0', '0', '0', '1'), '0'),
+        (latch('1', '0', '1', '0'), '0'),
+        (latch('1', '0', '0', '1'), '0'),
+    ]);
+    assert_eq!(found, wanted);
+}
+
+#[test]
+fn the_sleepy_latch_model_is_unknown_after_en_high_asleep_until_an_awake_write() {
+    // EN high first, then SLEEP rising, D moving, EN falling and SLEEP falling
+    let (found, wanted) = latch_q(&[
+        (latch('1', '1', '0', '1'), '1'),
+        (latch('1', '1', '1', '0'), 'x'),
+        (latch('0', '1', '1', '0'), 'x'),
+        (latch('0', '0', '1', '0'), 'x'),
+        (latch('0', '0', '0', '1'), 'x'),
+        (latch('1', '0', '0', '1'), 'x'),
+        (latch('1', '1', '0', '1'), '1'),
+        (latch('1', '0', '0', '1'), '1'),
+    ]);
+    assert_eq!(found, wanted);
+}
+
+#[test]
+fn the_sleepy_latch_model_is_unknown_when_en_rises_asleep_or_the_sleep_pair_is_not_complementary() {
+    let (found, wanted) = latch_q(&[
+        (latch('0', '1', '0', '1'), '0'),
+        (latch('0', '0', '0', '1'), '0'),
+        (latch('0', '0', '1', '0'), '0'),
+        (latch('0', '1', '1', '0'), 'x'),
+        (latch('1', '1', '0', '1'), '1'),
+        (latch('1', '0', '0', '1'), '1'),
+        // SLEEP_B low alone counts as asleep, and so does an unknown SLEEP
+        (latch('1', '1', '0', '0'), 'x'),
+        (latch('0', '1', '0', '1'), '0'),
+        (latch('0', '1', 'x', '1'), 'x'),
+        (latch('0', '0', 'x', '1'), 'x'),
+        (latch('0', '1', '0', '1'), '0'),
+        (latch('0', '0', '0', '1'), '0'),
+    ]);
+    assert_eq!(found, wanted);
 }
