@@ -33,7 +33,7 @@ Findings
      - high
      - Those NMOS are widened to 0.60 um. The rules module refuses any split half narrower than Cnt.a + 2 Cnt.c.
      - A rules test with a half one grid step under 0.30 um (refused) and one at 0.30 um (accepted), and DRC on every split cell.
-     - The cargo test refuses 0.295 um and accepts 0.30 um. mux4_base_x2 and cfglat_base are drawn with no finger under 0.60 um, a cargo test holds every finger of both at two smallest split halves or more, and both pass DRC. mux4_sleepystack_x2 is drawn with its narrowest halves at exactly 0.30 um and passes DRC. A cargo test holds every one of its 96 devices at the smallest split half or more, and the compiler refuses a split buffer whose NMOS halves are one grid step under it. DRC on cfglat_sleepystack comes with that cell (``todo:cell:cfglat_sleepystack``).
+     - The cargo test refuses 0.295 um and accepts 0.30 um. mux4_base_x2 and cfglat_base are drawn with no finger under 0.60 um, a cargo test holds every finger of both at two smallest split halves or more, and both pass DRC. mux4_sleepystack_x2 is drawn with its narrowest halves at exactly 0.30 um and passes DRC. A cargo test holds every one of its 96 devices at the smallest split half or more, and the compiler refuses a split buffer whose NMOS halves are one grid step under it. cfglat_sleepystack is drawn with its narrowest halves at 0.30 um too (the NMOS of every stage but the output) and passes DRC in ``signoff run --only drc`` on the commit that added it.
    * - 4
      - mux4_zigzag_x2 tested for retention only at its own sleep vector. With every input low, stage 7's pull-down holds X low directly, so a retention test bound by ``legal`` prints kept = 1.
      - high
@@ -235,6 +235,12 @@ These findings came from a review of the characteriser's side-state method, the 
      - The budget converts core-minutes with the measured serial part, so 60 minutes on two cores allow about 109 core-minutes. A clean-clone run under ``taskset -c 0,1`` is repeated whenever a budget row changes.
      - The two-core run's wall time in the budget row of signoff/pending.
      - Open, and a row of signoff/pending (``todo:budget:two_core_run``). The clean-clone .ci/run of commit 2544f1d under ``taskset -c 0,1`` with an empty HOME passed in 72.2 minutes with 141.5 core-minutes, over the 60 minutes and 110 core-minutes of the budget and within the 120 minutes after which CI fails. By the serial model, 141.5 core-minutes give 10.6 + (141.5 - 10.6) / 2 = 76 minutes, so the run came in 4 minutes under it.
+   * - 26
+     - cfglat_sleepystack asleep with EN already high. The split halves still conduct, so the latch stays transparent and stores a D that moves while it sleeps, while a model that only flags EN rising asleep keeps the old Q with no unknown.
+     - medium
+     - The Verilog model drives Q unknown, and keeps the stored value unknown until an awake write, whenever EN is high while SLEEP is high or SLEEP_B is low, whichever came first. The Liberty comment states that EN falls before SLEEP rises and stays low until SLEEP falls, and the configuration's ``legal`` (``(SLEEP ^ SLEEP_B) & (!SLEEP | !EN)``) keeps every characterisation and logic state to that order.
+     - The Icarus Verilog test ``the_sleepy_latch_model_is_unknown_after_en_high_asleep_until_an_awake_write``, which plays EN high, SLEEP rising, D moving, EN falling and SLEEP falling, and its neighbours for EN rising asleep, a sleep pair that is not complementary and an unknown SLEEP.
+     - The tests pass on the hand-written model in cells/cfglat_sleepystack. Q goes unknown at SLEEP rising with EN high, stays unknown through D moving, EN falling and SLEEP falling, and is known again only after EN writes it awake. The datasheet, which must state the same order, is not built yet (``todo:views:datasheets``).
 
 The sleep_swap fault on every check
 -----------------------------------

@@ -31,24 +31,36 @@ module probe_topologies (
   );
 
   // SWITCH 2
-  cfglat_base switch2_latch0 (.D(config_data[0]), .EN(word_line[2]), .Q(select0[2]));
-  cfglat_base switch2_latch1 (.D(config_data[1]), .EN(word_line[2]), .Q(select1[2]));
+  cfglat_sleepystack switch2_latch0 (
+    .D(config_data[0]), .EN(word_line[2]), .SLEEP(sleep), .SLEEP_B(sleep_b), .Q(select0[2])
+  );
+  cfglat_sleepystack switch2_latch1 (
+    .D(config_data[1]), .EN(word_line[2]), .SLEEP(sleep), .SLEEP_B(sleep_b), .Q(select1[2])
+  );
   mux4_sleep_x2 switch2_mux (
     .A0(routing_in[8]), .A1(routing_in[13]), .A2(routing_in[2]), .A3(routing_in[7]),
     .S0(select0[2]), .S1(select1[2]), .SLEEP(sleep), .SLEEP_B(sleep_b), .X(routing_out[2])
   );
 
   // SWITCH 3
-  cfglat_base switch3_latch0 (.D(config_data[0]), .EN(word_line[3]), .Q(select0[3]));
-  cfglat_base switch3_latch1 (.D(config_data[1]), .EN(word_line[3]), .Q(select1[3]));
+  cfglat_sleepystack switch3_latch0 (
+    .D(config_data[0]), .EN(word_line[3]), .SLEEP(sleep), .SLEEP_B(sleep_b), .Q(select0[3])
+  );
+  cfglat_sleepystack switch3_latch1 (
+    .D(config_data[1]), .EN(word_line[3]), .SLEEP(sleep), .SLEEP_B(sleep_b), .Q(select1[3])
+  );
   mux4_zigzag_x2 switch3_mux (
     .A0(routing_in[12]), .A1(routing_in[1]), .A2(routing_in[6]), .A3(routing_in[11]),
     .S0(select0[3]), .S1(select1[3]), .SLEEP(sleep), .SLEEP_B(sleep_b), .X(routing_out[3])
   );
 
   // SWITCH 4
-  cfglat_base switch4_latch0 (.D(config_data[0]), .EN(word_line[4]), .Q(select0[4]));
-  cfglat_base switch4_latch1 (.D(config_data[1]), .EN(word_line[4]), .Q(select1[4]));
+  cfglat_sleepystack switch4_latch0 (
+    .D(config_data[0]), .EN(word_line[4]), .SLEEP(sleep), .SLEEP_B(sleep_b), .Q(select0[4])
+  );
+  cfglat_sleepystack switch4_latch1 (
+    .D(config_data[1]), .EN(word_line[4]), .SLEEP(sleep), .SLEEP_B(sleep_b), .Q(select1[4])
+  );
   mux4_sleepystack_x2 switch4_mux (
     .A0(routing_in[0]), .A1(routing_in[5]), .A2(routing_in[10]), .A3(routing_in[15]),
     .S0(select0[4]), .S1(select1[4]), .SLEEP(sleep), .SLEEP_B(sleep_b), .X(routing_out[4])

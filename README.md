@@ -79,6 +79,7 @@ Where a check's items are by cell, the entry names the cell, so that the faulted
 | mux4_sleep_x2 | as mux4_base_x2 awake; X floats asleep | 46 | 18.24 x 5.04 |
 | mux4_zigzag_x2 | as mux4_base_x2 awake; asleep X = 0 only with every data and select input low | 39 | 16.32 x 5.04 |
 | mux4_sleepystack_x2 | as mux4_base_x2, in both sleep states | 96 | 34.56 x 5.04 |
+| cfglat_sleepystack | as cfglat_base; holds Q asleep with EN low | 42 | 16.32 x 5.04 |
 
 Logic cells carry no ties. Their PMOS bodies are VDD and their NMOS bodies VSS, and the tap cell ties the wells. The fill cell carries the same NWell and pSD band as every other cell, so a gap that the placer fills never leaves the wells of its neighbours apart.
 
@@ -102,6 +103,8 @@ The other three topologies of the reference multiplexer are drawn from the same 
 - mux4_zigzag_x2 takes its sleep vector as every input low (configuration 00 and idle routing inputs). Each stage gets one sleep device, sized as in mux4_sleep_x2, on the network that is off at that vector: a footer on S0_B, S1_B, N01, N23 and X_B, whose outputs are high there, and a header on M and X, whose outputs are low. Asleep it drives X = 0 at its sleep vector and nothing else is defined. Its `legal` holds every data and select input low while SLEEP is high (`(SLEEP ^ SLEEP_B) & (!SLEEP | !(A0 | A1 | A2 | A3 | S0 | S1))`), so it has no asleep arcs, and its Verilog model gives X unknown while SLEEP is high and any data or select input is not low.
 
 The sleep pins of mux4_sleep_x2 and mux4_zigzag_x2 are the same Metal2 bars as those of mux4_sleepystack_x2.
+
+cfglat_sleepystack is cfglat_base in the sleepy-stack topology, drawn by the same compiler from the same stages: each of its 14 devices becomes two halves in series with a sleep device across the half nearer the supply, 42 devices in all, and its sleep pins are the same Metal2 bars. Its ports are D, EN, SLEEP, SLEEP_B and Q. A configuration latch is written awake and sleeps with EN low, so its `legal` is `(SLEEP ^ SLEEP_B) & (!SLEEP | !EN)`. Asleep the split halves still conduct, so with EN high the latch is still transparent, only slower. EN must therefore fall before SLEEP rises and stay low until SLEEP falls. Its Verilog model gives Q unknown whenever EN is high while SLEEP is high or SLEEP_B is low, whichever came first, and keeps the stored value unknown until EN writes it again awake.
 
 ## Timing and power views
 
@@ -327,6 +330,6 @@ Every template value that the flow uses (site, track pitch, Metal2 offset, rail 
 
 These are the figures that `make tile` printed in the .ci/run of the commit that added this section (taps and fills from the flow log of the same run).
 
-`make probe` routes tile/probe_topologies.v through the same flow, outside `make` and `make check`: one routing switch of each multiplexer topology (mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2 and mux4_sleepystack_x2), each with its two cfglat_base, SLEEP from a port and SLEEP_B from an inv_x1. In the run of the commit that added it, the flow placed 16 cells and 10 taps on a 44.16 x 40.32 um core (47 % after placement), and the detailed router ended with 0 violations after three passes (8, 1, 0), 1,408 um of wire and 188 vias, with no antenna violation. Sign-off does not judge the probe.
+`make probe` routes tile/probe_topologies.v through the same flow, outside `make` and `make check`: one routing switch of each multiplexer topology (mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2 and mux4_sleepystack_x2), SLEEP from a port and SLEEP_B from an inv_x1. The base and stack switches take two cfglat_base each, and the three switches that sleep take two cfglat_sleepystack each. In the run of the commit that gave those switches cfglat_sleepystack, the flow placed 16 cells and 12 taps on a 52.80 x 50.40 um core (44 % after placement), and the detailed router ended with 0 violations after four passes (8, 3, 3, 0), 1,510 um of wire and 213 vias, with no antenna violation. Sign-off does not judge the probe.
 
 Each LEF obstruction layer carries DESIGNRULEWIDTH, the narrower side of the bounding box of its widest group of touching shapes. Without it OpenROAD's pin access treats all of a cell's Metal1 obstructions as one polygon and took about two minutes on this tile, against about 10 s with it.
