@@ -1,8 +1,8 @@
 use std::fmt::Write;
 
-use super::cells::{Kind, Standby, StudyCell};
+use super::cells::{Kind, Levels, Standby, StudyCell, all_vectors};
 use super::timing::{Lookup, Table};
-use super::walk::{self, Levels, Window};
+use super::walk::{self, Window};
 use crate::characterise::wave::{KIT_THRESHOLDS, ramp_time};
 
 /// Full swing time of the PWL edges that feed the input drivers, in ns.
@@ -239,31 +239,47 @@ pub fn switching_plan(cell: &StudyCell) -> Result<SwitchingPlan, String> {
 pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String> {
     let plan = switching_plan(cell)?;
     let (events, first) = walk::events(&plan.windows);
-    let corners = ctx.corners.len();
-
-    // EVENT TIMES
-    let mut times = Vec::new();
-    for c in 0..corners {
-        let mut gaps = Vec::new();
-        for e in &events {
-            gaps.push(ctx.gap(cell, c, &e.moved)?);
-        }
-        times.push(walk::times(&gaps));
-    }
+    let times = event_times(ctx, cell, &events)?;
     let mut out = String::new();
     header(
         &mut out,
         &format!("switching_{}", cell.name),
         "from the cell's function and the Liberty delays of each corner",
     );
+    switching_parameters(&mut out, ctx, &plan, &first, &times)?;
+    switching_supplies(&mut out, cell);
+    switching_inputs(&mut out, cell, &plan, &events);
+    switching_instance(&mut out, cell);
+    walk_measures(&mut out, cell, &plan, &first);
+    dynamic_power(&mut out, cell);
+    output_levels(&mut out, cell);
+    footer(&mut out);
+    Ok(out)
+}
+
+/// Times of every event and of the walk's end at each corner.
+fn event_times(ctx: &Context, cell: &StudyCell, events: &[walk::Event]) -> Result<Vec<Vec<f64>>, String> {
+    let mut times = Vec::new();
+    for c in 0..ctx.corners.len() {
+        let mut gaps = Vec::new();
+        for e in events {
+            gaps.push(ctx.gap(cell, c, &e.moved)?);
+        }
+        times.push(walk::times(&gaps));
+    }
+    Ok(times)
+}
+
+/// The corner, each event's time and the ends of the walk and of the random vectors.
+fn switching_parameters(out: &mut String, ctx: &Context, plan: &SwitchingPlan, first: &[usize], times: &[Vec<f64>]) -> Result<(), String> {
+    let events = times[0].len() - 1;
     let _ = writeln!(out, "\n* CORNER AND EVENT TIMES");
     let _ = writeln!(out, "{}", ctx.corner_param()?);
-    for i in 0..=events.len() {
-        let values: Vec<String> = (0..corners).map(|c| ns(times[c][i])).collect();
+    for i in 0..=events {
+        let values: Vec<String> = times.iter().map(|t| ns(t[i])).collect();
         let _ = writeln!(out, ".param e{i} = {}", ctx.pick(&values));
     }
-    let walk_end = events.len();
-    let _ = writeln!(out, ".param ewalk = {{e{walk_end}}}");
+    let _ = writeln!(out, ".param ewalk = {{e{events}}}");
     let _ = writeln!(out, ".param eend = {{ewalk+{}}}", ns(VECTORS as f64 * VECTOR_NS));
     let mut used: Vec<usize> = Vec::new();
     for (w, window) in plan.windows.iter().enumerate() {
@@ -279,8 +295,10 @@ pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String>
     let _ = writeln!(out, ".csparam eend = {{eend}}");
     let _ = writeln!(out, ".csparam supply = {{vdd}}");
     let _ = writeln!(out, "{SWITCHING_OPTIONS}");
+    Ok(())
+}
 
-    // SUPPLIES
+fn switching_supplies(out: &mut String, cell: &StudyCell) {
     let _ = writeln!(out, "\n* SUPPLIES: the cell's own, the input drivers' and the loads'");
     let _ = writeln!(out, "vvdd vdd 0 {{vdd}}");
     let _ = writeln!(out, "vdrive vdrive 0 {{vdd}}");
@@ -288,8 +306,10 @@ pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String>
     for (name, n, high) in sleep_sources(cell) {
         let _ = writeln!(out, "{name} {n} 0 {}", level(high));
     }
+}
 
-    // INPUTS
+/// Each input's PWL through the walk's events and then the random vectors, into an inv_x1.
+fn switching_inputs(out: &mut String, cell: &StudyCell, plan: &SwitchingPlan, events: &[walk::Event]) {
     let _ = writeln!(out, "\n* INPUTS, each through an inv_x1");
     let initial = events.first().map(|e| e.levels.clone()).unwrap_or_default();
     for pin in &cell.inputs {
@@ -304,27 +324,30 @@ pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String>
         let _ = writeln!(out, "v{n} {n}_drive 0 {}", driver_pwl(initial[pin], &changes));
         let _ = writeln!(out, "xdrive_{n} {n}_drive {n} vdrive 0 inv_x1");
     }
+}
 
-    // CELL AND LOAD
+fn switching_instance(out: &mut String, cell: &StudyCell) {
     let _ = writeln!(out, "\n* CELL AND ITS LOAD OF THREE inv_x1");
     let _ = writeln!(out, "{}", instance(cell, "xdut", "vdd", ""));
+    load_instances(out, cell);
+}
+
+fn load_instances(out: &mut String, cell: &StudyCell) {
     let x = node(&cell.output);
     for k in 1..=3 {
         let _ = writeln!(out, "xload{k} {x} load{k} vload 0 inv_x1");
     }
+}
 
-    // MEASURES
-    let edges: usize = plan
-        .windows
-        .iter()
-        .map(|w| w.rise.is_some() as usize + w.fall.is_some() as usize)
-        .sum();
-    let data_edges: usize = plan
-        .windows
-        .iter()
-        .filter(|w| w.data)
-        .map(|w| w.rise.is_some() as usize + w.fall.is_some() as usize)
-        .sum();
+fn edge_count<'a>(windows: impl Iterator<Item = &'a Window>) -> usize {
+    windows.map(|w| w.rise.is_some() as usize + w.fall.is_some() as usize).sum()
+}
+
+/// The transient, and each window's pin and output crossings with the delays between them.
+fn walk_measures(out: &mut String, cell: &StudyCell, plan: &SwitchingPlan, first: &[usize]) {
+    let x = node(&cell.output);
+    let edges = edge_count(plan.windows.iter());
+    let data_edges = edge_count(plan.windows.iter().filter(|w| w.data));
     let _ = writeln!(out, "\n.control");
     let _ = writeln!(out, "tran {} $&eend 0 {}", ns(PRINT_STEP), ns(MAX_STEP));
     let _ = writeln!(out, "let half = supply/2");
@@ -362,8 +385,10 @@ pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String>
         let _ = writeln!(out, "let data_delay_ps = vecmax(data_delays)*1e12");
         let _ = writeln!(out, "print data_delay_ps");
     }
+}
 
-    // DYNAMIC POWER
+/// The charge of the cell's own supply and high sleep source over the random vectors.
+fn dynamic_power(out: &mut String, cell: &StudyCell) {
     let _ = writeln!(out, "\n* DYNAMIC POWER from the cell's own sources");
     let mut terms = vec!["supply*q_vvdd".to_string()];
     let _ = writeln!(out, "meas tran q_vvdd integ i(vvdd) from=$&ewalk to=$&eend");
@@ -375,6 +400,11 @@ pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String>
     }
     let _ = writeln!(out, "let dynamic_uw = -({})/(eend-ewalk)*1e6", terms.join(" + "));
     let _ = writeln!(out, "print dynamic_uw");
+}
+
+/// The output's level after each random vector and its edges, for the hand check of dynamic power.
+fn output_levels(out: &mut String, cell: &StudyCell) {
+    let x = node(&cell.output);
     let _ = writeln!(out, "\n* OUTPUT AFTER EACH VECTOR, for the hand check of dynamic power");
     let _ = writeln!(out, "meas tran xs0 find v({x}) at=$&ewalk");
     let _ = writeln!(out, "let x_rises = 0");
@@ -390,9 +420,12 @@ pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String>
         let _ = writeln!(out, "end");
     }
     let _ = writeln!(out, "print x_rises x_falls");
+}
+
+/// The processor-time line and the deck's end.
+fn footer(out: &mut String) {
     let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
     let _ = writeln!(out, ".endc\n.end");
-    Ok(out)
 }
 
 /// The cell's own sources of the static benches: VDD, then each input and sleep pin.
@@ -422,14 +455,6 @@ fn hand_lines(out: &mut String, sources: &[(String, String)], power: &str) {
 fn power_expr(sources: &[(String, String)]) -> String {
     let terms: Vec<String> = sources.iter().map(|(s, n)| format!("v({n})*i({s})")).collect();
     format!("-({})", terms.join(" + "))
-}
-
-/// Every input vector of the static benches, in counting order.
-pub fn all_vectors(inputs: &[String]) -> Vec<Levels> {
-    let n = inputs.len();
-    (0u32..1 << n)
-        .map(|i| inputs.iter().enumerate().map(|(b, p)| (p.clone(), i >> (n - 1 - b) & 1 == 1)).collect())
-        .collect()
 }
 
 /// One retention case of a multiplexer: the select value, and the data the selected input holds.
@@ -495,23 +520,63 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
     if cell.is_latch() {
         return latch_study_deck(cell);
     }
-    if cell.sleep.is_some() != cell.sleeps() {
-        return Err(format!("{}: its sleep pins and its standby ({:?}) disagree", cell.name, cell.standby));
-    }
-    let vectors = all_vectors(&cell.inputs);
-    let asleep_vectors = cell.asleep_vectors();
-    if cell.sleeps() && asleep_vectors.is_empty() {
-        return Err(format!("{} sleeps at no input vector", cell.name));
-    }
-    let sources = cell_sources(cell);
-    let cases = if cell.has_retention() { retention_cases(cell)? } else { Vec::new() };
+    let plan = StudyPlan::new(cell)?;
     let mut out = String::new();
     header(&mut out, &format!("study_{}", cell.name), "from the cell's ports and function");
     let _ = writeln!(out, ".csparam supply = {{vdd}}");
     let _ = writeln!(out, "{STUDY_OP_OPTIONS}");
     let _ = writeln!(out, "{SWITCHING_OPTIONS}");
+    study_sources(&mut out, cell, &plan.cases);
+    study_instance(&mut out, cell);
+    operating_points(&mut out, cell, &plan);
+    static_figures(&mut out, cell);
+    retention_measures(&mut out, cell, &plan.cases);
+    footer(&mut out);
+    Ok(out)
+}
 
-    // SOURCES
+/// What a combinational cell's study deck walks: the vectors of each mode, the sources whose
+/// power counts and the retention cases.
+struct StudyPlan {
+    vectors: Vec<Levels>,
+    asleep_vectors: Vec<Levels>,
+    sources: Vec<(String, String)>,
+    cases: Vec<RetentionCase>,
+}
+
+impl StudyPlan {
+    fn new(cell: &StudyCell) -> Result<StudyPlan, String> {
+        if cell.sleep.is_some() != cell.sleeps() {
+            return Err(format!("{}: its sleep pins and its standby ({:?}) disagree", cell.name, cell.standby));
+        }
+        let asleep_vectors = cell.asleep_vectors();
+        if cell.sleeps() && asleep_vectors.is_empty() {
+            return Err(format!("{} sleeps at no input vector", cell.name));
+        }
+        Ok(StudyPlan {
+            vectors: all_vectors(&cell.inputs),
+            asleep_vectors,
+            sources: cell_sources(cell),
+            cases: if cell.has_retention() { retention_cases(cell)? } else { Vec::new() },
+        })
+    }
+
+    /// Each mode with its vectors, awake first.
+    fn modes(&self, cell: &StudyCell) -> Vec<(bool, &Vec<Levels>)> {
+        if cell.sleeps() {
+            vec![(false, &self.vectors), (true, &self.asleep_vectors)]
+        } else {
+            vec![(false, &self.vectors)]
+        }
+    }
+}
+
+/// Start time of retention case `c` plus `t`, in ns.
+fn case_time(c: usize, t: f64) -> f64 {
+    c as f64 * retention_times().3 + t
+}
+
+fn study_sources(out: &mut String, cell: &StudyCell, cases: &[RetentionCase]) {
     let _ = writeln!(
         out,
         "\n* SOURCES: DC levels for the operating points{}",
@@ -521,8 +586,13 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
     if cell.is_mux() {
         let _ = writeln!(out, "vload vload 0 {{vdd}}");
     }
-    let (t_sleep, t_wake, t_check, t_end) = retention_times();
-    let case_time = |c: usize, t: f64| c as f64 * t_end + t;
+    case_inputs(out, cell, cases);
+    case_sleep(out, cell, cases);
+    hold_current(out, cell, cases);
+}
+
+/// Each input at its case's level, moving at the start of every case that changes it.
+fn case_inputs(out: &mut String, cell: &StudyCell, cases: &[RetentionCase]) {
     for pin in &cell.inputs {
         let n = node(pin);
         if cases.is_empty() {
@@ -541,69 +611,74 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
         }
         let _ = writeln!(out, "v{n} {n} 0 DC 0 PWL({})", points.join(" "));
     }
-    if let Some((s, sb)) = &cell.sleep {
-        for (pin, asleep_high) in [(s, true), (sb, false)] {
-            let n = node(pin);
-            if cases.is_empty() {
-                let _ = writeln!(out, "v{n} {n} 0 {}", level(!asleep_high));
-                continue;
-            }
-            let mut points = vec![format!("0 {}", level(!asleep_high))];
-            for c in 0..cases.len() {
-                for (t, asleep) in [(t_sleep, true), (t_wake, false)] {
-                    points.push(format!("{} {}", ns(case_time(c, t)), level(if asleep { !asleep_high } else { asleep_high })));
-                    points.push(format!(
-                        "{} {}",
-                        ns(case_time(c, t + SOURCE_RAMP)),
-                        level(if asleep { asleep_high } else { !asleep_high })
-                    ));
-                }
-            }
-            let _ = writeln!(out, "v{n} {n} 0 DC {} PWL({})", level(!asleep_high), points.join(" "));
-        }
-    }
-    let x = node(&cell.output);
-    if !cases.is_empty() {
-        // The disturbing current pulls the output toward the rail opposite its data
-        let mut points = Vec::new();
-        for (c, case) in cases.iter().enumerate() {
-            let amps = if case.data { HOLD_CURRENT } else { -HOLD_CURRENT };
-            if c == 0 {
-                points.push(format!("0 {amps:e}"));
-            } else {
-                let before = if cases[c - 1].data { HOLD_CURRENT } else { -HOLD_CURRENT };
-                points.push(format!("{} {before:e}", ns(case_time(c, 0.0))));
-                points.push(format!("{} {amps:e}", ns(case_time(c, SOURCE_RAMP))));
-            }
-        }
-        let _ = writeln!(out, "ihold {x} 0 DC 0 PWL({})", points.join(" "));
-    }
+}
 
-    // CELL AND LOAD
+/// The sleep pair, awake at the operating points and asleep from each case's sleep to its wake.
+fn case_sleep(out: &mut String, cell: &StudyCell, cases: &[RetentionCase]) {
+    let Some((s, sb)) = &cell.sleep else { return };
+    let (t_sleep, t_wake, _, _) = retention_times();
+    for (pin, asleep_high) in [(s, true), (sb, false)] {
+        let n = node(pin);
+        if cases.is_empty() {
+            let _ = writeln!(out, "v{n} {n} 0 {}", level(!asleep_high));
+            continue;
+        }
+        let mut points = vec![format!("0 {}", level(!asleep_high))];
+        for c in 0..cases.len() {
+            for (t, asleep) in [(t_sleep, true), (t_wake, false)] {
+                points.push(format!("{} {}", ns(case_time(c, t)), level(if asleep { !asleep_high } else { asleep_high })));
+                points.push(format!(
+                    "{} {}",
+                    ns(case_time(c, t + SOURCE_RAMP)),
+                    level(if asleep { asleep_high } else { !asleep_high })
+                ));
+            }
+        }
+        let _ = writeln!(out, "v{n} {n} 0 DC {} PWL({})", level(!asleep_high), points.join(" "));
+    }
+}
+
+/// The disturbing current, which pulls the output toward the rail opposite its data.
+fn hold_current(out: &mut String, cell: &StudyCell, cases: &[RetentionCase]) {
+    if cases.is_empty() {
+        return;
+    }
+    let mut points = Vec::new();
+    for (c, case) in cases.iter().enumerate() {
+        let amps = if case.data { HOLD_CURRENT } else { -HOLD_CURRENT };
+        if c == 0 {
+            points.push(format!("0 {amps:e}"));
+        } else {
+            let before = if cases[c - 1].data { HOLD_CURRENT } else { -HOLD_CURRENT };
+            points.push(format!("{} {before:e}", ns(case_time(c, 0.0))));
+            points.push(format!("{} {amps:e}", ns(case_time(c, SOURCE_RAMP))));
+        }
+    }
+    let _ = writeln!(out, "ihold {} 0 DC 0 PWL({})", node(&cell.output), points.join(" "));
+}
+
+fn study_instance(out: &mut String, cell: &StudyCell) {
     let _ = writeln!(out, "\n* CELL{}", if cell.is_mux() { " AND ITS LOAD OF THREE inv_x1" } else { "" });
     let _ = writeln!(out, "{}", instance(cell, "xdut", "vdd", ""));
     if cell.is_mux() {
-        for k in 1..=3 {
-            let _ = writeln!(out, "xload{k} {x} load{k} vload 0 inv_x1");
-        }
+        load_instances(out, cell);
     }
+}
 
-    // OPERATING POINTS
+/// One operating point for every vector of each mode, with the power of the cell's sources and
+/// of the loads, and the hand check's lines at one vector.
+fn operating_points(out: &mut String, cell: &StudyCell, plan: &StudyPlan) {
     let _ = writeln!(out, "\n.control");
-    let modes: Vec<(bool, &Vec<Levels>)> = if cell.sleeps() {
-        vec![(false, &vectors), (true, &asleep_vectors)]
-    } else {
-        vec![(false, &vectors)]
-    };
+    let modes = plan.modes(cell);
     for (asleep, mode_vectors) in &modes {
-        let name = if *asleep { "asleep" } else { "awake" };
+        let name = mode_name(*asleep);
         let _ = writeln!(out, "let {name} = vector({})", mode_vectors.len());
         if cell.is_mux() {
             let _ = writeln!(out, "let load_{name} = vector({})", mode_vectors.len());
         }
     }
-    for (asleep, mode_vectors) in modes.iter().copied() {
-        let name = if asleep { "asleep" } else { "awake" };
+    for (asleep, mode_vectors) in modes {
+        let name = mode_name(asleep);
         let _ = writeln!(out, "\n* {}", name.to_uppercase());
         if let Some((s, sb)) = &cell.sleep {
             let high = |on: bool| if on { "$&supply" } else { "0" };
@@ -615,12 +690,12 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
                 let _ = writeln!(out, "alter v{} dc = {}", node(pin), if v[pin] { "$&supply" } else { "0" });
             }
             let _ = writeln!(out, "op");
-            let _ = writeln!(out, "let {name}[{k}] = {}", power_expr(&sources));
+            let _ = writeln!(out, "let {name}[{k}] = {}", power_expr(&plan.sources));
             if cell.is_mux() {
                 let _ = writeln!(out, "let load_{name}[{k}] = -v(vload)*i(vload)");
             }
             if k == HAND_VECTOR && !asleep {
-                hand_lines(&mut out, &sources, &format!("{name}[{k}]"));
+                hand_lines(out, &plan.sources, &format!("{name}[{k}]"));
             }
             if k == HAND_VECTOR && asleep && cell.is_mux() && cell.standby == Standby::Floats {
                 let _ = writeln!(out, "let hand_x_asleep = v({})", node(&cell.output));
@@ -629,6 +704,13 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
             }
         }
     }
+}
+
+fn mode_name(asleep: bool) -> &'static str {
+    if asleep { "asleep" } else { "awake" }
+}
+
+fn static_figures(out: &mut String, cell: &StudyCell) {
     let _ = writeln!(out, "\n* FIGURES");
     let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");
     let _ = writeln!(out, "print static_active_nw");
@@ -643,37 +725,39 @@ pub fn study_deck(cell: &StudyCell) -> Result<String, String> {
         let _ = writeln!(out, "let load_sleep_nw = mean({standby})*1e9");
         let _ = writeln!(out, "print load_sleep_nw");
     }
+}
 
-    // RETENTION
-    if !cases.is_empty() {
-        let stop = case_time(cases.len(), 0.0);
-        let held = if cell.sleeps() { "asleep" } else { "held awake" };
-        let _ = writeln!(out, "\n* RETENTION: {} cases, each {} {held} with {} pulling {}", cases.len(), ns(HOLD_NS), format!("{:.0}nA", HOLD_CURRENT * 1e9), cell.output);
-        let _ = writeln!(out, "tran {} {} 0 {}", ns(HOLD_STEP_NS), ns(stop), ns(HOLD_STEP_NS));
-        let _ = writeln!(out, "let low = supply*{RAIL_SHARE}");
-        let _ = writeln!(out, "let high = supply*{}", 1.0 - RAIL_SHARE);
-        let _ = writeln!(out, "let kept = 1");
-        for (c, case) in cases.iter().enumerate() {
-            let from = case_time(c, t_sleep + 1.0);
-            let to = case_time(c, t_wake);
-            let check = case_time(c, t_check);
-            let state: Vec<String> = case.levels.iter().map(|(p, v)| format!("{p}={}", *v as u8)).collect();
-            let _ = writeln!(out, "* case {c}: {}", state.join(" "));
-            let (kind, test) = if case.data { ("min", "< high") } else { ("max", "> low") };
-            let _ = writeln!(out, "meas tran r{c}_hold {kind} v({x}) from={} to={}", ns(from), ns(to));
-            let _ = writeln!(out, "meas tran r{c}_woke find v({x}) at={}", ns(check));
-            let _ = writeln!(out, "let held{c} = 1");
-            let _ = writeln!(out, "if (r{c}_hold {test}) | (r{c}_woke {test})");
-            let _ = writeln!(out, "  let held{c} = 0");
-            let _ = writeln!(out, "  let kept = 0");
-            let _ = writeln!(out, "end");
-            let _ = writeln!(out, "print held{c}");
-        }
-        let _ = writeln!(out, "print kept");
+/// The retention transient, and each case's output through the hold and after waking.
+fn retention_measures(out: &mut String, cell: &StudyCell, cases: &[RetentionCase]) {
+    if cases.is_empty() {
+        return;
     }
-    let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
-    let _ = writeln!(out, ".endc\n.end");
-    Ok(out)
+    let (t_sleep, t_wake, t_check, _) = retention_times();
+    let x = node(&cell.output);
+    let stop = case_time(cases.len(), 0.0);
+    let held = if cell.sleeps() { "asleep" } else { "held awake" };
+    let _ = writeln!(out, "\n* RETENTION: {} cases, each {} {held} with {} pulling {}", cases.len(), ns(HOLD_NS), format!("{:.0}nA", HOLD_CURRENT * 1e9), cell.output);
+    let _ = writeln!(out, "tran {} {} 0 {}", ns(HOLD_STEP_NS), ns(stop), ns(HOLD_STEP_NS));
+    let _ = writeln!(out, "let low = supply*{RAIL_SHARE}");
+    let _ = writeln!(out, "let high = supply*{}", 1.0 - RAIL_SHARE);
+    let _ = writeln!(out, "let kept = 1");
+    for (c, case) in cases.iter().enumerate() {
+        let from = case_time(c, t_sleep + 1.0);
+        let to = case_time(c, t_wake);
+        let check = case_time(c, t_check);
+        let state: Vec<String> = case.levels.iter().map(|(p, v)| format!("{p}={}", *v as u8)).collect();
+        let _ = writeln!(out, "* case {c}: {}", state.join(" "));
+        let (kind, test) = if case.data { ("min", "< high") } else { ("max", "> low") };
+        let _ = writeln!(out, "meas tran r{c}_hold {kind} v({x}) from={} to={}", ns(from), ns(to));
+        let _ = writeln!(out, "meas tran r{c}_woke find v({x}) at={}", ns(check));
+        let _ = writeln!(out, "let held{c} = 1");
+        let _ = writeln!(out, "if (r{c}_hold {test}) | (r{c}_woke {test})");
+        let _ = writeln!(out, "  let held{c} = 0");
+        let _ = writeln!(out, "  let kept = 0");
+        let _ = writeln!(out, "end");
+        let _ = writeln!(out, "print held{c}");
+    }
+    let _ = writeln!(out, "print kept");
 }
 
 /// The six latch states: (EN, D, stored value), the stored value only with EN low.
@@ -772,8 +856,7 @@ fn latch_study_deck(cell: &StudyCell) -> Result<String, String> {
     }
     let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");
     let _ = writeln!(out, "print static_active_nw");
-    let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
-    let _ = writeln!(out, ".endc\n.end");
+    footer(&mut out);
     Ok(out)
 }
 
@@ -826,7 +909,6 @@ pub fn inverter_deck(cell: &StudyCell) -> Result<String, String> {
         let _ = writeln!(out, "let sweep_i{k} = dc_i[{k}]");
         let _ = writeln!(out, "print sweep_a{k} sweep_i{k}");
     }
-    let _ = writeln!(out, "shell $ROOT/tools/ngspice_cpu");
-    let _ = writeln!(out, ".endc\n.end");
+    footer(&mut out);
     Ok(out)
 }

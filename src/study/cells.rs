@@ -1,9 +1,19 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use super::benches::all_vectors;
-use super::walk::Levels;
 use crate::characterise::cells::{Behaviour, MUX4_FUNCTION, spec};
 use crate::characterise::latch;
+
+/// Logic levels of every input of a cell.
+pub type Levels = BTreeMap<String, bool>;
+
+/// Every input vector of the static benches, in counting order.
+pub fn all_vectors(inputs: &[String]) -> Vec<Levels> {
+    let n = inputs.len();
+    (0u32..1 << n)
+        .map(|i| inputs.iter().enumerate().map(|(b, p)| (p.clone(), i >> (n - 1 - b) & 1 == 1)).collect())
+        .collect()
+}
 
 /// The role of a cell in the study.
 #[derive(Clone, Debug, PartialEq)]

@@ -2,9 +2,9 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use super::benches::{self, Context, SWEEP_STEPS, VECTOR_NS, VECTORS};
-use super::cells::{Standby, StudyCell};
+use super::cells::{Levels, Standby, StudyCell};
 use super::timing::Table;
-use super::walk::{self, Levels};
+use super::walk;
 use crate::characterise::logic::Expr;
 
 /// Bars of the hand checks, as shares of the reference figure.

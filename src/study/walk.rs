@@ -1,10 +1,5 @@
-use std::collections::BTreeMap;
-
-use super::cells::{Kind, StudyCell};
+use super::cells::{Kind, Levels, StudyCell};
 use crate::characterise::logic::Expr;
-
-/// Logic levels of every input of a cell.
-pub type Levels = BTreeMap<String, bool>;
 
 /// One window of the walk: the inputs are set to each of `starts` in turn, then `pin` rises and
 /// falls. `rise` and `fall` give the output edge that each of the pin's edges must make (true for

@@ -8,9 +8,9 @@ use usher::characterise::deck;
 use usher::characterise::logic::Expr;
 use usher::study::benches::{self, Context, Corner, RetentionCase};
 use usher::study;
-use usher::study::cells::{Kind, Source, Standby, StudyCell, study_cell};
+use usher::study::cells::{self, Kind, Levels, Source, Standby, StudyCell, study_cell};
 use usher::study::timing::{Grid, Lookup, Table};
-use usher::study::walk::{self, Levels, Window};
+use usher::study::walk::{self, Window};
 
 use common::*;
 
@@ -326,12 +326,12 @@ fn round_up_moves_to_the_next_10_ps() {
 
 #[test]
 fn all_vectors_count_up_with_the_first_input_highest() {
-    let vectors = benches::all_vectors(&names(&["A", "B", "C"]));
+    let vectors = cells::all_vectors(&names(&["A", "B", "C"]));
     assert_eq!(vectors.len(), 8);
     for (i, v) in vectors.iter().enumerate() {
         assert_eq!((v["A"], v["B"], v["C"]), (i & 4 != 0, i & 2 != 0, i & 1 != 0), "vector {i}");
     }
-    assert_eq!(benches::all_vectors(&names(&["A0", "A1", "A2", "A3", "S0", "S1"])).len(), 64);
+    assert_eq!(cells::all_vectors(&names(&["A0", "A1", "A2", "A3", "S0", "S1"])).len(), 64);
 }
 
 #[test]
@@ -409,7 +409,7 @@ fn new_multiplexers_take_their_ports_and_standby_from_the_library() {
 fn legal_asleep_vectors_are_every_vector_or_the_sleep_vector() {
     for name in ["mux4_sleepystack_x2", "mux4_sleep_x2"] {
         let cell = ours(name);
-        let every = benches::all_vectors(&cell.inputs);
+        let every = cells::all_vectors(&cell.inputs);
         assert!(every.iter().all(|v| cell.may_sleep_at(v)), "{name}");
         assert_eq!(cell.asleep_vectors(), every, "{name}");
         assert_eq!(cell.standby_vectors(), every, "{name}");
@@ -431,7 +431,7 @@ fn legal_asleep_vectors_are_every_vector_or_the_sleep_vector() {
     // Cells without sleep devices never sleep, and stand by awake over every vector
     for name in ["mux4_base_x2", "mux4_stack_x2"] {
         let cell = ours(name);
-        let every = benches::all_vectors(&cell.inputs);
+        let every = cells::all_vectors(&cell.inputs);
         assert!(every.iter().all(|v| !cell.may_sleep_at(v)), "{name}");
         assert!(cell.asleep_vectors().is_empty(), "{name}");
         assert_eq!(cell.standby_vectors(), every, "{name}");
@@ -523,7 +523,7 @@ fn sleep_mux_prints_its_floating_output_and_loads_at_one_asleep_vector() {
     assert_eq!(count(&asleep, "print hand_x_asleep hand_load_asleep"), 1, "printed asleep");
 
     // At the hand vector the selected input is low, so the stage before X holds M low
-    let vector = &benches::all_vectors(&cell.inputs)[benches::HAND_VECTOR];
+    let vector = &cells::all_vectors(&cell.inputs)[benches::HAND_VECTOR];
     let function = Expr::parse(cell.function.as_deref().unwrap()).unwrap();
     assert!(!function.eval(vector).unwrap());
     let at = asleep.iter().position(|l| *l == "let hand_x_asleep = v(x)").unwrap();

@@ -8,7 +8,7 @@ use common::*;
 use usher::characterise::cells::MUX4_FUNCTION;
 use usher::characterise::logic::Expr;
 use usher::study::handcheck::*;
-use usher::study::walk::Levels;
+use usher::study::cells::Levels;
 
 fn case(name: &str) -> PathBuf {
     project().join("tests/cases/study").join(name)
