@@ -18,7 +18,8 @@ const USAGE: &str = "usage: usher COMMAND [--rules FILE] [--out DIR] [ARGS]
                          simulate build/extracted/CELL.spice at every corner of signoff/usher.toml and
                          write build/lib/usher_CORNER.lib and build/verilog/CELL.v
   benches                write the study's ngspice decks, build/benches/study_CELL.sp and switching_CELL.sp,
-                         from lib/usher_CORNER.lib and the kit's Liberty
+                         from lib/usher_CORNER.lib and the kit's Liberty, and their section of
+                         signoff/usher.toml
   handcheck [RUN_FOLDER] check the study benches' logs under RUN_FOLDER/spec (build/signoff/usher) against
                          hand figures and the Liberty; a miss passes only as a row hand:CHECK:CELL of
                          signoff/pending";
@@ -207,10 +208,18 @@ fn run(args: Args) -> Result<(), String> {
             let ctx = study::context(Path::new("signoff/usher.toml"), Path::new("."), &kit)?;
             let cells = study::study_cells(&kit)?;
             let out = args.out.unwrap_or_else(|| PathBuf::from("build/benches"));
-            for (name, text) in study::decks(&ctx, &cells)? {
+            let decks = study::decks(&ctx, &cells)?;
+            for (name, text) in &decks {
                 let path = out.join(format!("{name}.sp"));
                 write::write_atomic(&path, text.as_bytes())?;
                 println!("wrote {}", path.display());
+            }
+            let config = Path::new("signoff/usher.toml");
+            let text = std::fs::read_to_string(config).map_err(|e| format!("cannot read {}: {e}", config.display()))?;
+            let updated = study::with_section(&text, &study::bench_section(&cells, &decks))?;
+            if updated != text {
+                write::write_atomic(config, updated.as_bytes())?;
+                println!("wrote the study benches' section of {}", config.display());
             }
             Ok(())
         }

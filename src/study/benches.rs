@@ -443,13 +443,18 @@ fn cell_sources(cell: &StudyCell) -> Vec<(String, String)> {
 /// Lines that print one operating point's source voltages and currents and its power, for the
 /// static hand check.
 fn hand_lines(out: &mut String, sources: &[(String, String)], power: &str) {
+    hand_lines_named(out, "hand", sources, power);
+}
+
+/// The same under names that begin with `prefix`, so that a deck can print a second point.
+fn hand_lines_named(out: &mut String, prefix: &str, sources: &[(String, String)], power: &str) {
     for (s, n) in sources {
-        let _ = writeln!(out, "let hand_v_{s} = v({n})");
-        let _ = writeln!(out, "let hand_i_{s} = i({s})");
-        let _ = writeln!(out, "print hand_v_{s} hand_i_{s}");
+        let _ = writeln!(out, "let {prefix}_v_{s} = v({n})");
+        let _ = writeln!(out, "let {prefix}_i_{s} = i({s})");
+        let _ = writeln!(out, "print {prefix}_v_{s} {prefix}_i_{s}");
     }
-    let _ = writeln!(out, "let hand_power = {power}");
-    let _ = writeln!(out, "print hand_power");
+    let _ = writeln!(out, "let {prefix}_power = {power}");
+    let _ = writeln!(out, "print {prefix}_power");
 }
 
 fn power_expr(sources: &[(String, String)]) -> String {
@@ -772,92 +777,340 @@ pub fn latch_states() -> Vec<(bool, bool, Option<bool>)> {
     ]
 }
 
-/// study_CELL of a latch: each state written by a transient into an instance of its own, then
-/// a DC operating point seeded from that state; Q and the storage node must sit on their rails.
-fn latch_study_deck(cell: &StudyCell) -> Result<String, String> {
-    let Kind::Latch {
-        data,
-        enable,
-        storage,
-        storage_inverted,
-    } = &cell.kind
-    else {
+/// One static state of a latch's study bench, written by a transient into the instance of that
+/// number and held at an operating point: awake at every latch state, and asleep, in the same
+/// instance with its sleep pair moved, at those that the cell may sleep in.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LatchState {
+    pub enable: bool,
+    pub data: bool,
+    pub stored: Option<bool>,
+    pub asleep: bool,
+    pub instance: usize,
+}
+
+impl LatchState {
+    /// The value that Q holds.
+    pub fn target(&self) -> bool {
+        self.stored.unwrap_or(self.data)
+    }
+}
+
+/// Every static state of a latch's bench: the six awake, then asleep those with levels at which
+/// the cell may sleep.
+pub fn latch_study_states(cell: &StudyCell) -> Result<Vec<LatchState>, String> {
+    let Kind::Latch { data, enable, .. } = &cell.kind else {
         return Err(format!("{} is not a latch", cell.name));
     };
-    let states = latch_states();
+    let mut out = Vec::new();
+    for asleep in [false, true] {
+        for (instance, (e, d, stored)) in latch_states().into_iter().enumerate() {
+            let levels: Levels = [(data.clone(), d), (enable.clone(), e)].into_iter().collect();
+            if asleep && !(cell.sleeps() && cell.may_sleep_at(&levels)) {
+                continue;
+            }
+            out.push(LatchState {
+                enable: e,
+                data: d,
+                stored,
+                asleep,
+                instance,
+            });
+        }
+    }
+    if cell.sleeps() && !out.iter().any(|s| s.asleep) {
+        return Err(format!("{} sleeps in no latch state", cell.name));
+    }
+    Ok(out)
+}
+
+/// Times of a latch's retention case, in ns: write the value, lower EN, drive D to the opposite
+/// value, sleep (or go on holding), wake, check Q, end.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct LatchRetention {
+    pub write: f64,
+    pub lower: f64,
+    pub flip: f64,
+    pub sleep: f64,
+    pub wake: f64,
+    pub check: f64,
+    pub end: f64,
+}
+
+pub fn latch_retention_times() -> LatchRetention {
+    let sleep = 3.5;
+    let wake = sleep + HOLD_NS;
+    LatchRetention {
+        write: 0.5,
+        lower: 1.5,
+        flip: 2.5,
+        sleep,
+        wake,
+        check: wake + 4.0,
+        end: wake + 6.0,
+    }
+}
+
+/// The latch's names, read once.
+struct LatchNames<'a> {
+    data: &'a str,
+    enable: &'a str,
+    storage: &'a str,
+    storage_inverted: bool,
+    q: String,
+    d: String,
+    en: String,
+}
+
+impl<'a> LatchNames<'a> {
+    fn new(cell: &'a StudyCell) -> Result<LatchNames<'a>, String> {
+        let Kind::Latch {
+            data,
+            enable,
+            storage,
+            storage_inverted,
+        } = &cell.kind
+        else {
+            return Err(format!("{} is not a latch", cell.name));
+        };
+        Ok(LatchNames {
+            data,
+            enable,
+            storage,
+            storage_inverted: *storage_inverted,
+            q: node(&cell.output),
+            d: node(data),
+            en: node(enable),
+        })
+    }
+
+    /// The storage node's level when Q holds `value`.
+    fn stored_level(&self, value: bool) -> bool {
+        value != self.storage_inverted
+    }
+}
+
+/// study_CELL of a latch: each state written by a transient into an instance of its own, then
+/// a DC operating point seeded from that state; Q and the storage node must sit on their rails.
+/// A cell with retention cases holds each written value in an instance of its own through the
+/// same transient.
+fn latch_study_deck(cell: &StudyCell) -> Result<String, String> {
+    let names = LatchNames::new(cell)?;
+    let states = latch_study_states(cell)?;
+    let cases: Vec<bool> = if cell.has_retention() { vec![false, true] } else { Vec::new() };
     let mut out = String::new();
     header(&mut out, &format!("study_{}", cell.name), "from the cell's ports and latch states");
     let _ = writeln!(out, ".csparam supply = {{vdd}}");
     let _ = writeln!(out, "{}", crate::characterise::deck::OP_OPTIONS);
     let _ = writeln!(out, "{SWITCHING_OPTIONS}");
-    let q = node(&cell.output);
-    let (d, en) = (node(data), node(enable));
-    for (k, (e, dv, stored)) in states.iter().enumerate() {
-        let target = stored.unwrap_or(*dv);
-        let state = match stored {
-            Some(s) => format!("{enable}=0 {data}={} stored {}", *dv as u8, *s as u8),
-            None => format!("{enable}=1 {data}={}", *dv as u8),
-        };
-        let _ = writeln!(out, "\n* STATE {k}: {state}");
-        // Written from the opposite value, so the transient must move the loop; the sources start
-        // at the state's own levels, which the operating point uses
-        let [t1, t2, t3, t4] = LATCH_WRITE;
-        let edge = |t: f64, from: bool, to: bool| format!("{} {} {} {}", ns(t), level(from), ns(t + SOURCE_RAMP), level(to));
-        let d_pwl = format!("0 {} {} {} {}", level(*dv), edge(t1, *dv, !target), edge(t2, !target, target), edge(t4, target, *dv));
-        let en_pwl = format!("0 {} {} {}", level(*e), edge(t1 - 0.2, *e, true), edge(t3, true, *e));
-        let _ = writeln!(out, "vvdd{k} vdd{k} 0 {{vdd}}");
-        let _ = writeln!(out, "v{d}{k} {d}{k} 0 DC {} PWL({d_pwl})", level(*dv));
-        let _ = writeln!(out, "v{en}{k} {en}{k} 0 DC {} PWL({en_pwl})", level(*e));
-        let _ = writeln!(out, "{}", instance(cell, &format!("xdut{k}"), &format!("vdd{k}"), &k.to_string()));
-        let stored_level = target != *storage_inverted;
-        let _ = writeln!(
-            out,
-            ".nodeset v({q}{k})={} v(xdut{k}.{storage})={}",
-            level(target),
-            level(stored_level)
-        );
+    for state in states.iter().filter(|s| !s.asleep) {
+        latch_state(&mut out, cell, &names, state);
+    }
+    for (c, value) in cases.iter().enumerate() {
+        latch_case(&mut out, cell, &names, c, *value);
     }
 
     let _ = writeln!(out, "\n.control");
     let _ = writeln!(out, "let low = supply*{RAIL_SHARE}");
     let _ = writeln!(out, "let high = supply*{}", 1.0 - RAIL_SHARE);
-    let _ = writeln!(out, "\n* WRITE EACH STATE");
-    let _ = writeln!(out, "tran {} {}", ns(PRINT_STEP), ns(LATCH_END));
-    let rail_check = |out: &mut String, k: usize, what: &str, value: String, high: bool| {
-        let test = if high { "< high" } else { "> low" };
-        let _ = writeln!(out, "let check = {value}");
-        let _ = writeln!(out, "if check {test}");
-        let _ = writeln!(out, "  echo \"Error: state {k} {what} is off its rail\"");
-        let _ = writeln!(out, "end");
+    latch_writes(&mut out, &names, &states, !cases.is_empty());
+    latch_retention_measures(&mut out, cell, &names, &cases);
+    latch_operating_points(&mut out, cell, &names, &states);
+    footer(&mut out);
+    Ok(out)
+}
+
+fn rail_check(out: &mut String, what: &str, value: String, high: bool) {
+    let test = if high { "< high" } else { "> low" };
+    let _ = writeln!(out, "let check = {value}");
+    let _ = writeln!(out, "if check {test}");
+    let _ = writeln!(out, "  echo \"Error: {what} is off its rail\"");
+    let _ = writeln!(out, "end");
+}
+
+fn edge(t: f64, from: bool, to: bool) -> String {
+    format!("{} {} {} {}", ns(t), level(from), ns(t + SOURCE_RAMP), level(to))
+}
+
+/// One static state's sources, instance and seed. The state is written from the opposite value,
+/// so the transient must move the loop; the sources start at the state's own levels, which the
+/// operating point uses. The sleep pair stays awake until the asleep operating points alter it.
+fn latch_state(out: &mut String, cell: &StudyCell, names: &LatchNames, state: &LatchState) {
+    let k = state.instance;
+    let (dv, e, target) = (state.data, state.enable, state.target());
+    let (data, enable, d, en, q) = (names.data, names.enable, &names.d, &names.en, &names.q);
+    let label = match state.stored {
+        Some(s) => format!("{enable}=0 {data}={} stored {}", dv as u8, s as u8),
+        None => format!("{enable}=1 {data}={}", dv as u8),
     };
-    for (k, (_, dv, stored)) in states.iter().enumerate() {
-        let target = stored.unwrap_or(*dv);
+    let _ = writeln!(out, "\n* STATE {k}: {label}");
+    let [t1, t2, t3, t4] = LATCH_WRITE;
+    let d_pwl = format!("0 {} {} {} {}", level(dv), edge(t1, dv, !target), edge(t2, !target, target), edge(t4, target, dv));
+    let en_pwl = format!("0 {} {} {}", level(e), edge(t1 - 0.2, e, true), edge(t3, true, e));
+    let _ = writeln!(out, "vvdd{k} vdd{k} 0 {{vdd}}");
+    let _ = writeln!(out, "v{d}{k} {d}{k} 0 DC {} PWL({d_pwl})", level(dv));
+    let _ = writeln!(out, "v{en}{k} {en}{k} 0 DC {} PWL({en_pwl})", level(e));
+    if let Some((s, sb)) = &cell.sleep {
+        for (pin, asleep_high) in [(s, true), (sb, false)] {
+            let n = node(pin);
+            let _ = writeln!(out, "v{n}{k} {n}{k} 0 {}", level(!asleep_high));
+        }
+    }
+    let _ = writeln!(out, "{}", instance(cell, &format!("xdut{k}"), &format!("vdd{k}"), &k.to_string()));
+    let _ = writeln!(
+        out,
+        ".nodeset v({q}{k})={} v(xdut{k}.{})={}",
+        level(target),
+        names.storage,
+        level(names.stored_level(target))
+    );
+}
+
+/// One retention case's sources and instance: D and EN write `value` and then D moves to the
+/// opposite value, the sleep pair sleeps through the hold, and 10 nA pull both Q and the storage
+/// node toward the rail opposite their own.
+fn latch_case(out: &mut String, cell: &StudyCell, names: &LatchNames, c: usize, value: bool) {
+    let t = latch_retention_times();
+    let (d, en, q) = (&names.d, &names.en, &names.q);
+    let suffix = format!("_r{c}");
+    let held = if cell.sleeps() { "asleep" } else { "held with EN low" };
+    let _ = writeln!(out, "\n* RETENTION CASE {c}: {} written, {} {held}", value as u8, ns(HOLD_NS));
+    let _ = writeln!(out, "vvdd{suffix} vdd{suffix} 0 {{vdd}}");
+    let d_pwl = format!("0 {} {} {}", level(!value), edge(t.write, !value, value), edge(t.flip, value, !value));
+    let en_pwl = format!("0 {} {}", level(true), edge(t.lower, true, false));
+    let _ = writeln!(out, "v{d}{suffix} {d}{suffix} 0 DC {} PWL({d_pwl})", level(!value));
+    let _ = writeln!(out, "v{en}{suffix} {en}{suffix} 0 DC {} PWL({en_pwl})", level(true));
+    if let Some((s, sb)) = &cell.sleep {
+        for (pin, asleep_high) in [(s, true), (sb, false)] {
+            let n = node(pin);
+            let pwl = format!("0 {} {} {}", level(!asleep_high), edge(t.sleep, !asleep_high, asleep_high), edge(t.wake, asleep_high, !asleep_high));
+            let _ = writeln!(out, "v{n}{suffix} {n}{suffix} 0 DC {} PWL({pwl})", level(!asleep_high));
+        }
+    }
+    let x = format!("xdut{suffix}");
+    let _ = writeln!(out, "{}", instance(cell, &x, &format!("vdd{suffix}"), &suffix));
+    // An unseeded instance sent the operating point into gmin stepping, which lost every seed
+    let _ = writeln!(
+        out,
+        ".nodeset v({q}{suffix})={} v({x}.{})={}",
+        level(!value),
+        names.storage,
+        level(names.stored_level(!value))
+    );
+    let pull = |high: bool| if high { HOLD_CURRENT } else { -HOLD_CURRENT };
+    let _ = writeln!(out, "ihold{suffix} {q}{suffix} 0 {:e}", pull(value));
+    let _ = writeln!(out, "ihold_s{suffix} {x}.{} 0 {:e}", names.storage, pull(names.stored_level(value)));
+}
+
+/// The transient that writes every state (and runs the retention cases where there are any),
+/// and the written levels of Q and the storage node.
+fn latch_writes(out: &mut String, names: &LatchNames, states: &[LatchState], retention: bool) {
+    let _ = writeln!(out, "\n* WRITE EACH STATE");
+    if retention {
+        let t = latch_retention_times();
+        let _ = writeln!(out, "tran {} {} 0 {}", ns(PRINT_STEP), ns(t.end), ns(HOLD_STEP_NS));
+    } else {
+        let _ = writeln!(out, "tran {} {}", ns(PRINT_STEP), ns(LATCH_END));
+    }
+    let (q, storage) = (&names.q, names.storage);
+    for state in states.iter().filter(|s| !s.asleep) {
+        let (k, target) = (state.instance, state.target());
         let _ = writeln!(out, "meas tran written_q{k} find v({q}{k}) at={}", ns(LATCH_END - 0.1));
         let _ = writeln!(out, "meas tran written_s{k} find v(xdut{k}.{storage}) at={}", ns(LATCH_END - 0.1));
-        rail_check(&mut out, k, "written Q", format!("written_q{k}"), target);
-        rail_check(&mut out, k, "written storage node", format!("written_s{k}"), target != *storage_inverted);
+        rail_check(out, &format!("state {k} written Q"), format!("written_q{k}"), target);
+        rail_check(out, &format!("state {k} written storage node"), format!("written_s{k}"), names.stored_level(target));
     }
+}
+
+/// The seeded operating points, awake and then asleep: Q and the storage node on their rails,
+/// each state's power from its own sources, the hand check's lines at the first state of each
+/// mode, and the static figures.
+fn latch_operating_points(out: &mut String, cell: &StudyCell, names: &LatchNames, states: &[LatchState]) {
+    let (q, storage, d, en) = (&names.q, names.storage, &names.d, &names.en);
     let _ = writeln!(out, "\n* SETTLED STATIC POWER");
-    let _ = writeln!(out, "op");
-    let _ = writeln!(out, "let awake = vector({})", states.len());
-    for (k, (_, dv, stored)) in states.iter().enumerate() {
-        let target = stored.unwrap_or(*dv);
-        rail_check(&mut out, k, "Q", format!("v({q}{k})"), target);
-        rail_check(&mut out, k, "storage node", format!("v(xdut{k}.{storage})"), target != *storage_inverted);
-        let sources = vec![
-            (format!("vvdd{k}"), format!("vdd{k}")),
-            (format!("v{d}{k}"), format!("{d}{k}")),
-            (format!("v{en}{k}"), format!("{en}{k}")),
-        ];
-        let _ = writeln!(out, "let awake[{k}] = {}", power_expr(&sources));
-        if k == 0 {
-            hand_lines(&mut out, &sources, "awake[0]");
+    // The figures' vectors live in the constant plot, so that the second operating point sees them
+    let _ = writeln!(out, "setplot const");
+    for asleep in [false, true] {
+        let count = states.iter().filter(|s| s.asleep == asleep).count();
+        if count > 0 {
+            let _ = writeln!(out, "let {} = vector({count})", mode_name(asleep));
+        }
+    }
+    for asleep in [false, true] {
+        let mode: Vec<&LatchState> = states.iter().filter(|s| s.asleep == asleep).collect();
+        if mode.is_empty() {
+            continue;
+        }
+        let name = mode_name(asleep);
+        if asleep {
+            let _ = writeln!(out, "\n* ASLEEP, the states with EN low");
+            let (s, sb) = cell.sleep.as_ref().expect("a latch that sleeps has a sleep pair");
+            for state in &mode {
+                let k = state.instance;
+                let _ = writeln!(out, "alter v{}{k} dc = $&supply", node(s));
+                let _ = writeln!(out, "alter v{}{k} dc = 0", node(sb));
+            }
+        }
+        let _ = writeln!(out, "op");
+        for (i, state) in mode.iter().enumerate() {
+            let (k, target) = (state.instance, state.target());
+            let what = format!("state {k}{}", if asleep { " asleep" } else { "" });
+            rail_check(out, &format!("{what} Q"), format!("v({q}{k})"), target);
+            rail_check(out, &format!("{what} storage node"), format!("v(xdut{k}.{storage})"), names.stored_level(target));
+            let mut sources = vec![
+                (format!("vvdd{k}"), format!("vdd{k}")),
+                (format!("v{d}{k}"), format!("{d}{k}")),
+                (format!("v{en}{k}"), format!("{en}{k}")),
+            ];
+            if let Some((s, sb)) = &cell.sleep {
+                for pin in [s, sb] {
+                    sources.push((format!("v{}{k}", node(pin)), format!("{}{k}", node(pin))));
+                }
+            }
+            let _ = writeln!(out, "let {name}[{i}] = {}", power_expr(&sources));
+            if i == 0 {
+                let prefix = if asleep { "hand_asleep" } else { "hand" };
+                hand_lines_named(out, prefix, &sources, &format!("{name}[0]"));
+            }
         }
     }
     let _ = writeln!(out, "let static_active_nw = mean(awake)*1e9");
     let _ = writeln!(out, "print static_active_nw");
-    footer(&mut out);
-    Ok(out)
+    if states.iter().any(|s| s.asleep) {
+        let _ = writeln!(out, "let static_sleep_nw = mean(asleep)*1e9");
+        let _ = writeln!(out, "let sleep_ratio = static_sleep_nw/static_active_nw");
+        let _ = writeln!(out, "print static_sleep_nw sleep_ratio");
+    }
+}
+
+/// Each retention case's extremes of Q and the storage node through the hold, Q after waking,
+/// and kept.
+fn latch_retention_measures(out: &mut String, cell: &StudyCell, names: &LatchNames, cases: &[bool]) {
+    if cases.is_empty() {
+        return;
+    }
+    let t = latch_retention_times();
+    let (q, storage) = (&names.q, names.storage);
+    let held = if cell.sleeps() { "asleep" } else { "held with EN low" };
+    let _ = writeln!(out, "\n* RETENTION: {} cases, each {} {held} with {} pulling {} and the storage node", cases.len(), ns(HOLD_NS), format!("{:.0}nA", HOLD_CURRENT * 1e9), cell.output);
+    let _ = writeln!(out, "let kept = 1");
+    for (c, value) in cases.iter().enumerate() {
+        let (from, to) = (ns(t.sleep + 1.0), ns(t.wake));
+        let _ = writeln!(out, "* case {c}: {} written", *value as u8);
+        let extreme = |high: bool| if high { ("min", "< high") } else { ("max", "> low") };
+        let (q_kind, q_test) = extreme(*value);
+        let (s_kind, s_test) = extreme(names.stored_level(*value));
+        let _ = writeln!(out, "meas tran r{c}_q_hold {q_kind} v({q}_r{c}) from={from} to={to}");
+        let _ = writeln!(out, "meas tran r{c}_s_hold {s_kind} v(xdut_r{c}.{storage}) from={from} to={to}");
+        let _ = writeln!(out, "meas tran r{c}_woke find v({q}_r{c}) at={}", ns(t.check));
+        let _ = writeln!(out, "let held{c} = 1");
+        let _ = writeln!(out, "if (r{c}_q_hold {q_test}) | (r{c}_s_hold {s_test}) | (r{c}_woke {q_test})");
+        let _ = writeln!(out, "  let held{c} = 0");
+        let _ = writeln!(out, "  let kept = 0");
+        let _ = writeln!(out, "end");
+        let _ = writeln!(out, "print held{c}");
+    }
+    let _ = writeln!(out, "print kept");
 }
 
 /// study_inv_x1: C_inv as the charge over the swing of A, the inverter's own static power, and

@@ -49,7 +49,8 @@ pub enum Standby {
     Awake,
     /// Stays awake, and its retention cases hold the inputs through the window with no sleep edge.
     AwakeHeld,
-    /// Sleeps at every input vector and drives its output asleep.
+    /// Sleeps at every input vector and drives its output asleep; a latch sleeps only with its
+    /// enable low.
     Retains,
     /// Sleeps at every input vector and leaves its output floating.
     Floats,
@@ -75,7 +76,7 @@ pub struct StudyCell {
 }
 
 /// Every cell that has study benches, in the order the benches are written.
-pub const STUDY_CELLS: [&str; 9] = [
+pub const STUDY_CELLS: [&str; 10] = [
     "inv_x1",
     "mux4_base_x2",
     "mux4_stack_x2",
@@ -83,6 +84,7 @@ pub const STUDY_CELLS: [&str; 9] = [
     "mux4_zigzag_x2",
     "mux4_sleepystack_x2",
     "cfglat_base",
+    "cfglat_sleepystack",
     "sg13g2_mux4_1",
     "sg13g2_dlhq_1",
 ];
@@ -107,6 +109,12 @@ impl StudyCell {
     /// Whether the cell may sleep with its inputs at `levels`. Every asleep figure takes its
     /// vectors from here.
     pub fn may_sleep_at(&self, levels: &Levels) -> bool {
+        // A latch asleep is still transparent while its enable is high, only slower
+        if let Kind::Latch { enable, .. } = &self.kind
+            && levels.get(enable) != Some(&false)
+        {
+            return false;
+        }
         match self.standby {
             Standby::Awake | Standby::AwakeHeld => false,
             Standby::Retains | Standby::Floats => true,
@@ -188,7 +196,7 @@ fn ours(name: &str) -> Result<StudyCell, String> {
     let standby = match (name, &sleep) {
         ("mux4_stack_x2", None) => Standby::AwakeHeld,
         (_, None) => Standby::Awake,
-        ("mux4_sleepystack_x2", Some(_)) => Standby::Retains,
+        ("mux4_sleepystack_x2" | "cfglat_sleepystack", Some(_)) => Standby::Retains,
         ("mux4_sleep_x2", Some(_)) => Standby::Floats,
         ("mux4_zigzag_x2", Some(_)) => Standby::SleepVector,
         (_, Some(_)) => return Err(format!("the study does not know at which vectors {name} may sleep")),

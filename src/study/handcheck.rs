@@ -136,8 +136,14 @@ impl Log {
 
 /// The sources whose voltage and current a study deck prints for the static hand check.
 pub fn hand_sources(deck: &str) -> Vec<String> {
+    hand_sources_named(deck, "hand")
+}
+
+/// The same for the point whose names begin with `prefix` (hand_asleep for the asleep point).
+pub fn hand_sources_named(deck: &str, prefix: &str) -> Vec<String> {
+    let start = format!("print {prefix}_v_");
     deck.lines()
-        .filter_map(|line| line.trim().strip_prefix("print hand_v_"))
+        .filter_map(|line| line.trim().strip_prefix(start.as_str()))
         .filter_map(|rest| rest.split_whitespace().next())
         .map(str::to_string)
         .collect()

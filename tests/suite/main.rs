@@ -14,5 +14,6 @@ mod rules;
 mod sleep_topologies;
 mod study;
 mod study_handcheck;
+mod study_latch;
 mod tile;
 mod timed;
