@@ -194,7 +194,7 @@ fn ours(name: &str) -> Result<StudyCell, String> {
         Behaviour::Passive => return Err(format!("{name} has no output to study")),
     };
     let standby = match (name, &sleep) {
-        ("mux4_stack_x2", None) => Standby::AwakeHeld,
+        ("mux4_stack_x2" | "cfglat_base", None) => Standby::AwakeHeld,
         (_, None) => Standby::Awake,
         ("mux4_sleepystack_x2" | "cfglat_sleepystack", Some(_)) => Standby::Retains,
         ("mux4_sleep_x2", Some(_)) => Standby::Floats,

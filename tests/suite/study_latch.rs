@@ -158,3 +158,22 @@ fn section_without_both_markers_or_with_two_fails() {
     let twice = format!("{text}{}\n{}\n", study::SECTION_START, study::SECTION_END);
     assert!(study::with_section(&twice, &section).is_err());
 }
+
+#[test]
+fn base_latch_holds_its_cases_with_en_low_and_no_sleep_pin() {
+    let cell = ours("cfglat_base");
+    assert_eq!(cell.standby, Standby::AwakeHeld);
+    let deck = benches::study_deck(&cell).unwrap();
+    assert!(deck.contains("* RETENTION: 2 cases, each 300n held with EN low with 10nA pulling Q and the storage node"));
+    assert_eq!(count(&deck, "ven_r1 en_r1 0 DC {vdd} PWL(0 {vdd} 1.5n {vdd} 1.54n 0)"), 1);
+    assert_eq!(count(&deck, "ihold_s_r1 xdut_r1.db 0 -1e-8"), 1);
+    assert_eq!(count(&deck, "meas tran r1_s_hold max v(xdut_r1.db) from=4.5n to=303.5n"), 1);
+    assert_eq!(count(&deck, "tran 0.02n 309.5n 0 1n"), 1);
+    assert_eq!(count(&deck, "op"), 1);
+    assert!(!deck.contains("sleep"));
+    assert!(!deck.contains("asleep"));
+
+    // Reported in the generated section, never bound
+    let section = study::bench_section(&[cell], &[]);
+    assert!(section.contains("name = \"cfglat_base_kept\"\nfigure = \"study_cfglat_base.kept\"\nstretch = true\n"));
+}
