@@ -27,7 +27,7 @@ pub const ARC_SHARE: f64 = 0.1;
 /// The pin whose rising arc is held against the Liberty.
 pub const ARC_PIN: &str = "A0";
 
-pub const CHECKS: [&str; 7] = ["static", "c_inv", "load", "mid_rail", "data_delay", "arc", "dynamic"];
+pub const CHECKS: [&str; 8] = ["static", "static_asleep", "c_inv", "load", "mid_rail", "data_delay", "arc", "dynamic"];
 
 /// The checks that every multiplexer takes unless `exemption` gives a reason.
 pub const MUX_CHECKS: [&str; 5] = ["load", "mid_rail", "data_delay", "arc", "dynamic"];
@@ -438,19 +438,25 @@ fn graded(pass: bool, text: String) -> (State, String) {
 }
 
 fn static_check(log: &Log, sources: &[String]) -> Result<(State, String), String> {
+    static_check_named(log, "hand", sources)
+}
+
+/// The static check at the point whose names begin with `prefix`: hand for the awake point,
+/// hand_asleep for a latch's asleep one.
+pub fn static_check_named(log: &Log, prefix: &str, sources: &[String]) -> Result<(State, String), String> {
     if sources.is_empty() {
-        return Err("the deck prints no hand_v_ and hand_i_ pairs".into());
+        return Err(format!("the deck prints no {prefix}_v_ and {prefix}_i_ pairs"));
     }
     let mut pairs = Vec::new();
     for s in sources {
-        pairs.push((log.figure(&format!("hand_v_{s}"))?, log.figure(&format!("hand_i_{s}"))?));
+        pairs.push((log.figure(&format!("{prefix}_v_{s}"))?, log.figure(&format!("{prefix}_i_{s}"))?));
     }
     let hand = static_power(&pairs);
-    let printed = log.figure("hand_power")?;
+    let printed = log.figure(&format!("{prefix}_power"))?;
     Ok(graded(
         static_agrees(hand, printed),
         format!(
-            "-sum(v*i) over {} sources {hand:.6e} W, hand_power {printed:.6e} W, {:+.4} % (bar 0.1 %)",
+            "-sum(v*i) over {} sources {hand:.6e} W, {prefix}_power {printed:.6e} W, {:+.4} % (bar 0.1 %)",
             sources.len(),
             percent(hand, printed)
         ),
@@ -696,8 +702,13 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
             .find(|(name, _)| *name == study)
             .ok_or_else(|| format!("no study deck for {}", cell.name))?;
         let sources = hand_sources(&deck.1);
+        let asleep_sources = hand_sources_named(&deck.1, "hand_asleep");
         for (c, corner) in corners.iter().enumerate() {
             outcome("static", &cell.name, corner, log(&logs, &study, corner).and_then(|l| static_check(l, &sources)));
+            if cell.is_latch() && cell.sleeps() {
+                let result = log(&logs, &study, corner).and_then(|l| static_check_named(l, "hand_asleep", &asleep_sources));
+                outcome("static_asleep", &cell.name, corner, result);
+            }
             if matches!(cell.kind, super::cells::Kind::Inverter) {
                 outcome("c_inv", &cell.name, corner, log(&logs, &study, corner).and_then(|l| c_inv_check(&ctx, c, l)));
             }

@@ -177,3 +177,37 @@ fn base_latch_holds_its_cases_with_en_low_and_no_sleep_pin() {
     let section = study::bench_section(&[cell], &[]);
     assert!(section.contains("name = \"cfglat_base_kept\"\nfigure = \"study_cfglat_base.kept\"\nstretch = true\n"));
 }
+
+// HAND CHECK OF THE ASLEEP POINT
+
+use usher::study::handcheck::{Log, State, static_check_named};
+
+fn asleep_log(power: &str, current: &str) -> Log {
+    let text = format!(
+        "hand_asleep_v_vvdd2 = 1.2000000000e+00\nhand_asleep_i_vvdd2 = {current}\nhand_asleep_v_vsleep2 = 1.2000000000e+00\nhand_asleep_i_vsleep2 = -1.0e-13\nhand_asleep_power = {power}\n"
+    );
+    Log::parse(&text, "asleep.log")
+}
+
+#[test]
+fn asleep_static_check_sums_v_times_i_over_its_sources() {
+    let sources = vec!["vvdd2".to_string(), "vsleep2".to_string()];
+
+    // -(1.2 * -1e-10 + 1.2 * -1e-13) = 1.2012e-10 W
+    let (state, text) = static_check_named(&asleep_log("1.2012e-10", "-1.0e-10"), "hand_asleep", &sources).unwrap();
+    assert_eq!(state, State::Pass, "{text}");
+    assert!(text.contains("hand_asleep_power"), "{text}");
+
+    // Just inside and just past the 0.1 % bar, above and below
+    for (power, expected) in [("1.2023e-10", State::Pass), ("1.2025e-10", State::Miss), ("1.2001e-10", State::Pass), ("1.1999e-10", State::Miss)] {
+        let (state, text) = static_check_named(&asleep_log(power, "-1.0e-10"), "hand_asleep", &sources).unwrap();
+        assert_eq!(state, expected, "{power}: {text}");
+    }
+
+    // A missing source, a garbled current, no sources at all, or the awake names fail
+    let missing = vec!["vvdd2".to_string(), "ven2".to_string()];
+    assert!(static_check_named(&asleep_log("1.2012e-10", "-1.0e-10"), "hand_asleep", &missing).is_err());
+    assert!(static_check_named(&asleep_log("1.2012e-10", "nan"), "hand_asleep", &sources).is_err());
+    assert!(static_check_named(&asleep_log("1.2012e-10", "-1.0e-10"), "hand_asleep", &[]).is_err());
+    assert!(static_check_named(&asleep_log("1.2012e-10", "-1.0e-10"), "hand", &sources).is_err());
+}
