@@ -737,6 +737,14 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
     }
     outcomes.sort_by_key(|o| CHECKS.iter().position(|c| *c == o.check).unwrap_or(0));
 
+    // SWITCH TABLE
+    println!("\nSWITCH TABLE");
+    let table = switch_table(root, &ctx, &cells, &logs, &corners);
+    match &table {
+        Ok(lines) => lines.iter().for_each(|l| println!("{l}")),
+        Err(e) => println!("fail switch table: {e}"),
+    }
+
     let (lines, failures) = judge(&outcomes, &listed(&pending));
     let mut heading = None;
     for (i, line) in lines.iter().enumerate() {
@@ -747,9 +755,139 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
         }
         println!("{line}");
     }
+    let mut failures = failures;
+    if let Err(e) = table {
+        failures.push(format!("the switch table cannot be made: {e}"));
+    }
     if failures.is_empty() {
         println!("\nhandcheck: every check passes or is listed in signoff/pending");
         return Ok(());
     }
     Err(format!("{} of the hand checks failed:\n{}", failures.len(), failures.join("\n")))
+}
+
+// SWITCH TABLE
+
+/// The multiplexers of the switch table, each beside the latches it is paired with.
+pub const SWITCH_MUXES: [&str; 6] = [
+    "mux4_base_x2",
+    "mux4_stack_x2",
+    "mux4_sleep_x2",
+    "mux4_zigzag_x2",
+    "mux4_sleepystack_x2",
+    "sg13g2_mux4_1",
+];
+
+/// The latches beside a multiplexer: our two latches beside ours, the kit's beside the kit's.
+pub fn switch_latches(mux: &StudyCell) -> Vec<&'static str> {
+    match mux.source {
+        super::cells::Source::Library => vec!["cfglat_base", "cfglat_sleepystack"],
+        super::cells::Source::Kit => vec!["sg13g2_dlhq_1"],
+    }
+}
+
+/// The figure that gives a cell's standby leakage: asleep where it sleeps, awake where it cannot.
+pub fn standby_figure(cell: &StudyCell) -> &'static str {
+    if cell.sleeps() { "static_sleep_nw" } else { "static_active_nw" }
+}
+
+/// One switch: a multiplexer with two latches, its area in um2 and its standby leakage in nW at
+/// each corner, the load's standby power included.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Switch {
+    pub mux: String,
+    pub latch: String,
+    pub area_um2: f64,
+    pub standby_nw: Vec<f64>,
+}
+
+/// The switch of `mux` and two of `latch` from the study logs of each corner.
+pub fn switch(mux: &StudyCell, latch: &StudyCell, areas: &BTreeMap<String, f64>, mux_logs: &[&Log], latch_logs: &[&Log]) -> Result<Switch, String> {
+    let area = |name: &str| areas.get(name).copied().ok_or_else(|| format!("no area for {name}"));
+    let mut standby = Vec::new();
+    for (m, l) in mux_logs.iter().zip(latch_logs) {
+        let own = m.figure(standby_figure(mux))? + m.figure("load_sleep_nw")?;
+        standby.push(own + 2.0 * l.figure(standby_figure(latch))?);
+    }
+    if standby.len() != mux_logs.len().max(latch_logs.len()) {
+        return Err(format!("{} and {} have logs of different corners", mux.name, latch.name));
+    }
+    Ok(Switch {
+        mux: mux.name.clone(),
+        latch: latch.name.clone(),
+        area_um2: area(&mux.name)? + 2.0 * area(&latch.name)?,
+        standby_nw: standby,
+    })
+}
+
+/// The index of the least value, the first of equals; None for no values.
+pub fn least(values: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (i, v) in values.iter().enumerate() {
+        if best.is_none_or(|b| *v < values[b]) {
+            best = Some(i);
+        }
+    }
+    best
+}
+
+/// The table's lines: each switch's area and standby leakage at every corner, with the least
+/// area and the least leakage of each corner marked.
+pub fn switch_lines(switches: &[Switch], corners: &[String]) -> Vec<String> {
+    let mut lines = vec![format!(
+        "{:<22} {:<22} {:>10} {}",
+        "multiplexer",
+        "two latches",
+        "area um2",
+        corners.iter().map(|c| format!("{:>24}", format!("standby nW {c}"))).collect::<String>()
+    )];
+    let areas: Vec<f64> = switches.iter().map(|s| s.area_um2).collect();
+    let smallest = least(&areas);
+    let lowest: Vec<Option<usize>> = (0..corners.len())
+        .map(|c| least(&switches.iter().map(|s| s.standby_nw[c]).collect::<Vec<_>>()))
+        .collect();
+    for (i, s) in switches.iter().enumerate() {
+        let mark = |on: bool| if on { "*" } else { " " };
+        let mut line = format!("{:<22} {:<22} {:>9.2}{}", s.mux, s.latch, s.area_um2, mark(smallest == Some(i)));
+        for (c, v) in s.standby_nw.iter().enumerate() {
+            line.push_str(&format!(" {:>22.4}{}", v, mark(lowest[c] == Some(i))));
+        }
+        lines.push(line);
+    }
+    lines.push("* the least area, and the least standby leakage at each corner".into());
+    lines
+}
+
+/// Each cell's area in um2: ours from the geometry core, the kit's from its Liberty.
+pub fn switch_areas(root: &Path, ctx: &Context, cells: &[StudyCell]) -> Result<BTreeMap<String, f64>, String> {
+    let rules = crate::rules::Rules::load_checked(&root.join("tech/rules.toml")).map_err(|e| e.to_string())?;
+    let mut out = BTreeMap::new();
+    for cell in cells {
+        let area = match cell.source {
+            super::cells::Source::Library => {
+                let b = crate::cells::build(&rules, &cell.name)?.boundary();
+                ((b.x1 - b.x0) as f64 * (b.y1 - b.y0) as f64) / 1e6
+            }
+            super::cells::Source::Kit => ctx.corners.first().ok_or("no corners")?.kit.area(&cell.name)?,
+        };
+        out.insert(cell.name.clone(), area);
+    }
+    Ok(out)
+}
+
+fn switch_table(root: &Path, ctx: &Context, cells: &[StudyCell], logs: Logs, corners: &[String]) -> Result<Vec<String>, String> {
+    let areas = switch_areas(root, ctx, cells)?;
+    let find = |name: &str| cells.iter().find(|c| c.name == name).ok_or_else(|| format!("{name} is no study cell"));
+    let study_logs = |name: &str| -> Result<Vec<&Log>, String> {
+        corners.iter().map(|c| log(logs, &format!("study_{name}"), c)).collect()
+    };
+    let mut switches = Vec::new();
+    for name in SWITCH_MUXES {
+        let mux = find(name)?;
+        for latch_name in switch_latches(mux) {
+            let latch = find(latch_name)?;
+            switches.push(switch(mux, latch, &areas, &study_logs(name)?, &study_logs(latch_name)?)?);
+        }
+    }
+    Ok(switch_lines(&switches, corners))
 }

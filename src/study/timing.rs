@@ -133,6 +133,13 @@ impl Lookup {
             .ok_or_else(|| format!("{} has no pin {pin} on {cell}", self.file))
     }
 
+    /// The cell's area in um2.
+    pub fn area(&self, cell: &str) -> Result<f64, String> {
+        self.cell(cell)?
+            .area
+            .ok_or_else(|| format!("{}: {cell} has no area", self.file))
+    }
+
     pub fn capacitance(&self, cell: &str, pin: &str) -> Result<f64, String> {
         self.pin(cell, pin)?
             .capacitance

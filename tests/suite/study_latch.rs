@@ -211,3 +211,91 @@ fn asleep_static_check_sums_v_times_i_over_its_sources() {
     assert!(static_check_named(&asleep_log("1.2012e-10", "-1.0e-10"), "hand_asleep", &[]).is_err());
     assert!(static_check_named(&asleep_log("1.2012e-10", "-1.0e-10"), "hand", &sources).is_err());
 }
+
+// SWITCH TABLE
+
+use std::collections::BTreeMap;
+use usher::study::handcheck::{Switch, least, standby_figure, switch, switch_latches, switch_lines};
+
+fn figures(pairs: &[(&str, &str)]) -> Log {
+    let text: String = pairs.iter().map(|(n, v)| format!("{n} = {v}\n")).collect();
+    Log::parse(&text, "figures.log")
+}
+
+fn kit_mux() -> StudyCell {
+    study_cell("sg13g2_mux4_1", ".SUBCKT sg13g2_mux4_1 A0 A1 A2 A3 S0 S1 VDD VSS X\n").unwrap()
+}
+
+#[test]
+fn switch_adds_the_mux_its_load_and_two_latches_at_their_standby() {
+    let areas: BTreeMap<String, f64> = [("mux4_sleepystack_x2", 174.0), ("cfglat_sleepystack", 20.0), ("cfglat_base", 26.6)]
+        .iter()
+        .map(|(n, a)| (n.to_string(), *a))
+        .collect();
+    let mux = ours("mux4_sleepystack_x2");
+    let mux_log = figures(&[("static_active_nw", "9.0"), ("static_sleep_nw", "1.0"), ("load_sleep_nw", "0.5")]);
+    let sleepy_log = figures(&[("static_active_nw", "0.25"), ("static_sleep_nw", "0.1")]);
+    let base_log = figures(&[("static_active_nw", "0.25")]);
+    let s = switch(&mux, &ours("cfglat_sleepystack"), &areas, &[&mux_log], &[&sleepy_log]).unwrap();
+    assert_eq!(s.area_um2, 214.0);
+    assert!((s.standby_nw[0] - 1.7).abs() < 1e-12, "{s:?}");
+    let b = switch(&mux, &ours("cfglat_base"), &areas, &[&mux_log], &[&base_log]).unwrap();
+    assert!((b.standby_nw[0] - 2.0).abs() < 1e-12, "{b:?}");
+    assert_eq!(standby_figure(&ours("mux4_base_x2")), "static_active_nw");
+    assert_eq!(standby_figure(&ours("cfglat_sleepystack")), "static_sleep_nw");
+    assert_eq!(switch_latches(&kit_mux()), vec!["sg13g2_dlhq_1"]);
+    assert_eq!(switch_latches(&mux), vec!["cfglat_base", "cfglat_sleepystack"]);
+
+    // A missing or garbled figure, a missing area or a corner missing on one side fails
+    let no_load = figures(&[("static_sleep_nw", "1.0")]);
+    assert!(switch(&mux, &ours("cfglat_sleepystack"), &areas, &[&no_load], &[&sleepy_log]).is_err());
+    let garbled = figures(&[("static_sleep_nw", "nan"), ("load_sleep_nw", "0.5")]);
+    assert!(switch(&mux, &ours("cfglat_sleepystack"), &areas, &[&garbled], &[&sleepy_log]).is_err());
+    assert!(switch(&mux, &ours("cfglat_sleepystack"), &areas, &[&mux_log], &[&base_log]).is_err(), "cfglat_sleepystack stands by asleep");
+    assert!(switch(&ours("mux4_base_x2"), &ours("cfglat_base"), &areas, &[&mux_log], &[&base_log]).is_err(), "no area");
+    assert!(switch(&mux, &ours("cfglat_sleepystack"), &areas, &[&mux_log, &mux_log], &[&sleepy_log]).is_err());
+}
+
+#[test]
+fn least_takes_the_smaller_in_either_order() {
+    assert_eq!(least(&[1.0, 2.0]), Some(0));
+    assert_eq!(least(&[2.0, 1.0]), Some(1));
+    assert_eq!(least(&[3.0, 1.0, 1.0]), Some(1));
+    assert_eq!(least(&[]), None);
+}
+
+#[test]
+fn switch_lines_mark_the_least_area_and_leakage_of_each_corner() {
+    let row = |mux: &str, area: f64, standby: [f64; 2]| Switch {
+        mux: mux.into(),
+        latch: "cfglat_base".into(),
+        area_um2: area,
+        standby_nw: standby.to_vec(),
+    };
+    let corners = vec!["typ".to_string(), "slow".to_string()];
+    let lines = switch_lines(&[row("small", 10.0, [2.0, 1.0]), row("large", 20.0, [1.0, 3.0])], &corners);
+    assert!(lines[1].contains("10.00*"), "{}", lines[1]);
+    assert!(lines[1].contains("2.0000 ") && lines[1].ends_with("1.0000*"), "{}", lines[1]);
+    assert!(lines[2].contains("20.00 ") && lines[2].contains("1.0000*") && lines[2].ends_with("3.0000 "), "{}", lines[2]);
+    let reversed = switch_lines(&[row("large", 20.0, [1.0, 3.0]), row("small", 10.0, [2.0, 1.0])], &corners);
+    assert!(reversed[2].contains("10.00*") && reversed[1].contains("20.00 "));
+}
+
+#[test]
+fn areas_come_from_the_geometry_core_and_the_kit_liberty() {
+    let kit = std::path::PathBuf::from(std::env::var("PDK_ROOT").unwrap_or("/opt/pdk".into())).join("ihp-sg13g2");
+    let lookup = usher::study::timing::Lookup::read(&usher::study::kit_liberty(&kit, "typ_1p20V_25C")).unwrap();
+    let ctx = benches::Context {
+        corners: vec![benches::Corner {
+            name: "typ_1p20V_25C".into(),
+            vdd: 1.2,
+            ours: usher::study::timing::Lookup::read(&usher::study::kit_liberty(&kit, "typ_1p20V_25C")).unwrap(),
+            kit: lookup,
+        }],
+    };
+    let cells = vec![ours("mux4_base_x2"), kit_mux()];
+    let areas = usher::study::handcheck::switch_areas(&project(), &ctx, &cells).unwrap();
+    assert!((areas["mux4_base_x2"] - 12.0 * 5.04).abs() < 1e-6, "{areas:?}");
+    assert!(areas["sg13g2_mux4_1"] > 0.0);
+    assert!(usher::study::handcheck::switch_areas(&project(), &ctx, &[ours("mux4_base_x2"), study_cell("sg13g2_dlhq_1", ".SUBCKT sg13g2_dlhq_1 D GATE Q VDD VSS\n").unwrap()]).is_ok());
+}
