@@ -1,9 +1,19 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use super::benches::all_vectors;
-use super::walk::Levels;
 use crate::characterise::cells::{Behaviour, MUX4_FUNCTION, spec};
 use crate::characterise::latch;
+
+/// Logic levels of every input of a cell.
+pub type Levels = BTreeMap<String, bool>;
+
+/// Every input vector of the static benches, in counting order.
+pub fn all_vectors(inputs: &[String]) -> Vec<Levels> {
+    let n = inputs.len();
+    (0u32..1 << n)
+        .map(|i| inputs.iter().enumerate().map(|(b, p)| (p.clone(), i >> (n - 1 - b) & 1 == 1)).collect())
+        .collect()
+}
 
 /// The role of a cell in the study.
 #[derive(Clone, Debug, PartialEq)]
@@ -39,7 +49,8 @@ pub enum Standby {
     Awake,
     /// Stays awake, and its retention cases hold the inputs through the window with no sleep edge.
     AwakeHeld,
-    /// Sleeps at every input vector and drives its output asleep.
+    /// Sleeps at every input vector and drives its output asleep; a latch sleeps only with its
+    /// enable low.
     Retains,
     /// Sleeps at every input vector and leaves its output floating.
     Floats,
@@ -65,7 +76,7 @@ pub struct StudyCell {
 }
 
 /// Every cell that has study benches, in the order the benches are written.
-pub const STUDY_CELLS: [&str; 9] = [
+pub const STUDY_CELLS: [&str; 10] = [
     "inv_x1",
     "mux4_base_x2",
     "mux4_stack_x2",
@@ -73,6 +84,7 @@ pub const STUDY_CELLS: [&str; 9] = [
     "mux4_zigzag_x2",
     "mux4_sleepystack_x2",
     "cfglat_base",
+    "cfglat_sleepystack",
     "sg13g2_mux4_1",
     "sg13g2_dlhq_1",
 ];
@@ -97,6 +109,12 @@ impl StudyCell {
     /// Whether the cell may sleep with its inputs at `levels`. Every asleep figure takes its
     /// vectors from here.
     pub fn may_sleep_at(&self, levels: &Levels) -> bool {
+        // A latch asleep is still transparent while its enable is high, only slower
+        if let Kind::Latch { enable, .. } = &self.kind
+            && levels.get(enable) != Some(&false)
+        {
+            return false;
+        }
         match self.standby {
             Standby::Awake | Standby::AwakeHeld => false,
             Standby::Retains | Standby::Floats => true,
@@ -176,9 +194,9 @@ fn ours(name: &str) -> Result<StudyCell, String> {
         Behaviour::Passive => return Err(format!("{name} has no output to study")),
     };
     let standby = match (name, &sleep) {
-        ("mux4_stack_x2", None) => Standby::AwakeHeld,
+        ("mux4_stack_x2" | "cfglat_base", None) => Standby::AwakeHeld,
         (_, None) => Standby::Awake,
-        ("mux4_sleepystack_x2", Some(_)) => Standby::Retains,
+        ("mux4_sleepystack_x2" | "cfglat_sleepystack", Some(_)) => Standby::Retains,
         ("mux4_sleep_x2", Some(_)) => Standby::Floats,
         ("mux4_zigzag_x2", Some(_)) => Standby::SleepVector,
         (_, Some(_)) => return Err(format!("the study does not know at which vectors {name} may sleep")),
