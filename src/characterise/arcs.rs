@@ -250,13 +250,33 @@ pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
         Behaviour::Latch {
             output, data, enable, ..
         } => {
-            let transparent: State = [(enable.to_string(), true)].into_iter().collect();
+            // A latch with sleep pins is timed awake alone, since nothing moves its output asleep
+            let mode = if spec.sleep.is_some() { Mode::Awake } else { Mode::Always };
+            let awake: State = spec
+                .sleep
+                .map(|(s, sb)| [(s.to_string(), false), (sb.to_string(), true)].into_iter().collect())
+                .unwrap_or_default();
+            for (d, en) in [(false, false), (false, true), (true, false), (true, true)] {
+                let mut s = awake.clone();
+                s.insert(data.to_string(), d);
+                s.insert(enable.to_string(), en);
+                if !legal.map(|l| l.eval(&s)).transpose()?.unwrap_or(true) {
+                    return Err(format!(
+                        "the legal condition of {} forbids the awake state {}, which the latch's arcs pass through",
+                        spec.name,
+                        describe(&s, &spec.inputs())
+                    ));
+                }
+            }
+            let mut transparent = awake.clone();
+            transparent.insert(enable.to_string(), true);
+            let when = sleep_when(spec, mode);
             Ok(vec![
                 Arc {
                     related: data,
                     output,
-                    when: None,
-                    mode: Mode::Always,
+                    when: when.clone(),
+                    mode,
                     sense: Sense::Positive,
                     kind: TimingType::Combinational,
                     grid: awake_grid(),
@@ -266,13 +286,13 @@ pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
                 Arc {
                     related: enable,
                     output,
-                    when: None,
-                    mode: Mode::Always,
+                    when,
+                    mode,
                     sense: Sense::Non,
                     kind: TimingType::RisingEdge,
                     grid: awake_grid(),
                     drive: Drive::LatchEnable { data },
-                    states: vec![State::new()],
+                    states: vec![awake],
                 },
             ])
         }

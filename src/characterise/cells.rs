@@ -67,6 +67,17 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
             None,
             Topology::Base,
         ),
+        "cfglat_sleepystack" => (
+            Behaviour::Latch {
+                output: "Q",
+                data: "D",
+                enable: "EN",
+                storage: "DB",
+                storage_inverted: true,
+            },
+            Some((SLEEP, SLEEP_B)),
+            Topology::SleepyStack,
+        ),
         other => return Err(format!("the characteriser has no description of {other}")),
     };
     Ok(CellSpec {

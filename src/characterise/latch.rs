@@ -1,8 +1,10 @@
 use std::fmt::Write;
 
 use super::arcs::{LEAD, first_window, steps};
+use crate::circuit::Topology;
 use super::cells::{Behaviour, CellSpec};
 use super::deck::{Bench, Hold, Pwl, TRAN_OPTIONS, Transient, node, num, pwl_text, source};
+use super::logic::{Expr, State};
 use super::wave::{Edge, KIT_THRESHOLDS, ramp_time};
 
 /// The names a latch's characterisation needs.
@@ -13,6 +15,24 @@ pub struct LatchPins {
     pub enable: &'static str,
     pub storage: &'static str,
     pub storage_inverted: bool,
+    /// (SLEEP, SLEEP_B) of a latch with sleep devices
+    pub sleep: Option<(&'static str, &'static str)>,
+    /// s, see `input_margin`
+    pub margin: f64,
+}
+
+/// How far past both ramps the failing end of a constraint search puts D from EN's closing
+/// mid-point, for cfglat_base.
+pub const INPUT_MARGIN: f64 = 0.1e-9;
+
+/// The failing end's margin by topology. A stacked latch's input path has every device split
+/// into two halves in series, about three times the resistance, and cfglat_sleepystack still
+/// holds its old value with D moving 0.29 ns before EN's mid-point (slow_1p08V_125C, both slews
+/// 18.6 ps), so a stacked latch's failing end lies 0.5 ns out, as far as the passing end. At
+/// 0.4 ns the fastest point's bracket would be exactly 1024 ps wide, where the planned and the
+/// simulated bisection may differ by a trial.
+pub fn input_margin(topology: Topology) -> f64 {
+    if topology.splits() { 5.0 * INPUT_MARGIN } else { INPUT_MARGIN }
 }
 
 pub fn pins(spec: &CellSpec) -> Option<LatchPins> {
@@ -29,56 +49,94 @@ pub fn pins(spec: &CellSpec) -> Option<LatchPins> {
             enable,
             storage,
             storage_inverted,
+            sleep: spec.sleep,
+            margin: input_margin(spec.topology),
         }),
         _ => None,
     }
 }
 
-/// A leakage state of a latch: the inputs, and the value it stores.
+/// A leakage state of a latch: the inputs, the value it stores, and whether it sleeps.
 #[derive(Clone, Debug, PartialEq)]
 pub struct LeakageState {
     pub enable: bool,
     pub data: bool,
     pub stored: bool,
+    pub asleep: bool,
+}
+
+fn literal(on: bool, name: &str) -> String {
+    if on { name.to_string() } else { format!("!{name}") }
 }
 
 impl LeakageState {
     pub fn when(&self, p: &LatchPins) -> String {
-        let lit = |on: bool, name: &str| if on { name.to_string() } else { format!("!{name}") };
-        if self.enable {
-            format!("{} & {}", lit(true, p.enable), lit(self.data, p.data))
-        } else {
-            format!(
-                "{} & {} & {}",
-                lit(false, p.enable),
-                lit(self.data, p.data),
-                lit(self.stored, p.output)
-            )
+        let mut terms = Vec::new();
+        if let Some((s, sb)) = p.sleep {
+            terms.push(literal(self.asleep, s));
+            terms.push(literal(!self.asleep, sb));
         }
+        terms.push(literal(self.enable, p.enable));
+        terms.push(literal(self.data, p.data));
+        if !self.enable {
+            terms.push(literal(self.stored, p.output));
+        }
+        terms.join(" & ")
+    }
+
+    /// The levels of every input in this state, sleep pins included.
+    pub fn inputs(&self, p: &LatchPins) -> State {
+        let mut s: State = [
+            (p.enable.to_string(), self.enable),
+            (p.data.to_string(), self.data),
+        ]
+        .into_iter()
+        .collect();
+        if let Some((sleep, sleep_b)) = p.sleep {
+            s.insert(sleep.to_string(), self.asleep);
+            s.insert(sleep_b.to_string(), !self.asleep);
+        }
+        s
     }
 }
 
-/// Six states: EN high with each D, and EN low with each D and each stored value. EN high with the
-/// other stored value is no state, because the open input overrides it.
-pub fn leakage_states() -> Vec<LeakageState> {
+/// Every state that `legal` allows, awake first and then, for a latch with sleep pins, asleep:
+/// EN high with each D, and EN low with each D and each stored value. EN high with the other
+/// stored value is no state, because the open input overrides it. Without sleep pins these are
+/// six states.
+pub fn leakage_states(p: &LatchPins, legal: Option<&Expr>) -> Result<Vec<LeakageState>, String> {
+    let sleeps: &[bool] = if p.sleep.is_some() { &[false, true] } else { &[false] };
     let mut out = Vec::new();
-    for data in [false, true] {
-        out.push(LeakageState {
-            enable: true,
-            data,
-            stored: data,
-        });
-    }
-    for data in [false, true] {
-        for stored in [false, true] {
-            out.push(LeakageState {
-                enable: false,
+    for &asleep in sleeps {
+        let mut candidates = Vec::new();
+        for data in [false, true] {
+            candidates.push(LeakageState {
+                enable: true,
                 data,
-                stored,
+                stored: data,
+                asleep,
             });
         }
+        for data in [false, true] {
+            for stored in [false, true] {
+                candidates.push(LeakageState {
+                    enable: false,
+                    data,
+                    stored,
+                    asleep,
+                });
+            }
+        }
+        for state in candidates {
+            if legal.map(|l| l.eval(&state.inputs(p))).transpose()?.unwrap_or(true) {
+                out.push(state);
+            }
+        }
     }
-    out
+    if out.is_empty() {
+        return Err("legal allows no leakage state of the latch".into());
+    }
+    Ok(out)
 }
 
 fn level(on: bool, vdd: f64) -> f64 {
@@ -96,39 +154,75 @@ fn close(pwl: &mut Pwl) {
     pwl.push((1e-3, now));
 }
 
-/// Every input's waveform: EN's to the enable, D's to every other input.
-fn latch_waves(spec: &CellSpec, p: &LatchPins, mut en: Pwl, mut d: Pwl) -> Vec<(String, Pwl)> {
+/// Every input's waveform in port order: EN's and D's, and SLEEP's with SLEEP_B its complement.
+/// Any other input is an error, since nothing says how to drive it.
+pub fn latch_waves(
+    spec: &CellSpec,
+    p: &LatchPins,
+    mut en: Pwl,
+    mut d: Pwl,
+    mut sleep: Pwl,
+    vdd: f64,
+) -> Result<Vec<(String, Pwl)>, String> {
     close(&mut en);
     close(&mut d);
+    close(&mut sleep);
+    let sleep_b: Pwl = sleep.iter().map(|(t, v)| (*t, vdd - v)).collect();
     spec.inputs()
         .iter()
         .map(|pin| {
-            let w = if *pin == p.enable { en.clone() } else { d.clone() };
-            (pin.to_string(), w)
+            let w = if *pin == p.enable {
+                en.clone()
+            } else if *pin == p.data {
+                d.clone()
+            } else if p.sleep.is_some_and(|(s, _)| s == *pin) {
+                sleep.clone()
+            } else if p.sleep.is_some_and(|(_, sb)| sb == *pin) {
+                sleep_b.clone()
+            } else {
+                return Err(format!("{}: the latch has no waveform for its input {pin}", spec.name));
+            };
+            Ok((pin.to_string(), w))
         })
         .collect()
 }
 
-/// A transient that writes a leakage state: the latch opens with D at the value to store, closes,
-/// and then D moves to the state's own value; the run ends a long window later.
-pub fn write_state(spec: &CellSpec, p: &LatchPins, state: &LeakageState, vdd: f64) -> Transient {
+/// SLEEP held low: awake throughout.
+fn awake() -> Pwl {
+    vec![(0.0, 0.0)]
+}
+
+/// A transient that writes a leakage state awake: the latch opens with D at the value to store,
+/// closes, and then D moves to the state's own value. An asleep state then goes to sleep, SLEEP
+/// and SLEEP_B moving together. The run ends a long window after the last edge.
+pub fn write_state(spec: &CellSpec, p: &LatchPins, state: &LeakageState, vdd: f64) -> Result<Transient, String> {
     let ramp = ramp_time(0.08e-9, KIT_THRESHOLDS);
     let window = 2e-9;
     let mut en: Pwl = vec![(0.0, vdd)];
     let mut d: Pwl = vec![(0.0, level(state.stored, vdd))];
+    let mut sleep = awake();
+    let mut stop = LEAD + 2.0 * (ramp + window) + window;
     if !state.enable {
         edge(&mut en, LEAD, ramp, 0.0);
         edge(&mut d, LEAD + ramp + window, ramp, level(state.data, vdd));
     }
+    if state.asleep {
+        if p.sleep.is_none() {
+            return Err(format!("{} has no sleep pins, so it has no asleep state", spec.name));
+        }
+        let at = LEAD + 2.0 * (ramp + window);
+        edge(&mut sleep, at, ramp, vdd);
+        stop = at + ramp + window;
+    }
     let (step, max_step) = steps(ramp, window);
-    Transient {
-        waves: latch_waves(spec, p, en, d),
+    Ok(Transient {
+        waves: latch_waves(spec, p, en, d, sleep, vdd)?,
         load: 1e-15,
         step,
-        stop: LEAD + 2.0 * (ramp + window) + window,
+        stop,
         max_step,
         hold: Hold::Free,
-    }
+    })
 }
 
 /// The levels that a written state must show: the output and the storage node, each within 10 %
@@ -197,10 +291,10 @@ pub fn trial(
     enable_slew_ns: f64,
     offset: f64,
     vdd: f64,
-) -> Trial {
+) -> Result<Trial, String> {
     let rd = ramp_time(data_slew_ns * 1e-9, KIT_THRESHOLDS);
     let re = ramp_time(enable_slew_ns * 1e-9, KIT_THRESHOLDS);
-    let lead = LEAD + 2.0 * (rd + re) + 0.2e-9;
+    let lead = LEAD + 2.0 * (rd + re) + 2.0 * p.margin;
     let window = first_window(data_slew_ns.max(enable_slew_ns), CONSTRAINT_LOAD * 1e12);
     let new = data_edge == Edge::Rise;
     let mut en: Pwl = vec![(0.0, vdd)];
@@ -213,21 +307,21 @@ pub fn trial(
     edge(&mut en, enable_at - re / 2.0, re, 0.0);
     let stop = data_at.max(enable_at) + rd.max(re) + window;
     let (step, max_step) = steps(rd.min(re), window);
-    Trial {
+    Ok(Trial {
         check,
         edge: data_edge,
         offset,
         data_at,
         enable_at,
         transient: Transient {
-            waves: latch_waves(spec, p, en, d),
+            waves: latch_waves(spec, p, en, d, awake(), vdd)?,
             load: CONSTRAINT_LOAD,
             step,
             stop,
             max_step,
             hold: Hold::Free,
         },
-    }
+    })
 }
 
 /// A bracket [fails, works] of offsets around a constraint.
@@ -237,11 +331,12 @@ pub struct Bracket {
     pub works: f64,
 }
 
-/// The first bracket: D a full ramp of each pin and more ahead of or behind EN.
-pub fn first_bracket(data_slew_ns: f64, enable_slew_ns: f64) -> Bracket {
+/// The first bracket: D a full ramp of each pin and `margin` (failing) or 0.5 ns (passing) more
+/// ahead of or behind EN.
+pub fn first_bracket(data_slew_ns: f64, enable_slew_ns: f64, margin: f64) -> Bracket {
     let span = ramp_time((data_slew_ns + enable_slew_ns) * 1e-9, KIT_THRESHOLDS);
     Bracket {
-        fails: -span - 0.1e-9,
+        fails: -span - margin,
         works: span + 0.5e-9,
     }
 }
@@ -280,14 +375,14 @@ impl SearchPoint {
 }
 
 /// Every point of the grid, D's slew in the outer loop.
-pub fn search_points(slews: &[f64]) -> Vec<SearchPoint> {
+pub fn search_points(slews: &[f64], margin: f64) -> Vec<SearchPoint> {
     slews
         .iter()
         .flat_map(|&data| {
             slews.iter().map(move |&enable| SearchPoint {
                 data_slew_ns: data,
                 enable_slew_ns: enable,
-                first: first_bracket(data, enable),
+                first: first_bracket(data, enable, margin),
             })
         })
         .collect()
@@ -301,7 +396,10 @@ pub fn shifts(t: &Trial, p: &LatchPins) -> Vec<(String, Vec<f64>)> {
         .waves
         .iter()
         .map(|(pin, pwl)| {
-            let moves = (pin == p.enable) == (t.check == Check::Setup);
+            let moves = match t.check {
+                Check::Setup => pin == p.enable,
+                Check::Hold => pin == p.data,
+            };
             let numbers = (0..pwl.len())
                 .flat_map(|k| [if moves && (k == 1 || k == 2) { 1.0 } else { 0.0 }, 0.0])
                 .collect();
@@ -411,7 +509,7 @@ pub fn search_deck(
     let zeros: Vec<Trial> = points
         .iter()
         .map(|s| trial(spec, p, check, data_edge, s.data_slew_ns, s.enable_slew_ns, 0.0, vdd))
-        .collect();
+        .collect::<Result<_, _>>()?;
     let first = zeros.first().ok_or("a search needs at least one point")?;
     let mut o = bench.head(&format!("{}.{}", check.name(), data_edge.name()))?;
     for (pin, wave) in &first.transient.waves {

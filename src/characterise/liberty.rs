@@ -91,6 +91,7 @@ pub struct Timing {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Constraint {
     pub related_pin: String,
+    pub when: Option<String>,
     pub kind: TimingType,
     pub rise: Table,
     pub fall: Table,
@@ -497,9 +498,19 @@ fn cell_group(cell: &Cell, library: &str) -> Result<liberty_db::Cell<C>, String>
         p.fall_capacitance = Some(round(pin.fall_capacitance, &at_pin(" fall_capacitance"))?);
         p.max_transition = Some(round(pin.max_transition, &at_pin(" max_transition"))?);
         for c in &pin.constraints {
-            let what = at_pin(&format!(", timing group {} from {}", c.kind.name(), c.related_pin));
+            let what = at_pin(&format!(
+                ", timing group {} from {}{}",
+                c.kind.name(),
+                c.related_pin,
+                c.when.as_ref().map(|w| format!(" when {w:?}")).unwrap_or_default()
+            ));
             let mut t = LibTiming::<C>::default();
             t.related_pin = c.related_pin.as_str().into();
+            if let Some(w) = &c.when {
+                t.when = Some(expr(&g, w, &what)?);
+                let Ok(sdf) = SdfExpression::from_str(&sdf_condition(w));
+                t.sdf_cond = Some(sdf);
+            }
             t.timing_type = Some(timing_type(c.kind, &what)?);
             t.rise_constraint = Some(timing_table(
                 &c.rise,

@@ -782,22 +782,30 @@ fn pin_energy(runner: &Runner, bench: &Bench, groups: &[pins::PinGroup]) -> Resu
         .collect())
 }
 
-/// Capacitance of the sleep pins, which switch together and have no arc: the pair moves at the
-/// centre slew, in up to four states of the logic inputs that `legal` allows both asleep and
-/// awake, and each pin's charge over swing is averaged.
-fn sleep_capacitance(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>) -> Result<Vec<(String, f64, f64)>, String> {
-    let spec = &bench.spec;
-    let Some((sleep, sleep_b)) = spec.sleep else {
-        return Ok(Vec::new());
-    };
-    let vdd = bench.corner.vdd;
+/// The transients that move the sleep pins: the pair rises at `first` and falls at `second`, and
+/// the run ends at `stop`.
+#[derive(Clone, Debug)]
+pub struct SleepPinRuns {
+    pub runs: Vec<deck::Transient>,
+    pub first: f64,
+    pub second: f64,
+    pub stop: f64,
+}
+
+/// The pair moves at the centre slew, in up to four states of the logic inputs that `legal`
+/// allows both asleep and awake. A latch whose enable is low in a state is first written awake
+/// with its D (the enable high and falling), so that it stores a known value before the pair
+/// moves.
+pub fn sleep_pin_runs(spec: &CellSpec, legal: Option<&logic::Expr>, vdd: f64) -> Result<SleepPinRuns, String> {
+    let (sleep, sleep_b) = spec.sleep.ok_or_else(|| format!("{} has no sleep pins", spec.name))?;
     let grid = arcs::awake_grid();
     let slew = grid.slews[grid.slews.len() / 2];
     let ramp = wave::ramp_time(slew * 1e-9, KIT_THRESHOLDS);
     let window = arcs::first_window(slew, grid.loads[0]) + 1e-9;
     let patterns = logic_patterns(spec, legal, &[true, false])?;
+    let enable = latch::pins(spec).map(|p| p.enable);
     let mut runs = Vec::new();
-    let t1 = arcs::LEAD;
+    let t1 = arcs::LEAD + if enable.is_some() { ramp + window } else { 0.0 };
     let t2 = t1 + ramp + window;
     let stop = t2 + ramp + window;
     for state in &patterns {
@@ -806,6 +814,8 @@ fn sleep_capacitance(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>
             let pwl = if pin == sleep || pin == sleep_b {
                 let (a, b) = if pin == sleep { (0.0, vdd) } else { (vdd, 0.0) };
                 vec![(0.0, a), (t1, a), (t1 + ramp, b), (t2, b), (t2 + ramp, a), (1e-3, a)]
+            } else if Some(pin) == enable && !state[pin] {
+                vec![(0.0, vdd), (arcs::LEAD, vdd), (arcs::LEAD + ramp, 0.0), (1e-3, 0.0)]
             } else {
                 let v = if state[pin] { vdd } else { 0.0 };
                 vec![(0.0, v), (1e-3, v)]
@@ -822,6 +832,28 @@ fn sleep_capacitance(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>
             hold: Hold::Free,
         });
     }
+    Ok(SleepPinRuns {
+        runs,
+        first: t1,
+        second: t2,
+        stop,
+    })
+}
+
+/// Capacitance of the sleep pins, which switch together and have no arc: each pin's charge over
+/// swing in the runs of `sleep_pin_runs`, averaged.
+fn sleep_capacitance(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>) -> Result<Vec<(String, f64, f64)>, String> {
+    let spec = &bench.spec;
+    let Some((sleep, sleep_b)) = spec.sleep else {
+        return Ok(Vec::new());
+    };
+    let vdd = bench.corner.vdd;
+    let SleepPinRuns {
+        runs,
+        first: t1,
+        second: t2,
+        stop,
+    } = sleep_pin_runs(spec, legal, vdd)?;
     let waves = runner.transients(bench, "sleep_pins", &runs, &[])?;
     let mut out = Vec::new();
     for pin in [sleep, sleep_b] {
@@ -843,15 +875,24 @@ fn sleep_capacitance(runner: &Runner, bench: &Bench, legal: Option<&logic::Expr>
     Ok(out)
 }
 
-/// A latch's six leakage states, each written by a transient and then settled by an operating
-/// point seeded on the storage node; a state whose output or storage node is off its rail fails.
-fn latch_leakage(runner: &Runner, bench: &Bench, p: &latch::LatchPins) -> Result<Vec<Leakage>, String> {
+/// A latch's leakage states that `legal` allows, awake and asleep, each written by a transient and
+/// then settled by an operating point seeded on the storage node; a state whose output or storage
+/// node is off its rail fails.
+fn latch_leakage(
+    runner: &Runner,
+    bench: &Bench,
+    p: &latch::LatchPins,
+    legal: Option<&logic::Expr>,
+) -> Result<Vec<Leakage>, String> {
     let spec = &bench.spec;
     let vdd = bench.corner.vdd;
-    let states = latch::leakage_states();
+    let states = latch::leakage_states(p, legal).map_err(|e| format!("{}: {e}", spec.name))?;
     let storage = format!("v(xdut.{})", p.storage.to_ascii_lowercase());
     let out = format!("v({})", p.output.to_ascii_lowercase());
-    let writes: Vec<deck::Transient> = states.iter().map(|s| latch::write_state(spec, p, s, vdd)).collect();
+    let writes: Vec<deck::Transient> = states
+        .iter()
+        .map(|s| latch::write_state(spec, p, s, vdd))
+        .collect::<Result<_, _>>()?;
     let waves = runner.transients(bench, "leakage.write", &writes, std::slice::from_ref(&storage))?;
     let fail = |s: &latch::LeakageState, what: String| {
         format!(
@@ -877,10 +918,15 @@ fn latch_leakage(runner: &Runner, bench: &Bench, p: &latch::LatchPins) -> Result
             ));
         }
         nodesets.push(vec![(format!("xdut.{}", p.storage.to_ascii_lowercase()), storage_rail)]);
-        rows.push(vec![
+        let mut row = vec![
             (p.enable.to_string(), if s.enable { vdd } else { 0.0 }),
             (p.data.to_string(), if s.data { vdd } else { 0.0 }),
-        ]);
+        ];
+        if let Some((sleep, sleep_b)) = p.sleep {
+            row.push((sleep.to_string(), if s.asleep { vdd } else { 0.0 }));
+            row.push((sleep_b.to_string(), if s.asleep { 0.0 } else { vdd }));
+        }
+        rows.push(row);
     }
     let probes = vec![
         format!("xdut.{}", p.storage.to_ascii_lowercase()),
@@ -945,12 +991,14 @@ fn latch_constraints(runner: &Runner, bench: &Bench, p: &latch::LatchPins) -> Re
     Ok(vec![
         Constraint {
             related_pin: p.enable.to_string(),
+            when: arcs::sleep_when(&bench.spec, arcs::Mode::Awake),
             kind: TimingType::SetupFalling,
             rise: setup_rise,
             fall: setup_fall,
         },
         Constraint {
             related_pin: p.enable.to_string(),
+            when: arcs::sleep_when(&bench.spec, arcs::Mode::Awake),
             kind: TimingType::HoldFalling,
             rise: hold_rise,
             fall: hold_fall,
@@ -967,7 +1015,7 @@ fn constraint_search(
 ) -> Result<Table, String> {
     let spec = &bench.spec;
     let slews = arcs::constraint_slews();
-    let points = latch::search_points(&slews);
+    let points = latch::search_points(&slews, p.margin);
     let what = format!("{}.{}", check.name(), edge.name());
     let fail = |m: String| format!("{} at {}, {what}: {m}", spec.name, bench.corner.name);
     let deck = latch::search_deck(bench, p, check, edge, &points).map_err(fail)?;
@@ -1045,7 +1093,7 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
             .map(|&arc| scope.spawn(move || characterise_three_state(runner, bench, arc)))
             .collect();
         let leakage = scope.spawn(move || match &latch_pins {
-            Some(p) => latch_leakage(runner, bench, p),
+            Some(p) => latch_leakage(runner, bench, p, legal),
             None => combinational_leakage(runner, bench, legal),
         });
         let constraints = scope.spawn(move || match &latch_pins {
@@ -1156,6 +1204,22 @@ pub fn sleep_notes(spec: &CellSpec, output: &str) -> Vec<String> {
         return Vec::new();
     };
     let inputs = spec.logic_inputs().join(", ");
+    if let Some(p) = latch::pins(spec) {
+        let (d, en) = (p.data, p.enable);
+        return vec![
+            format!("{s} and {sb} are complementary."),
+            format!(
+                "Asleep the latch holds {output}. {en} must fall before {s} rises and stay low until {s} falls, because asleep the latch is still transparent while {en} is high, only slower."
+            ),
+            format!(
+                "Every timing group is awake ({}), and there is no asleep arc, since nothing moves {output} asleep.",
+                arcs::sleep_when(spec, arcs::Mode::Awake).unwrap_or_default()
+            ),
+            format!(
+                "The Verilog model gives {output} unknown, and keeps the stored value unknown until an awake write by {en} and {d}, whenever {en} is high while {s} is high or {sb} is low."
+            ),
+        ];
+    }
     match spec.topology {
         Topology::Zigzag => vec![
             format!("{s} and {sb} are complementary."),

@@ -511,7 +511,7 @@ fn ramp_time_of_the_kit_thresholds() {
 #[test]
 fn latch_leakage_has_six_states() {
     let pins = latch::pins(&cells::spec("cfglat_base").unwrap()).unwrap();
-    let states = latch::leakage_states();
+    let states = latch::leakage_states(&pins, None).unwrap();
     let expected = [
         (true, false, false, "EN & !D"),
         (true, true, true, "EN & D"),
@@ -522,9 +522,231 @@ fn latch_leakage_has_six_states() {
     ];
     assert_eq!(states.len(), expected.len());
     for (s, (enable, data, stored, when)) in states.iter().zip(expected) {
-        assert_eq!(*s, LeakageState { enable, data, stored });
+        assert_eq!(
+            *s,
+            LeakageState {
+                enable,
+                data,
+                stored,
+                asleep: false
+            }
+        );
         assert_eq!(s.when(&pins), when);
     }
+}
+
+fn sleepy_latch() -> (cells::CellSpec, latch::LatchPins, Config) {
+    let spec = cells::spec("cfglat_sleepystack").unwrap();
+    let pins = latch::pins(&spec).unwrap();
+    (spec, pins, Config::load(&project().join("signoff/usher.toml")).unwrap())
+}
+
+#[test]
+fn sleepy_latch_leakage_is_six_states_awake_and_four_asleep_with_en_low() {
+    let (_, pins, config) = sleepy_latch();
+    let legal = config.legal("cfglat_sleepystack");
+    assert!(legal.is_some(), "signoff/usher.toml gives cfglat_sleepystack no legal");
+    let states = latch::leakage_states(&pins, legal).unwrap();
+    let whens: Vec<String> = states.iter().map(|s| s.when(&pins)).collect();
+    assert_eq!(
+        whens,
+        [
+            "!SLEEP & SLEEP_B & EN & !D",
+            "!SLEEP & SLEEP_B & EN & D",
+            "!SLEEP & SLEEP_B & !EN & !D & !Q",
+            "!SLEEP & SLEEP_B & !EN & !D & Q",
+            "!SLEEP & SLEEP_B & !EN & D & !Q",
+            "!SLEEP & SLEEP_B & !EN & D & Q",
+            "SLEEP & !SLEEP_B & !EN & !D & !Q",
+            "SLEEP & !SLEEP_B & !EN & !D & Q",
+            "SLEEP & !SLEEP_B & !EN & D & !Q",
+            "SLEEP & !SLEEP_B & !EN & D & Q",
+        ]
+    );
+    for s in &states {
+        assert!(!(s.asleep && s.enable), "{}", s.when(&pins));
+        assert!(legal.unwrap().eval(&s.inputs(&pins)).unwrap(), "{}", s.when(&pins));
+    }
+    // Without the enable term the asleep states with EN high come back, one for each D
+    let pairs = Expr::parse("SLEEP ^ SLEEP_B").unwrap();
+    let all = latch::leakage_states(&pins, Some(&pairs)).unwrap();
+    assert_eq!(all.len(), 12);
+    assert_eq!(all.iter().filter(|s| s.asleep && s.enable).count(), 2);
+    // A legal that forbids sleep leaves the awake six, and one that forbids everything fails
+    let awake = Expr::parse("!SLEEP & SLEEP_B").unwrap();
+    assert_eq!(latch::leakage_states(&pins, Some(&awake)).unwrap().len(), 6);
+    let never = Expr::parse("SLEEP & !SLEEP").unwrap();
+    assert!(latch::leakage_states(&pins, Some(&never)).is_err());
+    // A legal over a pin the state does not hold fails
+    let stranger = Expr::parse("S0 | !SLEEP").unwrap();
+    assert!(latch::leakage_states(&pins, Some(&stranger)).is_err());
+}
+
+/// SLEEP and SLEEP_B as PWL, read at `t`.
+fn level_at(pwl: &[(f64, f64)], t: f64) -> f64 {
+    let times: Vec<f64> = pwl.iter().map(|p| p.0).collect();
+    let values: Vec<f64> = pwl.iter().map(|p| p.1).collect();
+    wave::value_at(&times, &values, t)
+}
+
+fn wave_of<'a>(waves: &'a [(String, Vec<(f64, f64)>)], pin: &str) -> &'a [(f64, f64)] {
+    &waves.iter().find(|(p, _)| p == pin).unwrap_or_else(|| panic!("no wave for {pin}")).1
+}
+
+fn held_awake(what: &str, waves: &[(String, Vec<(f64, f64)>)], vdd: f64) {
+    for (pin, level) in [("SLEEP", 0.0), ("SLEEP_B", vdd)] {
+        let wave = wave_of(waves, pin);
+        assert!(wave.iter().all(|(_, v)| *v == level), "{what}: {pin} moves: {wave:?}");
+    }
+}
+
+#[test]
+fn sleepy_latch_waves_hold_the_sleep_pins_awake() {
+    let (spec, p, config) = sleepy_latch();
+    let vdd = 1.2;
+    for check in [latch::Check::Setup, latch::Check::Hold] {
+        for edge in [Edge::Rise, Edge::Fall] {
+            for offset in [-400.0 * PS, 0.0, 250.0 * PS] {
+                let t = latch::trial(&spec, &p, check, edge, 0.3, 2.5074, offset, vdd).unwrap();
+                let names: Vec<&str> = t.transient.waves.iter().map(|(n, _)| n.as_str()).collect();
+                assert_eq!(names, spec.inputs(), "{check:?} {edge:?}");
+                held_awake(&format!("{check:?} {edge:?} at {offset}"), &t.transient.waves, vdd);
+                // The offset moves no sleep pin
+                let moving: Vec<&str> = latch::shifts(&t, &p)
+                    .into_iter()
+                    .filter(|(_, s)| s.iter().any(|v| *v != 0.0))
+                    .map(|(pin, _)| if pin == "D" { "D" } else if pin == "EN" { "EN" } else { "other" })
+                    .collect();
+                assert_eq!(moving.len(), 1, "{check:?} {edge:?}: {moving:?}");
+                assert_ne!(moving[0], "other");
+            }
+        }
+    }
+    let states = latch::leakage_states(&p, config.legal(spec.name)).unwrap();
+    for s in states.iter().filter(|s| !s.asleep) {
+        let t = latch::write_state(&spec, &p, s, vdd).unwrap();
+        held_awake(&s.when(&p), &t.waves, vdd);
+    }
+    for plan in arcs::plan(&spec, &config).unwrap() {
+        for state in &plan.states {
+            let stim = arcs::stimulus(&spec, &plan, state, 0.3, 0.04, 2e-9, vdd).unwrap();
+            held_awake(&plan.label(), &stim.transient.waves, vdd);
+        }
+    }
+}
+
+#[test]
+fn sleepy_latch_arcs_are_awake_alone() {
+    let (spec, _, config) = sleepy_latch();
+    let plan = arcs::plan(&spec, &config).unwrap();
+    let labels: Vec<String> = plan.iter().map(|a| a.label()).collect();
+    assert_eq!(labels, ["D-Q.awake", "EN-Q.awake"]);
+    for a in &plan {
+        assert_eq!(a.when.as_deref(), Some("!SLEEP & SLEEP_B"), "{}", a.label());
+        assert_eq!(a.mode, arcs::Mode::Awake);
+        assert_eq!(a.grid, arcs::awake_grid());
+        assert_eq!(a.states.len(), 1);
+        assert_eq!((a.states[0]["SLEEP"], a.states[0]["SLEEP_B"]), (false, true));
+    }
+    assert!(plan.iter().all(|a| a.mode != arcs::Mode::Asleep && !a.three_state()));
+    // cfglat_base keeps its arcs without a when
+    let base = arcs::plan(&cells::spec("cfglat_base").unwrap(), &config).unwrap();
+    assert!(base.iter().all(|a| a.when.is_none() && a.mode == arcs::Mode::Always));
+    // A legal that forbids an awake state that the arcs pass through is refused, in either term
+    for forbids in ["(SLEEP ^ SLEEP_B) & (!SLEEP | !EN) & !(EN & D)", "(SLEEP ^ SLEEP_B) & D"] {
+        let mut c = config.clone();
+        c.legal.retain(|(n, _)| n != "cfglat_sleepystack");
+        c.legal.push(("cfglat_sleepystack".into(), Expr::parse(forbids).unwrap()));
+        let err = arcs::plan(&spec, &c).unwrap_err();
+        assert!(err.contains("cfglat_sleepystack") && err.contains("forbids"), "{forbids}: {err}");
+    }
+}
+
+#[test]
+fn sleepy_latch_notes_give_the_enable_rule_and_the_unknown_output() {
+    let (spec, _, _) = sleepy_latch();
+    let notes = usher::characterise::sleep_notes(&spec, "Q").join("\n");
+    for words in [
+        "EN must fall before SLEEP rises and stay low until SLEEP falls",
+        "gives Q unknown",
+        "keeps the stored value unknown until an awake write",
+        "whenever EN is high while SLEEP is high or SLEEP_B is low",
+        "no asleep arc",
+    ] {
+        assert!(notes.contains(words), "'{words}' missing from: {notes}");
+    }
+    assert!(!notes.contains("*/"));
+    assert!(usher::characterise::sleep_notes(&cells::spec("cfglat_base").unwrap(), "Q").is_empty());
+}
+
+#[test]
+fn an_asleep_write_sleeps_only_after_en_has_fallen() {
+    let (spec, p, config) = sleepy_latch();
+    let vdd = 1.2;
+    let asleep: Vec<LeakageState> = latch::leakage_states(&p, config.legal(spec.name))
+        .unwrap()
+        .into_iter()
+        .filter(|s| s.asleep)
+        .collect();
+    assert_eq!(asleep.len(), 4);
+    for s in &asleep {
+        let t = latch::write_state(&spec, &p, s, vdd).unwrap();
+        let (sleep, sleep_b, en) = (wave_of(&t.waves, "SLEEP"), wave_of(&t.waves, "SLEEP_B"), wave_of(&t.waves, "EN"));
+        let rises = sleep.iter().find(|(_, v)| *v > 0.0).map(|(t, _)| *t).expect("SLEEP never rises");
+        let low = en.iter().find(|(_, v)| *v == 0.0).map(|(t, _)| *t).expect("EN never falls");
+        assert!(low < rises, "{}: EN low at {low}, SLEEP rising at {rises}", s.when(&p));
+        for (time, v) in sleep {
+            assert!(close(level_at(sleep_b, *time), vdd - v, 1e-12), "{}", s.when(&p));
+        }
+        assert!(en.iter().filter(|(time, _)| *time >= rises).all(|(_, v)| *v == 0.0));
+        assert_eq!(level_at(sleep, t.stop), vdd, "{}", s.when(&p));
+    }
+    // The latch without sleep pins has no asleep state to write
+    let base = cells::spec("cfglat_base").unwrap();
+    let bp = latch::pins(&base).unwrap();
+    let mut s = asleep[0].clone();
+    assert!(latch::write_state(&base, &bp, &s, vdd).is_err());
+    s.asleep = false;
+    assert!(latch::write_state(&base, &bp, &s, vdd).is_ok());
+}
+
+#[test]
+fn sleep_pin_runs_of_the_latch_keep_en_low_while_it_sleeps() {
+    let (spec, _, config) = sleepy_latch();
+    let vdd = 1.2;
+    let r = usher::characterise::sleep_pin_runs(&spec, config.legal(spec.name), vdd).unwrap();
+    // One run for each stored value, with D at it
+    assert_eq!(r.runs.len(), 2);
+    let mut stored = Vec::new();
+    for run in &r.runs {
+        let (en, d, sleep) = (wave_of(&run.waves, "EN"), wave_of(&run.waves, "D"), wave_of(&run.waves, "SLEEP"));
+        assert_eq!(level_at(en, 0.0), vdd, "the latch is written first");
+        let rises = sleep.iter().find(|(_, v)| *v > 0.0).map(|(t, _)| *t).unwrap();
+        let low = en.iter().find(|(_, v)| *v == 0.0).map(|(t, _)| *t).unwrap();
+        assert!(low < r.first && r.first < rises, "EN low at {low}, SLEEP from {} to {rises}", r.first);
+        assert_eq!((level_at(sleep, r.first), level_at(sleep, r.second)), (0.0, vdd));
+        assert!(en.iter().filter(|(t, _)| *t >= low).all(|(_, v)| *v == 0.0));
+        assert!(d.iter().all(|(_, v)| *v == d[0].1), "D stands");
+        stored.push(d[0].1 > 0.0);
+    }
+    stored.sort();
+    assert_eq!(stored, [false, true]);
+    // The runs follow legal: one that sleeps the latch only while EN is high keeps EN high, and
+    // one that never lets it sleep leaves no run
+    let open = Expr::parse("(SLEEP ^ SLEEP_B) & (!SLEEP | EN)").unwrap();
+    let runs = usher::characterise::sleep_pin_runs(&spec, Some(&open), vdd).unwrap().runs;
+    assert!(!runs.is_empty());
+    for run in &runs {
+        assert!(wave_of(&run.waves, "EN").iter().all(|(_, v)| *v == vdd));
+    }
+    let awake_only = Expr::parse("(SLEEP ^ SLEEP_B) & !SLEEP").unwrap();
+    assert!(usher::characterise::sleep_pin_runs(&spec, Some(&awake_only), vdd).is_err());
+    // A multiplexer's runs start at once, as before
+    let mux = cells::spec("mux4_sleepystack_x2").unwrap();
+    let m = usher::characterise::sleep_pin_runs(&mux, config.legal(mux.name), vdd).unwrap();
+    assert_eq!(m.first, arcs::LEAD);
+    assert!(r.first > m.first);
+    assert!(usher::characterise::sleep_pin_runs(&cells::spec("cfglat_base").unwrap(), None, vdd).is_err());
 }
 
 // CONSTRAINT SEARCH
@@ -538,7 +760,7 @@ fn a_bisection_of_a_2p5_ns_bracket_to_1_ps_takes_12_trials() {
     assert_eq!(latch::bisection_trials(2.002 * PS, PS), 2);
 
     // the ends come first; the fastest point's bracket is 724 ps and the slowest 17.3 ns wide
-    let planned: Vec<usize> = latch::search_points(&arcs::constraint_slews())
+    let planned: Vec<usize> = latch::search_points(&arcs::constraint_slews(), latch::INPUT_MARGIN)
         .iter()
         .map(|s| s.planned_trials())
         .collect();
@@ -551,7 +773,7 @@ fn a_trial_moves_only_the_edge_of_its_offset() {
     let p = latch::pins(&spec).unwrap();
     for check in [latch::Check::Setup, latch::Check::Hold] {
         for edge in [Edge::Rise, Edge::Fall] {
-            let trial = |offset: f64| latch::trial(&spec, &p, check, edge, 0.3, 2.5074, offset, 1.2);
+            let trial = |offset: f64| latch::trial(&spec, &p, check, edge, 0.3, 2.5074, offset, 1.2).unwrap();
             let zero = trial(0.0);
             let shifts = latch::shifts(&zero, &p);
             for offset in [-400.0 * PS, 250.0 * PS] {
@@ -603,7 +825,7 @@ fn search_bench() -> Bench {
 fn every_point_of_a_search_deck_checks_both_ends_and_then_bisects() {
     let bench = search_bench();
     let p = latch::pins(&bench.spec).unwrap();
-    let points = latch::search_points(&arcs::constraint_slews());
+    let points = latch::search_points(&arcs::constraint_slews(), latch::INPUT_MARGIN);
     for check in [latch::Check::Setup, latch::Check::Hold] {
         let deck = latch::search_deck(&bench, &p, check, Edge::Fall, &points).unwrap();
         let count = |text: &str| deck.matches(text).count();
@@ -814,8 +1036,52 @@ fn search_results_hold_the_final_bracket_to_1_ps_inside_the_first() {
 fn the_first_bracket_straddles_zero() {
     for data in arcs::constraint_slews() {
         for enable in arcs::constraint_slews() {
-            let b = latch::first_bracket(data, enable);
+            let b = latch::first_bracket(data, enable, latch::INPUT_MARGIN);
             assert!(b.fails < 0.0 && b.works > 0.0, "{data} ns and {enable} ns: {b:?}");
+        }
+    }
+}
+
+/// The stacked latch's failing end lies five times as far past the ramps as cfglat_base's, and
+/// at either end of every point each PWL of either latch still rises in time from zero, with
+/// every edge after LEAD.
+#[test]
+fn a_stacked_latch_searches_from_a_wider_failing_end() {
+    let base = latch::pins(&cells::spec("cfglat_base").unwrap()).unwrap();
+    let (spec, sleepy, _) = sleepy_latch();
+    assert_eq!(base.margin, latch::INPUT_MARGIN);
+    assert_eq!(sleepy.margin, 5.0 * latch::INPUT_MARGIN);
+    // At the fastest slews cfglat_base's failing end is 162 ps, where the sleepy latch's hold
+    // still works; its own is 400 ps further out
+    let fast = arcs::constraint_slews()[0];
+    let b = latch::first_bracket(fast, fast, base.margin);
+    let s = latch::first_bracket(fast, fast, sleepy.margin);
+    assert!(close(b.fails, -162.0 * PS, 0.1 * PS), "{b:?}");
+    assert!(close(s.fails - b.fails, -400.0 * PS, 1e-3 * PS), "{s:?}");
+    // No bracket of either lies on a power of two of the resolution, where the count may slip
+    for margin in [base.margin, sleepy.margin] {
+        for point in latch::search_points(&arcs::constraint_slews(), margin) {
+            let steps = (point.first.works - point.first.fails) / latch::RESOLUTION;
+            let nearest = 2f64.powi(steps.log2().round() as i32);
+            assert!((steps / nearest - 1.0).abs() > 1e-3, "{point:?}");
+        }
+    }
+    assert_eq!(s.works, b.works);
+    for (cell, p) in [(cells::spec("cfglat_base").unwrap(), base), (spec, sleepy)] {
+        for point in latch::search_points(&arcs::constraint_slews(), p.margin) {
+            for check in [latch::Check::Setup, latch::Check::Hold] {
+                for offset in [point.first.fails, point.first.works] {
+                    let t = latch::trial(&cell, &p, check, Edge::Rise, point.data_slew_ns, point.enable_slew_ns, offset, 1.2)
+                        .unwrap();
+                    for (pin, wave) in &t.transient.waves {
+                        assert_eq!(wave[0].0, 0.0, "{pin}");
+                        assert!(wave.windows(2).all(|w| w[1].0 > w[0].0), "{} {check:?} {pin}: {wave:?}", cell.name);
+                        if wave.len() > 2 {
+                            assert!(wave[1].0 >= arcs::LEAD, "{} {check:?} {pin} at {offset}: {wave:?}", cell.name);
+                        }
+                    }
+                }
+            }
         }
     }
 }
@@ -985,6 +1251,7 @@ fn planned_runs_per_corner() {
         ("inv_x1", 6),
         ("mux4_base_x2", 44),
         ("cfglat_base", 17),
+        ("cfglat_sleepystack", 18),
         ("mux4_sleepystack_x2", 75),
         ("mux4_stack_x2", 44),
         ("mux4_zigzag_x2", 45),
@@ -1036,6 +1303,7 @@ fn constraint_table(values: [[f64; 3]; 3]) -> Table {
 fn constraint(kind: TimingType, rise: [[f64; 3]; 3], fall: [[f64; 3]; 3]) -> Constraint {
     Constraint {
         related_pin: "EN".into(),
+        when: None,
         kind,
         rise: constraint_table(rise),
         fall: constraint_table(fall),

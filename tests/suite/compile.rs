@@ -334,7 +334,7 @@ fn sleep_devices_sit_across_the_half_nearer_the_supply() {
 fn sleep_pins_are_metal2_bars_at_their_reserved_heights_clear_of_both_edges() {
     let rules = rules();
     let sleepy: Vec<&str> = cells::CELLS.iter().filter(|(_, ports)| ports.contains(&"SLEEP")).map(|(n, _)| *n).collect();
-    assert_eq!(sleepy, ["mux4_sleepystack_x2", "mux4_sleep_x2", "mux4_zigzag_x2"]);
+    assert_eq!(sleepy, ["mux4_sleepystack_x2", "mux4_sleep_x2", "mux4_zigzag_x2", "cfglat_sleepystack"]);
     let [sleep_track, sleep_b_track] = rules.template.sleep_tracks;
     for cell_name in sleepy {
         let cell = cells::build(&rules, cell_name).unwrap();

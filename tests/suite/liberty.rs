@@ -201,12 +201,14 @@ fn library() -> Library {
         vec![
             Constraint {
                 related_pin: "EN".into(),
+                when: None,
                 kind: TimingType::SetupFalling,
                 rise: constraint(0.0501234567),
                 fall: constraint(0.061),
             },
             Constraint {
                 related_pin: "EN".into(),
+                when: None,
                 kind: TimingType::HoldFalling,
                 rise: constraint(-0.0201234567),
                 fall: constraint(-0.011),
@@ -873,6 +875,61 @@ fn three_state_groups_are_written_by_their_liberty_names() {
     assert_eq!(cell.matches("rise_transition (").count(), 5, "{cell}");
 }
 
+/// The library's latch given sleep pins, with every timing group awake.
+fn sleepy_latch_library() -> Library {
+    let mut lib = library();
+    let lat = &mut lib.cells[1];
+    lat.name = "cfglat_sleepy".into();
+    lat.inputs.push(input("SLEEP", false, Vec::new()));
+    lat.inputs.push(input("SLEEP_B", false, Vec::new()));
+    for c in &mut lat.inputs[0].constraints {
+        c.when = Some(AWAKE.into());
+    }
+    for t in &mut lat.outputs[0].timing {
+        t.when = Some(AWAKE.into());
+    }
+    lib
+}
+
+#[test]
+fn a_constraint_carries_its_when_and_sdf_condition() {
+    let text = sleepy_latch_library().text().expect("text");
+    let lib = parse_clean(&text);
+    let lat = lib.cell.get("cfglat_sleepy").expect("the latch");
+    let d = lat.pin.iter().find(|p| p.name == "D").unwrap();
+    assert_eq!(d.timing.len(), 2);
+    let q = lat.pin.iter().find(|p| p.name == "Q").unwrap();
+    for t in d.timing.iter().chain(&q.timing) {
+        assert_eq!(when_text(&t.when).as_deref(), Some("!SLEEP*SLEEP_B"), "{}", t.related_pin);
+    }
+    let start = text.find("cell (cfglat_sleepy)").unwrap();
+    let cell = &text[start..text[start..].find("cell (mux4_sleepy)").unwrap() + start];
+    assert_eq!(
+        cell.matches("sdf_cond : \"SLEEP == 1'b0 && SLEEP_B == 1'b1\";").count(),
+        4,
+        "{cell}"
+    );
+    // Without a when the constraint is written as before, with neither attribute
+    let text = library().text().unwrap();
+    let start = text.find("cell (cfglat_base)").unwrap();
+    let start = start + text[start..].find("pin (D)").unwrap();
+    let pin = &text[start..start + text[start..].find("pin (EN)").unwrap()];
+    assert!(!pin.contains("when") && !pin.contains("sdf_cond"), "{pin}");
+}
+
+#[test]
+fn a_constraint_when_that_does_not_parse_is_refused() {
+    for when in ["!SLEEP & SLEEPY", "!SLEEP &", "Q & & EN"] {
+        let mut lib = sleepy_latch_library();
+        lib.cells[1].inputs[0].constraints[1].when = Some(when.into());
+        let err = lib.text().expect_err(when);
+        assert!(
+            err.contains("cfglat_sleepy") && err.contains("hold_falling") && err.contains("does not parse"),
+            "{when}: {err}"
+        );
+    }
+}
+
 #[test]
 fn garbled_liberty_does_not_parse() {
     let text = library().text().expect("text");
@@ -1010,6 +1067,62 @@ fn committed_liberty_reads_back_with_every_cell_and_table() {
     }
 }
 
+/// The sleepy-stack latch in the committed Liberty: every timing group of every pin awake, no
+/// asleep arc, and leakage in every state that its legal allows, never asleep with EN high.
+#[test]
+fn committed_sleepy_latch_is_timed_awake_alone() {
+    for corner in ["typ_1p20V_25C", "slow_1p08V_125C"] {
+        let lib = parse_clean(&committed(&format!("lib/usher_{corner}.lib")));
+        let cell = lib.cell.get("cfglat_sleepystack").unwrap_or_else(|| panic!("{corner}: no cfglat_sleepystack"));
+        assert!(cell.latch.iter().count() == 1, "{corner}: latch group");
+        let mut groups = Vec::new();
+        for pin in &cell.pin {
+            for t in &pin.timing {
+                let kind = t.timing_type.map(|k| k.to_string()).unwrap_or_default();
+                assert_eq!(
+                    when_text(&t.when).as_deref(),
+                    Some("!SLEEP*SLEEP_B"),
+                    "{corner} {}.{kind} from {}",
+                    pin.name,
+                    t.related_pin
+                );
+                groups.push(format!("{} {kind} {}", pin.name, t.related_pin));
+            }
+            for w in &pin.internal_power {
+                let when = when_text(&w.when).unwrap_or_default();
+                assert!(when.contains("!SLEEP*SLEEP_B"), "{corner} {}: {when}", pin.name);
+            }
+            if pin.name == "SLEEP" || pin.name == "SLEEP_B" {
+                assert!(pin.internal_power.is_empty(), "{corner} {}", pin.name);
+                assert!(pin.capacitance.is_some_and(|c| c > 0.0), "{corner} {}", pin.name);
+            }
+        }
+        groups.sort();
+        assert_eq!(
+            groups,
+            ["D hold_falling EN", "D setup_falling EN", "Q combinational D", "Q rising_edge EN"],
+            "{corner}"
+        );
+        let legal = usher::characterise::logic::Expr::parse("(SLEEP ^ SLEEP_B) & (!SLEEP | !EN)").unwrap();
+        let mut asleep = 0;
+        for l in &cell.leakage_power {
+            let when = when_text(&l.when).unwrap_or_default();
+            let terms: Vec<&str> = when.split('*').collect();
+            let state: usher::characterise::logic::State = ["D", "EN", "SLEEP", "SLEEP_B"]
+                .iter()
+                .map(|p| {
+                    let on = terms.contains(p);
+                    assert!(on || terms.contains(&format!("!{p}").as_str()), "{corner}: {when} leaves {p} out");
+                    (p.to_string(), on)
+                })
+                .collect();
+            assert!(legal.eval(&state).unwrap(), "{corner}: {when} is no legal state");
+            asleep += usize::from(state["SLEEP"]);
+        }
+        assert_eq!((cell.leakage_power.len(), asleep), (10, 4), "{corner}");
+    }
+}
+
 /// The cell_rise or cell_fall entry that a delay specparam names, read from the committed typical
 /// Liberty with liberty-db, apart from the characteriser's own data.
 fn named_entry(lib: &Parsed, cell: &str, name: &str) -> f64 {
@@ -1077,7 +1190,7 @@ fn committed_verilog_specparams_are_the_liberty_entries_they_name() {
             }
         }
     }
-    assert_eq!(checked, 2 + 12 + 6 + 12 + 3 * 12 + 4, "specparams checked");
+    assert_eq!(checked, 2 + 12 + 6 + 12 + 3 * 12 + 4 + 6, "specparams checked");
 }
 
 // INPUT-PIN ENERGY

@@ -88,6 +88,27 @@ fn sleep_cells_name_both_sleep_pins_awake_and_give_the_sleep_pins_none() {
 }
 
 #[test]
+fn sleepy_latch_groups_are_the_base_latchs_awake() {
+    let base = groups(&spec("cfglat_base"), &config()).unwrap();
+    let sleepy = groups(&spec("cfglat_sleepystack"), &config()).unwrap();
+    assert_eq!(sleepy.len(), base.len());
+    for (b, s) in base.iter().zip(&sleepy) {
+        assert_eq!((s.pin, &s.cube, &s.state, s.output), (b.pin, &b.cube, &b.state, b.output));
+        assert_eq!(s.when, format!("!SLEEP & SLEEP_B & {}", b.when));
+    }
+    assert!(sleepy.iter().all(|g| g.pin != "SLEEP" && g.pin != "SLEEP_B"));
+    // Every stimulus holds the sleep pins awake throughout
+    for g in &sleepy {
+        let (t, edges) = pins::stimulus(&spec("cfglat_sleepystack"), g, 0.3, 1.2).unwrap();
+        assert_eq!(edges.len(), 2, "{}", g.when);
+        for (pin, level) in [("SLEEP", 0.0), ("SLEEP_B", 1.2)] {
+            let wave = &t.waves.iter().find(|(p, _)| p == pin).unwrap().1;
+            assert!(wave.iter().all(|(_, v)| *v == level), "{} {pin}: {wave:?}", g.when);
+        }
+    }
+}
+
+#[test]
 fn legal_removes_the_states_it_forbids() {
     // A legal that holds S1 low leaves S0 the two groups under !S1
     let mut c = config();
