@@ -29,8 +29,8 @@ module cfglat_sleepystack (D, EN, SLEEP, SLEEP_B, Q);
   specify
     specparam tpd_d_q_rise = 0.4664;
     specparam tpd_d_q_fall = 0.5650;
-    specparam tpd_en_q_rise = 0.4829;
-    specparam tpd_en_q_fall = 0.6843;
+    specparam tpd_en_q_rise = 0.4839;
+    specparam tpd_en_q_fall = 0.6859;
     specparam tsetup_d_en = 2.4432;
     specparam thold_d_en = 0.0569;
     (D => Q) = (tpd_d_q_rise, tpd_d_q_fall);

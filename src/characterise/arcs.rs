@@ -90,6 +90,8 @@ pub struct Arc {
     /// Every side state that the `when` and the configuration's `legal` allow and in which the
     /// related pin moves the output: one value for every other input.
     pub states: Vec<State>,
+    /// Whether the cell's devices are split into halves in series.
+    pub split: bool,
 }
 
 impl Arc {
@@ -114,9 +116,11 @@ impl Arc {
         format!("energy_{}x{}", self.grid.slews.len(), self.grid.loads.len())
     }
 
-    /// Whether this arc is simulated at three points first to find its slowest side states.
+    /// Whether this arc is simulated at three points first, to find its slowest side states and
+    /// the window of every table point. An arc of a cell with split devices is screened even with
+    /// one side state, because its internal nodes settle after the first window ends.
     pub fn screened(&self) -> bool {
-        self.states.len() > 1
+        self.states.len() > 1 || self.split
     }
 
     /// Whether the sleep pair enables or disables a three-state output in this arc.
@@ -223,6 +227,7 @@ pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
                         },
                         drive: Drive::Toggle,
                         states,
+                        split: spec.topology.splits(),
                     });
                 }
             }
@@ -242,6 +247,7 @@ pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
                         grid: awake_grid(),
                         drive,
                         states: states.clone(),
+                        split: spec.topology.splits(),
                     });
                 }
             }
@@ -282,6 +288,7 @@ pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
                     grid: awake_grid(),
                     drive: Drive::Toggle,
                     states: vec![transparent],
+                    split: spec.topology.splits(),
                 },
                 Arc {
                     related: enable,
@@ -293,6 +300,7 @@ pub fn plan(spec: &CellSpec, config: &Config) -> Result<Vec<Arc>, String> {
                     grid: awake_grid(),
                     drive: Drive::LatchEnable { data },
                     states: vec![awake],
+                    split: spec.topology.splits(),
                 },
             ])
         }

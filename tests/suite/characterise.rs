@@ -1245,13 +1245,30 @@ fn a_state_swept_on_one_side_counts_only_in_its_rows() {
 // PLANNED RUNS
 
 #[test]
+fn an_arc_with_one_side_state_is_screened_only_where_the_cell_splits_its_devices() {
+    let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
+    for (cell, split) in [("cfglat_base", false), ("inv_x1", false), ("cfglat_sleepystack", true)] {
+        let spec = cells::spec(cell).unwrap();
+        for arc in arcs::plan(&spec, &config).unwrap() {
+            assert_eq!(arc.states.len(), 1, "{cell} {}", arc.label());
+            assert_eq!((arc.split, arc.screened()), (split, split), "{cell} {}", arc.label());
+        }
+    }
+    // every arc of a multiplexer has several side states, and is screened split or not
+    for cell in ["mux4_base_x2", "mux4_stack_x2"] {
+        let plan = arcs::plan(&cells::spec(cell).unwrap(), &config).unwrap();
+        assert!(plan.iter().all(|a| a.states.len() > 1 && a.screened()), "{cell}");
+    }
+}
+
+#[test]
 fn planned_runs_per_corner() {
     let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
     for (cell, runs) in [
         ("inv_x1", 6),
         ("mux4_base_x2", 44),
         ("cfglat_base", 17),
-        ("cfglat_sleepystack", 18),
+        ("cfglat_sleepystack", 22),
         ("mux4_sleepystack_x2", 75),
         ("mux4_stack_x2", 44),
         ("mux4_zigzag_x2", 45),
