@@ -124,7 +124,7 @@ Delays are taken at 50 % of the supply and slews from 20 % to 80 %. Every input 
 
 The ranges are the kit's own, so timing never extrapolates where the kit's tables would not. The 10 fF load is about three inv_x1 inputs (C_inv is 3.20 fF at typ and 3.08 fF at slow).
 
-Every output has one timing group for each input that moves it. In mux4_sleepystack_x2 each input has two, one with `when : "!SLEEP & SLEEP_B"` and one with `when : "SLEEP & !SLEEP_B"`, so that no illegal sleep-pin pair enters a table. The SLEEP pins themselves have no arc. A table must be that of the slowest side state, and the slowest state can change across the table, so each arc is characterised in three steps:
+Every output has one timing group for each input that moves it. In mux4_sleepystack_x2 each input has two, one with `when : "!SLEEP & SLEEP_B"` and one with `when : "SLEEP & !SLEEP_B"`, so that no illegal sleep-pin pair enters a table. The SLEEP pins themselves have no arc. cfglat_sleepystack has its awake arcs alone (D to Q, EN to Q, setup and hold), each with `when : "!SLEEP & SLEEP_B"`, because nothing moves Q while it sleeps. A table must be that of the slowest side state, and the slowest state can change across the table, so each arc is characterised in three steps:
 
 - Every side state that the `when` and the configuration's `legal` allow, and in which the input moves the output, is simulated at the table centre (300 ps, 40 fF). States whose delays and slews agree within 0.25 % for both output edges form one class, and the slowest member represents the class. A state joins a class only if it agrees with every member.
 - The representative of every class is simulated at the two extreme-slew corners (18.6 ps at the largest load and 2.5074 ns at the smallest).
@@ -147,19 +147,19 @@ Every entry lies within 1 % of the earlier method's. The delays move by the widt
 
 Two further savings were allowed where they keep every delay and slew entry of mux4_base_x2 and mux4_sleepystack_x2 within 0.5 % of the full three steps at both corners. Sweeping a class that wins at one extreme-slew corner alone over the rows on that side of the centre is used. At commit 6275bd4 it swept 13 of mux4_base_x2's 32 winners and 2 of mux4_sleepystack_x2's 37 on one side, and every delay and slew entry of both cells at both corners equals that of commit bb854f4. Letting the slow corner take the classes found at typ was not built. In the run of commit bb854f4 the slow corner's centre runs took 14 % (mux4_base_x2) and 18 % (mux4_sleepystack_x2) of its processor time, and the representatives of the classes, about 60 % of the states, would still be simulated there, so it could save about 3 % of the characterisation.
 
-Each transient moves the input up and then down, so one run gives both output edges. The input's first edge comes 0.1 ns after the start. Each edge has a window after it that is long enough for the output to settle within 2 % of its rail. The screening windows are 1 ns plus 80 ns for every pF of load plus one and a half input ramps. The later windows are four times the delay and slew estimated for that point from the screening plus 0.3 ns. An arc with a single side state keeps the screening windows throughout.
+Each transient moves the input up and then down, so one run gives both output edges. The input's first edge comes 0.1 ns after the start. Each edge has a window after it that is long enough for the output to settle within 2 % of its rail. The screening windows are 1 ns plus 80 ns for every pF of load plus one and a half input ramps. The later windows are four times the delay and slew estimated for that point from the screening plus 0.3 ns. An arc with a single side state keeps the screening windows throughout, unless its cell splits its devices into halves in series. cfglat_sleepystack's two arcs are therefore screened like arcs with many states, one state in one class, and swept with the windows that the screening gives. With the screening windows throughout, its internal nodes were still moving at the end of a window at slow, and the EN to Q fall energy at 18.6 ps and 1 fF read 4.19 fJ, where the screened windows give 14.0 fJ (`usher characterise cfglat_base cfglat_sleepystack`, before and after the change).
 
-cfglat_base has a D to Q arc (EN high), an EN to Q arc (`rising_edge`), a `latch` group, and setup and hold of D against the falling edge of EN for both D edges:
+cfglat_base and cfglat_sleepystack have a D to Q arc (EN high), an EN to Q arc (`rising_edge`), a `latch` group, and setup and hold of D against the falling edge of EN for both D edges:
 
 - Setup is the smallest time from D's mid-point to EN's at which Q follows D at most 1 % later than it does with D far ahead of EN, ends on the new value and does not come back.
 - Hold is the smallest time from EN's mid-point to D's at which Q leaves its rail by no more than 5 % of the supply.
-- Each is found in one ngspice run for each check and D edge. For every point of the grid the run first simulates both ends of a bracket that starts a full ramp of both pins and more on either side, and fails unless the passing end works and the failing end fails. A control-language loop then halves the bracket until it is at most 1 ps wide, which takes 10 to 15 trials after the two ends (12 for a 2.5 ns bracket). Each entry is the final bracket's passing end. The output load is 1 fF.
+- Each is found in one ngspice run for each check and D edge. For every point of the grid the run first simulates both ends of a bracket that starts a full ramp of both pins and more on either side, and fails unless the passing end works and the failing end fails. A control-language loop then halves the bracket until it is at most 1 ps wide, which takes 10 to 15 trials after the two ends (12 for a 2.5 ns bracket). Each entry is the final bracket's passing end. The output load is 1 fF. For a cell with split devices the bracket's failing end lies 0.5 ns past the ramps, against 0.1 ns for cfglat_base, because cfglat_sleepystack at slow with the fastest slews still holds its old value when D moves 0.29 ns before EN falls.
 - The bisection takes the verdict to change once across the bracket. At the slow corner with D falling and both slews at 2.5074 ns it does not: Q's delay wanders within 0.4 % of its 1 % limit over offsets from 0.7 to 2.1 ns, so trials there pass and fail by half a picosecond of delay. The bisection settles on 0.699 ns, where the earlier five rounds of seven had landed on 2.063 ns. Every other entry at both corners lies within 0.8 ps of the earlier search.
 
 ### Power and capacitance
 
-- Leakage is the static power from every source (VDD and every input, the sleep pins included) at the DC operating point, for every input state that `legal` allows. `cell_leakage_power` is the mean of the states. For cfglat_base the six states (EN high with each D, and EN low with each D and each stored value) are first written by a transient. The operating point is then seeded with `.nodeset` on the storage node DB from the written value, and the run fails if Q or DB is more than 10 % off its rail after the write or at the operating point.
-- Input capacitance is the charge through the pin's source over each of its edges at the table centre, divided by the supply, averaged over the side states, for the rising and falling edge apart. SLEEP and SLEEP_B switch together, so their capacitance comes from moving the pair in four states of the other inputs.
+- Leakage is the static power from every source (VDD and every input, the sleep pins included) at the DC operating point, for every input state that `legal` allows. `cell_leakage_power` is the mean of the states. For cfglat_base the six states (EN high with each D, and EN low with each D and each stored value) are first written by a transient. The operating point is then seeded with `.nodeset` on the storage node DB from the written value, and the run fails if Q or DB is more than 10 % off its rail after the write or at the operating point. cfglat_sleepystack has the same six states awake and four asleep (EN low with each D and each stored value), each asleep state written awake and then put to sleep before its operating point. Its `legal` allows no asleep state with EN high.
+- Input capacitance is the charge through the pin's source over each of its edges at the table centre, divided by the supply, averaged over the side states, for the rising and falling edge apart. SLEEP and SLEEP_B switch together, so their capacitance comes from moving the pair in four states of the other inputs. cfglat_sleepystack is written first, with EN high and then falling, so that its stored value is known before the pair moves.
 - Internal energy is the energy from VDD over the window of each output edge, less the static power over that window and, on a rising output, the load's C V^2.
 - Input pins carry energy of their own for edges that leave the output standing, under a `when` over the other inputs, in tables of the input slew alone (template passive_energy_5, the awake slews). The groups are the fewest blocks of the other inputs' levels in which the output holds one level whatever the pin does. On mux4_base_x2 this gives S0 and S1 four groups each, as the kit's mux4_1 has, and each data input six (the deselected select values with the selected input's level). No input in a group's free part can reach the output, so each group is simulated in one state, with its free inputs low. The figure is the energy from VDD over the edge's screening window at 1 fF, less the static power over that window, and the run fails if the output crosses 50 % in any window. cfglat_base has D with EN low (`!EN & Q`, `!EN & !Q`) and EN with D equal to Q (`D & Q`, `!D & !Q`). Sleep-capable cells have awake groups only, with both sleep pins named. SLEEP and SLEEP_B have none, because they move as a pair and their charge is in their capacitance.
 - `max_capacitance` is the largest load at which no transition table exceeds the inputs' `max_transition` of 2.5074 ns.
@@ -177,9 +177,10 @@ Each run is one ngspice process with one thread in a folder of its own (build/ch
 | mux4_zigzag_x2 | 45 |
 | mux4_sleepystack_x2 | 75 |
 | cfglat_base | 17 |
+| cfglat_sleepystack | 22 |
 | tap, fill | 0 |
 
-An arc with one side state takes one run for each row of input slew. An arc with more takes two screening runs first, the table centre and then the classes at the extreme-slew corners. A cell's leakage takes one run (two for the latch, whose states are written first), the sleep pins one, the capacitance of an output that floats one, each of the latch's four constraint searches one, and the input pins' own energy one. The command prints the runs and the processor time of every cell and corner, and a cargo test holds the counts.
+An arc with one side state takes one run for each row of input slew. An arc with more, or of a cell with split devices, takes two screening runs first, the table centre and then the classes at the extreme-slew corners. A cell's leakage takes one run (two for the latch, whose states are written first), the sleep pins one, the capacitance of an output that floats one, each of the latch's four constraint searches one, and the input pins' own energy one. The command prints the runs and the processor time of every cell and corner, and a cargo test holds the counts.
 
 The committed Liberty was made by `usher characterise --jobs 4` at commit 96cad8c, while a second run on another extraction of the same GDS, which wrote a byte-identical Liberty, took the other four cores. It took 86.9 core-minutes in 1323 s:
 
@@ -222,12 +223,12 @@ lib/ and verilog/ hold committed copies that signoff compares with the rebuilt o
 
 ## Study benches
 
-The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp for inv_x1, mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2, mux4_sleepystack_x2, cfglat_base, sg13g2_mux4_1 and sg13g2_dlhq_1, and switching_CELL.sp for each of them but inv_x1. The switching benches time their walk from the cell's committed Liberty, while the study benches read no Liberty. The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
+The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp for inv_x1, mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2, mux4_sleepystack_x2, cfglat_base, cfglat_sleepystack, sg13g2_mux4_1 and sg13g2_dlhq_1, and switching_CELL.sp for each of them but inv_x1. The switching benches time their walk from the cell's committed Liberty, while the study benches read no Liberty. The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
 
 | bench | what it runs | prints |
 |---|---|---|
 | study_CELL (multiplexers) | a DC operating point for each of the 64 input vectors from every source of the cell, awake, and asleep at the vectors where the cell may sleep; the same for the three inv_x1 loads on X, which have their own supply; the eight retention cases of a cell that sleeps and of the forced stack | static_active_nw, static_sleep_nw, sleep_ratio, load_sleep_nw, kept, held0 to held7 |
-| study_CELL (latches) | six states (EN high with each D, EN low with each D and each stored value), each written by a transient into an instance of its own and then settled by an operating point seeded with `.nodeset` on Q and the storage node | static_active_nw |
+| study_CELL (latches) | six states (EN high with each D, EN low with each D and each stored value), each written by a transient into an instance of its own and then settled by an operating point seeded with `.nodeset` on Q and the storage node; cfglat_sleepystack's four states with EN low again asleep, with a second seeded operating point; the two retention cases of our latches in the same transient | static_active_nw, static_sleep_nw and sleep_ratio (cfglat_sleepystack), kept, held0, held1 (our latches) |
 | study_inv_x1 | operating points at A = 0 and 1, the charge of A's source over a rising and a falling edge, and the supply current over a DC sweep of A from 0 to the supply in 240 steps | static_active_nw, c_inv_ff, sweep_a0 to sweep_a240, sweep_i0 to sweep_i240 |
 | switching_CELL | one transient: the walk of every arc awake, then 64 random vectors, one every 4 ns | delay_ps, data_delay_ps (multiplexers), dynamic_uw |
 
@@ -240,6 +241,8 @@ Which vectors a cell may sleep at is decided in one place, the cell's standby in
 | mux4_sleepystack_x2 | every vector | loads with the cell asleep, every vector | eight cases asleep |
 | mux4_sleep_x2 | every vector | loads with the cell asleep, every vector | eight cases asleep |
 | mux4_zigzag_x2 | its sleep vector alone (every data and select input low) | loads with the cell asleep at that vector | eight cases asleep |
+| cfglat_base, sg13g2_dlhq_1 | none | | two cases held awake with EN low, no sleep edge (cfglat_base) |
+| cfglat_sleepystack | the four states with EN low | | two cases asleep |
 
 mux4_sleep_x2's X floats while it sleeps and settles between the rails, where the awake loads behind it conduct. Its bench therefore also prints X's level and the loads' supply current at one asleep vector (hand_x_asleep and hand_load_asleep, at vector 5, where the selected input is low).
 
@@ -259,6 +262,8 @@ A cell that sleeps has eight retention cases, each select value with its data in
 
 The cases hold every input through sleep whatever the configuration's `legal` allows, so the zigzag is asleep off its sleep vector in most of them. mux4_sleep_x2 and mux4_zigzag_x2 are expected to print kept = 0, which the study reports as state-destructive, never as a fault. mux4_stack_x2 has no sleep pin but is held to retention all the same: its cases use the same window, current, step and check with no sleep edge.
 
+A latch has two cases, one for each stored value. Each case writes the value over the opposite one with EN high, lowers EN at 1.5 ns, drives D to the opposite value at 2.5 ns, sleeps at 3.5 ns, and holds for 300 ns while 10 nA pulls Q and 10 nA pulls the storage node DB, each toward the other rail, then wakes. A case holds when Q and DB stay within 10 % of their rails through the hold and Q is on the written value's rail 4 ns after the wake. cfglat_base has no sleep pin, so its cases hold EN low for the same 300 ns with no sleep edge. Only cfglat_sleepystack's kept binds (cfglat_sleepystack_kept). cfglat_base's is a stretch row.
+
 ### Hand checks and cost
 
 `make check` runs `usher handcheck` after sign-off. It reads every bench's log and prints each bench's processor time (each deck ends with `tools/ngspice_cpu`, which prints the time of the ngspice that runs it), the time of the benches that a planted fault re-ran in its copy, and the hand checks below. A check that misses fails the step unless signoff/pending holds a row `hand:CHECK:CELL` for it.
@@ -266,6 +271,7 @@ The cases hold every input through sleep whatever the configuration's `legal` al
 | check | against | bar |
 |---|---|---|
 | static | the sum of V times I over the printed sources of one operating point | 0.1 % |
+| static_asleep | the same at one asleep operating point of a latch that sleeps (hand_asleep_ figures) | 0.1 % |
 | c_inv | inv_x1's A capacitance in the Liberty | 10 % |
 | load | three inv_x1 at the output's levels over the standby vectors, from study_inv_x1's supply power at A = 0 and A = 1 | 2 % |
 | mid_rail | three inv_x1 at the floating output's level (hand_x_asleep), interpolated in study_inv_x1's sweep of A, against hand_load_asleep | 2 % |
