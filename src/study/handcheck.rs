@@ -835,11 +835,11 @@ pub fn least(values: &[f64]) -> Option<usize> {
 /// area and the least leakage of each corner marked.
 pub fn switch_lines(switches: &[Switch], corners: &[String]) -> Vec<String> {
     let mut lines = vec![format!(
-        "{:<22} {:<22} {:>10} {}",
+        "{:<22} {:<22} {:>10}{}",
         "multiplexer",
         "two latches",
         "area um2",
-        corners.iter().map(|c| format!("{:>24}", format!("standby nW {c}"))).collect::<String>()
+        corners.iter().map(|c| format!(" {:>23}", format!("{c} nW"))).collect::<String>()
     )];
     let areas: Vec<f64> = switches.iter().map(|s| s.area_um2).collect();
     let smallest = least(&areas);
@@ -854,7 +854,7 @@ pub fn switch_lines(switches: &[Switch], corners: &[String]) -> Vec<String> {
         }
         lines.push(line);
     }
-    lines.push("* the least area, and the least standby leakage at each corner".into());
+    lines.push("standby leakage with the load; * marks the least area and the least standby leakage at each corner".into());
     lines
 }
 

@@ -193,8 +193,9 @@ The committed Liberty was made by `usher characterise --jobs 4` at commit 96cad8
 | mux4_zigzag_x2 | 90 | 5.29 | 3.86 | 128, 68, 27 (13) |
 | mux4_sleepystack_x2 | 150 | 16.03 | 14.59 | 256, 155, 36 (3) |
 | cfglat_base | 34 | 1.16 | 1.10 | 4, 4, 4 (0) |
+| cfglat_sleepystack | 44 | 4.54 | 4.57 | 4, 4, 4 (0) |
 
-The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
+cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
 
 The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
@@ -284,6 +285,26 @@ Every multiplexer takes the load, mid_rail, data_delay, arc and dynamic checks u
 The mid_rail bar follows from the two figures being the same inv_x1 netlist at the same corner. Linear interpolation on the 240-step sweep stays within 0.25 % of a sweep in 0.5 mV steps, and each operating point's current is good to 0.1 %. At 2 % the check still fails a load too many or too few, a factor of 2, or X read 1 mV off where the loads' current changes by 2.6 % a millivolt.
 
 The dynamic hand figure reads the Liberty as a power tool does. Each output edge takes the internal energy of the arc from one changed pin (the first, in port order, that would move X alone), and every other changed pin takes the energy of its group whose `when` holds at the vector's levels (awake), or of a group without `when` where none holds. Each rise adds the load's C V^2, all at the walk's slew and 3 C_inv. With the input pins' own energy in our Liberty, dynamic_uw is 1.14 to 1.17 times the hand figure for all five multiplexers at both corners, and sg13g2_mux4_1's is 0.96 at typ and 1.09 at slow (`usher handcheck` after the sign-off run of the committed Liberty). The input pins' energy is about a third of each hand figure, so this bar alone would not catch it twice or half its size (`todo:views:pin_energy_check`).
+
+### Switch table
+
+`usher handcheck` also prints the switch table: each multiplexer with two cfglat_base awake and with two cfglat_sleepystack asleep, and the kit's sg13g2_mux4_1 with two sg13g2_dlhq_1. A switch's area is the multiplexer's plus two latches' (ours from the geometry core, the kit's from its Liberty). Its standby leakage is the multiplexer's static_sleep_nw where it sleeps (static_active_nw where it cannot), plus load_sleep_nw, plus two latches at theirs (static_sleep_nw for cfglat_sleepystack, static_active_nw for cfglat_base and sg13g2_dlhq_1). A figure missing from a log fails the command. In the local sign-off run of commit 1b3c375 (`make signoff` and `usher handcheck`, eight cores):
+
+| multiplexer | latches | area (um2) | standby, typ (nW) | standby, slow (nW) |
+|---|---|---|---|---|
+| mux4_base_x2 | cfglat_base | 113.70 | 1.283 | 6.300 |
+| mux4_base_x2 | cfglat_sleepystack | 224.99 | 1.014 | 4.708 |
+| mux4_stack_x2 | cfglat_base | 157.25 | 0.935 | 4.132 |
+| mux4_stack_x2 | cfglat_sleepystack | 268.53 | 0.666 | 2.541 |
+| mux4_sleep_x2 | cfglat_base | 145.15 | 5885.1 | 6.743 |
+| mux4_sleep_x2 | cfglat_sleepystack | 256.44 | 5884.8 | 5.152 |
+| mux4_zigzag_x2 | cfglat_base | 135.48 | 0.926 | 4.086 |
+| mux4_zigzag_x2 | cfglat_sleepystack | 246.76 | 0.656 | 2.495 |
+| mux4_sleepystack_x2 | cfglat_base | 227.40 | 0.963 | 4.399 |
+| mux4_sleepystack_x2 | cfglat_sleepystack | 338.69 | 0.694 | 2.807 |
+| sg13g2_mux4_1 | sg13g2_dlhq_1 | 99.79 | 1.259 | 6.591 |
+
+Two cfglat_sleepystack take 111.3 um2 more than two cfglat_base and save 0.27 nW at typ and 1.59 nW at slow. mux4_sleep_x2's typ figure is its floating X's loads (load_sleep_nw). mux4_zigzag_x2 stands by at its sleep vector alone. The ranking of these switches (`usher study`) is not built yet.
 
 ## How row cells are drawn
 
