@@ -108,11 +108,11 @@ Four more cases came from a second reading. None of them was simulated, because 
    * - 1
      - The latch retention bench cannot see a storage node that floats in sleep (the plan, section Study, retention cases, row cfglat_sleepystack_kept). The 10 nA current pulls only Q, which the output stage holds easily, while a floating storage node keeps its charge through the 300 ns hold. Q reads 1 after waking and kept is 1, yet in a standby of milliseconds or longer the node drifts and the configuration is lost. D is not changed after the write either, so a latch that leaks or follows D in sleep also passes.
      - In every latch case D is set to the opposite value after EN falls, and the disturbing current is applied to the storage node as well as to Q. Both nodes must stay within 10 % of their rails.
-     - Not built yet (``todo:study:latch_retention_storage_node``).
+     - study_cfglat_sleepystack and study_cfglat_base run both cases in one transient, with D flipped 1 ns after EN falls and 10 nA on Q and on DB through the 300 ns hold (cfglat_base with EN low and no sleep edge). The cargo tests ``sleepy_latch_deck_sleeps_the_en_low_states_and_pulls_both_nodes`` and ``base_latch_holds_its_cases_with_en_low_and_no_sleep_pin`` hold the decks. In the local sign-off run of commit 1b3c375 every case held at both corners (kept = 1 for both latches): the worst node during the hold stayed within 1.2 mV of its rail for cfglat_sleepystack and 0.1 mV for cfglat_base (``signoff sim`` of each bench at both corners at commit be796b9).
    * - 2
      - Latch static power is averaged over input vectors that leave the stored bit open (the plan, sections Study and Budgets). With EN low, each D allows a stored 0 or a stored 1, and the two leak differently. A DC operating point of the closed loop can land on either state or on the metastable balance, where the loop conducts microamps. If one awake vector lands on the balance and the sleep vectors do not, static_active_nw reaches microwatts and sleep_ratio falls near 0, so the 0.7 limit of cfglat_sleepystack_sleep_ratio passes whatever the latch leaks asleep. The same wrong figure enters the switch ranking, for cfglat_base and sg13g2_dlhq_1 as well.
      - Static power is averaged over D, EN and, with EN low, both stored values. Each state is written by a transient before its settled current is measured, and the bench fails if Q or the storage node is off its expected rail.
-     - The study benches of cfglat_base and sg13g2_dlhq_1 write each of the six states into an instance of its own and seed the operating point from it. The cargo test ``latch_seeded_at_mid_rail_is_off_its_rail`` seeds one state of cfglat_base at mid-rail instead: the operating point lands on the loop's balance (Q 0.59 V, storage node 0.61 V, 39 uW for that state), and the bench prints its off-rail error, while the unchanged deck prints 0.249 nW with no error. cfglat_sleepystack's asleep states come with that cell.
+     - The study benches of cfglat_base and sg13g2_dlhq_1 write each of the six states into an instance of its own and seed the operating point from it. The cargo test ``latch_seeded_at_mid_rail_is_off_its_rail`` seeds one state of cfglat_base at mid-rail instead: the operating point lands on the loop's balance (Q 0.59 V, storage node 0.61 V, 39 uW for that state), and the bench prints its off-rail error, while the unchanged deck prints 0.249 nW with no error. study_cfglat_sleepystack writes its four EN-low states awake, then puts the same instances to sleep and seeds a second operating point, and its bench printed 0.2425 nW awake and 0.1139 nW asleep at typ (0.5899 and 0.3626 at slow), a sleep_ratio of 0.470 and 0.615.
    * - 3
      - The ranking charges load leakage only to multiplexers that sleep (the plan, section Study). load_sleep_nw exists only while the cell sleeps, and the limits rows carry it for the sleep, zigzag and sleepy-stack muxes alone. The base, stack and kit muxes get no load figure, although their three inv_x1 loads leak too. For example, take a stack mux and a sleeping sleepy-stack mux that each leak 3 units, equal latches, and loads driven to a rail that leak 1 unit. The study gives 3 for the stack and 4 for the sleepy stack, so with the stack switch as reference the sleepy stack is rejected although the two are equal.
      - The benches of the base, stack and kit muxes measure and print the standby static power of the same three loads, and the ranking adds the load figure to every switch.
@@ -160,7 +160,7 @@ These findings came from a review of the characterisation, latch static power, l
      - medium
      - Six states awake (EN high with each D, EN low with each D and each stored value), and four asleep for cfglat_sleepystack.
      - The cargo test ``latch_leakage_has_six_states``, and the rail checks of the written and seeded states in every characterisation run.
-     - The test passes. cfglat_base is characterised in its six states at both corners, each within 10 % of its rails after the write and at the seeded operating point. The four asleep states come with cfglat_sleepystack (``todo:cell:cfglat_sleepystack``).
+     - The test passes. cfglat_base is characterised in its six states at both corners, each within 10 % of its rails after the write and at the seeded operating point. cfglat_sleepystack is characterised in its six awake and four asleep states at both corners, with the same checks, and the cargo test ``sleepy_latch_leakage_is_six_states_awake_and_four_asleep_with_en_low`` holds the states against its ``legal``.
    * - 22
      - fill, in the library since the tile landed, gets no Liberty from a characteriser written for five cells, so the liberty check fails its present items at both corners on the day the Liberty lands.
      - medium
