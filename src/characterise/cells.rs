@@ -41,6 +41,13 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
         output: "X",
         function: MUX4_FUNCTION,
     };
+    let cfglat = Behaviour::Latch {
+        output: "Q",
+        data: "D",
+        enable: "EN",
+        storage: "DB",
+        storage_inverted: true,
+    };
     let (behaviour, sleep, topology) = match name {
         "tap" | "fill" => (Behaviour::Passive, None, Topology::Base),
         "inv_x1" => (
@@ -56,28 +63,8 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
         "mux4_sleep_x2" => (mux4, Some((SLEEP, SLEEP_B)), Topology::Sleep),
         "mux4_zigzag_x2" => (mux4, Some((SLEEP, SLEEP_B)), Topology::Zigzag),
         "mux4_sleepystack_x2" => (mux4, Some((SLEEP, SLEEP_B)), Topology::SleepyStack),
-        "cfglat_base" => (
-            Behaviour::Latch {
-                output: "Q",
-                data: "D",
-                enable: "EN",
-                storage: "DB",
-                storage_inverted: true,
-            },
-            None,
-            Topology::Base,
-        ),
-        "cfglat_sleepystack" => (
-            Behaviour::Latch {
-                output: "Q",
-                data: "D",
-                enable: "EN",
-                storage: "DB",
-                storage_inverted: true,
-            },
-            Some((SLEEP, SLEEP_B)),
-            Topology::SleepyStack,
-        ),
+        "cfglat_base" => (cfglat, None, Topology::Base),
+        "cfglat_sleepystack" => (cfglat, Some((SLEEP, SLEEP_B)), Topology::SleepyStack),
         other => return Err(format!("the characteriser has no description of {other}")),
     };
     Ok(CellSpec {
