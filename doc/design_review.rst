@@ -228,13 +228,13 @@ These findings came from a review of the characteriser's side-state method, the 
      - high
      - The budget states what each lever gives and keeps the remaining gap as a pending row with the measured two-core time. No side state is dropped to save time, and table points stay 5 by 5. The bisection is counted as about 12 trials against the 35 of five rounds of seven. select_swap names mux4_base_x2's logic items, which signoff then re-runs alone.
      - The characterisation issue's targets and its clean-clone run under ``taskset -c 0,1``, and check faults with the narrowed ``fails``.
-     - Open, and a row of signoff/pending (``todo:budget:characterise``). No side state is dropped and the tables stay 5 by 5. The classes and the one-sided sweep, the bisection (12 to 17 trials a point against 35 before) and the names of mux4_base_x2's logic items in select_swap are in place, while trtol 1 failed its trial and stays out. In the clean-clone .ci/run of commit 2544f1d under ``taskset -c 0,1``, characterisation took 89.2 core-minutes against 180.1 in the .ci/run of commit a68be9f, the study benches 10.0 (11.7 with the fault's re-run), the build 4.6 and the test 0.9, and check faults caught all five faults, select_swap on mux4_base_x2's five logic items alone.
+     - Open, and a row of signoff/pending (``todo:budget:characterise``). No side state is dropped and the tables stay 5 by 5. The classes and the one-sided sweep, the bisection (12 to 17 trials a point against 35 before) and the names of mux4_base_x2's logic items in select_swap are in place, while trtol 1 failed its trial and stays out. In the clean-clone .ci/run of commit 2544f1d under ``taskset -c 0,1``, characterisation took 89.2 core-minutes against 180.1 in the .ci/run of commit a68be9f, the study benches 10.0 (11.7 with the fault's re-run), the build 4.6 and the test 0.9, and check faults caught all five faults, select_swap on mux4_base_x2's five logic items alone. With cfglat_sleepystack added, the clean-clone .ci/run of commit 8c3c1cc under ``taskset -c 0,1`` took 107.5 core-minutes to characterise, of which the new cell took 7.7 and the other cells' unchanged decks 10.6 more than at 2544f1d, and its study benches took 12.6.
    * - 25
      - Two-core time from core-minutes alone. The measured run kept 6.3 of 8 cores busy, a serial part of about 10.6 minutes, so 110 core-minutes take about 60 minutes on two cores, not 55.
      - high
      - The budget converts core-minutes with the measured serial part, so 60 minutes on two cores allow about 109 core-minutes. A clean-clone run under ``taskset -c 0,1`` is repeated whenever a budget row changes.
      - The two-core run's wall time in the budget row of signoff/pending.
-     - Open, and a row of signoff/pending (``todo:budget:two_core_run``). The clean-clone .ci/run of commit 2544f1d under ``taskset -c 0,1`` with an empty HOME passed in 72.2 minutes with 141.5 core-minutes, over the 60 minutes and 110 core-minutes of the budget and within the 120 minutes after which CI fails. By the serial model, 141.5 core-minutes give 10.6 + (141.5 - 10.6) / 2 = 76 minutes, so the run came in 4 minutes under it.
+     - Open, and a row of signoff/pending (``todo:budget:two_core_run``). The clean-clone .ci/run of commit 2544f1d under ``taskset -c 0,1`` with an empty HOME passed in 72.2 minutes with 141.5 core-minutes, over the 60 minutes and 110 core-minutes of the budget and within the 120 minutes after which CI fails. By the serial model, 141.5 core-minutes give 10.6 + (141.5 - 10.6) / 2 = 76 minutes, so the run came in 4 minutes under it. With cfglat_sleepystack, the clean-clone .ci/run of commit 8c3c1cc under ``taskset -c 0,1`` passed in 83.5 minutes with 163.8 core-minutes, where the model gives 87 minutes.
    * - 26
      - cfglat_sleepystack asleep with EN already high. The split halves still conduct, so the latch stays transparent and stores a D that moves while it sleeps, while a model that only flags EN rising asleep keeps the old Q with no unknown.
      - medium

@@ -13,21 +13,21 @@ make check    # builds, extracts and characterises every cell, runs cargo test, 
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
 
-CI may run on a machine with two cores. A clean-clone `.ci/run` of commit 2544f1d under `taskset -c 0,1` with an empty HOME passed in 72.2 minutes:
+CI may run on a machine with two cores. A clean-clone `.ci/run` of commit 8c3c1cc under `taskset -c 0,1` with an empty HOME passed in 83.5 minutes (5011 s):
 
-| step | core-minutes, two cores, commit 2544f1d | core-minutes, eight cores, commit a68be9f |
+| step | core-minutes, two cores, commit 8c3c1cc | core-minutes, two cores, commit 2544f1d |
 |---|---|---|
-| build | 4.61 | 7.11 |
-| tile | 0.22 | 0.19 |
-| extract | 0.26 | 0.21 |
-| characterise | 89.22 | 180.07 |
-| benches | 0.01 | 0.01 |
-| test | 0.85 | 4.26 |
-| signoff | 46.29 | 72.17 |
-| handcheck | 0.03 | 0.01 |
-| whole check | 141.5 | 264.0 |
+| build | 4.71 | 4.61 |
+| tile | 0.37 | 0.22 |
+| extract | 0.34 | 0.26 |
+| characterise | 107.51 | 89.22 |
+| benches | 0.02 | 0.01 |
+| test | 1.40 | 0.85 |
+| signoff | 49.44 | 46.29 |
+| handcheck | 0.04 | 0.03 |
+| whole check | 163.8 | 141.5 |
 
-Inside signoff the study benches took 10.0 core-minutes and 11.7 with the sleep_swap fault's re-run (`usher handcheck`). The whole check is still over the budget of 110 core-minutes and 60 minutes on two cores, with characterisation the part over, as signoff/pending says.
+Commit 8c3c1cc added cfglat_sleepystack, whose characterisation took 7.68 core-minutes of the 107.51 and whose two benches 0.42 core-minutes. The other cells' characterisation ran the same decks as at 2544f1d and still took 10.6 core-minutes more, so the same work moves by about 12 % between runs on this machine. Inside signoff the study benches took 12.6 core-minutes and 13.8 with the sleep_swap fault's re-run (`usher handcheck`), against 10.0 and 11.7 at 2544f1d. The whole check is still over the budget of 110 core-minutes and 60 minutes on two cores, with characterisation the part over, as signoff/pending says.
 
 The release profile compiles the dependencies at opt-level 1, where rustc shares generic instances between crates, so the one integration-test binary (tests/suite) takes liberty-db's parser and writer from the library instead of compiling them again. Our own crate is compiled at opt-level 0, because every planted fault compiles it again in a copy of the tree and ngspice does the characteriser's work. On this machine a rebuild of the crate alone took 32 core-seconds at opt-level 0 against 231 at opt-level 1, `usher gds` then takes 1.2 s against 0.2 s and `cargo test` runs in 40 core-seconds, and the GDS, LEF, printed rules and study benches are byte-identical (commit 6275bd4's tree, `cargo build --release -j 8`). From an empty target folder with `-j 2` on a machine shared with other builds, `cargo test --release` took 0.9 core-minutes to compile against 4.0 at commit a68be9f.
 
