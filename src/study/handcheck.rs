@@ -24,8 +24,17 @@ pub const MID_RAIL_SHARE: f64 = 0.02;
 /// slew, so the two are held within 10 %.
 pub const ARC_SHARE: f64 = 0.1;
 
-/// The pin whose rising arc is held against the Liberty.
+/// The multiplexer pin whose rising arc is held against the Liberty.
 pub const ARC_PIN: &str = "A0";
+
+/// The pin whose rising arc is held against the Liberty: A0 of a multiplexer, D of a latch.
+pub fn arc_pin(cell: &StudyCell) -> Result<&str, String> {
+    match &cell.kind {
+        super::cells::Kind::Mux { .. } => Ok(ARC_PIN),
+        super::cells::Kind::Latch { data, .. } => Ok(data),
+        super::cells::Kind::Inverter => Err(format!("{} has no arc that the walk holds against the Liberty", cell.name)),
+    }
+}
 
 pub const CHECKS: [&str; 8] = ["static", "static_asleep", "c_inv", "load", "mid_rail", "data_delay", "arc", "dynamic"];
 
@@ -526,23 +535,24 @@ fn data_delay_check(log: &Log) -> Result<(State, String), String> {
 }
 
 fn arc_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> Result<(State, String), String> {
+    let pin = arc_pin(cell)?;
     let plan = benches::switching_plan(cell)?;
     let mut pairs = Vec::new();
     for (w, window) in plan.windows.iter().enumerate() {
-        if window.pin == ARC_PIN && window.rise == Some(true) {
+        if window.pin == pin && window.rise == Some(true) {
             pairs.push((log.figure(&format!("w{w}pr"))?, log.figure(&format!("w{w}xr"))?));
         }
     }
-    let run = largest_delay(&pairs).ok_or_else(|| format!("no window of the walk raises {} with {ARC_PIN}", cell.output))? * 1e9;
-    let drive = ctx.drive(cell, corner, ARC_PIN)?;
+    let run = largest_delay(&pairs).ok_or_else(|| format!("no window of the walk raises {} with {pin}", cell.output))? * 1e9;
+    let drive = ctx.drive(cell, corner, pin)?;
     let sleep = cell.sleep.as_ref().map(|(s, _)| s.as_str());
     let liberty = ctx
         .lookup(cell, corner)
-        .worst(&cell.name, &cell.output, ARC_PIN, &[Table::CellRise], drive.slew, drive.load, sleep)?;
+        .worst(&cell.name, &cell.output, pin, &[Table::CellRise], drive.slew, drive.load, sleep)?;
     Ok(graded(
         arc_agrees(run, liberty),
         format!(
-            "largest {ARC_PIN} rise to {} over {} windows {:.2} ps, Liberty worst cell_rise {:.2} ps at {:.2} ps slew and {:.2} fF, run/Liberty {:.3} (bar 10 %)",
+            "largest {pin} rise to {} over {} windows {:.2} ps, Liberty worst cell_rise {:.2} ps at {:.2} ps slew and {:.2} fF, run/Liberty {:.3} (bar 10 %)",
             cell.output,
             pairs.len(),
             run * 1e3,
@@ -711,6 +721,9 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
             }
             if matches!(cell.kind, super::cells::Kind::Inverter) {
                 outcome("c_inv", &cell.name, corner, log(&logs, &study, corner).and_then(|l| c_inv_check(&ctx, c, l)));
+            }
+            if cell.is_latch() {
+                outcome("arc", &cell.name, corner, log(&logs, &switching, corner).and_then(|l| arc_check(&ctx, cell, c, l)));
             }
             if !cell.is_mux() {
                 continue;

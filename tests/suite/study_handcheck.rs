@@ -544,3 +544,14 @@ fn pin_energy_takes_the_group_whose_when_holds() {
     // a pin with no group
     assert_eq!(lib.pin_energy("c", "A0", true, 0.2, &levels(&[("A1", true)])).unwrap(), None);
 }
+
+#[test]
+fn the_arc_check_takes_a0_of_a_multiplexer_and_d_of_a_latch() {
+    assert_eq!(arc_pin(&cell("mux4_base_x2")).unwrap(), "A0");
+    assert_eq!(arc_pin(&cell("mux4_sleepystack_x2")).unwrap(), "A0");
+    assert_eq!(arc_pin(&cell("cfglat_base")).unwrap(), "D");
+    assert_eq!(arc_pin(&cell("cfglat_sleepystack")).unwrap(), "D");
+    let kit_latch = usher::study::cells::study_cell("sg13g2_dlhq_1", ".SUBCKT sg13g2_dlhq_1 D GATE Q VDD VSS\n").unwrap();
+    assert_eq!(arc_pin(&kit_latch).unwrap(), "D");
+    assert!(arc_pin(&cell("inv_x1")).unwrap_err().contains("no arc"));
+}

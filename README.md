@@ -277,10 +277,10 @@ A latch has two cases, one for each stored value. Each case writes the value ove
 | load | three inv_x1 at the output's levels over the standby vectors, from study_inv_x1's supply power at A = 0 and A = 1 | 2 % |
 | mid_rail | three inv_x1 at the floating output's level (hand_x_asleep), interpolated in study_inv_x1's sweep of A, against hand_load_asleep | 2 % |
 | data_delay | data_delay_ps never above delay_ps | |
-| arc | the slowest walked A0-to-X rise against the Liberty at the walk's slew and load | 10 % |
+| arc | the slowest walked A0-to-X rise (D-to-Q rise of a latch) against the Liberty at the walk's slew and load | 10 % |
 | dynamic | C V^2 of the load for each X rise plus the Liberty internal energy of the pin edges | 40 % |
 
-Every multiplexer takes the load, mid_rail, data_delay, arc and dynamic checks unless src/study/handcheck.rs names an exemption, which is printed with its reason. mux4_sleep_x2 takes mid_rail in place of load, since its X is off the rails asleep, and every other multiplexer the load check alone. A cell without a switching bench is exempt from data_delay, arc and dynamic.
+Every multiplexer takes the load, mid_rail, data_delay, arc and dynamic checks unless src/study/handcheck.rs names an exemption, which is printed with its reason. mux4_sleep_x2 takes mid_rail in place of load, since its X is off the rails asleep, and every other multiplexer the load check alone. A cell without a switching bench is exempt from data_delay, arc and dynamic. The latches, ours and the kit's, take the arc check on their D-to-Q rise with EN high. In the local sign-off run of commit 1b3c375 the walk read 0.950 and 0.957 of the Liberty for cfglat_base, 0.946 and 0.947 for cfglat_sleepystack, and 0.988 and 1.011 for sg13g2_dlhq_1 (typ and slow).
 
 The mid_rail bar follows from the two figures being the same inv_x1 netlist at the same corner. Linear interpolation on the 240-step sweep stays within 0.25 % of a sweep in 0.5 mV steps, and each operating point's current is good to 0.1 %. At 2 % the check still fails a load too many or too few, a factor of 2, or X read 1 mV off where the loads' current changes by 2.6 % a millivolt.
 
