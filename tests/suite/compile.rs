@@ -85,6 +85,25 @@ fn layout_sources_hold_the_schematics_devices() {
 }
 
 #[test]
+fn each_driver_holds_its_schematics_fingers() {
+    for (name, strength) in [("buf_x4", 4), ("buf_x8", 8)] {
+        let driver = cells::driver::buffer(name, strength).unwrap();
+        assert_eq!(layout_devices(&driver), schematic_devices(name), "{name}");
+        let output: Vec<&Device> = driver.devices().filter(|d| d.drain == "X").collect();
+        assert_eq!(output.len(), 2, "{name}");
+        for d in output {
+            let unit = if d.kind == Kind::Nmos { 740 } else { 1120 };
+            assert_eq!((d.fingers, d.finger_width()), (strength, unit), "{name}: {d:?}");
+        }
+        let input: Vec<&Device> = driver.devices().filter(|d| d.gate == "A").collect();
+        assert!(input.iter().all(|d| d.fingers == strength / 4), "{name}: {input:?}");
+    }
+    for strength in [0, 2, 6] {
+        assert!(cells::driver::buffer("probe", strength).unwrap_err().contains("effort of four"), "{strength}");
+    }
+}
+
+#[test]
 fn every_finger_of_the_base_cells_splits_into_two_contacted_halves() {
     let rules = rules();
     for c in [

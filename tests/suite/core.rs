@@ -152,6 +152,30 @@ fn inverter_devices_fit_their_regions() {
 }
 
 #[test]
+fn tie_devices_sit_apart_from_their_gate_contacts() {
+    let rules = rules();
+    let cell = cells::build(&rules, "tie").unwrap();
+    let activ = cell.shapes_on(Layer::Activ);
+    assert_eq!(activ.len(), 2);
+    let nmos = activ.iter().find(|r| r.y1 <= rules.nmos_top()).unwrap();
+    let pmos = activ.iter().find(|r| r.y0 >= rules.pmos_bottom()).unwrap();
+    assert_eq!((nmos.height(), pmos.height()), (740, 1120));
+    let contacts: Vec<Rect> = cell.shapes_on(Layer::Cont).into_iter().filter(|c| c.y0 > nmos.y1 && c.y1 < pmos.y0).collect();
+    assert_eq!(contacts.len(), 2, "two gate contacts in the gap");
+    let (hi, lo) = (cell.pin("HI").unwrap(), cell.pin("LO").unwrap());
+    let within = |pin: &usher::geom::Pin, c: &Rect| pin.shapes.iter().any(|(_, r)| r.contains(c));
+    assert_eq!(contacts.iter().filter(|c| within(hi, c)).count(), 1);
+    assert_eq!(contacts.iter().filter(|c| within(lo, c)).count(), 1);
+
+    // the NMOS must leave room under the lower gate contact, the PMOS its region
+    assert!(cells::tie::tie(&rules, "probe", 740, rules.pmos_top() - rules.pmos_bottom()).is_ok());
+    let message = cells::tie::tie(&rules, "probe", 740, rules.pmos_top() - rules.pmos_bottom() + rules.grid()).unwrap_err();
+    assert!(message.contains("does not fit the PMOS region"), "{message}");
+    let message = cells::tie::tie(&rules, "probe", rules.nmos_top() - rules.nmos_bottom(), 1120).unwrap_err();
+    assert!(message.contains("under its gate contact"), "{message}");
+}
+
+#[test]
 fn lef_reads_back_with_the_same_pins_and_size() {
     let rules = rules();
     let dir = scratch("lef");
