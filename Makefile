@@ -3,7 +3,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 CARGO ?= cargo
 PYTHON_EXE ?= python3
 export PYTHON_EXE
-TILE := tile_central
+TILE := tile_mixed
 TILE_GDS := build/tile/$(TILE).gds
 PROBE_GDS := build/tile/probe_topologies.gds
 KIT := $(PDK_ROOT)/ihp-sg13g2

@@ -33,6 +33,11 @@ MACRO buf_x4
             LAYER Metal2 ;
                 RECT 1.175 0.775 1.375 2.245 ;
                 RECT 2.195 0.775 2.395 2.245 ;
+            LAYER Via1 ;
+                RECT 1.18 0.825 1.37 1.015 ;
+                RECT 1.18 2.005 1.37 2.195 ;
+                RECT 2.2 0.825 2.39 1.015 ;
+                RECT 2.2 2.005 2.39 2.195 ;
         END
     END X
     PIN VDD
@@ -68,6 +73,9 @@ MACRO buf_x4
             RECT 0.15 3.535 0.36 3.825 ;
         LAYER Metal2 DESIGNRULEWIDTH 0.2 ;
             RECT 0.155 1.535 0.355 3.825 ;
+        LAYER Via1 ;
+            RECT 0.16 3.585 0.35 3.775 ;
+            RECT 0.16 1.585 0.35 1.775 ;
     END
 END buf_x4
 END LIBRARY

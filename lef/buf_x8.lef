@@ -43,6 +43,15 @@ MACRO buf_x8
                 RECT 2.705 0.775 2.905 2.245 ;
                 RECT 3.725 0.775 3.925 2.245 ;
                 RECT 4.745 0.775 4.945 2.245 ;
+            LAYER Via1 ;
+                RECT 1.69 0.825 1.88 1.015 ;
+                RECT 1.69 2.005 1.88 2.195 ;
+                RECT 2.71 0.825 2.9 1.015 ;
+                RECT 2.71 2.005 2.9 2.195 ;
+                RECT 3.73 0.825 3.92 1.015 ;
+                RECT 3.73 2.005 3.92 2.195 ;
+                RECT 4.75 0.825 4.94 1.015 ;
+                RECT 4.75 2.005 4.94 2.195 ;
         END
     END X
     PIN VDD
@@ -84,6 +93,9 @@ MACRO buf_x8
             RECT 0.66 3.535 0.87 3.825 ;
         LAYER Metal2 DESIGNRULEWIDTH 0.2 ;
             RECT 0.665 1.535 0.865 3.825 ;
+        LAYER Via1 ;
+            RECT 0.67 3.585 0.86 3.775 ;
+            RECT 0.67 1.585 0.86 1.775 ;
     END
 END buf_x8
 END LIBRARY

@@ -36,6 +36,9 @@ MACRO cfglat_base
                 RECT 4.765 2.52 4.925 4.4 ;
             LAYER Metal2 ;
                 RECT 4.235 0.54 4.435 2.665 ;
+            LAYER Via1 ;
+                RECT 4.24 0.59 4.43 0.78 ;
+                RECT 4.24 2.425 4.43 2.615 ;
         END
     END Q
     PIN VDD
@@ -90,6 +93,19 @@ MACRO cfglat_base
             RECT 3.725 0.535 3.925 1.825 ;
             RECT 0.155 0.535 0.355 3.085 ;
             RECT 2.195 1.115 2.395 4.105 ;
+        LAYER Via1 ;
+            RECT 1.69 0.585 1.88 0.775 ;
+            RECT 1.69 1.585 1.88 1.775 ;
+            RECT 1.69 3.865 1.88 4.055 ;
+            RECT 1.69 1.585 1.88 1.775 ;
+            RECT 3.22 3.865 3.41 4.055 ;
+            RECT 3.22 1.585 3.41 1.775 ;
+            RECT 3.73 0.585 3.92 0.775 ;
+            RECT 3.73 1.585 3.92 1.775 ;
+            RECT 0.16 0.585 0.35 0.775 ;
+            RECT 0.16 2.845 0.35 3.035 ;
+            RECT 2.2 3.865 2.39 4.055 ;
+            RECT 2.2 1.165 2.39 1.355 ;
     END
 END cfglat_base
 END LIBRARY

@@ -32,6 +32,8 @@ MACRO cfglat_sleepystack
                 RECT 13.625 2.415 14.17 2.625 ;
             LAYER Metal2 ;
                 RECT 13.385 2.42 14.155 2.62 ;
+            LAYER Via1 ;
+                RECT 13.675 2.425 13.865 2.615 ;
         END
     END SLEEP
     PIN SLEEP_B
@@ -42,6 +44,8 @@ MACRO cfglat_sleepystack
                 RECT 1.385 2.835 1.93 3.045 ;
             LAYER Metal2 ;
                 RECT 1.145 2.84 1.915 3.04 ;
+            LAYER Via1 ;
+                RECT 1.435 2.845 1.625 3.035 ;
         END
     END SLEEP_B
     PIN Q
@@ -56,6 +60,9 @@ MACRO cfglat_sleepystack
                 RECT 15.96 4.105 16.17 4.395 ;
             LAYER Metal2 ;
                 RECT 15.965 1.115 16.165 4.395 ;
+            LAYER Via1 ;
+                RECT 15.97 4.155 16.16 4.345 ;
+                RECT 15.97 1.165 16.16 1.355 ;
         END
     END Q
     PIN VDD
@@ -203,6 +210,45 @@ MACRO cfglat_sleepystack
             RECT 0.155 0.585 0.355 3.505 ;
             RECT 6.275 0.585 6.475 2.245 ;
             RECT 6.275 1.955 6.475 4.395 ;
+        LAYER Via1 ;
+            RECT 4.24 0.635 4.43 0.825 ;
+            RECT 5.26 0.635 5.45 0.825 ;
+            RECT 2.2 0.635 2.39 0.825 ;
+            RECT 3.22 0.635 3.41 0.825 ;
+            RECT 4.24 4.155 4.43 4.345 ;
+            RECT 5.26 4.155 5.45 4.345 ;
+            RECT 2.2 4.155 2.39 4.345 ;
+            RECT 3.22 4.155 3.41 4.345 ;
+            RECT 0.67 0.635 0.86 0.825 ;
+            RECT 1.69 0.635 1.88 0.825 ;
+            RECT 0.67 4.155 0.86 4.345 ;
+            RECT 1.69 4.155 1.88 4.345 ;
+            RECT 10.36 0.635 10.55 0.825 ;
+            RECT 11.38 0.635 11.57 0.825 ;
+            RECT 8.32 0.635 8.51 0.825 ;
+            RECT 9.34 0.635 9.53 0.825 ;
+            RECT 10.87 4.155 11.06 4.345 ;
+            RECT 11.89 4.155 12.08 4.345 ;
+            RECT 12.91 4.155 13.1 4.345 ;
+            RECT 13.93 4.155 14.12 4.345 ;
+            RECT 6.79 0.635 6.98 0.825 ;
+            RECT 7.81 0.635 8 0.825 ;
+            RECT 6.79 4.155 6.98 4.345 ;
+            RECT 7.81 4.155 8 4.345 ;
+            RECT 14.95 0.67 15.14 0.86 ;
+            RECT 15.97 0.67 16.16 0.86 ;
+            RECT 14.44 4.155 14.63 4.345 ;
+            RECT 15.46 4.155 15.65 4.345 ;
+            RECT 5.77 4.155 5.96 4.345 ;
+            RECT 5.77 1.585 5.96 1.775 ;
+            RECT 10.36 4.155 10.55 4.345 ;
+            RECT 10.36 1.585 10.55 1.775 ;
+            RECT 0.16 0.635 0.35 0.825 ;
+            RECT 0.16 3.265 0.35 3.455 ;
+            RECT 6.28 0.635 6.47 0.825 ;
+            RECT 6.28 2.005 6.47 2.195 ;
+            RECT 6.28 4.155 6.47 4.345 ;
+            RECT 6.28 2.005 6.47 2.195 ;
     END
 END cfglat_sleepystack
 END LIBRARY

@@ -68,6 +68,9 @@ MACRO mux4_base_x2
                 RECT 10.86 3.785 11.07 4.075 ;
             LAYER Metal2 ;
                 RECT 10.865 1.535 11.065 4.075 ;
+            LAYER Via1 ;
+                RECT 10.87 3.835 11.06 4.025 ;
+                RECT 10.87 1.585 11.06 1.775 ;
         END
     END X
     PIN VDD
@@ -168,6 +171,25 @@ MACRO mux4_base_x2
             RECT 6.275 0.535 6.475 1.825 ;
             RECT 6.275 1.535 6.475 4.105 ;
             RECT 9.845 0.535 10.045 2.245 ;
+        LAYER Via1 ;
+            RECT 8.32 0.59 8.51 0.78 ;
+            RECT 8.32 1.585 8.51 1.775 ;
+            RECT 8.83 3.835 9.02 4.025 ;
+            RECT 8.83 1.585 9.02 1.775 ;
+            RECT 2.71 3.835 2.9 4.025 ;
+            RECT 2.71 1.165 2.9 1.355 ;
+            RECT 4.75 0.59 4.94 0.78 ;
+            RECT 4.75 2.005 4.94 2.195 ;
+            RECT 5.26 3.835 5.45 4.025 ;
+            RECT 5.26 2.005 5.45 2.195 ;
+            RECT 0.16 3.865 0.35 4.055 ;
+            RECT 0.16 1.585 0.35 1.775 ;
+            RECT 6.28 0.585 6.47 0.775 ;
+            RECT 6.28 1.585 6.47 1.775 ;
+            RECT 6.28 3.865 6.47 4.055 ;
+            RECT 6.28 1.585 6.47 1.775 ;
+            RECT 9.85 0.585 10.04 0.775 ;
+            RECT 9.85 2.005 10.04 2.195 ;
     END
 END mux4_base_x2
 END LIBRARY

@@ -64,6 +64,8 @@ MACRO mux4_sleep_x2
                 RECT 14.135 2.415 14.68 2.625 ;
             LAYER Metal2 ;
                 RECT 13.895 2.42 14.665 2.62 ;
+            LAYER Via1 ;
+                RECT 14.185 2.425 14.375 2.615 ;
         END
     END SLEEP
     PIN SLEEP_B
@@ -74,6 +76,8 @@ MACRO mux4_sleep_x2
                 RECT 0.875 2.835 1.42 3.045 ;
             LAYER Metal2 ;
                 RECT 0.635 2.84 1.405 3.04 ;
+            LAYER Via1 ;
+                RECT 0.925 2.845 1.115 3.035 ;
         END
     END SLEEP_B
     PIN X
@@ -93,6 +97,11 @@ MACRO mux4_sleep_x2
             LAYER Metal2 ;
                 RECT 15.455 1.115 15.655 4.395 ;
                 RECT 17.495 1.115 17.695 4.395 ;
+            LAYER Via1 ;
+                RECT 15.46 4.155 15.65 4.345 ;
+                RECT 15.46 1.165 15.65 1.355 ;
+                RECT 17.5 4.155 17.69 4.345 ;
+                RECT 17.5 1.165 17.69 1.355 ;
         END
     END X
     PIN VDD
@@ -248,6 +257,47 @@ MACRO mux4_sleep_x2
             RECT 0.155 1.115 0.355 4.395 ;
             RECT 8.825 1.535 9.025 4.395 ;
             RECT 14.945 0.64 15.145 2.245 ;
+        LAYER Via1 ;
+            RECT 11.38 0.69 11.57 0.88 ;
+            RECT 12.4 0.69 12.59 0.88 ;
+            RECT 2.71 0.69 2.9 0.88 ;
+            RECT 3.73 0.69 3.92 0.88 ;
+            RECT 6.28 0.69 6.47 0.88 ;
+            RECT 7.3 0.69 7.49 0.88 ;
+            RECT 15.97 0.69 16.16 0.88 ;
+            RECT 16.99 0.69 17.18 0.88 ;
+            RECT 15.97 4.155 16.16 4.345 ;
+            RECT 16.99 4.155 17.18 4.345 ;
+            RECT 10.36 4.155 10.55 4.345 ;
+            RECT 10.36 1.165 10.55 1.355 ;
+            RECT 11.38 4.155 11.57 4.345 ;
+            RECT 11.38 1.165 11.57 1.355 ;
+            RECT 12.4 4.155 12.59 4.345 ;
+            RECT 12.4 3.265 12.59 3.455 ;
+            RECT 1.69 0.69 1.88 0.88 ;
+            RECT 1.69 2.005 1.88 2.195 ;
+            RECT 1.69 4.155 1.88 4.345 ;
+            RECT 1.69 2.005 1.88 2.195 ;
+            RECT 2.71 4.155 2.9 4.345 ;
+            RECT 2.71 2.005 2.9 2.195 ;
+            RECT 4.75 0.69 4.94 0.88 ;
+            RECT 4.75 2.005 4.94 2.195 ;
+            RECT 4.24 4.155 4.43 4.345 ;
+            RECT 4.24 3.265 4.43 3.455 ;
+            RECT 5.26 0.69 5.45 0.88 ;
+            RECT 5.26 2.845 5.45 3.035 ;
+            RECT 6.28 4.155 6.47 4.345 ;
+            RECT 6.28 2.845 6.47 3.035 ;
+            RECT 8.32 0.69 8.51 0.88 ;
+            RECT 8.32 2.845 8.51 3.035 ;
+            RECT 7.81 4.155 8 4.345 ;
+            RECT 7.81 3.265 8 3.455 ;
+            RECT 0.16 4.155 0.35 4.345 ;
+            RECT 0.16 1.165 0.35 1.355 ;
+            RECT 8.83 4.155 9.02 4.345 ;
+            RECT 8.83 1.585 9.02 1.775 ;
+            RECT 14.95 0.69 15.14 0.88 ;
+            RECT 14.95 2.005 15.14 2.195 ;
     END
 END mux4_sleep_x2
 END LIBRARY

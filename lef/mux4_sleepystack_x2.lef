@@ -64,6 +64,8 @@ MACRO mux4_sleepystack_x2
                 RECT 30.965 2.415 31.51 2.625 ;
             LAYER Metal2 ;
                 RECT 30.725 2.42 31.495 2.62 ;
+            LAYER Via1 ;
+                RECT 31.015 2.425 31.205 2.615 ;
         END
     END SLEEP
     PIN SLEEP_B
@@ -74,6 +76,8 @@ MACRO mux4_sleepystack_x2
                 RECT 33.515 2.835 34.06 3.045 ;
             LAYER Metal2 ;
                 RECT 33.275 2.84 34.045 3.04 ;
+            LAYER Via1 ;
+                RECT 33.565 2.845 33.755 3.035 ;
         END
     END SLEEP_B
     PIN X
@@ -89,6 +93,11 @@ MACRO mux4_sleepystack_x2
             LAYER Metal2 ;
                 RECT 32.285 0.62 32.485 2.245 ;
                 RECT 32.285 1.955 32.485 4.395 ;
+            LAYER Via1 ;
+                RECT 32.29 0.67 32.48 0.86 ;
+                RECT 32.29 2.005 32.48 2.195 ;
+                RECT 32.29 4.155 32.48 4.345 ;
+                RECT 32.29 2.005 32.48 2.195 ;
         END
     END X
     PIN VDD
@@ -398,6 +407,85 @@ MACRO mux4_sleepystack_x2
             RECT 18.515 0.585 18.715 2.245 ;
             RECT 18.515 1.955 18.715 4.395 ;
             RECT 28.715 1.535 28.915 4.395 ;
+        LAYER Via1 ;
+            RECT 22.6 0.645 22.79 0.835 ;
+            RECT 23.62 0.645 23.81 0.835 ;
+            RECT 20.56 0.645 20.75 0.835 ;
+            RECT 21.58 0.645 21.77 0.835 ;
+            RECT 25.15 0.645 25.34 0.835 ;
+            RECT 26.17 0.645 26.36 0.835 ;
+            RECT 27.19 0.645 27.38 0.835 ;
+            RECT 28.21 0.645 28.4 0.835 ;
+            RECT 22.6 4.155 22.79 4.345 ;
+            RECT 23.62 4.155 23.81 4.345 ;
+            RECT 21.07 4.155 21.26 4.345 ;
+            RECT 22.09 4.155 22.28 4.345 ;
+            RECT 24.64 4.155 24.83 4.345 ;
+            RECT 25.66 4.155 25.85 4.345 ;
+            RECT 27.19 4.155 27.38 4.345 ;
+            RECT 28.21 4.155 28.4 4.345 ;
+            RECT 4.24 0.645 4.43 0.835 ;
+            RECT 5.26 0.645 5.45 0.835 ;
+            RECT 2.2 0.645 2.39 0.835 ;
+            RECT 3.22 0.645 3.41 0.835 ;
+            RECT 6.79 0.645 6.98 0.835 ;
+            RECT 7.81 0.645 8 0.835 ;
+            RECT 8.83 0.645 9.02 0.835 ;
+            RECT 9.85 0.645 10.04 0.835 ;
+            RECT 4.24 4.155 4.43 4.345 ;
+            RECT 5.26 4.155 5.45 4.345 ;
+            RECT 2.71 4.155 2.9 4.345 ;
+            RECT 3.73 4.155 3.92 4.345 ;
+            RECT 6.28 4.155 6.47 4.345 ;
+            RECT 7.3 4.155 7.49 4.345 ;
+            RECT 8.83 4.155 9.02 4.345 ;
+            RECT 9.85 4.155 10.04 4.345 ;
+            RECT 12.4 0.645 12.59 0.835 ;
+            RECT 13.42 0.645 13.61 0.835 ;
+            RECT 10.36 0.645 10.55 0.835 ;
+            RECT 11.38 0.645 11.57 0.835 ;
+            RECT 14.95 0.645 15.14 0.835 ;
+            RECT 15.97 0.645 16.16 0.835 ;
+            RECT 16.99 0.645 17.18 0.835 ;
+            RECT 18.01 0.645 18.2 0.835 ;
+            RECT 12.4 4.155 12.59 4.345 ;
+            RECT 13.42 4.155 13.61 4.345 ;
+            RECT 10.87 4.155 11.06 4.345 ;
+            RECT 11.89 4.155 12.08 4.345 ;
+            RECT 14.44 4.155 14.63 4.345 ;
+            RECT 15.46 4.155 15.65 4.345 ;
+            RECT 16.99 4.155 17.18 4.345 ;
+            RECT 18.01 4.155 18.2 4.345 ;
+            RECT 0.67 0.635 0.86 0.825 ;
+            RECT 1.69 0.635 1.88 0.825 ;
+            RECT 0.67 4.155 0.86 4.345 ;
+            RECT 1.69 4.155 1.88 4.345 ;
+            RECT 19.03 0.635 19.22 0.825 ;
+            RECT 20.05 0.635 20.24 0.825 ;
+            RECT 19.03 4.155 19.22 4.345 ;
+            RECT 20.05 4.155 20.24 4.345 ;
+            RECT 29.23 0.635 29.42 0.825 ;
+            RECT 30.25 0.635 30.44 0.825 ;
+            RECT 29.23 4.155 29.42 4.345 ;
+            RECT 30.25 4.155 30.44 4.345 ;
+            RECT 24.13 0.645 24.32 0.835 ;
+            RECT 24.13 2.005 24.32 2.195 ;
+            RECT 26.17 4.155 26.36 4.345 ;
+            RECT 26.17 2.005 26.36 2.195 ;
+            RECT 5.77 0.645 5.96 0.835 ;
+            RECT 5.77 2.425 5.96 2.615 ;
+            RECT 7.81 4.155 8 4.345 ;
+            RECT 7.81 2.425 8 2.615 ;
+            RECT 15.97 4.155 16.16 4.345 ;
+            RECT 15.97 1.585 16.16 1.775 ;
+            RECT 0.16 4.155 0.35 4.345 ;
+            RECT 0.16 1.585 0.35 1.775 ;
+            RECT 18.52 0.635 18.71 0.825 ;
+            RECT 18.52 2.005 18.71 2.195 ;
+            RECT 18.52 4.155 18.71 4.345 ;
+            RECT 18.52 2.005 18.71 2.195 ;
+            RECT 28.72 4.155 28.91 4.345 ;
+            RECT 28.72 1.585 28.91 1.775 ;
     END
 END mux4_sleepystack_x2
 END LIBRARY

@@ -69,6 +69,11 @@ MACRO mux4_stack_x2
             LAYER Metal2 ;
                 RECT 19.025 0.42 19.225 2.245 ;
                 RECT 19.025 1.955 19.225 4.455 ;
+            LAYER Via1 ;
+                RECT 19.03 0.47 19.22 0.66 ;
+                RECT 19.03 2.005 19.22 2.195 ;
+                RECT 19.03 4.215 19.22 4.405 ;
+                RECT 19.03 2.005 19.22 2.195 ;
         END
     END X
     PIN VDD
@@ -181,6 +186,29 @@ MACRO mux4_stack_x2
             RECT 16.985 1.115 17.185 4.5 ;
             RECT 18.515 0.42 18.715 1.825 ;
             RECT 19.535 0.42 19.735 1.825 ;
+        LAYER Via1 ;
+            RECT 14.44 0.45 14.63 0.64 ;
+            RECT 14.44 2.005 14.63 2.195 ;
+            RECT 15.46 4.235 15.65 4.425 ;
+            RECT 15.46 2.005 15.65 2.195 ;
+            RECT 3.73 0.45 3.92 0.64 ;
+            RECT 3.73 1.585 3.92 1.775 ;
+            RECT 4.75 4.235 4.94 4.425 ;
+            RECT 4.75 1.585 4.94 1.775 ;
+            RECT 9.34 4.235 9.53 4.425 ;
+            RECT 9.34 1.165 9.53 1.355 ;
+            RECT 0.16 4.26 0.35 4.45 ;
+            RECT 0.16 1.165 0.35 1.355 ;
+            RECT 10.87 0.45 11.06 0.64 ;
+            RECT 10.87 2.005 11.06 2.195 ;
+            RECT 10.87 4.26 11.06 4.45 ;
+            RECT 10.87 2.005 11.06 2.195 ;
+            RECT 16.99 4.26 17.18 4.45 ;
+            RECT 16.99 1.165 17.18 1.355 ;
+            RECT 18.52 0.47 18.71 0.66 ;
+            RECT 18.52 1.585 18.71 1.775 ;
+            RECT 19.54 0.47 19.73 0.66 ;
+            RECT 19.54 1.585 19.73 1.775 ;
     END
 END mux4_stack_x2
 END LIBRARY

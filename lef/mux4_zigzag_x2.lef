@@ -72,6 +72,8 @@ MACRO mux4_zigzag_x2
                 RECT 14.645 2.415 15.19 2.625 ;
             LAYER Metal2 ;
                 RECT 14.405 2.42 15.175 2.62 ;
+            LAYER Via1 ;
+                RECT 14.695 2.425 14.885 2.615 ;
         END
     END SLEEP
     PIN SLEEP_B
@@ -82,6 +84,8 @@ MACRO mux4_zigzag_x2
                 RECT 0.875 2.835 1.42 3.045 ;
             LAYER Metal2 ;
                 RECT 0.635 2.84 1.405 3.04 ;
+            LAYER Via1 ;
+                RECT 0.925 2.845 1.115 3.035 ;
         END
     END SLEEP_B
     PIN X
@@ -99,6 +103,11 @@ MACRO mux4_zigzag_x2
             LAYER Metal2 ;
                 RECT 13.925 1.115 14.125 4.395 ;
                 RECT 15.965 1.115 16.165 4.395 ;
+            LAYER Via1 ;
+                RECT 13.93 4.155 14.12 4.345 ;
+                RECT 13.93 1.165 14.12 1.355 ;
+                RECT 15.97 4.155 16.16 4.345 ;
+                RECT 15.97 1.165 16.16 1.355 ;
         END
     END X
     PIN VDD
@@ -236,6 +245,45 @@ MACRO mux4_zigzag_x2
             RECT 0.155 1.115 0.355 4.395 ;
             RECT 8.825 1.115 9.025 4.395 ;
             RECT 13.415 1.535 13.615 4.395 ;
+        LAYER Via1 ;
+            RECT 2.71 0.69 2.9 0.88 ;
+            RECT 3.73 0.69 3.92 0.88 ;
+            RECT 6.28 0.69 6.47 0.88 ;
+            RECT 7.3 0.69 7.49 0.88 ;
+            RECT 14.44 4.155 14.63 4.345 ;
+            RECT 15.46 4.155 15.65 4.345 ;
+            RECT 10.87 0.69 11.06 0.88 ;
+            RECT 10.87 3.685 11.06 3.875 ;
+            RECT 11.38 4.155 11.57 4.345 ;
+            RECT 11.38 2.845 11.57 3.035 ;
+            RECT 12.4 4.155 12.59 4.345 ;
+            RECT 12.4 2.845 12.59 3.035 ;
+            RECT 10.36 4.155 10.55 4.345 ;
+            RECT 10.36 3.265 10.55 3.455 ;
+            RECT 11.89 4.155 12.08 4.345 ;
+            RECT 11.89 3.265 12.08 3.455 ;
+            RECT 1.69 0.69 1.88 0.88 ;
+            RECT 1.69 2.005 1.88 2.195 ;
+            RECT 1.69 4.155 1.88 4.345 ;
+            RECT 1.69 2.005 1.88 2.195 ;
+            RECT 2.71 4.155 2.9 4.345 ;
+            RECT 2.71 2.005 2.9 2.195 ;
+            RECT 4.75 0.69 4.94 0.88 ;
+            RECT 4.75 2.005 4.94 2.195 ;
+            RECT 5.26 0.69 5.45 0.88 ;
+            RECT 5.26 2.425 5.45 2.615 ;
+            RECT 5.26 4.155 5.45 4.345 ;
+            RECT 5.26 2.425 5.45 2.615 ;
+            RECT 6.28 4.155 6.47 4.345 ;
+            RECT 6.28 2.425 6.47 2.615 ;
+            RECT 8.32 0.69 8.51 0.88 ;
+            RECT 8.32 2.425 8.51 2.615 ;
+            RECT 0.16 4.155 0.35 4.345 ;
+            RECT 0.16 1.165 0.35 1.355 ;
+            RECT 8.83 4.155 9.02 4.345 ;
+            RECT 8.83 1.165 9.02 1.355 ;
+            RECT 13.42 4.155 13.61 4.345 ;
+            RECT 13.42 1.585 13.61 1.775 ;
     END
 END mux4_zigzag_x2
 END LIBRARY

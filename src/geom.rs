@@ -31,13 +31,14 @@ impl Layer {
     pub fn lef_name(self) -> Option<&'static str> {
         match self {
             Layer::Metal1 => Some("Metal1"),
+            Layer::Via1 => Some("Via1"),
             Layer::Metal2 => Some("Metal2"),
             _ => None,
         }
     }
 
     pub fn is_metal(self) -> bool {
-        self.lef_name().is_some()
+        matches!(self, Layer::Metal1 | Layer::Metal2)
     }
 }
 

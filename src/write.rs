@@ -189,15 +189,25 @@ pub fn lef_macro(rules: &Rules, cell: &Cell, ports: &[&str]) -> Result<LefMacro,
             cell.pins.len()
         ));
     }
+    // A router that does not see a cell's own Via1 cuts may drop its own Via1 onto one (V1.a)
+    let cuts: Vec<Rect> = cell.shapes.iter().filter(|(l, _)| *l == Layer::Via1).map(|(_, r)| *r).collect();
+    let owner = |cut: &Rect| {
+        cell.pins
+            .iter()
+            .position(|p| p.shapes.iter().any(|(l, r)| *l == Layer::Metal2 && r.contains(cut)))
+    };
     for port in ports {
         let pin = cell
             .pin(port)
             .ok_or_else(|| format!("{}: port {port} has no pin in the layout", cell.name))?;
+        let mut shapes = pin.shapes.clone();
+        let index = cell.pins.iter().position(|p| p.name == pin.name);
+        shapes.extend(cuts.iter().filter(|c| owner(c) == index).map(|c| (Layer::Via1, *c)));
         let mut lef_pin = LefPin {
             name: pin.name.clone(),
             ports: vec![LefPort {
                 class: None,
-                layers: layer_geometries(&pin.shapes),
+                layers: layer_geometries(&shapes),
             }],
             ..Default::default()
         };
@@ -224,6 +234,7 @@ pub fn lef_macro(rules: &Rules, cell: &Cell, ports: &[&str]) -> Result<LefMacro,
         .filter(|s| !pin_shapes.contains(s))
         .cloned()
         .collect();
+    let loose_cuts: Vec<(Layer, Rect)> = cuts.iter().filter(|c| owner(c).is_none()).map(|c| (Layer::Via1, *c)).collect();
     // OpenROAD checks a layer's obstructions without DESIGNRULEWIDTH as one polygon at every pin
     // access point, which took 54 s of pin access for mux4_sleepystack_x2 against 4 s with it.
     mac.obs = layer_geometries(&obstructions);
@@ -235,6 +246,7 @@ pub fn lef_macro(rules: &Rules, cell: &Cell, ports: &[&str]) -> Result<LefMacro,
             .collect();
         geometries.spacing = Some(LefLayerSpacing::DesignRuleWidth(dec(obstruction_width(&rects))));
     }
+    mac.obs.extend(layer_geometries(&loose_cuts));
     Ok(mac)
 }
 

@@ -194,15 +194,37 @@ fn lef_reads_back_with_the_same_pins_and_size() {
         assert_eq!(mac.size, Some((write::dec(cell.width), write::dec(cell.height))));
         let pins: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
         assert_eq!(pins, ports.to_vec());
+        let metal = |l: &lef21::LefLayerGeometries| l.layer_name != "Via1";
+        let mut cuts = 0;
         for pin in &mac.pins {
             let drawn = cell.pin(&pin.name).unwrap();
-            let count: usize = pin.ports.iter().flat_map(|p| &p.layers).map(|l| l.geometries.len()).sum();
+            let layers: Vec<&lef21::LefLayerGeometries> = pin.ports.iter().flat_map(|p| &p.layers).collect();
+            let count: usize = layers.iter().filter(|l| metal(l)).map(|l| l.geometries.len()).sum();
             assert_eq!(count, drawn.shapes.len(), "{name}/{}", pin.name);
+            cuts += layers.iter().filter(|l| !metal(l)).map(|l| l.geometries.len()).sum::<usize>();
         }
+        cuts += mac.obs.iter().filter(|l| l.layer_name == "Via1").map(|l| l.geometries.len()).sum::<usize>();
+        assert_eq!(cuts, cell.shapes_on(Layer::Via1).len(), "{name}: every Via1 cut once in the LEF");
         assert_eq!(mac.site.as_deref(), Some("usher_site"));
     }
     let site = parse("site", &write::lef_site_text(&rules).unwrap());
     assert_eq!(site.sites[0].size, (write::dec(480), write::dec(5040)));
+}
+
+#[test]
+fn a_via1_cut_goes_to_the_pin_whose_metal2_holds_it_and_any_other_to_the_obstructions() {
+    let rules = rules();
+    let mut cell = Cell::new("probe", 960, 5040, CellClass::Core);
+    let pad = Rect::new(100, 2000, 500, 2300);
+    cell.add_pin("A", usher::geom::Direction::Input, usher::geom::PinUse::Signal, &[(Layer::Metal1, pad), (Layer::Metal2, pad)]);
+    cell.add(Layer::Via1, Rect::new(200, 2055, 390, 2245));
+    cell.add(Layer::Via1, Rect::new(600, 2055, 790, 2245));
+    let text = write::lef_cell_text(&rules, &cell, &["A"]).unwrap();
+    let pin = &text[text.find("PIN A").unwrap()..text.find("END A").unwrap()];
+    assert!(pin.contains("LAYER Via1 ;\n                RECT 0.2 2.055 0.39 2.245 ;"), "{text}");
+    assert!(!pin.contains("0.6 2.055"), "{text}");
+    let obs = &text[text.find("OBS").unwrap()..];
+    assert!(obs.contains("LAYER Via1 ;\n            RECT 0.6 2.055 0.79 2.245 ;"), "{text}");
 }
 
 #[test]
