@@ -31,13 +31,17 @@ tile: $(TILE_GDS)
 probe: $(PROBE_GDS)
 
 # The flow's log goes to build/tile; its last lines name the router's totals.
-build/tile/%.gds: $(USHER) tech/rules.toml tile/%.v tile/flow.tcl tile/rules.tcl tile/stream.py | gds lef
+# The tile is timed on the committed Liberty, so that it routes before characterisation runs.
+build/tile/%.gds: $(USHER) tech/rules.toml tile/%.v tile/flow.tcl tile/rules.tcl tile/stream.py $(CORNERS:%=lib/usher_%.lib) | gds lef
 	mkdir -p build/tile
 	rm -f build/tile/$*.*
-	DESIGN=$* USHER=$(USHER) openroad -no_init -exit tile/flow.tcl > build/tile/$*.log 2>&1 \
+	DESIGN=$* USHER=$(USHER) CORNERS="$(CORNERS)" LIB_DIR=lib openroad -no_init -exit tile/flow.tcl > build/tile/$*.log 2>&1 \
 	  || { tail -n 20 build/tile/$*.log; exit 1; }
 	grep -E '^tile:|^Design area|TAP-0005|DPL-0001|ANT-000[12]' build/tile/$*.log
 	grep -E '^Total (wire length|number of vias) =' build/tile/$*.log | tail -n 2
+	for corner in $(CORNERS); do \
+	  $(USHER) timing build/tile/$*.$$corner.timing lib/usher_$$corner.lib || exit 1; \
+	done
 	$(PYTHON_EXE) tile/stream.py --def build/tile/$*.def \
 	  --tech-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef --map $(KIT)/libs.tech/klayout/tech/sg13g2.map \
 	  --lef-dir build/lef --gds-dir build/gds --out $@

@@ -5,4 +5,5 @@ pub mod compile;
 pub mod geom;
 pub mod rules;
 pub mod study;
+pub mod tile;
 pub mod write;

@@ -6,6 +6,7 @@ use usher::cells;
 use usher::characterise;
 use usher::rules::Rules;
 use usher::study;
+use usher::tile;
 use usher::write;
 
 const USAGE: &str = "usage: usher COMMAND [--rules FILE] [--out DIR] [ARGS]
@@ -22,7 +23,9 @@ const USAGE: &str = "usage: usher COMMAND [--rules FILE] [--out DIR] [ARGS]
                          signoff/usher.toml
   handcheck [RUN_FOLDER] check the study benches' logs under RUN_FOLDER/spec (build/signoff/usher) against
                          hand figures and the Liberty; a miss passes only as a row hand:CHECK:CELL of
-                         signoff/pending";
+                         signoff/pending
+  timing REPORT LIBERTY  read the tile flow's longest path at one corner and hold each cell's delay on it
+                         against the Liberty at its slew and load";
 
 struct Args {
     command: String,
@@ -231,6 +234,17 @@ fn run(args: Args) -> Result<(), String> {
             };
             let kit = characterise::kit_from_env()?;
             study::handcheck::run(Path::new("signoff/usher.toml"), Path::new("."), &kit, &folder)
+        }
+        "timing" => {
+            let [report, liberty] = args.rest.as_slice() else {
+                return Err(format!("timing takes a report and a Liberty\n{USAGE}"));
+            };
+            let text = std::fs::read_to_string(report).map_err(|e| format!("cannot read {report}: {e}"))?;
+            let lib = study::timing::Lookup::read(Path::new(liberty))?;
+            for line in tile::check(&text, report, &lib)? {
+                println!("timing: {line}");
+            }
+            Ok(())
         }
         other => Err(format!("unknown command {other}\n{USAGE}")),
     }

@@ -4,6 +4,9 @@ set design [expr {[info exists ::env(DESIGN)] ? $::env(DESIGN) : "tile_central"}
 set lef_dir [expr {[info exists ::env(LEF_DIR)] ? $::env(LEF_DIR) : "build/lef"}]
 set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/tile"}]
 set threads [expr {[info exists ::env(THREADS)] ? $::env(THREADS) : 1}]
+set lib_dir [expr {[info exists ::env(LIB_DIR)] ? $::env(LIB_DIR) : "lib"}]
+set corners [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : ""}]
+set rcx_rules $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/ihp-sg13g2.nom.magic.rules
 set kit_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 # Detailed placement fails between taps near 60 % (DPL-0036), because the sleepy-stack
@@ -23,6 +26,17 @@ set tap_distance [rules_value tap_distance_um]
 puts "tile: site $site_name, tap distance $tap_distance um"
 
 # READ
+if {[llength $corners] == 0} {
+  error "the flow reads no Liberty: CORNERS names no corner"
+}
+define_corners {*}$corners
+foreach corner $corners {
+  set lib $lib_dir/usher_$corner.lib
+  if {![file exists $lib]} {
+    error "the flow reads no Liberty for $corner: $lib is missing"
+  }
+  read_liberty -corner $corner $lib
+}
 read_lef $kit_lef
 read_lef $lef_dir/usher_site.lef
 foreach lef [lsort [glob $lef_dir/*.lef]] {
@@ -32,6 +46,10 @@ foreach lef [lsort [glob $lef_dir/*.lef]] {
 }
 read_verilog tile/$design.v
 link_design $design
+set unmodelled [masters_without_liberty [ord::get_db_block]]
+if {[llength $unmodelled] > 0} {
+  error "the Liberty has no cell [join $unmodelled {, }] of $design"
+}
 
 # FLOORPLAN
 initialize_floorplan -utilization $utilisation -aspect_ratio 1 -core_space $core_space -site $site_name
@@ -78,4 +96,23 @@ write_db $out/$design.odb
 write_def $out/$design.def
 if {$violations > 0} {
   error "the router left $violations violations in $design"
+}
+
+# TIMING
+# Every input is driven as the study drives a cell, through an inv_x1, and every output carries
+# eight inv_x1 inputs, a driver's lighter study load. The tile is timed awake: with sleep low,
+# OpenSTA drops the arcs whose `when` holds SLEEP high, which are far slower and never switch.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rcx_rules
+write_spef $out/$design.spef
+foreach corner $corners {
+  read_spef -corner $corner $out/$design.spef
+}
+set c_inv [get_property [lindex [get_lib_pins -quiet */inv_x1/A] 0] capacitance]
+set_driving_cell -lib_cell inv_x1 -pin Y [all_inputs]
+set_load [expr {8 * $c_inv}] [all_outputs]
+set_case_analysis 0 [get_ports sleep]
+foreach corner $corners {
+  report_checks -path_delay max -corner $corner -unconstrained -fields {slew cap input_pins} -digits 4 \
+    > $out/$design.$corner.timing
 }

@@ -23,3 +23,15 @@ proc router_violations {report} {
   }
   return $count
 }
+
+# Masters of a block's instances that no Liberty read so far describes.
+proc masters_without_liberty {block} {
+  set missing {}
+  foreach inst [$block getInsts] {
+    set master [[$inst getMaster] getName]
+    if {[llength [get_lib_cells -quiet */$master]] == 0 && [lsearch -exact $missing $master] < 0} {
+      lappend missing $master
+    }
+  }
+  return [lsort $missing]
+}

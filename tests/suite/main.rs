@@ -16,4 +16,5 @@ mod study;
 mod study_handcheck;
 mod study_latch;
 mod tile;
+mod tile_netlist;
 mod timed;

@@ -174,3 +174,146 @@ fn a_missing_def_stops_the_stream() {
     assert!(!output.status.success());
     assert!(!out.exists());
 }
+
+// TIMING REPORT
+fn timing_case(name: &str) -> std::path::PathBuf {
+    project().join("tests/cases/timing").join(name)
+}
+
+fn typical() -> usher::study::timing::Lookup {
+    usher::study::timing::Lookup::read(&project().join("lib/usher_typ_1p20V_25C.lib")).unwrap()
+}
+
+/// A report of the sleep driver's inverter at 72.5 ps and 10 fF, its Y edge taking `delay`.
+fn inverter_report(delay: f64, y_rises: bool) -> String {
+    let (a, y) = if y_rises { ("v", "^") } else { ("^", "v") };
+    let end = 0.01 + delay;
+    format!(
+        "Startpoint: sleep (input port)\nEndpoint: switch3_latch0/SLEEP_B (internal pin)\nPath Group: unconstrained\n\
+         Path Type: max\nCorner: typ_1p20V_25C\n\n      Cap      Slew     Delay      Time   Description\n{rule}\n\
+         \x20  0.0040    0.0725    0.0100    0.0100 {a} sleep (in)\n\
+         \x20            0.0725    0.0000    0.0100 {a} sleep_driver/A (inv_x1)\n\
+         \x20  0.0100    0.0500 {delay:9.4} {end:9.4} {y} sleep_driver/Y (inv_x1)\n\
+         \x20            0.0500    0.0000 {end:9.4} {y} switch3_latch0/SLEEP_B (cfglat_sleepystack)\n\
+         \x20                               {end:9.4}   data arrival time\n{rule}\n(Path is unconstrained)\n",
+        rule = "-".repeat(79)
+    )
+}
+
+fn inverter_liberty(rise: bool) -> f64 {
+    let table = if rise { usher::study::timing::Table::CellRise } else { usher::study::timing::Table::CellFall };
+    typical().worst("inv_x1", "Y", "A", &[table], 0.0725, 0.01, Some("SLEEP")).unwrap()
+}
+
+#[test]
+fn a_report_is_read_into_its_stages() {
+    let delay = (inverter_liberty(false) * 1e4).round() / 1e4;
+    let path = usher::tile::parse(&inverter_report(delay, false), "probe").unwrap();
+    assert_eq!((path.start.as_str(), path.corner.as_str(), path.rows.len()), ("sleep", "typ_1p20V_25C", 4));
+    let stages = usher::tile::stages(&path).unwrap();
+    assert_eq!(stages.len(), 1);
+    let s = &stages[0];
+    assert_eq!((s.instance.as_str(), s.cell.as_str(), s.from.as_str(), s.to.as_str(), s.rise), ("sleep_driver", "inv_x1", "A", "Y", false));
+    assert_eq!((s.slew, s.load, s.delay), (0.0725, 0.01, delay));
+    assert!(usher::tile::check(&inverter_report(delay, false), "probe", &typical()).is_ok());
+}
+
+#[test]
+fn a_stage_just_past_the_bar_fails_either_way() {
+    let liberty = inverter_liberty(true);
+    let bar = usher::tile::STAGE_BAR;
+    for (factor, passes) in [(1.0 + bar - 0.002, true), (1.0 - bar + 0.002, true), (1.0 + bar + 0.002, false), (1.0 - bar - 0.002, false)] {
+        let delay = (liberty * factor * 1e4).round() / 1e4;
+        let outcome = usher::tile::check(&inverter_report(delay, true), "probe", &typical());
+        assert_eq!(outcome.is_ok(), passes, "{factor}: {outcome:?}");
+    }
+}
+
+#[test]
+fn a_fall_delay_reported_as_a_rise_fails() {
+    let (rise, fall) = (inverter_liberty(true), inverter_liberty(false));
+    assert!((rise / fall - 1.0).abs() > usher::tile::STAGE_BAR, "rise {rise} and fall {fall} too close to tell apart");
+    let delay = (fall * 1e4).round() / 1e4;
+    let message = usher::tile::check(&inverter_report(delay, true), "probe", &typical()).unwrap_err();
+    assert!(message.contains("of its Liberty delay"), "{message}");
+}
+
+#[test]
+fn a_report_with_no_path_or_a_garbled_or_truncated_one_fails() {
+    for (case, expected) in [("no_path.timing", "no path"), ("garbled.timing", "unparsed line"), ("truncated.timing", "lacks")] {
+        let text = std::fs::read_to_string(timing_case(case)).unwrap();
+        let message = usher::tile::parse(&text, case).unwrap_err();
+        assert!(message.contains(expected), "{case}: {message}");
+    }
+    let twice = inverter_report(0.05, true).repeat(2);
+    assert!(usher::tile::parse(&twice, "probe").unwrap_err().contains("more than one path"));
+    let skewed = inverter_report(0.05, false).replace("    0.0100 ^ sleep (in)", "    0.0300 ^ sleep (in)");
+    assert!(usher::tile::parse(&skewed, "probe").unwrap_err().contains("plus its delay"));
+}
+
+#[test]
+fn a_missing_report_fails_the_timing_step() {
+    let output = Command::new(env!("CARGO_BIN_EXE_usher"))
+        .args(["timing", scratch("none").join("tile.timing").to_str().unwrap(), "lib/usher_typ_1p20V_25C.lib"])
+        .current_dir(project())
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("cannot read"));
+}
+
+// FLOW WITHOUT LIBERTY
+fn flow(corners: &str, lib_dir: &Path) -> Output {
+    Command::new("openroad")
+        .args(["-no_init", "-exit", "tile/flow.tcl"])
+        .current_dir(project())
+        .env("DESIGN", "tile_mixed")
+        .env("USHER", env!("CARGO_BIN_EXE_usher"))
+        .env("CORNERS", corners)
+        .env("LIB_DIR", lib_dir)
+        .env("LEF_DIR", project().join("lef"))
+        .env("OUT", scratch("flow"))
+        .env("PDK_ROOT", pdk_root())
+        .output()
+        .expect("openroad runs")
+}
+
+#[test]
+fn a_flow_that_reads_no_liberty_stops() {
+    let output = flow("", &project().join("lib"));
+    assert!(!output.status.success());
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(text.contains("reads no Liberty"), "{text}");
+
+    let output = flow("typ_1p20V_25C missing_corner", &project().join("lib"));
+    assert!(!output.status.success());
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(text.contains("no Liberty for missing_corner"), "{text}");
+}
+
+#[test]
+fn a_liberty_without_one_of_the_tiles_cells_stops_the_flow() {
+    let dir = scratch("partial-lib");
+    let text = std::fs::read_to_string(project().join("lib/usher_typ_1p20V_25C.lib")).unwrap();
+    let start = text.find("\tcell (tie) {").expect("tie in the Liberty");
+    let mut depth = 0;
+    let mut end = start;
+    for (i, c) in text[start..].char_indices() {
+        match c {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    end = start + i + 1;
+                    break;
+                }
+            }
+            _ => {}
+        }
+    }
+    std::fs::write(dir.join("usher_typ_1p20V_25C.lib"), format!("{}{}", &text[..start], &text[end..])).unwrap();
+    let output = flow("typ_1p20V_25C", &dir);
+    assert!(!output.status.success());
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(text.contains("the Liberty has no cell tie of tile_mixed"), "{text}");
+}
