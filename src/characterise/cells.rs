@@ -4,7 +4,7 @@ use crate::circuit::{SLEEP, SLEEP_B, Topology};
 /// What a cell does, as the characteriser drives it.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Behaviour {
-    /// No output and no run: area and supply pins only.
+    /// No input and no arc: area and supply pins, and the outputs of `CellSpec::constants`.
     Passive,
     Combinational {
         output: &'static str,
@@ -31,6 +31,8 @@ pub struct CellSpec {
     pub sleep: Option<(&'static str, &'static str)>,
     /// The leakage technique, which sets what the output does asleep.
     pub topology: Topology,
+    /// Outputs of a passive cell held at a constant, with their Liberty function ("1" or "0").
+    pub constants: &'static [(&'static str, &'static str)],
 }
 
 pub const MUX4_FUNCTION: &str = "(A0 & !S0 & !S1) | (A1 & S0 & !S1) | (A2 & !S0 & S1) | (A3 & S0 & S1)";
@@ -48,8 +50,17 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
         storage: "DB",
         storage_inverted: true,
     };
+    let buffer = Behaviour::Combinational {
+        output: "X",
+        function: "A",
+    };
+    let mut constants: &'static [(&'static str, &'static str)] = &[];
     let (behaviour, sleep, topology) = match name {
         "tap" | "fill" => (Behaviour::Passive, None, Topology::Base),
+        "tie" => {
+            constants = &[("HI", "1"), ("LO", "0")];
+            (Behaviour::Passive, None, Topology::Base)
+        }
         "inv_x1" => (
             Behaviour::Combinational {
                 output: "Y",
@@ -65,6 +76,7 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
         "mux4_sleepystack_x2" => (mux4, Some((SLEEP, SLEEP_B)), Topology::SleepyStack),
         "cfglat_base" => (cfglat, None, Topology::Base),
         "cfglat_sleepystack" => (cfglat, Some((SLEEP, SLEEP_B)), Topology::SleepyStack),
+        "buf_x4" | "buf_x8" => (buffer, None, Topology::Base),
         other => return Err(format!("the characteriser has no description of {other}")),
     };
     Ok(CellSpec {
@@ -73,6 +85,7 @@ pub fn spec(name: &str) -> Result<CellSpec, String> {
         behaviour,
         sleep,
         topology,
+        constants,
     })
 }
 
@@ -94,8 +107,51 @@ impl CellSpec {
         self.ports
             .iter()
             .copied()
-            .filter(|p| !Self::is_supply(p) && Some(*p) != out)
+            .filter(|p| !Self::is_supply(p) && Some(*p) != out && !self.constants.iter().any(|(c, _)| c == p))
             .collect()
+    }
+
+    /// The constant outputs and their levels. A cell with constants must be passive, have no
+    /// input and name each constant among its ports once, with the function "1" or "0".
+    pub fn constant_outputs(&self) -> Result<Vec<(&'static str, bool)>, String> {
+        if self.constants.is_empty() {
+            return Ok(Vec::new());
+        }
+        if self.behaviour != Behaviour::Passive {
+            return Err(format!("{}: only a passive cell holds constant outputs", self.name));
+        }
+        if let Some(input) = self.inputs().first() {
+            return Err(format!(
+                "{}: a cell with constant outputs has no input, and {input} is one",
+                self.name
+            ));
+        }
+        let mut out: Vec<(&'static str, bool)> = Vec::new();
+        for &(pin, function) in self.constants {
+            if !self.ports.contains(&pin) || Self::is_supply(pin) {
+                return Err(format!("{}: the constant output {pin} is no signal port", self.name));
+            }
+            if out.iter().any(|(p, _)| *p == pin) {
+                return Err(format!("{}: the constant output {pin} is given twice", self.name));
+            }
+            let level = match function {
+                "1" => true,
+                "0" => false,
+                other => {
+                    return Err(format!(
+                        "{}: the constant output {pin} has the function {other:?}, not \"1\" or \"0\"",
+                        self.name
+                    ));
+                }
+            };
+            out.push((pin, level));
+        }
+        Ok(out)
+    }
+
+    /// Whether the characteriser simulates the cell: every cell with an output or a constant.
+    pub fn simulated(&self) -> bool {
+        self.behaviour != Behaviour::Passive || !self.constants.is_empty()
     }
 
     /// The condition under which the output floats, in Liberty's `three_state` form: the sleep

@@ -140,13 +140,15 @@ pub struct OutputPin {
     pub three_state: Option<String>,
     /// pF, the output's own capacitance with its driver off
     pub capacitance: Option<f64>,
-    pub max_capacitance: f64,
+    /// pF; none for a constant output, which has no arc
+    pub max_capacitance: Option<f64>,
     pub timing: Vec<Timing>,
     pub power: Vec<Power>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Leakage {
+    /// Empty for the one state of a cell with no input
     pub when: String,
     /// pW
     pub value: f64,
@@ -463,7 +465,13 @@ fn cell_group(cell: &Cell, library: &str) -> Result<liberty_db::Cell<C>, String>
     for l in &cell.leakage {
         let what = at(&format!("leakage_power when {:?}", l.when));
         let mut lp = LeakagePower::<C>::default();
-        lp.when = Some(expr(&g, &l.when, &what)?);
+        if l.when.is_empty() {
+            if !cell.inputs.is_empty() || cell.leakage.len() > 1 {
+                return Err(format!("{what}: only the one state of a cell with no input goes without a when"));
+            }
+        } else {
+            lp.when = Some(expr(&g, &l.when, &what)?);
+        }
         lp.value = round(l.value, &what)?;
         inserted(g.leakage_power.insert(lp), &what)?;
     }
@@ -557,7 +565,9 @@ fn cell_group(cell: &Cell, library: &str) -> Result<liberty_db::Cell<C>, String>
         if let Some(c) = pin.capacitance {
             p.capacitance = Some(round(c, &at_pin(" capacitance"))?);
         }
-        p.max_capacitance = Some(round(pin.max_capacitance, &at_pin(" max_capacitance"))?);
+        if let Some(c) = pin.max_capacitance {
+            p.max_capacitance = Some(round(c, &at_pin(" max_capacitance"))?);
+        }
         for t in &pin.timing {
             let arc = format!(
                 ", timing group {} {} from {}{}",

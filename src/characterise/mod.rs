@@ -659,6 +659,49 @@ fn combinational_leakage(runner: &Runner, bench: &Bench, legal: Option<&logic::E
         .collect())
 }
 
+/// Static power of a cell with constant outputs and no input, from every source, at one DC
+/// operating point seeded with each output on its rail.
+fn constant_leakage(runner: &Runner, bench: &Bench, constants: &[(&'static str, bool)]) -> Result<Leakage, String> {
+    let spec = &bench.spec;
+    let vdd = bench.corner.vdd;
+    let rows = vec![Vec::new()];
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let nodesets = vec![
+        constants
+            .iter()
+            .map(|(pin, high)| (deck::node(pin), level(*high)))
+            .collect(),
+    ];
+    let probes: Vec<String> = constants.iter().map(|(pin, _)| deck::node(pin)).collect();
+    let deck = bench.operating_points("leakage", &rows, &nodesets, &probes)?;
+    let done = runner.run(spec.name, &bench.corner.name, "leakage", deck, Vec::new())?;
+    let power = constant_power(&done.log, constants, vdd)
+        .map_err(|e| format!("{} at {}, leakage: {e}", spec.name, bench.corner.name))?;
+    Ok(Leakage {
+        when: String::new(),
+        value: power * 1e12,
+    })
+}
+
+/// Reads the operating point of a cell with constant outputs and no input: its static power (W)
+/// from every source, once every output stands within a tenth of the supply of its rail.
+pub fn constant_power(log: &str, constants: &[(&str, bool)], vdd: f64) -> Result<f64, String> {
+    let mut powers = static_powers(log, &[Vec::new()], vdd, &[])?;
+    let (power, probed) = powers.pop().ok_or("no operating point")?;
+    for (pin, high) in constants {
+        let name = format!("v({})", deck::node(pin));
+        let v = probed
+            .get(&name)
+            .copied()
+            .ok_or_else(|| format!("the operating point printed no {name}"))?;
+        let rail = if *high { vdd } else { 0.0 };
+        if !latch::on_rail(v, rail, vdd) {
+            return Err(format!("the operating point put {pin} at {v:.3} V, off its rail at {rail} V"));
+        }
+    }
+    Ok(power)
+}
+
 /// The input states whose static power a combinational cell's Liberty lists: every one that
 /// `legal` allows, sleep pins included.
 pub fn leakage_states(spec: &CellSpec, legal: Option<&logic::Expr>) -> Result<Vec<State>, String> {
@@ -1076,6 +1119,22 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
         notes: Vec::new(),
     };
     if spec.behaviour == Behaviour::Passive {
+        let constants = spec.constant_outputs()?;
+        if constants.is_empty() {
+            return Ok(cell);
+        }
+        cell.leakage = vec![constant_leakage(runner, bench, &constants)?];
+        for (pin, level) in constants {
+            cell.outputs.push(OutputPin {
+                name: pin.to_string(),
+                function: if level { "1" } else { "0" }.to_string(),
+                three_state: None,
+                capacitance: None,
+                max_capacitance: None,
+                timing: Vec::new(),
+                power: Vec::new(),
+            });
+        }
         return Ok(cell);
     }
     let plan = arcs::plan(spec, config)?;
@@ -1184,7 +1243,7 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
         function,
         three_state: spec.three_state(),
         capacitance: floating?.map(|c| c * 1e12),
-        max_capacitance: max_capacitance(&timing, arcs::MAX_TRANSITION),
+        max_capacitance: Some(max_capacitance(&timing, arcs::MAX_TRANSITION)),
         power: results.iter().map(|r| r.power.clone()).collect(),
         timing,
     });
@@ -1256,10 +1315,11 @@ pub fn sleep_notes(spec: &CellSpec, output: &str) -> Vec<String> {
 /// sweep a row of input slew, and two screening runs first (the table centre, then the classes at
 /// the extreme-slew corners) where it has more than one side state; the
 /// leakage (two for a latch, which writes its states first), the sleep pins, the capacitance of an
-/// output that floats, the four constraint searches of a latch, and the input pins' own energy.
+/// output that floats, the four constraint searches of a latch, and the input pins' own energy. A
+/// passive cell takes its leakage alone, where it has constant outputs.
 pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
     if spec.behaviour == Behaviour::Passive {
-        return Ok(0);
+        return Ok(usize::from(!spec.constant_outputs()?.is_empty()));
     }
     let arcs: usize = arcs::plan(spec, config)?
         .iter()
@@ -1327,7 +1387,7 @@ pub fn characterise(opts: &Options, areas: &BTreeMap<String, f64>) -> Result<Out
     }
     let specs: Vec<CellSpec> = opts.cells.iter().map(|c| cells::spec(c)).collect::<Result<_, _>>()?;
     for spec in &specs {
-        if spec.behaviour != Behaviour::Passive {
+        if spec.simulated() {
             let netlist = opts.extracted.join(format!("{}.spice", spec.name));
             if !netlist.is_file() {
                 return Err(format!(
@@ -1349,7 +1409,7 @@ pub fn characterise(opts: &Options, areas: &BTreeMap<String, f64>) -> Result<Out
     // gives the same decks and the same Liberty
     let canonical_dir = opts.runs.join("netlists");
     std::fs::create_dir_all(&canonical_dir).map_err(|e| format!("cannot make {}: {e}", canonical_dir.display()))?;
-    for spec in specs.iter().filter(|s| s.behaviour != Behaviour::Passive) {
+    for spec in specs.iter().filter(|s| s.simulated()) {
         let source = opts.extracted.join(format!("{}.spice", spec.name));
         let text = std::fs::read_to_string(&source).map_err(|e| format!("cannot read {}: {e}", source.display()))?;
         let canonical = netlist::canonical(&text).map_err(|e| format!("{}: {e}", source.display()))?;
