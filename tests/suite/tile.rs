@@ -317,3 +317,12 @@ fn a_liberty_without_one_of_the_tiles_cells_stops_the_flow() {
     let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
     assert!(text.contains("the Liberty has no cell tie of tile_mixed"), "{text}");
 }
+
+#[test]
+fn a_real_report_of_the_tile_holds_against_the_liberty() {
+    let file = project().join("tests/fixtures/timing/tile_mixed.typ_1p20V_25C.timing");
+    let text = std::fs::read_to_string(&file).unwrap();
+    let lines = usher::tile::check(&text, "tile_mixed", &typical()).unwrap();
+    assert!(lines[0].starts_with("typ_1p20V_25C longest path 2.1327 ns from switch6_latch0 to routing_out[6] through 3 cells"), "{lines:?}");
+    assert_eq!(lines.len(), 4);
+}
