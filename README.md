@@ -80,6 +80,9 @@ Where a check's items are by cell, the entry names the cell, so that the faulted
 | mux4_zigzag_x2 | as mux4_base_x2 awake; asleep X = 0 only with every data and select input low | 39 | 16.32 x 5.04 |
 | mux4_sleepystack_x2 | as mux4_base_x2, in both sleep states | 96 | 34.56 x 5.04 |
 | cfglat_sleepystack | as cfglat_base; holds Q asleep with EN low | 42 | 16.32 x 5.04 |
+| buf_x4 | X = A, routing driver | 4 (10 fingers) | 3.36 x 5.04 |
+| buf_x8 | X = A, routing driver | 4 (20 fingers) | 5.76 x 5.04 |
+| tie | HI = 1, LO = 0 | 2 | 1.44 x 5.04 |
 
 Logic cells carry no ties. Their PMOS bodies are VDD and their NMOS bodies VSS, and the tap cell ties the wells. The fill cell carries the same NWell and pSD band as every other cell, so a gap that the placer fills never leaves the wells of its neighbours apart.
 
@@ -105,6 +108,10 @@ The other three topologies of the reference multiplexer are drawn from the same 
 The sleep pins of mux4_sleep_x2 and mux4_zigzag_x2 are the same Metal2 bars as those of mux4_sleepystack_x2.
 
 cfglat_sleepystack is cfglat_base in the sleepy-stack topology, drawn by the same compiler from the same stages: each of its 14 devices becomes two halves in series with a sleep device across the half nearer the supply, 42 devices in all, and its sleep pins are the same Metal2 bars. Its ports are D, EN, SLEEP, SLEEP_B and Q. A configuration latch is written awake and sleeps with EN low, so its `legal` is `(SLEEP ^ SLEEP_B) & (!SLEEP | !EN)`. Asleep the split halves still conduct, so with EN high the latch is still transparent, only slower. EN must therefore fall before SLEEP rises and stay low until SLEEP falls. Its Verilog model gives Q unknown whenever EN is high while SLEEP is high or SLEEP_B is low, whichever came first, and keeps the stored value unknown until EN writes it again awake.
+
+buf_x4 and buf_x8 drive the tile's outputs and long routing wires. Each is two inverters in series, drawn by the row-cell compiler (src/cells/driver.rs). The output inverter is four or eight inv_x1 (0.74 and 1.12 um) in parallel fingers, and the input inverter is a quarter of it, one finger for buf_x4 and two for buf_x8, for a stage effort of about four. A cargo test holds both drivers' fingers against their schematics and their Liberty input capacitance at most 1.5 C_inv (buf_x4) and 2.5 C_inv (buf_x8) at both corners.
+
+tie is drawn by hand (src/cells/tie.rs). HI comes from a PMOS whose gate is LO and LO from an NMOS whose gate is HI, so no gate meets a rail directly. The two devices share their contact columns, VSS below and HI above on the left and LO below and VDD above on the right, and each gate turns in the gap between the rows to a poly contact under the other device's output. Its Liberty gives HI and LO as constant outputs (`function : "1"` and `"0"`) with no arc.
 
 ## Timing and power views
 
@@ -334,28 +341,44 @@ We took this route because the channel could not carry the sleepy stack otherwis
 
 ## Routing tile
 
-tile/tile_central.v is a structural tile of eight routing switches built from the central cells. Each switch is two cfglat_base, on the shared configuration data pair `config_data[1:0]` and enabled by the switch's own `word_line`, and one multiplexer whose select inputs are the two latch outputs. Switches 0 to 3 use mux4_base_x2 and switches 4 to 7 mux4_sleepystack_x2. Input Aj of switch i is `routing_in[(4 i + 5 j) mod 16]`, so the base and sleepy-stack switches of the same i mod 4 see the same four inputs, and every routing input feeds two switches. SLEEP comes from the port `sleep` and SLEEP_B from one inv_x1.
+tile/tile_mixed.v is the sign-off tile. It holds eight routing switches that between them use every row cell. Each switch is two configuration latches on the shared data pair `config_data[1:0]`, enabled by the switch's own `word_line`, one multiplexer whose select inputs are the two latch outputs, and a driver between the multiplexer's X and `routing_out`:
 
-`make tile` runs tile/flow.tcl in OpenROAD with no synthesis and then streams the result with tile/stream.py:
+| switch | multiplexer | latches | driver |
+|---|---|---|---|
+| 0, 1 | mux4_base_x2 | cfglat_base | buf_x4, buf_x8 |
+| 2 | mux4_stack_x2 | cfglat_base | buf_x4 |
+| 3 | mux4_sleep_x2 | cfglat_sleepystack | buf_x8 |
+| 4 | mux4_zigzag_x2 | cfglat_sleepystack | buf_x4 |
+| 5, 6, 7 | mux4_sleepystack_x2 | cfglat_sleepystack | buf_x8, buf_x4, buf_x8 |
 
-- The flow reads the kit's technology LEF and our LEF from build/lef, floorplans on usher_site at 40 % utilisation, makes tracks on the template's grid and places the pins on Metal2 and Metal3.
+Input Aj of switch i is `routing_in[(4 i + 5 j) mod 16]`, except that A2 and A3 of switch 7 are held high and low by one tie cell. SLEEP comes from the port `sleep` and SLEEP_B from one inv_x1. The tile exists to route and sign off every row cell together and is no fabric: its zigzag switch keeps X asleep only while its inputs are low. tile/tile_central.v, the first tile, holds the central cells alone (four base and four sleepy-stack switches with cfglat_base, no drivers). It is no longer routed, and a cargo test holds both netlists to their tables.
+
+`make tile` runs tile/flow.tcl in OpenROAD with no synthesis, times the routed tile, and then streams it with tile/stream.py:
+
+- The flow reads the committed Liberty of both corners (lib/), the kit's technology LEF and our LEF from build/lef. It stops when a corner's Liberty is missing or an instance's cell has no Liberty cell. It floorplans on usher_site at 40 % utilisation, makes tracks on the template's grid and places the pins on Metal2 and Metal3.
 - `tapcell` puts our tap at the distance that `usher rules` derives, a power grid joins the Metal1 rails to Metal4 and Metal5 straps (VDD and VSS pins on Metal5), and every gap left by placement is filled with our fill.
-- Global and detailed routing use Metal2 to Metal5. The flow fails if the router's violation report names any violation, and it writes build/tile/tile_central.odb and .def.
-- tile/stream.py reads the DEF with our cell GDS through a technology file that it writes into a temporary folder, and writes build/tile/tile_central.gds. A cell without a GDS stops it.
+- Global and detailed routing use Metal2 to Metal5. The flow fails if the router's violation report names any violation, and it writes build/tile/tile_mixed.odb and .def.
+- OpenRCX extracts the routed nets with the kit's nominal rules (libs.tech/librelane/openrcx/ihp-sg13g2.nom.magic.rules under the kit), and OpenSTA reports the longest path at each corner (build/tile/tile_mixed.CORNER.timing). Every input is driven by an inv_x1 and every output loaded with 8 C_inv, and `sleep` is held low, so that the asleep arcs, whose `when` holds SLEEP high, are left out.
+- `usher timing` reads each report and holds every cell's delay on the path against the Liberty at the stage's input slew and reported load, within 5 %. A report with no path, a line it does not parse or a stage off the Liberty fails the step.
+- tile/stream.py reads the DEF with our cell GDS through a technology file that it writes into a temporary folder, and writes build/tile/tile_mixed.gds. A cell without a GDS stops it.
 
-Every template value that the flow uses (site, track pitch, Metal2 offset, rail width, tap distance) comes from `usher rules` through tile/rules.tcl, and a cargo test checks that a wider tap in a copy of the rules file changes the distance that the flow takes. Sign-off judges the tile's DRC and LVS (check routed).
+Every template value that the flow uses (site, track pitch, Metal2 offset, rail width, tap distance) comes from `usher rules` through tile/rules.tcl, and a cargo test checks that a wider tap in a copy of the rules file changes the distance that the flow takes. Sign-off judges the tile's DRC and LVS (check routed), which covers every row cell as it is drawn.
 
 | figure | value |
 |---|---|
-| core | 58.56 x 55.44 um (3,246.6 um2) |
-| instances | 25 logic cells, 19 taps, 737 fills |
-| utilisation | 45 % (1,464 um2 of cells and taps) |
-| signal wire length | 2,134 um |
-| vias | 278 |
-| router violations | 0 |
+| core | 72.48 x 70.56 um (5,114.2 um2) |
+| instances | 34 logic cells, 24 taps, 1,197 fills |
+| utilisation | 43 % (2,218 um2 of cells and taps) |
+| signal wire length | 2,771 um |
+| vias | 366 |
+| router violations | 0, after four passes (41, 4, 3, 0) |
 | antenna violations (check_antennas) | 0 |
+| longest path, typ_1p20V_25C | 2.133 ns, switch6_latch0 EN to routing_out[6] |
+| longest path, slow_1p08V_125C | 3.493 ns, the same path |
 
-These are the figures that `make tile` printed in the .ci/run of the commit that added this section (taps and fills from the flow log of the same run).
+These are the figures that `make tile` printed at commit 75acac3 (taps and fills from the flow log of the same run). The longest path runs from a cfglat_sleepystack's EN through its Q (0.794 ns at typ), mux4_sleepystack_x2's S0 to X (1.197 ns) and a buf_x4 (0.139 ns), and `usher timing` read every stage within 0.6 % of the Liberty at both corners.
+
+While tile_mixed was first routed, the router dropped a Via1 of its own onto the Via1 under mux4_zigzag_x2's X pin, and the routed tile failed V1.a. The LEF now carries each cell's Via1 cuts, in the pin whose Metal2 holds them or else as obstructions.
 
 `make probe` routes tile/probe_topologies.v through the same flow, outside `make` and `make check`: one routing switch of each multiplexer topology (mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2 and mux4_sleepystack_x2), SLEEP from a port and SLEEP_B from an inv_x1. The base and stack switches take two cfglat_base each, and the three switches that sleep take two cfglat_sleepystack each. In the run of the commit that gave those switches cfglat_sleepystack, the flow placed 16 cells and 12 taps on a 52.80 x 50.40 um core (44 % after placement), and the detailed router ended with 0 violations after four passes (8, 3, 3, 0), 1,510 um of wire and 213 vias, with no antenna violation. Sign-off does not judge the probe.
 
