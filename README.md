@@ -111,7 +111,7 @@ cfglat_sleepystack is cfglat_base in the sleepy-stack topology, drawn by the sam
 
 buf_x4 and buf_x8 drive the tile's outputs and long routing wires. Each is two inverters in series, drawn by the row-cell compiler (src/cells/driver.rs). The output inverter is four or eight inv_x1 (0.74 and 1.12 um) in parallel fingers, and the input inverter is a quarter of it, one finger for buf_x4 and two for buf_x8, for a stage effort of about four. A cargo test holds both drivers' fingers against their schematics and their Liberty input capacitance at most 1.5 C_inv (buf_x4) and 2.5 C_inv (buf_x8) at both corners.
 
-tie is drawn by hand (src/cells/tie.rs). HI comes from a PMOS whose gate is LO and LO from an NMOS whose gate is HI, so no gate meets a rail directly. The two devices share their contact columns, VSS below and HI above on the left and LO below and VDD above on the right, and each gate turns in the gap between the rows to a poly contact under the other device's output. Its Liberty gives HI and LO as constant outputs (`function : "1"` and `"0"`) with no arc.
+tie is drawn by hand (src/cells/tie.rs). HI comes from a PMOS whose gate is LO and LO from an NMOS whose gate is HI, so no gate meets a rail directly. The two devices share their contact columns, VSS below and HI above on the left and LO below and VDD above on the right, and each gate turns in the gap between the rows to a poly contact in line with the other device's output column. Its Liberty gives HI and LO as constant outputs (`function : "1"` and `"0"`) with no arc.
 
 ## Timing and power views
 
