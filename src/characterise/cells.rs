@@ -120,12 +120,6 @@ impl CellSpec {
         if self.behaviour != Behaviour::Passive {
             return Err(format!("{}: only a passive cell holds constant outputs", self.name));
         }
-        if let Some(input) = self.inputs().first() {
-            return Err(format!(
-                "{}: a cell with constant outputs has no input, and {input} is one",
-                self.name
-            ));
-        }
         let mut out: Vec<(&'static str, bool)> = Vec::new();
         for &(pin, function) in self.constants {
             if !self.ports.contains(&pin) || Self::is_supply(pin) {
@@ -145,6 +139,12 @@ impl CellSpec {
                 }
             };
             out.push((pin, level));
+        }
+        if let Some(input) = self.inputs().first() {
+            return Err(format!(
+                "{}: a cell with constant outputs has no input, and {input} is one",
+                self.name
+            ));
         }
         Ok(out)
     }

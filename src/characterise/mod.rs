@@ -1118,8 +1118,8 @@ fn characterise_cell(runner: &Runner, bench: &Bench, config: &Config, area: f64)
         latch: None,
         notes: Vec::new(),
     };
+    let constants = spec.constant_outputs()?;
     if spec.behaviour == Behaviour::Passive {
-        let constants = spec.constant_outputs()?;
         if constants.is_empty() {
             return Ok(cell);
         }
@@ -1318,8 +1318,9 @@ pub fn sleep_notes(spec: &CellSpec, output: &str) -> Vec<String> {
 /// output that floats, the four constraint searches of a latch, and the input pins' own energy. A
 /// passive cell takes its leakage alone, where it has constant outputs.
 pub fn planned_runs(spec: &CellSpec, config: &Config) -> Result<usize, String> {
+    let constants = spec.constant_outputs()?;
     if spec.behaviour == Behaviour::Passive {
-        return Ok(usize::from(!spec.constant_outputs()?.is_empty()));
+        return Ok(usize::from(!constants.is_empty()));
     }
     let arcs: usize = arcs::plan(spec, config)?
         .iter()

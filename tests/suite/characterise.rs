@@ -6,14 +6,14 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use usher::characterise::arcs::{self, EdgeResult, Sample};
-use usher::characterise::cells::{self, MUX4_FUNCTION};
+use usher::characterise::cells::{self, Behaviour, MUX4_FUNCTION};
 use usher::characterise::config::{Config, Corner};
 use usher::characterise::deck::Bench;
 use usher::characterise::latch::{self, Bracket, LeakageState};
 use usher::characterise::liberty::{Cell, Constraint, InputPin, OutputPin, Sense, Table, Timing, TimingType};
 use usher::characterise::logic::{Expr, State, all_states, when_of};
 use usher::characterise::wave::{self, Edge, KIT_THRESHOLDS, Waves, edge_timing};
-use usher::characterise::{max_capacitance, planned_runs, static_powers, verilog};
+use usher::characterise::{constant_power, max_capacitance, planned_runs, static_powers, verilog};
 
 use common::*;
 
@@ -1144,6 +1144,156 @@ fn static_power_refuses_a_bad_log() {
     refused(&OPERATING_POINTS.replace("-2.0e-09", "inf"), &["op 0 i(vvdd)"]);
 }
 
+// CONSTANT OUTPUTS
+
+const TIE_POINT: &str = "\
+Circuit: * leakage at tt, 1.2 V, 25 C
+op 0 i(vvdd) = -3.5e-11
+op 0 v(hi) = 1.2
+op 0 v(lo) = 2.5e-08
+";
+
+const TIE: [(&str, bool); 2] = [("HI", true), ("LO", false)];
+
+#[test]
+fn a_tie_leaks_from_its_one_operating_point() {
+    let power = constant_power(TIE_POINT, &TIE, 1.2).unwrap();
+    assert!(close(power, 4.2e-11, 1e-24), "{power}");
+}
+
+#[test]
+fn a_tie_off_its_rails_or_with_a_bad_log_is_refused() {
+    let refused = |log: &str, words: &[&str]| {
+        let error = constant_power(log, &TIE, 1.2).unwrap_err();
+        for w in words {
+            assert!(error.contains(w), "'{w}' missing from: {error}");
+        }
+    };
+    // a tenth of the supply off its rail is the limit
+    assert!(constant_power(&TIE_POINT.replace("v(hi) = 1.2", "v(hi) = 1.08"), &TIE, 1.2).is_ok());
+    refused(&TIE_POINT.replace("v(hi) = 1.2", "v(hi) = 1.0799"), &["HI", "1.080"]);
+    assert!(constant_power(&TIE_POINT.replace("v(lo) = 2.5e-08", "v(lo) = 0.12"), &TIE, 1.2).is_ok());
+    refused(&TIE_POINT.replace("v(lo) = 2.5e-08", "v(lo) = 0.1201"), &["LO", "0.120"]);
+    refused(&TIE_POINT.replace("op 0 v(lo) = 2.5e-08\n", ""), &["v(lo)"]);
+    refused(&TIE_POINT.replace("op 0 i(vvdd) = -3.5e-11\n", ""), &["i(vvdd)"]);
+    refused(&TIE_POINT.replace("= 1.2", "= high"), &["op 0 v(hi)"]);
+    refused(&TIE_POINT.replace("-3.5e-11", "nan"), &["op 0 i(vvdd)"]);
+    refused("", &["i(vvdd)"]);
+}
+
+#[test]
+fn the_tie_holds_two_constants_and_no_input() {
+    let tie = cells::spec("tie").unwrap();
+    assert!(tie.inputs().is_empty());
+    assert_eq!(tie.output(), None);
+    assert!(tie.simulated());
+    assert_eq!(tie.constant_outputs().unwrap(), TIE);
+    for passive in ["tap", "fill"] {
+        let spec = cells::spec(passive).unwrap();
+        assert!(!spec.simulated() && spec.constant_outputs().unwrap().is_empty(), "{passive}");
+    }
+    for driver in ["buf_x4", "buf_x8"] {
+        let spec = cells::spec(driver).unwrap();
+        assert_eq!(
+            spec.behaviour,
+            Behaviour::Combinational {
+                output: "X",
+                function: "A"
+            }
+        );
+        assert_eq!(spec.inputs(), ["A"]);
+        let plan = arcs::plan(&spec, &Config::load(&project().join("signoff/usher.toml")).unwrap()).unwrap();
+        assert_eq!(plan.len(), 1, "{driver}");
+        assert_eq!((plan[0].related, plan[0].sense), ("A", Sense::Positive), "{driver}");
+    }
+}
+
+#[test]
+fn a_tie_with_an_input_or_another_constant_is_refused() {
+    let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
+    let tie = cells::spec("tie").unwrap();
+    let refused = |spec: cells::CellSpec, words: &[&str]| {
+        let error = spec.constant_outputs().unwrap_err();
+        for w in words {
+            assert!(error.contains(w), "'{w}' missing from: {error}");
+        }
+        assert!(planned_runs(&spec, &config).is_err());
+    };
+    refused(
+        cells::CellSpec {
+            ports: &["A", "HI", "LO", "VDD", "VSS"],
+            ..tie.clone()
+        },
+        &["no input", "A"],
+    );
+    let wrong: [&'static [(&'static str, &'static str)]; 6] = [
+        &[("HI", "1"), ("LO", "A")],
+        &[("HI", "1"), ("LO", "2")],
+        &[("HI", "1"), ("LO", "")],
+        &[("HI", "1"), ("LO", "1'b0")],
+        &[("HI", "1"), ("LO", "!1")],
+        &[("HI", "1"), ("LO", "z")],
+    ];
+    for constants in wrong {
+        refused(
+            cells::CellSpec {
+                constants,
+                ..tie.clone()
+            },
+            &["LO", "\"1\" or \"0\""],
+        );
+    }
+    refused(
+        cells::CellSpec {
+            constants: &[("HI", "1"), ("MID", "0")],
+            ..tie.clone()
+        },
+        &["MID"],
+    );
+    refused(
+        cells::CellSpec {
+            constants: &[("HI", "1"), ("HI", "1")],
+            ..tie.clone()
+        },
+        &["HI", "twice"],
+    );
+    refused(
+        cells::CellSpec {
+            constants: &[("HI", "1"), ("VSS", "0")],
+            ..tie.clone()
+        },
+        &["VSS"],
+    );
+    refused(
+        cells::CellSpec {
+            constants: &[("HI", "1")],
+            ..cells::spec("inv_x1").unwrap()
+        },
+        &["passive"],
+    );
+}
+
+#[test]
+fn a_model_without_specparams_is_copied_behind_its_first_line() {
+    let model = std::fs::read_to_string(project().join("cells/tie/tie.v")).unwrap();
+    let tie = Cell {
+        name: "tie".into(),
+        area: 7.2576,
+        leakage: Vec::new(),
+        inputs: Vec::new(),
+        outputs: Vec::new(),
+        latch: None,
+        notes: Vec::new(),
+    };
+    let view = verilog::view(&model, &tie, "cells/tie/tie.v").unwrap();
+    let (first, rest) = view.split_once('\n').unwrap();
+    assert_eq!(
+        first,
+        "// Generated by usher characterise from cells/tie/tie.v and the typical Liberty; do not edit."
+    );
+    assert_eq!(rest, model);
+}
+
 // MAX CAPACITANCE
 
 const LIMIT: f64 = arcs::MAX_TRANSITION;
@@ -1266,6 +1416,9 @@ fn planned_runs_per_corner() {
     let config = Config::load(&project().join("signoff/usher.toml")).unwrap();
     for (cell, runs) in [
         ("inv_x1", 6),
+        ("buf_x4", 6),
+        ("buf_x8", 6),
+        ("tie", 1),
         ("mux4_base_x2", 44),
         ("cfglat_base", 17),
         ("cfglat_sleepystack", 22),
@@ -1346,7 +1499,7 @@ fn cell(timing: Vec<Timing>, constraints: Vec<Constraint>) -> Cell {
             function: "A0".into(),
             three_state: None,
             capacitance: None,
-            max_capacitance: 0.3,
+            max_capacitance: Some(0.3),
             timing,
             power: Vec::new(),
         }],

@@ -145,7 +145,7 @@ fn floating_output(capacitance: Option<f64>) -> OutputPin {
         function: MUX4_FUNCTION.into(),
         three_state: Some(FLOATS.into()),
         capacitance,
-        max_capacitance: 0.05,
+        max_capacitance: Some(0.05),
         timing: vec![
             arc("A0", Some(AWAKE), Sense::Positive, TimingType::Combinational, 0.05),
             arc("SLEEP", None, Sense::Negative, TimingType::ThreeStateEnable, 0.07),
@@ -175,7 +175,7 @@ fn library() -> Library {
         function: "!A".into(),
         three_state: None,
         capacitance: None,
-        max_capacitance: 0.0812345678,
+        max_capacitance: Some(0.0812345678),
         timing: vec![arc("A", None, Sense::Negative, TimingType::Combinational, 0.0123456789)],
         power: vec![power("A", None, 0.00234567891)],
     });
@@ -221,7 +221,7 @@ fn library() -> Library {
         function: "IQ".into(),
         three_state: None,
         capacitance: None,
-        max_capacitance: 0.1,
+        max_capacitance: Some(0.1),
         timing: vec![
             arc("D", None, Sense::Positive, TimingType::Combinational, 0.03),
             arc("EN", None, Sense::Non, TimingType::RisingEdge, 0.04),
@@ -253,7 +253,7 @@ fn library() -> Library {
         function: MUX4_FUNCTION.into(),
         three_state: None,
         capacitance: None,
-        max_capacitance: 0.05,
+        max_capacitance: Some(0.05),
         timing: vec![
             arc("A0", Some(AWAKE), Sense::Positive, TimingType::Combinational, 0.05),
             arc("A0", Some(ASLEEP), Sense::Positive, TimingType::Combinational, 0.5),
@@ -636,7 +636,7 @@ fn written_library_reads_back() {
                 "{at}: three_state"
             );
             assert_eq!(p.capacitance, o.capacitance.map(six), "{at}: capacitance");
-            assert_eq!(p.max_capacitance, Some(six(o.max_capacitance)), "{at}: max_capacitance");
+            assert_eq!(p.max_capacitance, o.max_capacitance.map(six), "{at}: max_capacitance");
             assert_eq!(p.timing.len(), o.timing.len(), "{at}: timing groups");
             for w in &o.timing {
                 let kind = match w.kind {
@@ -1190,7 +1190,7 @@ fn committed_verilog_specparams_are_the_liberty_entries_they_name() {
             }
         }
     }
-    assert_eq!(checked, 2 + 12 + 6 + 12 + 3 * 12 + 4 + 6, "specparams checked");
+    assert_eq!(checked, 2 + 12 + 6 + 12 + 3 * 12 + 4 + 6 + 2 * 2, "specparams checked");
 }
 
 // INPUT-PIN ENERGY
@@ -1238,5 +1238,161 @@ fn a_garbled_input_pin_energy_table_is_refused() {
         let mut lib = library();
         fault(&mut lib.cells[2].inputs[4].power[1]);
         assert!(lib.text().is_err(), "{what} was written");
+    }
+}
+
+// CONSTANT OUTPUTS
+
+fn constant(name: &str, function: &str) -> OutputPin {
+    OutputPin {
+        name: name.into(),
+        function: function.into(),
+        three_state: None,
+        capacitance: None,
+        max_capacitance: None,
+        timing: Vec::new(),
+        power: Vec::new(),
+    }
+}
+
+fn tie_library() -> Library {
+    let mut tie = cell("tie", 7.2576);
+    tie.leakage = vec![Leakage {
+        when: String::new(),
+        value: 42.0321,
+    }];
+    tie.outputs = vec![constant("HI", "1"), constant("LO", "0")];
+    Library {
+        cells: vec![tie],
+        ..library()
+    }
+}
+
+#[test]
+fn a_tie_is_written_with_constant_outputs_and_one_leakage_state() {
+    let text = tie_library().text().expect("text");
+    let lib = parse_clean(&text);
+    let tie = lib.cell.get("tie").expect("tie");
+    assert_eq!(tie.cell_leakage_power, Some(42.0321));
+    assert_eq!(tie.leakage_power.len(), 1);
+    assert!(tie.leakage_power.iter().all(|l| l.when.is_none() && l.value == 42.0321));
+    for (pin, function) in [("HI", "1"), ("LO", "0")] {
+        let body = pin_text(&text, "tie", pin);
+        assert!(body.contains(&format!("function : \"{function}\";")), "{body}");
+        assert!(body.contains("direction : output;"), "{body}");
+        for absent in ["timing", "max_capacitance", "internal_power", "capacitance :"] {
+            assert!(!body.contains(absent), "{pin} holds {absent}: {body}");
+        }
+    }
+
+    let file = write_lib("tie", &text);
+    let path = file.to_str().unwrap();
+    let sta = run(
+        "sta",
+        &["-no_init", "-no_splash", "-exit"],
+        &format!("read_liberty {path}\nputs \"cells: [llength [get_lib_cells */*]]\"\n"),
+    );
+    assert!(
+        !sta.to_lowercase().contains("warning") && !sta.to_lowercase().contains("error") && sta.contains("cells: 1"),
+        "OpenSTA:\n{sta}"
+    );
+    let _ = std::fs::remove_file(&file);
+}
+
+#[test]
+fn a_leakage_state_without_when_beside_another_or_an_input_is_refused() {
+    let mut lib = tie_library();
+    lib.cells[0].leakage.push(Leakage {
+        when: "HI".into(),
+        value: 1.0,
+    });
+    assert!(lib.text().is_err(), "two states, one without when");
+
+    let mut lib = tie_library();
+    lib.cells[0].inputs.push(input("A", false, Vec::new()));
+    assert!(lib.text().is_err(), "an input beside a state without when");
+
+    let mut lib = tie_library();
+    lib.cells[0].outputs[1].function = "Z".into();
+    assert!(lib.text().is_err(), "a function over no pin of the cell");
+}
+
+// DRIVERS AND TIE IN THE COMMITTED LIBERTY
+
+/// The capacitance of an input pin in a Liberty text, read with liberty-db.
+fn pin_capacitance(text: &str, cell: &str, pin: &str) -> Result<f64, String> {
+    let (lib, _) = parse(text);
+    let lib = lib?;
+    let c = lib.cell.get(cell).ok_or_else(|| format!("no cell {cell}"))?;
+    let p = c
+        .pin
+        .iter()
+        .find(|p| p.name.as_str() == pin)
+        .ok_or_else(|| format!("no pin {pin} in {cell}"))?;
+    p.capacitance
+        .filter(|c| c.is_finite() && *c > 0.0)
+        .ok_or_else(|| format!("{cell}.{pin} has no capacitance above zero"))
+}
+
+/// A driver's input capacitance against its share of C_inv.
+fn within_share(driver: f64, c_inv: f64, share: f64) -> Result<(), String> {
+    if driver <= share * c_inv {
+        Ok(())
+    } else {
+        Err(format!(
+            "{driver} pF is {:.3} C_inv, above {share}",
+            driver / c_inv
+        ))
+    }
+}
+
+/// The drivers' shares of C_inv, the A capacitance of inv_x1.
+const DRIVER_SHARES: [(&str, f64); 2] = [("buf_x4", 1.5), ("buf_x8", 2.5)];
+
+#[test]
+fn committed_drivers_load_their_input_within_their_share_of_c_inv() {
+    for corner in ["typ_1p20V_25C", "slow_1p08V_125C"] {
+        let text = committed(&format!("lib/usher_{corner}.lib"));
+        let c_inv = pin_capacitance(&text, "inv_x1", "A").unwrap();
+        for (cell, share) in DRIVER_SHARES {
+            let a = pin_capacitance(&text, cell, "A").unwrap_or_else(|e| panic!("{corner}: {e}"));
+            within_share(a, c_inv, share).unwrap_or_else(|e| panic!("{corner} {cell}: {e}"));
+        }
+    }
+}
+
+#[test]
+fn a_driver_just_past_its_share_or_a_missing_capacitance_fails() {
+    let c_inv = 0.0032;
+    for (_, share) in DRIVER_SHARES {
+        assert!(within_share(share * c_inv, c_inv, share).is_ok());
+        assert!(within_share(share * c_inv * (1.0 + 1e-9), c_inv, share).is_err());
+    }
+
+    let text = committed("lib/usher_typ_1p20V_25C.lib");
+    assert!(pin_capacitance(&text, "buf_x16", "A").is_err());
+    assert!(pin_capacitance(&text, "buf_x4", "B").is_err());
+    assert!(pin_capacitance(&text, "buf_x4", "X").is_err(), "an output has no capacitance");
+    let start = text.find("\tcell (buf_x4)").unwrap();
+    let garbled = format!("{}{}", &text[..start], &text[start..].replacen("capacitance : 0.", "capacitance : x0.", 1));
+    assert!(pin_capacitance(&garbled, "buf_x4", "A").is_err());
+    let cut = text.find("pin (A)").unwrap();
+    assert!(pin_capacitance(&text[..cut], "inv_x1", "A").is_err());
+}
+
+#[test]
+fn committed_tie_holds_constant_outputs_and_its_leakage() {
+    for corner in ["typ_1p20V_25C", "slow_1p08V_125C"] {
+        let text = committed(&format!("lib/usher_{corner}.lib"));
+        let lib = parse_clean(&text);
+        let tie = lib.cell.get("tie").unwrap_or_else(|| panic!("{corner}: no tie"));
+        assert!(tie.cell_leakage_power.is_some_and(|p| p > 0.0), "{corner}");
+        assert_eq!(tie.leakage_power.len(), 1, "{corner}");
+        assert_eq!(tie.pg_pin.len(), 2, "{corner}");
+        for (pin, function) in [("HI", "1"), ("LO", "0")] {
+            let body = pin_text(&text, "tie", pin);
+            assert!(body.contains(&format!("function : \"{function}\";")), "{corner}: {body}");
+            assert!(body.contains("direction : output;") && !body.contains("timing"), "{corner}: {body}");
+        }
     }
 }
