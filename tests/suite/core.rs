@@ -331,6 +331,15 @@ fn every_obstruction_layer_names_a_width_no_narrower_than_its_metal() {
         let cell = cells::build(&rules, name).unwrap();
         let mac = write::lef_macro(&rules, &cell, cells::ports(name).unwrap()).unwrap();
         for layer in &mac.obs {
+            // cut obstructions are single vias, which spacing rules take as they are
+            if layer.layer_name == "Via1" {
+                assert!(layer.spacing.is_none(), "{name}: Via1 obstructions take no DESIGNRULEWIDTH");
+                for geometry in &layer.geometries {
+                    let lef21::LefGeometry::Shape(lef21::LefShape::Rect(a, b)) = geometry else { panic!() };
+                    assert_eq!((b.x - a.x, b.y - a.y), (write::dec(190), write::dec(190)), "{name}: a Via1 obstruction is one cut");
+                }
+                continue;
+            }
             let Some(lef21::LefLayerSpacing::DesignRuleWidth(width)) = &layer.spacing else {
                 panic!("{name}: {} has no DESIGNRULEWIDTH", layer.layer_name);
             };
