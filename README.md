@@ -380,6 +380,6 @@ These are the figures that `make tile` printed at commit 75acac3 (taps and fills
 
 While tile_mixed was first routed, the router dropped a Via1 of its own onto the Via1 under mux4_zigzag_x2's X pin, and the routed tile failed V1.a. The LEF now carries each cell's Via1 cuts, in the pin whose Metal2 holds them or else as obstructions.
 
-`make probe` routes tile/probe_topologies.v through the same flow, outside `make` and `make check`: one routing switch of each multiplexer topology (mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2 and mux4_sleepystack_x2), SLEEP from a port and SLEEP_B from an inv_x1. The base and stack switches take two cfglat_base each, and the three switches that sleep take two cfglat_sleepystack each. In the run of the commit that gave those switches cfglat_sleepystack, the flow placed 16 cells and 12 taps on a 52.80 x 50.40 um core (44 % after placement), and the detailed router ended with 0 violations after four passes (8, 3, 3, 0), 1,510 um of wire and 213 vias, with no antenna violation. Sign-off does not judge the probe.
+`make probe` routes tile/probe_topologies.v through the same flow, outside `make` and `make check`: one routing switch of each multiplexer topology (mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2 and mux4_sleepystack_x2), SLEEP from a port and SLEEP_B from an inv_x1. The base and stack switches take two cfglat_base each, and the three switches that sleep take two cfglat_sleepystack each. In the run at commit 75acac3, with the cells' Via1 cuts in the LEF, the flow placed 16 cells and 12 taps on a 52.80 x 50.40 um core (44 % after placement), and the detailed router ended with 0 violations after four passes (9, 3, 2, 0), 1,513 um of wire and 209 vias, with no antenna violation. Its longest path, from a cfglat_sleepystack's EN through mux4_sleepystack_x2 to `routing_out[4]` with no driver, was 2.185 ns at typ and 3.590 ns at slow. Sign-off does not judge the probe.
 
 Each LEF obstruction layer carries DESIGNRULEWIDTH, the narrower side of the bounding box of its widest group of touching shapes. Without it OpenROAD's pin access treats all of a cell's Metal1 obstructions as one polygon and took about two minutes on this tile, against about 10 s with it.
