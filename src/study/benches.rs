@@ -13,6 +13,10 @@ pub const GAP_MARGIN: f64 = 1.3;
 pub const SETTLE: f64 = 0.02;
 /// Dynamic power: this many vectors, one every VECTOR_NS.
 pub const VECTORS: usize = 64;
+/// A driver has one input, so it takes the first 16 vectors of the same stream (six edges of A).
+/// The transient's time points scale with the vectors: 599 against 2855 with 64 for buf_x4 at
+/// typ, and about 3 ms of processor time each.
+pub const DRIVER_VECTORS: usize = 16;
 pub const VECTOR_NS: f64 = 4.0;
 /// The switching benches' print step and largest time step, in ns. Against a 10 ps step at a
 /// truncation tolerance of 0.5, mux4_base_x2's worst delay moved by 0.4 % and its dynamic power by
@@ -34,7 +38,8 @@ pub const HOLD_STEP_NS: f64 = 1.0;
 pub const HOLD_CURRENT: f64 = 10e-9;
 /// A node is on its rail within this share of the supply.
 pub const RAIL_SHARE: f64 = 0.1;
-/// The vector of the static-power walk whose sources' currents are printed for the hand check.
+/// The vector of the static-power walk whose sources' currents are printed for the hand check,
+/// or the last one of a cell with fewer vectors (a driver's A = 1).
 /// Asleep, a cell whose output floats prints the output's level and its loads' current at the
 /// same vector, at which the selected input (A2) is low.
 pub const HAND_VECTOR: usize = 5;
@@ -42,6 +47,10 @@ pub const HAND_VECTOR: usize = 5;
 /// them stays within 0.25 % of a sweep in 0.5 mV steps, from 20 mV above 0 to 20 mV below the
 /// supply, at both corners.
 pub const SWEEP_STEPS: usize = 240;
+/// The inv_x1 inputs on the output of every switching bench but a driver's.
+pub const LOAD_INVERTERS: usize = 3;
+/// A driver's loads in inv_x1 inputs, each on an instance of its own in the same transient.
+pub const DRIVER_LOADS: [usize; 2] = [8, 16];
 /// Latch write sequence: event times in ns and the end of the writing transient.
 pub const LATCH_WRITE: [f64; 4] = [0.5, 1.5, 2.5, 3.5];
 pub const LATCH_END: f64 = 5.0;
@@ -58,13 +67,46 @@ pub struct Context {
     pub corners: Vec<Corner>,
 }
 
-/// Timing of one corner that the walk needs: the driver's delay and ramp and the slew and load
-/// that the cell sees.
+/// Timing of one corner that the walk needs: the driver's delay and ramp and the slew and the
+/// largest load that the cell sees.
 #[derive(Clone, Copy, Debug)]
 pub struct Drive {
     pub driver: f64,
     pub slew: f64,
     pub load: f64,
+}
+
+/// One instance of the cell in a switching bench with its own load, supply and input driver.
+/// `suffix` ends its node names and `tag` its figures' stems (delay_8_ps against delay_ps).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Probe {
+    pub suffix: String,
+    pub loads: usize,
+}
+
+impl Probe {
+    pub fn tag(&self) -> String {
+        if self.suffix.is_empty() { String::new() } else { format!("_{}", self.suffix) }
+    }
+
+    /// A figure's name: the stem, the tag, then the unit.
+    pub fn figure(&self, stem: &str, unit: &str) -> String {
+        format!("{stem}{}_{unit}", self.tag())
+    }
+
+    fn supply(&self) -> String {
+        format!("vdd{}", self.suffix)
+    }
+}
+
+/// The instances of a cell's switching bench: one into three inv_x1, or a driver's one for each
+/// of its loads.
+pub fn probes(cell: &StudyCell) -> Vec<Probe> {
+    if cell.is_driver() {
+        DRIVER_LOADS.iter().map(|n| Probe { suffix: n.to_string(), loads: *n }).collect()
+    } else {
+        vec![Probe { suffix: String::new(), loads: LOAD_INVERTERS }]
+    }
 }
 
 pub fn ns(t: f64) -> String {
@@ -114,10 +156,11 @@ impl Context {
             pin_cap,
             None,
         )?;
+        let largest = probes(cell).iter().map(|p| p.loads).max().ok_or("a bench without a load")?;
         Ok(Drive {
             driver: delay + ramp_time(slew, th),
             slew,
-            load: 3.0 * self.c_inv(corner)?,
+            load: largest as f64 * self.c_inv(corner)?,
         })
     }
 
@@ -228,10 +271,15 @@ pub struct SwitchingPlan {
     pub vectors: Vec<Levels>,
 }
 
+/// The random vectors of a cell's dynamic power.
+pub fn vector_count(cell: &StudyCell) -> usize {
+    if cell.is_driver() { DRIVER_VECTORS } else { VECTORS }
+}
+
 pub fn switching_plan(cell: &StudyCell) -> Result<SwitchingPlan, String> {
     Ok(SwitchingPlan {
         windows: walk::windows(cell)?,
-        vectors: walk::random_vectors(&cell.inputs, VECTORS, walk::SEED),
+        vectors: walk::random_vectors(&cell.inputs, vector_count(cell), walk::SEED),
     })
 }
 
@@ -246,13 +294,25 @@ pub fn switching_deck(ctx: &Context, cell: &StudyCell) -> Result<String, String>
         &format!("switching_{}", cell.name),
         "from the cell's function and the Liberty delays of each corner",
     );
+    let probes = probes(cell);
     switching_parameters(&mut out, ctx, &plan, &first, &times)?;
-    switching_supplies(&mut out, cell);
-    switching_inputs(&mut out, cell, &plan, &events);
-    switching_instance(&mut out, cell);
-    walk_measures(&mut out, cell, &plan, &first);
-    dynamic_power(&mut out, cell);
-    output_levels(&mut out, cell);
+    switching_supplies(&mut out, cell, &probes);
+    switching_inputs(&mut out, cell, &plan, &events, &probes);
+    for probe in &probes {
+        switching_instance(&mut out, cell, probe);
+    }
+    let _ = writeln!(out, "\n.control");
+    let _ = writeln!(out, "tran {} $&eend 0 {}", ns(PRINT_STEP), ns(MAX_STEP));
+    let _ = writeln!(out, "let half = supply/2");
+    for probe in &probes {
+        walk_measures(&mut out, cell, &plan, &first, probe);
+    }
+    for probe in &probes {
+        dynamic_power(&mut out, cell, probe);
+    }
+    for probe in &probes {
+        output_levels(&mut out, cell, &plan, probe);
+    }
     footer(&mut out);
     Ok(out)
 }
@@ -280,7 +340,7 @@ fn switching_parameters(out: &mut String, ctx: &Context, plan: &SwitchingPlan, f
         let _ = writeln!(out, ".param e{i} = {}", ctx.pick(&values));
     }
     let _ = writeln!(out, ".param ewalk = {{e{events}}}");
-    let _ = writeln!(out, ".param eend = {{ewalk+{}}}", ns(VECTORS as f64 * VECTOR_NS));
+    let _ = writeln!(out, ".param eend = {{ewalk+{}}}", ns(plan.vectors.len() as f64 * VECTOR_NS));
     let mut used: Vec<usize> = Vec::new();
     for (w, window) in plan.windows.iter().enumerate() {
         let rise = first[w] + window.starts.len();
@@ -298,9 +358,11 @@ fn switching_parameters(out: &mut String, ctx: &Context, plan: &SwitchingPlan, f
     Ok(())
 }
 
-fn switching_supplies(out: &mut String, cell: &StudyCell) {
+fn switching_supplies(out: &mut String, cell: &StudyCell, probes: &[Probe]) {
     let _ = writeln!(out, "\n* SUPPLIES: the cell's own, the input drivers' and the loads'");
-    let _ = writeln!(out, "vvdd vdd 0 {{vdd}}");
+    for probe in probes {
+        let _ = writeln!(out, "v{0} {0} 0 {{vdd}}", probe.supply());
+    }
     let _ = writeln!(out, "vdrive vdrive 0 {{vdd}}");
     let _ = writeln!(out, "vload vload 0 {{vdd}}");
     for (name, n, high) in sleep_sources(cell) {
@@ -308,9 +370,14 @@ fn switching_supplies(out: &mut String, cell: &StudyCell) {
     }
 }
 
-/// Each input's PWL through the walk's events and then the random vectors, into an inv_x1.
-fn switching_inputs(out: &mut String, cell: &StudyCell, plan: &SwitchingPlan, events: &[walk::Event]) {
-    let _ = writeln!(out, "\n* INPUTS, each through an inv_x1");
+/// Each input's PWL through the walk's events and then the random vectors, into an inv_x1 for
+/// each instance.
+fn switching_inputs(out: &mut String, cell: &StudyCell, plan: &SwitchingPlan, events: &[walk::Event], probes: &[Probe]) {
+    if probes.len() > 1 {
+        let _ = writeln!(out, "\n* INPUTS, each through an inv_x1 for every instance");
+    } else {
+        let _ = writeln!(out, "\n* INPUTS, each through an inv_x1");
+    }
     let initial = events.first().map(|e| e.levels.clone()).unwrap_or_default();
     for pin in &cell.inputs {
         let mut changes = Vec::new();
@@ -322,20 +389,29 @@ fn switching_inputs(out: &mut String, cell: &StudyCell, plan: &SwitchingPlan, ev
         }
         let n = node(pin);
         let _ = writeln!(out, "v{n} {n}_drive 0 {}", driver_pwl(initial[pin], &changes));
-        let _ = writeln!(out, "xdrive_{n} {n}_drive {n} vdrive 0 inv_x1");
+        for probe in probes {
+            let _ = writeln!(out, "xdrive_{n}{0} {n}_drive {n}{0} vdrive 0 inv_x1", probe.suffix);
+        }
     }
 }
 
-fn switching_instance(out: &mut String, cell: &StudyCell) {
-    let _ = writeln!(out, "\n* CELL AND ITS LOAD OF THREE inv_x1");
-    let _ = writeln!(out, "{}", instance(cell, "xdut", "vdd", ""));
-    load_instances(out, cell);
+fn switching_instance(out: &mut String, cell: &StudyCell, probe: &Probe) {
+    if probe.suffix.is_empty() {
+        let _ = writeln!(out, "\n* CELL AND ITS LOAD OF THREE inv_x1");
+    } else {
+        let _ = writeln!(out, "\n* CELL AND ITS LOAD OF {} inv_x1", probe.loads);
+    }
+    let s = &probe.suffix;
+    let _ = writeln!(out, "{}", instance(cell, &format!("xdut{s}"), &probe.supply(), s));
+    load_instances(out, cell, probe);
 }
 
-fn load_instances(out: &mut String, cell: &StudyCell) {
-    let x = node(&cell.output);
-    for k in 1..=3 {
-        let _ = writeln!(out, "xload{k} {x} load{k} vload 0 inv_x1");
+fn load_instances(out: &mut String, cell: &StudyCell, probe: &Probe) {
+    let s = &probe.suffix;
+    let x = format!("{}{s}", node(&cell.output));
+    let prefix = if s.is_empty() { String::new() } else { format!("{s}_") };
+    for k in 1..=probe.loads {
+        let _ = writeln!(out, "xload{prefix}{k} {x} load{prefix}{k} vload 0 inv_x1");
     }
 }
 
@@ -343,83 +419,103 @@ fn edge_count<'a>(windows: impl Iterator<Item = &'a Window>) -> usize {
     windows.map(|w| w.rise.is_some() as usize + w.fall.is_some() as usize).sum()
 }
 
-/// The transient, and each window's pin and output crossings with the delays between them.
-fn walk_measures(out: &mut String, cell: &StudyCell, plan: &SwitchingPlan, first: &[usize]) {
-    let x = node(&cell.output);
+/// Each window's pin and output crossings at one instance, with the delays between them.
+fn walk_measures(out: &mut String, cell: &StudyCell, plan: &SwitchingPlan, first: &[usize], probe: &Probe) {
+    let (s, t) = (&probe.suffix, probe.tag());
+    let x = format!("{}{s}", node(&cell.output));
+    let into = if s.is_empty() { String::new() } else { format!(" into {} inv_x1", probe.loads) };
     let edges = edge_count(plan.windows.iter());
     let data_edges = edge_count(plan.windows.iter().filter(|w| w.data));
-    let _ = writeln!(out, "\n.control");
-    let _ = writeln!(out, "tran {} $&eend 0 {}", ns(PRINT_STEP), ns(MAX_STEP));
-    let _ = writeln!(out, "let half = supply/2");
-    let _ = writeln!(out, "let delays = vector({edges})");
+    let _ = writeln!(out, "let delays{t} = vector({edges})");
     if cell.is_mux() {
         let _ = writeln!(out, "let data_delays = vector({data_edges})");
     }
-    let _ = writeln!(out, "\n* WALK");
+    if s.is_empty() {
+        let _ = writeln!(out, "\n* WALK");
+    } else {
+        let _ = writeln!(out, "\n* WALK INTO {} inv_x1", probe.loads);
+    }
     let (mut k, mut kd) = (0, 0);
     for (w, window) in plan.windows.iter().enumerate() {
         let rise_event = first[w] + window.starts.len();
-        let pin = node(&window.pin);
+        let pin = format!("{}{s}", node(&window.pin));
         let state: Vec<String> = window.starts.last().unwrap().iter().filter(|(p, _)| **p != window.pin).map(|(p, v)| format!("{p}={}", *v as u8)).collect();
-        let _ = writeln!(out, "* window {w}: {} with {}", window.pin, state.join(" "));
+        if state.is_empty() {
+            let _ = writeln!(out, "* window {w}: {}", window.pin);
+        } else {
+            let _ = writeln!(out, "* window {w}: {} with {}", window.pin, state.join(" "));
+        }
         for (edge, output, event) in [("r", window.rise, rise_event), ("f", window.fall, rise_event + 1)] {
             let Some(output_rises) = output else { continue };
             let p_edge = if edge == "r" { "rise" } else { "fall" };
             let x_edge = if output_rises { "rise" } else { "fall" };
-            let _ = writeln!(out, "meas tran w{w}p{edge} when v({pin})=$&half {p_edge}=1 td=$&e{event}");
-            let _ = writeln!(out, "meas tran w{w}x{edge} when v({x})=$&half {x_edge}=1 td=$&e{event}");
-            let _ = writeln!(out, "if w{w}x{edge} > e{}", event + 1);
-            let _ = writeln!(out, "  echo \"Error: window {w} ({} {p_edge}) moved {} past its next event\"", window.pin, cell.output);
+            let (p_name, x_name) = (format!("w{w}p{edge}{t}"), format!("w{w}x{edge}{t}"));
+            let _ = writeln!(out, "meas tran {p_name} when v({pin})=$&half {p_edge}=1 td=$&e{event}");
+            let _ = writeln!(out, "meas tran {x_name} when v({x})=$&half {x_edge}=1 td=$&e{event}");
+            let _ = writeln!(out, "if {x_name} > e{}", event + 1);
+            let _ = writeln!(out, "  echo \"Error: window {w} ({} {p_edge}) moved {}{into} past its next event\"", window.pin, cell.output);
             let _ = writeln!(out, "end");
-            let _ = writeln!(out, "let delays[{k}] = w{w}x{edge} - w{w}p{edge}");
+            let _ = writeln!(out, "let delays{t}[{k}] = {x_name} - {p_name}");
             k += 1;
             if window.data {
-                let _ = writeln!(out, "let data_delays[{kd}] = w{w}x{edge} - w{w}p{edge}");
+                let _ = writeln!(out, "let data_delays[{kd}] = {x_name} - {p_name}");
                 kd += 1;
             }
         }
     }
-    let _ = writeln!(out, "let delay_ps = vecmax(delays)*1e12");
-    let _ = writeln!(out, "print delay_ps");
+    let delay = probe.figure("delay", "ps");
+    let _ = writeln!(out, "let {delay} = vecmax(delays{t})*1e12");
+    let _ = writeln!(out, "print {delay}");
     if cell.is_mux() {
         let _ = writeln!(out, "let data_delay_ps = vecmax(data_delays)*1e12");
         let _ = writeln!(out, "print data_delay_ps");
     }
 }
 
-/// The charge of the cell's own supply and high sleep source over the random vectors.
-fn dynamic_power(out: &mut String, cell: &StudyCell) {
-    let _ = writeln!(out, "\n* DYNAMIC POWER from the cell's own sources");
-    let mut terms = vec!["supply*q_vvdd".to_string()];
-    let _ = writeln!(out, "meas tran q_vvdd integ i(vvdd) from=$&ewalk to=$&eend");
+/// The charge of the instance's own supply and high sleep source over the random vectors.
+fn dynamic_power(out: &mut String, cell: &StudyCell, probe: &Probe) {
+    let supply = format!("v{}", probe.supply());
+    if probe.suffix.is_empty() {
+        let _ = writeln!(out, "\n* DYNAMIC POWER from the cell's own sources");
+    } else {
+        let _ = writeln!(out, "\n* DYNAMIC POWER into {} inv_x1 from the cell's own sources", probe.loads);
+    }
+    let mut terms = vec![format!("supply*q_{supply}")];
+    let _ = writeln!(out, "meas tran q_{supply} integ i({supply}) from=$&ewalk to=$&eend");
     for (name, _, high) in sleep_sources(cell) {
         let _ = writeln!(out, "meas tran q_{name} integ i({name}) from=$&ewalk to=$&eend");
         if high {
             terms.push(format!("supply*q_{name}"));
         }
     }
-    let _ = writeln!(out, "let dynamic_uw = -({})/(eend-ewalk)*1e6", terms.join(" + "));
-    let _ = writeln!(out, "print dynamic_uw");
+    let dynamic = probe.figure("dynamic", "uw");
+    let _ = writeln!(out, "let {dynamic} = -({})/(eend-ewalk)*1e6", terms.join(" + "));
+    let _ = writeln!(out, "print {dynamic}");
 }
 
 /// The output's level after each random vector and its edges, for the hand check of dynamic power.
-fn output_levels(out: &mut String, cell: &StudyCell) {
-    let x = node(&cell.output);
-    let _ = writeln!(out, "\n* OUTPUT AFTER EACH VECTOR, for the hand check of dynamic power");
-    let _ = writeln!(out, "meas tran xs0 find v({x}) at=$&ewalk");
-    let _ = writeln!(out, "let x_rises = 0");
-    let _ = writeln!(out, "let x_falls = 0");
-    for v in 1..=VECTORS {
+fn output_levels(out: &mut String, cell: &StudyCell, plan: &SwitchingPlan, probe: &Probe) {
+    let (s, t) = (&probe.suffix, probe.tag());
+    let x = format!("{}{s}", node(&cell.output));
+    if s.is_empty() {
+        let _ = writeln!(out, "\n* OUTPUT AFTER EACH VECTOR, for the hand check of dynamic power");
+    } else {
+        let _ = writeln!(out, "\n* OUTPUT INTO {} inv_x1 AFTER EACH VECTOR, for the hand check of dynamic power", probe.loads);
+    }
+    let _ = writeln!(out, "meas tran xs0{t} find v({x}) at=$&ewalk");
+    let _ = writeln!(out, "let x_rises{t} = 0");
+    let _ = writeln!(out, "let x_falls{t} = 0");
+    for v in 1..=plan.vectors.len() {
         let _ = writeln!(out, "let at = ewalk + {}e-9", trim(v as f64 * VECTOR_NS - 0.1, 3));
-        let _ = writeln!(out, "meas tran xs{v} find v({x}) at=$&at");
-        let _ = writeln!(out, "if (xs{v} > half) & (xs{} < half)", v - 1);
-        let _ = writeln!(out, "  let x_rises = x_rises + 1");
+        let _ = writeln!(out, "meas tran xs{v}{t} find v({x}) at=$&at");
+        let _ = writeln!(out, "if (xs{v}{t} > half) & (xs{}{t} < half)", v - 1);
+        let _ = writeln!(out, "  let x_rises{t} = x_rises{t} + 1");
         let _ = writeln!(out, "end");
-        let _ = writeln!(out, "if (xs{v} < half) & (xs{} > half)", v - 1);
-        let _ = writeln!(out, "  let x_falls = x_falls + 1");
+        let _ = writeln!(out, "if (xs{v}{t} < half) & (xs{}{t} > half)", v - 1);
+        let _ = writeln!(out, "  let x_falls{t} = x_falls{t} + 1");
         let _ = writeln!(out, "end");
     }
-    let _ = writeln!(out, "print x_rises x_falls");
+    let _ = writeln!(out, "print x_rises{t} x_falls{t}");
 }
 
 /// The processor-time line and the deck's end.
@@ -666,7 +762,7 @@ fn study_instance(out: &mut String, cell: &StudyCell) {
     let _ = writeln!(out, "\n* CELL{}", if cell.is_mux() { " AND ITS LOAD OF THREE inv_x1" } else { "" });
     let _ = writeln!(out, "{}", instance(cell, "xdut", "vdd", ""));
     if cell.is_mux() {
-        load_instances(out, cell);
+        load_instances(out, cell, &probes(cell)[0]);
     }
 }
 
@@ -699,7 +795,7 @@ fn operating_points(out: &mut String, cell: &StudyCell, plan: &StudyPlan) {
             if cell.is_mux() {
                 let _ = writeln!(out, "let load_{name}[{k}] = -v(vload)*i(vload)");
             }
-            if k == HAND_VECTOR && !asleep {
+            if k == HAND_VECTOR.min(mode_vectors.len() - 1) && !asleep {
                 hand_lines(out, &plan.sources, &format!("{name}[{k}]"));
             }
             if k == HAND_VECTOR && asleep && cell.is_mux() && cell.standby == Standby::Floats {

@@ -20,6 +20,8 @@ pub fn all_vectors(inputs: &[String]) -> Vec<Levels> {
 pub enum Kind {
     /// The study's load and driver, measured for C_inv and its own static power.
     Inverter,
+    /// A routing driver, X = A, timed and measured at the loads of a long wire.
+    Driver,
     /// A four-input multiplexer; `data` are its routing inputs A0 to A3.
     Mux { data: Vec<String> },
     /// A configuration latch, transparent while `enable` is high. `storage` is the node that
@@ -76,7 +78,7 @@ pub struct StudyCell {
 }
 
 /// Every cell that has study benches, in the order the benches are written.
-pub const STUDY_CELLS: [&str; 10] = [
+pub const STUDY_CELLS: [&str; 12] = [
     "inv_x1",
     "mux4_base_x2",
     "mux4_stack_x2",
@@ -85,6 +87,8 @@ pub const STUDY_CELLS: [&str; 10] = [
     "mux4_sleepystack_x2",
     "cfglat_base",
     "cfglat_sleepystack",
+    "buf_x4",
+    "buf_x8",
     "sg13g2_mux4_1",
     "sg13g2_dlhq_1",
 ];
@@ -96,6 +100,10 @@ impl StudyCell {
 
     pub fn is_latch(&self) -> bool {
         matches!(self.kind, Kind::Latch { .. })
+    }
+
+    pub fn is_driver(&self) -> bool {
+        matches!(self.kind, Kind::Driver)
     }
 
     pub fn sleeps(&self) -> bool {
@@ -162,6 +170,21 @@ pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>, String> {
     Err(format!("no .SUBCKT {cell} in the kit's netlist"))
 }
 
+/// A one-input cell is the study's inverter when its output is the input's complement and a
+/// driver when it follows the input.
+pub fn one_input_kind(name: &str, function: &str, input: &str) -> Result<Kind, String> {
+    let expr = crate::characterise::logic::Expr::parse(function)?;
+    let at = |high: bool| -> Result<bool, String> {
+        let levels: Levels = [(input.to_string(), high)].into_iter().collect();
+        expr.eval(&levels)
+    };
+    match (at(false)?, at(true)?) {
+        (true, false) => Ok(Kind::Inverter),
+        (false, true) => Ok(Kind::Driver),
+        _ => Err(format!("{name}'s output {function:?} neither follows nor inverts {input}")),
+    }
+}
+
 fn ours(name: &str) -> Result<StudyCell, String> {
     let s = spec(name)?;
     let ports: Vec<String> = s.ports.iter().map(|p| p.to_string()).collect();
@@ -169,7 +192,7 @@ fn ours(name: &str) -> Result<StudyCell, String> {
     let sleep = s.sleep.map(|(a, b)| (a.to_string(), b.to_string()));
     let (output, function, kind) = match &s.behaviour {
         Behaviour::Combinational { output, function } if inputs.len() == 1 => {
-            (output.to_string(), Some(function.to_string()), Kind::Inverter)
+            (output.to_string(), Some(function.to_string()), one_input_kind(name, function, &inputs[0])?)
         }
         Behaviour::Combinational { output, function } => (
             output.to_string(),

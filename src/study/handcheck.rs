@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use super::benches::{self, Context, SWEEP_STEPS, VECTOR_NS, VECTORS};
+use super::benches::{self, Context, Probe, SWEEP_STEPS, VECTOR_NS};
 use super::cells::{Levels, Standby, StudyCell};
 use super::timing::Table;
 use super::walk;
@@ -27,13 +27,28 @@ pub const ARC_SHARE: f64 = 0.1;
 /// The multiplexer pin whose rising arc is held against the Liberty.
 pub const ARC_PIN: &str = "A0";
 
-/// The pin whose rising arc is held against the Liberty: A0 of a multiplexer, D of a latch.
+/// The pin whose rising arc is held against the Liberty: A0 of a multiplexer, D of a latch, a
+/// driver's input.
 pub fn arc_pin(cell: &StudyCell) -> Result<&str, String> {
     match &cell.kind {
         super::cells::Kind::Mux { .. } => Ok(ARC_PIN),
         super::cells::Kind::Latch { data, .. } => Ok(data),
+        super::cells::Kind::Driver => cell
+            .inputs
+            .first()
+            .map(String::as_str)
+            .ok_or_else(|| format!("{} has no input", cell.name)),
         super::cells::Kind::Inverter => Err(format!("{} has no arc that the walk holds against the Liberty", cell.name)),
     }
+}
+
+/// The instance whose walk the arc check reads: a driver's at its largest load, where its own
+/// delay outweighs the input ramp's.
+pub fn arc_probe(cell: &StudyCell) -> Result<Probe, String> {
+    benches::probes(cell)
+        .into_iter()
+        .max_by_key(|p| p.loads)
+        .ok_or_else(|| format!("{} has no switching instance", cell.name))
 }
 
 pub const CHECKS: [&str; 8] = ["static", "static_asleep", "c_inv", "load", "mid_rail", "data_delay", "arc", "dynamic"];
@@ -534,21 +549,26 @@ fn data_delay_check(log: &Log) -> Result<(State, String), String> {
     ))
 }
 
-fn arc_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> Result<(State, String), String> {
+/// The slowest walked rise of the arc pin against the Liberty's cell_rise at the walk's slew and
+/// the instance's load.
+pub fn arc_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> Result<(State, String), String> {
     let pin = arc_pin(cell)?;
+    let probe = arc_probe(cell)?;
+    let tag = probe.tag();
     let plan = benches::switching_plan(cell)?;
     let mut pairs = Vec::new();
     for (w, window) in plan.windows.iter().enumerate() {
         if window.pin == pin && window.rise == Some(true) {
-            pairs.push((log.figure(&format!("w{w}pr"))?, log.figure(&format!("w{w}xr"))?));
+            pairs.push((log.figure(&format!("w{w}pr{tag}"))?, log.figure(&format!("w{w}xr{tag}"))?));
         }
     }
     let run = largest_delay(&pairs).ok_or_else(|| format!("no window of the walk raises {} with {pin}", cell.output))? * 1e9;
     let drive = ctx.drive(cell, corner, pin)?;
+    let load = probe.loads as f64 * ctx.c_inv(corner)?;
     let sleep = cell.sleep.as_ref().map(|(s, _)| s.as_str());
     let liberty = ctx
         .lookup(cell, corner)
-        .worst(&cell.name, &cell.output, pin, &[Table::CellRise], drive.slew, drive.load, sleep)?;
+        .worst(&cell.name, &cell.output, pin, &[Table::CellRise], drive.slew, load, sleep)?;
     Ok(graded(
         arc_agrees(run, liberty),
         format!(
@@ -558,13 +578,27 @@ fn arc_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> Resul
             run * 1e3,
             liberty * 1e3,
             drive.slew * 1e3,
-            drive.load * 1e3,
+            load * 1e3,
             run / liberty
         ),
     ))
 }
 
-fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> Result<(State, String), String> {
+/// The hand figure of one instance's dynamic power and what it is made of.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DynamicHand {
+    pub vectors: usize,
+    pub hand_uw: f64,
+    pub every_arc_uw: f64,
+    pub responsible_uw: f64,
+    pub rises: usize,
+    pub edges: usize,
+}
+
+/// One instance's dynamic power by hand from the Liberty and the output levels that its log
+/// prints after each random vector, which must follow the cell's function.
+pub fn dynamic_hand(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log, probe: &Probe) -> Result<DynamicHand, String> {
+    let tag = probe.tag();
     let function = Expr::parse(cell.function.as_deref().ok_or_else(|| format!("{} has no function", cell.name))?)?;
     let plan = benches::switching_plan(cell)?;
     let (events, _) = walk::events(&plan.windows);
@@ -574,12 +608,12 @@ fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> R
     // Output levels from the log
     let mut outputs = Vec::new();
     for k in 0..=plan.vectors.len() {
-        outputs.push(log.figure(&format!("xs{k}"))? > vdd / 2.0);
+        outputs.push(log.figure(&format!("xs{k}{tag}"))? > vdd / 2.0);
     }
     let rises = outputs.windows(2).filter(|w| !w[0] && w[1]).count();
-    let printed_rises = log.figure("x_rises")?;
+    let printed_rises = log.figure(&format!("x_rises{tag}"))?;
     if printed_rises != rises as f64 {
-        return Err(format!("x_rises is {printed_rises} but xs0 to xs{} rise {rises} times", plan.vectors.len()));
+        return Err(format!("x_rises{tag} is {printed_rises} but xs0{tag} to xs{}{tag} rise {rises} times", plan.vectors.len()));
     }
     let mut expected = vec![function.eval(start)?];
     for v in &plan.vectors {
@@ -587,7 +621,7 @@ fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> R
     }
     if let Some(k) = (0..outputs.len()).find(|k| outputs[*k] != expected[*k]) {
         return Err(format!(
-            "xs{k} is {} but the function gives {} for those levels",
+            "xs{k}{tag} is {} but the function gives {} for those levels",
             outputs[k] as u8, expected[k] as u8
         ));
     }
@@ -595,7 +629,7 @@ fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> R
     // Liberty energies
     let lookup = ctx.lookup(cell, corner);
     let sleep = cell.sleep.as_ref().map(|(s, _)| s.as_str());
-    let load = 3.0 * ctx.c_inv(corner)?;
+    let load = probe.loads as f64 * ctx.c_inv(corner)?;
     let arc = |pin: &str, rise: bool| -> Result<f64, String> {
         let drive = ctx.drive(cell, corner, pin)?;
         lookup.arc_energy(&cell.name, &cell.output, pin, rise, drive.slew, load, sleep)
@@ -621,16 +655,34 @@ fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log) -> R
         total.responsible_only += e.responsible_only;
     }
 
-    let run = log.figure("dynamic_uw")?;
-    let uw = |pj: f64| power_uw(pj, VECTORS, VECTOR_NS);
-    let hand = uw(total.hand);
+    let uw = |pj: f64| power_uw(pj, plan.vectors.len(), VECTOR_NS);
+    Ok(DynamicHand {
+        vectors: plan.vectors.len(),
+        hand_uw: uw(total.hand),
+        every_arc_uw: uw(total.every_arc),
+        responsible_uw: uw(total.responsible_only),
+        rises,
+        edges,
+    })
+}
+
+/// One instance's dynamic power against its hand figure.
+pub fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log, probe: &Probe) -> Result<(State, String), String> {
+    let h = dynamic_hand(ctx, cell, corner, log, probe)?;
+    let name = probe.figure("dynamic", "uw");
+    let run = log.figure(&name)?;
+    let hand = h.hand_uw;
     Ok(graded(
         dynamic_agrees(run, hand),
         format!(
-            "dynamic_uw {run:.4} uW, hand {hand:.4} uW, run/hand {:.3} (bar 40 %), every changed pin's arc {:.4} uW, responsible pin alone {:.4} uW, {rises} rises and {edges} output edges over {VECTORS} vectors",
+            "{name} {run:.4} uW, hand {hand:.4} uW at {} C_inv, run/hand {:.3} (bar 40 %), every changed pin's arc {:.4} uW, responsible pin alone {:.4} uW, {} rises and {} output edges over {} vectors",
+            probe.loads,
             run / hand,
-            uw(total.every_arc),
-            uw(total.responsible_only)
+            h.every_arc_uw,
+            h.responsible_uw,
+            h.rises,
+            h.edges,
+            h.vectors
         ),
     ))
 }
@@ -722,8 +774,14 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
             if matches!(cell.kind, super::cells::Kind::Inverter) {
                 outcome("c_inv", &cell.name, corner, log(&logs, &study, corner).and_then(|l| c_inv_check(&ctx, c, l)));
             }
-            if cell.is_latch() {
+            if cell.is_latch() || cell.is_driver() {
                 outcome("arc", &cell.name, corner, log(&logs, &switching, corner).and_then(|l| arc_check(&ctx, cell, c, l)));
+            }
+            if cell.is_driver() {
+                for probe in benches::probes(cell) {
+                    let result = log(&logs, &switching, corner).and_then(|l| dynamic_check(&ctx, cell, c, l, &probe));
+                    outcome("dynamic", &cell.name, corner, result);
+                }
             }
             if !cell.is_mux() {
                 continue;
@@ -741,7 +799,7 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
                     "mid_rail" => inverter().and_then(|inv| study_log().and_then(|l| mid_rail_check(inv, l))),
                     "data_delay" => switching_log().and_then(data_delay_check),
                     "arc" => switching_log().and_then(|l| arc_check(&ctx, cell, c, l)),
-                    "dynamic" => switching_log().and_then(|l| dynamic_check(&ctx, cell, c, l)),
+                    "dynamic" => switching_log().and_then(|l| dynamic_check(&ctx, cell, c, l, &benches::probes(cell)[0])),
                     other => Err(format!("no multiplexer check named {other}")),
                 };
                 outcome(check, &cell.name, corner, result);

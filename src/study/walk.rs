@@ -60,7 +60,7 @@ pub fn windows(cell: &StudyCell) -> Result<Vec<Window>, String> {
                 },
             ])
         }
-        Kind::Inverter | Kind::Mux { .. } => {
+        Kind::Inverter | Kind::Driver | Kind::Mux { .. } => {
             let function = Expr::parse(
                 cell.function
                     .as_deref()

@@ -13,6 +13,7 @@ mod pin_energy;
 mod rules;
 mod sleep_topologies;
 mod study;
+mod study_driver;
 mod study_handcheck;
 mod study_latch;
 mod tile;
