@@ -231,7 +231,7 @@ lib/ and verilog/ hold committed copies that signoff compares with the rebuilt o
 
 ## Study benches
 
-The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp for inv_x1, mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2, mux4_sleepystack_x2, cfglat_base, cfglat_sleepystack, sg13g2_mux4_1 and sg13g2_dlhq_1, and switching_CELL.sp for each of them but inv_x1. The switching benches time their walk from the cell's committed Liberty, while the study benches read no Liberty. The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
+The study measures every cell after extraction beside the kit's own switch (sg13g2_mux4_1 and sg13g2_dlhq_1). `make benches` runs `usher benches`, which writes build/benches/study_CELL.sp for inv_x1, mux4_base_x2, mux4_stack_x2, mux4_sleep_x2, mux4_zigzag_x2, mux4_sleepystack_x2, cfglat_base, cfglat_sleepystack, buf_x4, buf_x8, sg13g2_mux4_1 and sg13g2_dlhq_1, and switching_CELL.sp for each of them but inv_x1. The switching benches time their walk from the cell's committed Liberty, while the study benches read no Liberty. The committed copies in benches/ are the ones that signoff runs at both corners on the extracted netlists, and check rebuilt compares them with the generated ones. Kit cells are instantiated by name, so signoff supplies their Magic extraction (capacitances only), while ours carry resistances too.
 
 | bench | what it runs | prints |
 |---|---|---|
@@ -239,6 +239,8 @@ The study measures every cell after extraction beside the kit's own switch (sg13
 | study_CELL (latches) | six states (EN high with each D, EN low with each D and each stored value), each written by a transient into an instance of its own and then settled by an operating point seeded with `.nodeset` on Q and the storage node; cfglat_sleepystack's four states with EN low again asleep, with a second seeded operating point; the two retention cases of our latches in the same transient | static_active_nw, static_sleep_nw and sleep_ratio (cfglat_sleepystack), kept, held0, held1 (our latches) |
 | study_inv_x1 | operating points at A = 0 and 1, the charge of A's source over a rising and a falling edge, and the supply current over a DC sweep of A from 0 to the supply in 240 steps | static_active_nw, c_inv_ff, sweep_a0 to sweep_a240, sweep_i0 to sweep_i240 |
 | switching_CELL | one transient: the walk of every arc awake, then 64 random vectors, one every 4 ns | delay_ps, data_delay_ps (multiplexers), dynamic_uw |
+| study_CELL (drivers) | operating points at A = 0 and 1 from VDD and A's source | static_active_nw |
+| switching_CELL (drivers) | one transient with two instances of the driver, one into 8 inv_x1 and one into 16, each with its own supply and its own inv_x1 driver from the same source: the walk of A, then the first 16 of the same random vectors, one every 4 ns | delay_8_ps, delay_16_ps, dynamic_8_uw, dynamic_16_uw |
 
 Which vectors a cell may sleep at is decided in one place, the cell's standby in src/study/cells.rs, and every asleep figure takes its vectors from there:
 
@@ -287,7 +289,7 @@ A latch has two cases, one for each stored value. Each case writes the value ove
 | arc | the slowest walked A0-to-X rise (D-to-Q rise of a latch) against the Liberty at the walk's slew and load | 10 % |
 | dynamic | C V^2 of the load for each X rise plus the Liberty internal energy of the pin edges | 40 % |
 
-Every multiplexer takes the load, mid_rail, data_delay, arc and dynamic checks unless src/study/handcheck.rs names an exemption, which is printed with its reason. mux4_sleep_x2 takes mid_rail in place of load, since its X is off the rails asleep, and every other multiplexer the load check alone. A cell without a switching bench is exempt from data_delay, arc and dynamic. The latches, ours and the kit's, take the arc check on their D-to-Q rise with EN high. In the local sign-off run of commit 1b3c375 the walk read 0.950 and 0.957 of the Liberty for cfglat_base, 0.946 and 0.947 for cfglat_sleepystack, and 0.988 and 1.011 for sg13g2_dlhq_1 (typ and slow).
+Every multiplexer takes the load, mid_rail, data_delay, arc and dynamic checks unless src/study/handcheck.rs names an exemption, which is printed with its reason. mux4_sleep_x2 takes mid_rail in place of load, since its X is off the rails asleep, and every other multiplexer the load check alone. A cell without a switching bench is exempt from data_delay, arc and dynamic. The latches, ours and the kit's, take the arc check on their D-to-Q rise with EN high. The drivers take the static check, the arc check on their A rise into 16 C_inv, and the dynamic check at each load. In the runs of commit 56f86ad (`signoff sim` of the four driver benches at both corners, then `usher handcheck`) the walk read 0.949 and 0.952 of the Liberty for buf_x4 and 1.011 and 1.014 for buf_x8 (typ and slow), and dynamic power was 0.986 to 1.001 of the hand figure. A driver's random part is 16 vectors (six edges of A) against a multiplexer's 64, which cut its transient from 2855 to 599 time points, so the drivers' dynamic figures are of another activity than the multiplexers'. The four driver benches took 11.9 core-seconds at both corners. In the local sign-off run of commit 1b3c375 the walk read 0.950 and 0.957 of the Liberty for cfglat_base, 0.946 and 0.947 for cfglat_sleepystack, and 0.988 and 1.011 for sg13g2_dlhq_1 (typ and slow).
 
 The mid_rail bar follows from the two figures being the same inv_x1 netlist at the same corner. Linear interpolation on the 240-step sweep stays within 0.25 % of a sweep in 0.5 mV steps, and each operating point's current is good to 0.1 %. At 2 % the check still fails a load too many or too few, a factor of 2, or X read 1 mV off where the loads' current changes by 2.6 % a millivolt.
 
