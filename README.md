@@ -115,7 +115,7 @@ tie is drawn by hand (src/cells/tie.rs). HI comes from a PMOS whose gate is LO a
 
 ## Timing and power views
 
-`make lib` runs `usher characterise`, which simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice, with Magic's resistances and capacitances) in ngspice with the kit's device models. It reads the corners (name, process, supply and temperature) from the locked limits that signoff/usher.toml includes, and each cell's `legal` from signoff/usher.toml. It writes build/lib/usher_typ_1p20V_25C.lib and build/lib/usher_slow_1p08V_125C.lib with every cell of the library, and build/verilog/CELL.v. Tap and fill carry their area and supply pins only and take no run. A failed ngspice run, a measure that finds no crossing, an output that has not settled at the end of its window, or a line of output that does not parse stops the command with a message that names the cell, corner, run and point, and it leaves no Liberty file or Verilog view of those cells behind.
+`make lib` runs `usher characterise`, which simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice, with Magic's resistances and capacitances) in ngspice with the kit's device models. It reads the corners (name, process, supply and temperature) from the locked limits that signoff/usher.toml includes, and each cell's `legal` from signoff/usher.toml. It writes build/lib/usher_typ_1p20V_25C.lib and build/lib/usher_slow_1p08V_125C.lib with every cell of the library, and build/verilog/CELL.v. Tap and fill carry their area and supply pins only and take no run. The tie carries its area, supply pins and constant outputs (HI and LO, no arc) and takes one run, the operating point of its leakage, which fails when either output is more than a tenth of the supply off its rail. A failed ngspice run, a measure that finds no crossing, an output that has not settled at the end of its window, or a line of output that does not parse stops the command with a message that names the cell, corner, run and point, and it leaves no Liberty file or Verilog view of those cells behind.
 
 The characteriser first writes a canonical copy of each extracted netlist to build/characterise/netlists/ and simulates that. Two runs of `signoff extract` on the same GDS give the same devices, resistors and nodes, but list them in another order and split the capacitance between two nodes into a different number of parallel parts. ngspice then takes other time steps, delays move by up to about 0.1 %, and where two side states tie in delay an energy entry can follow the other state and move by 2.4 %, past the 1 % that check rebuilt allows. The copy lists the devices in text order and the resistors sorted by their nodes, and merges the capacitors between each pair of nodes into one, summed in exact decimals and rounded to four significant digits. The three different extractions of this tree seen so far give byte-identical copies.
 
@@ -185,6 +185,8 @@ Each run is one ngspice process with one thread in a folder of its own (build/ch
 | mux4_sleepystack_x2 | 75 |
 | cfglat_base | 17 |
 | cfglat_sleepystack | 22 |
+| buf_x4, buf_x8 | 6 |
+| tie | 1 |
 | tap, fill | 0 |
 
 An arc with one side state takes one run for each row of input slew. An arc with more, or of a cell with split devices, takes two screening runs first, the table centre and then the classes at the extreme-slew corners. A cell's leakage takes one run (two for the latch, whose states are written first), the sleep pins one, the capacitance of an output that floats one, each of the latch's four constraint searches one, and the input pins' own energy one. The command prints the runs and the processor time of every cell and corner, and a cargo test holds the counts.
