@@ -1,16 +1,13 @@
 use crate::geom::{self, Cell, CellClass, ContactRules, Direction, Layer, Mos, MosKind, PinUse, Rect};
 use crate::rules::{Nm, Rules, um};
 
-pub fn inverter(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, String> {
+/// The width of a cell of one gate between two contact columns, and the first column's centre,
+/// with the active centred in whole sites.
+pub fn one_gate_sites(rules: &Rules) -> (Nm, Nm) {
     let c = ContactRules::from(rules);
     let grid = rules.grid();
     let site = rules.template.site_width;
-    let height = rules.row_height();
-    let length = rules.template.gate_length;
-    let pitch = Mos::gate_pitch(rules, length);
-
-    // SITES
-    let activ_width = pitch + c.size + 2 * c.activ_enclosure;
+    let activ_width = Mos::gate_pitch(rules, rules.template.gate_length) + c.size + 2 * c.activ_enclosure;
     let side = rules
         .rule("psd_enclosure_of_pactiv_in_nwell")
         .max(rules.half_space("activ_space"));
@@ -18,7 +15,14 @@ pub fn inverter(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, Strin
     let width = sites * site;
     let activ_x0 = (width - activ_width) / 2;
     let activ_x0 = activ_x0 - activ_x0 % grid;
-    let source_x = activ_x0 + c.activ_enclosure + c.size / 2;
+    (width, activ_x0 + c.activ_enclosure + c.size / 2)
+}
+
+pub fn inverter(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, String> {
+    let grid = rules.grid();
+    let height = rules.row_height();
+    let length = rules.template.gate_length;
+    let (width, source_x) = one_gate_sites(rules);
 
     // DEVICES
     let nmos_y0 = rules.nmos_top() - wn;

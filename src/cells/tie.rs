@@ -7,7 +7,6 @@ use crate::rules::{Nm, Rules, um};
 pub fn tie(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, String> {
     let c = ContactRules::from(rules);
     let grid = rules.grid();
-    let site = rules.template.site_width;
     let height = rules.row_height();
     let length = rules.template.gate_length;
     let pitch = Mos::gate_pitch(rules, length);
@@ -16,16 +15,7 @@ pub fn tie(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, String> {
     let pad_half = c.size / 2 + c.poly_enclosure;
     let metal_half = c.size / 2 + endcap;
 
-    // SITES
-    let activ_width = pitch + c.size + 2 * c.activ_enclosure;
-    let side = rules
-        .rule("psd_enclosure_of_pactiv_in_nwell")
-        .max(rules.half_space("activ_space"));
-    let sites = (activ_width + 2 * side + site - 1) / site;
-    let width = sites * site;
-    let activ_x0 = (width - activ_width) / 2;
-    let activ_x0 = activ_x0 - activ_x0 % grid;
-    let left_x = activ_x0 + c.activ_enclosure + c.size / 2;
+    let (width, left_x) = super::inv::one_gate_sites(rules);
     let right_x = left_x + pitch;
 
     // PMOS AND THE UPPER GATE CONTACT

@@ -959,6 +959,15 @@ fn garbled_liberty_does_not_parse() {
     }
 }
 
+/// What OpenSTA prints when it reads a Liberty file and counts its cells.
+fn sta_reads(path: &str) -> String {
+    run(
+        "sta",
+        &["-no_init", "-no_splash", "-exit"],
+        &format!("read_liberty {path}\nputs \"cells: [llength [get_lib_cells */*]]\"\n"),
+    )
+}
+
 fn run(tool: &str, args: &[&str], stdin: &str) -> String {
     use std::io::Write as _;
     let mut child = Command::new(tool)
@@ -985,11 +994,7 @@ fn opensta_and_yosys_take_the_text_without_a_warning() {
     let file = write_lib("tools", &text);
     let path = file.to_str().unwrap();
 
-    let sta = run(
-        "sta",
-        &["-no_init", "-no_splash", "-exit"],
-        &format!("read_liberty {path}\nputs \"cells: [llength [get_lib_cells */*]]\"\n"),
-    );
+    let sta = sta_reads(path);
     assert!(
         !sta.to_lowercase().contains("warning") && !sta.to_lowercase().contains("error"),
         "OpenSTA:\n{sta}"
@@ -1287,11 +1292,7 @@ fn a_tie_is_written_with_constant_outputs_and_one_leakage_state() {
 
     let file = write_lib("tie", &text);
     let path = file.to_str().unwrap();
-    let sta = run(
-        "sta",
-        &["-no_init", "-no_splash", "-exit"],
-        &format!("read_liberty {path}\nputs \"cells: [llength [get_lib_cells */*]]\"\n"),
-    );
+    let sta = sta_reads(path);
     assert!(
         !sta.to_lowercase().contains("warning") && !sta.to_lowercase().contains("error") && sta.contains("cells: 1"),
         "OpenSTA:\n{sta}"
