@@ -45,7 +45,7 @@ Findings
      - high
      - Every cell carries the template's NWell and pSD band, fill and tie included.
      - Sign-off of the routed tile, whose filler cells are our own.
-     - The fill cell carries the band, and check routed of ``signoff run`` passes on tile/tile_central.v, whose 737 fill instances are all ours (KLayout DRC with no violation, LVS with 738 devices matched). The fault tests/faults/fill_rails_only.patch draws the fill with rails alone. On a copy of the project with it applied and the tile rebuilt, check routed failed (pSD.c and LU.a in the kit's DRC, and LVS found NWell pieces cut off from VDD), and so did check abutment (pSD.c beside a fill), although each fill alone passed drc.
+     - The fill cell carries the band, and check routed of ``signoff run`` passes on tile/tile_central.v, whose 737 fill instances are all ours (KLayout DRC with no violation, LVS with 738 devices matched). The fault tests/faults/fill_rails_only.patch draws the fill with rails alone. On a copy of the project with it applied and the tile rebuilt, check routed failed (pSD.c and LU.a in the kit's DRC, and LVS found NWell pieces cut off from VDD), and so did check abutment (pSD.c beside a fill), although each fill alone passed drc. tile/tile_mixed.v is now the routed block, with every row cell and 1,197 fill instances, and check routed passed on it in the local sign-off run of commit e3ef0c0, where the fault was still caught (faults 5 of 5).
    * - 6
      - A retention hold of 1 us at a 10 ps step is 100,000 points, about 240 s per case and corner for the sleepy-stack mux.
      - medium

@@ -13,21 +13,21 @@ make check    # builds, extracts and characterises every cell, runs cargo test, 
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
 
-CI may run on a machine with two cores. A clean-clone `.ci/run` of commit 8c3c1cc under `taskset -c 0,1` with an empty HOME passed in 83.5 minutes (5011 s):
+CI may run on a machine with two cores. A clean-clone `.ci/run` of commit e3ef0c0 under `taskset -c 0,1` with an empty HOME passed in 87.6 minutes (5255 s), its sign-off ending `SIGNOFF PASS`:
 
-| step | core-minutes, two cores, commit 8c3c1cc | core-minutes, two cores, commit 2544f1d |
+| step | core-minutes, two cores, commit e3ef0c0 | core-minutes, two cores, commit 8c3c1cc |
 |---|---|---|
-| build | 4.71 | 4.61 |
-| tile | 0.37 | 0.22 |
-| extract | 0.34 | 0.26 |
-| characterise | 107.51 | 89.22 |
-| benches | 0.02 | 0.01 |
-| test | 1.40 | 0.85 |
-| signoff | 49.44 | 46.29 |
-| handcheck | 0.04 | 0.03 |
-| whole check | 163.8 | 141.5 |
+| build | 4.98 | 4.71 |
+| tile | 0.57 | 0.37 |
+| extract | 0.39 | 0.34 |
+| characterise | 108.47 | 107.51 |
+| benches | 0.01 | 0.02 |
+| test | 1.44 | 1.40 |
+| signoff | 56.48 | 49.44 |
+| handcheck | 0.05 | 0.04 |
+| whole check | 172.4 | 163.8 |
 
-Commit 8c3c1cc added cfglat_sleepystack, whose characterisation took 7.68 core-minutes of the 107.51 and whose two benches 0.42 core-minutes. The other cells' characterisation ran the same decks as at 2544f1d and still took 10.6 core-minutes more, so the same work moves by about 12 % between runs on this machine. Inside signoff the study benches took 12.6 core-minutes and 13.8 with the sleep_swap fault's re-run (`usher handcheck`), against 10.0 and 11.7 at 2544f1d. The whole check is still over the budget of 110 core-minutes and 60 minutes on two cores, with characterisation the part over, as signoff/pending says.
+Commit e3ef0c0 added buf_x4, buf_x8 and tie, whose characterisation took 0.38 core-minutes of the 108.47, and made tile_mixed the routed and timed tile (the tile step now includes its extraction and timing). Inside signoff the study benches took 14.2 core-minutes and 15.6 with the sleep_swap fault's re-run (`usher handcheck`), against 12.6 and 13.8 at 8c3c1cc; the four driver benches account for 0.16 of that, and the rest is the same decks running slower on this machine. The whole check is still over the budget of 110 core-minutes and 60 minutes on two cores, with characterisation the part over, as signoff/pending says.
 
 The release profile compiles the dependencies at opt-level 1, where rustc shares generic instances between crates, so the one integration-test binary (tests/suite) takes liberty-db's parser and writer from the library instead of compiling them again. Our own crate is compiled at opt-level 0, because every planted fault compiles it again in a copy of the tree and ngspice does the characteriser's work. On this machine a rebuild of the crate alone took 32 core-seconds at opt-level 0 against 231 at opt-level 1, `usher gds` then takes 1.2 s against 0.2 s and `cargo test` runs in 40 core-seconds, and the GDS, LEF, printed rules and study benches are byte-identical (commit 6275bd4's tree, `cargo build --release -j 8`). From an empty target folder with `-j 2` on a machine shared with other builds, `cargo test --release` took 0.9 core-minutes to compile against 4.0 at commit a68be9f.
 
@@ -203,8 +203,11 @@ The committed Liberty was made by `usher characterise --jobs 4` at commit 96cad8
 | mux4_sleepystack_x2 | 150 | 16.03 | 14.59 | 256, 155, 36 (3) |
 | cfglat_base | 34 | 1.16 | 1.10 | 4, 4, 4 (0) |
 | cfglat_sleepystack | 44 | 4.54 | 4.57 | 4, 4, 4 (0) |
+| buf_x4 | 12 | 0.08 | 0.08 | 2, 2, 2 (0) |
+| buf_x8 | 12 | 0.12 | 0.12 | 2, 2, 2 (0) |
+| tie | 2 | 0.00 | 0.00 | |
 
-cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
+The rows of buf_x4, buf_x8 and tie come from a whole `usher characterise --jobs 6` at commit eb935a2, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 114.9 core-minutes of ngspice (1181 s) while other work ran on the machine. Their cell groups were first written by `usher characterise buf_x4 buf_x8 tie --jobs 4` at commit 7cd57bd. cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
 
 The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
@@ -380,7 +383,7 @@ Every template value that the flow uses (site, track pitch, Metal2 offset, rail 
 | longest path, typ_1p20V_25C | 2.133 ns, switch6_latch0 EN to routing_out[6] |
 | longest path, slow_1p08V_125C | 3.493 ns, the same path |
 
-These are the figures that `make tile` printed at commit 75acac3 (taps and fills from the flow log of the same run). The longest path runs from a cfglat_sleepystack's EN through its Q (0.794 ns at typ), mux4_sleepystack_x2's S0 to X (1.197 ns) and a buf_x4 (0.139 ns), and `usher timing` read every stage within 0.6 % of the Liberty at both corners.
+These are the figures that `make tile` printed at commit 75acac3 and again in the clean-clone .ci/run of commit e3ef0c0 (taps and fills from the flow log of the same run). The longest path runs from a cfglat_sleepystack's EN through its Q (0.794 ns at typ), mux4_sleepystack_x2's S0 to X (1.197 ns) and a buf_x4 (0.139 ns), and `usher timing` read every stage within 0.6 % of the Liberty at both corners.
 
 While tile_mixed was first routed, the router dropped a Via1 of its own onto the Via1 under mux4_zigzag_x2's X pin, and the routed tile failed V1.a. The LEF now carries each cell's Via1 cuts, in the pin whose Metal2 holds them or else as obstructions.
 
