@@ -17,9 +17,9 @@ fn minutes(stdout: &[u8]) -> f64 {
 
 #[test]
 fn core_minutes_match_gnu_time() {
-    // About two seconds of one core. GNU time watches the same run of timed, so the two figures
+    // Two to four seconds of one core. GNU time watches the same run of timed, so the two figures
     // differ only by timed's own work (5 % allowed) and by its rounding to two decimals.
-    let busy = "i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done";
+    let busy = "i=0; while [ $i -lt 600000 ]; do i=$((i+1)); done";
     let record = scratch("timed").join("gnu-time.txt");
     let output = Command::new("/usr/bin/time")
         .arg("-o")
