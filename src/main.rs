@@ -21,11 +21,15 @@ const USAGE: &str = "usage: usher COMMAND [--rules FILE] [--out DIR] [ARGS]
   benches                write the study's ngspice decks, build/benches/study_CELL.sp and switching_CELL.sp,
                          from lib/usher_CORNER.lib and the kit's Liberty, and their section of
                          signoff/usher.toml
-  handcheck [RUN_FOLDER] check the study benches' logs under RUN_FOLDER/spec (build/signoff/usher) against
-                         hand figures and the Liberty; a miss passes only as a row hand:CHECK:CELL of
-                         signoff/pending
+  handcheck [RUN_FOLDER] [--ngspice PROGRAM]
+                         check the study benches' logs under RUN_FOLDER/spec (build/signoff/usher) against
+                         hand figures and the Liberty, and simulate a few latch constraint entries afresh
+                         in build/handcheck; a miss passes only as a row hand:CHECK:CELL of signoff/pending
   timing REPORT LIBERTY  read the tile flow's longest path at one corner and hold each cell's delay on it
-                         against the Liberty at its slew and load";
+                         against the Liberty at its slew and load
+  constraints [CELL ...] [--jobs N] [--ngspice PROGRAM]
+                         simulate every setup and hold entry of the latches (both unless named) at every
+                         corner afresh and hold lib/usher_CORNER.lib against them, in build/constraints";
 
 struct Args {
     command: String,
@@ -233,7 +237,7 @@ fn run(args: Args) -> Result<(), String> {
                 _ => return Err(format!("handcheck takes one run folder at most\n{USAGE}")),
             };
             let kit = characterise::kit_from_env()?;
-            study::handcheck::run(Path::new("signoff/usher.toml"), Path::new("."), &kit, &folder)
+            study::handcheck::run(Path::new("signoff/usher.toml"), Path::new("."), &kit, &folder, &args.ngspice)
         }
         "timing" => {
             let [report, liberty] = args.rest.as_slice() else {
@@ -245,6 +249,47 @@ fn run(args: Args) -> Result<(), String> {
                 println!("timing: {line}");
             }
             Ok(())
+        }
+        "constraints" => {
+            let kit = characterise::kit_from_env()?;
+            let config = Path::new("signoff/usher.toml");
+            let latches: Vec<String> = match args.rest.as_slice() {
+                [] => vec!["cfglat_base".into(), "cfglat_sleepystack".into()],
+                named => named.to_vec(),
+            };
+            let corners = characterise::config::Config::load(config)?.corners;
+            let mut entries = Vec::new();
+            for cell in &latches {
+                for corner in &corners {
+                    entries.extend(study::constraint::every_entry(cell, &corner.name));
+                }
+            }
+            let jobs = args.jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+            let out = args.out.unwrap_or_else(|| PathBuf::from("build/constraints"));
+            let results = study::constraint::check(Path::new("."), config, &kit, &entries, jobs, &out, &args.ngspice);
+            let mut failures = Vec::new();
+            let mut seconds = 0.0;
+            for (entry, result) in &results {
+                match result {
+                    Ok(f) => {
+                        seconds += f.cpu.as_secs_f64();
+                        let verdict = if f.holds() { "pass" } else { "miss" };
+                        println!("{verdict} {}: {}", entry.name(), f.text());
+                        if !f.holds() {
+                            failures.push(entry.name());
+                        }
+                    }
+                    Err(e) => {
+                        println!("fail {}: {e}", entry.name());
+                        failures.push(entry.name());
+                    }
+                }
+            }
+            println!("constraints: {} entries, {:.2} core-minutes of ngspice", results.len(), seconds / 60.0);
+            if failures.is_empty() {
+                return Ok(());
+            }
+            Err(format!("{} of {} entries miss or cannot run:\n{}", failures.len(), results.len(), failures.join("\n")))
         }
         other => Err(format!("unknown command {other}\n{USAGE}")),
     }

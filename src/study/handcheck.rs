@@ -51,7 +51,17 @@ pub fn arc_probe(cell: &StudyCell) -> Result<Probe, String> {
         .ok_or_else(|| format!("{} has no switching instance", cell.name))
 }
 
-pub const CHECKS: [&str; 8] = ["static", "static_asleep", "c_inv", "load", "mid_rail", "data_delay", "arc", "dynamic"];
+pub const CHECKS: [&str; 9] = [
+    "static",
+    "static_asleep",
+    "c_inv",
+    "load",
+    "mid_rail",
+    "data_delay",
+    "arc",
+    "dynamic",
+    "constraint",
+];
 
 /// The checks that every multiplexer takes unless `exemption` gives a reason.
 pub const MUX_CHECKS: [&str; 5] = ["load", "mid_rail", "data_delay", "arc", "dynamic"];
@@ -691,7 +701,7 @@ pub fn dynamic_check(ctx: &Context, cell: &StudyCell, corner: usize, log: &Log, 
 
 /// `usher handcheck`: every study bench's log under `run` at every corner, against the hand
 /// figures and the Liberty. Prints one line per result and fails on any unlisted miss.
-pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), String> {
+pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path, ngspice: &Path) -> Result<(), String> {
     let ctx = super::context(config, root, kit)?;
     let cells = super::study_cells(kit)?;
     let decks = super::decks(&ctx, &cells)?;
@@ -805,6 +815,14 @@ pub fn run(config: &Path, root: &Path, kit: &Path, folder: &Path) -> Result<(), 
                 outcome(check, &cell.name, corner, result);
             }
         }
+    }
+
+    // The latches' constraint entries, simulated afresh
+    let jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
+    let folder = root.join("build/handcheck/constraint");
+    for (entry, result) in super::constraint::check(root, config, kit, &super::constraint::held(), jobs, &folder, ngspice) {
+        let result = result.map(|f| graded(f.holds(), format!("{}: {}", entry.point(), f.text())));
+        outcome("constraint", &entry.cell, &entry.corner, result);
     }
     outcomes.sort_by_key(|o| CHECKS.iter().position(|c| *c == o.check).unwrap_or(0));
 

@@ -1,5 +1,6 @@
 pub mod benches;
 pub mod cells;
+pub mod constraint;
 pub mod handcheck;
 pub mod timing;
 pub mod walk;

@@ -52,6 +52,29 @@ impl Grid {
     }
 }
 
+impl Grid {
+    /// The value at an index point of both indices, read without interpolation.
+    pub fn entry(&self, first: f64, second: f64) -> Result<f64, String> {
+        let find = |index: &[f64], x: f64, which: &str| {
+            index
+                .iter()
+                .position(|v| (v - x).abs() <= 1e-9 * x.abs().max(1.0))
+                .ok_or_else(|| format!("{x} is no point of the table's {which} ({index:?})"))
+        };
+        let i = find(&self.index_1, first, "index_1")?;
+        let j = find(&self.index_2, second, "index_2")?;
+        if self.values.len() != self.index_1.len() * self.index_2.len() {
+            return Err(format!(
+                "a table of {} values has indices of {} and {}",
+                self.values.len(),
+                self.index_1.len(),
+                self.index_2.len()
+            ));
+        }
+        Ok(self.values[i * self.index_2.len() + j])
+    }
+}
+
 /// The lower index of the pair around x and the fraction of the way to the upper one.
 fn bracket(index: &[f64], x: f64) -> (usize, f64) {
     if index.len() < 2 {
@@ -178,6 +201,42 @@ impl Lookup {
             return Err(format!("{}: {cell} has no {table:?} table from {related} to {output}", self.file));
         }
         Ok(grids)
+    }
+
+    /// The awake constraint table of `pin` against `related`: `kind` is the timing type
+    /// (setup_falling, hold_falling), `rise` picks rise_constraint, D rising. index_1 is the
+    /// constrained pin's slew and index_2 the related pin's. No table or more than one is an error.
+    pub fn constraint(
+        &self,
+        cell: &str,
+        pin: &str,
+        related: &str,
+        kind: &str,
+        rise: bool,
+        sleep: Option<&str>,
+    ) -> Result<Grid, String> {
+        let mut grids = Vec::new();
+        for t in &self.pin(cell, pin)?.timing {
+            if t.timing_type.map(|k| k.to_string()).as_deref() != Some(kind)
+                || !wanted(&t.related_pin.to_string(), t.when.as_ref().map(|w| w.to_string()), related, sleep)
+            {
+                continue;
+            }
+            let table = if rise { &t.rise_constraint } else { &t.fall_constraint };
+            if let Some(g) = table {
+                grids.push(Grid {
+                    index_1: g.index_1.clone(),
+                    index_2: g.index_2.clone(),
+                    values: g.values.clone(),
+                });
+            }
+        }
+        let what = format!("{kind} {} table of {cell}.{pin} against {related}", if rise { "rise" } else { "fall" });
+        match grids.len() {
+            0 => Err(format!("{} has no awake {what}", self.file)),
+            1 => Ok(grids.pop().unwrap()),
+            n => Err(format!("{} has {n} awake {what}s", self.file)),
+        }
     }
 
     /// The largest of every awake table of one kind from `related` to `output` at one point.

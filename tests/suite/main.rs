@@ -5,6 +5,7 @@ mod area;
 mod characterise;
 mod cli;
 mod compile;
+mod constraint;
 mod core;
 mod liberty;
 mod models;

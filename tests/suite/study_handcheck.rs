@@ -1,6 +1,7 @@
 use crate::common;
 
 use std::collections::BTreeSet;
+use std::os::unix::fs::PermissionsExt;
 use std::path::PathBuf;
 use std::process::Command;
 
@@ -296,8 +297,12 @@ fn a_check_that_cannot_run_fails_even_when_listed() {
 #[test]
 fn the_command_fails_on_a_run_folder_without_logs() {
     let run = scratch("handcheck-run");
+    // The constraint check's simulator refuses every deck, so that it fails at once
+    let ngspice = run.join("ngspice_error.sh");
+    std::fs::copy(project().join("tests/cases/characterise/ngspice_error.sh"), &ngspice).unwrap();
+    std::fs::set_permissions(&ngspice, std::fs::Permissions::from_mode(0o755)).unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_usher"))
-        .args(["handcheck", run.to_str().unwrap()])
+        .args(["handcheck", run.to_str().unwrap(), "--ngspice", ngspice.to_str().unwrap()])
         .current_dir(project())
         .env("PDK_ROOT", pdk_root())
         .output()
@@ -307,6 +312,10 @@ fn the_command_fails_on_a_run_folder_without_logs() {
     assert!(!output.status.success(), "{stdout}");
     assert!(stderr.contains("cannot read the log") && stderr.contains("spec/study_inv_x1/typ_1p20V_25C/run.log"), "{stderr}");
     assert!(stdout.contains("fail dynamic mux4_base_x2 slow_1p08V_125C"), "{stdout}");
+    assert!(
+        stdout.contains("fail constraint cfglat_sleepystack slow_1p08V_125C: cfglat_sleepystack at slow_1p08V_125C, setup D fall"),
+        "{stdout}"
+    );
 }
 
 #[test]
