@@ -241,6 +241,12 @@ These findings came from a review of the characteriser's side-state method, the 
      - The Verilog model drives Q unknown, and keeps the stored value unknown until an awake write, whenever EN is high while SLEEP is high or SLEEP_B is low, whichever came first. The Liberty comment states that EN falls before SLEEP rises and stays low until SLEEP falls, and the configuration's ``legal`` (``(SLEEP ^ SLEEP_B) & (!SLEEP | !EN)``) keeps every characterisation and logic state to that order.
      - The Icarus Verilog test ``the_sleepy_latch_model_is_unknown_after_en_high_asleep_until_an_awake_write``, which plays EN high, SLEEP rising, D moving, EN falling and SLEEP falling, and its neighbours for EN rising asleep, a sleep pair that is not complementary and an unknown SLEEP.
      - The tests pass on the hand-written model in cells/cfglat_sleepystack. Q goes unknown at SLEEP rising with EN high, stays unknown through D moving, EN falling and SLEEP falling, and is known again only after EN writes it awake. The datasheet, which must state the same order, is not built yet (``todo:views:datasheets``).
+   * - 37
+     - cfglat_sleepystack's setup and hold entries optimistic past 5 % or 2 ps at both corners.
+     - medium
+     - Setup reference where D's lead no longer moves Q; hold step a third of D's ramp.
+     - ``usher handcheck`` constraint rows.
+     - Closed.
 
 The sleep_swap fault on every check
 -----------------------------------

@@ -24,7 +24,7 @@ module cfglat_base (D, EN, Q);
     specparam tpd_en_q_rise = 0.1807;
     specparam tpd_en_q_fall = 0.2426;
     specparam tsetup_d_en = 2.0818;
-    specparam thold_d_en = 0.0090;
+    specparam thold_d_en = 0.0095;
     (D => Q) = (tpd_d_q_rise, tpd_d_q_fall);
     (posedge EN => (Q +: D)) = (tpd_en_q_rise, tpd_en_q_fall);
     $setup(D, negedge EN, tsetup_d_en);

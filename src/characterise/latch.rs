@@ -279,9 +279,23 @@ pub const PUSH_OUT: f64 = 0.01;
 /// Q may leave its rail by at most this share of the supply in a hold trial.
 pub const GLITCH: f64 = 0.05;
 
+/// The setup reference is Q's delay with D so far ahead of EN that doubling the offset moves it by
+/// at most this share. The search doubles from the passing end of its first bracket, at most
+/// REFERENCE_DOUBLINGS times past the first doubling.
+pub const REFERENCE_SETTLED: f64 = 0.0005;
+pub const REFERENCE_DOUBLINGS: usize = 4;
+
+/// A hold trial's largest step, as a share of D's ramp. The truncation control alone integrates Q's
+/// dip under a fast D edge inside a slow EN ramp too coarsely: at the slow corner, with D at 18.6 ps
+/// and EN at 2.5074 ns, a step of a tenth of the window put the hold entry at 50.6 ps where scans at
+/// 5 ps steps find 55.9 ps.
+pub const HOLD_STEP_SHARE: f64 = 1.0 / 3.0;
+
 /// The trial transient. In a setup trial the latch is open with D at the opposite of its new
 /// value, D moves, and EN closes `offset` after D's mid-point. In a hold trial the latch closes on
-/// D's old value and D moves `offset` after EN's mid-point.
+/// D's old value and D moves `offset` after EN's mid-point. A hold trial starts D's edge at LEAD at
+/// the failing end of its first bracket, ends a short window after both ramps, since only Q's dip
+/// is judged, and takes its largest step from D's ramp.
 pub fn trial(
     spec: &CellSpec,
     p: &LatchPins,
@@ -294,8 +308,16 @@ pub fn trial(
 ) -> Result<Trial, String> {
     let rd = ramp_time(data_slew_ns * 1e-9, KIT_THRESHOLDS);
     let re = ramp_time(enable_slew_ns * 1e-9, KIT_THRESHOLDS);
-    let lead = LEAD + 2.0 * (rd + re) + 2.0 * p.margin;
-    let window = first_window(data_slew_ns.max(enable_slew_ns), CONSTRAINT_LOAD * 1e12);
+    let (lead, window) = match check {
+        Check::Setup => (
+            LEAD + 2.0 * (rd + re) + 2.0 * p.margin,
+            first_window(data_slew_ns.max(enable_slew_ns), CONSTRAINT_LOAD * 1e12),
+        ),
+        Check::Hold => (
+            LEAD + rd + re + p.margin + rd / 2.0,
+            first_window(0.0, CONSTRAINT_LOAD * 1e12),
+        ),
+    };
     let new = data_edge == Edge::Rise;
     let mut en: Pwl = vec![(0.0, vdd)];
     let mut d: Pwl = vec![(0.0, level(!new, vdd))];
@@ -307,6 +329,10 @@ pub fn trial(
     edge(&mut en, enable_at - re / 2.0, re, 0.0);
     let stop = data_at.max(enable_at) + rd.max(re) + window;
     let (step, max_step) = steps(rd.min(re), window);
+    let max_step = match check {
+        Check::Setup => max_step,
+        Check::Hold => max_step.min((HOLD_STEP_SHARE * rd).max(step)),
+    };
     Ok(Trial {
         check,
         edge: data_edge,
@@ -419,12 +445,12 @@ fn exact(v: f64) -> String {
 }
 
 /// The control-language lines that judge the trial just simulated, setting `ok` to 1 where the
-/// latch works. Setup: Q passes 50 % in D's direction, never comes back, ends within 10 % of the
-/// new rail, and its delay from D's mid-point is at most (1 + PUSH_OUT) times the reference, which
-/// the trial at the passing end of the first bracket measures. Hold: Q never leaves its old rail
-/// by more than GLITCH of the supply. Every figure comes from vector arithmetic, because a `meas`
-/// that finds no crossing leaves no vector and logs an error.
-fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64, reference: bool) {
+/// latch works. Setup: Q passes 50 % in D's direction, never comes back and ends within 10 % of the
+/// new rail (`follows`), and its delay from D's mid-point (`delay`, -1 where Q never passes) is at
+/// most (1 + PUSH_OUT) times `reference`. Hold: Q never leaves its old rail by more than GLITCH of
+/// the supply. Every figure comes from vector arithmetic, because a `meas` that finds no crossing
+/// leaves no vector and logs an error.
+fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64) {
     let q = format!("v({})", node(p.output));
     let half = num(0.5 * vdd);
     let new = t.edge == Edge::Rise;
@@ -432,6 +458,8 @@ fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64, reference: bool) {
         Check::Setup => {
             let (old_side, new_side) = if new { ("lt", "ge") } else { ("ge", "lt") };
             let data_at = num(t.data_at);
+            let _ = writeln!(o, "let follows = 0");
+            let _ = writeln!(o, "let delay = -1");
             let _ = writeln!(o, "let qn = length({q})");
             let _ = writeln!(o, "let qi = vector(qn)");
             let _ = writeln!(o, "let qfirst = vecmin(qi + ({q} {new_side} {half}) * qn)");
@@ -443,9 +471,7 @@ fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64, reference: bool) {
                 o,
                 "let qat = time[qk-1] + ({half} - {q}[qk-1]) / ({q}[qk] - {q}[qk-1]) * (time[qk] - time[qk-1])"
             );
-            if reference {
-                let _ = writeln!(o, "let reference = qat - {data_at}");
-            }
+            let _ = writeln!(o, "let delay = qat - {data_at}");
             let _ = writeln!(o, "let qback = vecmax(({q} {old_side} {half}) * (qi gt qk))");
             let _ = writeln!(
                 o,
@@ -453,12 +479,13 @@ fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64, reference: bool) {
                 num(level(new, vdd)),
                 num(0.1 * vdd)
             );
+            let _ = writeln!(o, "let follows = (1 - qback) * qrail");
+            let _ = writeln!(o, "end");
             let _ = writeln!(
                 o,
-                "let ok = (1 - qback) * qrail * ((qat - {data_at}) le (reference * {}))",
+                "let ok = follows * (delay le (reference * {}))",
                 num(1.0 + PUSH_OUT)
             );
-            let _ = writeln!(o, "end");
         }
         Check::Hold => {
             let _ = writeln!(
@@ -472,7 +499,7 @@ fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64, reference: bool) {
 }
 
 /// The lines of one trial at the offset held in the vector `offset`.
-fn trial_lines(o: &mut String, zero: &Trial, p: &LatchPins, vdd: f64, reference: bool) {
+fn trial_lines(o: &mut String, zero: &Trial, p: &LatchPins, vdd: f64) {
     for (pin, _) in &zero.transient.waves {
         let n = node(pin);
         let _ = writeln!(o, "let wave_{n} = base_{n} + shift_{n} * offset");
@@ -488,15 +515,53 @@ fn trial_lines(o: &mut String, zero: &Trial, p: &LatchPins, vdd: f64, reference:
     );
     let _ = writeln!(o, "let trials = trials + 1");
     let _ = writeln!(o, "let ok = 0");
-    judge(o, zero, p, vdd, reference);
+    judge(o, zero, p, vdd);
     let _ = writeln!(o, "destroy all");
+}
+
+/// The setup reference of one point. Q's delay is taken with D at the passing end of the first
+/// bracket (`near`) and at twice that offset (`far`). While the two differ by more than
+/// REFERENCE_SETTLED of `far`, or Q does not follow D in either, the passing end moves out to the
+/// farther offset and the offset doubles again, at most REFERENCE_DOUBLINGS times. The reference
+/// is the last `far`, and the passing end works where Q follows D there within PUSH_OUT of it.
+fn reference_lines(o: &mut String, zero: &Trial, p: &LatchPins, vdd: f64) {
+    let unsettled = format!(
+        "let unsettled = ((abs(near - far) gt ({} * far)) + (near lt 0) + (far lt 0)) gt 0",
+        exact(REFERENCE_SETTLED)
+    );
+    let _ = writeln!(o, "let offset = hi");
+    trial_lines(o, zero, p, vdd);
+    let _ = writeln!(o, "let near = delay");
+    let _ = writeln!(o, "let nearfollows = follows");
+    let _ = writeln!(o, "let offset = 2 * hi");
+    trial_lines(o, zero, p, vdd);
+    let _ = writeln!(o, "let far = delay");
+    let _ = writeln!(o, "{unsettled}");
+    let _ = writeln!(o, "while unsettled * (settle lt {REFERENCE_DOUBLINGS})");
+    let _ = writeln!(o, "let settle = settle + 1");
+    let _ = writeln!(o, "let hi = offset");
+    let _ = writeln!(o, "let near = far");
+    let _ = writeln!(o, "let nearfollows = follows");
+    let _ = writeln!(o, "let offset = 2 * offset");
+    trial_lines(o, zero, p, vdd);
+    let _ = writeln!(o, "let far = delay");
+    let _ = writeln!(o, "{unsettled}");
+    let _ = writeln!(o, "end");
+    let _ = writeln!(o, "let reference = far");
+    let _ = writeln!(
+        o,
+        "let passing = nearfollows * (1 - unsettled) * (near le (reference * {}))",
+        num(1.0 + PUSH_OUT)
+    );
 }
 
 /// The deck of one search (a check and a D edge). Each point of the grid simulates both ends of
 /// its first bracket and, if the passing end works and the failing end fails, halves the bracket
-/// in a control-language loop until it is RESOLUTION wide. A point then prints `works_K`,
-/// `fails_K` and `trials_K` in full precision, and a refused point prints
-/// `refused K passing P failing F` with the outcome (1 or 0) at each end.
+/// in a control-language loop until it is RESOLUTION wide. A setup search first finds its
+/// reference (`reference_lines`), which may move the passing end out. A point then prints
+/// `works_K`, `fails_K` and `trials_K` in full precision, and a setup point also `settle_K`, the
+/// doublings past the first. A refused point prints `refused K passing P failing F` with the
+/// outcome (1 or 0) at each end, and a setup point adds `settled S`.
 pub fn search_deck(
     bench: &Bench,
     p: &LatchPins,
@@ -533,6 +598,14 @@ pub fn search_deck(
         "reference",
         "trials",
         "stop",
+        "delay",
+        "follows",
+        "near",
+        "far",
+        "nearfollows",
+        "unsettled",
+        "settle",
+        "settled",
     ] {
         let _ = writeln!(o, "let {name} = 0");
     }
@@ -548,18 +621,24 @@ pub fn search_deck(
         let _ = writeln!(o, "let hi = {}", exact(point.first.works));
         let _ = writeln!(o, "let trials = 0");
         let _ = writeln!(o, "let reference = 0");
+        let _ = writeln!(o, "let settle = 0");
 
-        let _ = writeln!(o, "let offset = hi");
-        trial_lines(&mut o, zero, p, vdd, check == Check::Setup);
-        let _ = writeln!(o, "let passing = ok");
+        match check {
+            Check::Setup => reference_lines(&mut o, zero, p, vdd),
+            Check::Hold => {
+                let _ = writeln!(o, "let offset = hi");
+                trial_lines(&mut o, zero, p, vdd);
+                let _ = writeln!(o, "let passing = ok");
+            }
+        }
         let _ = writeln!(o, "let offset = lo");
-        trial_lines(&mut o, zero, p, vdd, false);
+        trial_lines(&mut o, zero, p, vdd);
         let _ = writeln!(o, "let failing = ok");
 
         let _ = writeln!(o, "if passing * (1 - failing)");
         let _ = writeln!(o, "while (hi - lo) gt {}", exact(RESOLUTION));
         let _ = writeln!(o, "let offset = (lo + hi) / 2");
-        trial_lines(&mut o, zero, p, vdd, false);
+        trial_lines(&mut o, zero, p, vdd);
         let _ = writeln!(o, "if ok");
         let _ = writeln!(o, "let hi = offset");
         let _ = writeln!(o, "else");
@@ -569,9 +648,28 @@ pub fn search_deck(
         let _ = writeln!(o, "let works_{k} = hi");
         let _ = writeln!(o, "let fails_{k} = lo");
         let _ = writeln!(o, "let trials_{k} = trials");
-        let _ = writeln!(o, "print works_{k} fails_{k} trials_{k}");
+        match check {
+            Check::Setup => {
+                let _ = writeln!(o, "let settle_{k} = settle");
+                let _ = writeln!(o, "print works_{k} fails_{k} trials_{k} settle_{k}");
+            }
+            Check::Hold => {
+                let _ = writeln!(o, "print works_{k} fails_{k} trials_{k}");
+            }
+        }
         let _ = writeln!(o, "else");
-        let _ = writeln!(o, "echo refused {k} passing $&passing failing $&failing");
+        match check {
+            Check::Setup => {
+                let _ = writeln!(o, "let settled = 1 - unsettled");
+                let _ = writeln!(
+                    o,
+                    "echo refused {k} passing $&passing failing $&failing settled $&settled"
+                );
+            }
+            Check::Hold => {
+                let _ = writeln!(o, "echo refused {k} passing $&passing failing $&failing");
+            }
+        }
         let _ = writeln!(o, "end");
     }
     o.push_str("quit\n.endc\n.end\n");
@@ -579,11 +677,17 @@ pub fn search_deck(
 }
 
 /// The final bracket of every point from a search's log. A refused point, a missing, repeated or
-/// garbled line, a bracket wider than RESOLUTION or outside the first one, and a trial count other
-/// than planned are errors.
-pub fn search_results(log: &str, points: &[SearchPoint]) -> Result<Vec<Bracket>, String> {
-    const NAMES: [&str; 3] = ["works", "fails", "trials"];
-    let mut found: Vec<[Option<f64>; 3]> = vec![[None; 3]; points.len()];
+/// garbled line, a bracket wider than RESOLUTION or outside the one it was bisected from, and a
+/// trial count other than planned are errors. A setup point's passing end lies `settle_K`
+/// doublings past the first bracket's second doubling, with two trials more than a hold point's
+/// and one for each of those doublings.
+pub fn search_results(log: &str, points: &[SearchPoint], check: Check) -> Result<Vec<Bracket>, String> {
+    const NAMES: [&str; 4] = ["works", "fails", "trials", "settle"];
+    let named = match check {
+        Check::Setup => 4,
+        Check::Hold => 3,
+    };
+    let mut found: Vec<[Option<f64>; 4]> = vec![[None; 4]; points.len()];
     let mut refusals = Vec::new();
     let point = |text: &str, line: &str| -> Result<usize, String> {
         text.parse::<usize>()
@@ -599,16 +703,24 @@ pub fn search_results(log: &str, points: &[SearchPoint]) -> Result<Vec<Bracket>,
     for line in log.lines().map(str::trim) {
         let words: Vec<&str> = line.split_whitespace().collect();
         if words.first() == Some(&"refused") {
-            let ["refused", k, "passing", passing, "failing", failing] = words.as_slice() else {
-                return Err(format!("the search printed a garbled line: {line}"));
+            let (k, passing, failing, settled) = match (check, words.as_slice()) {
+                (Check::Hold, ["refused", k, "passing", passing, "failing", failing]) => (k, passing, failing, None),
+                (Check::Setup, ["refused", k, "passing", passing, "failing", failing, "settled", settled]) => {
+                    (k, passing, failing, Some(flag(settled, line)?))
+                }
+                _ => return Err(format!("the search printed a garbled line: {line}")),
             };
             let s = &points[point(k, line)?];
             let mut ends = Vec::new();
-            if !flag(passing, line)? {
-                ends.push("its passing end fails");
+            if settled == Some(false) {
+                ends.push(format!(
+                    "Q's delay has not settled with D {REFERENCE_DOUBLINGS} doublings past twice its passing end"
+                ));
+            } else if !flag(passing, line)? {
+                ends.push("its passing end fails".to_string());
             }
             if flag(failing, line)? {
-                ends.push("its failing end works");
+                ends.push("its failing end works".to_string());
             }
             if ends.is_empty() {
                 return Err(format!("the search refused a point whose ends hold: {line}"));
@@ -625,7 +737,7 @@ pub fn search_results(log: &str, points: &[SearchPoint]) -> Result<Vec<Bracket>,
         let Some((slot, k)) = words
             .first()
             .and_then(|w| w.split_once('_'))
-            .and_then(|(name, k)| NAMES.iter().position(|n| *n == name).map(|slot| (slot, k)))
+            .and_then(|(name, k)| NAMES[..named].iter().position(|n| *n == name).map(|slot| (slot, k)))
         else {
             continue;
         };
@@ -651,16 +763,30 @@ pub fn search_results(log: &str, points: &[SearchPoint]) -> Result<Vec<Bracket>,
         .zip(found)
         .map(|(s, values)| {
             let fail = |m: String| format!("at {}: {m}", s.name());
-            let [Some(works), Some(fails), Some(trials)] = values else {
-                let missing: Vec<&str> = NAMES
-                    .iter()
-                    .zip(values)
-                    .filter(|(_, v)| v.is_none())
-                    .map(|(n, _)| *n)
-                    .collect();
+            let missing: Vec<&str> = NAMES[..named]
+                .iter()
+                .zip(values)
+                .filter(|(_, v)| v.is_none())
+                .map(|(n, _)| *n)
+                .collect();
+            if !missing.is_empty() {
                 return Err(fail(format!("the search printed no {}", missing.join(", "))));
+            }
+            let [works, fails, trials] = [0, 1, 2].map(|i| values[i].unwrap());
+            let (settle, top, planned) = match check {
+                Check::Hold => (0.0, s.first.works, s.planned_trials()),
+                Check::Setup => {
+                    let settle = values[3].unwrap();
+                    if settle.fract() != 0.0 || !(0.0..=REFERENCE_DOUBLINGS as f64).contains(&settle) {
+                        return Err(fail(format!(
+                            "the search doubled its passing end {settle} times, where at most {REFERENCE_DOUBLINGS} are allowed"
+                        )));
+                    }
+                    let top = s.first.works * 2f64.powi(settle as i32);
+                    let planned = 3 + settle as usize + bisection_trials(top - s.first.fails, RESOLUTION);
+                    (settle, top, planned)
+                }
             };
-            let planned = s.planned_trials();
             if trials != planned as f64 {
                 return Err(fail(format!(
                     "the search took {trials} trials where {planned} were planned"
@@ -672,10 +798,12 @@ pub fn search_results(log: &str, points: &[SearchPoint]) -> Result<Vec<Bracket>,
                     RESOLUTION * 1e12
                 )));
             }
-            if fails < s.first.fails - slack || works > s.first.works + slack {
+            if fails < s.first.fails - slack || works > top + slack {
                 return Err(fail(format!(
-                    "the final bracket from {fails:e} s to {works:e} s leaves the first, from {:e} s to {:e} s",
-                    s.first.fails, s.first.works
+                    "the final bracket from {fails:e} s to {works:e} s leaves the one bisected, from {:e} s to {:e} s{}",
+                    s.first.fails,
+                    top,
+                    if settle > 0.0 { format!(" after {settle} doublings of the passing end") } else { String::new() }
                 )));
             }
             Ok(Bracket { fails, works })

@@ -1063,7 +1063,7 @@ fn constraint_search(
     let fail = |m: String| format!("{} at {}, {what}: {m}", spec.name, bench.corner.name);
     let deck = latch::search_deck(bench, p, check, edge, &points).map_err(fail)?;
     let done = runner.run(spec.name, &bench.corner.name, &what, deck, Vec::new())?;
-    let brackets = latch::search_results(&done.log, &points).map_err(fail)?;
+    let brackets = latch::search_results(&done.log, &points, check).map_err(fail)?;
     Ok(Table {
         template: format!("constraint_{}x{}", slews.len(), slews.len()),
         index_1: slews.clone(),

@@ -829,7 +829,9 @@ fn every_point_of_a_search_deck_checks_both_ends_and_then_bisects() {
     for check in [latch::Check::Setup, latch::Check::Hold] {
         let deck = latch::search_deck(&bench, &p, check, Edge::Fall, &points).unwrap();
         let count = |text: &str| deck.matches(text).count();
-        assert_eq!(count("\ntran "), 3 * points.len());
+        // setup adds the reference's doubling and its loop
+        let trials = if check == latch::Check::Setup { 5 } else { 3 };
+        assert_eq!(count("\ntran "), trials * points.len());
         assert_eq!(count("\nwhile (hi - lo) gt 1e-12\n"), points.len());
         for (k, s) in points.iter().enumerate() {
             let at = deck
@@ -837,18 +839,41 @@ fn every_point_of_a_search_deck_checks_both_ends_and_then_bisects() {
                 .unwrap_or_else(|| panic!("no point {k}"));
             let end = deck[at + 1..].find("* POINT ").map_or(deck.len(), |e| at + 1 + e);
             let point = &deck[at..end];
-            let order = [
+            let mut order = vec![
                 format!("let lo = {:e}\n", s.first.fails),
                 format!("let hi = {:e}\n", s.first.works),
                 "let offset = hi\n".to_string(),
-                "let passing = ok\n".to_string(),
+            ];
+            if check == latch::Check::Setup {
+                order.extend(
+                    [
+                        "let near = delay\n",
+                        "let offset = 2 * hi\n",
+                        "let far = delay\n",
+                        "while unsettled * (settle lt 4)\n",
+                        "let hi = offset\n",
+                        "let offset = 2 * offset\n",
+                        "let reference = far\n",
+                        "let passing = nearfollows * (1 - unsettled) * (near le (reference * 1.010000000e0))\n",
+                    ]
+                    .map(String::from),
+                );
+            } else {
+                order.push("let passing = ok\n".to_string());
+            }
+            order.extend([
                 "let offset = lo\n".to_string(),
                 "let failing = ok\n".to_string(),
                 "if passing * (1 - failing)\n".to_string(),
                 "let offset = (lo + hi) / 2\n".to_string(),
-                format!("print works_{k} fails_{k} trials_{k}\n"),
-                format!("echo refused {k} passing $&passing failing $&failing\n"),
-            ];
+            ]);
+            if check == latch::Check::Setup {
+                order.push(format!("print works_{k} fails_{k} trials_{k} settle_{k}\n"));
+                order.push(format!("echo refused {k} passing $&passing failing $&failing settled $&settled\n"));
+            } else {
+                order.push(format!("print works_{k} fails_{k} trials_{k}\n"));
+                order.push(format!("echo refused {k} passing $&passing failing $&failing\n"));
+            }
             let mut from = 0;
             for line in &order {
                 let found = point[from..]
@@ -856,9 +881,11 @@ fn every_point_of_a_search_deck_checks_both_ends_and_then_bisects() {
                     .unwrap_or_else(|| panic!("{check:?} point {k}: no {line} after {from}"));
                 from += found + line.len();
             }
+            assert_eq!(point.matches("let reference = far").count(), usize::from(check == latch::Check::Setup));
+            // every setup trial reads Q's delay and whether Q follows D; a hold trial reads only its dip
             assert_eq!(
-                point.matches("let reference = qat").count(),
-                usize::from(check == latch::Check::Setup)
+                point.matches("let delay = qat - ").count(),
+                if check == latch::Check::Setup { 5 } else { 0 }
             );
         }
     }
@@ -897,7 +924,7 @@ fn search_log(from: &str, to: &str) -> String {
 }
 
 fn search_refused(log: &str, words: &[&str]) {
-    let error = latch::search_results(log, &two_points()).expect_err(log);
+    let error = latch::search_results(log, &two_points(), latch::Check::Hold).expect_err(log);
     for word in words {
         assert!(error.contains(word), "'{word}' missing from: {error}");
     }
@@ -915,9 +942,9 @@ fn search_results_read_every_point_in_any_order() {
             works: -3.1e-11,
         },
     ];
-    assert_eq!(latch::search_results(SEARCH_LOG, &two_points()).unwrap(), expected);
+    assert_eq!(latch::search_results(SEARCH_LOG, &two_points(), latch::Check::Hold).unwrap(), expected);
     let reversed: String = SEARCH_LOG.lines().rev().map(|l| format!("{l}\n")).collect();
-    assert_eq!(latch::search_results(&reversed, &two_points()).unwrap(), expected);
+    assert_eq!(latch::search_results(&reversed, &two_points(), latch::Check::Hold).unwrap(), expected);
 }
 
 #[test]
@@ -1005,7 +1032,7 @@ fn search_results_hold_the_final_bracket_to_1_ps_inside_the_first() {
             "works_0 = 2.05000000000000000e-11\nfails_0 = 2.00000000000000000e-11",
             past,
         ),
-        &["leaves the first"],
+        &["leaves the one bisected"],
     );
     let under = "works_1 = -9.99990000000000000e-11\nfails_1 = -1.00001000000000000e-10";
     search_refused(
@@ -1013,7 +1040,7 @@ fn search_results_hold_the_final_bracket_to_1_ps_inside_the_first() {
             "works_1 = -3.10000000000000000e-11\nfails_1 = -3.19990000000000000e-11",
             under,
         ),
-        &["leaves the first"],
+        &["leaves the one bisected"],
     );
 
     search_refused(
@@ -1030,6 +1057,111 @@ fn search_results_hold_the_final_bracket_to_1_ps_inside_the_first() {
         ),
         &["9 trials where 10 were planned"],
     );
+}
+
+/// A setup search of `two_points`: the first point settled at once (2 + 1 + 8 trials), the second
+/// after one doubling of its passing end to 300 ps (2 + 1 + 1 + 9 trials), and bisected to 200 ps.
+const SETUP_LOG: &str = "\
+Circuit: * setup.fall at ss, 1.08 v, 125 c
+works_0 = 2.05000000000000000e-11
+fails_0 = 2.00000000000000000e-11
+trials_0 = 1.10000000000000000e+01
+settle_0 = 0.00000000000000000e+00
+works_1 = 2.00500000000000000e-10
+fails_1 = 1.99600000000000000e-10
+trials_1 = 1.30000000000000000e+01
+settle_1 = 1.00000000000000000e+00
+ngspice-45 done
+";
+
+fn setup_log(from: &str, to: &str) -> String {
+    assert!(SETUP_LOG.contains(from), "{from}");
+    SETUP_LOG.replace(from, to)
+}
+
+fn setup_refused(log: &str, words: &[&str]) {
+    let error = latch::search_results(log, &two_points(), latch::Check::Setup).expect_err(log);
+    for word in words {
+        assert!(error.contains(word), "'{word}' missing from: {error}");
+    }
+}
+
+#[test]
+fn a_setup_search_bisects_from_its_settled_passing_end() {
+    let brackets = latch::search_results(SETUP_LOG, &two_points(), latch::Check::Setup).unwrap();
+    assert_eq!(brackets[1], Bracket { fails: 199.6 * PS, works: 200.5 * PS });
+    // the same log read as a hold search lacks nothing it needs, but its trial counts are a setup's
+    let error = latch::search_results(SETUP_LOG, &two_points(), latch::Check::Hold).unwrap_err();
+    assert!(error.contains("11 trials where 10 were planned"), "{error}");
+}
+
+#[test]
+fn a_setup_search_is_held_to_its_doublings() {
+    // past the doubled passing end, and past the first one without a doubling
+    setup_refused(
+        &setup_log("works_1 = 2.00500000000000000e-10\nfails_1 = 1.99600000000000000e-10", "works_1 = 3.00010000000000000e-10\nfails_1 = 2.99500000000000000e-10"),
+        &["leaves the one bisected", "after 1 doublings"],
+    );
+    setup_refused(
+        &setup_log("works_0 = 2.05000000000000000e-11\nfails_0 = 2.00000000000000000e-11", "works_0 = 1.50010000000000000e-10\nfails_0 = 1.49500000000000000e-10"),
+        &["leaves the one bisected", "1.5e-10"],
+    );
+    // one doubling more: 2 + 1 + 2 + 10 trials
+    setup_refused(&setup_log("settle_1 = 1.00000000000000000e+00", "settle_1 = 2.00000000000000000e+00"), &["13 trials where 15 were planned"]);
+    setup_refused(&setup_log("trials_0 = 1.10000000000000000e+01", "trials_0 = 1.00000000000000000e+01"), &["10 trials where 11 were planned"]);
+    setup_refused(&setup_log("settle_1 = 1.00000000000000000e+00", "settle_1 = 5.00000000000000000e+00"), &["5 times", "at most 4"]);
+    setup_refused(&setup_log("settle_1 = 1.00000000000000000e+00", "settle_1 = 1.50000000000000000e+00"), &["1.5 times"]);
+    setup_refused(&setup_log("settle_1 = 1.00000000000000000e+00", "settle_1 = -1.00000000000000000e+00"), &["-1 times"]);
+    setup_refused(&setup_log("settle_0 = 0.00000000000000000e+00\n", ""), &["D slew 0.0186 ns", "printed no settle"]);
+    setup_refused(&setup_log("settle_0 = 0.00000000000000000e+00", "settle_0 = 0x"), &["garbled"]);
+}
+
+#[test]
+fn a_setup_point_whose_reference_never_settles_is_refused() {
+    let second = "works_1 = 2.00500000000000000e-10\nfails_1 = 1.99600000000000000e-10\ntrials_1 = 1.30000000000000000e+01\nsettle_1 = 1.00000000000000000e+00\n";
+    let refused = |line: &str| setup_log(second, &format!("{line}\n"));
+    setup_refused(
+        &refused("refused 1 passing 0 failing 0 settled 0"),
+        &["D slew 2.5074 ns", "Q's delay has not settled with D 4 doublings past twice its passing end"],
+    );
+    setup_refused(&refused("refused 1 passing 0 failing 0 settled 1"), &["its passing end fails"]);
+    setup_refused(&refused("refused 1 passing 1 failing 1 settled 1"), &["its failing end works"]);
+    setup_refused(&refused("refused 1 passing 1 failing 0 settled 1"), &["refused a point whose ends hold"]);
+    // a setup refusal must say whether the reference settled, and a hold refusal must not
+    setup_refused(&refused("refused 1 passing 0 failing 0"), &["garbled"]);
+    setup_refused(&refused("refused 1 passing 0 failing 0 settled 2"), &["garbled"]);
+    search_refused(
+        &search_log(
+            "works_1 = -3.10000000000000000e-11\nfails_1 = -3.19990000000000000e-11\ntrials_1 = 1.00000000000000000e+01\n",
+            "refused 1 passing 0 failing 0 settled 0\n",
+        ),
+        &["garbled"],
+    );
+}
+
+#[test]
+fn a_hold_trial_steps_by_a_third_of_d_s_ramp_and_ends_soon_after_both() {
+    let spec = cells::spec("cfglat_sleepystack").unwrap();
+    let p = latch::pins(&spec).unwrap();
+    let ramp = |slew: f64| wave::ramp_time(slew * 1e-9, KIT_THRESHOLDS);
+    for (data, enable) in [(0.0186, 2.5074), (0.0186, 0.0186), (0.3, 2.5074), (2.5074, 0.0186)] {
+        let hold = latch::trial(&spec, &p, latch::Check::Hold, Edge::Fall, data, enable, 0.0, 1.08).unwrap();
+        let setup = latch::trial(&spec, &p, latch::Check::Setup, Edge::Fall, data, enable, 0.0, 1.08).unwrap();
+        let (rd, re) = (ramp(data), ramp(enable));
+        let at = format!("D {data} ns, EN {enable} ns");
+        assert!(hold.transient.max_step <= rd / 3.0 + 1e-21 || hold.transient.max_step == hold.transient.step, "{at}");
+        assert!(hold.transient.max_step <= setup.transient.max_step, "{at}");
+        assert!(hold.transient.max_step >= hold.transient.step, "{at}");
+        // both edges, then the window of a 1 fF load with no ramp
+        let window = arcs::first_window(0.0, latch::CONSTRAINT_LOAD * 1e12);
+        assert!(close(hold.transient.stop, hold.data_at.max(hold.enable_at) + rd.max(re) + window, 1e-21), "{at}");
+        // at the failing end of the first bracket D's edge starts at LEAD
+        let first = latch::first_bracket(data, enable, p.margin);
+        let failing = latch::trial(&spec, &p, latch::Check::Hold, Edge::Fall, data, enable, first.fails, 1.08).unwrap();
+        assert!(close(failing.data_at - rd / 2.0, arcs::LEAD, 1e-21), "{at}");
+    }
+    let fast = latch::trial(&spec, &p, latch::Check::Hold, Edge::Fall, 0.0186, 2.5074, 0.0, 1.08).unwrap();
+    assert!(close(fast.transient.max_step, ramp(0.0186) / 3.0, 1e-21), "{}", fast.transient.max_step);
 }
 
 #[test]
@@ -1076,8 +1208,9 @@ fn a_stacked_latch_searches_from_a_wider_failing_end() {
                     for (pin, wave) in &t.transient.waves {
                         assert_eq!(wave[0].0, 0.0, "{pin}");
                         assert!(wave.windows(2).all(|w| w[1].0 > w[0].0), "{} {check:?} {pin}: {wave:?}", cell.name);
+                        // at the failing end of a hold search D's edge starts at LEAD itself, to within rounding
                         if wave.len() > 2 {
-                            assert!(wave[1].0 >= arcs::LEAD, "{} {check:?} {pin} at {offset}: {wave:?}", cell.name);
+                            assert!(wave[1].0 >= arcs::LEAD - 1e-21, "{} {check:?} {pin} at {offset}: {wave:?}", cell.name);
                         }
                     }
                 }

@@ -161,7 +161,9 @@ cfglat_base and cfglat_sleepystack have a D to Q arc (EN high), an EN to Q arc (
 - Setup is the smallest time from D's mid-point to EN's at which Q follows D at most 1 % later than it does with D far ahead of EN, ends on the new value and does not come back.
 - Hold is the smallest time from EN's mid-point to D's at which Q leaves its rail by no more than 5 % of the supply.
 - Each is found in one ngspice run for each check and D edge. For every point of the grid the run first simulates both ends of a bracket that starts a full ramp of both pins and more on either side, and fails unless the passing end works and the failing end fails. A control-language loop then halves the bracket until it is at most 1 ps wide, which takes 10 to 15 trials after the two ends (12 for a 2.5 ns bracket). Each entry is the final bracket's passing end. The output load is 1 fF. For a cell with split devices the bracket's failing end lies 0.5 ns past the ramps, against 0.1 ns for cfglat_base, because cfglat_sleepystack at slow with the fastest slews still holds its old value when D moves 0.29 ns before EN falls.
-- The bisection takes the verdict to change once across the bracket. At the slow corner with D falling and both slews at 2.5074 ns it does not: Q's delay wanders within 0.4 % of its 1 % limit over offsets from 0.7 to 2.1 ns, so trials there pass and fail by half a picosecond of delay. The bisection settles on 0.699 ns, where the earlier five rounds of seven had landed on 2.063 ns. Every other entry at both corners lies within 0.8 ps of the earlier search.
+- The setup reference is Q's delay with D twice as far ahead of EN as the bracket's passing end. Where it differs from the delay at the passing end by more than 0.05 %, or Q does not follow D in either, the passing end moves out to the farther offset and the offset doubles again, at most four times, and then the bisection starts. A setup point therefore takes one trial more than a hold point, and one more for each doubling. Only cfglat_sleepystack at the slow corner with D falling and both slews at 18.6 ps doubles, once, because with D 0.56 ns ahead of EN Q's delay has not settled.
+- A hold trial starts D's edge 0.1 ns into the run at the failing end of its first bracket, ends 1.08 ns after both ramps, and steps by at most a third of D's ramp (see the transient options below).
+- The bisection takes the verdict to change once across the bracket. For cfglat_base at the slow corner with D falling and both slews at 2.5074 ns it does not: Q's delay wanders within 0.4 % of its 1 % limit over offsets from 0.7 to 2.1 ns, so trials there pass and fail by half a picosecond of delay. The bisection settles on 0.699 ns, where the earlier five rounds of seven had landed on 2.063 ns.
 
 ### Power and capacitance
 
@@ -209,7 +211,7 @@ The committed Liberty was made by `usher characterise --jobs 4` at commit 96cad8
 
 The rows of buf_x4, buf_x8 and tie come from a whole `usher characterise --jobs 6` at commit eb935a2, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 114.9 core-minutes of ngspice (1181 s) while other work ran on the machine. Their cell groups were first written by `usher characterise buf_x4 buf_x8 tie --jobs 4` at commit 7cd57bd. cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
 
-The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an edge. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
+The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an output edge. The hold trials are the exception. There the truncation control does not follow the dip that a fast D edge leaves on Q inside a slow EN ramp, so their largest step is at most a third of D's ramp. With a tenth of the window, cfglat_sleepystack's hold entry at the slow corner with D falling at 18.6 ps and EN at 2.5074 ns was 50.6 ps where the constraint check finds 55.9 ps. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
 A truncation tolerance is used only where every delay and slew at the largest input slew stays within 2 % of a second run at signoff's finer trtol of 0.15, and trtol 1 failed that, so the transients keep trtol 0.5. We tried trtol 1 on inv_x1 and mux4_base_x2 at both corners at the largest input slew (2.5074 ns). The decks were those that `usher characterise inv_x1 mux4_base_x2` writes at commit a68be9f: every arc's screening run, which holds every side state at 1 fF, and its sweep of the 2.5074 ns row. One more deck, built with the same stimulus, held the side states left out of that sweep at 0.3 pF. Each deck ran at trtol 0.15, 0.5 and 1 with nothing else changed, and the characteriser's own measurement read it. At trtol 0.5 the table entries equal the Liberty of commit a68be9f.
 
