@@ -13,21 +13,21 @@ make check    # builds, extracts and characterises every cell, runs cargo test, 
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
 
-CI may run on a machine with two cores. A clean-clone `.ci/run` of commit e3ef0c0 under `taskset -c 0,1` with an empty HOME passed in 87.6 minutes (5255 s), its sign-off ending `SIGNOFF PASS`:
+CI may run on a machine with two cores. A clean-clone `.ci/run` of commit 17855f8 under `taskset -c 0,1` with an empty HOME passed in 63.7 minutes (3820 s), its sign-off ending `SIGNOFF PASS`. The same run of commit e3ef0c0 took 87.6 minutes (5255 s) on a slower machine:
 
-| step | core-minutes, two cores, commit e3ef0c0 | core-minutes, two cores, commit 8c3c1cc |
+| step | core-minutes, two cores, commit 17855f8 | core-minutes, two cores, commit e3ef0c0 |
 |---|---|---|
-| build | 4.98 | 4.71 |
-| tile | 0.57 | 0.37 |
-| extract | 0.39 | 0.34 |
-| characterise | 108.47 | 107.51 |
-| benches | 0.01 | 0.02 |
-| test | 1.44 | 1.40 |
-| signoff | 56.48 | 49.44 |
-| handcheck | 0.05 | 0.04 |
-| whole check | 172.4 | 163.8 |
+| build | 3.56 | 4.98 |
+| tile | 0.33 | 0.57 |
+| extract | 0.28 | 0.39 |
+| characterise | 77.47 | 108.47 |
+| benches | 0.01 | 0.01 |
+| test | 1.04 | 1.44 |
+| signoff | 41.15 | 56.48 |
+| handcheck | 1.23 | 0.05 |
+| whole check | 125.1 | 172.4 |
 
-Commit e3ef0c0 added buf_x4, buf_x8 and tie, whose characterisation took 0.38 core-minutes of the 108.47, and made tile_mixed the routed and timed tile (the tile step now includes its extraction and timing). Inside signoff the study benches took 14.2 core-minutes and 15.6 with the sleep_swap fault's re-run (`usher handcheck`), against 12.6 and 13.8 at 8c3c1cc; the four driver benches account for 0.16 of that, and the rest is the same decks running slower on this machine. The whole check is still over the budget of 110 core-minutes and 60 minutes on two cores, with characterisation the part over, as signoff/pending says.
+Between the two, commit d148ff7 made the latches' setup searches settle their reference and their hold trials step finer, and `usher handcheck` began to simulate three constraint entries, which is most of its 1.23 core-minutes. Inside signoff the study benches took 10.2 core-minutes, and 11.0 with the sleep_swap fault's re-run. The whole check is still over the budget of 117 core-minutes and 60 minutes on two cores, with characterisation the part over, as signoff/pending says.
 
 The release profile compiles the dependencies at opt-level 1, where rustc shares generic instances between crates, so the one integration-test binary (tests/suite) takes liberty-db's parser and writer from the library instead of compiling them again. Our own crate is compiled at opt-level 0, because every planted fault compiles it again in a copy of the tree and ngspice does the characteriser's work. On this machine a rebuild of the crate alone took 32 core-seconds at opt-level 0 against 231 at opt-level 1, `usher gds` then takes 1.2 s against 0.2 s and `cargo test` runs in 40 core-seconds, and the GDS, LEF, printed rules and study benches are byte-identical (commit 6275bd4's tree, `cargo build --release -j 8`). From an empty target folder with `-j 2` on a machine shared with other builds, `cargo test --release` took 0.9 core-minutes to compile against 4.0 at commit a68be9f.
 
