@@ -1,5 +1,6 @@
 #![allow(dead_code)]
 
+use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
@@ -105,4 +106,12 @@ pub fn files_in(dir: &Path) -> Vec<PathBuf> {
         }
     }
     out
+}
+
+/// A copy in `dir` of the fake ngspice that refuses every deck.
+pub fn failing_ngspice(dir: &Path) -> PathBuf {
+    let copy = dir.join("ngspice_error.sh");
+    std::fs::copy(project().join("tests/cases/characterise/ngspice_error.sh"), &copy).unwrap();
+    std::fs::set_permissions(&copy, std::fs::Permissions::from_mode(0o755)).unwrap();
+    copy
 }

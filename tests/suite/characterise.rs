@@ -918,16 +918,24 @@ trials_1 = 1.00000000000000000e+01
 ngspice-45 done
 ";
 
-fn search_log(from: &str, to: &str) -> String {
-    assert!(SEARCH_LOG.contains(from), "{from}");
-    SEARCH_LOG.replace(from, to)
+fn log_with(log: &str, from: &str, to: &str) -> String {
+    assert!(log.contains(from), "{from}");
+    log.replace(from, to)
 }
 
-fn search_refused(log: &str, words: &[&str]) {
-    let error = latch::search_results(log, &two_points(), latch::Check::Hold).expect_err(log);
+fn search_log(from: &str, to: &str) -> String {
+    log_with(SEARCH_LOG, from, to)
+}
+
+fn refused_as(check: latch::Check, log: &str, words: &[&str]) {
+    let error = latch::search_results(log, &two_points(), check).expect_err(log);
     for word in words {
         assert!(error.contains(word), "'{word}' missing from: {error}");
     }
+}
+
+fn search_refused(log: &str, words: &[&str]) {
+    refused_as(latch::Check::Hold, log, words);
 }
 
 #[test]
@@ -1075,15 +1083,11 @@ ngspice-45 done
 ";
 
 fn setup_log(from: &str, to: &str) -> String {
-    assert!(SETUP_LOG.contains(from), "{from}");
-    SETUP_LOG.replace(from, to)
+    log_with(SETUP_LOG, from, to)
 }
 
 fn setup_refused(log: &str, words: &[&str]) {
-    let error = latch::search_results(log, &two_points(), latch::Check::Setup).expect_err(log);
-    for word in words {
-        assert!(error.contains(word), "'{word}' missing from: {error}");
-    }
+    refused_as(latch::Check::Setup, log, words);
 }
 
 #[test]

@@ -1,6 +1,5 @@
 use crate::common;
 
-use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -378,11 +377,18 @@ fn kit() -> PathBuf {
     pdk_root().join("ihp-sg13g2")
 }
 
-fn failing_ngspice(root: &Path) -> PathBuf {
-    let copy = root.join("ngspice_error.sh");
-    std::fs::copy(project().join("tests/cases/characterise/ngspice_error.sh"), &copy).unwrap();
-    std::fs::set_permissions(&copy, std::fs::Permissions::from_mode(0o755)).unwrap();
-    copy
+/// The check of `entries` in `root`, with a simulator that refuses every deck.
+fn check_refused(root: &Path, entries: &[Entry]) -> Vec<(Entry, Result<constraint::Finding, String>)> {
+    let ngspice = failing_ngspice(root);
+    constraint::check(
+        root,
+        Path::new("signoff/usher.toml"),
+        &kit(),
+        entries,
+        2,
+        &root.join("build/handcheck"),
+        &ngspice,
+    )
 }
 
 const NETLIST: &str = ".subckt cfglat_sleepystack D EN SLEEP SLEEP_B Q VDD VSS\nR1 D Q 1000\n.ends\n";
@@ -390,16 +396,7 @@ const NETLIST: &str = ".subckt cfglat_sleepystack D EN SLEEP SLEEP_B Q VDD VSS\n
 #[test]
 fn a_check_without_an_extracted_netlist_cannot_run() {
     let root = root_with("constraint-no-netlist", None);
-    let ngspice = failing_ngspice(&root);
-    let results = constraint::check(
-        &root,
-        Path::new("signoff/usher.toml"),
-        &kit(),
-        &constraint::held(),
-        2,
-        &root.join("build/handcheck"),
-        &ngspice,
-    );
+    let results = check_refused(&root, &constraint::held());
     assert_eq!(results.len(), constraint::held().len());
     for (e, r) in results {
         let error = r.unwrap_err();
@@ -410,16 +407,7 @@ fn a_check_without_an_extracted_netlist_cannot_run() {
 #[test]
 fn a_check_whose_simulator_fails_cannot_run() {
     let root = root_with("constraint-ngspice-error", Some(NETLIST));
-    let ngspice = failing_ngspice(&root);
-    let results = constraint::check(
-        &root,
-        Path::new("signoff/usher.toml"),
-        &kit(),
-        &constraint::held(),
-        2,
-        &root.join("build/handcheck"),
-        &ngspice,
-    );
+    let results = check_refused(&root, &constraint::held());
     for (e, r) in results {
         let error = r.unwrap_err();
         assert!(error.contains("refuses every deck") && error.contains("scan0"), "{}: {error}", e.name());
@@ -431,17 +419,7 @@ fn a_check_on_a_liberty_without_the_table_cannot_run() {
     let root = root_with("constraint-no-table", Some(NETLIST));
     let text = std::fs::read_to_string(root.join("lib/usher_slow_1p08V_125C.lib")).unwrap();
     std::fs::write(root.join("lib/usher_slow_1p08V_125C.lib"), text.replace("hold_falling", "hold_rising")).unwrap();
-    let ngspice = failing_ngspice(&root);
-    let hold = entry(Check::Hold, Edge::Fall, 0.0186, 2.5074);
-    let results = constraint::check(
-        &root,
-        Path::new("signoff/usher.toml"),
-        &kit(),
-        std::slice::from_ref(&hold),
-        1,
-        &root.join("build/handcheck"),
-        &ngspice,
-    );
+    let results = check_refused(&root, &[entry(Check::Hold, Edge::Fall, 0.0186, 2.5074)]);
     let error = results[0].1.clone().unwrap_err();
     assert!(error.contains("no awake hold_falling fall table"), "{error}");
 }

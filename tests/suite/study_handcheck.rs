@@ -1,7 +1,6 @@
 use crate::common;
 
 use std::collections::BTreeSet;
-use std::os::unix::fs::PermissionsExt;
 use std::path::PathBuf;
 use std::process::Command;
 
@@ -298,9 +297,7 @@ fn a_check_that_cannot_run_fails_even_when_listed() {
 fn the_command_fails_on_a_run_folder_without_logs() {
     let run = scratch("handcheck-run");
     // The constraint check's simulator refuses every deck, so that it fails at once
-    let ngspice = run.join("ngspice_error.sh");
-    std::fs::copy(project().join("tests/cases/characterise/ngspice_error.sh"), &ngspice).unwrap();
-    std::fs::set_permissions(&ngspice, std::fs::Permissions::from_mode(0o755)).unwrap();
+    let ngspice = failing_ngspice(&run);
     let output = Command::new(env!("CARGO_BIN_EXE_usher"))
         .args(["handcheck", run.to_str().unwrap(), "--ngspice", ngspice.to_str().unwrap()])
         .current_dir(project())
