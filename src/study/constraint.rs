@@ -378,7 +378,7 @@ impl Finding {
     }
 }
 
-/// Everything the runs of one corner share.
+/// Everything the runs of one entry share.
 pub struct Runs<'a> {
     pub bench: Bench,
     pub pins: LatchPins,
