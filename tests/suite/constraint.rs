@@ -441,5 +441,3 @@ fn the_command_reports_every_entry_that_cannot_run() {
     assert_eq!(stdout.matches("\nfail cfglat_sleepystack at ").count() + usize::from(stdout.starts_with("fail ")), 72, "{stdout}");
     assert!(stderr.contains("72 of 72 entries"), "{stderr}");
 }
-
-
