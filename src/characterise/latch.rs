@@ -192,11 +192,34 @@ fn awake() -> Pwl {
     vec![(0.0, 0.0)]
 }
 
+/// The slew of D's edge when a value is written before a measurement.
+pub const WRITE_SLEW: f64 = 0.08e-9;
+
+/// The constraint check's hold trials start from a latch just written with D's old value over the
+/// opposite one, as a configuration write leaves it, because the node between the feedback halves
+/// floats while EN is high and the operating point leaves it where no write does. A trial's own
+/// edges start this long after the write's edge ends.
+pub const WRITE_SETTLE: f64 = 2e-9;
+
+/// D's wave up to the end of the write: the new level from the start, and the old one from LEAD
+/// over a WRITE_SLEW edge.
+pub fn written_data(new: bool, vdd: f64) -> Pwl {
+    let mut d: Pwl = vec![(0.0, level(new, vdd))];
+    edge(&mut d, LEAD, ramp_time(WRITE_SLEW, KIT_THRESHOLDS), level(!new, vdd));
+    d
+}
+
+/// When a hold trial's write has settled. Its own edges start there at the earliest, and Q is
+/// judged from there on.
+pub fn written() -> f64 {
+    LEAD + ramp_time(WRITE_SLEW, KIT_THRESHOLDS) + WRITE_SETTLE
+}
+
 /// A transient that writes a leakage state awake: the latch opens with D at the value to store,
 /// closes, and then D moves to the state's own value. An asleep state then goes to sleep, SLEEP
 /// and SLEEP_B moving together. The run ends a long window after the last edge.
 pub fn write_state(spec: &CellSpec, p: &LatchPins, state: &LeakageState, vdd: f64) -> Result<Transient, String> {
-    let ramp = ramp_time(0.08e-9, KIT_THRESHOLDS);
+    let ramp = ramp_time(WRITE_SLEW, KIT_THRESHOLDS);
     let window = 2e-9;
     let mut en: Pwl = vec![(0.0, vdd)];
     let mut d: Pwl = vec![(0.0, level(state.stored, vdd))];

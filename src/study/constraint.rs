@@ -94,9 +94,10 @@ impl Entry {
 }
 
 /// The entries that `usher handcheck` simulates in every run.
-pub const HELD: [(&str, &str, Check, Edge, f64, f64); 3] = [
+pub const HELD: [(&str, &str, Check, Edge, f64, f64); 4] = [
     ("cfglat_sleepystack", "slow_1p08V_125C", Check::Setup, Edge::Fall, 0.0186, 0.0186),
     ("cfglat_sleepystack", "slow_1p08V_125C", Check::Hold, Edge::Fall, 0.0186, 2.5074),
+    ("cfglat_sleepystack", "slow_1p08V_125C", Check::Hold, Edge::Fall, 0.3, 2.5074),
     ("cfglat_sleepystack", "typ_1p20V_25C", Check::Hold, Edge::Fall, 0.0186, 2.5074),
 ];
 
@@ -169,9 +170,11 @@ fn ramp(mid: f64, length: f64, from: f64, to: f64, stop: f64) -> Pwl {
     vec![(0.0, from), (mid - length / 2.0, from), (mid + length / 2.0, to), (stop, to)]
 }
 
-/// The latch starts open with D at its old level. EN falls as a straight ramp, and D moves to
-/// its new level as another. The earlier of the two edges starts LEAD into the trial, and the run
-/// ends TAIL after the later one. The sleep pins hold the latch awake.
+/// The latch is open with D at its old level. EN falls as a straight ramp, and D moves to its new
+/// level as another. A setup trial starts from the operating point and its earlier edge starts
+/// LEAD into the trial. A hold trial first writes D's old value over the new one, as the
+/// characteriser does, and its earlier edge starts once the write has settled. The run ends TAIL
+/// after the later edge. The sleep pins hold the latch awake.
 pub fn trial(spec: &CellSpec, pins: &LatchPins, entry: &Entry, offset: f64, vdd: f64, step: f64) -> Result<Trial, String> {
     let (rd, re) = entry.ramps();
     let (data_mid, enable_mid) = match entry.check {
@@ -180,7 +183,7 @@ pub fn trial(spec: &CellSpec, pins: &LatchPins, entry: &Entry, offset: f64, vdd:
             (data, data + offset)
         }
         Check::Hold => {
-            let enable = LEAD + (re / 2.0).max(rd / 2.0 - offset);
+            let enable = latch::written() + (re / 2.0).max(rd / 2.0 - offset);
             (enable + offset, enable)
         }
     };
@@ -188,7 +191,11 @@ pub fn trial(spec: &CellSpec, pins: &LatchPins, entry: &Entry, offset: f64, vdd:
     let new = if entry.edge == Edge::Rise { vdd } else { 0.0 };
     let mut waves = Vec::new();
     for pin in spec.inputs() {
-        let wave = if pin == pins.data {
+        let wave = if pin == pins.data && entry.check == Check::Hold {
+            let mut d = latch::written_data(entry.edge == Edge::Rise, vdd);
+            d.extend(&ramp(data_mid, rd, vdd - new, new, stop)[1..]);
+            d
+        } else if pin == pins.data {
             ramp(data_mid, rd, vdd - new, new, stop)
         } else if pin == pins.enable {
             ramp(enable_mid, re, vdd, 0.0, stop)
@@ -389,11 +396,15 @@ pub struct Runs<'a> {
 }
 
 /// One trial's figure: Q's push-out over the reference (setup; infinite where Q does not follow
-/// D), or its dip (hold).
+/// D), or its dip once the write has settled (hold).
 pub fn figure(entry: &Entry, t: &Trial, time: &[f64], q: &[f64], reference: f64, vdd: f64) -> Result<f64, String> {
     match entry.check {
         Check::Setup => Ok(setup_delay(time, q, t.data_mid, entry.edge, vdd).map_or(f64::INFINITY, |d| d / reference - 1.0)),
-        Check::Hold => dip(q, entry.edge, vdd).map_err(|e| format!("{} with D {:.1} ps after EN: {e}", entry.name(), t.offset * 1e12)),
+        Check::Hold => {
+            let from = time.iter().position(|at| *at >= latch::written()).unwrap_or(time.len());
+            dip(q.get(from..).unwrap_or(&[]), entry.edge, vdd)
+                .map_err(|e| format!("{} with D {:.1} ps after EN: {e}", entry.name(), t.offset * 1e12))
+        }
     }
 }
 

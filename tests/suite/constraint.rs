@@ -7,8 +7,8 @@ use usher::characterise::cells;
 use usher::characterise::latch::{self, Check, GLITCH, PUSH_OUT};
 use usher::characterise::wave::{Edge, KIT_THRESHOLDS, ramp_time};
 use usher::study::constraint::{
-    self, BAR_FLOOR, BAR_SHARE, Entry, LEAD, RESOLVED, SETTLED, TAIL, dip, every_entry, failing_step, interpolate,
-    largest_move, liberty_entry, offsets, resolved, settled, setup_delay, trial, within_bar,
+    self, BAR_FLOOR, BAR_SHARE, Entry, LEAD, RESOLVED, SETTLED, TAIL, dip, every_entry, failing_step, figure,
+    interpolate, largest_move, liberty_entry, offsets, resolved, settled, setup_delay, trial, within_bar,
 };
 use usher::study::timing::Lookup;
 
@@ -217,6 +217,28 @@ fn a_hold_trial_that_works_must_end_with_q_back_on_its_rail() {
     assert!(dip(&[], Edge::Fall, vdd).is_err());
 }
 
+#[test]
+fn a_hold_figure_starts_where_the_write_has_settled() {
+    let spec = cells::spec("cfglat_sleepystack").unwrap();
+    let pins = latch::pins(&spec).unwrap();
+    let vdd = 1.08;
+    let written = latch::written();
+    for edge in [Edge::Fall, Edge::Rise] {
+        let e = entry(Check::Hold, edge, 0.3, 2.5074);
+        let t = trial(&spec, &pins, &e, 0.0, vdd, 10.0 * PS).unwrap();
+        let old = if edge == Edge::Rise { 0.0 } else { vdd };
+        // Q on the opposite rail until one sample before the write has settled, then on its own
+        let time: Vec<f64> = (0..=100).map(|k| written + (k as f64 - 50.0) * 10.0 * PS).collect();
+        let mut q: Vec<f64> = time.iter().map(|at| if *at < written { vdd - old } else { old }).collect();
+        assert!(close(figure(&e, &t, &time, &q, 1.0, vdd).unwrap(), 0.0, 1e-12), "{edge:?}");
+        // a 6 % dip at the first sample judged counts
+        q[50] = old + if edge == Edge::Rise { 0.06 } else { -0.06 } * vdd;
+        assert!(close(figure(&e, &t, &time, &q, 1.0, vdd).unwrap(), 0.06, 1e-12), "{edge:?}");
+        // a trial that ends before the write has settled has nothing to judge
+        assert!(figure(&e, &t, &time[..50], &q[..50], 1.0, vdd).is_err(), "{edge:?}");
+    }
+}
+
 // TRIALS
 
 #[test]
@@ -242,7 +264,8 @@ fn a_trial_places_both_edges_by_its_offset_from_lead_to_tail() {
                     assert!(close(gap, offset, 1e-21), "{at}");
                     let first = (t.data_mid - rd / 2.0).min(t.enable_mid - re / 2.0);
                     let last = (t.data_mid + rd / 2.0).max(t.enable_mid + re / 2.0);
-                    assert!(close(first, LEAD, 1e-21), "{at}: {first}");
+                    let start = if check == Check::Hold { latch::written() } else { LEAD };
+                    assert!(close(first, start, 1e-21), "{at}: {first}");
                     assert!(close(t.transient.stop, last + TAIL, 1e-21), "{at}");
                     assert_eq!(t.transient.max_step, 10.0 * PS);
                     let names: Vec<&str> = t.transient.waves.iter().map(|(n, _)| n.as_str()).collect();
@@ -253,7 +276,14 @@ fn a_trial_places_both_edges_by_its_offset_from_lead_to_tail() {
                         w.iter().rev().find(|(time, _)| *time <= at_time).unwrap().1
                     };
                     let new = if edge == Edge::Rise { vdd } else { 0.0 };
-                    assert_eq!(level("D", 0.0), vdd - new, "{at}");
+                    if check == Check::Hold {
+                        // D's old value is written over the new one with EN high
+                        assert_eq!(level("D", 0.0), new, "{at}");
+                        assert_eq!(level("D", LEAD), new, "{at}");
+                        assert_eq!(level("D", LEAD + latch::WRITE_SETTLE / 2.0), vdd - new, "{at}");
+                        assert_eq!(level("EN", first), vdd, "{at}");
+                    }
+                    assert_eq!(level("D", first), vdd - new, "{at}");
                     assert_eq!(level("D", t.transient.stop), new, "{at}");
                     assert_eq!(level("EN", 0.0), vdd, "{at}");
                     assert_eq!(level("EN", t.transient.stop), 0.0, "{at}");
@@ -281,6 +311,7 @@ fn the_held_entries_include_both_that_were_found_optimistic() {
     let held = constraint::held();
     assert!(held.contains(&entry(Check::Setup, Edge::Fall, 0.0186, 0.0186)));
     assert!(held.contains(&entry(Check::Hold, Edge::Fall, 0.0186, 2.5074)));
+    assert!(held.contains(&entry(Check::Hold, Edge::Fall, 0.3, 2.5074)));
     for e in &held {
         assert_eq!(e.cell, "cfglat_sleepystack");
     }

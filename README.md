@@ -295,7 +295,7 @@ A latch has two cases, one for each stored value. Each case writes the value ove
 | data_delay | data_delay_ps never above delay_ps | |
 | arc | the slowest walked A0-to-X rise (D-to-Q rise of a latch) against the Liberty at the walk's slew and load | 10 % |
 | dynamic | C V^2 of the load for each X rise plus the Liberty internal energy of the pin edges | 40 % |
-| constraint | three setup and hold entries of cfglat_sleepystack, simulated again by a method of their own (below) | 5 % or 2 ps |
+| constraint | four setup and hold entries of cfglat_sleepystack, simulated again by a method of their own (below) | 5 % or 2 ps |
 
 Every multiplexer takes the load, mid_rail, data_delay, arc and dynamic checks unless src/study/handcheck.rs names an exemption, which is printed with its reason. mux4_sleep_x2 takes mid_rail in place of load, since its X is off the rails asleep, and every other multiplexer the load check alone. A cell without a switching bench is exempt from data_delay, arc and dynamic. The latches, ours and the kit's, take the arc check on their D-to-Q rise with EN high. The drivers take the static check, the arc check on their A rise into 16 C_inv, and the dynamic check at each load. In the runs of commit 56f86ad (`signoff sim` of the four driver benches at both corners, then `usher handcheck`) the walk read 0.949 and 0.952 of the Liberty for buf_x4 and 1.011 and 1.014 for buf_x8 (typ and slow), and dynamic power was 0.986 to 1.001 of the hand figure. A driver's random part is 16 vectors (six edges of A) against a multiplexer's 64, which cut its transient from 2855 to 599 time points, so the drivers' dynamic figures are of another activity than the multiplexers'. The four driver benches took 11.9 core-seconds at both corners. In the local sign-off run of commit 1b3c375 the walk read 0.950 and 0.957 of the Liberty for cfglat_base, 0.946 and 0.947 for cfglat_sleepystack, and 0.988 and 1.011 for sg13g2_dlhq_1 (typ and slow).
 
@@ -303,14 +303,15 @@ The mid_rail bar follows from the two figures being the same inv_x1 netlist at t
 
 The dynamic hand figure reads the Liberty as a power tool does. Each output edge takes the internal energy of the arc from one changed pin (the first, in port order, that would move X alone), and every other changed pin takes the energy of its group whose `when` holds at the vector's levels (awake), or of a group without `when` where none holds. Each rise adds the load's C V^2, all at the walk's slew and 3 C_inv. With the input pins' own energy in our Liberty, dynamic_uw is 1.14 to 1.17 times the hand figure for all five multiplexers at both corners, and sg13g2_mux4_1's is 0.96 at typ and 1.09 at slow (`usher handcheck` after the sign-off run of the committed Liberty). The input pins' energy is about a third of each hand figure, so this bar alone would not catch it twice or half its size (`todo:views:pin_energy_check`).
 
-The constraint check is the second simulation of the latches' setup and hold tables, which signoff's arcs check only exercises at one setup and hold. It simulates three entries of cfglat_sleepystack afresh: setup with D falling at both slews 18.6 ps (slow), and hold with D falling at a D slew of 18.6 ps and an EN slew of 2.5074 ns (slow and typ). Its runs go to build/handcheck/constraint, on its own canonical copy of the extracted netlist, and it does not bisect:
+The constraint check is the second simulation of the latches' setup and hold tables, which signoff's arcs check only exercises at one setup and hold. It simulates four entries of cfglat_sleepystack afresh: setup with D falling at both slews 18.6 ps (slow), and hold with D falling and an EN slew of 2.5074 ns at a D slew of 18.6 ps (slow and typ) and of 0.3 ns (slow). Its runs go to build/handcheck/constraint, on its own canonical copy of the extracted netlist, and it does not bisect:
 
-- Each trial is one transient with Q loaded by 1 fF. The earlier of D's and EN's ramps starts 0.1 ns into the run, the run ends 2 ns after the later one, and the largest step is 10 ps.
+- Each trial is one transient with Q loaded by 1 fF and a largest step of 10 ps, and the run ends 2 ns after the later of D's and EN's ramps. A setup trial starts from the operating point, with the earlier ramp 0.1 ns into the run.
+- A hold trial starts from a latch just written, as a configuration write leaves it. D starts at its new level and, 0.1 ns into the run, moves to its old level on an edge of 80 ps slew with EN high. The earlier of the trial's own ramps starts 2 ns after that edge ends, and Q's dip is taken from there on. From the operating point the node between the feedback halves floats where no write leaves it, which changes Q's dip.
 - A first scan of nine offsets spans both ramps and 0.5 ns more before EN's mid-point, and as far after it (hold) or up to the setup reference (setup). Each later scan of nine spans the step of the one before where the verdict last changes, until that step is 5 ps or less. The entry found is interpolated linearly on the figure between the two offsets of that step.
 - The setup reference is Q's delay with D both ramps and 2 ns ahead of EN's mid-point, and twice that. The two must agree within 0.05 %, or the check cannot run.
 - The hold trials of the last scan run again at half the step, and again at half of that, up to three times, until a halving moves Q's dip by less than 0.05 % of the supply at both offsets around the crossing.
 
-An entry holds when it lies within 5 % or 2 ps of what the check finds. A verdict that changes more than once inside one step of a scan is not seen, so the check cannot tell a wandering push-out such as the one of `todo:views:setup_not_monotone` from a clean crossing. `usher constraints` runs the same check on every setup and hold entry of both latches at both corners (144 entries) and is not part of `make check`. At commit d148ff7 (eight jobs, 43.5 core-minutes) every entry held. The closest was cfglat_sleepystack's hold with D falling at 0.3 ns and EN at 2.5074 ns at typ, -34.8 ps against -33.5 ps found and a 2 ps bar, and the largest setup difference was cfglat_base's with D falling at 18.6 ps and EN at 2.5074 ns at typ, 766.0 ps against 747.7 ps and a 37.4 ps bar. On the Liberty of the commit before, the same run missed the three entries that `usher handcheck` holds and no other.
+An entry holds when it lies within 5 % or 2 ps of what the check finds. A verdict that changes more than once inside one step of a scan is not seen, so the check cannot tell a wandering push-out such as the one of `todo:views:setup_not_monotone` from a clean crossing. `usher constraints` runs the same check on every setup and hold entry of both latches at both corners (144 entries) and is not part of `make check`.
 
 ### Switch table
 
