@@ -247,6 +247,12 @@ These findings came from a review of the characteriser's side-state method, the 
      - Setup reference where D's lead no longer moves Q; hold step a third of D's ramp.
      - ``usher handcheck`` constraint rows.
      - Closed.
+   * - 38
+     - Hold trials from the operating point, a history no configuration write leaves.
+     - medium
+     - Hold trials start from a latch just written with D's old value over the opposite one.
+     - ``usher handcheck`` constraint rows.
+     - Closed.
 
 The sleep_swap fault on every check
 -----------------------------------

@@ -32,7 +32,7 @@ module cfglat_sleepystack (D, EN, SLEEP, SLEEP_B, Q);
     specparam tpd_en_q_rise = 0.4839;
     specparam tpd_en_q_fall = 0.6859;
     specparam tsetup_d_en = 2.4432;
-    specparam thold_d_en = 0.0604;
+    specparam thold_d_en = 0.0609;
     (D => Q) = (tpd_d_q_rise, tpd_d_q_fall);
     (posedge EN => (Q +: D)) = (tpd_en_q_rise, tpd_en_q_fall);
     $setup(D, negedge EN, tsetup_d_en);

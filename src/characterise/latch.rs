@@ -195,10 +195,10 @@ fn awake() -> Pwl {
 /// The slew of D's edge when a value is written before a measurement.
 pub const WRITE_SLEW: f64 = 0.08e-9;
 
-/// The constraint check's hold trials start from a latch just written with D's old value over the
-/// opposite one, as a configuration write leaves it, because the node between the feedback halves
-/// floats while EN is high and the operating point leaves it where no write does. A trial's own
-/// edges start this long after the write's edge ends.
+/// A hold trial starts from a latch just written with D's old value over the opposite one, as a
+/// configuration write leaves it, because the node between the feedback halves floats while EN is
+/// high and the operating point leaves it where no write does. The trial's own edges start this
+/// long after the write's edge ends.
 pub const WRITE_SETTLE: f64 = 2e-9;
 
 /// D's wave up to the end of the write: the new level from the start, and the old one from LEAD
@@ -311,14 +311,15 @@ pub const REFERENCE_DOUBLINGS: usize = 4;
 /// A hold trial's largest step, as a share of D's ramp. The truncation control alone integrates Q's
 /// dip under a fast D edge inside a slow EN ramp too coarsely: at the slow corner, with D at 18.6 ps
 /// and EN at 2.5074 ns, a step of a tenth of the window put the hold entry at 50.6 ps where scans at
-/// 5 ps steps find 55.9 ps.
+/// 5 ps steps found 55.9 ps, both from the operating point.
 pub const HOLD_STEP_SHARE: f64 = 1.0 / 3.0;
 
 /// The trial transient. In a setup trial the latch is open with D at the opposite of its new
-/// value, D moves, and EN closes `offset` after D's mid-point. In a hold trial the latch closes on
-/// D's old value and D moves `offset` after EN's mid-point. A hold trial starts D's edge at LEAD at
-/// the failing end of its first bracket, ends a short window after both ramps, since only Q's dip
-/// is judged, and takes its largest step from D's ramp.
+/// value, D moves, and EN closes `offset` after D's mid-point. In a hold trial D's old value is
+/// first written over the new one (`written_data`), the latch closes on it, and D moves `offset`
+/// after EN's mid-point. A hold trial starts D's edge where the write has settled at the failing
+/// end of its first bracket, ends a short window after both ramps, since only Q's dip is judged,
+/// and takes its largest step from D's ramp.
 pub fn trial(
     spec: &CellSpec,
     p: &LatchPins,
@@ -337,13 +338,16 @@ pub fn trial(
             first_window(data_slew_ns.max(enable_slew_ns), CONSTRAINT_LOAD * 1e12),
         ),
         Check::Hold => (
-            LEAD + rd + re + p.margin + rd / 2.0,
+            written() + rd + re + p.margin + rd / 2.0,
             first_window(0.0, CONSTRAINT_LOAD * 1e12),
         ),
     };
     let new = data_edge == Edge::Rise;
     let mut en: Pwl = vec![(0.0, vdd)];
-    let mut d: Pwl = vec![(0.0, level(!new, vdd))];
+    let mut d: Pwl = match check {
+        Check::Setup => vec![(0.0, level(!new, vdd))],
+        Check::Hold => written_data(new, vdd),
+    };
     let (data_at, enable_at) = match check {
         Check::Setup => (lead, lead + offset),
         Check::Hold => (lead + offset, lead),
@@ -438,8 +442,8 @@ pub fn search_points(slews: &[f64], margin: f64) -> Vec<SearchPoint> {
 }
 
 /// How each number of every input's PWL (time, level, time, level, ...) moves with a trial's
-/// offset: 1 for the times of the edge that the offset moves (EN's in a setup trial, D's in a hold
-/// trial), 0 for the rest.
+/// offset: 1 for the times of the edge that the offset moves (EN's in a setup trial, D's last in a
+/// hold trial), 0 for the rest.
 pub fn shifts(t: &Trial, p: &LatchPins) -> Vec<(String, Vec<f64>)> {
     t.transient
         .waves
@@ -449,8 +453,9 @@ pub fn shifts(t: &Trial, p: &LatchPins) -> Vec<(String, Vec<f64>)> {
                 Check::Setup => pin == p.enable,
                 Check::Hold => pin == p.data,
             };
+            let last = pwl.len().saturating_sub(3);
             let numbers = (0..pwl.len())
-                .flat_map(|k| [if moves && (k == 1 || k == 2) { 1.0 } else { 0.0 }, 0.0])
+                .flat_map(|k| [if moves && (k == last || k == last + 1) { 1.0 } else { 0.0 }, 0.0])
                 .collect();
             (pin.clone(), numbers)
         })
@@ -471,7 +476,7 @@ fn exact(v: f64) -> String {
 /// latch works. Setup: Q passes 50 % in D's direction, never comes back and ends within 10 % of the
 /// new rail (`follows`), and its delay from D's mid-point (`delay`, -1 where Q never passes) is at
 /// most (1 + PUSH_OUT) times `reference`. Hold: Q never leaves its old rail by more than GLITCH of
-/// the supply. Every figure comes from vector arithmetic, because a `meas` that finds no crossing
+/// the supply once the write has settled. Every figure comes from vector arithmetic, because a `meas` that finds no crossing
 /// leaves no vector and logs an error.
 fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64) {
     let q = format!("v({})", node(p.output));
@@ -513,8 +518,9 @@ fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64) {
         Check::Hold => {
             let _ = writeln!(
                 o,
-                "let ok = vecmax(abs({q} - {})) le {}",
+                "let ok = vecmax(abs({q} - {}) * (time ge {})) le {}",
                 num(level(!new, vdd)),
+                num(written()),
                 num(GLITCH * vdd)
             );
         }

@@ -1159,13 +1159,49 @@ fn a_hold_trial_steps_by_a_third_of_d_s_ramp_and_ends_soon_after_both() {
         // both edges, then the window of a 1 fF load with no ramp
         let window = arcs::first_window(0.0, latch::CONSTRAINT_LOAD * 1e12);
         assert!(close(hold.transient.stop, hold.data_at.max(hold.enable_at) + rd.max(re) + window, 1e-21), "{at}");
-        // at the failing end of the first bracket D's edge starts at LEAD
+        // at the failing end of the first bracket D's edge starts where the write has settled
         let first = latch::first_bracket(data, enable, p.margin);
         let failing = latch::trial(&spec, &p, latch::Check::Hold, Edge::Fall, data, enable, first.fails, 1.08).unwrap();
-        assert!(close(failing.data_at - rd / 2.0, arcs::LEAD, 1e-21), "{at}");
+        assert!(close(failing.data_at - rd / 2.0, latch::written(), 1e-21), "{at}");
     }
     let fast = latch::trial(&spec, &p, latch::Check::Hold, Edge::Fall, 0.0186, 2.5074, 0.0, 1.08).unwrap();
     assert!(close(fast.transient.max_step, ramp(0.0186) / 3.0, 1e-21), "{}", fast.transient.max_step);
+}
+
+#[test]
+fn a_hold_trial_writes_d_s_old_value_over_the_new_one_first() {
+    let spec = cells::spec("cfglat_sleepystack").unwrap();
+    let p = latch::pins(&spec).unwrap();
+    let vdd = 1.08;
+    let write = wave::ramp_time(latch::WRITE_SLEW, KIT_THRESHOLDS);
+    assert!(close(latch::written(), arcs::LEAD + write + latch::WRITE_SETTLE, 1e-21));
+    for edge in [Edge::Rise, Edge::Fall] {
+        let new = if edge == Edge::Rise { vdd } else { 0.0 };
+        let first = latch::first_bracket(0.0186, 0.0186, p.margin);
+        for offset in [first.fails, 0.0, first.works] {
+            let t = latch::trial(&spec, &p, latch::Check::Hold, edge, 0.0186, 0.0186, offset, vdd).unwrap();
+            let d = wave_of(&t.transient.waves, "D");
+            let en = wave_of(&t.transient.waves, "EN");
+            assert_eq!(&d[..3], &[(0.0, new), (arcs::LEAD, new), (arcs::LEAD + write, vdd - new)], "{edge:?}");
+            // EN is high through the write and after it, and the trial's own edges come later
+            assert_eq!(en[0], (0.0, vdd));
+            assert!(en[1].0 >= latch::written() && d[3].0 >= latch::written() - 1e-21, "{edge:?}: {d:?} {en:?}");
+            assert_eq!(d[3].1, vdd - new);
+            assert_eq!(d[4].1, new);
+        }
+        // a setup trial's D edge is its own write
+        let setup = latch::trial(&spec, &p, latch::Check::Setup, edge, 0.0186, 0.0186, 0.0, vdd).unwrap();
+        assert_eq!(wave_of(&setup.transient.waves, "D")[0], (0.0, vdd - new));
+    }
+    // only the hold deck judges Q from where the write has settled
+    let bench = search_bench();
+    let bp = latch::pins(&bench.spec).unwrap();
+    let points = latch::search_points(&arcs::constraint_slews(), latch::INPUT_MARGIN);
+    let judged = format!("* (time ge {:.9e})) le ", latch::written());
+    let hold = latch::search_deck(&bench, &bp, latch::Check::Hold, Edge::Rise, &points).unwrap();
+    assert_eq!(hold.matches(&judged).count(), 3 * points.len(), "{judged}");
+    let setup = latch::search_deck(&bench, &bp, latch::Check::Setup, Edge::Rise, &points).unwrap();
+    assert!(!setup.contains(&judged));
 }
 
 #[test]

@@ -162,7 +162,8 @@ cfglat_base and cfglat_sleepystack have a D to Q arc (EN high), an EN to Q arc (
 - Hold is the smallest time from EN's mid-point to D's at which Q leaves its rail by no more than 5 % of the supply.
 - Each is found in one ngspice run for each check and D edge. For every point of the grid the run first simulates both ends of a bracket that starts a full ramp of both pins and more on either side, and fails unless the passing end works and the failing end fails. A control-language loop then halves the bracket until it is at most 1 ps wide, which takes 10 to 15 trials after the two ends (12 for a 2.5 ns bracket). Each entry is the final bracket's passing end. The output load is 1 fF. For a cell with split devices the bracket's failing end lies 0.5 ns past the ramps, against 0.1 ns for cfglat_base, because cfglat_sleepystack at slow with the fastest slews still holds its old value when D moves 0.29 ns before EN falls.
 - The setup reference is Q's delay with D twice as far ahead of EN as the bracket's passing end. Where it differs from the delay at the passing end by more than 0.05 %, or Q does not follow D in either, the passing end moves out to the farther offset and the offset doubles again, at most four times, and then the bisection starts. A setup point therefore takes one trial more than a hold point, and one more for each doubling. Only cfglat_sleepystack at the slow corner with D falling and both slews at 18.6 ps doubles, once, because with D 0.56 ns ahead of EN Q's delay has not settled.
-- A hold trial starts D's edge 0.1 ns into the run at the failing end of its first bracket, ends 1.08 ns after both ramps, and steps by at most a third of D's ramp (see the transient options below).
+- A hold trial starts from a latch just written, as a configuration write leaves it. D starts at its new level and, 0.1 ns into the run, moves to its old level on an edge of 80 ps slew with EN high. The trial's own edges start 2 ns after that edge ends, D's at the failing end of the first bracket, and Q is judged from there on. The node between the feedback halves floats while EN is high, and from the operating point it sits where no write leaves it, which changes Q's dip. A setup trial starts from the operating point with D at its old level, because its own D edge is a write.
+- A hold trial ends 1.08 ns after both ramps and steps by at most a third of D's ramp (see the transient options below).
 - The bisection takes the verdict to change once across the bracket. For cfglat_base at the slow corner with D falling and both slews at 2.5074 ns it does not: Q's delay wanders within 0.4 % of its 1 % limit over offsets from 0.7 to 2.1 ns, so trials there pass and fail by half a picosecond of delay. The bisection settles on 0.699 ns, where the earlier five rounds of seven had landed on 2.063 ns.
 
 ### Power and capacitance
@@ -211,7 +212,7 @@ The committed Liberty was made by `usher characterise --jobs 4` at commit 96cad8
 
 The rows of buf_x4, buf_x8 and tie come from a whole `usher characterise --jobs 6` at commit eb935a2, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 114.9 core-minutes of ngspice (1181 s) while other work ran on the machine. Their cell groups were first written by `usher characterise buf_x4 buf_x8 tie --jobs 4` at commit 7cd57bd. cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. The latches' setup and hold tables were last written by a whole `usher characterise --jobs 8` at commit d148ff7, which changed no other value of either Liberty file and no other Verilog view, in 69.1 core-minutes of ngspice (527 s). There cfglat_base took 0.98 and 0.82 core-minutes (typ, slow) and cfglat_sleepystack 2.51 and 2.51. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
 
-The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an output edge. The hold trials are the exception. There the truncation control does not follow the dip that a fast D edge leaves on Q inside a slow EN ramp, so their largest step is at most a third of D's ramp. With a tenth of the window, cfglat_sleepystack's hold entry at the slow corner with D falling at 18.6 ps and EN at 2.5074 ns was 50.6 ps where the constraint check finds 55.9 ps. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
+The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an output edge. The hold trials are the exception. There the truncation control does not follow the dip that a fast D edge leaves on Q inside a slow EN ramp, so their largest step is at most a third of D's ramp. With a tenth of the window, cfglat_sleepystack's hold entry at the slow corner with D falling at 18.6 ps and EN at 2.5074 ns was 50.6 ps where the constraint check of commit d148ff7 found 55.9 ps, both from the operating point. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
 A truncation tolerance is used only where every delay and slew at the largest input slew stays within 2 % of a second run at signoff's finer trtol of 0.15, and trtol 1 failed that, so the transients keep trtol 0.5. We tried trtol 1 on inv_x1 and mux4_base_x2 at both corners at the largest input slew (2.5074 ns). The decks were those that `usher characterise inv_x1 mux4_base_x2` writes at commit a68be9f: every arc's screening run, which holds every side state at 1 fF, and its sweep of the 2.5074 ns row. One more deck, built with the same stimulus, held the side states left out of that sweep at 0.3 pF. Each deck ran at trtol 0.15, 0.5 and 1 with nothing else changed, and the characteriser's own measurement read it. At trtol 0.5 the table entries equal the Liberty of commit a68be9f.
 
@@ -306,7 +307,7 @@ The dynamic hand figure reads the Liberty as a power tool does. Each output edge
 The constraint check is the second simulation of the latches' setup and hold tables, which signoff's arcs check only exercises at one setup and hold. It simulates four entries of cfglat_sleepystack afresh: setup with D falling at both slews 18.6 ps (slow), and hold with D falling and an EN slew of 2.5074 ns at a D slew of 18.6 ps (slow and typ) and of 0.3 ns (slow). Its runs go to build/handcheck/constraint, on its own canonical copy of the extracted netlist, and it does not bisect:
 
 - Each trial is one transient with Q loaded by 1 fF and a largest step of 10 ps, and the run ends 2 ns after the later of D's and EN's ramps. A setup trial starts from the operating point, with the earlier ramp 0.1 ns into the run.
-- A hold trial starts from a latch just written, as a configuration write leaves it. D starts at its new level and, 0.1 ns into the run, moves to its old level on an edge of 80 ps slew with EN high. The earlier of the trial's own ramps starts 2 ns after that edge ends, and Q's dip is taken from there on. From the operating point the node between the feedback halves floats where no write leaves it, which changes Q's dip.
+- A hold trial starts from the same write as the characteriser's (above). The earlier of the trial's own ramps starts 2 ns after the write's edge ends, and Q's dip is taken from there on.
 - A first scan of nine offsets spans both ramps and 0.5 ns more before EN's mid-point, and as far after it (hold) or up to the setup reference (setup). Each later scan of nine spans the step of the one before where the verdict last changes, until that step is 5 ps or less. The entry found is interpolated linearly on the figure between the two offsets of that step.
 - The setup reference is Q's delay with D both ramps and 2 ns ahead of EN's mid-point, and twice that. The two must agree within 0.05 %, or the check cannot run.
 - The hold trials of the last scan run again at half the step, and again at half of that, up to three times, until a halving moves Q's dip by less than 0.05 % of the supply at both offsets around the crossing.
