@@ -210,7 +210,7 @@ The committed Liberty was made by `usher characterise --jobs 4` at commit 96cad8
 | buf_x8 | 12 | 0.12 | 0.12 | 2, 2, 2 (0) |
 | tie | 2 | 0.00 | 0.00 | |
 
-The rows of buf_x4, buf_x8 and tie come from a whole `usher characterise --jobs 6` at commit eb935a2, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 114.9 core-minutes of ngspice (1181 s) while other work ran on the machine. Their cell groups were first written by `usher characterise buf_x4 buf_x8 tie --jobs 4` at commit 7cd57bd. cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. The latches' setup and hold tables were last written by a whole `usher characterise --jobs 8` at commit d148ff7, which changed no other value of either Liberty file and no other Verilog view, in 69.1 core-minutes of ngspice (527 s). There cfglat_base took 0.98 and 0.82 core-minutes (typ, slow) and cfglat_sleepystack 2.51 and 2.51. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
+The rows of buf_x4, buf_x8 and tie come from a whole `usher characterise --jobs 6` at commit eb935a2, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 114.9 core-minutes of ngspice (1181 s) while other work ran on the machine. Their cell groups were first written by `usher characterise buf_x4 buf_x8 tie --jobs 4` at commit 7cd57bd. cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. The latches' setup tables were last written at commit d148ff7. Their hold tables were last written by a whole `usher characterise --jobs 8` at commit d749674, which changed no other value of either Liberty file and no other Verilog view, in 48.2 core-minutes of ngspice (366 s) with nothing else running. There cfglat_base took 0.74 and 0.73 core-minutes (typ, slow) and cfglat_sleepystack 2.18 and 2.16. On the same machine `usher characterise cfglat_base cfglat_sleepystack --jobs 8` took 4.91 core-minutes at commit 789b0f8 and 5.89 at d749674, because the write adds 2.23 ns to every hold trial. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation is still over its budget of 45 core-minutes (a row of signoff/pending).
 
 The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an output edge. The hold trials are the exception. There the truncation control does not follow the dip that a fast D edge leaves on Q inside a slow EN ramp, so their largest step is at most a third of D's ramp. With a tenth of the window, cfglat_sleepystack's hold entry at the slow corner with D falling at 18.6 ps and EN at 2.5074 ns was 50.6 ps where the constraint check of commit d148ff7 found 55.9 ps, both from the operating point. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
@@ -312,7 +312,16 @@ The constraint check is the second simulation of the latches' setup and hold tab
 - The setup reference is Q's delay with D both ramps and 2 ns ahead of EN's mid-point, and twice that. The two must agree within 0.05 %, or the check cannot run.
 - The hold trials of the last scan run again at half the step, and again at half of that, up to three times, until a halving moves Q's dip by less than 0.05 % of the supply at both offsets around the crossing.
 
-An entry holds when it lies within 5 % or 2 ps of what the check finds. A verdict that changes more than once inside one step of a scan is not seen, so the check cannot tell a wandering push-out such as the one of `todo:views:setup_not_monotone` from a clean crossing. `usher constraints` runs the same check on every setup and hold entry of both latches at both corners (144 entries) and is not part of `make check`.
+An entry holds when it lies within 5 % or 2 ps of what the check finds. In the local sign-off run of commit d749674, `usher handcheck` found these for the held entries (cfglat_sleepystack, D falling), in 84.6 core-seconds together:
+
+| entry | Liberty | found | bar |
+|---|---|---|---|
+| setup, D 18.6 ps, EN 18.6 ps, slow | 616.9 ps | 616.1 ps | 30.8 ps |
+| hold, D 18.6 ps, EN 2.5074 ns, slow | 58.1 ps | 57.7 ps | 2.9 ps |
+| hold, D 18.6 ps, EN 2.5074 ns, typ | 60.9 ps | 60.7 ps | 3.0 ps |
+| hold, D 0.3 ns, EN 2.5074 ns, slow | -48.0 ps | -46.7 ps | 2.3 ps |
+
+A verdict that changes more than once inside one step of a scan is not seen, so the check cannot tell a wandering push-out such as the one of `todo:views:setup_not_monotone` from a clean crossing. `usher constraints` runs the same check on every setup and hold entry of both latches at both corners (144 entries) and is not part of `make check`. At commit d749674 (eight jobs, 30.8 core-minutes) it decided 142 entries and every one held. The closest were cfglat_sleepystack's holds with D falling at 0.3 ns and EN at 2.5074 ns, -34.1 ps against -32.7 ps found and a 2.0 ps bar (typ) and -48.0 ps against -46.7 ps and a 2.3 ps bar (slow). The largest setup difference was cfglat_base's with D falling at 18.6 ps and EN at 2.5074 ns at typ, 766.0 ps against 747.7 ps and a 37.4 ps bar. The check could not decide two hold entries on either Liberty (`todo:views:constraint_undecided`). On the Liberty of commit 789b0f8, characterised with hold trials from the operating point, the same run missed cfglat_sleepystack's hold with D falling at 0.3 ns and EN at 2.5074 ns at slow (-49.9 ps against -46.7 ps) and at typ (-34.8 ps against -32.7 ps), and no other entry.
 
 ### Switch table
 
