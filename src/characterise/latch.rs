@@ -476,8 +476,8 @@ fn exact(v: f64) -> String {
 /// latch works. Setup: Q passes 50 % in D's direction, never comes back and ends within 10 % of the
 /// new rail (`follows`), and its delay from D's mid-point (`delay`, -1 where Q never passes) is at
 /// most (1 + PUSH_OUT) times `reference`. Hold: Q never leaves its old rail by more than GLITCH of
-/// the supply once the write has settled. Every figure comes from vector arithmetic, because a `meas` that finds no crossing
-/// leaves no vector and logs an error.
+/// the supply once the write has settled. Every figure comes from vector arithmetic, because a
+/// `meas` that finds no crossing leaves no vector and logs an error.
 fn judge(o: &mut String, t: &Trial, p: &LatchPins, vdd: f64) {
     let q = format!("v({})", node(p.output));
     let half = num(0.5 * vdd);

@@ -13,21 +13,21 @@ make check    # builds, extracts and characterises every cell, runs cargo test, 
 
 `make check` prints the core-minutes of each step. CI runs `bash .ci/run`, which installs what the project uses and calls `make check`.
 
-CI may run on a machine with two cores. A clean-clone `.ci/run` of commit 17855f8 under `taskset -c 0,1` with an empty HOME passed in 63.7 minutes (3820 s), its sign-off ending `SIGNOFF PASS`. The same run of commit e3ef0c0 took 87.6 minutes (5255 s) on a slower machine:
+CI may run on a machine with two cores. A clean-clone `.ci/run` of commit 2a0fdbb under `taskset -c 0,1` with an empty HOME passed in 40.9 minutes (2454 s), its sign-off ending `SIGNOFF PASS`. The same run took 63.7 minutes (3820 s) at commit 17855f8 and 87.6 minutes (5255 s) at commit e3ef0c0, on slower machines:
 
-| step | core-minutes, two cores, commit 17855f8 | core-minutes, two cores, commit e3ef0c0 |
-|---|---|---|
-| build | 3.56 | 4.98 |
-| tile | 0.33 | 0.57 |
-| extract | 0.28 | 0.39 |
-| characterise | 77.47 | 108.47 |
-| benches | 0.01 | 0.01 |
-| test | 1.04 | 1.44 |
-| signoff | 41.15 | 56.48 |
-| handcheck | 1.23 | 0.05 |
-| whole check | 125.1 | 172.4 |
+| step | core-minutes, commit 2a0fdbb | core-minutes, commit 17855f8 | core-minutes, commit e3ef0c0 |
+|---|---|---|---|
+| build | 2.34 | 3.56 | 4.98 |
+| tile | 0.24 | 0.33 | 0.57 |
+| extract | 0.21 | 0.28 | 0.39 |
+| characterise | 49.74 | 77.47 | 108.47 |
+| benches | 0.01 | 0.01 | 0.01 |
+| test | 0.81 | 1.04 | 1.44 |
+| signoff | 25.32 | 41.15 | 56.48 |
+| handcheck | 1.44 | 1.23 | 0.05 |
+| whole check | 80.1 | 125.1 | 172.4 |
 
-Between the two, commit d148ff7 made the latches' setup searches settle their reference and their hold trials step finer, and `usher handcheck` began to simulate three constraint entries, which is most of its 1.23 core-minutes. Inside signoff the study benches took 10.2 core-minutes, and 11.0 with the sleep_swap fault's re-run. The whole check is still over the budget of 117 core-minutes and 60 minutes on two cores, with characterisation the part over, as signoff/pending says.
+Between 17855f8 and 2a0fdbb the latches' hold trials began to start from a written latch, and `usher handcheck` began to simulate a fourth constraint entry. The four take most of its 1.44 core-minutes. Inside signoff the study benches took 6.4 core-minutes, and 7.0 with the sleep_swap fault's re-run. The run of 2a0fdbb is within the budget of 117 core-minutes and 60 minutes on two cores, but the budget must hold on the slowest machine seen, where characterisation is still the part over, as signoff/pending says.
 
 The release profile compiles the dependencies at opt-level 1, where rustc shares generic instances between crates, so the one integration-test binary (tests/suite) takes liberty-db's parser and writer from the library instead of compiling them again. Our own crate is compiled at opt-level 0, because every planted fault compiles it again in a copy of the tree and ngspice does the characteriser's work. On this machine a rebuild of the crate alone took 32 core-seconds at opt-level 0 against 231 at opt-level 1, `usher gds` then takes 1.2 s against 0.2 s and `cargo test` runs in 40 core-seconds, and the GDS, LEF, printed rules and study benches are byte-identical (commit 6275bd4's tree, `cargo build --release -j 8`). From an empty target folder with `-j 2` on a machine shared with other builds, `cargo test --release` took 0.9 core-minutes to compile against 4.0 at commit a68be9f.
 
