@@ -307,7 +307,7 @@ fn a_trial_of_a_latch_with_an_unknown_input_is_refused() {
 // ENTRIES
 
 #[test]
-fn the_held_entries_include_both_that_were_found_optimistic() {
+fn the_held_entries_include_those_that_were_found_optimistic() {
     let held = constraint::held();
     assert!(held.contains(&entry(Check::Setup, Edge::Fall, 0.0186, 0.0186)));
     assert!(held.contains(&entry(Check::Hold, Edge::Fall, 0.0186, 2.5074)));
