@@ -253,6 +253,12 @@ These findings came from a review of the characteriser's side-state method, the 
      - Hold trials start from a latch just written with D's old value over the opposite one.
      - ``usher handcheck`` constraint rows.
      - Closed.
+   * - 41
+     - Mirrored ties side by side put their wide output pads 0.18 um apart over 1.86 um, under M1.e.
+     - medium
+     - Wide pads keep M1.e less half M1.b (0.13 um) from the side.
+     - Cargo tests of the side margin.
+     - Closed.
 
 The sleep_swap fault on every check
 -----------------------------------

@@ -13,7 +13,7 @@ MACRO tie
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 0.09 1.79 0.545 3.65 ;
+                RECT 0.13 1.79 0.545 3.65 ;
         END
     END HI
     PIN LO
@@ -21,7 +21,7 @@ MACRO tie
         USE SIGNAL ;
         PORT
             LAYER Metal1 ;
-                RECT 0.895 1.01 1.35 2.53 ;
+                RECT 0.895 1.01 1.31 2.53 ;
         END
     END LO
     PIN VDD

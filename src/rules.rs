@@ -476,6 +476,18 @@ impl Rules {
         }
     }
 
+    /// Distance from the cell's side to a Metal1 shape that reaches `reach` in from it and runs
+    /// `run` along it. A neighbour's wire may lie half M1.b inside its own side, so a shape that
+    /// would be wider than M1.e's width at half M1.b keeps M1.e less that half over a long run.
+    pub fn metal1_side_margin(&self, reach: Nm, run: Nm) -> Nm {
+        let edge = self.half_space("metal1_space");
+        if reach - edge > self.rule("metal1_wide_width") && run > self.rule("metal1_wide_run") {
+            self.ceil(self.rule("metal1_wide_space") - edge)
+        } else {
+            edge
+        }
+    }
+
     /// Largest tap distance d, a multiple of the site width, for which the farthest point of a
     /// row, d along it and half a row across from a tie, is within LU.b of the tie's far edge.
     pub fn tap_distance(&self) -> Nm {

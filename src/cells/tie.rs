@@ -64,13 +64,16 @@ pub fn tie(rules: &Rules, name: &str, wn: Nm, wp: Nm) -> Result<Cell, String> {
     cell.add(Layer::Cont, upper_cut);
 
     // METAL1
-    let edge = rules.half_space("metal1_space");
     let vss_column = nmos.column_metal(rules, 0);
     let lo_column = nmos.column_metal(rules, 1);
     let hi_column = pmos.column_metal(rules, 0);
     let vdd_column = pmos.column_metal(rules, 1);
-    let hi_pad = Rect::new(edge, lower_y - metal_half, hi_column.x1, hi_column.y1);
-    let lo_pad = Rect::new(lo_column.x0, lo_column.y0, width - edge, upper_y + metal_half);
+    let (hi_y0, hi_y1) = (lower_y - metal_half, hi_column.y1);
+    let (lo_y0, lo_y1) = (lo_column.y0, upper_y + metal_half);
+    let hi_margin = rules.metal1_side_margin(hi_column.x1, hi_y1 - hi_y0);
+    let lo_margin = rules.metal1_side_margin(width - lo_column.x0, lo_y1 - lo_y0);
+    let hi_pad = Rect::new(hi_margin, hi_y0, hi_column.x1, hi_y1);
+    let lo_pad = Rect::new(lo_column.x0, lo_y0, width - lo_margin, lo_y1);
     if vdd_column.y0 - lo_pad.y1 < space || hi_pad.y0 - vss_column.y1 < space {
         return Err(format!("{name}: an output pad lies under {} from a supply column", rules.kit_rule("metal1_space")));
     }

@@ -176,6 +176,35 @@ fn tie_devices_sit_apart_from_their_gate_contacts() {
 }
 
 #[test]
+fn tie_outputs_keep_the_wide_metal_rule_from_a_neighbour() {
+    // each output pad is wider than 0.30 um over more than 1.0 um, so a neighbour's wire half
+    // M1.b (0.09 um) inside its own side must find it M1.e (0.22 um) away
+    let rules = rules();
+    let cell = cells::build(&rules, "tie").unwrap();
+    let (hi, lo) = (cell.pin("HI").unwrap().shapes[0].1, cell.pin("LO").unwrap().shapes[0].1);
+    assert!(hi.width() > 300 && hi.height() > 1000, "{hi:?}");
+    assert!(lo.width() > 300 && lo.height() > 1000, "{lo:?}");
+    assert_eq!(hi.x0, 130);
+    assert_eq!(cell.width - lo.x1, 130);
+}
+
+#[test]
+fn every_metal1_shape_keeps_its_side_margin() {
+    let rules = rules();
+    for name in cells::names() {
+        let cell = cells::build(&rules, name).unwrap();
+        for r in cell.shapes_on(Layer::Metal1) {
+            if r.x0 <= 0 && r.x1 >= cell.width {
+                continue; // a rail, shared with the neighbour
+            }
+            let left = rules.metal1_side_margin(r.x1, r.height());
+            let right = rules.metal1_side_margin(cell.width - r.x0, r.height());
+            assert!(r.x0 >= left && cell.width - r.x1 >= right, "{name}: {r:?} within {left} or {right} of a side");
+        }
+    }
+}
+
+#[test]
 fn lef_reads_back_with_the_same_pins_and_size() {
     let rules = rules();
     let dir = scratch("lef");

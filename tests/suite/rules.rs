@@ -251,3 +251,14 @@ fn a_wire_facing_the_rail_takes_the_wide_metal_rule_only_past_its_run() {
     // under a narrow rail M1.e never applies, however long the run
     assert_eq!(template_with("rail_width", "0.3").rail_space_along(1005), 180);
 }
+
+#[test]
+fn a_shape_keeps_the_wide_metal_rule_from_the_side_only_past_its_width_and_run() {
+    // at half M1.b (0.09) a shape reaching 0.39 um in is 0.30 wide and keeps 0.09; one reaching
+    // 0.395 um is wider than M1.e's 0.30 and keeps M1.e less half M1.b, 0.22 - 0.09 = 0.13
+    let rules = Rules::load_checked(&rules_file()).unwrap();
+    assert_eq!(rules.metal1_side_margin(390, 1005), 90);
+    assert_eq!(rules.metal1_side_margin(395, 1005), 130);
+    // M1.e also needs a parallel run over 1.0 um
+    assert_eq!(rules.metal1_side_margin(395, 1000), 90);
+}

@@ -113,6 +113,8 @@ buf_x4 and buf_x8 drive the tile's outputs and long routing wires. Each is two i
 
 tie is drawn by hand (src/cells/tie.rs). HI comes from a PMOS whose gate is LO and LO from an NMOS whose gate is HI, so no gate meets a rail directly. The two devices share their contact columns, VSS below and HI above on the left and LO below and VDD above on the right, and each gate turns in the gap between the rows to a poly contact in line with the other device's output column. Its Liberty gives HI and LO as constant outputs (`function : "1"` and `"0"`) with no arc.
 
+A neighbour's Metal1 may lie half M1.b (0.09 um) inside its own side. The tie's output pads are 0.415 um wide and run 1.86 and 1.52 um along its sides, so M1.e applies to them, and each keeps M1.e less that half (0.13 um) from its side. A mirrored tie beside it then finds them 0.26 um away, and any other wire at least 0.22 um. The rules module gives this margin (`metal1_side_margin`), and a cargo test holds every Metal1 rectangle of every cell to it. That test reads rectangles one by one, so a wide shape made of narrower overlapping rectangles would pass it. The kit's M1.e in the KLayout deck that signoff runs is a shielded separation between Metal1 and its own wide part. On two pairs of rectangles 0.18 um apart over 1.5 um, it reported a 0.16 um wire beside a 0.455 um one, but not two 0.455 um ones.
+
 ## Timing and power views
 
 `make lib` runs `usher characterise`, which simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice, with Magic's resistances and capacitances) in ngspice with the kit's device models. It reads the corners (name, process, supply and temperature) from the locked limits that signoff/usher.toml includes, and each cell's `legal` from signoff/usher.toml. It writes build/lib/usher_typ_1p20V_25C.lib and build/lib/usher_slow_1p08V_125C.lib with every cell of the library, and build/verilog/CELL.v. Tap and fill carry their area and supply pins only and take no run. The tie carries its area, supply pins and constant outputs (HI and LO, no arc) and takes one run, the operating point of its leakage, which fails when either output is more than a tenth of the supply off its rail. A failed ngspice run, a measure that finds no crossing, an output that has not settled at the end of its window, or a line of output that does not parse stops the command with a message that names the cell, corner, run and point, and it leaves no Liberty file or Verilog view of those cells behind.
