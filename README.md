@@ -212,7 +212,7 @@ The committed Liberty was made by `usher characterise --jobs 4` at commit 96cad8
 | buf_x8 | 12 | 0.12 | 0.12 | 2, 2, 2 (0) |
 | tie | 2 | 0.00 | 0.00 | |
 
-The rows of buf_x4, buf_x8 and tie come from a whole `usher characterise --jobs 6` at commit eb935a2, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 114.9 core-minutes of ngspice (1181 s) while other work ran on the machine. Their cell groups were first written by `usher characterise buf_x4 buf_x8 tie --jobs 4` at commit 7cd57bd. cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. The latches' setup tables were last written at commit d148ff7. Their hold tables were last written by a whole `usher characterise --jobs 8` at commit d749674, which changed no other value of either Liberty file and no other Verilog view, in 48.2 core-minutes of ngspice (366 s) with nothing else running. There cfglat_base took 0.74 and 0.73 core-minutes (typ, slow) and cfglat_sleepystack 2.18 and 2.16. On the same machine `usher characterise cfglat_base cfglat_sleepystack --jobs 8` took 4.91 core-minutes at commit 789b0f8 and 5.89 at d749674, because the write adds 2.23 ns to every hold trial. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation budget of 55 core-minutes must hold on the slowest machine seen, where it is still over (a row of signoff/pending).
+The rows of buf_x4, buf_x8 and tie come from a whole `usher characterise --jobs 6` at commit eb935a2, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 114.9 core-minutes of ngspice (1181 s) while other work ran on the machine. Their cell groups were first written by `usher characterise buf_x4 buf_x8 tie --jobs 4` at commit 7cd57bd. The tie's leakage was last written by a whole `usher characterise --jobs 6` at commit fc11e0c, which moved it from 42.032 to 42.0319 pW (typ) and from 9.28149 to 9.28146 pW (slow) and changed no other value of either Liberty file and no Verilog view, in 56.9 core-minutes of ngspice (575 s) while the tile flow and cargo test ran beside it. cfglat_sleepystack's row comes from a whole `usher characterise --jobs 8` at commit e165080, which wrote every cell's Liberty and Verilog view byte-identical to the committed ones in 126.4 core-minutes of ngspice (991 s) on a machine busy with other work. Its cell group was first written by `usher characterise cfglat_base cfglat_sleepystack` at the same commit. The same work took 79.2 core-minutes at commit a4d49fb with eight jobs and nothing else running, so the machine's load moves these figures by about 10 %. The latches' setup tables were last written at commit d148ff7. Their hold tables were last written by a whole `usher characterise --jobs 8` at commit d749674, which changed no other value of either Liberty file and no other Verilog view, in 48.2 core-minutes of ngspice (366 s) with nothing else running. There cfglat_base took 0.74 and 0.73 core-minutes (typ, slow) and cfglat_sleepystack 2.18 and 2.16. On the same machine `usher characterise cfglat_base cfglat_sleepystack --jobs 8` took 4.91 core-minutes at commit 789b0f8 and 5.89 at d749674, because the write adds 2.23 ns to every hold trial. In the .ci/run of commit a68be9f the same cells took 180.1 core-minutes with the earlier method. The bisection alone cut the latch's four constraint searches from about 168 to about 55 core-seconds a corner, and the input pins' own energy adds about 10 core-minutes. The characterisation budget of 55 core-minutes must hold on the slowest machine seen, where it is still over (a row of signoff/pending).
 
 The transients use the gear method with reltol 1e-3 and trtol 0.5. The print step is a tenth of the input ramp (1 ps to 20 ps). The largest internal step is a tenth of the window (up to 1 ns), because every ramp corner is a breakpoint and the truncation control sets the step through an output edge. The hold trials are the exception. There the truncation control does not follow the dip that a fast D edge leaves on Q inside a slow EN ramp, so their largest step is at most a third of D's ramp. With a tenth of the window, cfglat_sleepystack's hold entry at the slow corner with D falling at 18.6 ps and EN at 2.5074 ns was 50.6 ps where the constraint check of commit d148ff7 found 55.9 ps, both from the operating point. In a trial on inv_x1 at a 2.5074 ns slew and 1 fF, ngspice's own trtol of 7 sampled the output edge inside the slow input ramp so sparsely that its slew read 17 % longer than with a 2 ps step, while trtol 0.5 read 0.9 % longer.
 
